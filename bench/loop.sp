@@ -1,0 +1,139 @@
+Jurtick closed loop at N = 16: lock from a preset phase error, SEL margins and power
+.include "../spice/mdll.sp"
+
+* preset band, control voltage and codes
+.param band5=0 band4=1 band3=0 band2=1 band1=0 band0=1
+.param vctrl0=0.40
+.param tref=4n ncycles=40
+
+* supplies: the loop alone on VDD, bench drivers on VDDB
+Vdd VDD 0 {vdd}
+Vddb VDDB 0 {vdd}
+
+* reference through a two-inverter kit driver
+Vrefs REFS 0 pulse(0 {vdd} 1n 20p 20p {tref/2-20p} {tref})
+Xrd1 REFS REFB VDDB 0 tap
+Xrd2 REFB REF VDDB 0 tap
+
+* PFD reset and injection released just ahead of the first compared edge
+Vrsts RSTS 0 pulse(0 {vdd} 0.5n 20p 20p 1 2)
+Xsd1 RSTS RSTSB VDDB 0 tap
+Xsd2 RSTSB RSTB VDDB 0 tap
+Xid1 RSTS INJB VDDB 0 tap
+Xid2 INJB INJ VDDB 0 tap
+
+* start pulse: ring held differential until 0.3 ns
+Vstarts STARTS 0 pulse({vdd} 0 0.3n 20p 20p 1 2)
+Xtd1 STARTS STARTB VDDB 0 tap
+Xtd2 STARTB START VDDB 0 tap
+
+* static controls
+Vpreset PRESET 0 0
+Vpen PUMP_EN 0 {vdd}
+Viren IREF_EN 0 {vdd}
+Vb5 B5 0 {band5*vdd}
+Vb4 B4 0 {band4*vdd}
+Vb3 B3 0 {band3*vdd}
+Vb2 B2 0 {band2*vdd}
+Vb1 B1 0 {band1*vdd}
+Vb0 B0 0 {band0*vdd}
+Vt5 TRIM5 0 {vdd}
+Vt4 TRIM4 0 0
+Vt3 TRIM3 0 0
+Vt2 TRIM2 0 0
+Vt1 TRIM1 0 0
+Vt0 TRIM0 0 0
+Vicp1 ICP1 0 0
+Vicp0 ICP0 0 {vdd}
+Vr1 RATIO1 0 0
+Vr0 RATIO0 0 {vdd}
+
+* device under test and its loads
+Xdut REF RSTB PRESET PUMP_EN IREF_EN INJ START B5 B4 B3 B2 B1 B0
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ICP1 ICP0 RATIO1 RATIO0
++ CKOUT DIVCK LEAD WIN VCTRL VDD 0 mdll
+Cload CKOUT 0 30f
+Xdivl DIVCK DIVCKL VDDB 0 tap
+Xleadl LEAD LEADL VDDB 0 tap
+Xwinl WIN WINL VDDB 0 tap
+
+.ic v(vctrl)={vctrl0}
+
+.control
+set num_threads=1
+
+* pass 1: free-running ring, pump parked, to find where its own edge falls
+alter @vrsts[pulse] = [ 0 0 0.5n 20p 20p 1 2 ]
+alter vpen dc = 0
+tran 1p 14n 0 1p
+let full = v(vdd)[0]
+let half = full/2
+meas tran t_refg1 when v(xdut.refg)=$&half rise=1
+meas tran t_fbg2 when v(xdut.fbg)=$&half rise=2
+meas tran t_fbg3 when v(xdut.fbg)=$&half rise=3
+let free_ghz = 16/(t_fbg3 - t_fbg2)/1e9
+set free_s = $&free_ghz
+let ref_delay = t_refg1 - 1n
+let first_edge = t_fbg3 - ref_delay
+let rst_edge = first_edge - 1n
+let tref = 4n
+let t_end = first_edge + 39*tref + 1.5n
+set t_end_s = $&t_end
+
+* pass 2: reference on the ring's own edge, loop closed
+alter vpen dc = $&full
+alter @vrefs[pulse] = [ 0 $&full $&first_edge 20p 20p 1.98n $&tref ]
+alter @vrsts[pulse] = [ 0 $&full $&rst_edge 20p 20p 1 2 ]
+tran 1p $&t_end 0 1p
+let full = v(vdd)[0]
+let half = full/2
+let tref = 4n
+let t_end = $t_end_s
+
+* phase error at the PFD inputs, cycle by cycle
+let k = 1
+let worst = 0
+echo "cycle t_ref_ns error_ps vctrl_v" > cycles.txt
+while k <= 40
+  meas tran t_rg when v(xdut.refg)=$&half rise=$&k
+  let window = t_rg - 2n
+  meas tran t_fb when v(xdut.fbg)=$&half rise=1 td=$&window
+  let err = (t_fb - t_rg)*1e12
+  meas tran v_at find v(vctrl) at=$&t_rg
+  echo "$&k $&t_rg $&err $&v_at" >> cycles.txt
+  if k > 32
+    if abs(err) > worst
+      let worst = abs(err)
+    end
+  end
+  if k = 2
+    let start_err = err
+  end
+  let k = k + 1
+end
+
+* SEL margins around the last injected edge
+let window = t_rg - 1n
+meas tran t_selr when v(xdut.sel)=$&half rise=1 td=$&window
+meas tran t_ringr when v(xdut.xdline.n4)=$&half rise=1 td=$&t_selr
+meas tran t_refr when v(ref)=$&half rise=1 td=$&window
+meas tran t_self when v(xdut.sel)=$&half fall=1 td=$&t_selr
+meas tran t_ringf when v(xdut.xdline.n4)=$&half fall=1 td=$&t_ringr
+let sel_rise = (min(t_ringr, t_refr) - t_selr)*1e12
+let sel_fall = (min(t_self - max(t_ringr, t_refr), t_ringf - t_self))*1e12
+
+* supply power over the last eight cycles
+let t_from = t_end - 8*tref
+meas tran i_avg avg i(vdd) from=$&t_from to=$&t_end
+let power = -i_avg*v(vdd)[0]*1e3
+
+wrdata lock_wave.txt v(vctrl) v(xdut.refg) v(xdut.fbg)
+
+echo "free_ring_ghz = $free_s"
+echo "start_error_ps = $&start_err"
+echo "lock_error_ps = $&worst"
+echo "sel_rise_margin_ps = $&sel_rise"
+echo "sel_fall_margin_ps = $&sel_fall"
+echo "power_mw = $&power"
+.endc
+.end

@@ -1,0 +1,36 @@
+* Jurtick multiplying DLL, every analog block
+.include "iref.sp"
+.include "pfd.sp"
+.include "pump.sp"
+.include "lpf.sp"
+.include "dline.sp"
+.include "divider.sp"
+.include "retime.sp"
+.include "outbuf.sp"
+.include "tap.sp"
+
+.subckt mdll REF RSTB PRESET PUMP_EN IREF_EN INJ START B5 B4 B3 B2 B1 B0
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ICP1 ICP0 RATIO1 RATIO0
++ CKOUT DIVCK LEAD WIN VCTRL VDD VSS
+
+* bias and pump
+Xiref IREF_EN IBN IBP VPRE VDD VSS iref
+Xpfd REFG FBG RSTB UP UPB DN DNB LEAD WIN VDD VSS pfd
+Xpump UP UPB DN DNB VCTRL IREP IBN IBP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ICP1 ICP0 PUMP_EN VDD VSS pump
+Xlpf VCTRL VPRE PRESET VDD VSS lpf
+
+* ring with injection
+Xdline REF SEL INJ START VCTRL B5 B4 B3 B2 B1 B0 IREP REFG FBG
++ Q1P Q1N Q2P Q2N Q3P Q3N Q4P Q4N VDD VSS dline
+
+* count and select
+Xdiv Q3N RATIO1 RATIO0 TC DIVCK VDD VSS divider
+Xret TC Q2P Q2N SEL SELB VDD VSS retime
+
+* output and dummy phase loads
+Xout Q4P CKOUT VDD VSS outbuf
+Xd1p Q1P L1P VDD VSS tap
+Xd1n Q1N L1N VDD VSS tap
+Xd3p Q3P L3P VDD VSS tap
+Xd4n Q4N L4N VDD VSS tap
+.ends

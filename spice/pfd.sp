@@ -1,0 +1,190 @@
+* Tri-state PFD with lead arbiter and lock window
+.subckt pfd REFG FBG RSTB UP UPB DN DNB LEAD WIN VDD VSS
+
+* input buffers, identical for both edges
+XbR1  REFG  RA    VDD VSS pfd_inv
+XbR2  RA    RCK   VDD VSS pfd_inv
+XbF1  FBG   FA    VDD VSS pfd_inv
+XbF2  FA    FCK   VDD VSS pfd_inv
+
+* UP flop, D tied high
+* The master sets while the clock is low and the slave passes it while the
+* clock is high. Reset clears both, so a reset that ends with the clock still
+* high leaves the flop low until the next rising edge.
+XuC   RCK   UCKB  VDD VSS pfd_inv
+XuM1  RST   UMB   UM    VDD VSS pfd_nor2
+XuM2  UCKB  UM    UMB   VDD VSS pfd_nor2
+XuS1  RCK   UM    UQ    UQB   VDD VSS pfd_aoi21
+XuS2  RST   UQB   UQ    VDD VSS pfd_nor2
+
+* DN flop
+XdC   FCK   DCKB  VDD VSS pfd_inv
+XdM1  RST   DMB   DM    VDD VSS pfd_nor2
+XdM2  DCKB  DM    DMB   VDD VSS pfd_nor2
+XdS1  FCK   DM    DQ    DQB   VDD VSS pfd_aoi21
+XdS2  RST   DQB   DQ    VDD VSS pfd_nor2
+
+* reset through a delay, and held while RSTB is low
+* The delay keeps both pump sides on for a full turn-on of their gates, which
+* removes the dead zone.
+XrA   UQ    DQ    NA    VDD VSS pfd_nand2
+XrD1  NA    ND1   VDD VSS pfd_inv
+XrD2  ND1   ND2   VDD VSS pfd_inv
+XrD3  ND2   ND3   VDD VSS pfd_inv
+XrD4  ND3   ND    VDD VSS pfd_inv
+XrB   ND    RSTB  RST   VDD VSS pfd_nand2
+
+* capture strobe, after the window arbiters have settled
+XsT1  ND    ST1   VDD VSS pfd_inv
+XsT2  ST1   ST2   VDD VSS pfd_inv
+XsT3  ST2   STB   VDD VSS pfd_inv
+XsT4  STB   STBB  VDD VSS pfd_inv
+
+* lead: arbiter on the two flops, low output wins, then a latch that
+* keeps the decision once the reset has cleared the flops
+XlA   UQ    LAB   LAA   VDD VSS pfd_nand2
+XlB   DQ    LAA   LAB   VDD VSS pfd_nand2
+XlC   LAA   PB    P     VDD VSS pfd_nand2
+XlD   LAB   P     PB    VDD VSS pfd_nand2
+
+* window edges, each clock about 30 ps late
+* The delay is mostly R times a gate capacitance, because only the resistor
+* spreads over corners and inverter delay spreads twice as much.
+XwR1  RCK   RW1   VDD VSS pfd_inv
+Rw1   RW1   RW2   {40k*res_scale}
+Nwc1  VSS   RW2   VSS  VSS nmos_rvt l=40n nfin=8   $ gate capacitance, no corner spread
+XwR2  RW2   RDL   VDD VSS pfd_inv
+XwF1  FCK   FW1   VDD VSS pfd_inv
+Rw2   FW1   FW2   {40k*res_scale}
+Nwc2  VSS   FW2   VSS  VSS nmos_rvt l=40n nfin=8
+XwF2  FW2   FDL   VDD VSS pfd_inv
+
+* window arbiters, low output wins
+XaA1  RCK   AB1   AA1   VDD VSS pfd_nand2
+XaB1  FDL   AA1   AB1   VDD VSS pfd_nand2
+XaA2  FCK   AB2   AA2   VDD VSS pfd_nand2
+XaB2  RDL   AA2   AB2   VDD VSS pfd_nand2
+XaW   AA1   AA2   WP    VDD VSS pfd_nor2
+
+* output latches, open during the strobe
+Nlt1  P     STB   LL    VSS nmos_rvt l=20n nfin=2
+Nlt2  P     STBB  LL    VDD pmos_rvt l=20n nfin=2
+XlI1  LL    LLB   VDD VSS pfd_inv
+XlI2  LLB   LLF   VDD VSS pfd_inv
+Nlt3  LLF   STBB  LL    VSS nmos_rvt l=20n nfin=2
+Nlt4  LLF   STB   LL    VDD pmos_rvt l=20n nfin=2
+XlO   LLB   LEAD  VDD VSS pfd_inv
+Nwt1  WP    STB   WL    VSS nmos_rvt l=20n nfin=2
+Nwt2  WP    STBB  WL    VDD pmos_rvt l=20n nfin=2
+XwI1  WL    WLB   VDD VSS pfd_inv
+XwI2  WLB   WLF   VDD VSS pfd_inv
+Nwt3  WLF   STBB  WL    VSS nmos_rvt l=20n nfin=2
+Nwt4  WLF   STB   WL    VDD pmos_rvt l=20n nfin=2
+XwO   WLB   WIN   VDD VSS pfd_inv
+
+* pump drivers
+XoU1  UQ    UO1   VDD VSS pfd_inv
+XoU2  UO1   UP    VDD VSS pfd_inv4
+XoU3  UQB   UO3   VDD VSS pfd_inv
+XoU4  UO3   UPB   VDD VSS pfd_inv4
+XoD1  DQ    DO1   VDD VSS pfd_inv
+XoD2  DO1   DN    VDD VSS pfd_inv4
+XoD3  DQB   DO3   VDD VSS pfd_inv
+XoD4  DO3   DNB   VDD VSS pfd_inv4
+
+* wire loads
+Cw1  RA   VSS {wire_cap}
+Cw2  RCK  VSS {wire_cap}
+Cw3  FA   VSS {wire_cap}
+Cw4  FCK  VSS {wire_cap}
+Cw5  UCKB VSS {wire_cap}
+Cw6  UM   VSS {wire_cap}
+Cw7  UMB  VSS {wire_cap}
+Cw8  UQ   VSS {wire_cap}
+Cw9  UQB  VSS {wire_cap}
+Cw10 DCKB VSS {wire_cap}
+Cw11 DM   VSS {wire_cap}
+Cw12 DMB  VSS {wire_cap}
+Cw13 DQ   VSS {wire_cap}
+Cw14 DQB  VSS {wire_cap}
+Cw15 NA   VSS {wire_cap}
+Cw16 ND1  VSS {wire_cap}
+Cw17 ND2  VSS {wire_cap}
+Cw18 ND3  VSS {wire_cap}
+Cw19 ND   VSS {wire_cap}
+Cw20 RST  VSS {wire_cap}
+Cw21 ST1  VSS {wire_cap}
+Cw22 ST2  VSS {wire_cap}
+Cw23 STB  VSS {wire_cap}
+Cw24 STBB VSS {wire_cap}
+Cw25 P    VSS {wire_cap}
+Cw54 LAA  VSS {wire_cap}
+Cw55 LAB  VSS {wire_cap}
+Cw26 PB   VSS {wire_cap}
+Cw27 RW1  VSS {wire_cap}
+Cw28 RW2  VSS {wire_cap}
+Cw29 RDL  VSS {wire_cap}
+Cw30 FW1  VSS {wire_cap}
+Cw31 FW2  VSS {wire_cap}
+Cw32 FDL  VSS {wire_cap}
+Cw33 AA1  VSS {wire_cap}
+Cw34 AB1  VSS {wire_cap}
+Cw35 AA2  VSS {wire_cap}
+Cw36 AB2  VSS {wire_cap}
+Cw37 WP   VSS {wire_cap}
+Cw38 LL   VSS {wire_cap}
+Cw39 LLB  VSS {wire_cap}
+Cw40 LLF  VSS {wire_cap}
+Cw41 WL   VSS {wire_cap}
+Cw42 WLB  VSS {wire_cap}
+Cw43 WLF  VSS {wire_cap}
+Cw44 UO1  VSS {wire_cap}
+Cw45 UO3  VSS {wire_cap}
+Cw46 DO1  VSS {wire_cap}
+Cw47 DO3  VSS {wire_cap}
+Cw48 UP   VSS {wire_cap}
+Cw49 UPB  VSS {wire_cap}
+Cw50 DN   VSS {wire_cap}
+Cw51 DNB  VSS {wire_cap}
+Cw52 LEAD VSS {wire_cap}
+Cw53 WIN  VSS {wire_cap}
+.ends
+
+* gates used only by the PFD
+.subckt pfd_inv A Y VDD VSS
+Np Y A VDD VDD pmos_rvt l=20n nfin=2
+Nn Y A VSS VSS nmos_rvt l=20n nfin=2
+.ends
+
+.subckt pfd_inv4 A Y VDD VSS
+Np Y A VDD VDD pmos_rvt l=20n nfin=4   $ drives the pump's switch gates
+Nn Y A VSS VSS nmos_rvt l=20n nfin=4
+.ends
+
+.subckt pfd_nand2 A B Y VDD VSS
+Npa Y A VDD VDD pmos_rvt l=20n nfin=2
+Npb Y B VDD VDD pmos_rvt l=20n nfin=2
+Nna Y A S   VSS nmos_rvt l=20n nfin=3
+Nnb S B VSS VSS nmos_rvt l=20n nfin=3
+Cw1 S VSS {wire_cap}
+.ends
+
+.subckt pfd_nor2 A B Y VDD VSS
+Npa S A VDD VDD pmos_rvt l=20n nfin=3
+Npb Y B S   VDD pmos_rvt l=20n nfin=3
+Nna Y A VSS VSS nmos_rvt l=20n nfin=2
+Nnb Y B VSS VSS nmos_rvt l=20n nfin=2
+Cw1 S VSS {wire_cap}
+.ends
+
+* Y = not (A and B or C)
+.subckt pfd_aoi21 A B C Y VDD VSS
+Npa S A VDD VDD pmos_rvt l=20n nfin=3
+Npb S B VDD VDD pmos_rvt l=20n nfin=3
+Npc Y C S   VDD pmos_rvt l=20n nfin=3
+Nna Y A T   VSS nmos_rvt l=20n nfin=3
+Nnb T B VSS VSS nmos_rvt l=20n nfin=3
+Nnc Y C VSS VSS nmos_rvt l=20n nfin=2
+Cw1 S VSS {wire_cap}
+Cw2 T VSS {wire_cap}
+.ends
