@@ -35,16 +35,17 @@ XrD4  ND3   ND    VDD VSS pfd_inv
 XrB   ND    RSTB  RST   VDD VSS pfd_nand2
 
 * capture strobe, after the window arbiters have settled
+* RSTB low holds the strobe and sets the lead latch, so reset gives known outputs.
 XsT1  ND    ST1   VDD VSS pfd_inv
 XsT2  ST1   ST2   VDD VSS pfd_inv
-XsT3  ST2   STB   VDD VSS pfd_inv
+XsT3  ST2   RSTB  STB   VDD VSS pfd_nand2
 XsT4  STB   STBB  VDD VSS pfd_inv
 
 * lead: arbiter on the two flops, low output wins, then a latch that
 * keeps the decision once the reset has cleared the flops
 XlA   UQ    LAB   LAA   VDD VSS pfd_nand2
 XlB   DQ    LAA   LAB   VDD VSS pfd_nand2
-XlC   LAA   PB    P     VDD VSS pfd_nand2
+XlC   LAA   PB    RSTB  P     VDD VSS pfd_nand3
 XlD   LAB   P     PB    VDD VSS pfd_nand2
 
 * window edges, each clock about 30 ps late
@@ -83,13 +84,18 @@ Nwt4  WLF   STB   WL    VDD pmos_rvt l=20n nfin=2
 XwO   WLB   WIN   VDD VSS pfd_inv
 
 * pump drivers
+* Each complement passes an always-on transmission gate in place of the first
+* inverter, so UP and UPB (DN and DNB) cross within a picosecond and the
+* pump's pull-up and pass gate never conduct together for long.
 XoU1  UQ    UO1   VDD VSS pfd_inv
 XoU2  UO1   UP    VDD VSS pfd_inv4
-XoU3  UQB   UO3   VDD VSS pfd_inv
+NoU3  UQ    VDD   UO3   VSS nmos_rvt l=20n nfin=2
+NoU4  UQ    VSS   UO3   VDD pmos_rvt l=20n nfin=2
 XoU4  UO3   UPB   VDD VSS pfd_inv4
 XoD1  DQ    DO1   VDD VSS pfd_inv
 XoD2  DO1   DN    VDD VSS pfd_inv4
-XoD3  DQB   DO3   VDD VSS pfd_inv
+NoD3  DQ    VDD   DO3   VSS nmos_rvt l=20n nfin=2
+NoD4  DQ    VSS   DO3   VDD pmos_rvt l=20n nfin=2
 XoD4  DO3   DNB   VDD VSS pfd_inv4
 
 * wire loads
@@ -167,6 +173,17 @@ Npb Y B VDD VDD pmos_rvt l=20n nfin=2
 Nna Y A S   VSS nmos_rvt l=20n nfin=3
 Nnb S B VSS VSS nmos_rvt l=20n nfin=3
 Cw1 S VSS {wire_cap}
+.ends
+
+.subckt pfd_nand3 A B C Y VDD VSS
+Npa Y A VDD VDD pmos_rvt l=20n nfin=2
+Npb Y B VDD VDD pmos_rvt l=20n nfin=2
+Npc Y C VDD VDD pmos_rvt l=20n nfin=2
+Nna Y A S   VSS nmos_rvt l=20n nfin=4
+Nnb S B T   VSS nmos_rvt l=20n nfin=4
+Nnc T C VSS VSS nmos_rvt l=20n nfin=4
+Cw1 S VSS {wire_cap}
+Cw2 T VSS {wire_cap}
 .ends
 
 .subckt pfd_nor2 A B Y VDD VSS
