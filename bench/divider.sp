@@ -26,13 +26,17 @@ Xd DV LD VDD 0 tap
 .control
 set num_threads=1
 
+* The dynamic nodes of the TSPC flops float in one clock phase, so the operating point does not
+* converge, and every run starts from uic.
+
 * 4 GHz by 16
-tran 0.5p 14n 0 1p uic
+tran 0.5p 15.5n 0 1p uic
 let half = v(vdd)[0]/2
 let tk = 250e-12
-meas tran b2 when v(dv)=$&half rise=2
-meas tran b3 when v(dv)=$&half rise=3
-meas tran b4 when v(dv)=$&half rise=4
+let tstart = 8*tk + 0.5e-9
+meas tran b2 when v(dv)=$&half rise=1 td=$&tstart
+meas tran b3 when v(dv)=$&half rise=2 td=$&tstart
+meas tran b4 when v(dv)=$&half rise=3 td=$&tstart
 let c1 = floor((b3 - b2)/tk + 0.5)
 let c2 = floor((b4 - b3)/tk + 0.5)
 let n = c1
@@ -43,9 +47,9 @@ if abs((b3 - b2)/tk - c1) > 0.1
   let n = (b3 - b2)/tk
 end
 echo "count16 = $&n"
-meas tran ra when v(tc)=$&half rise=2
+meas tran ra when v(tc)=$&half rise=1 td=$&tstart
 meas tran fa when v(tc)=$&half fall=1 td=$&ra
-meas tran rb when v(tc)=$&half rise=3
+meas tran rb when v(tc)=$&half rise=1 td=$&fa
 let w = (fa - ra)/tk
 set w16 = $&w
 let tcp = floor((rb - ra)/tk + 0.5)
@@ -61,12 +65,13 @@ echo "divider_uw = $&divider_uw"
 * 4 GHz by 12
 alterparam r0=0
 reset
-tran 1p 11n 0 2p uic
+tran 1p 12.5n 0 2p uic
 let half = v(vdd)[0]/2
 let tk = 250e-12
-meas tran b2 when v(dv)=$&half rise=2
-meas tran b3 when v(dv)=$&half rise=3
-meas tran b4 when v(dv)=$&half rise=4
+let tstart = 8*tk + 0.5e-9
+meas tran b2 when v(dv)=$&half rise=1 td=$&tstart
+meas tran b3 when v(dv)=$&half rise=2 td=$&tstart
+meas tran b4 when v(dv)=$&half rise=3 td=$&tstart
 let c1 = floor((b3 - b2)/tk + 0.5)
 let c2 = floor((b4 - b3)/tk + 0.5)
 let n = c1
@@ -77,7 +82,7 @@ if abs((b3 - b2)/tk - c1) > 0.1
   let n = (b3 - b2)/tk
 end
 echo "count12 = $&n"
-meas tran ra when v(tc)=$&half rise=2
+meas tran ra when v(tc)=$&half rise=1 td=$&tstart
 meas tran fa when v(tc)=$&half fall=1 td=$&ra
 let w = (fa - ra)/tk
 set w12 = $&w
@@ -85,12 +90,13 @@ set w12 = $&w
 * 4 GHz by 20
 alterparam r1=1
 reset
-tran 1p 17n 0 2p uic
+tran 1p 18.5n 0 2p uic
 let half = v(vdd)[0]/2
 let tk = 250e-12
-meas tran b2 when v(dv)=$&half rise=2
-meas tran b3 when v(dv)=$&half rise=3
-meas tran b4 when v(dv)=$&half rise=4
+let tstart = 8*tk + 0.5e-9
+meas tran b2 when v(dv)=$&half rise=1 td=$&tstart
+meas tran b3 when v(dv)=$&half rise=2 td=$&tstart
+meas tran b4 when v(dv)=$&half rise=3 td=$&tstart
 let c1 = floor((b3 - b2)/tk + 0.5)
 let c2 = floor((b4 - b3)/tk + 0.5)
 let n = c1
@@ -101,7 +107,7 @@ if abs((b3 - b2)/tk - c1) > 0.1
   let n = (b3 - b2)/tk
 end
 echo "count20 = $&n"
-meas tran ra when v(tc)=$&half rise=2
+meas tran ra when v(tc)=$&half rise=1 td=$&tstart
 meas tran fa when v(tc)=$&half fall=1 td=$&ra
 let w = (fa - ra)/tk
 set w20 = $&w
@@ -124,9 +130,10 @@ reset
 tran 1p 8.5n 0 1p uic
 let half = v(vdd)[0]/2
 let tk = 133.333e-12
-meas tran b2 when v(dv)=$&half rise=2
-meas tran b3 when v(dv)=$&half rise=3
-meas tran b4 when v(dv)=$&half rise=4
+let tstart = 8*tk + 0.5e-9
+meas tran b2 when v(dv)=$&half rise=1 td=$&tstart
+meas tran b3 when v(dv)=$&half rise=2 td=$&tstart
+meas tran b4 when v(dv)=$&half rise=3 td=$&tstart
 let c1 = floor((b3 - b2)/tk + 0.5)
 let c2 = floor((b4 - b3)/tk + 0.5)
 let n = c1
@@ -141,12 +148,13 @@ echo "count16_fast = $&n"
 * 1.8 GHz by 16
 alterparam tck=555.556p
 reset
-tran 1p 31n 0 2p uic
+tran 1p 33.5n 0 2p uic
 let half = v(vdd)[0]/2
 let tk = 555.556e-12
-meas tran b2 when v(dv)=$&half rise=2
-meas tran b3 when v(dv)=$&half rise=3
-meas tran b4 when v(dv)=$&half rise=4
+let tstart = 8*tk + 0.5e-9
+meas tran b2 when v(dv)=$&half rise=1 td=$&tstart
+meas tran b3 when v(dv)=$&half rise=2 td=$&tstart
+meas tran b4 when v(dv)=$&half rise=3 td=$&tstart
 let c1 = floor((b3 - b2)/tk + 0.5)
 let c2 = floor((b4 - b3)/tk + 0.5)
 let n = c1

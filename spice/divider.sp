@@ -25,7 +25,9 @@ Nrp2 NR RATIO0 NR0 VDD pmos_rvt l=20n nfin=2
 Nrn1 NR RATIO1 VSS VSS nmos_rvt l=20n nfin=2
 Nrn2 NR RATIO0 VSS VSS nmos_rvt l=20n nfin=2
 
-* counter by 3, 4 or 5: X1 takes NOR(X2, RATIO1 X3 + NR X1)
+* counter by 3, 4 or 5, a shift register X1 X2 X3 fed back through NOR(X2, RATIO1 X3 + NR X1)
+* Every one of its eight states enters the count within two counter clocks at each ratio, so the
+* divider needs no reset. Ratio 11 counts by 5, as 10 does.
 Xc1 F CKC X1 VDD VSS divider_flop
 Xc2 X1 CKC X2 VDD VSS divider_flop
 Xc3 X2 CKC X3 VDD VSS divider_flop
@@ -48,7 +50,9 @@ Nep2 EB X3 VDD VDD pmos_rvt l=20n nfin=2
 Nen1 EB X2B E1 VSS nmos_rvt l=20n nfin=2
 Nen2 E1 X3 VSS VSS nmos_rvt l=20n nfin=2
 
-* last ring cycle: prescaler at 01 in the terminal count
+* last ring cycle, prescaler at 01 in the terminal count
+* The counter moves when A rises, two ring cycles before this decode is sampled, so only the
+* prescaler path has to settle within one ring period.
 Ntp1 T1 A VDD VDD pmos_rvt l=20n nfin=2
 Ntp2 T2 BN T1 VDD pmos_rvt l=20n nfin=2
 Ntp3 DT EB T2 VDD pmos_rvt l=20n nfin=2
