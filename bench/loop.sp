@@ -2,13 +2,14 @@ Jurtick closed loop at N = 16: lock from a preset phase error, SEL margins and p
 .include "../spice/mdll.sp"
 
 * preset band, control voltage and codes
-.param band5=0 band4=1 band3=0 band2=1 band1=0 band0=1
-.param vctrl0=0.40
+.param band5=0 band4=1 band3=1 band2=0 band1=0 band0=0
+.param vctrl0=0.33
 .param tref=4n ncycles=40
 
 * supplies: the loop alone on VDD, bench drivers on VDDB
-Vdd VDD 0 {vdd}
-Vddb VDDB 0 {vdd}
+* Both ramp up over 0.5 ns, because the whole loop's operating point does not converge.
+Vdd VDD 0 pwl(0 0 0.5n {vdd})
+Vddb VDDB 0 pwl(0 0 0.5n {vdd})
 
 * reference through a two-inverter kit driver
 Vrefs REFS 0 pulse(0 {vdd} 1n 20p 20p {tref/2-20p} {tref})
@@ -22,8 +23,8 @@ Xsd2 RSTSB RSTB VDDB 0 tap
 Xid1 RSTS INJB VDDB 0 tap
 Xid2 INJB INJ VDDB 0 tap
 
-* start pulse: ring held differential until 0.3 ns
-Vstarts STARTS 0 pulse({vdd} 0 0.3n 20p 20p 1 2)
+* start pulse: ring held differential until 1 ns
+Vstarts STARTS 0 pulse({vdd} 0 1n 20p 20p 1 2)
 Xtd1 STARTS STARTB VDDB 0 tap
 Xtd2 STARTB START VDDB 0 tap
 
@@ -65,8 +66,8 @@ set num_threads=1
 * pass 1: free-running ring, pump parked, to find where its own edge falls
 alter @vrsts[pulse] = [ 0 0 0.5n 20p 20p 1 2 ]
 alter vpen dc = 0
-tran 1p 14n 0 1p
-let full = v(vdd)[0]
+tran 3p 12n 0 3p
+let full = v(vdd)[length(v(vdd))-1]
 let half = full/2
 meas tran t_refg1 when v(xdut.refg)=$&half rise=1
 meas tran t_fbg2 when v(xdut.fbg)=$&half rise=2
@@ -84,56 +85,15 @@ set t_end_s = $&t_end
 alter vpen dc = $&full
 alter @vrefs[pulse] = [ 0 $&full $&first_edge 20p 20p 1.98n $&tref ]
 alter @vrsts[pulse] = [ 0 $&full $&rst_edge 20p 20p 1 2 ]
-tran 1p $&t_end 0 1p
-let full = v(vdd)[0]
+tran 3p $&t_end 0 3p
+let full = v(vdd)[length(v(vdd))-1]
 let half = full/2
 let tref = 4n
 let t_end = $t_end_s
-
-* phase error at the PFD inputs, cycle by cycle
-let k = 1
-let worst = 0
-echo "cycle t_ref_ns error_ps vctrl_v" > cycles.txt
-while k <= 40
-  meas tran t_rg when v(xdut.refg)=$&half rise=$&k
-  let window = t_rg - 2n
-  meas tran t_fb when v(xdut.fbg)=$&half rise=1 td=$&window
-  let err = (t_fb - t_rg)*1e12
-  meas tran v_at find v(vctrl) at=$&t_rg
-  echo "$&k $&t_rg $&err $&v_at" >> cycles.txt
-  if k > 32
-    if abs(err) > worst
-      let worst = abs(err)
-    end
-  end
-  if k = 2
-    let start_err = err
-  end
-  let k = k + 1
-end
-
-* SEL margins around the last injected edge
-let window = t_rg - 1n
-meas tran t_selr when v(xdut.sel)=$&half rise=1 td=$&window
-meas tran t_ringr when v(xdut.xdline.n4)=$&half rise=1 td=$&t_selr
-meas tran t_refr when v(ref)=$&half rise=1 td=$&window
-meas tran t_self when v(xdut.sel)=$&half fall=1 td=$&t_selr
-meas tran t_ringf when v(xdut.xdline.n4)=$&half fall=1 td=$&t_ringr
-let sel_rise = (min(t_ringr, t_refr) - t_selr)*1e12
-let sel_fall = (min(t_self - max(t_ringr, t_refr), t_ringf - t_self))*1e12
-
-* supply power over the last eight cycles
-let t_from = t_end - 8*tref
-meas tran i_avg avg i(vdd) from=$&t_from to=$&t_end
-let power = -i_avg*v(vdd)[0]*1e3
-
-wrdata lock_wave.txt v(vctrl) v(xdut.refg) v(xdut.fbg)
-
 echo "free_ring_ghz = $free_s"
-echo "start_error_ps = $&start_err"
-echo "lock_error_ps = $&worst"
-echo "sel_rise_margin_ps = $&sel_rise"
-echo "sel_fall_margin_ps = $&sel_fall"
-echo "power_mw = $&power"
+
+let ncycles = 40
 .endc
+
+.include "lock_measure.inc"
 .end

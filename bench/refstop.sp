@@ -2,13 +2,14 @@ Jurtick ring with the reference stopped in lock, stuck low and stuck high
 .include "../spice/mdll.sp"
 
 * preset band, control voltage and codes
-.param band5=0 band4=1 band3=0 band2=1 band1=0 band0=1
-.param vctrl0=0.40
+.param band5=0 band4=1 band3=1 band2=0 band1=0 band0=0
+.param vctrl0=0.33
 .param tref=4n
 
 * supplies: the loop alone on VDD, bench drivers on VDDB
-Vdd VDD 0 {vdd}
-Vddb VDDB 0 {vdd}
+* Both ramp up over 0.5 ns, because the whole loop's operating point does not converge.
+Vdd VDD 0 pwl(0 0 0.5n {vdd})
+Vddb VDDB 0 pwl(0 0 0.5n {vdd})
 
 * reference through a two-inverter kit driver, with a bench gate that stops it
 Vrefp REFP 0 pulse(0 {vdd} 1n 20p 20p {tref/2-20p} {tref})
@@ -25,8 +26,8 @@ Xsd2 RSTSB RSTB VDDB 0 tap
 Xid1 RSTS INJB VDDB 0 tap
 Xid2 INJB INJ VDDB 0 tap
 
-* start pulse: ring held differential until 0.3 ns
-Vstarts STARTS 0 pulse({vdd} 0 0.3n 20p 20p 1 2)
+* start pulse: ring held differential until 1 ns
+Vstarts STARTS 0 pulse({vdd} 0 1n 20p 20p 1 2)
 Xtd1 STARTS STARTB VDDB 0 tap
 Xtd2 STARTB START VDDB 0 tap
 
@@ -68,8 +69,8 @@ set num_threads=1
 * pass 1: free-running ring, pump parked, to find where its own edge falls
 alter @vrsts[pulse] = [ 0 0 0.5n 20p 20p 1 2 ]
 alter vpen dc = 0
-tran 1p 14n 0 1p
-let full = v(vdd)[0]
+tran 3p 12n 0 3p
+let full = v(vdd)[length(v(vdd))-1]
 let half = full/2
 meas tran t_refg1 when v(xdut.refg)=$&half rise=1
 meas tran t_fbg3 when v(xdut.fbg)=$&half rise=3
@@ -90,7 +91,7 @@ alter vpen dc = $&full
 alter @vrefp[pulse] = [ 0 $&full $&first_edge 20p 20p 1.98n 4n ]
 alter @vrsts[pulse] = [ 0 $&full $&rst_edge 20p 20p 1 2 ]
 alter @vrefen[pwl] = [ 0 1 $&t_stop 1 $&t_stop2 0 ]
-tran 1p $&t_end 0 1p
+tran 3p $&t_end 0 3p
 let half = $full_s/2
 let t_from = $t_from_s
 meas tran t_a when v(ckout)=$&half rise=1 td=$&t_from
@@ -100,7 +101,7 @@ set f_low_s = $&f_low
 
 * pass 3: lock, then the reference stuck high
 alter @vrefhi[pwl] = [ 0 0 $t_stop_s 0 $t_stop2_s $full_s ]
-tran 1p $t_end_s 0 1p
+tran 3p $t_end_s 0 3p
 let half = $full_s/2
 let t_from = $t_from_s
 meas tran t_a when v(ckout)=$&half rise=1 td=$&t_from

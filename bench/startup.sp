@@ -1,7 +1,7 @@
 Jurtick start from a 0 V supply ramp with the ring in common mode
 .include "../spice/mdll.sp"
 
-.param band5=0 band4=1 band3=0 band2=1 band1=0 band0=1
+.param band5=0 band4=1 band3=1 band2=0 band1=0 band0=0
 .param tref=4n
 
 * supply ramp from 0 V; every node starts at 0 V, so the ring starts in common mode
@@ -52,7 +52,7 @@ Xwinl WIN WINL VDDB 0 tap
 
 .control
 set num_threads=1
-tran 1p 30n 0 1p
+tran 3p 30n 0 3p
 let full = v(vdd)[length(v(vdd))-1]
 let half = full/2
 meas tran t_start when v(start)=$&half fall=1

@@ -24,18 +24,16 @@ INIT
     echo ".include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm"
     echo ".temp 25"
     echo ".param vdd=0.7 res_scale=1 cap_scale=1 wire_cap=0.15e-15"
-    for block in iref pfd pump lpf dline divider retime outbuf tap; do
+    for block in iref pfd pump lpf stage bank dbias mux dline divider retime outbuf tap; do
         if [[ $blocks == *" $block "* ]]; then
             echo ".include \"$root/bench/behav/$block.sp\""
-        else
-            for file in $(grep -o '^\.include "[a-z]*\.sp"' "$root/spice/$block.sp" | cut -d'"' -f2); do
-                echo ".include \"$root/spice/$file\""
-            done
+        elif [ -f "$root/bench/behav/$block.sp" ] || [[ $blocks != *" dline "* ]]; then
             sed -n '/^\.subckt/,/^\.ends/p' "$root/spice/$block.sp"
         fi
     done
     sed -n '/^\.subckt/,/^\.ends/p' "$root/spice/mdll.sp"
-    tail -n +2 "$deck" | grep -v '^\.include' | grep -vi '^\.end$'
+    tail -n +2 "$deck" | grep -v '^\.include "\.\./spice/' | grep -vi '^\.end$' |
+        sed "s#^\.include \"\([a-z_]*\.inc\)\"#.include \"$root/bench/\1\"#"
     for setting in ${PARAMS:-}; do echo ".param $setting"; done
     echo ".end"
 } > "$out/run.sp"
