@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Every local net of a leaf block carries one wire-load capacitor to VSS."""
+"""Every local net carries exactly one wire-load capacitor to VSS, checked on each top cell flattened."""
 import re
 import sys
 
@@ -7,7 +7,7 @@ SUPPLIES = {"vdd", "vss", "0", "gnd"}
 
 
 def subcircuits(text):
-    """{name: (ports, [element lines])} of each .subckt in a SPICE file."""
+    """{name: (ports, [element words])} of each .subckt in a SPICE text."""
     lines, found, current = [], {}, None
     for raw in text.splitlines():
         line = re.split(r"\s\$\s|\s;", raw)[0].rstrip()
@@ -46,42 +46,68 @@ def nodes_of(words):
     raise ValueError(f"element {words[0]} of a kind this check does not read")
 
 
-def missing(text):
-    """[(subcircuit, net)] for every local net without exactly one {wire_cap} capacitor to VSS."""
-    problems = []
-    for name, (ports, elements) in subcircuits(text).items():
-        if not any(words[0][0].lower() in "nm" for words in elements):
-            continue
-        local, loads = set(), {}
-        for words in elements:
-            local.update(n for n in nodes_of(words) if n.lower() not in SUPPLIES)
-            if words[0][0].lower() == "c" and len(words) >= 4 and words[3].replace(" ", "") == "{wire_cap}":
-                if words[2].lower() != "vss":
-                    problems.append((name, f"{words[1]} (wire load not to VSS)"))
-                loads[words[1]] = loads.get(words[1], 0) + 1
-        for net in sorted(local - set(ports)):
-            if loads.get(net, 0) != 1:
-                problems.append((name, net if loads.get(net, 0) == 0 else f"{net} (loaded {loads[net]} times)"))
-    return problems
+def flat_loads(circuits, top):
+    """{net: number of wire loads} over the top cell flattened, nets named by instance path."""
+    if top not in circuits:
+        raise ValueError(f"no .subckt {top}")
+    loads = {}
+
+    def walk(name, mapping, path, depth):
+        if depth > 20:
+            raise ValueError(f"{name} holds itself")
+        for words in circuits[name][1]:
+            named = [mapping.get(node, path + node) for node in nodes_of(words)]
+            for net in named:
+                if net.rsplit(".", 1)[-1].lower() not in SUPPLIES:
+                    loads.setdefault(net, 0)
+            kind = words[0][0].lower()
+            if kind == "c" and words[3:4] == ["{wire_cap}"]:
+                if named[1].rsplit(".", 1)[-1].lower() != "vss":
+                    raise ValueError(f"the wire load {words[0]} in {name} does not go to VSS")
+                loads[named[0]] += 1
+            elif kind == "x":
+                child = words[-1]
+                if child not in circuits:
+                    raise ValueError(f"{name} uses {child}, which no file given defines")
+                ports = circuits[child][0]
+                if len(ports) != len(named):
+                    raise ValueError(f"{words[0]} in {name} has {len(named)} nodes for the {len(ports)} ports of {child}")
+                walk(child, dict(zip(ports, named)), f"{path}{words[0]}.", depth + 1)
+
+    walk(top, {port: port for port in circuits[top][0]}, "", 0)
+    return loads
+
+
+def problems(circuits, top):
+    """The nets of the flattened top cell, its own ports aside, without exactly one wire load."""
+    ports = set(circuits[top][0])
+    return [f"no wire load on {net}" if count == 0 else f"{count} wire loads on {net}"
+            for net, count in sorted(flat_loads(circuits, top).items()) if net not in ports and count != 1]
+
+
+def tops(circuits):
+    """Cells that no other cell instantiates: the blocks, and the whole loop where its parent is given."""
+    used = {words[-1] for _, elements in circuits.values() for words in elements if words[0][0].lower() == "x"}
+    return [name for name in circuits if name not in used]
 
 
 def main(paths):
     if not paths:
         print("usage: wireload.py FILE.sp ...", file=sys.stderr)
         return 2
-    bad = 0
-    for path in paths:
-        try:
+    circuits = {}
+    try:
+        for path in paths:
             with open(path) as handle:
-                problems = missing(handle.read())
-        except (OSError, ValueError) as error:
-            print(f"{path}: {error}", file=sys.stderr)
-            return 2
-        for block, net in problems:
-            print(f"{path}: {block}: no wire load on {net}")
-            bad += 1
-    print(f"wire loads: {len(paths)} files, {bad} nets without their load")
-    return 1 if bad else 0
+                circuits.update(subcircuits(handle.read()))
+        found = [(top, problem) for top in tops(circuits) for problem in problems(circuits, top)]
+    except (OSError, ValueError) as error:
+        print(f"wireload: {error}", file=sys.stderr)
+        return 2
+    for top, problem in found:
+        print(f"{top}: {problem}")
+    print(f"wire loads: {len(circuits)} cells in {len(paths)} files, {len(found)} nets without exactly one load")
+    return 1 if found else 0
 
 
 if __name__ == "__main__":

@@ -70,8 +70,6 @@ Ndn2 DIVCK X1B VSS VSS nmos_rvt l=20n nfin=4
 * wire loads
 Cw1 CKB VSS {wire_cap}
 Cw2 CKI VSS {wire_cap}
-Cw3 A VSS {wire_cap}
-Cw4 B VSS {wire_cap}
 Cw5 BN VSS {wire_cap}
 Cw6 AB VSS {wire_cap}
 Cw7 CKC VSS {wire_cap}
@@ -82,16 +80,12 @@ Cw11 F1 VSS {wire_cap}
 Cw12 F2 VSS {wire_cap}
 Cw13 F3 VSS {wire_cap}
 Cw14 F4 VSS {wire_cap}
-Cw15 X1 VSS {wire_cap}
-Cw16 X2 VSS {wire_cap}
-Cw17 X3 VSS {wire_cap}
 Cw18 X2B VSS {wire_cap}
 Cw19 EB VSS {wire_cap}
 Cw20 E1 VSS {wire_cap}
 Cw21 T1 VSS {wire_cap}
 Cw22 T2 VSS {wire_cap}
 Cw23 DT VSS {wire_cap}
-Cw24 TC VSS {wire_cap}
 Cw25 X1B VSS {wire_cap}
 Cw26 DIVCK VSS {wire_cap}
 .ends
