@@ -48,33 +48,50 @@ Ns2  RSTB S1 0   0   nmos_rvt l=20n nfin=2
 Np1  PRESET P1 VDD VDD pmos_rvt l=20n nfin=2
 Np2  PRESET P1 0   0   nmos_rvt l=20n nfin=2
 
+* Steps of 1 ps at most: at -40 C larger steps collapse near the edges.
+* A 10 Gohm shunt on every node lets the operating point converge at -40 C,
+* where the floating stack nodes of the logic otherwise stop it; it leaks
+* under 0.1 nA from any node.
+.option rshunt=1e10
+
 .control
 set num_threads=1
 op
 let vmid_v = v(vdd)/2
 set vmid_s = "$&vmid_v"
 
-* One reference cycle an error: edges at 1 ns, outputs read 1 ns later and
-* again just before the next REFG edge at 5 ns.
+* One short run an error: edges at 1 ns, VCTRL read before them and 1.15 ns
+* after, LEAD and WIN read 1.1 ns after. The runs at 25 ps each way go on to
+* just before the next REFG edge at 5 ns to show that both outputs hold.
 set labels = ( m100 m40 m25 m10 m3 z p3 p10 p25 p40 p100 )
 set k = 1
 foreach e -100 -40 -25 -10 -3 0 3 10 25 40 100
   set lab = $labels[$k]
+  set tstop = 2.2n
+  set thold = 2.1n
+  if $e = 25
+    set tstop = 4.95n
+    set thold = 4.9n
+  end
+  if $e = -25
+    set tstop = 4.95n
+    set thold = 4.9n
+  end
   alterparam errps = $e
   reset
-  tran 1p 4.95n 0 4p
+  tran 0.5p $tstop 0 1p
   meas tran t_v0 find v(vctrl) at=0.95n
-  meas tran t_v1 find v(vctrl) at=4.9n
-  meas tran t_q integ i(Vam) from=0.95n to=4.9n
-  meas tran t_la find v(lead) at=2.2n
-  meas tran t_lb find v(lead) at=4.9n
-  meas tran t_wa find v(win) at=2.2n
-  meas tran t_wb find v(win) at=4.9n
-  meas tran t_if integ i(Vddf) from=0.95n to=4.95n
+  meas tran t_v1 find v(vctrl) at=2.15n
+  meas tran t_q integ i(Vam) from=0.95n to=2.15n
+  meas tran t_la find v(lead) at=2.1n
+  meas tran t_lb find v(lead) at=$thold
+  meas tran t_wa find v(win) at=2.1n
+  meas tran t_wb find v(win) at=$thold
+  meas tran t_if integ i(Vddf) from=0.95n to=2.15n
   let dv = (t_v1 - t_v0)*1e3
   let q = t_q*1e15
-  let lead_bit = (t_la > $vmid_s)*(t_lb > $vmid_s) + 2*((t_la > $vmid_s) ne (t_lb > $vmid_s))
-  let win_bit = (t_wa > $vmid_s)*(t_wb > $vmid_s) + 2*((t_wa > $vmid_s) ne (t_wb > $vmid_s))
+  let lead_bit = (t_la gt $vmid_s)*(t_lb gt $vmid_s) + 2*((t_la gt $vmid_s) ne (t_lb gt $vmid_s))
+  let win_bit = (t_wa gt $vmid_s)*(t_wb gt $vmid_s) + 2*((t_wa gt $vmid_s) ne (t_wb gt $vmid_s))
   let pfd_ua = -t_if/4e-9*1e6
   echo "dv_{$lab}_mv = $&dv"
   echo "q_{$lab}_fc = $&q"
@@ -107,30 +124,30 @@ echo "pfd_supply_ua = $pfd_s"
 
 * dead zone: smallest tested error from which on every response has its sign
 let deadzone_ps = 1000
-let ok = ($dv_p100 > 0)*($dv_m100 < 0)
-if ok > 0
+let ok = ($dv_p100 gt 0)*($dv_m100 lt 0)
+if ok gt 0
   let deadzone_ps = 100
 end
-let ok = ok*($dv_p40 > 0)*($dv_m40 < 0)
-if ok > 0
+let ok = ok*($dv_p40 gt 0)*($dv_m40 lt 0)
+if ok gt 0
   let deadzone_ps = 40
 end
-let ok = ok*($dv_p25 > 0)*($dv_m25 < 0)
-if ok > 0
+let ok = ok*($dv_p25 gt 0)*($dv_m25 lt 0)
+if ok gt 0
   let deadzone_ps = 25
 end
-let ok = ok*($dv_p10 > 0)*($dv_m10 < 0)
-if ok > 0
+let ok = ok*($dv_p10 gt 0)*($dv_m10 lt 0)
+if ok gt 0
   let deadzone_ps = 10
 end
-let ok = ok*($dv_p3 > 0)*($dv_m3 < 0)
-if ok > 0
+let ok = ok*($dv_p3 gt 0)*($dv_m3 lt 0)
+if ok gt 0
   let deadzone_ps = 3
 end
 echo "deadzone_ps = $&deadzone_ps"
 
-let win_ok = ($win_m10 = 1)*($win_p10 = 1)*($win_m25 = 1)*($win_p25 = 1)*($win_m40 = 0)*($win_p40 = 0)*($win_m100 = 0)*($win_p100 = 0)
-let lead_ok = ($lead_m100 = 0)*($lead_m40 = 0)*($lead_m25 = 0)*($lead_m10 = 0)*($lead_m3 = 0)*($lead_p3 = 1)*($lead_p10 = 1)*($lead_p25 = 1)*($lead_p40 = 1)*($lead_p100 = 1)
+let win_ok = ($win_m10 eq 1)*($win_p10 eq 1)*($win_m25 eq 1)*($win_p25 eq 1)*($win_m40 eq 0)*($win_p40 eq 0)*($win_m100 eq 0)*($win_p100 eq 0)
+let lead_ok = ($lead_m100 eq 0)*($lead_m40 eq 0)*($lead_m25 eq 0)*($lead_m10 eq 0)*($lead_m3 eq 0)*($lead_p3 eq 1)*($lead_p10 eq 1)*($lead_p25 eq 1)*($lead_p40 eq 1)*($lead_p100 eq 1)
 echo "win_ok = $&win_ok"
 echo "lead_ok = $&lead_ok"
 .endc

@@ -63,6 +63,11 @@ Ns2  RSTB S1 0   0   nmos_rvt l=20n nfin=2
 Np1  PRESET P1 VDD VDD pmos_rvt l=20n nfin=2
 Np2  PRESET P1 0   0   nmos_rvt l=20n nfin=2
 
+* A 10 Gohm shunt on every node lets the operating point converge at -40 C,
+* where the floating stack nodes of the logic otherwise stop it; it leaks
+* under 0.1 nA from any node.
+.option rshunt=1e10
+
 .control
 set num_threads=1
 
@@ -151,7 +156,7 @@ echo "trim_high_pct = $&trim_high_pct"
 foreach e 50 -50
   alterparam errps = $e
   reset
-  tran 1p 3n 0 4p
+  tran 1p 3n 0 2p
   meas tran t_q integ i(Vam) from=0.95n to=3n
   meas tran t_upw trig v(up2) val=$vmid_s rise=1 targ v(up2) val=$vmid_s fall=1
   meas tran t_dnw trig v(dn2) val=$vmid_s rise=1 targ v(dn2) val=$vmid_s fall=1

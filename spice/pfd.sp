@@ -48,22 +48,27 @@ XlB   DQ    LAA   LAB   VDD VSS pfd_nand2
 XlC   LAA   PB    RSTB  P     VDD VSS pfd_nand3
 XlD   LAB   P     PB    VDD VSS pfd_nand2
 
-* window edges, each clock about 30 ps late
-* The delay is mostly R times a gate capacitance, because only the resistor
-* spreads over corners and inverter delay spreads twice as much.
+* window edges, each clock about 30 ps late against a matched copy
+* The delay is R times a gate capacitance, because only the resistor spreads
+* over corners and inverter delay spreads twice as much. The undelayed copies
+* pass the same two inverters, so the window holds only the RC part.
 XwR1  RCK   RW1   VDD VSS pfd_inv
-Rw1   RW1   RW2   {40k*res_scale}
+Rw1   RW1   RW2   {35k*res_scale}
 Nwc1  VSS   RW2   VSS  VSS nmos_rvt l=40n nfin=8   $ gate capacitance, no corner spread
 XwR2  RW2   RDL   VDD VSS pfd_inv
+XwR3  RCK   RU1   VDD VSS pfd_inv
+XwR4  RU1   RUN   VDD VSS pfd_inv
 XwF1  FCK   FW1   VDD VSS pfd_inv
-Rw2   FW1   FW2   {40k*res_scale}
+Rw2   FW1   FW2   {35k*res_scale}
 Nwc2  VSS   FW2   VSS  VSS nmos_rvt l=40n nfin=8
 XwF2  FW2   FDL   VDD VSS pfd_inv
+XwF3  FCK   FU1   VDD VSS pfd_inv
+XwF4  FU1   FUN   VDD VSS pfd_inv
 
 * window arbiters, low output wins
-XaA1  RCK   AB1   AA1   VDD VSS pfd_nand2
+XaA1  RUN   AB1   AA1   VDD VSS pfd_nand2
 XaB1  FDL   AA1   AB1   VDD VSS pfd_nand2
-XaA2  FCK   AB2   AA2   VDD VSS pfd_nand2
+XaA2  FUN   AB2   AA2   VDD VSS pfd_nand2
 XaB2  RDL   AA2   AB2   VDD VSS pfd_nand2
 XaW   AA1   AA2   WP    VDD VSS pfd_nor2
 
@@ -126,6 +131,10 @@ Cw24 STBB VSS {wire_cap}
 Cw25 P    VSS {wire_cap}
 Cw54 LAA  VSS {wire_cap}
 Cw55 LAB  VSS {wire_cap}
+Cw56 RU1  VSS {wire_cap}
+Cw57 RUN  VSS {wire_cap}
+Cw58 FU1  VSS {wire_cap}
+Cw59 FUN  VSS {wire_cap}
 Cw26 PB   VSS {wire_cap}
 Cw27 RW1  VSS {wire_cap}
 Cw28 RW2  VSS {wire_cap}

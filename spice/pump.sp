@@ -64,7 +64,7 @@ Nsa    DA    GA    IREP  VSS nmos_rvt l=20n nfin=4 $ drain-side switch: its drop
 Nsb    DB    GB    IREP  VSS nmos_rvt l=20n nfin=4
 Nsc    DC    GC    IREP  VSS nmos_rvt l=20n nfin=4
 Npark1 IREP  EN    VDD   VDD pmos_rvt l=20n nfin=4 $ carries IREP and both floors while parked
-Cbp    IREP  VDD  {200f*cap_scale}                  $ reservoir, 150 times the switched gate
+Cbp    IREP  VDD  {200f*cap_scale}                  $ reservoir, over 100 times the switched gate
 
 * P sources, gate switched
 Nup1   VCTRL VX    VDD   VDD pmos_rvt l=40n nfin=2 $ ten instances for matching
@@ -230,7 +230,4 @@ Cw40 XD  VSS {wire_cap}
 Cw31 VBN VSS {wire_cap}
 Cw32 VY  VSS {wire_cap}
 Cw33 VCTRL VSS {wire_cap}
-Cw34 IREP VSS {wire_cap}
-Cw35 IBN VSS {wire_cap}
-Cw36 IBP VSS {wire_cap}
 .ends
