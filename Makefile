@@ -21,7 +21,7 @@ test: $(PY)
 # closed loop at one corner, with its lock transient plot
 loop: $(PY)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PY) bench/plot_lock.py build/signoff/jurtick.sim.loop/spec/loop/$(CORNER) doc/img/lock_$(CORNER).png
+	$(PY) bench/plot_lock.py build/signoff/jurtick.sim.loop/spec/loop/$(CORNER) doc/img/lock_$(CORNER).png "loop bench, $(CORNER), schematic"
 
 # tuning curves of every band
 dline: $(PY)

@@ -3,7 +3,7 @@ Jurtick closed loop at N = 16: lock from a preset phase error, SEL margins and p
 
 * preset band, control voltage and codes
 .param band5=0 band4=1 band3=1 band2=0 band1=0 band0=0
-.param vctrl0=0.33
+.param vctrl0=0.362
 .param tref=4n ncycles=40
 
 * supplies: the loop alone on VDD, bench drivers on VDDB

@@ -3,7 +3,7 @@ Jurtick ring with the reference stopped in lock, stuck low and stuck high
 
 * preset band, control voltage and codes
 .param band5=0 band4=1 band3=1 band2=0 band1=0 band0=0
-.param vctrl0=0.33
+.param vctrl0=0.362
 .param tref=4n
 
 * supplies: the loop alone on VDD, bench drivers on VDDB

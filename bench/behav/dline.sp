@@ -31,20 +31,28 @@ Cfg FBG VSS 5f
 * stages
 Bp1 VSS P1 I = i0*V(DRIVE)*tanh(((1 - lg(V(MP)))*vdd - V(P1))/0.05)
 Cp1 P1 VSS {cs}
+Rlp1 P1 VSS 1meg
 Bn1 VSS N1 I = i0*V(DRIVE)*tanh(((1 - lg(V(MN)))*vdd - V(N1))/0.05)
 Cn1 N1 VSS {cs}
+Rln1 N1 VSS 1meg
 Bp2 VSS P2 I = i0*V(DRIVE)*tanh(((1 - lg(V(P1)))*vdd - V(P2))/0.05)
 Cp2 P2 VSS {cs}
+Rlp2 P2 VSS 1meg
 Bn2 VSS N2 I = i0*V(DRIVE)*tanh(((1 - lg(V(N1)))*vdd - V(N2))/0.05)
 Cn2 N2 VSS {cs}
+Rln2 N2 VSS 1meg
 Bp3 VSS P3 I = i0*V(DRIVE)*tanh(((1 - lg(V(P2)))*vdd - V(P3))/0.05)
 Cp3 P3 VSS {cs}
+Rlp3 P3 VSS 1meg
 Bn3 VSS N3 I = i0*V(DRIVE)*tanh(((1 - lg(V(N2)))*vdd - V(N3))/0.05)
 Cn3 N3 VSS {cs}
+Rln3 N3 VSS 1meg
 Bp4 VSS P4 I = i0*V(DRIVE)*tanh(((1 - lg(V(P3)))*vdd - V(P4))/0.05)
 Cp4 P4 VSS {cs}
+Rlp4 P4 VSS 1meg
 Bn4 VSS N4 I = i0*V(DRIVE)*tanh(((1 - lg(V(N3)))*vdd - V(N4))/0.05)
 Cn4 N4 VSS {cs}
+Rln4 N4 VSS 1meg
 
 * taps, polarity kept
 Bq1p Q1P VSS V = vdd*(1 - lg(V(N1)))
