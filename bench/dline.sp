@@ -9,8 +9,11 @@ dline band edges at both ends of the control range
 * supply
 Vdd VDD 0 {vdd}
 
-* control voltage and band code
-Vctrl VCTRL 0 0.15
+* control voltage, stepped from the bottom to the top of its range
+.param vctrl_step=1n
+Vctrl VCTRL 0 pwl(0 0.15 {vctrl_step} 0.15 {vctrl_step+10p} {vdd-0.15})
+
+* band code
 Vb5 B5 0 0
 Vb4 B4 0 0
 Vb3 B3 0 0
@@ -22,13 +25,15 @@ Vb0 B0 0 0
 Vinj INJ 0 0
 Vsel SEL 0 0
 
-* reference held low, start pulse at power-up
+* reference held low, start pulse at power-up, wire loads on the bench nets
 Vref REFS 0 {vdd}
 Nrefp REF REFS VDD VDD pmos_rvt l=20n nfin=2
 Nrefn REF REFS 0 0 nmos_rvt l=20n nfin=2
+Cwref REF 0 {wire_cap}
 Vstart STARTS 0 pulse(0 {vdd} 30p 5p 5p 1 2)
 Nstp START STARTS VDD VDD pmos_rvt l=20n nfin=2
 Nstn START STARTS 0 0 nmos_rvt l=20n nfin=2
+Cwstart START 0 {wire_cap}
 
 * pump bias branch at IREP
 Virep IREP IREPD 0
@@ -53,77 +58,85 @@ XL8 Q4N L8 VDD 0 tap
 XL9 REFG L9 VDD 0 tap
 XL10 FBG L10 VDD 0 tap
 
-.options klu
+* The operating point needs gmin stepping, so the plain Newton pass is
+* skipped. Held nets such as REF sit microvolts from a rail, where the
+* default 1 uV voltage tolerance stalls the run at the START edge.
+.options noopiter gminfactor=100 vntol=10u rshunt=1e10
 
 .control
 set num_threads=1
 
-* supply and IREP at the bottom, middle and top of the control range
-op
-let vd = v(vdd)
-let irep = -i(virep)*1e6
-set vd_text = "$&vd"
-set irep_low = "$&irep"
-let vmid = $vd_text/2
-alter vctrl $&vmid
-op
-let irep = -i(virep)*1e6
-set irep_mid = "$&irep"
-let vhigh = $vd_text - 0.15
-alter vctrl $&vhigh
-op
-let irep = -i(virep)*1e6
-set irep_high = "$&irep"
-destroy all
-echo "irep_low_ua = $irep_low"
-echo "irep_mid_ua = $irep_mid"
-echo "irep_high_ua = $irep_high"
-
-* every band at both ends
-* Vectors that must outlive a run live in the const plot, and each run's
-* figures leave its plot as text. A run lasts 3.3 periods of the band
-* before, in steps of a fortieth of that period. The second ring period
-* after START falls is measured, which is settled within 0.2%.
-setplot const
-let vd = $vd_text
+* IREP at the bottom, middle and top of the control range
+let vd = @vdd[dc]
 let half = vd/2
 let vlow = 0.15
 let vhigh = vd - 0.15
-let period = 200p
+let vspan = (vhigh - vlow)/2
+dc vctrl $&vlow $&vhigh $&vspan
+let irep_low = -i(virep)[0]*1e6
+let irep_mid = -i(virep)[1]*1e6
+let irep_high = -i(virep)[2]*1e6
+echo "irep_low_ua = $&irep_low"
+echo "irep_mid_ua = $&irep_mid"
+echo "irep_high_ua = $&irep_high"
+destroy all
+
+* every band at both ends
+* One run a band: the second ring period after START falls is measured at
+* the bottom of the control range, then VCTRL steps to the top and a
+* period is measured from 1.2 periods after the step, by when the bias
+* has settled. Run length and step size follow the period of the
+* band before, and the band frequency falls with the code, so the guess
+* always leaves room. The first band starts from a long guess in fine
+* steps. Steps stay at 3 ps or less, because longer ones stall the kit
+* models at the START edge and on held nets such as REF. Vectors that must
+* outlive a run live in the const plot, and each run's figures leave its
+* plot as text.
+setplot const
+let period = 250p
+let fine_period = 100p
 let code = 0
 echo "vctrl_v $&vlow $&vhigh" > bands.txt
 echo "code f_low_ghz f_high_ghz" >> bands.txt
 save v(q1p)
 while code < 64
+  let step_time = 40p + 3.0*period
+  let settle_time = step_time + 1.2*period
+  let tstop = settle_time + 1.9*period
+  let tmax = fine_period/40
+  if tmax > 3p
+    let tmax = 3p
+  end
+  alterparam vctrl_step = $&step_time
+  reset
+
   let rest = code
   foreach bit vb0 vb1 vb2 vb3 vb4 vb5
     let level = vd*(rest - 2*floor(rest/2))
     alter $bit $&level
     let rest = floor(rest/2)
   end
-  let tstop = 40p + 3.3*period
-  let tmax = period/40
 
-  alter vctrl $&vlow
   tran $&tmax $&tstop 0 $&tmax
-  meas tran t_first when v(q1p)=$&half rise=2
-  meas tran t_last when v(q1p)=$&half rise=3
-  let run_period = t_last - t_first
-  let run_ghz = 1e-9/run_period
+  meas tran t_low1 when v(q1p)=$&half rise=2
+  meas tran t_low2 when v(q1p)=$&half rise=3
+  meas tran t_high1 when v(q1p)=$&half rise=1 td=$&settle_time
+  meas tran t_high2 when v(q1p)=$&half rise=2 td=$&settle_time
+  let run_period = t_low2 - t_low1
+  let low_ghz = 1e-9/run_period
+  let high_ghz = 1e-9/(t_high2 - t_high1)
   set period_text = "$&run_period"
-  set low_text = "$&run_ghz"
-  destroy all
-
-  alter vctrl $&vhigh
-  tran $&tmax $&tstop 0 $&tmax
-  meas tran t_first when v(q1p)=$&half rise=2
-  meas tran t_last when v(q1p)=$&half rise=3
-  let run_ghz = 1e-9/(t_last - t_first)
-  set high_text = "$&run_ghz"
+  set low_text = "$&low_ghz"
+  set high_text = "$&high_ghz"
+  if t_low2 > step_time
+    echo "error: band $&code ran past the control step, longer runs needed"
+    set low_text = "nan"
+  end
   destroy all
 
   echo "$&code $low_text $high_text" >> bands.txt
   let period = $period_text
+  let fine_period = period
   let code = code + 1
 end
 .endc

@@ -2,12 +2,12 @@
 .subckt bank P N B5 B4 B3 B2 B1 B0 VDD VSS
 
 * P side
-Cp0 P XP0 {0.1f*cap_scale}
-Cp1 P XP1 {0.2f*cap_scale}
-Cp2 P XP2 {0.4f*cap_scale}
-Cp3 P XP3 {0.8f*cap_scale}
-Cp4 P XP4 {1.6f*cap_scale}
-Cp5 P XP5 {3.2f*cap_scale}
+Cp0 P XP0 {0.17f*cap_scale}
+Cp1 P XP1 {0.34f*cap_scale}
+Cp2 P XP2 {0.68f*cap_scale}
+Cp3 P XP3 {1.36f*cap_scale}
+Cp4 P XP4 {2.72f*cap_scale}
+Cp5 P XP5 {5.44f*cap_scale}
 Nsp0 XP0 B0 VSS VSS nmos_rvt l=20n nfin=1   $ one fin is the least, so the small bits are over-sized
 Nsp1 XP1 B1 VSS VSS nmos_rvt l=20n nfin=1
 Nsp2 XP2 B2 VSS VSS nmos_rvt l=20n nfin=1
@@ -16,12 +16,12 @@ Nsp4 XP4 B4 VSS VSS nmos_rvt l=20n nfin=4
 Nsp5 XP5 B5 VSS VSS nmos_rvt l=20n nfin=8
 
 * N side
-Cn0 N XN0 {0.1f*cap_scale}
-Cn1 N XN1 {0.2f*cap_scale}
-Cn2 N XN2 {0.4f*cap_scale}
-Cn3 N XN3 {0.8f*cap_scale}
-Cn4 N XN4 {1.6f*cap_scale}
-Cn5 N XN5 {3.2f*cap_scale}
+Cn0 N XN0 {0.17f*cap_scale}
+Cn1 N XN1 {0.34f*cap_scale}
+Cn2 N XN2 {0.68f*cap_scale}
+Cn3 N XN3 {1.36f*cap_scale}
+Cn4 N XN4 {2.72f*cap_scale}
+Cn5 N XN5 {5.44f*cap_scale}
 Nsn0 XN0 B0 VSS VSS nmos_rvt l=20n nfin=1
 Nsn1 XN1 B1 VSS VSS nmos_rvt l=20n nfin=1
 Nsn2 XN2 B2 VSS VSS nmos_rvt l=20n nfin=1

@@ -7,8 +7,8 @@ Nvi2 VBP VCTRL SD VSS nmos_slvt l=40n nfin=1
 Nvi3 VBP VCTRL SD VSS nmos_slvt l=40n nfin=1
 Nvi4 VBP VCTRL SD VSS nmos_slvt l=40n nfin=1
 Nvi5 VBP VCTRL SD VSS nmos_slvt l=40n nfin=1
-Rs SD VSS {10k*res_scale}    $ degeneration for a near-linear current
-Rf VBP VSS {35k*res_scale}   $ floor current of about 10 uA at the bottom of the range
+Rs SD VSS {7k*res_scale}    $ degeneration for a near-linear current
+Rf VBP VSS {60k*res_scale}   $ floor current of about 6 uA at the bottom of the range
 
 * PMOS bias
 Ndp1 VBP VBP VDD VDD pmos_rvt l=40n nfin=2

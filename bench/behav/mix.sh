@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Closed loop at tt with the named blocks behavioural and every other block on transistors.
+# Closed loop at one corner (CORNER=tt, ss or ff) with the named blocks behavioural and every other block on transistors.
 # Usage: bench/behav/mix.sh [DECK] -- BLOCK...   (DECK defaults to bench/loop.sp; "all" swaps every block)
 # Runs outside sign-off, in build/mix/<tag>, so a half-swapped loop never reaches a figure of record.
 set -euo pipefail
@@ -9,7 +9,7 @@ if [ "${1:-}" != "--" ] && [ -n "${1:-}" ]; then deck=$root/$1; shift; fi
 [ "${1:-}" = "--" ] && shift
 blocks=" $* "
 [ "$blocks" = " all " ] && blocks=" iref pfd pump lpf dline divider retime outbuf tap "
-tag=$(basename "$deck" .sp)-$(echo $* | tr ' ' '_')
+tag=$(basename "$deck" .sp)-${CORNER:-tt}-${TAG:-}$(echo $* | tr ' ' '_')
 out=$root/build/mix/${tag:-none}
 mkdir -p "$out"
 
@@ -21,9 +21,15 @@ INIT
 
 {
     echo "* $(head -1 "$deck") with behavioural:$blocks"
-    echo ".include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm"
-    echo ".temp 25"
-    echo ".param vdd=0.7 res_scale=1 cap_scale=1 wire_cap=0.15e-15"
+    case ${CORNER:-tt} in
+        tt) echo ".include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm"; echo ".temp 25"
+            echo ".param vdd=0.7 res_scale=1 cap_scale=1 wire_cap=0.15e-15" ;;
+        ss) echo ".include $PDK_ROOT/asap7/models/ngspice/7nm_SS.pm"; echo ".temp 125"
+            echo ".param vdd=0.665 res_scale=1.2 cap_scale=1.2 wire_cap=0.15e-15" ;;
+        ff) echo ".include $PDK_ROOT/asap7/models/ngspice/7nm_FF.pm"; echo ".temp -40"
+            echo ".param vdd=0.735 res_scale=0.8 cap_scale=0.8 wire_cap=0.15e-15" ;;
+        *) echo "unknown corner ${CORNER}" >&2; exit 2 ;;
+    esac
     for block in iref pfd pump lpf stage bank dbias mux dline divider retime outbuf tap; do
         if [[ $blocks == *" $block "* ]]; then
             echo ".include \"$root/bench/behav/$block.sp\""

@@ -1,0 +1,142 @@
+injection mux leg skew that the loop cannot see
+.include "../spice/tap.sp"
+.include "../spice/stage.sp"
+.include "../spice/bank.sp"
+.include "../spice/dbias.sp"
+.include "../spice/mux.sp"
+.include "../spice/dline.sp"
+
+* injection and window timing, set from the free-running ring
+.param inj_level=0 sel_start=2n sel_width=100p ref_rise=2n
+
+* supply
+Vdd VDD 0 {vdd}
+
+* control voltage at mid-range, band nearest 4 GHz at tt (code 23)
+Vctrl VCTRL 0 {vdd/2}
+Vb5 B5 0 0
+Vb4 B4 0 {vdd}
+Vb3 B3 0 0
+Vb2 B2 0 {vdd}
+Vb1 B1 0 {vdd}
+Vb0 B0 0 {vdd}
+
+* injection enable
+Vinj INJ 0 {inj_level}
+
+* SEL window and reference edge through kit inverters, wire loads on
+* the bench nets too
+Vsel SELS 0 pulse({vdd} 0 {sel_start} 5p 5p {sel_width} 1)
+Nselp SEL SELS VDD VDD pmos_rvt l=20n nfin=2
+Nseln SEL SELS 0 0 nmos_rvt l=20n nfin=2
+Cwsel SEL 0 {wire_cap}
+Vref REFS 0 pulse({vdd} 0 {ref_rise} 5p 5p 1 2)
+Nrefp REF REFS VDD VDD pmos_rvt l=20n nfin=2
+Nrefn REF REFS 0 0 nmos_rvt l=20n nfin=2
+Cwref REF 0 {wire_cap}
+
+* start pulse at power-up
+Vstart STARTS 0 pulse(0 {vdd} 30p 5p 5p 1 2)
+Nstp START STARTS VDD VDD pmos_rvt l=20n nfin=2
+Nstn START STARTS 0 0 nmos_rvt l=20n nfin=2
+Cwstart START 0 {wire_cap}
+
+* pump bias branch at IREP
+Nirep1 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
+Nirep2 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
+Nirep3 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
+Nirep4 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
+Nirep5 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
+
+* device under test
+XD REF SEL INJ START VCTRL B5 B4 B3 B2 B1 B0 IREP REFG FBG Q1P Q1N Q2P Q2N Q3P Q3N Q4P Q4N VDD 0 dline
+
+* next-stage loads
+XL1 Q1P L1 VDD 0 tap
+XL2 Q1N L2 VDD 0 tap
+XL3 Q2P L3 VDD 0 tap
+XL4 Q2N L4 VDD 0 tap
+XL5 Q3P L5 VDD 0 tap
+XL6 Q3N L6 VDD 0 tap
+XL7 Q4P L7 VDD 0 tap
+XL8 Q4N L8 VDD 0 tap
+XL9 REFG L9 VDD 0 tap
+XL10 FBG L10 VDD 0 tap
+
+* The operating point needs gmin stepping, so the plain Newton pass is
+* skipped. Held nets such as REF sit microvolts from a rail, where the
+* default 1 uV voltage tolerance stalls the run at the START edge.
+.options noopiter gminfactor=100 vntol=10u rshunt=1e10
+
+.control
+set num_threads=1
+save v(xd.n4) v(xd.mp) v(xd.mn) v(xd.p4) v(ref) v(refg) v(fbg) v(sel) v(vdd)
+
+* free-running ring: period and the fourth RINGP rising edge
+tran 1p 2n 0 1p
+let half = v(vdd)[0]/2
+meas tran t_edge3 when v(xd.n4)=$&half rise=3
+meas tran t_edge4 when v(xd.n4)=$&half rise=4
+let period = t_edge4 - t_edge3
+let sel_start = t_edge4 - period/4 - 5p
+let sel_width = period/2
+let ref_rise = t_edge4 - 5p
+let ring_ghz = 1e-9/period
+set sel_start_text = "$&sel_start"
+set sel_width_text = "$&sel_width"
+set ref_rise_text = "$&ref_rise"
+let level = 2*half
+set half_text = "$&half"
+set vdd_text = "$&level"
+echo "ring_ghz = $&ring_ghz"
+
+* injection off: ring leg and its replica on the edge inside SEL, and the
+* lag of the reference driver, taken out of the reference edge below
+alterparam sel_start = $sel_start_text
+alterparam sel_width = $sel_width_text
+alterparam ref_rise = $ref_rise_text
+alterparam inj_level = 0
+reset
+tran 1p 2n 0 1p
+meas tran t_ring when v(xd.n4)=$half_text rise=4
+meas tran t_inp when v(xd.mp)=$half_text rise=5
+meas tran t_fbg when v(fbg)=$half_text rise=1
+meas tran t_p4 when v(xd.p4)=$half_text rise=5
+meas tran t_inn when v(xd.mn)=$half_text fall=5
+let ring_inn_lag = t_inn - t_inp
+set ring_inn_lag_text = "$&ring_inn_lag"
+let ring_to_inp_ps = (t_inp - t_ring)*1e12
+let ring_to_fbg_ps = (t_fbg - t_ring)*1e12
+let stage_ps = (t_p4 - t_inp)*1e12/4
+meas tran t_ref when v(ref)=$half_text rise=1
+let ref_rise = $ref_rise_text - (t_ref - t_ring)
+set ref_rise_text = "$&ref_rise"
+set ring_to_inp = "$&ring_to_inp_ps"
+set ring_to_fbg = "$&ring_to_fbg_ps"
+echo "ring_to_inp_ps = $&ring_to_inp_ps"
+echo "ring_to_fbg_ps = $&ring_to_fbg_ps"
+echo "stage_ps = $&stage_ps"
+
+* injection on: reference leg and its replica, and the lag of INN behind
+* INP on the injected edge over that on a ring edge
+alterparam inj_level = $vdd_text
+alterparam ref_rise = $ref_rise_text
+reset
+tran 1p 2n 0 1p
+meas tran t_ref when v(ref)=$half_text rise=1
+meas tran t_inp when v(xd.mp)=$half_text rise=5
+meas tran t_refg when v(refg)=$half_text rise=1
+meas tran t_ring when v(xd.n4)=$half_text rise=4
+meas tran t_inn when v(xd.mn)=$half_text fall=5
+let halves_ps = (t_inn - t_inp - $ring_inn_lag_text)*1e12
+let ref_to_inp_ps = (t_inp - t_ref)*1e12
+let ref_to_refg_ps = (t_refg - t_ref)*1e12
+let ref_lead_ps = (t_ring - t_ref)*1e12
+let skew = (ref_to_inp_ps - ref_to_refg_ps) - ($ring_to_inp - $ring_to_fbg)
+echo "ref_to_inp_ps = $&ref_to_inp_ps"
+echo "ref_to_refg_ps = $&ref_to_refg_ps"
+echo "ref_lead_ps = $&ref_lead_ps"
+echo "skew_ps = $&skew"
+echo "halves_ps = $&halves_ps"
+.endc
+.end
