@@ -26,11 +26,13 @@ Vinj INJ 0 0
 Vsel SEL 0 0
 
 * reference held low, start pulse at power-up, wire loads on the bench nets
-Vref REFS 0 {vdd}
+Vref REFV 0 {vdd}
+Rrefs REFV REFS 2k
 Nrefp REF REFS VDD VDD pmos_rvt l=20n nfin=2
 Nrefn REF REFS 0 0 nmos_rvt l=20n nfin=2
 Cwref REF 0 {wire_cap}
-Vstart STARTS 0 pulse(0 {vdd} 30p 5p 5p 1 2)
+Vstart STARTV 0 pulse(0 {vdd} 30p 5p 5p 1 2)
+Rstarts STARTV STARTS 2k
 Nstp START STARTS VDD VDD pmos_rvt l=20n nfin=2
 Nstn START STARTS 0 0 nmos_rvt l=20n nfin=2
 Cwstart START 0 {wire_cap}

@@ -4,7 +4,7 @@ Jurtick closed loop at N = 16: lock from a preset phase error, SEL margins and p
 * preset band and control voltage, keyed on the corner's capacitor scale
 * They stand in for the band search of the logic, which is not built yet.
 .param band = {cap_scale > 1.1 ? 10 : (cap_scale < 0.9 ? 38 : 24)}
-.param vctrl0 = {cap_scale > 1.1 ? 0.383 : (cap_scale < 0.9 ? 0.338 : 0.348)}
+.param vctrl0 = {cap_scale > 1.1 ? 0.383 : (cap_scale < 0.9 ? 0.30 : 0.348)}
 .param band5 = {floor(band/32)}
 .param band4 = {floor(band/16) - 2*floor(band/32)}
 .param band3 = {floor(band/8) - 2*floor(band/16)}
@@ -20,19 +20,22 @@ Vddb VDDB 0 pwl(0 0 0.5n {vdd})
 
 * reference through a two-inverter kit driver
 Vrefs REFS 0 pulse(0 {vdd} 1n 20p 20p {tref/2-20p} {tref})
-Xrd1 REFS REFB VDDB 0 tap
+Rrefs REFS REFSR 2k
+Xrd1 REFSR REFB VDDB 0 tap
 Xrd2 REFB REF VDDB 0 tap
 
 * PFD reset and injection released just ahead of the first compared edge
 Vrsts RSTS 0 pulse(0 {vdd} 0.5n 20p 20p 1 2)
-Xsd1 RSTS RSTSB VDDB 0 tap
+Rrsts RSTS RSTSR 2k
+Xsd1 RSTSR RSTSB VDDB 0 tap
 Xsd2 RSTSB RSTB VDDB 0 tap
-Xid1 RSTS INJB VDDB 0 tap
+Xid1 RSTSR INJB VDDB 0 tap
 Xid2 INJB INJ VDDB 0 tap
 
 * start pulse: ring held differential until 1 ns
 Vstarts STARTS 0 pulse({vdd} 0 1n 20p 20p 1 2)
-Xtd1 STARTS STARTB VDDB 0 tap
+Rstarts STARTS STARTSR 2k
+Xtd1 STARTSR STARTB VDDB 0 tap
 Xtd2 STARTB START VDDB 0 tap
 
 * static controls
@@ -66,6 +69,9 @@ Xleadl LEAD LEADL VDDB 0 tap
 Xwinl WIN WINL VDDB 0 tap
 
 .ic v(vctrl)={vctrl0}
+
+* rshunt lets the operating point converge at -40 C
+.options rshunt=1e10
 
 .control
 set num_threads=1

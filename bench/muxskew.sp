@@ -26,17 +26,20 @@ Vinj INJ 0 {inj_level}
 
 * SEL window and reference edge through kit inverters, wire loads on
 * the bench nets too
-Vsel SELS 0 pulse({vdd} 0 {sel_start} 5p 5p {sel_width} 1)
+Vsel SELV 0 pulse({vdd} 0 {sel_start} 5p 5p {sel_width} 1)
+Rsels SELV SELS 2k
 Nselp SEL SELS VDD VDD pmos_rvt l=20n nfin=2
 Nseln SEL SELS 0 0 nmos_rvt l=20n nfin=2
 Cwsel SEL 0 {wire_cap}
-Vref REFS 0 pulse({vdd} 0 {ref_rise} 5p 5p 1 2)
+Vref REFV 0 pulse({vdd} 0 {ref_rise} 5p 5p 1 2)
+Rrefs REFV REFS 2k
 Nrefp REF REFS VDD VDD pmos_rvt l=20n nfin=2
 Nrefn REF REFS 0 0 nmos_rvt l=20n nfin=2
 Cwref REF 0 {wire_cap}
 
 * start pulse at power-up
-Vstart STARTS 0 pulse(0 {vdd} 30p 5p 5p 1 2)
+Vstart STARTV 0 pulse(0 {vdd} 30p 5p 5p 1 2)
+Rstarts STARTV STARTS 2k
 Nstp START STARTS VDD VDD pmos_rvt l=20n nfin=2
 Nstn START STARTS 0 0 nmos_rvt l=20n nfin=2
 Cwstart START 0 {wire_cap}

@@ -17,12 +17,14 @@ Vddb VDDB 0 pwl(0 0 2n {vdd})
 
 * reference through a two-inverter kit driver
 Vrefs REFS 0 pulse(0 {vdd} 3n 20p 20p {tref/2-20p} {tref})
-Xrd1 REFS REFB VDDB 0 tap
+Rrefs REFS REFSR 2k
+Xrd1 REFSR REFB VDDB 0 tap
 Xrd2 REFB REF VDDB 0 tap
 
 * start pulse held until 4 ns
 Vstarts STARTS 0 pwl(0 0 2n {vdd} 4n {vdd} 4.02n 0)
-Xtd1 STARTS STARTB VDDB 0 tap
+Rstarts STARTS STARTSR 2k
+Xtd1 STARTSR STARTB VDDB 0 tap
 Xtd2 STARTB START VDDB 0 tap
 
 * BIAS state: reference on, pump off, VCTRL held at VPRE, no injection
@@ -56,6 +58,9 @@ Cload CKOUT 0 30f
 Xdivl DIVCK DIVCKL VDDB 0 tap
 Xleadl LEAD LEADL VDDB 0 tap
 Xwinl WIN WINL VDDB 0 tap
+
+* rshunt lets the operating point converge at -40 C
+.options rshunt=1e10
 
 .control
 set num_threads=1
