@@ -29,7 +29,8 @@ Plan review
        output, which rises a quarter period before the expected edge and falls
        two stages after the edge actually injected.
      - loop bench: ``sel_rise_margin`` and ``sel_fall_margin`` rows at every
-       corner.
+       corner. Met at tt (23.5 and 26.4 ps). At ss the fall margin is 6.6 ps
+       with the loop unsettled, and ff does not run; both are pending.
    * - 2
      - PFD edges gated by SEL misread a slow ring, so the band search ends at
        the wrong code.
@@ -45,22 +46,24 @@ Plan review
      - The mux ORs a copy of the ring input delayed by about one stage into
        the reference leg, so the ring never stops. The DIVCK-clocked detector
        is part of the logic.
-     - refstop bench: ``ref_stop_ring`` row at every corner (transistors).
-       The detector is pending with the logic.
+     - refstop bench: ``ref_stop_ring`` row at every corner (transistors),
+       met at tt (3.34 GHz) and ss (3.49 GHz). The detector is pending with
+       the logic.
    * - 4
      - The range misses 3.0 GHz at ff and 5.0 GHz at ss.
      - critical
      - The typical delay line is designed for about 1.8 to 7.5 GHz with a
        six-bit bank of more than 4.2:1.
      - dline bench: ``range_low``, ``range_high`` and ``band_overlap`` at
-       every corner.
+       every corner, met at tt (1.84 to 7.68 GHz) and ss (1.18 to 5.57 GHz).
+       ff does not run yet (transient stall at -40 C), pending.
    * - 5
      - A lock window of +-15 ps is narrower than the ripple error, so loss of
        lock fires under the specified supply ripple.
      - major
      - WIN is +-30 ps. Loss of lock needs WIN low in 8 of 16 cycles.
-     - pfd bench (``win_ok``). The ripple run in LOCKED is pending with the
-       model.
+     - pfd bench: ``pfd_window`` row. The ripple run in LOCKED is pending
+       with the model.
    * - 6
      - The trim decides during settling, and a single-instance pump has too
        much mismatch for +-30% of trim.
@@ -87,13 +90,14 @@ Plan review
      - major
      - START forces the ring's first stage to opposite levels. BIAS leaves
        only once DIVCK toggles, and retries otherwise.
-     - startup bench: ``start_up`` row at every corner. The retry is pending
-       with the logic.
+     - startup bench: ``start_up`` row at every corner, met at tt (11.5 ns)
+       and ss (11.4 ns). The retry is pending with the logic.
    * - 10
      - Skew between the mux's REF and ring legs is invisible to the loop.
      - major
      - REFG and FBG come from replicas of the two legs, loaded like INP.
-     - muxskew bench: ``mux_skew`` row at every corner.
+     - muxskew bench: ``mux_skew`` row at every corner, met (-0.11 to
+       -0.13 ps).
    * - 11
      - A fixed 32-cycle SETTLE ends before the loop has settled.
      - minor
@@ -133,7 +137,9 @@ Second review
      - major
      - The mux has a START input that forces INP low and INN high. The
        logic raises it in BIAS and at every retry.
-     - startup bench from a 0 V ramp with every node at 0 V, at every corner.
+     - startup bench from a 0 V ramp with every node at 0 V, at every
+       corner. Without START the ring latched with P1 = N1 = 0.66 V in a
+       one-off run at tt.
    * - S3
      - A band of 10% can't hold lock when supply or temperature moves after
        the band search.

@@ -22,7 +22,30 @@ A four-stage pseudo-differential current-starved ring runs at N times the refere
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/jurtick.toml` on the schematic (every block on transistors, no layout), run in the work tree on 2026-12-21. The run names the bench and the corner. ff figures of the benches that stall at -40 C are missing (see the pending list and doc/failures.md).
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Lock on transistors, typical (`lock_typical`) | ≤ 5 ps | **1.1 ps** | | | loop |
+| Lock on transistors, every corner (`lock_corners`) | ≤ 5 ps | 1.1 ps | 19.7 ps (missed) | not measured | loop |
+| Start error of the lock run | ≥ 50 ps asked | 61.6 ps | 51.9 ps | | loop |
+| Power at 4 GHz (`power`) | ≤ 6 mW (stretch 4 mW) | **0.33 mW** | | | loop |
+| Lowest frequency (`range_low`) | ≤ 3.0 GHz | 1.84 GHz | 1.18 GHz | not measured | dline |
+| Highest frequency (`range_high`) | ≥ 5.0 GHz | 7.68 GHz | 5.57 GHz | not measured | dline |
+| Least band overlap (`band_overlap`) | ≥ 10% | 66.4% | 54.5% | not measured | dline |
+| SEL rise margin (`sel_rise_margin`) | ≥ 10 ps | 23.5 ps | 11.5 ps | not measured | loop |
+| SEL fall margin (`sel_fall_margin`) | ≥ 10 ps | 26.4 ps | 6.6 ps (missed) | not measured | loop |
+| Mux leg skew against replicas (`mux_skew`) | ±1.4 ps | -0.11 ps | -0.13 ps | -0.13 ps | muxskew |
+| Start from 0 V in common mode (`start_up`) | ≤ 32 ns | 11.5 ns | 11.4 ns | not measured | startup |
+| Ring with the reference stopped (`ref_stop_ring`) | ≥ 1 GHz | 3.34 GHz | 3.49 GHz | not measured | refstop |
+
+At tt the ring's relative gain is 0.57 per volt (dline, band 23 holds 4 GHz) and the pump delivers 0.043 fC per ps of error into a 500 fF capacitor (pfd bench), so the loop gain G is about 0.2. The block benches (pump, pfd, divider, retime, outbuf) have rows of their own from this revision, and their figures at every corner are in doc/datasheet.md.
+
+The rows that rest on the logic, the model, the noise budget and the pfdcp, spur and agree benches are not built yet and stand in signoff/pending, which CI prints.
+
+![Lock transient at tt](doc/img/lock_tt.png)
+
+![Tuning curves at tt](doc/img/tuning_tt.png)
 
 ## Running it
 

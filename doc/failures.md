@@ -12,6 +12,8 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **The operating point failed at -40 C.** The mux alone reproduced it, and the delay line and muxskew benches could not run at ff. `.options rshunt=1e10`, as the pump benches had found, lets the operating point converge there.
 
+**Transients stall at -40 C (not fixed).** At ff the dline, loop, refstop and startup runs stop with "Timestep too small" at a node of a bench driver (ref, refb, refs, refsr), often where nothing switches. A 3 ps step cap, rshunt, vntol and a 2 kOhm source impedance on every bench driver each moved the stall to the next node but did not remove it, and one loop probe that passed with the source impedance failed again in the full run. The muxskew bench runs at ff. The cause is not found, and the rows that rest on those benches stand in signoff/pending for ff.
+
 **The ring latches in common mode without START.** From a supply ramp with equal outputs, the four stages held P1 = N1 = 0.66 V and P4 = N4 = 0.03 V with no swing. With START high for 2 ns the ring started at 4.19 GHz. This is the second review's case S2, and the mux now has the START input.
 
 ## Pump, PFD and reference
@@ -55,6 +57,8 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 **Several nets carried two wire loads.** The flattened wire-load check found IBN, IBP and IREP loaded by both the pump and their source, and TC and four divider nets loaded by both the flop and the divider. One load a net was kept, on the driving side.
 
 **VPRE sagged to 0.22 V during start-up.** PRESET hangs the 500 fF loop capacitor on the reference's resistor string, whose Thevenin resistance of about 35 kOhm gives a 17 ns time constant. BIAS lasts 64 ns, so VPRE settles in time, but the start-up bench's ring frequency is measured while it is still settling.
+
+**The loop did not settle in 40 cycles at ss (not fixed).** The loop bench at ss starts 52 ps slow, but the full error is injected only while the reference edge falls between SEL rising and the backup edge. At ss SEL is centred about 17 ps late and the backup edge follows the ring edge by about one unstarved stage, so that range is narrower than the start error. Part of each error then carried into the next cycle, the phase integrated, the error swung out to 153 ps, and it was still -15.6 ps at cycle 40 (loop bench, ss, schematic). Centring SEL in the retime and taking the backup edge from a starved copy of a stage, so that it tracks the ring, would widen that range at every corner.
 
 ## Loop bench
 
