@@ -11,7 +11,7 @@ Jurtick closed loop at N = 16: lock from a preset phase error, SEL margins and p
 .param band2 = {floor(band/4) - 2*floor(band/8)}
 .param band1 = {floor(band/2) - 2*floor(band/4)}
 .param band0 = {band - 2*floor(band/2)}
-.param tref=4n ncycles=40
+.param tref=4n
 
 * supplies: the loop alone on VDD, bench drivers on VDDB
 * Both ramp up over 0.5 ns, because the whole loop's operating point does not converge.

@@ -59,6 +59,8 @@ The project's tests, which CI runs:
 
 `make dline` runs the delay-line bench and redraws the tuning curves, `make bench-NAME CORNER=ss` runs any bench at one corner, and `make signoff` runs the whole sign-off.
 
+The loop was first closed on behavioural blocks (bench/behav/, bench-side models with the same ports). With every block behavioural it locked from a 65 ps start error to 0.6 ps at tt (`PARAMS=vctrl0=0.30 bench/behav/mix.sh -- all`, on an earlier revision of the loop deck with 1 ps steps). The loop filter and the current reference were then swapped in one at a time and the loop still locked (0.9 ps). The pump and PFD swaps were stopped, one for CPU time and one because the operating point failed. The remaining blocks went in together once the loop decks started from a supply ramp. `bench/behav/mix.sh -- pfd dline` runs a loop deck with the named blocks behavioural and the rest on transistors, outside sign-off.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and the ASAP7 kit under `PDK_ROOT`. `signoff run signoff/jurtick.toml` runs every bench at the typical, slow and fast corners and holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row, block and planned fault that is not built or not met yet, and which CI prints.
