@@ -60,6 +60,8 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **The loop did not settle in 40 cycles at ss (not fixed).** The loop bench at ss starts 52 ps slow, but the full error is injected only while the reference edge falls between SEL rising and the backup edge. At ss SEL is centred about 17 ps late and the backup edge follows the ring edge by about one unstarved stage, so that range is narrower than the start error. Part of each error then carried into the next cycle, the phase integrated, the error swung out to 153 ps, and it was still -15.6 ps at cycle 40 (loop bench, ss, schematic). Centring SEL in the retime and taking the backup edge from a starved copy of a stage, so that it tracks the ring, would widen that range at every corner.
 
+**The loop bench ran out of time in CI.** With the block benches added, eight runs shared the eight cores, and the loop at tt had not finished after its 30 minutes. The loop bench now has 60 minutes and refstop 45. A faster loop run, or the two shorter runs that the specification allows for the corners, is still to come.
+
 ## Loop bench
 
 **Vectors vanished after the second transient.** ngspice keeps `let` vectors in the plot of the analysis that made them, so pass 2 could not see pass 1's timing. Values carried between passes are now held in `set` variables.
