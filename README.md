@@ -39,7 +39,7 @@ Every figure below comes from `signoff run signoff/jurtick.toml` on the schemati
 | Start from 0 V in common mode (`start_up`) | ≤ 32 ns | 11.5 ns | 11.4 ns | not measured | startup |
 | Ring with the reference stopped (`ref_stop_ring`) | ≥ 1 GHz | 3.34 GHz | 3.49 GHz | not measured | refstop |
 
-At tt the ring's relative gain is 0.57 per volt (dline, band 23 holds 4 GHz) and the pump delivers 0.043 fC per ps of error into a 500 fF capacitor (pfd bench), so the loop gain G is about 0.2. The block benches (pump, pfd, divider, retime, outbuf) have rows of their own from this revision, and their figures at every corner are in doc/datasheet.md.
+At tt the ring's relative gain is 0.57 per volt (dline, band 23 holds 4 GHz) and the pump delivers 0.043 fC per ps of error into a 500 fF capacitor (pfd bench), so the loop gain G is about 0.2. The pump, pfd, divider and retime benches have rows of their own from this revision. The outbuf bench has none, so sign-off does not run it, and it runs by `make bench-outbuf`. The block figures at every corner are in doc/datasheet.md.
 
 The rows that rest on the logic, the model, the noise budget and the pfdcp, spur and agree benches are not built yet and stand in signoff/pending, which CI prints.
 

@@ -35,7 +35,7 @@ ICP scales both sides by switching units of the P diode (7, 10, 14 or 20 units a
 
 ## Block figures
 
-Each block bench was run with `signoff sim signoff/jurtick.toml BENCH --corner C` on the schematic while the blocks were designed. From this revision the same benches run in `signoff run` through their own rows.
+Each block bench was run with `signoff sim signoff/jurtick.toml BENCH --corner C` on the schematic while the blocks were designed. From this revision the pump, pfd, divider and retime benches also run in `signoff run` through rows of their own. The outbuf bench has no row yet.
 
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
