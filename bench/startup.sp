@@ -1,14 +1,7 @@
 Jurtick start from a 0 V supply ramp with the ring in common mode
 .include "../spice/mdll.sp"
 
-* preset band, keyed on the corner's capacitor scale in place of the band search
-.param band = {cap_scale > 1.1 ? 10 : (cap_scale < 0.9 ? 38 : 24)}
-.param band5 = {floor(band/32)}
-.param band4 = {floor(band/16) - 2*floor(band/32)}
-.param band3 = {floor(band/8) - 2*floor(band/16)}
-.param band2 = {floor(band/4) - 2*floor(band/8)}
-.param band1 = {floor(band/2) - 2*floor(band/4)}
-.param band0 = {band - 2*floor(band/2)}
+.include "preset.inc"
 .param tref=4n
 
 * supply ramp from 0 V; every node starts at 0 V, so the ring starts in common mode
