@@ -79,10 +79,11 @@ def flat_loads(circuits, top):
 
 
 def problems(circuits, top):
-    """The nets of the flattened top cell, its own ports aside, without exactly one wire load."""
+    """The nets of the flattened top cell without exactly one wire load. Its own ports may be left to what
+    drives them from outside, but never carry two."""
     ports = set(circuits[top][0])
     return [f"no wire load on {net}" if count == 0 else f"{count} wire loads on {net}"
-            for net, count in sorted(flat_loads(circuits, top).items()) if net not in ports and count != 1]
+            for net, count in sorted(flat_loads(circuits, top).items()) if count > 1 or count == 0 and net not in ports]
 
 
 def tops(circuits):

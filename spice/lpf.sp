@@ -12,5 +12,4 @@ Nsw2   VCTRL PRESETB VPRE VDD pmos_rvt l=20n nfin=2
 
 * wire loads
 Cw1    PRESETB VSS {wire_cap}
-Cw2    VCTRL   VSS {wire_cap}
 .ends

@@ -58,6 +58,12 @@ def test_net_loaded_by_driver_and_receiver():
     assert wireload.problems(circuits, "twopair") == ["2 wire loads on MID"]
 
 
+def test_port_loaded_twice_inside_the_cell():
+    circuits = cells("wireload_parent.sp", "wireload_good.sp", replace=("Cw1 MID", "Cw3 OUT VSS {wire_cap}\nCw1 MID"))
+    assert wireload.problems(circuits, "pair") == ["2 wire loads on OUT"]
+    assert "2 wire loads on OUT" in wireload.problems(circuits, "twopair")
+
+
 def test_exit_codes():
     assert run(CASES / "wireload_good.sp").returncode == 0
     result = run(CASES / "wireload_missing.sp")

@@ -54,7 +54,7 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **The loop took 38 s of CPU for each simulated nanosecond.** About a thousand kit devices ran at a fixed 1 ps step. At a 3 ps maximum step the ring's period moved by 0.3% against 1 ps, which the loop absorbs in its control voltage, and the run took under half the time. The whole-loop decks use 3 ps.
 
-**Several nets carried two wire loads.** The flattened wire-load check found IBN, IBP and IREP loaded by both the pump and their source, and TC and four divider nets loaded by both the flop and the divider. One load a net was kept, on the driving side.
+**Several nets carried two wire loads.** The flattened wire-load check found IBN, IBP and IREP loaded by both the pump and their source, and TC and four divider nets loaded by both the flop and the divider. One load a net was kept, on the driving side. A later reading found that the check exempted the top cell's ports, so VCTRL, an mdll port, carried loads in both the pump and lpf unseen. The check now rejects a second load on a port too, and lpf's copy was removed.
 
 **VPRE sagged to 0.22 V during start-up.** PRESET hangs the 500 fF loop capacitor on the reference's resistor string, whose Thevenin resistance of about 35 kOhm gives a 17 ns time constant. BIAS lasts 64 ns, so VPRE settles in time, but the start-up bench's ring frequency is measured while it is still settling.
 
