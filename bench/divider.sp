@@ -23,6 +23,8 @@ Xd DV LD VDD 0 tap
 * counter starts in state 111, unused at every ratio
 .ic v(x1.xc1.qb)=0 v(x1.xc2.qb)=0 v(x1.xc3.qb)=0
 
+.options chgtol=1e-17
+
 .control
 set num_threads=1
 

@@ -62,7 +62,8 @@ Xwinl WIN WINL VDDB 0 tap
 .ic v(vctrl)={vctrl0}
 
 * rshunt lets the operating point converge at -40 C
-.options rshunt=1e10
+* chgtol 1e-16 in the whole loop, at half the CPU of 1e-17; the loop absorbs its small frequency error
+.options rshunt=1e10 chgtol=1e-16
 
 .control
 set num_threads=1

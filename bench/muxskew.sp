@@ -69,7 +69,7 @@ XL10 FBG L10 VDD 0 tap
 * The operating point needs gmin stepping, so the plain Newton pass is
 * skipped. Held nets such as REF sit microvolts from a rail, where the
 * default 1 uV voltage tolerance stalls the run at the START edge.
-.options noopiter gminfactor=100 vntol=10u rshunt=1e10
+.options noopiter gminfactor=100 vntol=10u rshunt=1e10 chgtol=1e-17
 
 .control
 set num_threads=1

@@ -23,6 +23,8 @@ X5 IN5 OUT5 VD5 0 outbuf
 C4 OUT4 0 30f
 C5 OUT5 0 30f
 
+.options chgtol=1e-17
+
 .control
 set num_threads=1
 tran 0.2p 3n 0 0.5p

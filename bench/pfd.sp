@@ -54,6 +54,8 @@ Np2  PRESET P1 0   0   nmos_rvt l=20n nfin=2
 * under 0.1 nA from any node.
 .option rshunt=1e10
 
+.options chgtol=1e-17
+
 .control
 set num_threads=1
 op

@@ -51,6 +51,8 @@ Xcf DF CKC HI QF QFB VDD 0 retime
 Xlr QR LR VDD 0 tap
 Xlf QF LF VDD 0 tap
 
+.options chgtol=1e-17
+
 .control
 set num_threads=1
 

@@ -53,7 +53,8 @@ Xleadl LEAD LEADL VDDB 0 tap
 Xwinl WIN WINL VDDB 0 tap
 
 * rshunt lets the operating point converge at -40 C
-.options rshunt=1e10
+* chgtol 1e-16 in the whole loop, at half the CPU of 1e-17; the loop absorbs its small frequency error
+.options rshunt=1e10 chgtol=1e-16
 
 .control
 set num_threads=1
