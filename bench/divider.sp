@@ -16,7 +16,7 @@ Xs S P VDD 0 tap
 Xk P CK VDD 0 tap
 
 * divider and its next stages: a flop data input on TC, one inverter on DIVCK
-X1 CK R1 R0 TC DV VDIV 0 divider
+X1 CK 0 R1 R0 TC DV VDIV 0 divider
 Xt TC LT VDD 0 tap
 Xd DV LD VDD 0 tap
 

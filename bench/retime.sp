@@ -25,9 +25,9 @@ Xt3n R3N Q3N VDD 0 tap
 Xt2n R2N Q2N VDD 0 tap
 
 * divider, retime and the mux's select loads
-Xdiv Q3N 0 HI TC DV VDD 0 divider
+Xdiv Q3N 0 0 HI TC DV VDD 0 divider
 Xdl DV DL VDD 0 tap
-Xrt TC Q2P Q2N SEL SELB VRT 0 retime
+Xrt TC Q2P Q2N 0 SEL SELB VRT 0 retime
 Xl1 SEL L1 VDD 0 tap
 Xl2 SEL L2 VDD 0 tap
 Xl3 SEL L3 VDD 0 tap
@@ -46,8 +46,8 @@ Nnf RDF SDF 0 0 nmos_rvt l=20n nfin=2
 Xtc RC CKC VDD 0 tap
 Xtr RDR DR VDD 0 tap
 Xtf RDF DF VDD 0 tap
-Xcr DR CKC HI QR QRB VDD 0 retime
-Xcf DF CKC HI QF QFB VDD 0 retime
+Xcr DR CKC HI 0 QR QRB VDD 0 retime
+Xcf DF CKC HI 0 QF QFB VDD 0 retime
 Xlr QR LR VDD 0 tap
 Xlf QF LF VDD 0 tap
 

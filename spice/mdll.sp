@@ -9,7 +9,7 @@
 .include "outbuf.sp"
 .include "tap.sp"
 
-.subckt mdll REF RSTB PRESET PUMP_EN IREF_EN INJ START B5 B4 B3 B2 B1 B0
+.subckt mdll REF RSTB PRESET PUMP_EN IREF_EN INJ START CLR B5 B4 B3 B2 B1 B0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ICP1 ICP0 RATIO1 RATIO0
 + CKOUT DIVCK LEAD WIN VCTRL VDD VSS
 
@@ -24,8 +24,8 @@ Xdline REF SEL INJ START VCTRL B5 B4 B3 B2 B1 B0 IREP REFG FBG
 + Q1P Q1N Q2P Q2N Q3P Q3N Q4P Q4N VDD VSS dline
 
 * count and select
-Xdiv Q3N RATIO1 RATIO0 TC DIVCK VDD VSS divider
-Xret TC Q2P Q2N SEL SELB VDD VSS retime
+Xdiv Q3N CLR RATIO1 RATIO0 TC DIVCK VDD VSS divider
+Xret TC Q2P Q2N CLR SEL SELB VDD VSS retime
 
 * output and dummy phase loads
 Xout Q4P CKOUT VDD VSS outbuf

@@ -1,5 +1,5 @@
 * Select retiming: terminal count sampled on CK, gated by CKL
-.subckt retime D CK CKL Q QB VDD VSS
+.subckt retime D CK CKL CLR Q QB VDD VSS
 
 * clock inputs
 Nckp1 CKB CK VDD VDD pmos_rvt l=20n nfin=2    $ the one inverter load each phase sees
@@ -8,6 +8,12 @@ Nckp2 CKI CKB VDD VDD pmos_rvt l=20n nfin=2
 Nckn2 CKI CKB VSS VSS nmos_rvt l=20n nfin=2
 Nclp1 CLB CKL VDD VDD pmos_rvt l=20n nfin=2
 Ncln1 CLB CKL VSS VSS nmos_rvt l=20n nfin=2
+
+* clear
+* The held ring leaves CK low, so FB floats and the clear pulls it high without a fight,
+* as in the divider. SEL then stays low until the count has come round.
+Nrp1 CLRB CLR VDD VDD pmos_rvt l=20n nfin=2
+Nrn1 CLRB CLR VSS VSS nmos_rvt l=20n nfin=2
 
 * TSPC flop, rising edge
 Nfp1 S1 D VDD VDD pmos_rvt l=20n nfin=2
@@ -19,6 +25,7 @@ Nfn3 S2 CKI VSS VSS nmos_rvt l=20n nfin=2
 Nfp4 FB Y VDD VDD pmos_rvt l=20n nfin=2
 Nfn4 FB Y S3 VSS nmos_rvt l=20n nfin=2
 Nfn5 S3 CKI VSS VSS nmos_rvt l=20n nfin=2
+Nfcl FB CLRB VDD VDD pmos_rvt l=20n nfin=1
 
 * static copies of the flop state
 Nsp1 F FB VDD VDD pmos_rvt l=20n nfin=2
@@ -49,4 +56,5 @@ Cw11 FS VSS {wire_cap}
 Cw12 G1 VSS {wire_cap}
 Cw13 Q VSS {wire_cap}
 Cw14 QB VSS {wire_cap}
+Cw15 CLRB VSS {wire_cap}
 .ends

@@ -1,5 +1,6 @@
 * Behavioural divider by 12, 16 or 20
-.subckt divider CK RATIO1 RATIO0 TC DIVCK VDD VSS
+.subckt divider CK CLR RATIO1 RATIO0 TC DIVCK VDD VSS
+* CLR is not modelled: d_fdiv has no clear, so the count starts where the model's state left it
 .param h={vdd/2}
 Ack [CK] [ckd] vin
 Atc12 ckd tc12 div12

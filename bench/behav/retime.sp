@@ -1,7 +1,7 @@
 * Behavioural retime flop and SEL gate
-.subckt retime D CK CKL Q QB VDD VSS
-Ain [D CK] [dd ckd] vin
-Aff dd ckd NULL NULL qd qbd dff
+.subckt retime D CK CKL CLR Q QB VDD VSS
+Ain [D CK CLR] [dd ckd clrd] vin
+Aff dd ckd NULL clrd qd qbd dff
 Aout [qd] [QF] vout
 Bq QT VSS V = ((V(QF)>vdd/2) && (V(CKL)>vdd/2)) ? vdd : 0
 Rq QT Q 1k
