@@ -1,8 +1,9 @@
-* Lock measurement of a loop run. It needs the vectors half, full, tref, t_end
-* and ncycles, and the nodes xdut.refg, xdut.fbg, xdut.sel, xdut.xdline.n4, ref, vctrl and i(vdd).
+* Lock measurement of a loop run. It needs the vectors half, full, tref, t_end,
+* first (the first compared REFG edge) and ncycles, and the nodes xdut.refg,
+* xdut.fbg, xdut.sel, xdut.xdline.n4, ref, vctrl and i(vdd).
 .control
 * phase error at the PFD inputs, cycle by cycle
-let k = 1
+let k = first
 let worst = -1
 echo "cycle t_ref_ns error_ps vctrl_v" > cycles.txt
 while k <= ncycles
@@ -17,7 +18,7 @@ while k <= ncycles
       let worst = abs(err)
     end
   end
-  if k = 2
+  if k = first
     let start_err = err
   end
   let k = k + 1
@@ -45,4 +46,5 @@ echo "lock_error_ps = $&worst"
 echo "sel_rise_margin_ps = $&sel_rise"
 echo "sel_fall_margin_ps = $&sel_fall"
 echo "power_mw = $&power"
+rusage totalcputime
 .endc

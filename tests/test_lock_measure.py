@@ -11,7 +11,7 @@ PERIOD = 4e-9
 FIRST = 1e-9
 
 
-def deck(errors_ps, fbg=True, sel_early_ps=60, sel_late_ps=62, ref_lead_ps=20):
+def deck(errors_ps, fbg=True, sel_early_ps=60, sel_late_ps=62, ref_lead_ps=20, first=2):
     """Ten reference cycles. FBG follows REFG by errors_ps[k]; N4 rises on the reference edge."""
     cycles = len(errors_ps)
     points = ["0 0"]
@@ -47,6 +47,7 @@ let half = 0.35
 let tref = 4n
 let t_end = {end:.6e}
 let ncycles = {cycles}
+let first = {first}
 .endc
 .include "{MEASURE}"
 .end
@@ -67,6 +68,13 @@ def test_worst_of_last_eight(tmp_path):
     figures, _ = measure(tmp_path, deck(ERRORS))
     assert figures["lock_error_ps"] == pytest.approx(9, abs=0.3)
     assert figures["start_error_ps"] == pytest.approx(12, abs=0.3)
+
+
+def test_start_error_at_first_compared_cycle(tmp_path):
+    errors = [700, 40, -25] + ERRORS[3:]
+    figures, _ = measure(tmp_path, deck(errors, first=3))
+    assert figures["start_error_ps"] == pytest.approx(-25, abs=0.3)
+    assert figures["lock_error_ps"] == pytest.approx(25, abs=0.3)
 
 
 def test_worst_in_reverse_order(tmp_path):
