@@ -3,8 +3,8 @@
 // taken into the DIVCK domain, and two DIVCK periods without a change raise
 // LOR. While the pump is off we allow eight periods, because the band search
 // tries bands far from the target and DIVCK may run at several times REF.
-// LOR clears once REF has moved at least every second DIVCK period for 16
-// periods in a row. A Gray count of DIVCK edges goes the other way so the
+// LOR clears once REF has moved in 16 DIVCK periods with no gap of eight
+// between them. A Gray count of DIVCK edges goes the other way so the
 // sequencer can see that the ring runs.
 module jurtick_lor (
   input  logic       divck,
@@ -17,7 +17,6 @@ module jurtick_lor (
 
   localparam logic [3:0] GAP_PUMP_ON  = 4'd2;
   localparam logic [3:0] GAP_PUMP_OFF = 4'd8;
-  localparam logic [3:0] GAP_RELEASE  = 4'd2;
 
   logic       rst_n;
   logic [2:0] ref_gray_s;
@@ -52,13 +51,15 @@ module jurtick_lor (
         good <= '0;
         if (gap_next >= (pump_on_s ? GAP_PUMP_ON : GAP_PUMP_OFF))
           lor <= 1'b1;
-      end else if (gap_next >= GAP_RELEASE) begin
+      end else if (gap_next >= GAP_PUMP_OFF) begin
         good <= '0;
-      end else if (good == 4'd15) begin
-        lor  <= 1'b0;
-        good <= '0;
-      end else begin
-        good <= good + 4'd1;
+      end else if (moved) begin
+        if (good == 4'd15) begin
+          lor  <= 1'b0;
+          good <= '0;
+        end else begin
+          good <= good + 4'd1;
+        end
       end
     end
   end

@@ -130,7 +130,7 @@ module jurtick_seq
   logic       search_bit_done;
   logic       search_bit_slow;
   logic       settled;
-  logic       end_code_fails;
+  logic       end_code_pulling;
   logic [5:0] trim_votes_end;
   logic [3:0] trim_slow_sum;
   logic       trim_bit_done;
@@ -154,9 +154,10 @@ module jurtick_seq
 
   assign settled = (state == ST_SETTLE) && win_fall && (win_run >= 7'd7);
 
-  // An end code fails only if LEAD still points past it with VCTRL at the
-  // end of its range, where 64 cycles of pumping one way leave it.
-  assign end_code_fails = (band == 6'd0 && lead_fall) || (band == 6'd63 && !lead_fall);
+  // An end code with LEAD still pointing past it may only be pulling in from
+  // VPRE, so its retries keep pumping in SETTLE rather than searching again.
+  // CAL_FAIL then means the code failed at the end of its control range.
+  assign end_code_pulling = (band == 6'd0 && lead_fall) || (band == 6'd63 && !lead_fall);
 
   // A larger TRIM gives more DN current, because the trim DAC adds to the
   // pump's P replica that the DN bias follows. A ring that stays late (LEAD
@@ -188,6 +189,10 @@ module jurtick_seq
   always_comb begin
     band_d = band;
     trim_d = trim;
+
+    // BIAS runs the fastest band, so DIVCK shows soonest on a slow ring
+    if (state == ST_BIAS && count == 9'd0)
+      band_d = 6'd0;
     if (bias_done) begin
       band_d = band_manual ? band_value : 6'd32;
       trim_d = trim_manual ? trim_value : 6'd32;
@@ -328,13 +333,16 @@ module jurtick_seq
               trim_check <= 1'b0;
             end
           end else if (count == 9'd63) begin
-            count <= '0;
-            if (end_code_fails || retries == 2'd2) begin
+            count   <= '0;
+            win_run <= '0;
+            if (retries == 2'd2) begin
               state <= ST_FAIL;
             end else begin
-              state      <= ST_BIAS;
-              retries    <= retries + 2'd1;
-              iref_retry <= 1'b0;
+              retries <= retries + 2'd1;
+              if (!end_code_pulling) begin
+                state      <= ST_BIAS;
+                iref_retry <= 1'b0;
+              end
             end
           end
         end

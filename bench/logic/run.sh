@@ -27,11 +27,18 @@ verilator --binary --timing --assert -Wno-fatal --build-jobs 2 -Imodel \
   $rtl $model bench/logic/tb_logic.sv > "$out/verilator.log" 2>&1 \
   || fail "Verilator build failed, see $out/verilator.log"
 
-"$out/obj_logic/tb_logic" > "$out/bench.log" 2>&1
+# A failed assertion, in the logic or in the model, counts as a failed check
+# and the bench runs on, so every case still reports.
+"$out/obj_logic/tb_logic" +verilator+error+limit+100000 > "$out/bench.log" 2>&1
 status=$?
-grep -v -e '^- ' "$out/bench.log"
+grep -v -e '^- ' -e '^failures = ' -e 'Assertion failed' "$out/bench.log"
+grep 'Assertion failed' "$out/bench.log" | sed 's/^\[[0-9]*\] //' | cut -d: -f1-3 | sort | uniq -c
 [ $status -eq 0 ] || fail "bench exited with $status"
-grep -q '^failures = [0-9][0-9]*$' "$out/bench.log" || fail "no failures figure"
+checks=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$out/bench.log")
+[ -n "$checks" ] || fail "no failures figure"
+assertions=$(grep -c 'Assertion failed' "$out/bench.log")
+echo "failed checks $checks, failed assertions $assertions"
+echo "failures = $((checks + assertions))"
 
 # Icarus reset test
 iverilog -g2012 -gsupported-assertions -o "$out/reset.vvp" $rtl bench/logic/tb_reset.sv \

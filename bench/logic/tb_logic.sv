@@ -268,37 +268,65 @@ module tb_logic;
     end_case();
   endtask
 
-  // Target moved past an end of the bank. Starts lock until the end code
-  // can no longer reach the target anywhere in its control range, and only
-  // then does CAL_FAIL rise, with the band at that end.
-  task automatic case_end_band(input string name, input logic [1:0] ratio_code, input real scale0,
-                               input real step, input int end_code);
+  // Target moved past an end of the bank by the ring speed, bisected between
+  // a speed that locks and one that can't. At the boundary the last lock
+  // must be on the end code near the end of its control range, and CAL_FAIL
+  // must come with the band at that end code.
+  task automatic end_run(input real scale, input logic [1:0] ratio_code, output bit locked,
+                         output bit failed);
     int cycles;
+    power_on(scale, 1.0, ratio_code);
+    wait_end(FAIL_LIMIT, cycles, locked, failed);
+    check(locked || failed, $sformatf("neither lock nor CAL_FAIL at scale %.4f", scale));
+    if (locked) begin
+      check(cycles <= LOCK_LIMIT, $sformatf("lock took %0d cycles at scale %.4f", cycles, scale));
+      #(20.0*TREF);
+    end
+    if (verbose) $display("    scale %.4f band %0d vctrl %.3f vpre %.3f locked %0d failed %0d",
+                          scale, band, vctrl, vpre, locked, failed);
+  endtask
+
+  task automatic case_end_band(input string name, input logic [1:0] ratio_code, input real near,
+                               input real far, input int end_code);
     bit locked;
     bit failed;
-    int fails;
-    bit end_beyond_vpre;
+    real lock_scale;
+    real fail_scale;
+    real mid;
+    int lock_band;
+    real lock_vctrl;
+    real lock_vpre;
     begin_case(name);
-    fails = 0;
-    end_beyond_vpre = 1'b0;
-    for (int i = 0; i < 16 && fails < 2; i++) begin
-      power_on(scale0 + step*i, 1.0, ratio_code);
-      wait_end(FAIL_LIMIT, cycles, locked, failed);
-      if (verbose) $display("    scale %.3f band %0d vctrl %.3f vpre %.3f locked %0d fail %0d",
-                            ring_scale, band, vctrl, vpre, locked, failed);
-      check(locked || failed, $sformatf("neither lock nor CAL_FAIL at scale %.3f", ring_scale));
-      if (failed) begin
-        fails++;
-        check(band == end_code, $sformatf("CAL_FAIL with band %0d at scale %.3f", band, ring_scale));
-      end else if (locked) begin
-        check(fails == 0, $sformatf("lock at scale %.3f after CAL_FAIL at a nearer scale", ring_scale));
-        check(cycles <= LOCK_LIMIT, $sformatf("lock took %0d cycles at scale %.3f", cycles, ring_scale));
-        if (band == end_code && (end_code == 0 ? vctrl > vpre : vctrl < vpre))
-          end_beyond_vpre = 1'b1;
+    end_run(near, ratio_code, locked, failed);
+    check(locked, $sformatf("no lock at scale %.4f", near));
+    lock_band  = band;
+    lock_vctrl = vctrl;
+    lock_vpre  = vpre;
+    end_run(far, ratio_code, locked, failed);
+    check(failed && band == end_code, $sformatf("no CAL_FAIL at band %0d at scale %.4f", end_code, far));
+    lock_scale = near;
+    fail_scale = far;
+    for (int i = 0; i < 8; i++) begin
+      mid = $sqrt(lock_scale*fail_scale);
+      end_run(mid, ratio_code, locked, failed);
+      if (locked) begin
+        lock_scale = mid;
+        lock_band  = band;
+        lock_vctrl = vctrl;
+        lock_vpre  = vpre;
+      end else begin
+        fail_scale = mid;
+        check(band == end_code, $sformatf("CAL_FAIL with band %0d at scale %.4f", band, mid));
       end
     end
-    check(fails > 0, "no CAL_FAIL beyond the end of the bank");
-    check(end_beyond_vpre, "the end code never locked past VPRE before CAL_FAIL");
+    if (verbose) $display("    boundary between scale %.4f and %.4f", lock_scale, fail_scale);
+    check(lock_band == end_code, $sformatf("last lock on band %0d, not the end code", lock_band));
+    check(end_code == 0 ? lock_vctrl > lock_vpre : lock_vctrl < lock_vpre,
+          $sformatf("last lock at VCTRL %.3f V, not past VPRE %.3f V", lock_vctrl, lock_vpre));
+    check(end_code == 0 ? (lock_vctrl > VCTRL_HIGH - 0.04 && lock_vctrl <= VCTRL_HIGH)
+                        : (lock_vctrl < VCTRL_LOW + 0.04 && lock_vctrl >= VCTRL_LOW),
+          $sformatf("last lock at VCTRL %.3f V, not within 40 mV inside the end of the control range",
+                    lock_vctrl));
     end_case();
   endtask
 
@@ -515,8 +543,8 @@ module tb_logic;
     $display("case %-28s not run  (paddr has two bits and every address is a register)", "write_unknown_address");
 
     case_between_bands();
-    case_end_band("beyond_fastest_band_ratio_20", RATIO_20, 0.80, -0.03, 0);
-    case_end_band("beyond_slowest_band_ratio_12", RATIO_12, 1.50, 0.06, 63);
+    case_end_band("beyond_fastest_band_ratio_20", RATIO_20, 1.0, 0.3, 0);
+    case_end_band("beyond_slowest_band_ratio_12", RATIO_12, 1.0, 2.5, 63);
 
     case_pump("pump_up_dn_1p20_trimmed", 1.20, 1'b1);
     case_pump("pump_up_dn_0p80_trimmed", 0.80, 1'b1);
