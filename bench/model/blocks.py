@@ -1,0 +1,426 @@
+"""Block runs of the model bench: ring bands, injection window, pump and PFD.
+
+Every run is a short ngspice deck of bench/model/ with the corner's header
+and cells ahead of it, in a folder of its own under the run folder. Each
+function returns what it measured or raises BlockError.
+"""
+
+import os
+import re
+import subprocess
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+TREF_PS = 4000.0
+RATIOS = (12, 16, 20)
+
+
+class BlockError(Exception):
+    pass
+
+
+# decks
+
+def run_deck(folder, name, body, params, tail=()):
+    """Write and run one deck; return the run folder. Fails on any error line."""
+    path = os.path.join(folder, name)
+    os.makedirs(path, exist_ok=True)
+    for stale in os.listdir(path):
+        if stale.endswith(".txt"):
+            os.remove(os.path.join(path, stale))
+    with open(os.path.join(HERE, body)) as handle:
+        title, rest = handle.read().split("\n", 1)
+    lines = [f"{title} ({name})",
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}"]
+    if body == "ring.sp":
+        lines.append(f".include {os.path.join(ROOT, 'spice', 'dline.sp')}")
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    lines.append(rest)
+    lines += list(tail)
+    with open(os.path.join(path, "deck.sp"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    with open(os.path.join(path, "run.log"), "w") as log:
+        code = subprocess.call(["ngspice", "-b", "deck.sp"], cwd=path, stdout=log,
+                               stderr=subprocess.STDOUT)
+    with open(os.path.join(path, "run.log")) as log:
+        text = log.read()
+    bad = [line for line in text.splitlines()
+           if re.search(r"^\s*(error|fatal)\b|timestep too small|aborted", line, re.I)]
+    if code != 0 or bad:
+        raise BlockError(f"{name}: ngspice failed (exit {code}): {bad[:3]}")
+    return path
+
+
+def read_columns(path, names):
+    """wrdata output: a time column before every vector. Returns time and the vectors."""
+    if not os.path.exists(path):
+        raise BlockError(f"{path} was not written in this run")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names) or data.shape[0] < 10:
+        raise BlockError(f"{path}: expected {len(names)} vectors, got {data.shape}")
+    return data[:, 0], {name: data[:, 2 * k + 1] for k, name in enumerate(names)}
+
+
+def crossings(time, wave, level, rising=True):
+    """Interpolated times at which wave crosses level, one direction."""
+    if rising:
+        index = np.where((wave[:-1] < level) & (wave[1:] >= level))[0]
+    else:
+        index = np.where((wave[:-1] >= level) & (wave[1:] < level))[0]
+    slope = wave[index + 1] - wave[index]
+    return time[index] + (level - wave[index]) / slope * (time[index + 1] - time[index])
+
+
+def settled_period(edges, start, stop, first=False):
+    """Last whole period between start and stop, once the ring has settled.
+
+    The period must begin at least 0.8 of itself after start (a whole one
+    after the ring's release), so the period that straddles a control step
+    is never taken. Returns None when the window is too short.
+    """
+    inside = edges[(edges > start) & (edges <= stop)]
+    if len(inside) < 2:
+        return None
+    period = inside[-1] - inside[-2]
+    if inside[-2] - start < (1.0 if first else 0.8) * period:
+        return None
+    return period, inside[-2], inside[-1]
+
+
+# ring
+
+def bank_loads(netlist):
+    """Capacitance of each band bit (B0 to B5) on one side of the bank, from the cells."""
+    with open(netlist) as handle:
+        text = handle.read()
+    found = re.search(r"^\.subckt\s+bank\s+(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not found:
+        raise BlockError("no bank cell in the netlist")
+    body = found.group(1)
+    loads = [0.0] * 6
+    scale = float(os.environ.get("SIGNOFF_CAP_SCALE", "nan"))
+    for line in body.splitlines():
+        fields = line.split()
+        if len(fields) < 4 or not fields[0].upper().startswith("C"):
+            continue
+        switch = re.search(r"^XP(\d)$", fields[2], re.I)
+        if fields[1].upper() != "P" or not switch:
+            continue
+        loads[int(switch.group(1))] += spice_value(fields[3], scale)
+    if min(loads) <= 0:
+        raise BlockError(f"bank loads not all found: {loads}")
+    return loads
+
+
+def loop_capacitor(netlist):
+    """C_f, the lpf cell's capacitor from VCTRL to VSS."""
+    with open(netlist) as handle:
+        text = handle.read()
+    found = re.search(r"^\.subckt\s+lpf\s+(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not found:
+        raise BlockError("no lpf cell in the netlist")
+    scale = float(os.environ.get("SIGNOFF_CAP_SCALE", "nan"))
+    total = 0.0
+    for line in found.group(1).splitlines():
+        fields = line.split()
+        if (len(fields) >= 4 and fields[0].upper().startswith("C")
+                and {fields[1].upper(), fields[2].upper()} == {"VCTRL", "VSS"}):
+            total += spice_value(fields[3], scale)
+    if total <= 0:
+        raise BlockError("no capacitor from VCTRL to VSS in the lpf cell")
+    return total
+
+
+def spice_value(text, cap_scale):
+    """A capacitor value as the cells write it: a number or {number*cap_scale}."""
+    suffix = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18}
+    found = re.fullmatch(r"\{?\s*([0-9.eE+-]+)([fpnua]?)\s*(\*\s*cap_scale)?\s*\}?", text.strip())
+    if not found:
+        raise BlockError(f"capacitor value {text!r} not understood")
+    value = float(found.group(1)) * suffix.get(found.group(2), 1.0)
+    if found.group(3):
+        if cap_scale != cap_scale:
+            raise BlockError("SIGNOFF_CAP_SCALE is not set")
+        value *= cap_scale
+    return value
+
+
+PHASES = ["q1p", "q1n", "q2p", "q2n", "q3p", "q3n", "q4p", "q4n"]
+
+
+def ring_run(folder, band, levels, lengths, inject):
+    """One band at up to four control levels, then optionally the injection run.
+
+    lengths: time at each level (and at the injection level), ps. Returns the
+    time (ps), the waves and the level boundaries.
+    """
+    names = PHASES + ["sel", "fbg", "refg", "ref"]
+    bounds = list(np.cumsum(lengths))
+    count = len(levels)
+    times = bounds[:count] + [bounds[count - 1] + 20.0 * k for k in range(1, 5 - count)]
+    padded = list(levels) + [levels[-1]] * (4 - count)
+    params = {"band": band, "inject": 1 if inject is not None else 0,
+              "vinj": f"{inject if inject is not None else levels[-1]:.4f}",
+              "tinj": f"{bounds[count - 1]:.1f}p", "tstop": f"{bounds[-1]:.1f}p"}
+    for k in range(4):
+        params[f"v{k + 1}"] = f"{padded[k]:.4f}"
+        params[f"t{k + 1}"] = f"{times[k]:.1f}p"
+    path = run_deck(folder, f"ring_b{band}", "ring.sp", params)
+    time, waves = read_columns(os.path.join(path, "ring.txt"), names)
+    return time * 1e12, waves, [0.0] + bounds
+
+
+def level_period(rises, start, stop, settle):
+    """Mean of the whole periods of every phase that begin settle or more after start.
+
+    Returns None when no phase has one, or when they spread by more than
+    0.3%, which means the ring had not settled.
+    """
+    periods = []
+    for edges in rises:
+        inside = edges[(edges >= start + settle) & (edges <= stop)]
+        if len(inside) >= 2:
+            periods.append(inside[-1] - inside[-2])
+    if not periods or (max(periods) - min(periods)) > 0.003 * min(periods):
+        return None
+    return float(np.mean(periods))
+
+
+def measure_band(folder, band, levels, guesses, vdd, inject_level=None):
+    """Periods of one band at its levels, rerun longer if a level was too short.
+
+    guesses: expected period at each level and, last, at the injection level.
+    """
+    lengths = [2.7 * guess for guess in guesses]
+    lengths[0] += 100.0
+    count = len(levels)
+    for attempt in range(3):
+        inject = levels[inject_level] if inject_level is not None else None
+        time, waves, bounds = ring_run(folder, band, levels, lengths[:count + (inject is not None)],
+                                       inject)
+        half = vdd / 2
+        rises = [crossings(time, waves[name], half) for name in PHASES]
+        periods = []
+        for k in range(count + (1 if inject is not None else 0)):
+            start = 90.0 if k == 0 else bounds[k]
+            period = level_period(rises, start, bounds[k + 1], 1.4 * guesses[k])
+            if period is None:
+                break
+            periods.append(period)
+        if len(periods) == count + (1 if inject is not None else 0):
+            break
+        lengths = [1.5 * length for length in lengths]
+        guesses = [1.0 * guess for guess in guesses]
+    else:
+        raise BlockError(f"band {band}: no settled period at every level")
+    result = {"band": band, "levels": list(levels), "periods_ps": periods[:count]}
+    if inject is not None:
+        result["window"] = injection_window(time, waves, half, bounds, inject_level, count, periods)
+    return result
+
+
+def injection_window(time, waves, half, bounds, inject_level, count, periods):
+    """SEL rise before the ring's edge, backup delay and SEL fall after the injected edge.
+
+    Times are taken at the REF input: the ring's edge is FBG less the REF
+    leg's delay (REF to REFG), its replica.
+    """
+    ref = crossings(time, waves["ref"], half)
+    refg = crossings(time, waves["refg"], half)
+    if len(ref) < 1 or len(refg) < 1 or not 0 < refg[0] - ref[0] < 200:
+        raise BlockError("REF leg delay not measured")
+    leg = refg[0] - ref[0]
+    sel_up = crossings(time, waves["sel"], half)
+    sel_down = crossings(time, waves["sel"], half, rising=False)
+    fbg = crossings(time, waves["fbg"], half)
+    period = periods[inject_level]
+    injected_period = periods[count]
+
+    # free-running level: last ring edge and the SEL rise before it
+    edges = fbg[(fbg > bounds[inject_level]) & (fbg <= bounds[inject_level + 1])]
+    if len(edges) < 2:
+        raise BlockError("no FBG edge in the free-running level")
+    ring_edge = edges[-1] - leg
+    rises = sel_up[sel_up < ring_edge]
+    if len(rises) == 0 or ring_edge - rises[-1] > period:
+        raise BlockError("no SEL rise before the ring's edge")
+    early = ring_edge - rises[-1]
+
+    # injection level: the backup edge replaces the ring's edge
+    backup = injected_period - period
+    edges = fbg[(fbg > bounds[count]) & (fbg <= bounds[count + 1])]
+    if len(edges) < 2:
+        raise BlockError("no FBG edge in the injection level")
+    injected = edges[-2] - leg + backup
+    falls = sel_down[sel_down > injected]
+    if len(falls) == 0 or falls[0] - injected > period:
+        raise BlockError("no SEL fall after the injected edge")
+    return {"period_ps": period, "ref_leg_ps": leg, "sel_early_ps": early,
+            "backup_ps": backup, "sel_late_ps": falls[0] - injected}
+
+
+def band_load(band, loads):
+    return sum(loads[bit] for bit in range(6) if band >> bit & 1)
+
+
+def predict_bands(anchors, loads, vdd):
+    """Bands the search should pick at each ratio, from the two end bands at one level."""
+    (band_a, period_a), (band_b, period_b) = anchors
+    load_a, load_b = band_load(band_a, loads), band_load(band_b, loads)
+    slope = (period_b - period_a) / (load_b - load_a)
+    chosen = {}
+    for ratio in RATIOS:
+        target = TREF_PS / ratio
+        fast = [band for band in range(64)
+                if period_a + slope * (band_load(band, loads) - load_a) <= target]
+        chosen[ratio] = max(fast) if fast else 0
+    return chosen
+
+
+# pump and PFD
+
+def pump_dc(folder):
+    path = run_deck(folder, "pumpdc", "pumpdc.sp", {})
+    table = {}
+    if not os.path.exists(os.path.join(path, "pumpdc.txt")):
+        raise BlockError("pumpdc.txt was not written")
+    with open(os.path.join(path, "pumpdc.txt")) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines or lines[-1] != ["done"]:
+        raise BlockError("pump DC run did not finish")
+    for fields in lines[:-1]:
+        try:
+            if len(fields) == 2:
+                table[fields[0]] = float(fields[1])
+            elif len(fields) == 5:
+                table[f"{fields[0]}{fields[1]}"] = [float(value) for value in fields[2:]]
+            else:
+                raise ValueError
+        except ValueError:
+            raise BlockError(f"pump DC line not understood: {fields}")
+    needed = ["vpre", "vdd", "trim01", "trim631"] + [f"{side}{code}" for side in ("up", "dn")
+                                                     for code in range(4)]
+    missing = [key for key in needed if key not in table]
+    if missing:
+        raise BlockError(f"pump DC figures missing: {missing}")
+    return table
+
+
+def edge_pwl(edges, slot_ps, vdd, rise_ps=20.0):
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge:.1f}p 0", f"{edge + rise_ps:.1f}p {vdd}",
+                   f"{edge + slot_ps / 2:.1f}p {vdd}", f"{edge + slot_ps / 2 + rise_ps:.1f}p 0"]
+    return " ".join(points)
+
+
+def pump_run(folder, name, vstart, errors, vdd, slot_ps=900.0, first_ps=600.0):
+    """Charge into VCTRL, LEAD and WIN for each error, one slot each."""
+    ref = [first_ps + k * slot_ps for k in range(len(errors))]
+    ring = [edge + error for edge, error in zip(ref, errors)]
+    stop = first_ps + len(errors) * slot_ps
+    tail = [f"Vr R0 0 pwl({edge_pwl(ref, slot_ps, vdd)})",
+            f"Vf F0 0 pwl({edge_pwl(ring, slot_ps, vdd)})",
+            f".tran 2p {stop:.0f}p 0 20p",
+            ".control", "set num_threads=1", "run",
+            "wrdata pump.txt v(vctrl) v(lead) v(win) i(vam) v(up) v(dn)",
+            ".endc", ".end"]
+    path = run_deck(folder, name, "pump.sp", {"vstart": f"{vstart:.4f}"}, tail)
+    time, waves = read_columns(os.path.join(path, "pump.txt"),
+                               ["vctrl", "lead", "win", "iam", "up", "dn"])
+    time = time * 1e12
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (waves["iam"][1:] + waves["iam"][:-1])
+                                              * np.diff(time))]) * 1e3  # fC
+    rows = []
+    for k, error in enumerate(errors):
+        begin = ref[k] + min(0.0, error) - 60.0
+        end = ref[k + 1] + min(0.0, errors[k + 1]) - 60.0 if k + 1 < len(errors) else stop
+        later = ref[k] + max(0.0, error)
+        read = min(later + 900.0, end - 10.0)
+        up = crossings(time, waves["up"], vdd / 2)
+        dn = crossings(time, waves["dn"], vdd / 2)
+        up_off = crossings(time, waves["up"], vdd / 2, rising=False)
+        dn_off = crossings(time, waves["dn"], vdd / 2, rising=False)
+        width_up = pulse_width(up, up_off, begin, end)
+        width_dn = pulse_width(dn, dn_off, begin, end)
+        rows.append({
+            "error_ps": error,
+            "charge_fc": float(np.interp(end, time, charge) - np.interp(begin, time, charge)),
+            "vctrl_v": float(np.interp(begin, time, waves["vctrl"])),
+            "dv_v": float(np.interp(end, time, waves["vctrl"]) - np.interp(begin, time, waves["vctrl"])),
+            "lead": int(np.interp(read, time, waves["lead"]) > vdd / 2),
+            "win": int(np.interp(read, time, waves["win"]) > vdd / 2),
+            "up_ps": width_up, "dn_ps": width_dn})
+    return rows
+
+
+def pulse_width(ons, offs, begin, end):
+    on = ons[(ons > begin) & (ons < end)]
+    if len(on) != 1:
+        raise BlockError(f"expected one pump pulse between {begin:.0f} and {end:.0f} ps, got {len(on)}")
+    off = offs[offs > on[0]]
+    if len(off) == 0 or off[0] > end:
+        raise BlockError(f"pump pulse from {on[0]:.0f} ps never ends")
+    return float(off[0] - on[0])
+
+
+def ring_levels(vdd, vpre):
+    """0.15 V, 60 mV either side of VPRE, and VDD - 0.15 V."""
+    low = min(max(vpre - 0.06, 0.22), vdd - 0.34)
+    return [0.15, low, low + 0.12, vdd - 0.15]
+
+
+def measure_all(folder, log):
+    """Every block run of one corner. Returns the dictionary that the fit reads."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    loads = bank_loads(netlist)
+    result = {"corner": os.environ.get("SIGNOFF_CORNER", "?"), "vdd": vdd,
+              "bank_loads_f": loads, "cf_netlist_ff": loop_capacitor(netlist) * 1e15}
+
+    dc = pump_dc(folder)
+    result["pump_dc"] = dc
+    vpre = dc["vpre"]
+    log(f"VPRE {vpre:.4f} V")
+
+    # end bands at one level, then the band each ratio should need, at four
+    # levels that close in on VPRE and at the injection run
+    levels = ring_levels(vdd, vpre)
+    anchor = 2
+    first = measure_band(folder, 0, [levels[anchor]], [200.0], vdd)
+    last = measure_band(folder, 63, [levels[anchor]], [5.0 * first["periods_ps"][0]], vdd)
+    log(f"band 0 {first['periods_ps'][0]:.1f} ps, band 63 {last['periods_ps'][0]:.1f} ps "
+        f"at {levels[anchor]:.3f} V")
+    chosen = predict_bands([(0, first["periods_ps"][0]), (63, last["periods_ps"][0])], loads, vdd)
+    log(f"bands expected at 12, 16, 20: {chosen[12]}, {chosen[16]}, {chosen[20]}")
+    shape = [1.25, 1.05, 0.97, 0.93, 1.2]
+    measured = {}
+    for ratio in sorted(RATIOS, reverse=True):
+        band = chosen[ratio]
+        if band in measured:
+            continue
+        target = TREF_PS / ratio
+        run = measure_band(folder, band, levels, [target * ratio_ for ratio_ in shape], vdd,
+                           inject_level=anchor)
+        measured[band] = run
+        shape = [period / target for period in run["periods_ps"]]
+        shape.append(shape[anchor] + run["window"]["backup_ps"] / target)
+        log(f"band {band}: periods {[round(p, 1) for p in run['periods_ps']]} ps, window "
+            + ", ".join(f"{key} {value:.1f}" for key, value in run["window"].items()))
+    result["ring"] = [first, last] + list(measured.values())
+    result["ring_levels_v"] = levels
+
+    # pump and PFD at three control voltages
+    pump_levels = [0.15, 0.5 * vdd, vdd - 0.15]
+    outer = [0, 10, -10, 50, -50, 200, -200]
+    middle = [0, 10, -10, 25, -25, 35, -35, 50, -50, 200, -200]
+    result["pump"] = []
+    for k, level in enumerate(pump_levels):
+        rows = pump_run(folder, f"pump_{k}", level, middle if k == 1 else outer, vdd)
+        result["pump"].append({"vctrl_v": level, "rows": rows})
+        log(f"pump at {level:.3f} V: " + ", ".join(f"{row['error_ps']:+d}:{row['charge_fc']:.3f}"
+                                                  for row in rows))
+    return result

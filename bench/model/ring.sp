@@ -1,0 +1,83 @@
+Ring period of one band at four control voltages, and the injection window
+* The script puts the corner's header, the cells, the delay line and this
+* run's parameters (band, v1 to v4, vinj, t1 to t5, tinj, tstop, inject)
+* ahead of these lines.
+
+* supply
+Vdd VDD 0 {vdd}
+Vhi HI 0 {vdd}
+
+* control voltage, levels v1 to v4 ending at t1 to t4, then vinj for the
+* injection run until t5
+Vctrl VCTRL 0 pwl(0 {v1} {t1} {v1} {t1+10p} {v2}
++ {t2} {v2} {t2+10p} {v3}
++ {t3} {v3} {t3+10p} {v4}
++ {t4} {v4} {t4+10p} {vinj})
+
+* band code
+.param b5 = {floor(band/32)}
+.param b4 = {floor(band/16) - 2*floor(band/32)}
+.param b3 = {floor(band/8) - 2*floor(band/16)}
+.param b2 = {floor(band/4) - 2*floor(band/8)}
+.param b1 = {floor(band/2) - 2*floor(band/4)}
+.param b0 = {band - 2*floor(band/2)}
+Vb5 B5 0 {b5*vdd}
+Vb4 B4 0 {b4*vdd}
+Vb3 B3 0 {b3*vdd}
+Vb2 B2 0 {b2*vdd}
+Vb1 B1 0 {b1*vdd}
+Vb0 B0 0 {b0*vdd}
+
+* injection off until the last level, then on with REF low, so the
+* backup edge replaces the ring's edge inside SEL
+Vinj INJ 0 pwl(0 0 {tinj} 0 {tinj+10p} {inject*vdd})
+
+* START held until 30 ps, then one REF pulse releases the ring
+Vstart STARTV 0 pulse(0 {vdd} 30p 5p 5p 1 2)
+Rstarts STARTV STARTS 2k
+Cwstarts STARTS 0 {wire_cap}
+Nstp START STARTS VDD VDD pmos_rvt l=20n nfin=2
+Nstn START STARTS 0 0 nmos_rvt l=20n nfin=2
+Cwstart START 0 {wire_cap}
+Vref REFV 0 pulse({vdd} 0 60p 5p 5p 150p 1)
+Rrefs REFV REFS 2k
+Cwrefs REFS 0 {wire_cap}
+Nrefp REF REFS VDD VDD pmos_rvt l=20n nfin=2
+Nrefn REF REFS 0 0 nmos_rvt l=20n nfin=2
+Cwref REF 0 {wire_cap}
+
+* pump bias branch at IREP
+Nirep1 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
+Nirep2 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
+Nirep3 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
+Nirep4 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
+Nirep5 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
+
+* delay line, and the retime flop with its count held high, so SEL
+* opens around every injected edge
+XD REF SEL INJ START VCTRL B5 B4 B3 B2 B1 B0 IREP REFG FBG Q1P Q1N Q2P Q2N Q3P Q3N Q4P Q4N VDD 0 dline
+Xrt HI Q2P Q2N 0 SEL SELB VDD 0 retime
+
+* next-stage loads
+XL1 Q1P L1 VDD 0 tap
+XL2 Q1N L2 VDD 0 tap
+XL3 Q3P L3 VDD 0 tap
+XL4 Q3N L4 VDD 0 tap
+XL5 Q4P L5 VDD 0 tap
+XL6 Q4N L6 VDD 0 tap
+XL7 REFG L7 VDD 0 tap
+XL8 FBG L8 VDD 0 tap
+XL9 SELB L9 VDD 0 tap
+XL10 Q2P L10 VDD 0 tap
+XL11 Q2N L11 VDD 0 tap
+
+.options noopiter gminfactor=100 vntol=10u rshunt=1e10 chgtol=1e-17
+.tran 3p {tstop} 0 3p
+.save v(q1p) v(q1n) v(q2p) v(q2n) v(q3p) v(q3n) v(q4p) v(q4n) v(sel) v(fbg) v(refg) v(ref)
+
+.control
+set num_threads=1
+run
+wrdata ring.txt v(q1p) v(q1n) v(q2p) v(q2n) v(q3p) v(q3n) v(q4p) v(q4n) v(sel) v(fbg) v(refg) v(ref)
+.endc
+.end

@@ -1,0 +1,318 @@
+#!/usr/bin/env python3
+"""Model bench: block runs at the corner, fit, the real-number model in Verilator, loop figures.
+
+Prints lock_time_us, bw_min_mhz and bw_max_mhz. Run from the project's root
+by signoff, with the corner's SIGNOFF_* variables set.
+"""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import blocks  # noqa: E402
+import fit  # noqa: E402
+
+TREF_PS = 4000.0
+FREF_MHZ = 250.0
+RATIOS = (12, 16, 20)
+STEP_REL = 0.002          # ring speed step once locked, about 8 ps of error
+EDGE_MARGIN = 0.002       # how far inside a search decision the worst cases sit
+BW_TOLERANCE = 0.10       # step response against the small-signal figure
+G_RANGE = (0.12, 0.26)
+RTL_FILES = ["jurtick_pkg.sv", "jurtick_sync.sv", "jurtick_reset_sync.sv", "jurtick_lor.sv",
+             "jurtick_regs.sv", "jurtick_seq.sv", "jurtick_ctrl.sv"]
+MODEL_FILES = ["mdll_pkg.sv", "mdll_ring.sv", "mdll_divider.sv", "mdll_mux.sv", "mdll_pfd.sv",
+               "mdll_pump.sv", "mdll_lpf.sv", "mdll_model.sv", "mdll_tb.sv"]
+
+
+class BenchError(Exception):
+    pass
+
+
+# the model's equations, for the figures
+
+def pump_charge(params, error, vctrl, icp, trim):
+    """Python twin of pump_charge_fc in model/mdll_pkg.sv, matched pump."""
+    levels = params["PUMP_VCTRL_V"]
+    seg = 1 if vctrl > levels[1] else 0
+
+    def between(low, high):
+        return low + (high - low) * (vctrl - levels[seg]) / (levels[seg + 1] - levels[seg])
+
+    def at_level(level):
+        errors, charges = params["PUMP_ERROR_PS"], params["PUMP_CHARGE_FC"][level]
+        k = 0
+        while k < len(errors) - 2 and error > errors[k + 1]:
+            k += 1
+        return charges[k] + (charges[k + 1] - charges[k]) * (error - errors[k]) / (errors[k + 1] - errors[k])
+
+    measured = between(at_level(seg), at_level(seg + 1))
+    down = between(params["PUMP_DOWN_UA"][seg], params["PUMP_DOWN_UA"][seg + 1])
+    low = between(params["TRIM_LOW"][seg], params["TRIM_LOW"][seg + 1])
+    high = between(params["TRIM_HIGH"][seg], params["TRIM_HIGH"][seg + 1])
+    trim_gain = 1.0 + (high - low) * (trim - 32.0) / 63.0
+    down_width = max(-error, 0.0) + params["PUMP_OVERLAP_PS"]
+    gain = between(params["ICP_GAIN"][icp][seg], params["ICP_GAIN"][icp][seg + 1])
+    return gain * (measured - (trim_gain - 1.0) * down * down_width * 1e-3)
+
+
+def ring_of(params):
+    return {"a": params["RING_A"], "b": params["RING_B"], "vmid": params["RING_VMID"],
+            "vspan": params["RING_VSPAN"], "loads": params["BANK_LOAD_FF"]}
+
+
+def loop_gain(params, band, vctrl, icp, trim, step_ps=10.0):
+    """G = Tref K_rel (dQ/de) / C_f at the lock point, from the fitted small-signal slope."""
+    k_rel = fit.relative_gain(vctrl, band, ring_of(params))
+    slope = (pump_charge(params, step_ps, vctrl, icp, trim)
+             - pump_charge(params, -step_ps, vctrl, icp, trim)) / (2 * step_ps)
+    return TREF_PS * k_rel * slope / params["CF_FF"]
+
+
+def bandwidth_mhz(gain):
+    if not 0 < gain < 1:
+        raise BenchError(f"loop gain {gain:.3f} is outside 0 to 1, no first-order bandwidth")
+    return FREF_MHZ * math.log(1.0 / (1.0 - gain)) / (2 * math.pi)
+
+
+def decay_gain(errors, settle_from=2, floor_ps=0.2):
+    """G from the error's decay after a step: e[k] - e_ss = e0 (1 - G)^k.
+
+    errors: (cycle, error_ps) with cycles below 0 before the step. The
+    steady error is the mean before the step.
+    """
+    before = [error for cycle, error in errors if cycle < 0]
+    after = [(cycle, error) for cycle, error in errors if cycle >= settle_from]
+    if len(before) < 3 or len(after) < 3:
+        raise BenchError("step response has too few cycles")
+    steady = sum(before) / len(before)
+    first = after[0][1] - steady
+    points = [(cycle, math.log(abs(error - steady))) for cycle, error in after
+              if abs(error - steady) > floor_ps and (error - steady) * first > 0]
+    if len(points) < 3:
+        raise BenchError("step response decays below the floor within three cycles")
+    count = len(points)
+    mean_k = sum(k for k, _ in points) / count
+    mean_y = sum(y for _, y in points) / count
+    slope = (sum((k - mean_k) * (y - mean_y) for k, y in points)
+             / sum((k - mean_k) ** 2 for k, _ in points))
+    return 1.0 - math.exp(slope)
+
+
+def worst(values):
+    """The largest of a list of figures; a missing one fails."""
+    if not values or any(value is None or not math.isfinite(value) for value in values):
+        raise BenchError(f"a figure is missing among {values}")
+    return max(values)
+
+
+# search residuals
+
+def search_band(params, ratio, scale):
+    """Band the search ends on: the slowest whose period at VPRE is not longer than Tref/N."""
+    ring, vpre = ring_of(params), params["VPRE_V"]
+    fast = [band for band in range(64) if fit.ring_period(vpre, band, ring) / scale <= TREF_PS / ratio]
+    return max(fast) if fast else 0
+
+
+def residual_cases(params, ratio):
+    """Ring speeds for a start one band step fast and one band step slow.
+
+    Fast: band c + 1 is just too slow, so the search stops on c, one step fast.
+    Slow: band c is just fast enough, and the ring then slows by one band step
+    as SETTLE begins, standing for a last vote turned by noise or drift.
+    """
+    ring, vpre = ring_of(params), params["VPRE_V"]
+    target = TREF_PS / ratio
+    band = search_band(params, ratio, 1.0)
+    if band >= 63:
+        raise BenchError(f"ratio {ratio}: the search ends at the slowest band at the nominal speed")
+    period, slower = fit.ring_period(vpre, band, ring), fit.ring_period(vpre, band + 1, ring)
+    fast_scale = slower / (target * (1 + EDGE_MARGIN))
+    slow_scale = period / (target * (1 - EDGE_MARGIN))
+    step = 1.0 - period / slower
+    return [("fast", fast_scale, 0.0), ("slow", slow_scale, step)]
+
+
+# the model in Verilator
+
+def build_model(folder, rtl_dir, log):
+    sources = [os.path.join(rtl_dir, name) for name in RTL_FILES]
+    sources += [os.path.join(ROOT, "model", name) for name in MODEL_FILES]
+    missing = [path for path in sources if not os.path.exists(path)]
+    if missing:
+        raise BenchError(f"model sources missing: {missing}")
+    command = ["verilator", "--binary", "--timing", "--assert", "--no-sched-zero-delay",
+               "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "mdll_tb",
+               f"-I{folder}", f"-I{os.path.join(ROOT, 'model')}", "--Mdir",
+               os.path.join(folder, "obj"), "-o", "mdll_tb", "-j", "1"] + sources
+    with open(os.path.join(folder, "verilator.log"), "w") as handle:
+        code = subprocess.call(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    binary = os.path.join(folder, "obj", "mdll_tb")
+    if code != 0 or not os.path.exists(binary):
+        raise BenchError(f"Verilator build failed (exit {code}), see verilator.log")
+    log("model built")
+    return binary
+
+
+def run_model(binary, folder, name, args):
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        code = subprocess.call([binary] + args, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, f"{name}.log")) as handle:
+        text = handle.read()
+    if code != 0 or "%Error" in text or "%Fatal" in text:
+        lines = [line for line in text.splitlines() if "%" in line]
+        raise BenchError(f"model run {name} failed (exit {code}): {lines[:2]}")
+    return parse_run(text, name)
+
+
+def parse_run(text, name):
+    result = {"errors": []}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "lock_ps" and len(fields) == 2:
+            result["lock_ps"] = float(fields[1])
+        elif fields[0] == "point" and len(fields) == 9:
+            result.update(band=int(fields[2]), icp=int(fields[4]), trim=int(fields[6]),
+                          vctrl=float(fields[8]))
+        elif fields[0] == "error" and len(fields) == 3:
+            result["errors"].append((int(fields[1]), float(fields[2])))
+        elif fields[0] == "status" and len(fields) == 5:
+            result["lol"] = int(fields[2])
+    needed = ["lock_ps", "band", "icp", "trim", "vctrl", "lol"]
+    missing = [key for key in needed if key not in result]
+    if missing or len(result["errors"]) != 90:
+        raise BenchError(f"model run {name}: output incomplete, missing {missing}")
+    return result
+
+
+# ICP advice
+
+def icp_table(params, low, high):
+    """For each ratio and band group (band[5:3]), the ICP codes that hold G in range."""
+    table = {}
+    for ratio in RATIOS:
+        row = []
+        for group in range(8):
+            gains = {}
+            for band in range(8 * group, 8 * group + 8):
+                vctrl = fit.lock_vctrl(band, ratio, ring_of(params), low, high)
+                if vctrl is None:
+                    continue
+                for icp in range(4):
+                    gains.setdefault(icp, []).append(loop_gain(params, band, vctrl, icp, 32))
+            if not gains:
+                row.append(None)
+                continue
+            fits = [icp for icp in range(4)
+                    if G_RANGE[0] <= min(gains[icp]) and max(gains[icp]) <= G_RANGE[1]]
+            best = min(range(4), key=lambda icp: abs(math.log(
+                math.sqrt(min(gains[icp]) * max(gains[icp])) / 0.18)))
+            row.append({"icp": fits[0] if len(fits) == 1 else best, "fits": fits,
+                        "g": {icp: (min(gains[icp]), max(gains[icp])) for icp in range(4)}})
+        table[ratio] = row
+    return table
+
+
+def main(argv):
+    rtl_dir = os.path.join(ROOT, "rtl")
+    if len(argv) == 3 and argv[1] == "--rtl":
+        rtl_dir = os.path.abspath(argv[2])
+    elif len(argv) != 1:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    summary = open(os.path.join(folder, "model.txt"), "w")
+
+    def log(text):
+        print(text, file=sys.stderr, flush=True)
+        summary.write(text + "\n")
+        summary.flush()
+
+    started = time.time()
+    try:
+        data = blocks.measure_all(os.path.join(folder, "blocks"), log)
+        with open(os.path.join(folder, "blocks.json"), "w") as handle:
+            json.dump(data, handle, indent=1)
+        params, report = fit.fit(data)
+        cf_netlist = data["cf_netlist_ff"]
+        if abs(params["CF_FF"] / cf_netlist - 1) > 0.25:
+            raise BenchError(f"VCTRL capacitance {params['CF_FF']:.0f} fF is far from the "
+                             f"netlist's C_f of {cf_netlist:.0f} fF")
+        with open(os.path.join(folder, "mdll_params.svh"), "w") as handle:
+            handle.write(fit.render(params, f"the {data['corner']} block runs of the model bench"))
+        log(f"ring fit residual {report['ring_residual_pct']:.2f} % in the lock bands, "
+            f"{report['end_residual_pct']:.2f} % at the end bands, VCTRL capacitance "
+            f"{params['CF_FF']:.1f} fF (C_f {cf_netlist:.1f} fF), WIN {params['WIN_LOW_PS']:.1f} "
+            f"to {params['WIN_HIGH_PS']:.1f} ps, LEAD misread at {report['lead_misreads']} errors, "
+            f"block runs {time.time() - started:.0f} s")
+
+        binary = build_model(folder, rtl_dir, log)
+        locks, bandwidths = [], []
+        for ratio in RATIOS:
+            nominal = run_model(binary, folder, f"lock_{ratio}",
+                                [f"+ratio={ratio}", "+scale=1.0", f"+step={STEP_REL}"])
+            gain = loop_gain(params, nominal["band"], nominal["vctrl"], nominal["icp"], nominal["trim"])
+            bandwidth = bandwidth_mhz(gain)
+            # one step each way, so the pump's two sides weigh as in the small-signal slope
+            back = [(cycle - 40, error) for cycle, error in nominal["errors"] if cycle >= 30]
+            step_gain = 0.5 * (decay_gain(nominal["errors"][:50]) + decay_gain(back))
+            step_bandwidth = bandwidth_mhz(step_gain)
+            log(f"ratio {ratio}: lock {nominal['lock_ps'] / 1e6:.3f} us at band {nominal['band']}, "
+                f"ICP {nominal['icp']}, TRIM {nominal['trim']}, VCTRL {nominal['vctrl']:.3f} V, "
+                f"G {gain:.3f}, {bandwidth:.2f} MHz; step response G {step_gain:.3f}, "
+                f"{step_bandwidth:.2f} MHz")
+            if abs(step_bandwidth / bandwidth - 1) > BW_TOLERANCE:
+                raise BenchError(f"ratio {ratio}: step response gives {step_bandwidth:.2f} MHz "
+                                 f"against {bandwidth:.2f} MHz, more than "
+                                 f"{BW_TOLERANCE * 100:.0f}% apart")
+            if nominal["lol"]:
+                log(f"ratio {ratio}: loss of lock flagged after the step")
+            locks.append(nominal["lock_ps"])
+            bandwidths.append(bandwidth)
+            for name, scale, slow in residual_cases(params, ratio):
+                case = run_model(binary, folder, f"lock_{ratio}_{name}",
+                                 [f"+ratio={ratio}", f"+scale={scale:.6f}", f"+slow={slow:.6f}",
+                                  "+step=0.0"])
+                log(f"ratio {ratio}, start one band step {name}: lock {case['lock_ps'] / 1e6:.3f} us "
+                    f"at band {case['band']}, VCTRL {case['vctrl']:.3f} V")
+                locks.append(case["lock_ps"])
+
+        low, high = 0.15, params["VDD_V"] - 0.15
+        for ratio, row in icp_table(params, low, high).items():
+            cells = []
+            for group, entry in enumerate(row):
+                if entry is None:
+                    cells.append(f"{group}:-")
+                else:
+                    g_low, g_high = entry["g"][entry["icp"]]
+                    cells.append(f"{group}:{entry['icp']:02b} ({g_low:.3f}-{g_high:.3f})")
+            log(f"ICP for ratio {ratio} by band group: " + ", ".join(cells))
+
+        figures = {"lock_time_us": worst(locks) / 1e6, "bw_min_mhz": -worst([-b for b in bandwidths]),
+                   "bw_max_mhz": worst(bandwidths)}
+    except (blocks.BlockError, fit.FitError, BenchError, OSError, KeyError, ValueError) as error:
+        log(f"model bench failed: {error}")
+        return 1
+    log(f"model bench took {time.time() - started:.0f} s")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

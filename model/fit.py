@@ -1,0 +1,268 @@
+#!/usr/bin/env python3
+"""Fit the real-number model to one corner's block runs and write mdll_params.svh.
+
+Usage: fit.py BLOCKS_JSON PARAMS_SVH
+"""
+
+import json
+import math
+import sys
+
+import numpy as np
+from scipy.optimize import brentq
+
+# The ring's supply sensitivity S = (dT/T)/(dV/V) stands at the budget's
+# 0.6 until the noise budget measures it on the ring.
+SUPPLY_SENS = 0.6
+PFD_HOLD_PS = 1000.0
+PFD_CLEAR_PS = 50.0
+PUMP_ERRORS_PS = [-200, -50, -10, 0, 10, 50, 200]
+TREF_PS = 4000.0
+END_WEIGHT = 0.1
+
+
+class FitError(Exception):
+    pass
+
+
+def need(data, *keys):
+    for key in keys:
+        if key not in data:
+            raise FitError(f"block results have no '{key}'")
+    return [data[key] for key in keys]
+
+
+# ring
+
+def band_load(band, loads):
+    return sum(loads[bit] for bit in range(6) if band >> bit & 1)
+
+
+def fit_ring(points, loads, vmid, vspan, end_weight=1.0):
+    """Least squares of T = sum_k (A_k + B_k L) x^k over every measured point.
+
+    points: (band, vctrl, period_ps, end), where end marks the end bands
+    measured at one level only. The period is not quite linear in the
+    bank's load over the whole range, so the end bands weigh end_weight
+    against the bands that the loop locks in. Returns A, B and the worst
+    relative residual in percent of the lock bands and of the end bands.
+    """
+    if len(points) < 8:
+        raise FitError(f"ring fit needs at least 8 points, got {len(points)}")
+    rows, periods, weights = [], [], []
+    for band, vctrl, period, end in points:
+        if not (period > 0 and math.isfinite(period)):
+            raise FitError(f"band {band}: period {period} is not a positive number")
+        x = (vctrl - vmid) / vspan
+        load = band_load(band, loads)
+        rows.append([x ** k for k in range(4)] + [load * x ** k for k in range(4)])
+        periods.append(period)
+        weights.append(end_weight if end else 1.0)
+    matrix, periods, weights = np.array(rows), np.array(periods), np.array(weights)
+    if np.linalg.matrix_rank(matrix[weights == 1.0]) < 8:
+        raise FitError("ring points do not fix all eight coefficients")
+    coeffs = np.linalg.lstsq(matrix * weights[:, None], periods * weights, rcond=None)[0]
+    error = np.abs(matrix @ coeffs - periods) / periods * 100
+    ends = error[weights != 1.0]
+    return (list(coeffs[:4]), list(coeffs[4:]), float(np.max(error[weights == 1.0])),
+            float(np.max(ends)) if len(ends) else 0.0)
+
+
+def ring_period(vctrl, band, ring):
+    x = (vctrl - ring["vmid"]) / ring["vspan"]
+    load = band_load(band, ring["loads"])
+    return sum((ring["a"][k] + ring["b"][k] * load) * x ** k for k in range(4))
+
+
+def relative_gain(vctrl, band, ring, dv=1e-4):
+    """K_rel = (df/f)/dV = -(dT/dV)/T, per volt."""
+    slope = (ring_period(vctrl + dv, band, ring) - ring_period(vctrl - dv, band, ring)) / (2 * dv)
+    return -slope / ring_period(vctrl, band, ring)
+
+
+def lock_vctrl(band, ratio, ring, low, high):
+    """Control voltage at which the band runs at N times the reference, or None."""
+    target = TREF_PS / ratio
+
+    def gap(vctrl):
+        return ring_period(vctrl, band, ring) - target
+
+    if gap(low) * gap(high) > 0:
+        return None
+    return brentq(gap, low, high, xtol=1e-6)
+
+
+def fit_window(ring_runs):
+    """SEL rise before the ring's edge, backup delay and SEL fall after the
+    injected edge, each a straight line in the ring period."""
+    windows = [run["window"] for run in ring_runs if "window" in run]
+    if not windows:
+        raise FitError("no injection window was measured")
+    periods = np.array([window["period_ps"] for window in windows])
+    fitted = {}
+    for key in ("sel_early_ps", "backup_ps", "sel_late_ps"):
+        values = np.array([window[key] for window in windows])
+        if np.any(values <= 0):
+            raise FitError(f"{key} not positive: {values}")
+        if len(windows) >= 2 and np.ptp(periods) > 0.05 * np.mean(periods):
+            slope, offset = np.polyfit(periods, values, 1)
+        else:
+            slope, offset = np.mean(values / periods), 0.0
+        fitted[key] = (float(offset), float(slope))
+    return fitted
+
+
+# pump and PFD
+
+def pump_table(levels):
+    """Charge at the standard errors for each control level, and the VCTRL capacitance."""
+    table, vctrls = [], []
+    charges, steps = [], []
+    for level in levels:
+        rows = {row["error_ps"]: row for row in level["rows"]}
+        missing = [error for error in PUMP_ERRORS_PS if error not in rows]
+        if missing:
+            raise FitError(f"pump at {level['vctrl_v']:.3f} V has no run at {missing} ps")
+        table.append([rows[error]["charge_fc"] for error in PUMP_ERRORS_PS])
+        vctrls.append(level["vctrl_v"])
+        for row in level["rows"]:
+            charges.append(row["charge_fc"])
+            steps.append(row["dv_v"])
+        up = [rows[error]["charge_fc"] for error in PUMP_ERRORS_PS if error > 0]
+        down = [rows[error]["charge_fc"] for error in PUMP_ERRORS_PS if error < 0]
+        if not (all(value > 0 for value in up) and all(value < 0 for value in down)):
+            raise FitError(f"pump at {level['vctrl_v']:.3f} V: charge does not follow the error's sign")
+    if sorted(vctrls) != vctrls or len(vctrls) != 3:
+        raise FitError("pump levels must be three rising control voltages")
+    charges, steps = np.array(charges), np.array(steps)
+    cap_ff = float(np.dot(charges, charges) / np.dot(charges, steps))
+    return vctrls, table, cap_ff
+
+
+def window_thresholds(levels):
+    """WIN edges halfway between the largest error inside and the least outside, each sign."""
+    rows = [row for level in levels for row in level["rows"]]
+    thresholds = []
+    for sign in (-1, 1):
+        inside = [abs(row["error_ps"]) for row in rows if row["win"] and row["error_ps"] * sign > 0]
+        outside = [abs(row["error_ps"]) for row in rows if not row["win"] and row["error_ps"] * sign > 0]
+        if not inside or not outside:
+            raise FitError("WIN was not seen both inside and outside on each side")
+        edge_in, edge_out = max(inside), min(outside)
+        if edge_in > edge_out:
+            raise FitError(f"WIN is high at {edge_in} ps but low at {edge_out} ps on one side")
+        thresholds.append(sign * 0.5 * (edge_in + edge_out))
+    return thresholds
+
+
+def lead_misreads(levels):
+    return sum(1 for level in levels for row in level["rows"]
+               if row["error_ps"] != 0 and row["lead"] != (row["error_ps"] > 0))
+
+
+def overlap_width(levels):
+    """Both pump sides' pulse at zero error, the PFD's reset delay."""
+    widths = [row["dn_ps"] for level in levels for row in level["rows"] if row["error_ps"] == 0]
+    if not widths:
+        raise FitError("no zero-error pump run")
+    return float(np.mean(widths))
+
+
+def dc_gains(dc, vctrls_dc):
+    """ICP gains against code 01, trim ends against code 32, and the code-01 currents."""
+    up1, down1 = np.array(dc["up1"]), np.array(dc["dn1"])
+    if np.any(up1 <= 0) or np.any(down1 <= 0):
+        raise FitError("pump currents at ICP 01 are not positive")
+    gains = [list((np.array(dc[f"up{code}"]) + np.array(dc[f"dn{code}"])) / (up1 + down1))
+             for code in range(4)]
+    return {"up_ua": list(up1 * 1e6), "down_ua": list(down1 * 1e6), "icp_gain": gains,
+            "trim_low": list(np.array(dc["trim01"]) / down1),
+            "trim_high": list(np.array(dc["trim631"]) / down1), "vctrl": vctrls_dc}
+
+
+def fit(data):
+    vdd, loads, ring_runs, levels_v = need(data, "vdd", "bank_loads_f", "ring", "ring_levels_v")
+    dc, pump_levels = need(data, "pump_dc", "pump")
+    loads_ff = [load * 1e15 for load in loads]
+    vmid, vspan = 0.5 * vdd, 0.5 * vdd - 0.15
+    points = [(run["band"], level, period, len(run["levels"]) == 1) for run in ring_runs
+              for level, period in zip(run["levels"], run["periods_ps"])]
+    a, b, residual, end_residual = fit_ring(points, loads_ff, vmid, vspan, END_WEIGHT)
+    ring = {"a": a, "b": b, "vmid": vmid, "vspan": vspan, "loads": loads_ff}
+    window = fit_window(ring_runs)
+    pump_vctrl, charge, cap_ff = pump_table(pump_levels)
+    win_low, win_high = window_thresholds(pump_levels)
+    vlo, vhi = 0.15, vdd - 0.15
+    gains = dc_gains(dc, [vlo, 0.5 * (vlo + vhi), vhi])
+    # the DC currents are at 0.15 V, mid-range and VDD - 0.15 V; carry them to the pump levels
+    to_levels = lambda values: list(np.interp(pump_vctrl, gains["vctrl"], values))
+    params = {
+        "VDD_V": vdd, "VPRE_V": dc["vpre"], "CF_FF": cap_ff, "SUPPLY_SENS": SUPPLY_SENS,
+        "RING_VMID": vmid, "RING_VSPAN": vspan, "RING_A": a, "RING_B": b,
+        "BANK_LOAD_FF": loads_ff,
+        "SEL_EARLY_PS": list(window["sel_early_ps"]), "BACKUP_PS": list(window["backup_ps"]),
+        "SEL_LATE_PS": list(window["sel_late_ps"]),
+        "PFD_HOLD_PS": PFD_HOLD_PS, "PFD_CLEAR_PS": PFD_CLEAR_PS, "LEAD_OFFSET_PS": 0.0,
+        "WIN_LOW_PS": win_low, "WIN_HIGH_PS": win_high,
+        "PUMP_ERRORS": len(PUMP_ERRORS_PS), "PUMP_ERROR_PS": [float(e) for e in PUMP_ERRORS_PS],
+        "PUMP_VCTRL_V": pump_vctrl, "PUMP_CHARGE_FC": charge,
+        "PUMP_UP_UA": to_levels(gains["up_ua"]), "PUMP_DOWN_UA": to_levels(gains["down_ua"]),
+        "ICP_GAIN": [to_levels(row) for row in gains["icp_gain"]],
+        "TRIM_LOW": to_levels(gains["trim_low"]), "TRIM_HIGH": to_levels(gains["trim_high"]),
+        "PUMP_OVERLAP_PS": overlap_width(pump_levels),
+    }
+    report = {"ring_residual_pct": residual, "end_residual_pct": end_residual, "lead_misreads": lead_misreads(pump_levels),
+              "cf_netlist_ff": data.get("cf_netlist_ff")}
+    return params, report
+
+
+# the generated include
+
+def sv_value(value):
+    if isinstance(value, int) and not isinstance(value, bool):
+        return str(value)
+    if isinstance(value, (list, tuple)):
+        return "'{" + ", ".join(sv_value(item) for item in value) + "}"
+    text = repr(float(value))
+    return text if ("." in text or "e" in text) else text + ".0"
+
+
+def sv_shape(value):
+    shape = ""
+    while isinstance(value, (list, tuple)):
+        shape += f" [{len(value)}]"
+        value = value[0]
+    return shape
+
+
+def render(params, source):
+    lines = ["// generated by model/fit.py, do not edit",
+             f"// fitted from {source}"]
+    for name, value in params.items():
+        kind = "int" if isinstance(value, int) else "real"
+        lines.append(f"localparam {kind} {name}{sv_shape(value)} = {sv_value(value)};")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    try:
+        with open(argv[1]) as handle:
+            data = json.load(handle)
+        params, report = fit(data)
+    except (OSError, ValueError, FitError) as error:
+        print(f"fit failed: {error}", file=sys.stderr)
+        return 1
+    with open(argv[2], "w") as handle:
+        handle.write(render(params, f"the {data.get('corner', '?')} block runs"))
+    print(f"ring fit residual {report['ring_residual_pct']:.2f} % (end bands "
+          f"{report['end_residual_pct']:.2f} %), VCTRL capacitance "
+          f"{params['CF_FF']:.1f} fF, WIN {params['WIN_LOW_PS']:.1f} to {params['WIN_HIGH_PS']:.1f} ps",
+          file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

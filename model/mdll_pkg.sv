@@ -1,0 +1,95 @@
+`timescale 1ps/1fs
+// Fitted parameters of one corner and the block equations that use them
+package mdll_pkg;
+
+`include "mdll_params.svh"
+
+  // band load, the bank capacitance that the band code switches in
+  function automatic real band_load_ff(input logic [5:0] band);
+    real load = 0.0;
+    for (int bit_index = 0; bit_index < 6; bit_index++)
+      if (band[bit_index]) load += BANK_LOAD_FF[bit_index];
+    return load;
+  endfunction
+
+  // ring period at the fitted corner: T = sum over k of (A_k + B_k L) x^k,
+  // with x the control voltage about the middle of its range
+  function automatic real ring_period_ps(input real vctrl, input logic [5:0] band);
+    real x = (vctrl - RING_VMID) / RING_VSPAN;
+    real load = band_load_ff(band);
+    real period = 0.0;
+    real power = 1.0;
+    for (int k = 0; k < 4; k++) begin
+      period += (RING_A[k] + RING_B[k] * load) * power;
+      power *= x;
+    end
+    return period;
+  endfunction
+
+  // straight lines between table points, the end slopes beyond the table
+  function automatic real line_between(input real x, input real x0, input real x1,
+                                       input real y0, input real y1);
+    return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
+  endfunction
+
+  function automatic real charge_at_level(input int level, input real error_ps);
+    int seg = 0;
+    while (seg < PUMP_ERRORS - 2 && error_ps > PUMP_ERROR_PS[seg + 1]) seg++;
+    return line_between(error_ps, PUMP_ERROR_PS[seg], PUMP_ERROR_PS[seg + 1],
+                        PUMP_CHARGE_FC[level][seg], PUMP_CHARGE_FC[level][seg + 1]);
+  endfunction
+
+  // a pump table entry at the control voltage, between its two nearest levels
+  function automatic int pump_segment(input real vctrl);
+    return (vctrl > PUMP_VCTRL_V[1]) ? 1 : 0;
+  endfunction
+
+  function automatic real between_levels(input real vctrl, input real low, input real high);
+    int seg = pump_segment(vctrl);
+    return line_between(vctrl, PUMP_VCTRL_V[seg], PUMP_VCTRL_V[seg + 1], low, high);
+  endfunction
+
+  // charge of one compare at ICP 01, TRIM 32 and matched sides, measured
+  function automatic real measured_charge_fc(input real error_ps, input real vctrl);
+    int seg = pump_segment(vctrl);
+    return between_levels(vctrl, charge_at_level(seg, error_ps), charge_at_level(seg + 1, error_ps));
+  endfunction
+
+  function automatic real up_current_ua(input real vctrl);
+    int seg = pump_segment(vctrl);
+    return between_levels(vctrl, PUMP_UP_UA[seg], PUMP_UP_UA[seg + 1]);
+  endfunction
+
+  function automatic real down_current_ua(input real vctrl);
+    int seg = pump_segment(vctrl);
+    return between_levels(vctrl, PUMP_DOWN_UA[seg], PUMP_DOWN_UA[seg + 1]);
+  endfunction
+
+  // ICP scales both sides; its gain is the measured current against code 01
+  function automatic real range_gain(input logic [1:0] icp, input real vctrl);
+    int seg = pump_segment(vctrl);
+    return between_levels(vctrl, ICP_GAIN[icp][seg], ICP_GAIN[icp][seg + 1]);
+  endfunction
+
+  // TRIM scales the DN side, 1 at code 32 and linear in code with the slope
+  // between its measured ends
+  function automatic real trim_gain(input logic [5:0] trim, input real vctrl);
+    int seg = pump_segment(vctrl);
+    real low = between_levels(vctrl, TRIM_LOW[seg], TRIM_LOW[seg + 1]);
+    real high = between_levels(vctrl, TRIM_HIGH[seg], TRIM_HIGH[seg + 1]);
+    return 1.0 + (high - low) * (real'(trim) - 32.0) / 63.0;
+  endfunction
+
+  // charge of one compare: the measured curve, plus what a mismatched UP side
+  // and the trimmed DN side add over their pulse widths, all scaled by ICP
+  function automatic real pump_charge_fc(input real error_ps, input real vctrl,
+                                         input logic [1:0] icp, input logic [5:0] trim,
+                                         input real pump_ratio);
+    real up_width = (error_ps > 0.0 ? error_ps : 0.0) + PUMP_OVERLAP_PS;
+    real down_width = (error_ps < 0.0 ? -error_ps : 0.0) + PUMP_OVERLAP_PS;
+    real extra_up = (pump_ratio - 1.0) * up_current_ua(vctrl) * up_width * 1e-3;
+    real extra_down = (trim_gain(trim, vctrl) - 1.0) * down_current_ua(vctrl) * down_width * 1e-3;
+    return range_gain(icp, vctrl) * (measured_charge_fc(error_ps, vctrl) + extra_up - extra_down);
+  endfunction
+
+endpackage

@@ -1,0 +1,124 @@
+`timescale 1ps/1fs
+// Lock and step-response runs of the model, one ratio and ring speed a run.
+// Plusargs: ratio (12, 16, 20), scale (ring speed), slow (relative slowing of
+// the ring when SETTLE begins), step (relative speeding of the ring once
+// locked, and back 40 cycles later), ripple_mv, timeout_us. Prints lock_ps,
+// the lock point and the error of each cycle around the two steps.
+module mdll_tb;
+
+  localparam real TREF_PS = 4000.0;
+  localparam real PCLK_HALF_PS = 5000.0;
+  localparam real RESET_PS = 20000.0;
+
+  logic        por_n = 1'b0;
+  logic        ref_clk = 1'b0;
+  logic        pclk = 1'b0;
+  logic        presetn = 1'b0;
+  logic        psel = 1'b0;
+  logic        penable = 1'b0;
+  logic        pwrite = 1'b0;
+  logic [1:0]  paddr = '0;
+  logic [15:0] pwdata = '0;
+  logic [15:0] prdata;
+  logic        pslverr;
+  real         ring_scale = 1.0;
+  real         pump_ratio = 1.0;
+  real         ripple_v = 0.0;
+  real         ripple_hz = 25.0e6;
+  logic        divck;
+  real         phase_err_ps;
+  real         vctrl;
+
+  int  ratio = 16;
+  real scale = 1.0;
+  real slow = 0.0;
+  real step = 0.0;
+  real ripple_mv = 0.0;
+  real timeout_us = 6.0;
+  real lock_ps;
+  logic [15:0] status;
+
+  mdll_model dut (
+    .por_n, .ref_clk, .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata,
+    .pslverr, .ring_scale, .pump_ratio, .ripple_v, .ripple_hz, .divck, .phase_err_ps, .vctrl);
+
+  always #(TREF_PS / 2.0) ref_clk = !ref_clk;
+  always #(PCLK_HALF_PS) pclk = !pclk;
+
+  // APB, driven on pclk falling
+  task automatic apb(input logic write, input logic [1:0] address, input logic [15:0] data,
+                     output logic [15:0] read);
+    @(negedge pclk);
+    psel = 1'b1;
+    pwrite = write;
+    paddr = address;
+    pwdata = data;
+    @(negedge pclk);
+    penable = 1'b1;
+    @(negedge pclk);
+    read = prdata;
+    psel = 1'b0;
+    penable = 1'b0;
+    pwrite = 1'b0;
+  endtask
+
+  // the ring slows as SETTLE begins, for a start from the slow side
+  initial begin
+    wait (dut.u_ctrl.state == jurtick_pkg::ST_SETTLE);
+    ring_scale = ring_scale * (1.0 - slow);
+  end
+
+  // every compare, with +trace
+  initial begin
+    if ($test$plusargs("trace"))
+      forever begin
+        @(dut.compared);
+        $display("trace %0.0f state %0d band %0d trim %0d icp %0d lead %0d win %0d vctrl %0.4f error %0.2f", $realtime,
+                 dut.u_ctrl.state, dut.band, dut.trim, dut.icp, dut.lead, dut.win, vctrl, phase_err_ps);
+      end
+  end
+
+  initial begin
+    logic [15:0] unused;
+    void'($value$plusargs("ratio=%d", ratio));
+    void'($value$plusargs("scale=%f", scale));
+    void'($value$plusargs("slow=%f", slow));
+    void'($value$plusargs("step=%f", step));
+    void'($value$plusargs("ripple_mv=%f", ripple_mv));
+    void'($value$plusargs("timeout_us=%f", timeout_us));
+    ring_scale = scale;
+    ripple_v = ripple_mv * 1e-3;
+
+    #(RESET_PS);
+    por_n = 1'b1;
+    presetn = 1'b1;
+    if (ratio != 16)
+      apb(1'b1, 2'd0, {12'd0, (ratio == 12 ? 2'b00 : 2'b10), 2'b01}, unused);
+
+    // lock, read from STATUS
+    status = '0;
+    while (!status[0]) begin
+      #(40000);
+      apb(1'b0, 2'd3, '0, status);
+      if (status[3]) $fatal(1, "CAL_FAIL at %0.0f ps", $realtime);
+      if ($realtime - RESET_PS > timeout_us * 1e6) $fatal(1, "no lock in %0.1f us", timeout_us);
+    end
+    lock_ps = $realtime - RESET_PS;
+    $display("lock_ps %0.1f", lock_ps);
+
+    // lock point, then the error of each cycle around a step in ring speed
+    repeat (100) @(posedge ref_clk);
+    $display("point band %0d icp %0d trim %0d vctrl %0.5f", dut.band, dut.icp, dut.trim, vctrl);
+    for (int cycle = -10; cycle < 80; cycle++) begin
+      @(posedge ref_clk);
+      if (cycle == 0) ring_scale = ring_scale * (1.0 + step);
+      if (cycle == 40) ring_scale = ring_scale / (1.0 + step);
+      #(1500);
+      $display("error %0d %0.4f", cycle, phase_err_ps);
+    end
+    apb(1'b0, 2'd3, '0, status);
+    $display("status lol %0d lock %0d", status[1], status[0]);
+    $finish;
+  end
+
+endmodule

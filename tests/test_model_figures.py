@@ -1,0 +1,166 @@
+"""Known-answer tests of the model bench's figures and block measurements."""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "bench", "model"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import blocks  # noqa: E402
+import run  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+# loop figures
+
+def test_bandwidth_of_known_gains():
+    # fref ln(1/(1 - G)) / 2 pi at 250 MHz
+    assert run.bandwidth_mhz(0.18) == pytest.approx(7.8967, abs=1e-3)
+    assert run.bandwidth_mhz(0.36) == pytest.approx(17.758, abs=1e-3)
+    with pytest.raises(run.BenchError):
+        run.bandwidth_mhz(1.2)
+    with pytest.raises(run.BenchError):
+        run.bandwidth_mhz(-0.1)
+
+
+def decay(gain, first, steady=-0.4):
+    errors = [(k, steady) for k in range(-10, 0)]
+    errors += [(k, steady + first * (1 - gain) ** (k - 1)) for k in range(1, 40)]
+    return errors
+
+
+@pytest.mark.parametrize("gain", [0.12, 0.2, 0.31])
+@pytest.mark.parametrize("first", [-8.0, 9.0])
+def test_decay_gain_recovers_the_gain(gain, first):
+    assert run.decay_gain(decay(gain, first)) == pytest.approx(gain, rel=1e-3)
+
+
+def test_decay_gain_refuses_a_flat_or_short_response():
+    with pytest.raises(run.BenchError):
+        run.decay_gain([(k, 0.0) for k in range(-10, 40)])
+    with pytest.raises(run.BenchError):
+        run.decay_gain(decay(0.2, -8.0)[8:14])
+
+
+def test_worst_in_both_orders_and_missing():
+    assert run.worst([1.2, 3.4, 2.0]) == 3.4
+    assert run.worst([3.4, 1.2]) == 3.4
+    assert run.worst([1.2, 3.4]) == 3.4
+    with pytest.raises(run.BenchError):
+        run.worst([])
+    with pytest.raises(run.BenchError):
+        run.worst([1.0, None])
+    with pytest.raises(run.BenchError):
+        run.worst([1.0, float("nan")])
+
+
+def linear_params(slope_fc_per_ps=0.04, period_slope=-50.0):
+    """A ring whose period is 250 ps at 0.35 V, falling 50 ps a volt, and a linear pump."""
+    errors = [-200.0, -50.0, -10.0, 0.0, 10.0, 50.0, 200.0]
+    return {
+        "RING_A": [250.0, period_slope * 0.2, 0.0, 0.0], "RING_B": [10.0, 0.0, 0.0, 0.0],
+        "RING_VMID": 0.35, "RING_VSPAN": 0.2, "BANK_LOAD_FF": [0.17, 0.34, 0.68, 1.36, 2.72, 5.44],
+        "VPRE_V": 0.35, "VDD_V": 0.7, "CF_FF": 500.0,
+        "PUMP_VCTRL_V": [0.15, 0.35, 0.55], "PUMP_ERROR_PS": errors,
+        "PUMP_CHARGE_FC": [[slope_fc_per_ps * e for e in errors]] * 3,
+        "PUMP_DOWN_UA": [40.0] * 3, "PUMP_UP_UA": [40.0] * 3,
+        "TRIM_LOW": [0.7] * 3, "TRIM_HIGH": [1.3] * 3, "PUMP_OVERLAP_PS": 30.0,
+        "ICP_GAIN": [[0.7] * 3, [1.0] * 3, [1.4] * 3, [2.0] * 3],
+    }
+
+
+def test_loop_gain_of_a_linear_loop():
+    params = linear_params()
+    # K_rel = 50/250 = 0.2 per volt; G = 4000 * 0.2 * 0.04 / 500 = 0.064
+    assert run.loop_gain(params, 0, 0.35, 1, 32) == pytest.approx(0.064, rel=1e-4)
+    assert run.loop_gain(params, 0, 0.35, 3, 32) == pytest.approx(0.128, rel=1e-4)
+    assert run.loop_gain(params, 0, 0.35, 0, 32) == pytest.approx(0.0448, rel=1e-4)
+
+
+def test_loop_gain_sign_follows_the_pump():
+    params = linear_params(slope_fc_per_ps=-0.04)
+    assert run.loop_gain(params, 0, 0.35, 1, 32) < 0
+
+
+def test_trim_moves_only_the_down_side():
+    params = linear_params()
+    at_32 = run.pump_charge(params, -50.0, 0.35, 1, 32)
+    at_63 = run.pump_charge(params, -50.0, 0.35, 1, 63)
+    # DN gains 0.6 * 31/63 of 40 uA over 50 + 30 ps
+    assert at_63 - at_32 == pytest.approx(-0.6 * 31 / 63 * 40 * 80 * 1e-3, rel=1e-6)
+    assert run.pump_charge(params, 50.0, 0.35, 1, 63) - run.pump_charge(params, 50.0, 0.35, 1, 32) \
+        == pytest.approx(-0.6 * 31 / 63 * 40 * 30 * 1e-3, rel=1e-6)
+
+
+def test_residual_cases_bracket_the_search_band():
+    params = linear_params()
+    params["RING_A"][0] = 150.0
+    params["RING_B"][0] = 20.0
+    for ratio in (12, 16, 20):
+        band = run.search_band(params, ratio, 1.0)
+        (fast, fast_scale, fast_slow), (slow, slow_scale, slow_step) = run.residual_cases(params, ratio)
+        assert (fast, slow) == ("fast", "slow")
+        assert run.search_band(params, ratio, fast_scale) == band
+        assert run.search_band(params, ratio, slow_scale) == band
+        assert run.search_band(params, ratio, fast_scale * 1.005) == band + 1
+        assert run.search_band(params, ratio, slow_scale * 0.995) == band - 1
+        assert fast_slow == 0.0 and 0 < slow_step < 0.1
+
+
+def test_parse_run_reads_a_whole_log_and_refuses_a_cut_one():
+    with open(os.path.join(CASES, "model_run_ok.log")) as handle:
+        result = run.parse_run(handle.read(), "ok")
+    assert result["lock_ps"] == 1468000.0
+    assert (result["band"], result["icp"], result["trim"]) == (25, 1, 37)
+    assert result["vctrl"] == pytest.approx(0.37530)
+    assert result["errors"][11] == (1, -8.082)
+    with open(os.path.join(CASES, "model_run_cut.log")) as handle:
+        with pytest.raises(run.BenchError):
+            run.parse_run(handle.read(), "cut")
+
+
+# block measurements
+
+def test_crossings_of_a_known_sine():
+    time = np.linspace(0, 1000, 10001)
+    wave = 0.35 + 0.35 * np.sin(2 * np.pi * (time - 40.0) / 250.0)
+    rises = blocks.crossings(time, wave, 0.35)
+    falls = blocks.crossings(time, wave, 0.35, rising=False)
+    assert np.diff(rises) == pytest.approx([250.0] * 3, abs=1e-3)
+    assert falls[0] - rises[0] == pytest.approx(125.0, abs=1e-3)
+
+
+def test_level_period_takes_settled_periods_only():
+    edges = [np.array([100.0, 350.0, 600.0, 850.0]) + phase for phase in (0.0, 31.25, 62.5)]
+    assert blocks.level_period(edges, 0.0, 900.0, 300.0) == pytest.approx(250.0)
+    unsettled = [np.array([100.0, 350.0, 610.0, 870.0]), np.array([131.0, 381.0, 631.0, 881.0])]
+    assert blocks.level_period(unsettled, 0.0, 900.0, 300.0) is None
+    assert blocks.level_period(edges, 0.0, 900.0, 800.0) is None
+
+
+def test_capacitor_values_from_the_cells(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CAP_SCALE", "1.2")
+    assert blocks.spice_value("{500f*cap_scale}", 1.2) == pytest.approx(600e-15)
+    assert blocks.spice_value("0.17f", 1.2) == pytest.approx(0.17e-15)
+    with pytest.raises(blocks.BlockError):
+        blocks.spice_value("{500f*res_scale}", 1.2)
+    path = os.path.join(CASES, "model_cells.spice")
+    assert blocks.loop_capacitor(path) == pytest.approx(600e-15)
+    assert blocks.bank_loads(path) == pytest.approx([x * 1.2e-15 for x in (0.17, 0.34, 0.68, 1.36, 2.72, 5.44)])
+    with pytest.raises(blocks.BlockError):
+        blocks.loop_capacitor(os.path.join(CASES, "model_blocks_truncated.json"))
+
+
+def test_predicted_bands_follow_the_load():
+    loads = [1.0, 2.0, 4.0, 8.0, 16.0, 32.0]
+    # period 100 ps + 5 ps a unit of load: 4000/16 = 250 ps at a load of 30
+    chosen = blocks.predict_bands([(0, 100.0), (63, 415.0)], loads, 0.7)
+    assert chosen[16] == 30
+    assert chosen[20] == 20
+    assert chosen[12] == 46

@@ -1,0 +1,164 @@
+"""Known-answer tests of the model's fit (model/fit.py)."""
+
+import json
+import math
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import fit  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+LOADS = [0.17, 0.34, 0.68, 1.36, 2.72, 5.44]
+A = [150.0, -24.0, 6.0, -1.5]
+B = [22.0, -3.0, 0.8, -0.2]
+VMID, VSPAN = 0.35, 0.2
+
+
+def known_period(band, vctrl):
+    x = (vctrl - VMID) / VSPAN
+    load = fit.band_load(band, LOADS)
+    return sum((A[k] + B[k] * load) * x ** k for k in range(4))
+
+
+def ring_points():
+    levels = [0.15, 0.33, 0.45, 0.55]
+    points = [(band, v, known_period(band, v), False) for band in (14, 25, 42) for v in levels]
+    points += [(0, 0.45, known_period(0, 0.45), True), (63, 0.45, known_period(63, 0.45), True)]
+    return points
+
+
+@pytest.mark.parametrize("end_weight", [1.0, 0.1])
+def test_ring_fit_recovers_known_coefficients(end_weight):
+    a, b, residual, end_residual = fit.fit_ring(ring_points(), LOADS, VMID, VSPAN, end_weight)
+    assert a == pytest.approx(A, abs=1e-6)
+    assert b == pytest.approx(B, abs=1e-6)
+    assert residual < 1e-6 and end_residual < 1e-6
+
+
+def test_ring_fit_reports_its_residual():
+    points = ring_points()
+    band, vctrl, period, end = points[5]
+    points[5] = (band, vctrl, period * 1.02, end)
+    residual = fit.fit_ring(points, LOADS, VMID, VSPAN)[2]
+    assert 0.3 < residual < 2.0
+
+
+def test_ring_fit_weighs_the_end_bands_less():
+    points = ring_points()
+    band, vctrl, period, end = points[-1]
+    points[-1] = (band, vctrl, period * 1.05, end)
+    _, _, even, _ = fit.fit_ring(points, LOADS, VMID, VSPAN, 1.0)
+    _, _, light, end_residual = fit.fit_ring(points, LOADS, VMID, VSPAN, 0.1)
+    assert light < even
+    assert end_residual > 2.0
+
+
+def test_ring_fit_refuses_too_few_or_bad_points():
+    with pytest.raises(fit.FitError):
+        fit.fit_ring(ring_points()[:6], LOADS, VMID, VSPAN)
+    points = ring_points()
+    points[0] = (points[0][0], points[0][1], float("nan"), False)
+    with pytest.raises(fit.FitError):
+        fit.fit_ring(points, LOADS, VMID, VSPAN)
+    one_band = [(14, v, known_period(14, v), False) for v in (0.15, 0.25, 0.35, 0.45, 0.55)] * 2
+    with pytest.raises(fit.FitError):
+        fit.fit_ring(one_band, LOADS, VMID, VSPAN)
+
+
+def test_relative_gain_sign_and_size():
+    # period 200 ps falling 50 ps per volt at VMID: K_rel = 50/200 = 0.25 per volt
+    ring = {"a": [200.0, -10.0, 0.0, 0.0], "b": [0.0] * 4, "vmid": VMID, "vspan": VSPAN,
+            "loads": LOADS}
+    assert fit.relative_gain(VMID, 0, ring) == pytest.approx(0.25, rel=1e-6)
+    ring["a"][1] = 10.0
+    assert fit.relative_gain(VMID, 0, ring) == pytest.approx(-0.25, rel=1e-6)
+
+
+def test_lock_vctrl_finds_the_crossing_or_none():
+    ring = {"a": [250.0, -50.0, 0.0, 0.0], "b": [0.0] * 4, "vmid": VMID, "vspan": VSPAN,
+            "loads": LOADS}
+    # 4000/16 = 250 ps at VMID; 4000/20 = 200 ps at VMID + VSPAN
+    assert fit.lock_vctrl(0, 16, ring, 0.15, 0.55) == pytest.approx(VMID, abs=1e-5)
+    assert fit.lock_vctrl(0, 20, ring, 0.15, 0.55) == pytest.approx(0.55, abs=1e-5)
+    assert fit.lock_vctrl(0, 12, ring, 0.15, 0.55) is None
+
+
+def pump_levels(cap_ff=480.0, slope=0.04, offset=0.05):
+    levels = []
+    for vctrl, scale in ((0.15, 0.7), (0.35, 1.0), (0.55, 1.2)):
+        rows = []
+        for error in fit.PUMP_ERRORS_PS + [25, -25, 35, -35]:
+            charge = scale * (offset + slope * error)
+            rows.append({"error_ps": error, "charge_fc": charge, "dv_v": charge / cap_ff,
+                         "win": int(-17.5 < error < 30), "lead": int(error > 0),
+                         "up_ps": 30.0 + max(error, 0), "dn_ps": 30.0 + max(-error, 0)})
+        levels.append({"vctrl_v": vctrl, "rows": rows})
+    return levels
+
+
+def test_pump_table_and_capacitance():
+    vctrls, table, cap = fit.pump_table(pump_levels())
+    assert vctrls == [0.15, 0.35, 0.55]
+    assert cap == pytest.approx(480.0, rel=1e-9)
+    assert table[1][fit.PUMP_ERRORS_PS.index(50)] == pytest.approx(0.05 + 0.04 * 50)
+    assert table[0][fit.PUMP_ERRORS_PS.index(-200)] == pytest.approx(0.7 * (0.05 - 8.0))
+
+
+def test_pump_table_refuses_a_swapped_sign_and_a_missing_error():
+    levels = pump_levels(slope=-0.04)
+    with pytest.raises(fit.FitError):
+        fit.pump_table(levels)
+    levels = pump_levels()
+    levels[2]["rows"] = [row for row in levels[2]["rows"] if row["error_ps"] != -50]
+    with pytest.raises(fit.FitError):
+        fit.pump_table(levels)
+
+
+def test_window_thresholds_each_side():
+    low, high = fit.window_thresholds(pump_levels())
+    # inside up to 25 and out from 35 on the late side; inside to 10, out from 25 early
+    assert high == pytest.approx(30.0)
+    assert low == pytest.approx(-17.5)
+
+
+def test_window_thresholds_refuse_an_inverted_window():
+    levels = pump_levels()
+    for level in levels:
+        for row in level["rows"]:
+            if row["error_ps"] == 50:
+                row["win"] = 1
+    with pytest.raises(fit.FitError):
+        fit.window_thresholds(levels)
+
+
+def test_lead_misreads_counts_wrong_signs():
+    levels = pump_levels()
+    assert fit.lead_misreads(levels) == 0
+    levels[1]["rows"][4]["lead"] = 0    # +10 ps read as the ring early
+    assert fit.lead_misreads(levels) == 1
+
+
+def test_render_first_line_and_shapes():
+    text = fit.render({"CF_FF": 500.0, "PUMP_ERRORS": 7, "RING_A": [1.0, 2.5],
+                       "TABLE": [[1.0, 2.0], [3.0, 4.0], [5.0, 6.0]]}, "a test")
+    lines = text.splitlines()
+    assert lines[0] == "// generated by model/fit.py, do not edit"
+    assert "localparam real CF_FF = 500.0;" in lines
+    assert "localparam int PUMP_ERRORS = 7;" in lines
+    assert "localparam real RING_A [2] = '{1.0, 2.5};" in lines
+    assert "localparam real TABLE [3] [2] = '{'{1.0, 2.0}, '{3.0, 4.0}, '{5.0, 6.0}};" in lines
+
+
+def test_fit_refuses_missing_and_garbled_results(tmp_path):
+    with open(os.path.join(CASES, "model_blocks_garbled.json")) as handle:
+        data = json.load(handle)
+    with pytest.raises(fit.FitError):
+        fit.fit(data)
+    out = tmp_path / "params.svh"
+    assert fit.main(["fit.py", os.path.join(CASES, "model_blocks_truncated.json"), str(out)]) == 1
+    assert not out.exists()
