@@ -45,8 +45,12 @@ module tb_logic;
   wire [2:0] seq_state = dut.u_ctrl.u_seq.state;
   wire       pump_en   = dut.u_ctrl.pump_en;
   wire       inj       = dut.u_ctrl.inj;
-  wire [5:0] band      = dut.u_ctrl.band;
-  wire [5:0] trim      = dut.u_ctrl.trim;
+  wire [5:0] band_code = dut.u_ctrl.band;
+  wire [5:0] trim_code = dut.u_ctrl.trim;
+  int        band;
+  int        trim;
+  assign band = int'(band_code);
+  assign trim = int'(trim_code);
   wire [1:0] ratio     = dut.u_ctrl.ratio;
 
   // reference, stoppable at either level
@@ -59,7 +63,7 @@ module tb_logic;
   always #(PCLK_HALF) pclk = !pclk;
 
   // state trace
-  int trace = 0;
+  bit trace = 1'b0;
   always @(seq_state)
     if (trace) $display("    %.1f ns: state %0d band %0d trim %0d vctrl %.3f error %.1f ps", $realtime/1000.0,
                         seq_state, band, trim, vctrl, phase_err_ps);
@@ -77,7 +81,7 @@ module tb_logic;
   int    case_checks;
   int    case_failed;
   string case_name;
-  int    verbose = 0;
+  bit    verbose = 1'b0;
 
   string trace_case = "";
 
@@ -190,7 +194,7 @@ module tb_logic;
     apb_read(2'd1, band_read);
     check(status[S_LOCKED] && !status[S_CAL_FAIL], $sformatf("STATUS %h after lock", status));
     check(status[10:8] == ST_LOCKED, $sformatf("STATUS state %0d after lock", status[10:8]));
-    check(band_read[5:0] == band, $sformatf("BAND reads %0d, band in use %0d", band_read[5:0], band));
+    check(int'(band_read[5:0]) == band, $sformatf("BAND reads %0d, band in use %0d", band_read[5:0], band));
     check(phase_err_ps < 10.0 && phase_err_ps > -10.0, $sformatf("phase error %.1f ps in lock", phase_err_ps));
     check(vctrl >= VCTRL_LOW && vctrl <= VCTRL_HIGH, $sformatf("VCTRL %.3f V outside the control range", vctrl));
     if (verbose) $display("    band %0d trim %0d vctrl %.3f error %.2f ps, %0d cycles", band, trim, vctrl,
@@ -340,14 +344,14 @@ module tb_logic;
     if (can_trim) begin
       check(!failed, "CAL_FAIL with a pump inside the trim range");
       check_locked(cycles, locked, LOCK_LIMIT);
-      check(up_dn > 1.0 ? trim > 6'd32 : trim < 6'd32,
+      check(up_dn > 1.0 ? trim > 32 : trim < 32,
             $sformatf("trim %0d for UP/DN %.2f (larger TRIM is more DN current)", trim, up_dn));
       check(phase_err_ps < 3.0 && phase_err_ps > -3.0, $sformatf("static phase error %.2f ps", phase_err_ps));
     end else begin
       check(failed, $sformatf("no CAL_FAIL with UP/DN %.2f (state %0d)", up_dn, seq_state));
       check(!visited[ST_LOCKED], "LOCKED on the way to CAL_FAIL");
       if (visited[ST_LOCK])
-        check(trim == (up_dn > 1.0 ? 6'd63 : 6'd0), $sformatf("trim %0d at CAL_FAIL after the trim", trim));
+        check(trim == (up_dn > 1.0 ? 63 : 0), $sformatf("trim %0d at CAL_FAIL after the trim", trim));
     end
     if (verbose) $display("    trim %0d error %.2f ps", trim, phase_err_ps);
     end_case();
@@ -367,7 +371,7 @@ module tb_logic;
     power_on(1.0, 1.0, RATIO_16);
     for (cycles = 0; cycles < LOCK_LIMIT && seq_state != when; cycles++) #(TREF);
     check(seq_state == when, $sformatf("state %0d never reached", when));
-    #(into*TREF);
+    repeat (into) #(TREF);
     if (level) @(posedge ref_clk); else @(negedge ref_clk);
     ref_run = 1'b0;
     #(100.0*TREF);
@@ -495,7 +499,7 @@ module tb_logic;
     wait_leave(ST_LOCKED, 20);
     wait_end(LOCK_LIMIT, cycles, locked, failed);
     check(visited[ST_BIAS] && !visited[ST_TRIM], "manual trim did not pass BIAS, or ran the trim");
-    check(trim == 6'd40, $sformatf("trim %0d in use, 40 written", trim));
+    check(trim == 40, $sformatf("trim %0d in use, 40 written", trim));
     check_locked(cycles, locked, LOCK_LIMIT);
     end_case();
   endtask
@@ -526,7 +530,7 @@ module tb_logic;
   endtask
 
   initial begin
-    if ($test$plusargs("verbose")) verbose = 1;
+    if ($test$plusargs("verbose")) verbose = 1'b1;
     void'($value$plusargs("trace=%s", trace_case));
 
     case_start("start_ratio_12", 1.0, RATIO_12);
@@ -552,11 +556,12 @@ module tb_logic;
     case_pump("pump_up_dn_2p00_cal_fail", 2.00, 1'b0);
     case_pump("pump_up_dn_0p50_cal_fail", 0.50, 1'b0);
 
-    for (int s = ST_BIAS; s <= ST_LOCKED; s++) begin
+    // REF stops a few cycles into each state, well into the trim and LOCKED
+    for (state_t s = ST_BIAS; s <= ST_LOCKED; s = state_t'(s + 3'd1)) begin
       int into;
       into = (s == ST_TRIM) ? 100 : (s == ST_LOCKED ? 50 : (s == ST_LOCK ? 20 : 5));
-      case_ref_stuck(state_t'(s), into, 1'b0);
-      case_ref_stuck(state_t'(s), into, 1'b1);
+      case_ref_stuck(s, into, 1'b0);
+      case_ref_stuck(s, into, 1'b1);
     end
 
     case_loss_of_lock();
