@@ -1,76 +1,103 @@
-Jurtick start from a 0 V supply ramp with the ring in common mode
+Jurtick start from a 0 V supply ramp in common mode, then the reference stopped low and high at the lock point
 .include "../spice/mdll.sp"
 
 .include "preset.inc"
+
+* Start-up (lock_case 0): every node from 0 V over a 2 ns supply ramp, the BIAS state
+* (pump off, VCTRL held at VPRE, no injection), START released just before a REF edge.
+* Reference stop (lock_case 1): VCTRL at the lock point and the ring released on a REF
+* edge, so phase and frequency start in lock; the reference stops 1 ns after that edge.
+.param lock_case=0 stop_level=0
 .param tref=4n
-
-* supply ramp from 0 V; every node starts at 0 V, so the ring starts in common mode
-Vdd VDD 0 pwl(0 0 2n {vdd})
-Vddb VDDB 0 pwl(0 0 2n {vdd})
-
-* reference through a two-inverter kit driver
-Vrefs REFS 0 pulse(0 {vdd} 3n 20p 20p {tref/2-20p} {tref})
-Rrefs REFS REFSR 2k
-Xrd1 REFSR REFB VDDB 0 tap
-Xrd2 REFB REF VDDB 0 tap
-
-* start pulse held until 4 ns
-Vstarts STARTS 0 pwl(0 0 2n {vdd} 4n {vdd} 4.02n 0)
-Rstarts STARTS STARTSR 2k
-Xtd1 STARTSR STARTB VDDB 0 tap
-Xtd2 STARTB START VDDB 0 tap
-
-* BIAS state: reference on, pump off, VCTRL held at VPRE, no injection
-Vpreset PRESET 0 pwl(0 0 2n {vdd})
-Vpen PUMP_EN 0 0
-Viren IREF_EN 0 pwl(0 0 2n {vdd})
-Vinj INJ 0 0
-Vrstb RSTB 0 0
-Vb5 B5 0 pwl(0 0 2n {band5*vdd})
-Vb4 B4 0 pwl(0 0 2n {band4*vdd})
-Vb3 B3 0 pwl(0 0 2n {band3*vdd})
-Vb2 B2 0 pwl(0 0 2n {band2*vdd})
-Vb1 B1 0 pwl(0 0 2n {band1*vdd})
-Vb0 B0 0 pwl(0 0 2n {band0*vdd})
-Vt5 TRIM5 0 pwl(0 0 2n {vdd})
-Vt4 TRIM4 0 0
-Vt3 TRIM3 0 0
-Vt2 TRIM2 0 0
-Vt1 TRIM1 0 0
-Vt0 TRIM0 0 0
-Vicp1 ICP1 0 0
-Vicp0 ICP0 0 pwl(0 0 2n {vdd})
-Vr1 RATIO1 0 0
-Vr0 RATIO0 0 pwl(0 0 2n {vdd})
-
-* device under test and its loads
-Xdut REF RSTB PRESET PUMP_EN IREF_EN INJ START B5 B4 B3 B2 B1 B0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ICP1 ICP0 RATIO1 RATIO0
-+ CKOUT DIVCK LEAD WIN VCTRL VDD 0 mdll
-Cload CKOUT 0 30f
-Xdivl DIVCK DIVCKL VDDB 0 tap
-Xleadl LEAD LEADL VDDB 0 tap
-Xwinl WIN WINL VDDB 0 tap
-
-* rshunt lets the operating point converge at -40 C
-* chgtol 1e-16 in the whole loop, at half the CPU of 1e-17; the loop absorbs its small frequency error
-.options rshunt=1e10 chgtol=1e-16
+.param t_ramp={lock_case ? 0.5n : 2n}
+.param t_release={lock_case ? 0.8n : 3n}
+.param t_ref={lock_case ? 1.2n : 3.5n}
+.param t_enable={lock_case ? 1.7n : 1}
+.param t_stop={lock_case ? 2.2n : 1}
+.param preset_on={1 - lock_case} pump_on={lock_case}
+.param vctrl_ic={lock_case ? vctrl_lock : 0}
+.include "loop_drive.inc"
 
 .control
 set num_threads=1
-tran 3p 30n 0 3p
+
+* start-up, paused every 2 ns from 15 ns until the third DIVCK edge, 32 ns after START at most
+let check = 15n
+stop when time > $&check
+tran 3p 35.5n 0 3p
 let full = v(vdd)[length(v(vdd))-1]
 let half = full/2
 meas tran t_start when v(start)=$&half fall=1
-meas tran t_div3 when v(divck)=$&half rise=3 td=$&t_start
-meas tran t_ck1 when v(ckout)=$&half rise=10 td=$&t_div3
-meas tran t_ck2 when v(ckout)=$&half rise=30 td=$&t_div3
+let found = 0
+let t_div3 = -1
+while found = 0
+  meas tran t_div3 when v(divck)=$&half rise=3 td=$&t_start
+  if t_div3 > 0
+    let found = 1
+  else
+    if check > 35n
+      echo "no third DIVCK edge within 32 ns of START falling"
+      let found = -1
+    else
+      delete all
+      let check = check + 2n
+      if check < 35.5n
+        stop when time > $&check
+      end
+      resume
+    end
+  end
+end
+delete all
+meas tran t_div2 when v(divck)=$&half rise=2 td=$&t_start
 meas tran v_pre find v(xdut.vpre) at=$&t_div3
 let start_ns = (t_div3 - t_start)*1e9
-let ring_ghz = 20/(t_ck2 - t_ck1)/1e9
-let vpre = v_pre*1e3
-echo "divck_start_ns = $&start_ns"
-echo "start_ring_ghz = $&ring_ghz"
-echo "vpre_mv = $&vpre"
+let vpre_ghz = 16/(t_div3 - t_div2)/1e9
+let vpre_mv = v_pre*1e3
+set start_s = $&start_ns
+set found_s = $&found
+set vpre_ghz_s = $&vpre_ghz
+set vpre_mv_s = $&vpre_mv
+
+* reference stuck low, then stuck high; ring frequency over every 16 periods from 4 to 30 ns after the stop
+* Shell variables carry the results, because each tran starts a plot of its own.
+alterparam lock_case=1
+set ring_min = 1e3
+foreach level 0 1
+  alterparam stop_level=$level
+  reset
+  tran 3p 33.7n 0 3p
+  let half = v(vdd)[length(v(vdd))-1]/2
+  let t_from = 2.2n + 4n
+  let t_to = 2.2n + 30n
+  let worst = 0
+  let k = 1
+  while k < 1000
+    let k16 = k + 16
+    meas tran t_k when v(ckout)=$&half rise=$&k td=$&t_from
+    meas tran t_k16 when v(ckout)=$&half rise=$&k16 td=$&t_from
+    if t_k16 > t_to
+      break
+    end
+    let worst = max(worst, t_k16 - t_k)
+    let k = k + 1
+  end
+  let ghz = 16/worst/1e9
+  if $level = 0
+    echo "stuck_low_ghz = $&ghz"
+  else
+    echo "stuck_high_ghz = $&ghz"
+  end
+  let ring_min = min($ring_min, ghz)
+  set ring_min = "$&ring_min"
+end
+
+if $found_s > 0
+  echo "divck_start_ns = $start_s"
+end
+echo "vpre_ring_ghz = $vpre_ghz_s"
+echo "vpre_mv = $vpre_mv_s"
+echo "ring_min_ghz = $ring_min"
+rusage totalcputime
 .endc
 .end
