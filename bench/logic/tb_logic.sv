@@ -158,6 +158,8 @@ module tb_logic;
     end
     #(2.0*TREF);
     por_n      = 1'b1;
+    vctrl_max  = 0.0;
+    vctrl_min  = 1.0;
     mark();
   endtask
 
@@ -178,9 +180,16 @@ module tb_logic;
     check(seq_state != from, $sformatf("still in state %0d %0d cycles after the write", from, limit));
   endtask
 
-  // VPRE, read from VCTRL while the search holds it
+  // VPRE, read from VCTRL while the search holds it, and the extremes of
+  // VCTRL since power-on
   real vpre = 0.0;
-  always @(posedge ref_clk) if (seq_state == ST_SEARCH) vpre <= vctrl;
+  real vctrl_max = 0.0;
+  real vctrl_min = 1.0;
+  always @(posedge ref_clk) begin
+    if (seq_state == ST_SEARCH) vpre <= vctrl;
+    if (vctrl > vctrl_max) vctrl_max <= vctrl;
+    if (vctrl < vctrl_min) vctrl_min <= vctrl;
+  end
 
   // checks of a finished lock
   task automatic check_locked(input int cycles, input bit locked, input int limit);
@@ -321,6 +330,9 @@ module tb_logic;
       end else begin
         fail_scale = mid;
         check(band == end_code, $sformatf("CAL_FAIL with band %0d at scale %.4f", band, mid));
+        check(end_code == 0 ? vctrl_max >= VCTRL_HIGH : vctrl_min <= VCTRL_LOW,
+              $sformatf("CAL_FAIL at scale %.4f before VCTRL reached the end of its range (%.3f to %.3f V)",
+                        mid, vctrl_min, vctrl_max));
       end
     end
     if (verbose) $display("    boundary between scale %.4f and %.4f", lock_scale, fail_scale);
