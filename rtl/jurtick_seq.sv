@@ -254,10 +254,10 @@ module jurtick_seq
       iref_retry <= 1'b0;
       lost       <= 1'b0;
     end else begin
-      count      <= count + 9'd1;
-      divck_prev <= divck_bin;
+      count       <= count + 9'd1;
+      divck_prev  <= divck_bin;
       divck_edges <= (divck_sum >= 4'd3) ? 2'd3 : divck_sum[1:0];
-      win_run <= win_fall ? (win_run == 7'd127 ? win_run : win_run + 7'd1) : 7'd0;
+      win_run     <= win_fall ? (win_run == 7'd127 ? win_run : win_run + 7'd1) : 7'd0;
 
       unique case (state)
         ST_OFF: begin
@@ -443,6 +443,9 @@ module jurtick_seq
         start_d   = (count < 9'd4);
         div_clr_d = (count < 9'd4);
       end
+      // A vote takes three cycles: START and CLR high across one REF edge,
+      // the ring released on the next, and the PFD let go half a cycle later
+      // so it skips that edge, which has no ring edge to pair with.
       ST_SEARCH: begin
         preset_d   = 1'b1;
         inj_d      = 1'b1;
