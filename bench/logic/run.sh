@@ -31,7 +31,7 @@ verilator --binary --timing --assert -Wno-fatal --build-jobs 2 -Imodel \
 # and the bench runs on, so every case still reports.
 "$out/obj_logic/tb_logic" +verilator+error+limit+100000 > "$out/bench.log" 2>&1
 status=$?
-grep -v -e '^- ' -e '^failures = ' -e 'Assertion failed' "$out/bench.log"
+grep -v -e '^-' -e '^failures = ' -e 'Assertion failed' "$out/bench.log"
 grep 'Assertion failed' "$out/bench.log" | sed 's/^\[[0-9]*\] //' | cut -d: -f1-3 | sort | uniq -c
 [ $status -eq 0 ] || fail "bench exited with $status"
 checks=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$out/bench.log")
