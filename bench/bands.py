@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Band coverage figures from the band table that the dline deck writes."""
+"""Band coverage and band-step figures from the band table that the dline deck writes."""
 
 import os
 import sys
@@ -50,13 +50,34 @@ def read_bands(path, codes):
             raise BandError(f"{path}, line {number}: code {code} is not faster at the top of the control range")
         bands[code] = (f_low, f_high)
 
-    missing = [code for code in range(codes) if code not in bands]
-    if missing:
-        raise BandError(f"{path}: codes missing: {' '.join(str(code) for code in missing)}")
     extra = sorted(code for code in bands if not 0 <= code < codes)
     if extra:
         raise BandError(f"{path}: codes outside 0 to {codes - 1}: {' '.join(str(code) for code in extra)}")
+    missing = [code for code in (0, codes - 1) if code not in bands]
+    if missing:
+        raise BandError(f"{path}: codes missing: {' '.join(str(code) for code in missing)}")
+    check_gaps(path, bands)
     return v_low, v_high, bands
+
+
+def check_gaps(path, bands):
+    """Codes left out must lie outside the window.
+
+    The deck may skip codes away from 3 to 5 GHz. A gap is accepted only
+    when the measured codes on both sides lie outside the window on the same
+    side of it, so that a bank whose frequency falls with the code has no
+    unmeasured band in the window.
+    """
+    measured = sorted(bands)
+    for before, after in zip(measured, measured[1:]):
+        if after == before + 1:
+            continue
+        first, second = bands[before], bands[after]
+        above = first[0] > WINDOW_GHZ[1] and second[0] > WINDOW_GHZ[1]
+        below = first[1] < WINDOW_GHZ[0] and second[1] < WINDOW_GHZ[0]
+        if not (above or below):
+            skipped = " ".join(str(code) for code in range(before + 1, after))
+            raise BandError(f"{path}: codes missing: {skipped}")
 
 
 def reaches_window(band):
@@ -71,6 +92,8 @@ def least_overlap_pct(bands):
     """
     least = None
     for code in sorted(bands)[:-1]:
+        if code + 1 not in bands:
+            continue
         first, second = bands[code], bands[code + 1]
         if not (reaches_window(first) or reaches_window(second)):
             continue
@@ -80,6 +103,37 @@ def least_overlap_pct(bands):
         if least is None or pct < least:
             least = pct
     return least
+
+
+def step_ratio(bands):
+    """Largest adjacent band step over the mean step, worse of the two VCTRL ends.
+
+    The step from code c to c + 1 is the relative fall of the band frequency
+    at one fixed control voltage, (f(c) - f(c + 1)) / f(c), taken at the
+    bottom and at the top of the control range in turn. A step counts at
+    that end when the interval between the two frequencies meets 3 to 5 GHz.
+    Returns the ratio, the largest and mean steps in percent at that end, and
+    the code c of the largest step.
+    """
+    worst = None
+    for end, name in ((0, "bottom"), (1, "top")):
+        steps = []
+        for code in sorted(bands):
+            if code + 1 not in bands:
+                continue
+            first, second = bands[code][end], bands[code + 1][end]
+            if min(first, second) <= WINDOW_GHZ[1] and max(first, second) >= WINDOW_GHZ[0]:
+                steps.append(((first - second) / first, code))
+        if len(steps) < 2:
+            raise BandError(f"fewer than two band steps in 3.0 to 5.0 GHz at the {name} of the control range")
+        mean = sum(step for step, _ in steps) / len(steps)
+        if not mean > 0:
+            raise BandError(f"mean band step at the {name} of the control range is not positive")
+        largest, code = max(steps)
+        ratio = largest / mean
+        if worst is None or ratio > worst[0]:
+            worst = (ratio, 100.0 * largest, 100.0 * mean, code)
+    return worst
 
 
 def band_at_target(bands):
@@ -123,6 +177,19 @@ def main(argv):
         failed = True
     else:
         print(f"overlap_pct = {overlap:.2f}")
+
+    try:
+        steps = step_ratio(bands)
+    except BandError as error:
+        print(f"error: {error}", file=sys.stderr)
+        steps = None
+        failed = True
+    if steps is not None:
+        ratio, largest, mean, worst_code = steps
+        print(f"step_ratio = {ratio:.3f}")
+        print(f"step_max_pct = {largest:.3f}")
+        print(f"step_mean_pct = {mean:.3f}")
+        print(f"step_max_code = {worst_code}")
 
     code = band_at_target(bands)
     if code is None:

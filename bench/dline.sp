@@ -28,17 +28,20 @@ Vsel SEL 0 0
 * reference held low, start pulse at power-up, wire loads on the bench nets
 Vref REFV 0 {vdd}
 Rrefs REFV REFS 2k
+Cwrefs REFS 0 {wire_cap}
 Nrefp REF REFS VDD VDD pmos_rvt l=20n nfin=2
 Nrefn REF REFS 0 0 nmos_rvt l=20n nfin=2
 Cwref REF 0 {wire_cap}
 Vstart STARTV 0 pulse(0 {vdd} 30p 5p 5p 1 2)
 Rstarts STARTV STARTS 2k
+Cwstarts STARTS 0 {wire_cap}
 Nstp START STARTS VDD VDD pmos_rvt l=20n nfin=2
 Nstn START STARTS 0 0 nmos_rvt l=20n nfin=2
 Cwstart START 0 {wire_cap}
 
 * pump bias branch at IREP
 Virep IREP IREPD 0
+Cwirep IREPD 0 {wire_cap}
 Nirep1 IREPD IREPD VDD VDD pmos_rvt l=40n nfin=2
 Nirep2 IREPD IREPD VDD VDD pmos_rvt l=40n nfin=2
 Nirep3 IREPD IREPD VDD VDD pmos_rvt l=40n nfin=2
@@ -61,9 +64,9 @@ XL9 REFG L9 VDD 0 tap
 XL10 FBG L10 VDD 0 tap
 
 * The operating point needs gmin stepping, so the plain Newton pass is
-* skipped. Held nets such as REF sit microvolts from a rail, where the
-* default 1 uV voltage tolerance stalls the run at the START edge.
-.options noopiter gminfactor=100 vntol=10u rshunt=1e10 chgtol=1e-17
+* skipped, and at -40 C it converges only with the 10 Gohm shunt on every
+* node. chgtol sets the step from the charge on these sub-fF nodes.
+.options noopiter gminfactor=100 rshunt=1e10 chgtol=1e-17
 
 .control
 set num_threads=1
@@ -83,29 +86,40 @@ echo "irep_mid_ua = $&irep_mid"
 echo "irep_high_ua = $&irep_high"
 destroy all
 
-* every band at both ends
+* band edges, ends of the range and every band near 3 to 5 GHz
 * One run a band: the second ring period after START falls is measured at
 * the bottom of the control range, then VCTRL steps to the top and a
 * period is measured from 1.2 periods after the step, by when the bias
-* has settled. Run length and step size follow the period of the
-* band before, and the band frequency falls with the code, so the guess
-* always leaves room. The first band starts from a long guess in fine
-* steps. Steps stay at 3 ps or less, because longer ones stall the kit
-* models at the START edge and on held nets such as REF. Vectors that must
-* outlive a run live in the const plot, and each run's figures leave its
-* plot as text.
+* has settled. Run length and step size follow a guess of the period that
+* never falls short: the band before for a neighbouring code, a straight
+* line between codes 0 and 63 after a jump, since the period is convex in
+* the code. Steps stay at 3 ps or less even with chgtol set: at ff the
+* slowest band still stopped with "Timestep too small" at REFS with 5 and
+* 11 ps caps, and ran at 3 ps.
+* Codes 0 and 63 give the range. The walk then starts a code below where
+* the line puts 5 GHz at the bottom of the range and goes up until a band
+* lies wholly below 3 GHz. If its first band already reaches 5 GHz, it also
+* goes down until a band lies wholly above 5 GHz. The codes skipped lie
+* outside the window, which bands.py checks on both sides of every gap.
+* Vectors that must outlive a run live in the const plot, and each run's
+* figures leave its plot as text.
 setplot const
+let f_top = 5.0
+let f_bottom = 3.0
 let period = 250p
-let fine_period = 100p
 let code = 0
+let phase = 0
+let start_code = 0
+let period0 = 0
+let period63 = 0
 echo "vctrl_v $&vlow $&vhigh" > bands.txt
 echo "code f_low_ghz f_high_ghz" >> bands.txt
 save v(q1p)
-while code < 64
+while phase < 4
   let step_time = 40p + 3.0*period
   let settle_time = step_time + 1.2*period
   let tstop = settle_time + 1.9*period
-  let tmax = fine_period/40
+  let tmax = period/50
   if tmax > 3p
     let tmax = 3p
   end
@@ -138,8 +152,61 @@ while code < 64
 
   echo "$&code $low_text $high_text" >> bands.txt
   let period = $period_text
-  let fine_period = period
-  let code = code + 1
+  let f_low = $low_text
+  let f_high = $high_text
+
+  * next code
+  if phase = 0
+    let period0 = period
+    let code = 63
+    let period = 4.5*period0
+    let phase = 1
+  else
+    if phase = 1
+      let period63 = period
+      let start_code = floor(63*(1e-9/f_top - period0)/(period63 - period0)) - 1
+      if start_code < 1
+        let start_code = 1
+      end
+      let code = start_code
+      let period = period0 + (period63 - period0)*code/63
+      let phase = 2
+    else
+      if phase = 2
+        if code = start_code
+          let first_low = f_low
+          let first_period = period
+        end
+        let walk_done = 0
+        if f_high < f_bottom
+          let walk_done = 1
+        end
+        if code = 62
+          let walk_done = 1
+        end
+        if walk_done = 0
+          let code = code + 1
+        else
+          let phase = 4
+          if first_low <= f_top
+            if start_code > 1
+              let phase = 3
+              let code = start_code - 1
+              let period = first_period
+            end
+          end
+        end
+      else
+        if f_low > f_top
+          let phase = 4
+        end
+        if code = 1
+          let phase = 4
+        end
+        let code = code - 1
+      end
+    end
+  end
 end
 .endc
 .end

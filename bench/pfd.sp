@@ -38,6 +38,20 @@ Nf2  F2 F1 0   0   nmos_rvt l=20n nfin=2
 Nf3  FBG F2 VDD VDD pmos_rvt l=20n nfin=2
 Nf4  FBG F2 0   0   nmos_rvt l=20n nfin=2
 
+* wire loads on the bench nets
+Cw1  R1     0 {wire_cap}
+Cw2  R2     0 {wire_cap}
+Cw3  REFG   0 {wire_cap}
+Cw4  F1     0 {wire_cap}
+Cw5  F2     0 {wire_cap}
+Cw6  FBG    0 {wire_cap}
+Cw7  S1     0 {wire_cap}
+Cw8  RSTB   0 {wire_cap}
+Cw9  P1     0 {wire_cap}
+Cw10 PRESET 0 {wire_cap}
+Cw11 LEADB  0 {wire_cap}
+Cw12 WINB   0 {wire_cap}
+
 * reset released at 0.3 ns, preset released at 0.6 ns
 Vrs  S0 0 pulse({vdd} 0 0.3n 10p 10p 100n 200n)
 Vpr  P0 0 pulse(0 {vdd} 0.6n 10p 10p 100n 200n)

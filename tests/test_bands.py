@@ -90,3 +90,60 @@ def test_missing_file_fails(tmp_path):
 def test_short_table_fails_full_count():
     result = run(CASES / "bands_known.txt", 64)
     assert result.returncode != 0
+
+
+def window_steps(frequencies):
+    """Relative steps whose two frequencies span part of 3 to 5 GHz, worked by hand in the cases."""
+    return [(first - second) / first for first, second in zip(frequencies, frequencies[1:])
+            if second <= 5.0 and first >= 3.0]
+
+
+def ratio(steps):
+    return max(steps) / (sum(steps) / len(steps))
+
+
+@pytest.mark.parametrize("case, ratio, code", [
+    ("bands_steps_low.txt", 1.6, 2),
+    ("bands_steps_high.txt", 1.6, 0),
+])
+def test_step_ratio_known_answer_at_either_end(case, ratio, code):
+    result = run(CASES / case, 5)
+    assert result.returncode == 0, result.stderr
+    values = figures(result)
+    assert values["step_ratio"] == pytest.approx(ratio, abs=1e-3)
+    assert values["step_max_pct"] == pytest.approx(20.0, abs=1e-3)
+    assert values["step_mean_pct"] == pytest.approx(12.5, abs=1e-3)
+    assert values["step_max_code"] == code
+
+
+def test_step_ratio_counts_window_pairs_only():
+    values = figures(run(CASES / "bands_outside.txt", 6))
+    low = [0.8 / 5.6, 0.8 / 4.8, 0.8 / 4.0, 0.7 / 3.2]
+    high = [0.8 / 5.8, 0.8 / 5.0, 0.9 / 4.2]
+    assert window_steps([6.5, 5.6, 4.8, 4.0, 3.2, 2.5]) == pytest.approx(low)
+    assert window_steps([7.5, 6.4, 5.8, 5.0, 4.2, 3.3]) == pytest.approx(high)
+    assert values["step_ratio"] == pytest.approx(max(ratio(low), ratio(high)), abs=1e-3)
+    assert values["step_ratio"] == pytest.approx(1.2550, abs=1e-3)
+    assert values["step_max_code"] == 4
+
+
+def test_skipped_codes_outside_window():
+    result = run(CASES / "bands_skip.txt", 12)
+    assert result.returncode == 0, result.stderr
+    values = figures(result)
+    assert values["fmin_ghz"] == pytest.approx(1.5, abs=1e-3)
+    assert values["fmax_ghz"] == pytest.approx(9.5, abs=1e-3)
+    low = window_steps([6.2, 5.5, 4.8, 4.1, 3.5, 2.9, 2.4])
+    high = window_steps([7.4, 6.6, 5.8, 5.0, 4.3, 3.6, 2.95])
+    assert len(low) == 4 and len(high) == 4
+    assert values["step_ratio"] == pytest.approx(max(ratio(low), ratio(high)), abs=1e-3)
+
+
+@pytest.mark.parametrize("case, codes", [
+    ("bands_skip_window.txt", 12),
+    ("bands_rising.txt", 4),
+])
+def test_bad_steps_fail(case, codes):
+    result = run(CASES / case, codes)
+    assert result.returncode != 0
+    assert "error" in result.stderr
