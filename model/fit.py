@@ -9,7 +9,7 @@ import math
 import sys
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import brentq, minimize_scalar
 
 # The ring's supply sensitivity S = (dT/T)/(dV/V) stands at the budget's
 # 0.6 until the noise budget measures it on the ring.
@@ -68,6 +68,25 @@ def fit_ring(points, loads, vmid, vspan, end_weight=1.0):
             float(np.max(ends)) if len(ends) else 0.0)
 
 
+def fit_switch_load(points, loads, vmid, vspan):
+    """Load that each band bit adds beyond its capacitor when switched in, fF.
+
+    The switch's own capacitance and the wire on the capacitor's far node
+    follow the bit in, so the small bits load the ring more than their
+    capacitors alone. One value for every bit, by least squares.
+    """
+    def misfit(extra):
+        shifted = [load + extra for load in loads]
+        a, b, _, _ = fit_ring(points, shifted, vmid, vspan, END_WEIGHT)
+        ring = {"a": a, "b": b, "vmid": vmid, "vspan": vspan, "loads": shifted}
+        return sum((END_WEIGHT if end else 1.0) ** 2 * (ring_period(v, band, ring) / period - 1) ** 2
+                   for band, v, period, end in points)
+
+    found = minimize_scalar(misfit, bounds=(-0.5 * min(loads), 3.0 * max(loads[:3])),
+                            method="bounded", options={"xatol": 1e-4})
+    return float(found.x)
+
+
 def ring_period(vctrl, band, ring):
     x = (vctrl - ring["vmid"]) / ring["vspan"]
     load = band_load(band, ring["loads"])
@@ -102,7 +121,7 @@ def fit_window(ring_runs):
     fitted = {}
     for key in ("sel_early_ps", "backup_ps", "sel_late_ps"):
         values = np.array([window[key] for window in windows])
-        if np.any(values <= 0):
+        if key != "sel_early_ps" and np.any(values <= 0):
             raise FitError(f"{key} not positive: {values}")
         if len(windows) >= 2 and np.ptp(periods) > 0.05 * np.mean(periods):
             slope, offset = np.polyfit(periods, values, 1)
@@ -187,6 +206,8 @@ def fit(data):
     vmid, vspan = 0.5 * vdd, 0.5 * vdd - 0.15
     points = [(run["band"], level, period, len(run["levels"]) == 1) for run in ring_runs
               for level, period in zip(run["levels"], run["periods_ps"])]
+    extra_ff = fit_switch_load(points, loads_ff, vmid, vspan)
+    loads_ff = [load + extra_ff for load in loads_ff]
     a, b, residual, end_residual = fit_ring(points, loads_ff, vmid, vspan, END_WEIGHT)
     ring = {"a": a, "b": b, "vmid": vmid, "vspan": vspan, "loads": loads_ff}
     window = fit_window(ring_runs)
@@ -211,7 +232,8 @@ def fit(data):
         "TRIM_LOW": to_levels(gains["trim_low"]), "TRIM_HIGH": to_levels(gains["trim_high"]),
         "PUMP_OVERLAP_PS": overlap_width(pump_levels),
     }
-    report = {"ring_residual_pct": residual, "end_residual_pct": end_residual, "lead_misreads": lead_misreads(pump_levels),
+    report = {"ring_residual_pct": residual, "end_residual_pct": end_residual,
+              "switch_load_ff": extra_ff, "lead_misreads": lead_misreads(pump_levels),
               "cf_netlist_ff": data.get("cf_netlist_ff")}
     return params, report
 

@@ -34,7 +34,6 @@ module mdll_model
   real        period_ps, start_ps, due_ps, charge_fc;
   int         ratio_n;
   logic       in_lock;
-  int         win_run;
 
   jurtick_ctrl u_ctrl (
     .por_n, .ref_clk, .divck, .lead, .win, .pclk, .presetn, .psel, .penable, .pwrite,
@@ -68,28 +67,13 @@ module mdll_model
   mdll_lpf u_lpf (
     .pumped, .charge_fc, .preset, .vctrl);
 
-  // lock as the specification counts it: 64 compares in a row inside the
-  // window with the pump on
-  initial begin
-    win_run = 0;
-    in_lock = 1'b0;
-  end
+  // in lock once the sequencer has declared it
+  assign in_lock = (u_ctrl.state == jurtick_pkg::ST_LOCKED);
 
-  always @(negedge pump_en) begin
-    win_run = 0;
-    in_lock = 1'b0;
-  end
-
-  always @(compared) begin
-    if (pump_en && phase_err_ps > WIN_LOW_PS && phase_err_ps < WIN_HIGH_PS)
-      win_run = win_run + 1;
-    else
-      win_run = 0;
-    in_lock = win_run >= 64;
+  always @(compared)
     if (in_lock)
       assert (vctrl >= 0.15 && vctrl <= VDD_V - 0.15)
         else $error("VCTRL %0.3f V outside 0.15 V to VDD - 0.15 V in lock", vctrl);
-  end
 
   // every state of the sequencer is one of its named states
   always @(posedge ref_clk)

@@ -164,3 +164,14 @@ def test_predicted_bands_follow_the_load():
     assert chosen[16] == 30
     assert chosen[20] == 20
     assert chosen[12] == 46
+
+
+def test_residual_cases_at_the_slowest_band():
+    params = linear_params()
+    params["RING_A"][0] = 150.0
+    params["RING_B"][0] = 5.0
+    assert run.search_band(params, 12, 1.0) == 63
+    cases = run.residual_cases(params, 12)
+    assert [name for name, _, _ in cases] == ["slow"]
+    name, scale, step = cases[0]
+    assert run.search_band(params, 12, scale) == 62 and step > 0

@@ -226,7 +226,8 @@ def injection_window(time, waves, half, bounds, inject_level, count, periods):
     """SEL rise before the ring's edge, backup delay and SEL fall after the injected edge.
 
     Times are taken at the REF input: the ring's edge is FBG less the REF
-    leg's delay (REF to REFG), its replica.
+    leg's delay (REF to REFG), its replica. SEL rising after the ring's
+    edge gives a negative early range.
     """
     ref = crossings(time, waves["ref"], half)
     refg = crossings(time, waves["refg"], half)
@@ -244,10 +245,10 @@ def injection_window(time, waves, half, bounds, inject_level, count, periods):
     if len(edges) < 2:
         raise BlockError("no FBG edge in the free-running level")
     ring_edge = edges[-1] - leg
-    rises = sel_up[sel_up < ring_edge]
-    if len(rises) == 0 or ring_edge - rises[-1] > period:
-        raise BlockError("no SEL rise before the ring's edge")
-    early = ring_edge - rises[-1]
+    near = sel_up[np.abs(sel_up - ring_edge) < 0.5 * period]
+    if len(near) != 1:
+        raise BlockError("no SEL rise within half a period of the ring's edge")
+    early = ring_edge - near[0]
 
     # injection level: the backup edge replaces the ring's edge
     backup = injected_period - period

@@ -54,9 +54,10 @@ Nirep4 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
 Nirep5 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
 
 * delay line, and the retime flop with its count held high, so SEL
-* opens around every injected edge
+* opens around every injected edge. The flop is cleared with START, as in
+* the loop, because its floating nodes stop the operating point at ff.
 XD REF SEL INJ START VCTRL B5 B4 B3 B2 B1 B0 IREP REFG FBG Q1P Q1N Q2P Q2N Q3P Q3N Q4P Q4N VDD 0 dline
-Xrt HI Q2P Q2N 0 SEL SELB VDD 0 retime
+Xrt HI Q2P Q2N START SEL SELB VDD 0 retime
 
 * next-stage loads
 XL1 Q1P L1 VDD 0 tap
@@ -71,7 +72,7 @@ XL9 SELB L9 VDD 0 tap
 XL10 Q2P L10 VDD 0 tap
 XL11 Q2N L11 VDD 0 tap
 
-.options noopiter gminfactor=100 vntol=10u rshunt=1e10 chgtol=1e-17
+.options noopiter gminfactor=100 rshunt=1e10 chgtol=1e-17
 .tran 3p {tstop} 0 3p
 .save v(q1p) v(q1n) v(q2p) v(q2n) v(q3p) v(q3n) v(q4p) v(q4n) v(sel) v(fbg) v(refg) v(ref)
 

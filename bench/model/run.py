@@ -129,18 +129,23 @@ def residual_cases(params, ratio):
 
     Fast: band c + 1 is just too slow, so the search stops on c, one step fast.
     Slow: band c is just fast enough, and the ring then slows by one band step
-    as SETTLE begins, standing for a last vote turned by noise or drift.
+    as SETTLE begins, standing for a last vote turned by noise or drift. A
+    search that ends on the slowest band has no fast case, and its slow case
+    uses the step below it.
     """
     ring, vpre = ring_of(params), params["VPRE_V"]
     target = TREF_PS / ratio
     band = search_band(params, ratio, 1.0)
-    if band >= 63:
-        raise BenchError(f"ratio {ratio}: the search ends at the slowest band at the nominal speed")
+    if band == 63:
+        # no slower band to stop short of: the nominal run starts as fast as it gets
+        band = 62
     period, slower = fit.ring_period(vpre, band, ring), fit.ring_period(vpre, band + 1, ring)
-    fast_scale = slower / (target * (1 + EDGE_MARGIN))
     slow_scale = period / (target * (1 - EDGE_MARGIN))
     step = 1.0 - period / slower
-    return [("fast", fast_scale, 0.0), ("slow", slow_scale, step)]
+    cases = [("slow", slow_scale, step)]
+    if search_band(params, ratio, 1.0) < 63:
+        cases.insert(0, ("fast", slower / (target * (1 + EDGE_MARGIN)), 0.0))
+    return cases
 
 
 # the model in Verilator
@@ -261,6 +266,27 @@ def main(argv):
             f"to {params['WIN_HIGH_PS']:.1f} ps, LEAD misread at {report['lead_misreads']} errors, "
             f"block runs {time.time() - started:.0f} s")
 
+        low, high = 0.15, params["VDD_V"] - 0.15
+        for ratio in RATIOS:
+            band = search_band(params, ratio, 1.0)
+            vctrl = fit.lock_vctrl(band, ratio, ring_of(params), low, high)
+            if vctrl is None:
+                log(f"ratio {ratio}: band {band} from the search cannot reach N times REF")
+                continue
+            gains = ", ".join(f"{icp:02b}: {loop_gain(params, band, vctrl, icp, 32):.3f}"
+                              for icp in range(4))
+            log(f"ratio {ratio}: the search should end on band {band}, lock at {vctrl:.3f} V, "
+                f"G by ICP {gains}")
+        for ratio, row in icp_table(params, low, high).items():
+            cells = []
+            for group, entry in enumerate(row):
+                if entry is None:
+                    cells.append(f"{group}:-")
+                else:
+                    g_low, g_high = entry["g"][entry["icp"]]
+                    cells.append(f"{group}:{entry['icp']:02b} ({g_low:.3f}-{g_high:.3f})")
+            log(f"ICP for ratio {ratio} by band group: " + ", ".join(cells))
+
         binary = build_model(folder, rtl_dir, log)
         locks, bandwidths = [], []
         for ratio in RATIOS:
@@ -291,17 +317,6 @@ def main(argv):
                 log(f"ratio {ratio}, start one band step {name}: lock {case['lock_ps'] / 1e6:.3f} us "
                     f"at band {case['band']}, VCTRL {case['vctrl']:.3f} V")
                 locks.append(case["lock_ps"])
-
-        low, high = 0.15, params["VDD_V"] - 0.15
-        for ratio, row in icp_table(params, low, high).items():
-            cells = []
-            for group, entry in enumerate(row):
-                if entry is None:
-                    cells.append(f"{group}:-")
-                else:
-                    g_low, g_high = entry["g"][entry["icp"]]
-                    cells.append(f"{group}:{entry['icp']:02b} ({g_low:.3f}-{g_high:.3f})")
-            log(f"ICP for ratio {ratio} by band group: " + ", ".join(cells))
 
         figures = {"lock_time_us": worst(locks) / 1e6, "bw_min_mhz": -worst([-b for b in bandwidths]),
                    "bw_max_mhz": worst(bandwidths)}
