@@ -175,3 +175,22 @@ def test_residual_cases_at_the_slowest_band():
     assert [name for name, _, _ in cases] == ["slow"]
     name, scale, step = cases[0]
     assert run.search_band(params, 12, scale) == 62 and step > 0
+
+
+def test_icp_table_picks_the_code_nearest_the_aim():
+    params = linear_params()
+    # period (150 + 20 L)(1 - 0.04 x): K_rel near 0.2 per volt in every band,
+    # so G at ICP 01 is near 0.064 and ICP 11 is nearest 0.18
+    params["RING_A"] = [150.0, -6.0, 0.0, 0.0]
+    params["RING_B"] = [20.0, -0.8, 0.0, 0.0]
+    table = run.icp_table(params, 0.15, 0.55)
+    used = [entry for row in table.values() for entry in row if entry]
+    assert used and all(entry["icp"] == 3 for entry in used)
+    params["PUMP_CHARGE_FC"] = [[3 * charge for charge in row] for row in params["PUMP_CHARGE_FC"]]
+    table = run.icp_table(params, 0.15, 0.55)
+    used = [entry for row in table.values() for entry in row if entry]
+    assert used and all(entry["icp"] == 1 for entry in used)
+    # each ratio's bands sit in the groups of the bands its search ends on
+    for ratio, row in table.items():
+        band = run.search_band(params, ratio, 1.0)
+        assert row[band // 8] is not None

@@ -204,30 +204,47 @@ def parse_run(text, name):
 
 # ICP advice
 
-def icp_table(params, low, high):
-    """For each ratio and band group (band[5:3]), the ICP codes that hold G in range."""
+def icp_table(params, low, high, spread=0.07):
+    """For each ratio and band group (band[5:3]), the ICP code that holds G nearest 0.18.
+
+    The bands are those that the search ends on for ring speeds within
+    spread of this corner's. Each locks between VPRE and the voltage at
+    which it runs as the next band does at VPRE, and G is taken at both.
+    """
+    ring, vpre = ring_of(params), params["VPRE_V"]
     table = {}
     for ratio in RATIOS:
-        row = []
-        for group in range(8):
-            gains = {}
-            for band in range(8 * group, 8 * group + 8):
-                vctrl = fit.lock_vctrl(band, ratio, ring_of(params), low, high)
-                if vctrl is None:
-                    continue
+        bands = sorted({search_band(params, ratio, scale)
+                        for scale in [1.0 + spread * (k / 10.0 - 1.0) for k in range(21)]})
+        row = [None] * 8
+        for band in bands:
+            if band < 63:
+                period = fit.ring_period(vpre, band + 1, ring)
+                lowest = brentq_or(lambda v: fit.ring_period(v, band, ring) - period, low, vpre)
+            else:
+                lowest = low
+            for vctrl in (lowest, vpre):
+                entry = row[band // 8] or {"bands": [], "g": {icp: [] for icp in range(4)}}
+                entry["bands"].append(band)
                 for icp in range(4):
-                    gains.setdefault(icp, []).append(loop_gain(params, band, vctrl, icp, 32))
-            if not gains:
-                row.append(None)
+                    entry["g"][icp].append(loop_gain(params, band, vctrl, icp, 32))
+                row[band // 8] = entry
+        for entry in row:
+            if entry is None:
                 continue
-            fits = [icp for icp in range(4)
-                    if G_RANGE[0] <= min(gains[icp]) and max(gains[icp]) <= G_RANGE[1]]
-            best = min(range(4), key=lambda icp: abs(math.log(
-                math.sqrt(min(gains[icp]) * max(gains[icp])) / 0.18)))
-            row.append({"icp": fits[0] if len(fits) == 1 else best, "fits": fits,
-                        "g": {icp: (min(gains[icp]), max(gains[icp])) for icp in range(4)}})
+            spans = {icp: (min(gains), max(gains)) for icp, gains in entry["g"].items()}
+            entry["g"] = spans
+            entry["icp"] = min(range(4), key=lambda icp: abs(math.log(
+                math.sqrt(spans[icp][0] * spans[icp][1]) / 0.18)))
         table[ratio] = row
     return table
+
+
+def brentq_or(function, low, high):
+    """Root of function between low and high, or low when it has none there."""
+    if function(low) * function(high) > 0:
+        return low
+    return fit.brentq(function, low, high, xtol=1e-5)
 
 
 def main(argv):
@@ -284,7 +301,8 @@ def main(argv):
                     cells.append(f"{group}:-")
                 else:
                     g_low, g_high = entry["g"][entry["icp"]]
-                    cells.append(f"{group}:{entry['icp']:02b} ({g_low:.3f}-{g_high:.3f})")
+                    cells.append(f"{group}:{entry['icp']:02b} (G {g_low:.3f} to {g_high:.3f}, "
+                                 f"bands {min(entry['bands'])} to {max(entry['bands'])})")
             log(f"ICP for ratio {ratio} by band group: " + ", ".join(cells))
 
         binary = build_model(folder, rtl_dir, log)
