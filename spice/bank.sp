@@ -3,19 +3,21 @@
 
 * Each bit switches in its capacitor less the part left in series with the
 * off switch's node, whose wire load is fixed. The capacitors are sized so
-* that these switched loads are binary at cap_scale = 0.85, between tt and
-* ff: the small bits lose more to the fixed load as the capacitors shrink,
-* and this choice splits that drift between the corners. Switch fins
-* follow the capacitor from bit 2 on, so every bit settles through about
-* the same RC (2 ps) and Ron's spread over corners moves the bits alike.
+* that these switched loads come out binary between tt and ff, from the
+* series formula at cap_scale = 0.85 and then from the measured band steps
+* at all three corners: the small bits lose more to the fixed load as the
+* capacitors shrink, so the bits drift apart over corners and this choice
+* splits the drift. Switch fins follow the capacitor from bit 2 on, so every
+* bit settles through about the same RC (2 ps) and Ron's spread over
+* corners moves the bits alike.
 
 * P side
-Cp0 P XP0 {0.275f*cap_scale}
-Cp1 P XP1 {0.46f*cap_scale}
-Cp2 P XP2 {0.815f*cap_scale}
-Cp3 P XP3 {1.503f*cap_scale}
-Cp4 P XP4 {2.865f*cap_scale}
-Cp5 P XP5 {5.58f*cap_scale}
+Cp0 P XP0 {0.265f*cap_scale}
+Cp1 P XP1 {0.468f*cap_scale}
+Cp2 P XP2 {0.83f*cap_scale}
+Cp3 P XP3 {1.49f*cap_scale}
+Cp4 P XP4 {2.84f*cap_scale}
+Cp5 P XP5 {5.46f*cap_scale}
 Nsp0 XP0 B0 VSS VSS nmos_rvt l=20n nfin=1   $ one fin is the least, so bits 0 and 1 settle faster
 Nsp1 XP1 B1 VSS VSS nmos_rvt l=20n nfin=1
 Nsp2 XP2 B2 VSS VSS nmos_rvt l=20n nfin=2
@@ -24,12 +26,12 @@ Nsp4 XP4 B4 VSS VSS nmos_rvt l=20n nfin=8
 Nsp5 XP5 B5 VSS VSS nmos_rvt l=20n nfin=16
 
 * N side
-Cn0 N XN0 {0.275f*cap_scale}
-Cn1 N XN1 {0.46f*cap_scale}
-Cn2 N XN2 {0.815f*cap_scale}
-Cn3 N XN3 {1.503f*cap_scale}
-Cn4 N XN4 {2.865f*cap_scale}
-Cn5 N XN5 {5.58f*cap_scale}
+Cn0 N XN0 {0.265f*cap_scale}
+Cn1 N XN1 {0.468f*cap_scale}
+Cn2 N XN2 {0.83f*cap_scale}
+Cn3 N XN3 {1.49f*cap_scale}
+Cn4 N XN4 {2.84f*cap_scale}
+Cn5 N XN5 {5.46f*cap_scale}
 Nsn0 XN0 B0 VSS VSS nmos_rvt l=20n nfin=1
 Nsn1 XN1 B1 VSS VSS nmos_rvt l=20n nfin=1
 Nsn2 XN2 B2 VSS VSS nmos_rvt l=20n nfin=2
