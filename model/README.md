@@ -1,0 +1,24 @@
+# Real-number model
+
+The model is the MDLL in SystemVerilog real numbers around the same control logic (rtl/jurtick_ctrl.sv), one module a block, and runs in Verilator 5 with `--timing` in picoseconds. It works cycle by cycle of the reference. Every number in it comes from model/mdll_params.svh, which model/fit.py writes from the block runs that the model bench makes at one corner. The committed copy holds the typical fit, and the bench writes its own corner's copy in its run folder.
+
+## Blocks
+
+| Module | Equation | Parameters and where they come from |
+|---|---|---|
+| mdll_ring | T(V, b) = Σ (A_k + B_k L(b)) x^k over k = 0..3, x = (V − VDD/2)/(VDD/2 − 0.15), divided by `ring_scale` and multiplied by (1 − S ΔVDD/VDD) | A_k, B_k: least squares over the ring runs (four control voltages for the band that each ratio needs, one for bands 0 and 63, which weigh 0.1). L(b): the bank's capacitors of the set bits, read from the cells, plus one fitted switch load a bit. S: 0.6, the budget's value, until the noise budget measures it |
+| mdll_divider | counts N ring periods of the period in force from each injected edge; DIVCK is high for the first N/2 | N from RATIO |
+| mdll_mux | SEL opens a_e before the ring's due edge; the injected edge is REF when it rises inside SEL, SEL's rise when REF is already high, else the backup edge d_b after the due edge; START holds the ring, released on a REF rising edge | a_e, d_b and SEL's fall after the injected edge, each a + c T, from the ring runs with the retime flop's count held high and INJ high with REF low |
+| mdll_pfd | e = t_ring − t_REF (positive when the ring is late); LEAD = e > 0 and WIN = e inside the window, both 1 ns after the later edge; RSTB low clears it with LEAD high | WIN edges halfway between the largest error inside and the least outside, PFD and pump run |
+| mdll_pump | Q = g_ICP(V) [Q_m(e, V) + (r − 1) I_UP(V) w_UP − (g_TRIM − 1) I_DN(V) w_DN], w the pulse widths including the reset overlap | Q_m: charge into VCTRL at ±10, ±50 and ±200 ps and zero, at 0.15 V, VDD/2 and VDD − 0.15 V, with iref and dbias driving the pump. g_ICP, g_TRIM, I_UP, I_DN: DC currents of the same pump at the same voltages. r: `pump_ratio` |
+| mdll_lpf | V += Q/C_f; PRESET holds V at VPRE | C_f: charge against VCTRL's step in the pump run, checked against the cell's capacitor within 25%. VPRE: operating point of iref |
+
+The loop gain at a lock point is G = Tref K_rel (dQ/de)/C_f, with K_rel = −(dT/dV)/T from the ring fit and dQ/de the pump's slope between −10 and +10 ps at the ICP and TRIM in use, and the bandwidth is fref ln(1/(1 − G))/2π.
+
+## Assertions
+
+In lock (the sequencer in LOCKED) every injected edge must be REF's own edge inside SEL, and VCTRL must stay between 0.15 V and VDD − 0.15 V. The sequencer's state must be one of its named states at every REF edge.
+
+## Model bench
+
+`make model-bench` (signoff's `model` bench) runs the block decks of bench/model/ at the corner, fits, builds the model and runs it at N = 12, 16 and 20. Each ratio runs from reset at the corner's ring speed, with a step of 0.2% in ring speed and back once locked, and twice more from the worst search residual of each sign: one band step fast, and one band step slow as SETTLE begins. It prints `lock_time_us` (the worst run), `bw_min_mhz` and `bw_max_mhz`. It stops with an error when the step response's bandwidth differs from the small-signal one by more than 10%. It also logs the ICP code that holds G nearest 0.18 for each ratio and band group.
