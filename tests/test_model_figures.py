@@ -194,3 +194,25 @@ def test_icp_table_picks_the_code_nearest_the_aim():
     for ratio, row in table.items():
         band = run.search_band(params, ratio, 1.0)
         assert row[band // 8] is not None
+
+
+def test_pump_dc_table_and_its_failures():
+    table = blocks.read_pump_dc(os.path.join(CASES, "model_pumpdc_ok.txt"))
+    assert table["vpre"] == pytest.approx(0.388726)
+    assert table["up1"][1] == pytest.approx(3.7667e-5)
+    assert table["trim631"][0] == pytest.approx(3.25206e-5)
+    for name in ("model_pumpdc_cut.txt", "model_pumpdc_garbled.txt", "model_pumpdc_absent.txt"):
+        with pytest.raises(blocks.BlockError):
+            blocks.read_pump_dc(os.path.join(CASES, name))
+
+
+def test_wave_file_must_be_whole(tmp_path):
+    good = tmp_path / "ring.txt"
+    rows = [f"{k * 1e-12:.3e} {0.1 * k:.3f} {k * 1e-12:.3e} {0.7 - 0.1 * k:.3f}" for k in range(20)]
+    good.write_text("\n".join(rows) + "\n")
+    time, waves = blocks.read_columns(str(good), ["a", "b"])
+    assert waves["b"][3] == pytest.approx(0.4)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_columns(str(good), ["a", "b", "c"])
+    with pytest.raises(blocks.BlockError):
+        blocks.read_columns(str(tmp_path / "none.txt"), ["a"])

@@ -285,13 +285,18 @@ def predict_bands(anchors, loads, vdd):
 
 def pump_dc(folder):
     path = run_deck(folder, "pumpdc", "pumpdc.sp", {})
-    table = {}
-    if not os.path.exists(os.path.join(path, "pumpdc.txt")):
-        raise BlockError("pumpdc.txt was not written")
-    with open(os.path.join(path, "pumpdc.txt")) as handle:
+    return read_pump_dc(os.path.join(path, "pumpdc.txt"))
+
+
+def read_pump_dc(path):
+    """VPRE, VDD and the pump's DC currents at three control voltages, as the deck wrote them."""
+    if not os.path.exists(path):
+        raise BlockError(f"{path} was not written in this run")
+    with open(path) as handle:
         lines = [line.split() for line in handle if line.strip()]
     if not lines or lines[-1] != ["done"]:
         raise BlockError("pump DC run did not finish")
+    table = {}
     for fields in lines[:-1]:
         try:
             if len(fields) == 2:
