@@ -1,13 +1,13 @@
 * Lock measurement of a loop run. It needs the vectors half, full, tref, t_end,
-* first (the first compared REFG edge) and ncycles, and the nodes xdut.refg,
+* t_first (REFG edges after it are compared) and ncycles, and the nodes xdut.refg,
 * xdut.fbg, xdut.sel, xdut.xdline.n4, ref, vctrl and i(vdd).
 .control
 * phase error at the PFD inputs, cycle by cycle
-let k = first
+let k = 1
 let worst = -1
 echo "cycle t_ref_ns error_ps vctrl_v" > cycles.txt
 while k <= ncycles
-  meas tran t_rg when v(xdut.refg)=$&half rise=$&k
+  meas tran t_rg when v(xdut.refg)=$&half rise=$&k td=$&t_first
   let window = t_rg - 2n
   meas tran t_fb when v(xdut.fbg)=$&half rise=1 td=$&window
   let err = (t_fb - t_rg)*1e12
@@ -18,7 +18,7 @@ while k <= ncycles
       let worst = abs(err)
     end
   end
-  if k = first
+  if k = 1
     let start_err = err
   end
   let k = k + 1

@@ -13,11 +13,11 @@ Jurtick closed loop at N = 16: lock from a slow start, SEL margins and power
 .control
 set num_threads=1
 
-* cycle 1 is the release edge; cycles 2 to 21 are compared
+* REFG edges from the one after the release edge are compared
 let tref = 4n
-let first = 2
-let ncycles = 21
-let t_end = 1.2n + (ncycles - 1)*tref + 1.5n
+let t_first = 1.2n + tref/2
+let ncycles = 20
+let t_end = t_first + (ncycles - 0.5)*tref + 1.5n
 tran 3p $&t_end 0 3p
 let full = v(vdd)[length(v(vdd))-1]
 let half = full/2

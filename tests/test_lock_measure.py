@@ -11,8 +11,9 @@ PERIOD = 4e-9
 FIRST = 1e-9
 
 
-def deck(errors_ps, fbg=True, sel_early_ps=60, sel_late_ps=62, ref_lead_ps=20, first=2):
-    """Ten reference cycles. FBG follows REFG by errors_ps[k]; N4 rises on the reference edge."""
+def deck(errors_ps, fbg=True, sel_early_ps=60, sel_late_ps=62, ref_lead_ps=20, skip=1):
+    """Ten reference cycles. FBG follows REFG by errors_ps[k]; N4 rises on the reference edge.
+    The first skip REFG edges come before t_first and are not compared."""
     cycles = len(errors_ps)
     points = ["0 0"]
     for k, error in enumerate(errors_ps):
@@ -46,8 +47,8 @@ let full = 0.7
 let half = 0.35
 let tref = 4n
 let t_end = {end:.6e}
-let ncycles = {cycles}
-let first = {first}
+let ncycles = {cycles - skip}
+let t_first = {FIRST + (skip - 0.5) * PERIOD:.6e}
 .endc
 .include "{MEASURE}"
 .end
@@ -72,7 +73,7 @@ def test_worst_of_last_eight(tmp_path):
 
 def test_start_error_at_first_compared_cycle(tmp_path):
     errors = [700, 40, -25] + ERRORS[3:]
-    figures, _ = measure(tmp_path, deck(errors, first=3))
+    figures, _ = measure(tmp_path, deck(errors, skip=2))
     assert figures["start_error_ps"] == pytest.approx(-25, abs=0.3)
     assert figures["lock_error_ps"] == pytest.approx(25, abs=0.3)
 
