@@ -88,7 +88,8 @@ def fit_switch_load(points, loads, vmid, vspan):
 
 
 def ring_period(vctrl, band, ring):
-    x = (vctrl - ring["vmid"]) / ring["vspan"]
+    """Period at the control voltage, held at the measured range's ends beyond them."""
+    x = min(max((vctrl - ring["vmid"]) / ring["vspan"], -1.0), 1.0)
     load = band_load(band, ring["loads"])
     return sum((ring["a"][k] + ring["b"][k] * load) * x ** k for k in range(4))
 

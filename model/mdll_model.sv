@@ -13,7 +13,7 @@ module mdll_model
   input  logic        psel,
   input  logic        penable,
   input  logic        pwrite,
-  input  logic [1:0]  paddr,
+  input  logic [3:0]  paddr,
   input  logic [15:0] pwdata,
   output logic [15:0] prdata,
   output logic        pslverr,
@@ -30,7 +30,8 @@ module mdll_model
   logic [5:0] band, trim;
   logic [1:0] icp, ratio;
   logic       lead, win;
-  logic       count_start, edge_due, fbg, compared, pumped;
+  logic       count_start, edge_due, fbg, compared, pumped, hold, resume;
+  logic       iref_on;
   real        period_ps, start_ps, due_ps, charge_fc;
   int         ratio_n;
   logic       in_lock;
@@ -50,18 +51,29 @@ module mdll_model
   mdll_ring u_ring (
     .vctrl, .band, .ring_scale, .ripple_v, .ripple_hz, .period_ps);
 
+  // The reference current starts when IREF_EN rises, unless the bench has
+  // told it to hang for a number of tries, as a start-up circuit that fails
+  // would; each fall of IREF_EN uses up one try.
+  int iref_hung_tries = 0;
+
+  always @(iref_en)
+    if (!iref_en && iref_hung_tries > 0) iref_hung_tries--;
+
+  assign iref_on = iref_en && iref_hung_tries == 0;
+
   mdll_divider u_divider (
-    .period_ps, .ratio_n, .count_start, .start_ps, .edge_due, .due_ps, .divck);
+    .period_ps, .ratio_n, .count_start, .start_ps, .hold, .resume, .clear(div_clr), .edge_due,
+    .due_ps, .divck);
 
   mdll_mux u_mux (
-    .ref_clk, .inj, .start, .period_ps, .edge_due, .due_ps, .in_lock, .count_start, .start_ps,
-    .fbg);
+    .ref_clk, .inj, .start, .iref_en(iref_on), .period_ps, .edge_due, .due_ps, .hold, .resume,
+    .count_start, .start_ps, .fbg);
 
   mdll_pfd u_pfd (
     .ref_clk, .fbg, .rstb(pfd_rstb), .compared, .error_ps(phase_err_ps), .lead, .win);
 
   mdll_pump u_pump (
-    .compared, .error_ps(phase_err_ps), .vctrl, .enable(pump_en), .icp, .trim, .pump_ratio,
+    .compared, .error_ps(phase_err_ps), .vctrl, .enable(pump_en && iref_on), .icp, .trim, .pump_ratio,
     .pumped, .charge_fc);
 
   mdll_lpf u_lpf (
@@ -70,8 +82,10 @@ module mdll_model
   // in lock once the sequencer has declared it
   assign in_lock = (u_ctrl.state == jurtick_pkg::ST_LOCKED);
 
+  // A lock point lies inside the control range, where the pump's sides
+  // match: checked on every compare inside the lock window while LOCKED.
   always @(compared)
-    if (in_lock)
+    if (in_lock && phase_err_ps > WIN_LOW_PS && phase_err_ps < WIN_HIGH_PS)
       assert (vctrl >= 0.15 && vctrl <= VDD_V - 0.15)
         else $error("VCTRL %0.3f V outside 0.15 V to VDD - 0.15 V in lock", vctrl);
 

@@ -2,17 +2,21 @@
 // Injection mux: the ring's due edge is replaced by REF when REF comes
 // inside SEL, by SEL's own rise when REF is already high, and by the
 // backup edge when REF is late, so the ring never stops. START holds the
-// ring, and its release waits for a REF rising edge.
+// ring, and its release waits for a REF rising edge. Without the reference
+// current (IREF_EN low) the starved stages stop too, and the ring starts
+// again as soon as the current returns.
 module mdll_mux
   import mdll_pkg::*;
 (
   input  logic ref_clk,
   input  logic inj,
   input  logic start,
+  input  logic iref_en,
   input  real  period_ps,
   input  logic edge_due,
   input  real  due_ps,
-  input  logic in_lock,
+  output logic hold,
+  output logic resume,
   output logic count_start,
   output real  start_ps,
   output logic fbg
@@ -22,8 +26,11 @@ module mdll_mux
   real sel_ps, backup_ps, inject_ps;
   logic from_ref;
 
+  assign hold = start || !iref_en;
+
   initial begin
     count_start = 1'b0;
+    resume = 1'b0;
     start_ps = 0.0;
     fbg = 1'b0;
   end
@@ -33,14 +40,24 @@ module mdll_mux
   // release on REF, and hold while START is high
   always @(negedge start) begin
     @(posedge ref_clk);
+    if (!hold) begin
+      start_ps = $realtime;
+      resume = 1'b1;
+      count_start = !count_start;
+    end
+  end
+
+  // the current returning with START already low restarts the ring at once
+  always @(posedge iref_en) begin
     if (!start) begin
       start_ps = $realtime;
+      resume = 1'b1;
       count_start = !count_start;
     end
   end
 
   always @(edge_due) begin
-    if (!start) begin
+    if (!hold) begin
       sel_ps = due_ps - (SEL_EARLY_PS[0] + SEL_EARLY_PS[1] * period_ps);
       backup_ps = due_ps + BACKUP_PS[0] + BACKUP_PS[1] * period_ps;
       from_ref = 1'b0;
@@ -57,22 +74,39 @@ module mdll_mux
           inject_ps = from_ref ? ref_rise_ps : backup_ps;
         end
       end
-      if (!start) begin
+      if (!hold) begin
         start_ps = inject_ps;
+        resume = 1'b0;
         count_start = !count_start;
       end
+    end
+  end
 
-      // in lock every injected edge is REF's own, inside SEL
-      if (inj && in_lock)
-        assert (from_ref && SEL_LATE_PS[0] + SEL_LATE_PS[1] * period_ps > 0.0)
-          else $error("injected edge at %0.1f ps is not REF inside SEL (%0.1f to %0.1f ps)",
-                      inject_ps, sel_ps, backup_ps);
+  // What the transistors assume: a REF edge inside the lock window of the
+  // ring's due edge falls between SEL's rise and the backup edge, so it is
+  // the edge injected, and SEL falls after it. A REF edge further off, or
+  // none at all, is left to the backup edge and the loop's pull-in.
+  real check_due_ps, check_end_ps, check_sel_ps, check_backup_ps;
+
+  always @(edge_due) begin
+    if (!hold && inj) begin
+      check_due_ps = due_ps;
+      check_sel_ps = due_ps - (SEL_EARLY_PS[0] + SEL_EARLY_PS[1] * period_ps);
+      check_backup_ps = due_ps + BACKUP_PS[0] + BACKUP_PS[1] * period_ps;
+      check_end_ps = check_due_ps - WIN_LOW_PS;
+      if (check_backup_ps > check_end_ps) check_end_ps = check_backup_ps;
+      if (check_end_ps > $realtime) #(check_end_ps - $realtime + 1.0);
+      if (inj && ref_rise_ps > check_due_ps - WIN_HIGH_PS && ref_rise_ps < check_due_ps - WIN_LOW_PS)
+        assert (ref_rise_ps > check_sel_ps && ref_rise_ps < check_backup_ps
+                && SEL_LATE_PS[0] + SEL_LATE_PS[1] * period_ps > 0.0)
+          else $error("REF at %0.1f ps, %0.1f ps from the ring's due edge, is not inside SEL (%0.1f to %0.1f ps)",
+                      ref_rise_ps, check_due_ps - ref_rise_ps, check_sel_ps, check_backup_ps);
     end
   end
 
   // FBG: the ring's own edge, passed during SEL
   always @(edge_due) begin
-    if (!start) begin
+    if (!hold) begin
       if (due_ps > $realtime) #(due_ps - $realtime);
       fbg = 1'b1;
       #(0.25 * period_ps);

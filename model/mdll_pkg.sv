@@ -13,12 +13,15 @@ package mdll_pkg;
   endfunction
 
   // ring period at the fitted corner: T = sum over k of (A_k + B_k L) x^k,
-  // with x the control voltage about the middle of its range
+  // with x the control voltage about the middle of its range. The ring runs
+  // cover 0.15 V to VDD - 0.15 V only, so beyond them the period stays at
+  // the range's end rather than follow the cubic out.
   function automatic real ring_period_ps(input real vctrl, input logic [5:0] band);
     real x = (vctrl - RING_VMID) / RING_VSPAN;
     real load = band_load_ff(band);
     real period = 0.0;
     real power = 1.0;
+    x = (x < -1.0) ? -1.0 : ((x > 1.0) ? 1.0 : x);
     for (int k = 0; k < 4; k++) begin
       period += (RING_A[k] + RING_B[k] * load) * power;
       power *= x;

@@ -17,7 +17,7 @@ module mdll_tb;
   logic        psel = 1'b0;
   logic        penable = 1'b0;
   logic        pwrite = 1'b0;
-  logic [1:0]  paddr = '0;
+  logic [3:0]  paddr = '0;
   logic [15:0] pwdata = '0;
   logic [15:0] prdata;
   logic        pslverr;
@@ -46,7 +46,7 @@ module mdll_tb;
   always #(PCLK_HALF_PS) pclk = !pclk;
 
   // APB, driven on pclk falling
-  task automatic apb(input logic write, input logic [1:0] address, input logic [15:0] data,
+  task automatic apb(input logic write, input logic [3:0] address, input logic [15:0] data,
                      output logic [15:0] read);
     @(negedge pclk);
     psel = 1'b1;

@@ -16,7 +16,7 @@ module jurtick_ctrl
   input  logic        psel,
   input  logic        penable,
   input  logic        pwrite,
-  input  logic [1:0]  paddr,
+  input  logic [3:0]  paddr,
   input  logic [15:0] pwdata,
   output logic [15:0] prdata,
   output logic        pslverr,

@@ -20,11 +20,14 @@ package jurtick_pkg;
   localparam logic [1:0] RATIO_RESERVED = 2'b11;
 
   // Pump range code against band and ratio, one 2-bit entry for each group
-  // of eight bands (band[5:3]), group 0 in the low bits. The model's fit
-  // writes these three words; until then every entry is 01 (unit current).
-  localparam logic [15:0] ICP_RATIO_12 = 16'h5555;
-  localparam logic [15:0] ICP_RATIO_16 = 16'h5555;
-  localparam logic [15:0] ICP_RATIO_20 = 16'h5555;
+  // of eight bands (band[5:3]), group 0 in the low bits. A ratio's band
+  // tells the corner's ring speed over its capacitance, so the fast bands
+  // take the small currents. Chosen from the model bench's G at tt, ss and
+  // ff to hold G within 0.12 to 0.26.
+  //                                          group 7  6  5  4  3  2  1  0
+  localparam logic [15:0] ICP_RATIO_12 = 16'h05BF;  // 00 00 01 01 10 11 11 11
+  localparam logic [15:0] ICP_RATIO_16 = 16'h005F;  // 00 00 00 00 01 01 11 11
+  localparam logic [15:0] ICP_RATIO_20 = 16'h0007;  // 00 00 00 00 00 00 01 11
 
   function automatic logic [1:0] icp_for(input logic [2:0] band_group, input logic [1:0] ratio);
     logic [15:0] row;

@@ -2,9 +2,10 @@
 // APB register block on pclk. Settings leave as registered levels and reach
 // the REF domain through two-flop synchronisers, where the sequencer takes
 // them over once they stand still. Status comes back the same way and is
-// taken once two samples agree. A write of the reserved ratio code is
-// refused with PSLVERR and sets ERR, and REF activity is watched on pclk
-// from a Gray count of REF edges.
+// taken once two samples agree. An access outside the four registers is
+// answered with PSLVERR and reads zero, and a write there, or of the
+// reserved ratio code, is refused with PSLVERR and sets ERR. REF activity is
+// watched on pclk from a Gray count of REF edges.
 module jurtick_regs
   import jurtick_pkg::*;
 #(
@@ -15,7 +16,7 @@ module jurtick_regs
   input  logic        psel,
   input  logic        penable,
   input  logic        pwrite,
-  input  logic [1:0]  paddr,
+  input  logic [3:0]  paddr,
   // reserved bits of every register are ignored on a write
   /* verilator lint_off UNUSEDSIGNAL */
   input  logic [15:0] pwdata,
@@ -40,10 +41,10 @@ module jurtick_regs
   output logic        ref_lost
 );
 
-  localparam logic [1:0] ADDR_CTRL   = 2'd0;
-  localparam logic [1:0] ADDR_BAND   = 2'd1;
-  localparam logic [1:0] ADDR_TRIM   = 2'd2;
-  localparam logic [1:0] ADDR_STATUS = 2'd3;
+  localparam logic [3:0] ADDR_CTRL   = 4'd0;
+  localparam logic [3:0] ADDR_BAND   = 4'd1;
+  localparam logic [3:0] ADDR_TRIM   = 4'd2;
+  localparam logic [3:0] ADDR_STATUS = 4'd3;
 
   logic       enable;
   logic [1:0] ratio;
@@ -108,15 +109,17 @@ module jurtick_regs
   // register access
   // PRDATA and PSLVERR are registered in the setup phase, so they are valid
   // through the access phase with no wait state.
+  logic unknown;
   logic refused;
   logic write;
   logic [15:0] read_value;
 
-  assign refused = (paddr == ADDR_CTRL) && (pwdata[3:2] == RATIO_RESERVED);
+  assign unknown = (paddr > ADDR_STATUS);
+  assign refused = unknown || ((paddr == ADDR_CTRL) && (pwdata[3:2] == RATIO_RESERVED));
   assign write   = psel && penable && pwrite;
 
   always_comb begin
-    unique case (paddr)
+    case (paddr)
       ADDR_CTRL:   read_value = {10'b0, trim_manual, band_manual, ratio, 1'b0, enable};
       ADDR_BAND:   read_value = {10'b0, band_status};
       ADDR_TRIM:   read_value = {10'b0, trim_status};
@@ -141,7 +144,7 @@ module jurtick_regs
       lol_sticky    <= 1'b0;
       lor_sticky    <= 1'b0;
     end else begin
-      pslverr <= psel && !penable && pwrite && refused;
+      pslverr <= psel && !penable && (pwrite ? refused : unknown);
       if (psel && !penable && !pwrite)
         prdata <= read_value;
 
@@ -153,7 +156,7 @@ module jurtick_regs
       if (write && refused) begin
         err <= 1'b1;
       end else if (write) begin
-        unique case (paddr)
+        case (paddr)
           ADDR_CTRL: begin
             enable      <= pwdata[0];
             ratio       <= pwdata[3:2];

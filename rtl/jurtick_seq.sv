@@ -118,6 +118,7 @@ module jurtick_seq
   logic [5:0]  trim_count;
   logic [3:0]  trim_slow;
   logic        trim_check;
+  logic        end_pull;
 
   logic [5:0]  band_d;
   logic [5:0]  trim_d;
@@ -157,7 +158,10 @@ module jurtick_seq
   // An end code with LEAD still pointing past it may only be pulling in from
   // VPRE, so its retries keep pumping in SETTLE rather than searching again.
   // CAL_FAIL then means the code failed at the end of its control range.
-  assign end_code_pulling = (band == 6'd0 && lead_fall) || (band == 6'd63 && !lead_fall);
+  // A search that ends on an end code with its last vote pointing past it
+  // leaves a residual far beyond the injection range, and the pull-in from
+  // VPRE rings, so LEAD alone can't tell it apart from a failure there.
+  assign end_code_pulling = end_pull || (band == 6'd0 && lead_fall) || (band == 6'd63 && !lead_fall);
 
   // A larger TRIM gives more DN current, because the trim DAC adds to the
   // pump's P replica that the DN bias follows. A ring that stays late (LEAD
@@ -244,6 +248,7 @@ module jurtick_seq
       trim_count  <= '0;
       trim_slow   <= '0;
       trim_check  <= 1'b0;
+      end_pull    <= 1'b0;
       divck_prev  <= '0;
       divck_edges <= '0;
       lol_toggle  <= 1'b0;
@@ -272,9 +277,10 @@ module jurtick_seq
           if (count <= 9'd4)
             divck_edges <= '0;
           if (bias_done) begin
-            count   <= '0;
-            relock  <= 1'b0;
-            win_run <= '0;
+            count    <= '0;
+            relock   <= 1'b0;
+            win_run  <= '0;
+            end_pull <= 1'b0;
             if (band_manual) begin
               state <= ST_SETTLE;
             end else begin
@@ -305,10 +311,11 @@ module jurtick_seq
               vote <= '0;
               slow <= '0;
               if (sar_bit == 3'd0) begin
-                state   <= ST_SETTLE;
-                count   <= '0;
-                relock  <= 1'b0;
-                win_run <= '0;
+                state    <= ST_SETTLE;
+                count    <= '0;
+                relock   <= 1'b0;
+                win_run  <= '0;
+                end_pull <= (band_d == 6'd0 && search_bit_slow) || (band_d == 6'd63 && !search_bit_slow);
               end else begin
                 sar_bit <= sar_bit - 3'd1;
               end

@@ -25,7 +25,7 @@ module tb_logic;
   logic        psel    = 1'b0;
   logic        penable = 1'b0;
   logic        pwrite  = 1'b0;
-  logic [1:0]  paddr   = '0;
+  logic [3:0]  paddr   = '0;
   logic [15:0] pwdata  = '0;
   logic [15:0] prdata;
   logic        pslverr;
@@ -109,7 +109,7 @@ module tb_logic;
   // APB, zero wait states
   // The bench drives and samples on pclk falling, so nothing races the
   // register block's rising edge.
-  task automatic apb_write(input logic [1:0] address, input logic [15:0] data, output logic error);
+  task automatic apb_write(input logic [3:0] address, input logic [15:0] data, output logic error);
     @(negedge pclk);
     psel = 1'b1; penable = 1'b0; pwrite = 1'b1; paddr = address; pwdata = data;
     @(negedge pclk);
@@ -119,7 +119,7 @@ module tb_logic;
     psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
   endtask
 
-  task automatic apb_read(input logic [1:0] address, output logic [15:0] data);
+  task automatic apb_read(input logic [3:0] address, output logic [15:0] data);
     @(negedge pclk);
     psel = 1'b1; penable = 1'b0; pwrite = 1'b0; paddr = address;
     @(negedge pclk);
@@ -129,7 +129,18 @@ module tb_logic;
     psel = 1'b0; penable = 1'b0;
   endtask
 
-  task automatic write_ok(input logic [1:0] address, input logic [15:0] data);
+  task automatic apb_read_error(input logic [3:0] address, output logic [15:0] data, output logic error);
+    @(negedge pclk);
+    psel = 1'b1; penable = 1'b0; pwrite = 1'b0; paddr = address;
+    @(negedge pclk);
+    penable = 1'b1;
+    data = prdata;
+    error = pslverr;
+    @(negedge pclk);
+    psel = 1'b0; penable = 1'b0;
+  endtask
+
+  task automatic write_ok(input logic [3:0] address, input logic [15:0] data);
     logic error;
     apb_write(address, data, error);
     check(!error, $sformatf("write of %h to register %0d answered PSLVERR", data, address));
@@ -150,6 +161,7 @@ module tb_logic;
     ripple_v   = 0.0;
     por_n      = 1'b0;
     presetn    = 1'b0;
+    dut.iref_hung_tries = 0;
     #(8.0*TREF);
     presetn    = 1'b1;
     if (ratio_code != RATIO_16) begin
@@ -251,6 +263,73 @@ module tb_logic;
     write_ok(2'd3, 16'h0020);
     apb_read(2'd3, value);
     check(!value[S_ERR], "ERR not cleared by writing 1");
+    end_case();
+  endtask
+
+  // Writes and reads outside the four registers: PSLVERR and ERR, nothing
+  // changed, and the loop left alone
+  task automatic case_unknown_address();
+    int cycles;
+    bit locked;
+    logic error;
+    logic [15:0] saved [4];
+    logic [15:0] value;
+    begin_case("write_unknown_address");
+    start_and_lock(1.0, RATIO_16, cycles, locked);
+    mark();
+    for (int address = 0; address < 3; address++) apb_read(4'(address), saved[address]);
+    for (int address = 4; address < 16; address++) begin
+      apb_write(4'(address), 16'hffff, error);
+      check(error, $sformatf("write to unknown address %0d was not answered with PSLVERR", address));
+      apb_read_error(4'(address), value, error);
+      check(error && value == '0, $sformatf("read of unknown address %0d gave %h, PSLVERR %b",
+                                            address, value, error));
+    end
+    for (int address = 0; address < 3; address++) begin
+      apb_read(4'(address), value);
+      check(value == saved[address], $sformatf("register %0d reads %h, %h before the writes",
+                                                address, value, saved[address]));
+    end
+    #(50.0*TREF);
+    check(seq_state == ST_LOCKED && !visited[ST_BIAS], "refused writes disturbed the loop");
+    apb_read(4'd3, value);
+    check(value[S_ERR] && value[S_LOCKED], $sformatf("STATUS %h after the refused writes", value));
+    write_ok(4'd3, 16'h0020);
+    apb_read(4'd3, value);
+    check(!value[S_ERR], "ERR not cleared by writing 1");
+    end_case();
+  endtask
+
+  // A reference current that fails to start: BIAS sees no DIVCK, turns
+  // IREF_EN off and on again, and gives up after its second retry.
+  task automatic case_iref_hung(input string name, input int tries, input bit can_start);
+    int cycles;
+    bit locked;
+    bit failed;
+    int iref_offs;
+    begin_case(name);
+    power_on(1.0, 1.0, RATIO_16);
+    dut.iref_hung_tries = tries;
+    iref_offs = 0;
+    fork
+      begin
+        wait_end(FAIL_LIMIT, cycles, locked, failed);
+      end
+      forever begin
+        @(negedge dut.iref_en);
+        iref_offs++;
+      end
+    join_any
+    disable fork;
+    check(iref_offs == (can_start ? tries : 2),
+          $sformatf("IREF_EN turned off %0d times for %0d tries", iref_offs, tries));
+    if (can_start) begin
+      check(!failed, "CAL_FAIL once the reference current started");
+      check_locked(cycles, locked, LOCK_LIMIT);
+    end else begin
+      check(failed, $sformatf("no CAL_FAIL with the reference current off (state %0d)", seq_state));
+      check(!visited[ST_SEARCH], "search ran without the reference current");
+    end
     end_case();
   endtask
 
@@ -556,7 +635,9 @@ module tb_logic;
     case_start("start_fast_30pct_ratio_20", 1.3, RATIO_20);
 
     case_bad_ratio();
-    $display("case %-28s not run  (paddr has two bits and every address is a register)", "write_unknown_address");
+    case_unknown_address();
+    case_iref_hung("iref_hung_two_tries", 2, 1'b1);
+    case_iref_hung("iref_hung_three_tries", 3, 1'b0);
 
     case_between_bands();
     case_end_band("beyond_fastest_band_ratio_20", RATIO_20, 1.0, 0.3, 0);

@@ -4,7 +4,7 @@ module tb_reset;
 
   logic        por_n, ref_clk, divck, lead, win;
   logic        pclk, presetn, psel, penable, pwrite;
-  logic [1:0]  paddr;
+  logic [3:0]  paddr;
   logic [15:0] pwdata;
   logic [15:0] prdata;
   logic        pslverr, preset, pump_en, iref_en, inj, start, div_clr, pfd_rstb;
