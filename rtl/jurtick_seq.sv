@@ -119,6 +119,7 @@ module jurtick_seq
   logic [3:0]  trim_slow;
   logic        trim_check;
   logic        end_pull;
+  logic        pulling;
 
   logic [5:0]  band_d;
   logic [5:0]  trim_d;
@@ -130,6 +131,7 @@ module jurtick_seq
   logic [1:0] slow_sum;
   logic       search_bit_done;
   logic       search_bit_slow;
+  logic       search_end_pull;
   logic       settled;
   logic       end_code_pulling;
   logic [5:0] trim_votes_end;
@@ -151,6 +153,7 @@ module jurtick_seq
   assign slow_sum        = slow + {1'b0, lead_fall};
   assign search_bit_done = vote_in && (vote == 2'd2);
   assign search_bit_slow = (slow_sum >= 2'd2);
+  assign search_end_pull = (band_d == 6'd0 && search_bit_slow) || (band_d == 6'd63 && !search_bit_slow);
   assign sar_mask        = 6'd1 << sar_bit;
 
   assign settled = (state == ST_SETTLE) && win_fall && (win_run >= 7'd7);
@@ -249,6 +252,7 @@ module jurtick_seq
       trim_slow   <= '0;
       trim_check  <= 1'b0;
       end_pull    <= 1'b0;
+      pulling     <= 1'b0;
       divck_prev  <= '0;
       divck_edges <= '0;
       lol_toggle  <= 1'b0;
@@ -282,7 +286,8 @@ module jurtick_seq
             win_run  <= '0;
             end_pull <= 1'b0;
             if (band_manual) begin
-              state <= ST_SETTLE;
+              state   <= ST_SETTLE;
+              pulling <= 1'b0;
             end else begin
               state      <= ST_SEARCH;
               phase      <= '0;
@@ -315,7 +320,8 @@ module jurtick_seq
                 count    <= '0;
                 relock   <= 1'b0;
                 win_run  <= '0;
-                end_pull <= (band_d == 6'd0 && search_bit_slow) || (band_d == 6'd63 && !search_bit_slow);
+                end_pull <= search_end_pull;
+                pulling  <= search_end_pull;
               end else begin
                 sar_bit <= sar_bit - 3'd1;
               end
@@ -327,6 +333,8 @@ module jurtick_seq
         end
 
         ST_SETTLE: begin
+          if (pulling && count[1:0] == 2'd3 && win_fall)
+            pulling <= 1'b0;
           if (settled) begin
             count   <= '0;
             win_run <= '0;
@@ -402,9 +410,10 @@ module jurtick_seq
             count      <= '0;
             win_run    <= '0;
             if (!lost || band_manual) begin
-              state  <= ST_SETTLE;
-              lost   <= 1'b1;
-              relock <= 1'b1;
+              state   <= ST_SETTLE;
+              lost    <= 1'b1;
+              relock  <= 1'b1;
+              pulling <= end_pull && !band_manual;
             end else begin
               state      <= ST_SEARCH;
               lost       <= 1'b0;
@@ -462,12 +471,24 @@ module jurtick_seq
       end
       // The ring restarts on a REF edge that has no ring edge to pair with,
       // so the PFD stays cleared through it, as in every search vote.
+      // After a search that ended on an end code pointing past it, the ring
+      // restarts every four cycles and the pump takes two compares between
+      // restarts, so it follows the frequency error and not the phase that
+      // piles up outside the injection range. That pull-in ends once the
+      // first compare after a restart is inside WIN.
       ST_SETTLE: begin
-        inj_d      = 1'b1;
-        start_d    = (count == 9'd0);
-        div_clr_d  = (count == 9'd0);
-        pump_en_d  = (count >= 9'd2);
-        pfd_rstb_d = (count >= 9'd2);
+        inj_d = 1'b1;
+        if (pulling) begin
+          start_d    = (count[1:0] == 2'd0);
+          div_clr_d  = (count[1:0] == 2'd0);
+          pump_en_d  = count[1];
+          pfd_rstb_d = count[1];
+        end else begin
+          start_d    = (count == 9'd0);
+          div_clr_d  = (count == 9'd0);
+          pump_en_d  = (count >= 9'd2);
+          pfd_rstb_d = (count >= 9'd2);
+        end
       end
       ST_TRIM, ST_LOCK, ST_LOCKED: begin
         pump_en_d  = 1'b1;

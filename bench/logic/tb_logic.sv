@@ -207,6 +207,9 @@ module tb_logic;
   task automatic check_locked(input int cycles, input bit locked, input int limit);
     logic [15:0] status;
     logic [15:0] band_read;
+    real error_limit;
+    // Supply ripple adds Tref S dV/V peak at the budget's S of 0.6
+    error_limit = 10.0 + TREF * 0.6 * ripple_v / 0.7;
     check(locked, $sformatf("no lock within %0d reference cycles (state %0d)", limit, seq_state));
     if (!locked) return;
     check(cycles <= limit, $sformatf("lock took %0d cycles", cycles));
@@ -216,7 +219,8 @@ module tb_logic;
     check(status[S_LOCKED] && !status[S_CAL_FAIL], $sformatf("STATUS %h after lock", status));
     check(status[10:8] == ST_LOCKED, $sformatf("STATUS state %0d after lock", status[10:8]));
     check(int'(band_read[5:0]) == band, $sformatf("BAND reads %0d, band in use %0d", band_read[5:0], band));
-    check(phase_err_ps < 10.0 && phase_err_ps > -10.0, $sformatf("phase error %.1f ps in lock", phase_err_ps));
+    check(phase_err_ps < error_limit && phase_err_ps > -error_limit,
+          $sformatf("phase error %.1f ps in lock, limit %.1f ps", phase_err_ps, error_limit));
     check(vctrl >= VCTRL_LOW && vctrl <= VCTRL_HIGH, $sformatf("VCTRL %.3f V outside the control range", vctrl));
     if (verbose) $display("    band %0d trim %0d vctrl %.3f error %.2f ps, %0d cycles", band, trim, vctrl,
                           phase_err_ps, cycles);

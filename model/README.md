@@ -6,18 +6,26 @@ The model is the MDLL in SystemVerilog real numbers around the same control logi
 
 | Module | Equation | Parameters and where they come from |
 |---|---|---|
-| mdll_ring | T(V, b) = Σ (A_k + B_k L(b)) x^k over k = 0..3, x = (V − VDD/2)/(VDD/2 − 0.15), divided by `ring_scale` and multiplied by (1 − S ΔVDD/VDD) | A_k, B_k: least squares over the ring runs (four control voltages for the band that each ratio needs, one for bands 0 and 63, which weigh 0.1). L(b): the bank's capacitors of the set bits, read from the cells, plus one fitted switch load a bit. S: 0.6, the budget's value, until the noise budget measures it |
-| mdll_divider | counts N ring periods of the period in force from each injected edge; DIVCK is high for the first N/2 | N from RATIO |
-| mdll_mux | SEL opens a_e before the ring's due edge; the injected edge is REF when it rises inside SEL, SEL's rise when REF is already high, else the backup edge d_b after the due edge; START holds the ring, released on a REF rising edge | a_e, d_b and SEL's fall after the injected edge, each a + c T, from the ring runs with the retime flop's count held high and INJ high with REF low |
+| mdll_ring | T(V, b) = Σ (A_k + B_k L(b)) x^k over k = 0..3, x = (V − VDD/2)/(VDD/2 − 0.15) held within ±1, divided by `ring_scale` and multiplied by (1 − S ΔVDD/VDD) | A_k, B_k: least squares over the ring runs (four control voltages for the band that each ratio needs, one for bands 0 and 63, which weigh 0.1). L(b): the bank's capacitors of the set bits, read from the cells, plus one fitted switch load a bit. S: 0.6, the budget's value, until the noise budget measures it |
+| mdll_divider | counts N ring periods of the period in force from each injected edge; DIVCK is high for the first N/2. While the ring is held the count stands still, and a release starts it from zero only if CLR came meanwhile | N from RATIO |
+| mdll_mux | SEL opens a_e before the ring's due edge; the injected edge is REF when it rises inside SEL, SEL's rise when REF is already high, else the backup edge d_b after the due edge; START holds the ring, released on a REF rising edge; without the reference current the ring stops and starts again as soon as the current returns | a_e, d_b and SEL's fall after the injected edge, each a + c T, from the ring runs with the retime flop's count held high and INJ high with REF low |
 | mdll_pfd | e = t_ring − t_REF (positive when the ring is late); LEAD = e > 0 and WIN = e inside the window, both 1 ns after the later edge; RSTB low clears it with LEAD high | WIN edges halfway between the largest error inside and the least outside, PFD and pump run |
-| mdll_pump | Q = g_ICP(V) [Q_m(e, V) + (r − 1) I_UP(V) w_UP − (g_TRIM − 1) I_DN(V) w_DN], w the pulse widths including the reset overlap | Q_m: charge into VCTRL at ±10, ±50 and ±200 ps and zero, at 0.15 V, VDD/2 and VDD − 0.15 V, with iref and dbias driving the pump. g_ICP, g_TRIM, I_UP, I_DN: DC currents of the same pump at the same voltages. r: `pump_ratio` |
+| mdll_pump | Q = g_ICP(V) [Q_m(e, V) + (r − 1) I_UP(V) w_UP − (g_TRIM − 1) I_DN(V) w_DN], w the pulse widths including the reset overlap; no charge without the reference current | Q_m: charge into VCTRL at ±10, ±50 and ±200 ps and zero, at 0.15 V, VDD/2 and VDD − 0.15 V, with iref and dbias driving the pump. g_ICP, g_TRIM, I_UP, I_DN: DC currents of the same pump at the same voltages. r: `pump_ratio` |
 | mdll_lpf | V += Q/C_f; PRESET holds V at VPRE | C_f: charge against VCTRL's step in the pump run, checked against the cell's capacitor within 25%. VPRE: operating point of iref |
 
 The loop gain at a lock point is G = Tref K_rel (dQ/de)/C_f, with K_rel = −(dT/dV)/T from the ring fit and dQ/de the pump's slope between −10 and +10 ps at the ICP and TRIM in use, and the bandwidth is fref ln(1/(1 − G))/2π.
 
+## Control range
+
+The ring runs measure the period from 0.15 V to VDD − 0.15 V, the range in which the pump's sides match within 5%. The cubic is not held to anything outside it, and followed out it made band 63 at tt keep slowing down to 0 V, so the model locked there. The model therefore holds the period at its value at the range's end once VCTRL passes it. We chose this over stopping VCTRL where the pump's compliance ends, because the pump runs were not taken beyond the range either. VCTRL itself may still run on to the rails, and the ring gains no speed there, which is the pessimistic reading for a band at the end of the bank: it ends in CAL_FAIL with VCTRL at the end of its range.
+
+## Reference current and divider clear
+
+IREF_EN low stops the ring and the pump, as the starved stages and the pump's bias branches both take their current from the reference. The bench can make the reference hang for a number of IREF_EN pulses (`iref_hung_tries`), as a start-up circuit that fails would, so that the retry in BIAS runs. The divider keeps its count through a hold of the ring, so a restart without CLR would place the first compared edge wrongly.
+
 ## Assertions
 
-In lock (the sequencer in LOCKED) every injected edge must be REF's own edge inside SEL, and VCTRL must stay between 0.15 V and VDD − 0.15 V. The sequencer's state must be one of its named states at every REF edge.
+The mux checks what its transistors are built for. A REF edge within the lock window (WIN) of the ring's due edge must fall between SEL's rise and the backup edge, so it is the edge injected, and SEL must fall after it. A REF edge further off, or none at all after the reference stops, is left to the backup edge and the loop's pull-in, and is not an error even while the sequencer still shows LOCKED. While LOCKED, every compare inside the lock window must find VCTRL between 0.15 V and VDD − 0.15 V. The sequencer's state must be one of its named states at every REF edge.
 
 ## Model bench
 
