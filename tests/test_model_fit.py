@@ -79,6 +79,19 @@ def test_relative_gain_sign_and_size():
     assert fit.relative_gain(VMID, 0, ring) == pytest.approx(-0.25, rel=1e-6)
 
 
+def test_ring_period_held_at_the_range_ends():
+    ring = {"a": A, "b": B, "vmid": VMID, "vspan": VSPAN, "loads": LOADS}
+    low, high = VMID - VSPAN, VMID + VSPAN
+    for band in (0, 37, 63):
+        assert fit.ring_period(low - 0.1, band, ring) == pytest.approx(known_period(band, low))
+        assert fit.ring_period(high + 0.1, band, ring) == pytest.approx(known_period(band, high))
+        assert fit.ring_period(0.3, band, ring) == pytest.approx(known_period(band, 0.3))
+    # no gain beyond the ends, the full slope inside
+    assert fit.relative_gain(low - 0.05, 37, ring) == 0.0
+    assert fit.relative_gain(high + 0.05, 37, ring) == 0.0
+    assert fit.relative_gain(VMID, 37, ring) > 0.1
+
+
 def test_lock_vctrl_finds_the_crossing_or_none():
     ring = {"a": [250.0, -50.0, 0.0, 0.0], "b": [0.0] * 4, "vmid": VMID, "vspan": VSPAN,
             "loads": LOADS}
