@@ -12,26 +12,26 @@ injection mux leg skew that the loop cannot see
 * supply
 Vdd VDD 0 {vdd}
 
-* control voltage at mid-range, band nearest 4 GHz at tt (code 23)
+* control voltage at mid-range, band nearest 4 GHz at tt (code 20)
 Vctrl VCTRL 0 {vdd/2}
 Vb5 B5 0 0
 Vb4 B4 0 {vdd}
 Vb3 B3 0 0
 Vb2 B2 0 {vdd}
-Vb1 B1 0 {vdd}
-Vb0 B0 0 {vdd}
+Vb1 B1 0 0
+Vb0 B0 0 0
 
 * injection enable
 Vinj INJ 0 {inj_level}
 
-* SEL window and reference edge through kit inverters, wire loads on
-* the bench nets too
+* SEL window and reference edges through kit inverters, wire loads on
+* the bench nets too; the first reference edge releases the ring
 Vsel SELV 0 pulse({vdd} 0 {sel_start} 5p 5p {sel_width} 1)
 Rsels SELV SELS 2k
 Nselp SEL SELS VDD VDD pmos_rvt l=20n nfin=2
 Nseln SEL SELS 0 0 nmos_rvt l=20n nfin=2
 Cwsel SEL 0 {wire_cap}
-Vref REFV 0 pulse({vdd} 0 {ref_rise} 5p 5p 1 2)
+Vref REFV 0 pwl(0 {vdd} 100p {vdd} 105p 0 300p 0 305p {vdd} {ref_rise} {vdd} {ref_rise+5p} 0)
 Rrefs REFV REFS 2k
 Nrefp REF REFS VDD VDD pmos_rvt l=20n nfin=2
 Nrefn REF REFS 0 0 nmos_rvt l=20n nfin=2
@@ -73,7 +73,7 @@ XL10 FBG L10 VDD 0 tap
 
 .control
 set num_threads=1
-save v(xd.n4) v(xd.mp) v(xd.mn) v(xd.p4) v(ref) v(refg) v(fbg) v(sel) v(vdd)
+save v(xd.n4) v(xd.p1) v(xd.n1) v(xd.p2) v(xd.p4) v(ref) v(refg) v(fbg) v(sel) v(vdd)
 
 * free-running ring: period and the fourth RINGP rising edge
 tran 1p 2n 0 1p
@@ -102,16 +102,19 @@ alterparam inj_level = 0
 reset
 tran 1p 2n 0 1p
 meas tran t_ring when v(xd.n4)=$half_text rise=4
-meas tran t_inp when v(xd.mp)=$half_text rise=5
+meas tran t_inp when v(xd.p1)=$half_text fall=1 td=$&t_ring
 meas tran t_fbg when v(fbg)=$half_text rise=1
-meas tran t_p4 when v(xd.p4)=$half_text rise=5
-meas tran t_inn when v(xd.mn)=$half_text fall=5
+meas tran t_p4 when v(xd.p4)=$half_text rise=1 td=$&t_inp
+meas tran t_inn when v(xd.n1)=$half_text rise=1 td=$&t_ring
 let ring_inn_lag = t_inn - t_inp
 set ring_inn_lag_text = "$&ring_inn_lag"
 let ring_to_inp_ps = (t_inp - t_ring)*1e12
 let ring_to_fbg_ps = (t_fbg - t_ring)*1e12
-let stage_ps = (t_p4 - t_inp)*1e12/4
-meas tran t_ref when v(ref)=$half_text rise=1
+let stage_ps = (t_p4 - t_inp)*1e12/3
+meas tran t_next when v(xd.p2)=$half_text rise=1 td=$&t_inp
+let ring_to_next = (t_next - t_ring)*1e12
+set ring_to_next_text = "$&ring_to_next"
+meas tran t_ref when v(ref)=$half_text rise=2
 let ref_rise = $ref_rise_text - (t_ref - t_ring)
 set ref_rise_text = "$&ref_rise"
 set ring_to_inp = "$&ring_to_inp_ps"
@@ -121,25 +124,32 @@ echo "ring_to_fbg_ps = $&ring_to_fbg_ps"
 echo "stage_ps = $&stage_ps"
 
 * injection on: reference leg and its replica, and the lag of INN behind
-* INP on the injected edge over that on a ring edge
+* INP on the injected edge over that on a ring edge. The skew is taken at
+* INP and again at the second stage's output, where the sharper injected
+* edge has moved the ring by the second stage's response to its slope.
 alterparam inj_level = $vdd_text
 alterparam ref_rise = $ref_rise_text
 reset
 tran 1p 2n 0 1p
-meas tran t_ref when v(ref)=$half_text rise=1
-meas tran t_inp when v(xd.mp)=$half_text rise=5
-meas tran t_refg when v(refg)=$half_text rise=1
+meas tran t_ref when v(ref)=$half_text rise=2
 meas tran t_ring when v(xd.n4)=$half_text rise=4
-meas tran t_inn when v(xd.mn)=$half_text fall=5
+let t_from = t_ring - 30p
+meas tran t_inp when v(xd.p1)=$half_text fall=1 td=$&t_from
+meas tran t_refg when v(refg)=$half_text rise=2
+meas tran t_inn when v(xd.n1)=$half_text rise=1 td=$&t_from
 let halves_ps = (t_inn - t_inp - $ring_inn_lag_text)*1e12
 let ref_to_inp_ps = (t_inp - t_ref)*1e12
 let ref_to_refg_ps = (t_refg - t_ref)*1e12
 let ref_lead_ps = (t_ring - t_ref)*1e12
 let skew = (ref_to_inp_ps - ref_to_refg_ps) - ($ring_to_inp - $ring_to_fbg)
+meas tran t_next when v(xd.p2)=$half_text rise=1 td=$&t_inp
+let ref_to_next = (t_next - t_ref)*1e12
+let skew_next = (ref_to_next - ref_to_refg_ps) - ($ring_to_next_text - $ring_to_fbg)
 echo "ref_to_inp_ps = $&ref_to_inp_ps"
 echo "ref_to_refg_ps = $&ref_to_refg_ps"
 echo "ref_lead_ps = $&ref_lead_ps"
 echo "skew_ps = $&skew"
 echo "halves_ps = $&halves_ps"
+echo "skew_next_ps = $&skew_next"
 .endc
 .end

@@ -1,14 +1,13 @@
-* Delay line: injection mux, four stages with band banks, bias and phase taps
+* Delay line: injection gate in the first stage, three more stages, band banks, bias and phase taps
 .subckt dline REF SEL INJ START VCTRL B5 B4 B3 B2 B1 B0 IREP REFG FBG Q1P Q1N Q2P Q2N Q3P Q3N Q4P Q4N VDD VSS
 
-* injection mux, closed on stage 4 crossed
-XM N4 P4 REF SEL INJ START MP MN REFG FBG VDD VSS mux
+* first stage with the injection gate, closed on stage 4 crossed
+XM N4 P4 REF SEL INJ START P1 N1 REFG FBG VBN VBP VDD VSS mux
 
 * bias
 XB VCTRL VBN VBP IREP VDD VSS dbias
 
 * ring
-X1 MP MN P1 N1 VBN VBP VDD VSS stage
 X2 P1 N1 P2 N2 VBN VBP VDD VSS stage
 X3 P2 N2 P3 N3 VBN VBP VDD VSS stage
 X4 P3 N3 P4 N4 VBN VBP VDD VSS stage

@@ -1,92 +1,204 @@
-* Injection multiplexer ahead of the first stage
-.subckt mux RINGP RINGN REF SEL INJ START INP INN REFG FBG VDD VSS
+* Injection multiplexer merged into the ring's first stage
+.subckt mux RINGP RINGN REF SEL INJ START INP INN REFG FBG VBN VBP VDD VSS
 
-* enables
-XE1 INJ SEL ISB VDD VSS mux_nand2
-XE2 ISB IS VDD VSS mux_inv
-XE3 START STARTB VDD VSS mux_inv
+* select gated by INJ, and the complements
+XSG SEL INJ SELIB VDD VSS mux_nand2
+XSI SELIB SELI VDD VSS mux_inv4
+XSB SEL SELB VDD VSS mux_inv
 
-* backup edge, about one stage after the ring input
-XD1 RINGP D1P VDD VSS mux_slow
-XD2 D1P D2P VDD VSS mux_slow
-XD3 D2P D3P VDD VSS mux_slow
-XD4 D3P RDLYP VDD VSS mux_slow
+* reference split, gated by INJ
+XSR INJ REF VSS REFP REFN VDD VSS mux_split
 
-* ring legs
-XR1 RINGP R1P VDD VSS mux_inv
-XR2 R1P RBP VDD VSS mux_inv
-XR3 RINGN R1N VDD VSS mux_inv
-XR4 R1N RBN VDD VSS mux_inv
+* start flop: START latched while REF is low, released on the REF rising edge
+* through the same gate chain as the reference split, so the ring's first edge
+* lands where an injected edge would
+XL1 START REF LB VDD VSS mux_latch
+XL2 LB L VDD VSS mux_inv
+XL3 L LB VDD VSS mux_keep
+XL4 START L ARM VDD VSS mux_nor2
+XL5 ARM REF RUN RUN RUNB VDD VSS mux_split
 
-* reference split
-* Both ring legs and the P reference leg pass two inverters. The N leg
-* takes the complement of the reference or the backup edge in one NOR,
-* sized to match the two inverters.
-XS1 REF S1P VDD VSS mux_inv
-XS2 S1P REFP VDD VSS mux_inv
-XS3 REF RDLYP REFN VDD VSS mux_split
+* backup edge, a skewed starved delay of about one and a half stages at 4 GHz on each ring input:
+* slow on the edge that injection replaces, fast on the other, so it is low
+* again long before the next select window
+XDP1 RINGP DPA VBN VBP VDD VSS mux_slowfall
+XDP2 DPA RDLY VDD VSS mux_inv4
+XDN1 RINGN DNA VBN VBP VDD VSS mux_slowrise
+XDN2 DNA RDLYB VDD VSS mux_inv4
 
-* P half: ring, reference and backup
-XP1 RBP ISB AP VDD VSS mux_nand2
-XP2 REFP IS BP VDD VSS mux_nand2
-XP3 RDLYP IS CP VDD VSS mux_nand2
-XP4 AP BP CP START VDD INP VDD VSS mux_out
+* first stage with the injection gate
+XC RINGP RINGN REFP REFN RDLY RDLYB SELI SELIB RUN RUNB INP INN VBN VBP VDD VSS mux_core
 
-* N half: ring, and the complement of reference or backup
-XN1 RBN ISB AN VDD VSS mux_nand2
-XN2 REFN IS BN VDD VSS mux_nand2
-XN4 AN BN VDD VSS STARTB INN VDD VSS mux_out
+* reference leg replica: reference always passed, ring leg off; its ring
+* inputs follow the ring, whose edge meets the reference edge in lock
+XGS VDD REF VSS GP GN VDD VSS mux_split
+XG RINGP RINGN GP GN VSS VDD VDD VSS VDD VSS GOP GON VBN VBP VDD VSS mux_core
+XGL1 GOP VDD VSS mux_load
+XGL2 GON VDD VSS mux_load
+XGO GOP REFG VDD VSS mux_inv
+XGD GON GD VDD VSS mux_inv
 
-* reference leg replica
-XG1 REF G1 VDD VSS mux_inv
-XG2 G1 G2 VDD VSS mux_inv
-XG3 G2 VDD BG VDD VSS mux_nand2
-XG4 VDD BG VDD VSS VDD REFG VDD VSS mux_out
-XG5 REFG VDD VSS mux_load
-
-* ring leg replica, passed during SEL
-XF1 RINGP F1 VDD VSS mux_inv
-XF2 F1 F2 VDD VSS mux_inv
-XF3 F2 SEL AF VDD VSS mux_nand2
-XF4 AF VDD VDD VSS VDD FBG VDD VSS mux_out
-XF5 FBG VDD VSS mux_load
-
-* load match on RINGN
-XM1 RINGN M1 VDD VSS mux_slow
-XM2 RINGN M2 VDD VSS mux_inv
+* ring leg replica: ring edge passed during SEL only, with its enables set
+* then as the first stage's are while the ring passes
+XF RINGP RINGN VSS VDD VSS VDD SELB SEL VDD VSS FOP FON VBN VBP VDD VSS mux_core
+XFL1 FOP VDD VSS mux_load
+XFL2 FON VDD VSS mux_load
+XFO FOP FBG VDD VSS mux_inv
+XFD FON FD VDD VSS mux_inv
 
 * wire loads
-Cw1 ISB VSS {wire_cap}
-Cw2 IS VSS {wire_cap}
-Cw3 STARTB VSS {wire_cap}
-Cw4 D1P VSS {wire_cap}
-Cw5 D2P VSS {wire_cap}
-Cw6 D3P VSS {wire_cap}
-Cw7 RDLYP VSS {wire_cap}
-Cw8 R1P VSS {wire_cap}
-Cw9 RBP VSS {wire_cap}
-Cw10 R1N VSS {wire_cap}
-Cw11 RBN VSS {wire_cap}
-Cw12 S1P VSS {wire_cap}
-Cw13 REFP VSS {wire_cap}
-Cw14 REFN VSS {wire_cap}
-Cw15 AP VSS {wire_cap}
-Cw16 BP VSS {wire_cap}
-Cw17 CP VSS {wire_cap}
-Cw18 AN VSS {wire_cap}
-Cw19 BN VSS {wire_cap}
-Cw20 G1 VSS {wire_cap}
-Cw21 G2 VSS {wire_cap}
-Cw22 BG VSS {wire_cap}
-Cw23 F1 VSS {wire_cap}
-Cw24 F2 VSS {wire_cap}
-Cw25 AF VSS {wire_cap}
-Cw26 M1 VSS {wire_cap}
-Cw27 M2 VSS {wire_cap}
-Cw28 INP VSS {wire_cap}
-Cw29 INN VSS {wire_cap}
-Cw30 REFG VSS {wire_cap}
-Cw31 FBG VSS {wire_cap}
+Cw1 SELIB VSS {wire_cap}
+Cw2 SELI VSS {wire_cap}
+Cw3 SELB VSS {wire_cap}
+Cw4 REFP VSS {wire_cap}
+Cw5 REFN VSS {wire_cap}
+Cw6 LB VSS {wire_cap}
+Cw7 L VSS {wire_cap}
+Cw8 ARM VSS {wire_cap}
+Cw9 RUN VSS {wire_cap}
+Cw10 RUNB VSS {wire_cap}
+Cw11 DPA VSS {wire_cap}
+Cw12 RDLY VSS {wire_cap}
+Cw13 DNA VSS {wire_cap}
+Cw14 RDLYB VSS {wire_cap}
+Cw15 GP VSS {wire_cap}
+Cw16 GN VSS {wire_cap}
+Cw17 REFG VSS {wire_cap}
+Cw18 GD VSS {wire_cap}
+Cw19 FBG VSS {wire_cap}
+Cw20 FD VSS {wire_cap}
+.ends
+
+* Stage with an injection gate, both halves. Each half has an unstarved and a
+* starved share as in the stage. SELI is SEL gated by INJ and SELIB its
+* complement. OP falls on RP (SELIB + DP) + SELI REFP, and ON is its dual on
+* the complement inputs. While SELI is high the pull-up of OP is one branch
+* through SELIB, DP and REFP, and not RP, so the reference edge meets the same
+* load whether the ring's own edge has come or not. The case that branch
+* leaves out (RP low with DP high) lasts only the backup's fast reset and
+* falls outside SEL. Enables sit next to the output and signals next to the
+* rail. RUN low cuts the P half's pull-down and forces OP high, RUNB the same
+* for the N half.
+.subckt mux_core RP RN REFP REFN DP DN SELI SELIB RUN RUNB OP ON VBN VBP VDD VSS
+Xpu OP RP REFP DP SELI SELIB RUN VDD VSS VSS VDD VSS mux_half_p
+Xps OP RP REFP DP SELI SELIB RUN SPP SNR SNF VDD VSS mux_half_p
+Xnu ON RN REFN DN SELI SELIB RUNB VDD VDD VSS VDD VSS mux_half_n
+Xns ON RN REFN DN SELI SELIB RUNB SPR SPF SNN VDD VSS mux_half_n
+
+* starving sources as in the stage, the switching legs on sources of their own
+* The ring's edge would otherwise dump the charge of its disabled leg's middle
+* node into the reference leg's source in the middle of an injected edge.
+Nbp SPP VBP VDD VDD pmos_rvt l=40n nfin=24
+Nbnr SNR VBN VSS VSS nmos_rvt l=40n nfin=24
+Nbnf SNF VBN VSS VSS nmos_rvt l=40n nfin=24
+Nbpr SPR VBP VDD VDD pmos_rvt l=40n nfin=24
+Nbpf SPF VBP VDD VDD pmos_rvt l=40n nfin=24
+Nbn SNN VBN VSS VSS nmos_rvt l=40n nfin=24
+
+* hold while the ring is stopped
+Nfp OP RUN VDD VDD pmos_rvt l=20n nfin=2
+Nfn ON RUNB VSS VSS nmos_rvt l=20n nfin=2
+
+* weak cross-coupled pair
+Nxp1 ON OP VDD VDD pmos_rvt l=40n nfin=1
+Nxn1 ON OP VSS VSS nmos_rvt l=40n nfin=1
+Nxp2 OP ON VDD VDD pmos_rvt l=40n nfin=1
+Nxn2 OP ON VSS VSS nmos_rvt l=40n nfin=1
+
+* wire loads
+Cw1 OP VSS {wire_cap}
+Cw2 ON VSS {wire_cap}
+Cw3 SPP VSS {wire_cap}
+Cw4 SNR VSS {wire_cap}
+Cw5 SNF VSS {wire_cap}
+Cw6 SPR VSS {wire_cap}
+Cw7 SPF VSS {wire_cap}
+Cw8 SNN VSS {wire_cap}
+.ends
+
+* P half share: HEAD is its pull-up rail, FOOTR and FOOTF the rails of its
+* ring and reference legs
+.subckt mux_half_p OP RP REFP DP SELI SELIB RUN HEAD FOOTR FOOTF VDD VSS
+Nre1 OP SELIB YR VSS nmos_rvt l=20n nfin=4
+Nre2 OP DP YR VSS nmos_rvt l=20n nfin=4
+Nrs YR RP FR VSS nmos_rvt l=20n nfin=4
+Nrun1 FR RUN FOOTR VSS nmos_rvt l=20n nfin=8
+Nfe1 OP SELI YF VSS nmos_rvt l=20n nfin=4
+Nfe2 OP VSS YF VSS nmos_rvt l=20n nfin=4   $ idle, loads YF as YR is loaded
+Nfs YF REFP FF VSS nmos_rvt l=20n nfin=4
+Nrun2 FF RUN FOOTF VSS nmos_rvt l=20n nfin=8
+Npr OP RP M1 VDD pmos_rvt l=20n nfin=4
+Npe M1 SELI HEAD VDD pmos_rvt l=20n nfin=4
+Npi OP SELIB M2 VDD pmos_rvt l=20n nfin=6
+Npd M2 DP M3 VDD pmos_rvt l=20n nfin=6
+Npf M3 REFP HEAD VDD pmos_rvt l=20n nfin=6
+Cw1 YR VSS {wire_cap}
+Cw2 YF VSS {wire_cap}
+Cw3 FR VSS {wire_cap}
+Cw7 FF VSS {wire_cap}
+Cw4 M1 VSS {wire_cap}
+Cw5 M2 VSS {wire_cap}
+Cw6 M3 VSS {wire_cap}
+.ends
+
+* N half share, the dual of the P half
+.subckt mux_half_n ON RN REFN DN SELI SELIB RUNB HEADR HEADF FOOT VDD VSS
+Npe1 ON SELI YR VDD pmos_rvt l=20n nfin=4
+Npe2 ON DN YR VDD pmos_rvt l=20n nfin=4
+Nprs YR RN HR VDD pmos_rvt l=20n nfin=4
+Nrun1 HR RUNB HEADR VDD pmos_rvt l=20n nfin=8
+Npf1 ON SELIB YF VDD pmos_rvt l=20n nfin=4
+Npf2 ON VDD YF VDD pmos_rvt l=20n nfin=4   $ idle, loads YF as YR is loaded
+Npfs YF REFN HF VDD pmos_rvt l=20n nfin=4
+Nrun2 HF RUNB HEADF VDD pmos_rvt l=20n nfin=8
+Nnr ON RN M1 VSS nmos_rvt l=20n nfin=4
+Nne M1 SELIB FOOT VSS nmos_rvt l=20n nfin=4
+Nni ON SELI M2 VSS nmos_rvt l=20n nfin=6
+Nnd M2 DN M3 VSS nmos_rvt l=20n nfin=6
+Nnf M3 REFN FOOT VSS nmos_rvt l=20n nfin=6
+Cw1 YR VSS {wire_cap}
+Cw2 YF VSS {wire_cap}
+Cw3 HR VSS {wire_cap}
+Cw7 HF VSS {wire_cap}
+Cw4 M1 VSS {wire_cap}
+Cw5 M2 VSS {wire_cap}
+Cw6 M3 VSS {wire_cap}
+.ends
+
+* Split into true and complement outputs, Y = !(A (B + C)). The complement
+* passes a transmission gate that stands in for the true side's inverter,
+* and a weak cross-coupled pair pulls the two crossings together.
+.subckt mux_split A B C OT OC VDD VSS
+Npa Y A VDD VDD pmos_rvt l=20n nfin=2
+Npb Y B U VDD pmos_rvt l=20n nfin=2
+Npc U C VDD VDD pmos_rvt l=20n nfin=2
+Nnb Y B S VSS nmos_rvt l=20n nfin=4
+Nnc Y C S VSS nmos_rvt l=20n nfin=4
+Nna S A VSS VSS nmos_rvt l=20n nfin=4
+Npi OT Y VDD VDD pmos_rvt l=20n nfin=4
+Nni OT Y VSS VSS nmos_rvt l=20n nfin=4
+Npt OC VSS Y VDD pmos_rvt l=20n nfin=4
+Nnt OC VDD Y VSS nmos_rvt l=20n nfin=4
+Nxp1 OC OT VDD VDD pmos_rvt l=40n nfin=1
+Nxn1 OC OT VSS VSS nmos_rvt l=40n nfin=1
+Nxp2 OT OC VDD VDD pmos_rvt l=40n nfin=1
+Nxn2 OT OC VSS VSS nmos_rvt l=40n nfin=1
+Cw1 Y VSS {wire_cap}
+Cw2 U VSS {wire_cap}
+Cw3 S VSS {wire_cap}
+.ends
+
+* Clocked inverter, transparent while CK is low
+.subckt mux_latch D CK Q VDD VSS
+Npk CKB CK VDD VDD pmos_rvt l=20n nfin=1
+Nnk CKB CK VSS VSS nmos_rvt l=20n nfin=1
+Npd U D VDD VDD pmos_rvt l=20n nfin=2
+Npc Q CK U VDD pmos_rvt l=20n nfin=2
+Nnc Q CKB S VSS nmos_rvt l=20n nfin=2
+Nnd S D VSS VSS nmos_rvt l=20n nfin=2
+Cw1 CKB VSS {wire_cap}
+Cw2 U VSS {wire_cap}
+Cw3 S VSS {wire_cap}
 .ends
 
 * mux gates
@@ -95,52 +207,56 @@ Np Y A VDD VDD pmos_rvt l=20n nfin=2
 Nn Y A VSS VSS nmos_rvt l=20n nfin=2
 .ends
 
-.subckt mux_slow A Y VDD VSS
-Np Y A VDD VDD pmos_rvt l=40n nfin=1   $ long and narrow for delay, light on the ring
+.subckt mux_inv4 A Y VDD VSS
+Np Y A VDD VDD pmos_rvt l=20n nfin=6
+Nn Y A VSS VSS nmos_rvt l=20n nfin=6
+.ends
+
+.subckt mux_keep A Y VDD VSS
+Np Y A VDD VDD pmos_rvt l=40n nfin=1   $ weak, the latch overrides it
 Nn Y A VSS VSS nmos_rvt l=40n nfin=1
 .ends
 
-.subckt mux_split A B Y VDD VSS
-Npa Y A S1 VDD pmos_rvt l=20n nfin=2
-Npb S1 B VDD VDD pmos_rvt l=20n nfin=2
-Nna Y A VSS VSS nmos_rvt l=24n nfin=1   $ length set to match the two inverters
-Nnb Y B VSS VSS nmos_rvt l=24n nfin=1
-Cw1 S1 VSS {wire_cap}
-.ends
-
 .subckt mux_nand2 A B Y VDD VSS
-Npa Y A VDD VDD pmos_rvt l=20n nfin=2
-Npb Y B VDD VDD pmos_rvt l=20n nfin=2
-Nna Y A S1 VSS nmos_rvt l=20n nfin=4   $ signal input next to the output
-Nnb S1 B VSS VSS nmos_rvt l=20n nfin=4   $ two in series
-Cw1 S1 VSS {wire_cap}
+Npa Y A VDD VDD pmos_rvt l=20n nfin=4
+Npb Y B VDD VDD pmos_rvt l=20n nfin=4
+Nna Y A S VSS nmos_rvt l=20n nfin=6
+Nnb S B VSS VSS nmos_rvt l=20n nfin=6
+Cw1 S VSS {wire_cap}
 .ends
 
-* Three-input NAND with a force-low input FL and a force-high input FH (active
-* low). Both halves carry both, tied off where unused, so INP and INN see the
-* same gate.
-.subckt mux_out A B C FL FH Y VDD VSS
-Npl U FL VDD VDD pmos_rvt l=20n nfin=6
-Npa Y A U VDD pmos_rvt l=20n nfin=3
-Npb Y B U VDD pmos_rvt l=20n nfin=3
-Npc Y C U VDD pmos_rvt l=20n nfin=3
-Nph Y FH VDD VDD pmos_rvt l=20n nfin=1     $ static force only
-Nna Y A S1 VSS nmos_rvt l=20n nfin=4      $ four in series
-Nnb S1 B S2 VSS nmos_rvt l=20n nfin=4
-Nnc S2 C S3 VSS nmos_rvt l=20n nfin=4
-Nnh S3 FH VSS VSS nmos_rvt l=20n nfin=4
-Nnl Y FL VSS VSS nmos_rvt l=20n nfin=1     $ static force only
+.subckt mux_nor2 A B Y VDD VSS
+Npa U A VDD VDD pmos_rvt l=20n nfin=2
+Npb Y B U VDD pmos_rvt l=20n nfin=2
+Nna Y A VSS VSS nmos_rvt l=20n nfin=2
+Nnb Y B VSS VSS nmos_rvt l=20n nfin=2
 Cw1 U VSS {wire_cap}
-Cw2 S1 VSS {wire_cap}
-Cw3 S2 VSS {wire_cap}
-Cw4 S3 VSS {wire_cap}
 .ends
 
-* Input load of one stage half, for the replicas
+* Skewed delay elements on the stages' bias: one edge starved, the other fast
+.subckt mux_slowfall A Y VBN VBP VDD VSS
+Np Y A VDD VDD pmos_rvt l=20n nfin=4
+Nnu Y A VSS VSS nmos_rvt l=40n nfin=1
+Nns Y A S VSS nmos_rvt l=20n nfin=1
+Nb S VBN VSS VSS nmos_rvt l=40n nfin=2
+Nc VSS Y VSS VSS nmos_rvt l=40n nfin=32   $ load, sets the backup delay
+Cw1 S VSS {wire_cap}
+.ends
+
+.subckt mux_slowrise A Y VBN VBP VDD VSS
+Nn Y A VSS VSS nmos_rvt l=20n nfin=4
+Npu Y A VDD VDD pmos_rvt l=40n nfin=1
+Nps Y A S VDD pmos_rvt l=20n nfin=1
+Nb S VBP VDD VDD pmos_rvt l=40n nfin=2
+Nc VDD Y VDD VDD pmos_rvt l=40n nfin=32   $ load, sets the backup delay
+Cw1 S VSS {wire_cap}
+.ends
+
+* Load of a first-stage output in the replicas: the next stage's input and a
+* band capacitor near the 4 GHz bands
 .subckt mux_load A VDD VSS
-Npu Y A VDD VDD pmos_rvt l=20n nfin=3
-Nnu Y A VSS VSS nmos_rvt l=20n nfin=3
-Nps Y A VDD VDD pmos_rvt l=20n nfin=3
-Nns Y A VSS VSS nmos_rvt l=20n nfin=3
+Np Y A VDD VDD pmos_rvt l=20n nfin=6
+Nn Y A VSS VSS nmos_rvt l=20n nfin=6
+Cb A VSS {4f*cap_scale}
 Cw1 Y VSS {wire_cap}
 .ends
