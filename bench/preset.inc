@@ -1,11 +1,15 @@
 * Per-corner preset of the whole-loop decks, keyed on the corner's capacitor scale
 * Band, trim and pump range stand in for the logic, which is not in the loop yet.
-* vctrl_lock is where the preset band runs at 4 GHz in the loop; vctrl0 starts the ring slow.
-.param band = {cap_scale > 1.1 ? 10 : (cap_scale < 0.9 ? 38 : 24)}
-.param vctrl_lock = {cap_scale > 1.1 ? 0.42 : (cap_scale < 0.9 ? 0.34 : 0.38)}
-.param vctrl0 = {cap_scale > 1.1 ? 0.383 : (cap_scale < 0.9 ? 0.30 : 0.348)}
-.param icp = {cap_scale > 1.1 ? 2 : 1}
-.param trim = 32
+* The band holds 4 GHz near the middle of its control range. The trim nulls the
+* pump's charge at zero error, read from the pump bench at each corner, and ICP
+* brings the loop gain of the slow and fast corners towards the typical one.
+* vctrl_lock is where the band runs at 4 GHz in the loop; vctrl0 starts the ring
+* slow, about 35 ps a reference cycle.
+.param band = {cap_scale > 1.1 ? 7 : (cap_scale < 0.9 ? 48 : 20)}
+.param vctrl_lock = {cap_scale > 1.1 ? 0.301 : (cap_scale < 0.9 ? 0.37 : 0.335)}
+.param vctrl0 = {cap_scale > 1.1 ? 0.28 : (cap_scale < 0.9 ? 0.355 : 0.327)}
+.param icp = {cap_scale > 1.1 ? 3 : (cap_scale < 0.9 ? 0 : 1)}
+.param trim = {cap_scale > 1.1 ? 49 : (cap_scale < 0.9 ? 30 : 38)}
 
 * code bits
 .param band5 = {floor(band/32)}
