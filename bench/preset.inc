@@ -6,8 +6,8 @@
 * vctrl_lock is where the band runs at 4 GHz in the loop; vctrl0 starts the ring
 * slow, about 35 ps a reference cycle.
 .param band = {cap_scale > 1.1 ? 7 : (cap_scale < 0.9 ? 48 : 20)}
-.param vctrl_lock = {cap_scale > 1.1 ? 0.301 : (cap_scale < 0.9 ? 0.37 : 0.335)}
-.param vctrl0 = {cap_scale > 1.1 ? 0.28 : (cap_scale < 0.9 ? 0.355 : 0.327)}
+.param vctrl_lock = {cap_scale > 1.1 ? 0.301 : (cap_scale < 0.9 ? 0.38 : 0.335)}
+.param vctrl0 = {cap_scale > 1.1 ? 0.28 : (cap_scale < 0.9 ? 0.371 : 0.327)}
 .param icp = {cap_scale > 1.1 ? 3 : (cap_scale < 0.9 ? 0 : 1)}
 .param trim = {cap_scale > 1.1 ? 49 : (cap_scale < 0.9 ? 30 : 38)}
 
