@@ -97,7 +97,7 @@ let bands = vector(3)
 let periods = vector(3)
 let places = vector(3)
 let code = 16
-let guess = 250p
+let guess = 450p
 let slope = 0
 let base = 0
 let pass = 0

@@ -1,0 +1,332 @@
+injection range against the ring's own edge at the bands nearest 3, 4 and 5 GHz
+.include "../spice/tap.sp"
+.include "../spice/stage.sp"
+.include "../spice/bank.sp"
+.include "../spice/dbias.sp"
+.include "../spice/mux.sp"
+.include "../spice/dline.sp"
+.include "../spice/retime.sp"
+
+* ring period estimate and reference edges: r0 releases the ring, r1 to r8 inject
+.param tp=250p
+.param r0=150p r1=100n r2=110n r3=120n r4=130n r5=140n r6=150n r7=160n r8=170n
+
+* supply and control voltage at mid-range
+Vdd VDD 0 {vdd}
+Vctrl VCTRL 0 {vdd/2}
+
+* band code, set from the control block
+Vb5 B5 0 0
+Vb4 B4 0 0
+Vb3 B3 0 0
+Vb2 B2 0 0
+Vb1 B1 0 0
+Vb0 B0 0 0
+
+* reference: one pulse a ring cycle wide at each edge, through the kit driver
+Vref REFS 0 pwl(0 0 {r0} 0 {r0+20p} {vdd} {r0+0.55*tp} {vdd} {r0+0.55*tp+20p} 0
++ {r1} 0 {r1+20p} {vdd} {r1+0.55*tp} {vdd} {r1+0.55*tp+20p} 0 {r2} 0 {r2+20p} {vdd} {r2+0.55*tp} {vdd} {r2+0.55*tp+20p} 0
++ {r3} 0 {r3+20p} {vdd} {r3+0.55*tp} {vdd} {r3+0.55*tp+20p} 0 {r4} 0 {r4+20p} {vdd} {r4+0.55*tp} {vdd} {r4+0.55*tp+20p} 0
++ {r5} 0 {r5+20p} {vdd} {r5+0.55*tp} {vdd} {r5+0.55*tp+20p} 0 {r6} 0 {r6+20p} {vdd} {r6+0.55*tp} {vdd} {r6+0.55*tp+20p} 0
++ {r7} 0 {r7+20p} {vdd} {r7+0.55*tp} {vdd} {r7+0.55*tp+20p} 0 {r8} 0 {r8+20p} {vdd} {r8+0.55*tp} {vdd} {r8+0.55*tp+20p} 0)
+Rrefs REFS REFR 2k
+Xrd1 REFR REFB VDD 0 tap
+Xrd2 REFB REF VDD 0 tap
+
+* terminal count held high from the cycle before the first injection, so SEL then opens every cycle
+Vtc TCS 0 pwl(0 0 {r1-1.325*tp+60p} 0 {r1-1.325*tp+80p} {vdd})
+Rtcs TCS TCR 2k
+Xtd1 TCR TCB VDD 0 tap
+Xtd2 TCB TC VDD 0 tap
+
+* injection on; START and CLR held until 30 ps, the ring released on the first reference edge
+Vinjs INJS 0 {vdd}
+Rinjs INJS INJR 2k
+Xid1 INJR INJB VDD 0 tap
+Xid2 INJB INJ VDD 0 tap
+Vstart STARTS 0 pwl(0 {vdd} 30p {vdd} 50p 0)
+Rstarts STARTS STARTR 2k
+Xsd1 STARTR STARTB VDD 0 tap
+Xsd2 STARTB START VDD 0 tap
+Xcd2 STARTB CLR VDD 0 tap
+
+* pump bias branch at IREP
+Nirep1 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
+Nirep2 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
+Nirep3 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
+Nirep4 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
+Nirep5 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
+
+* delay line and the retime flop that makes SEL, as in the top cell
+XD REF SEL INJ START VCTRL B5 B4 B3 B2 B1 B0 IREP REFG FBG Q1P Q1N Q2P Q2N Q3P Q3N Q4P Q4N VDD 0 dline
+XR TC Q2P Q1P CLR SEL SELB VDD 0 retime
+
+* next-stage loads
+XL1 Q1N L1 VDD 0 tap
+XL2 Q2N L2 VDD 0 tap
+XL3 Q3P L3 VDD 0 tap
+XL4 Q3N L4 VDD 0 tap
+XL5 Q4P L5 VDD 0 tap
+XL6 Q4N L6 VDD 0 tap
+XL7 REFG L7 VDD 0 tap
+XL8 FBG L8 VDD 0 tap
+XL9 SELB L9 VDD 0 tap
+Cw1 REFS 0 {wire_cap}
+Cw2 REFR 0 {wire_cap}
+Cw3 TCS 0 {wire_cap}
+Cw4 TCR 0 {wire_cap}
+Cw5 INJS 0 {wire_cap}
+Cw6 INJR 0 {wire_cap}
+Cw7 STARTS 0 {wire_cap}
+Cw8 STARTR 0 {wire_cap}
+Cw9 REFB 0 {wire_cap}
+Cw10 TCB 0 {wire_cap}
+Cw11 INJB 0 {wire_cap}
+Cw12 STARTB 0 {wire_cap}
+
+* The operating point needs gmin stepping, so the plain Newton pass is skipped.
+.options noopiter gminfactor=100 vntol=10u rshunt=1e10 chgtol=1e-17
+
+.control
+set num_threads=1
+let vd = @vdd[dc]
+let half = vd/2
+let r0 = 150p
+save v(ref) v(sel) v(xd.n4) v(xd.p1)
+
+* Bands: the period of codes 16 and 40 gives a straight line in the code,
+* which places the band nearest each target. The placed band then runs
+* eleven cycles from a restart, which give the time of its own third edge
+* and its mean period over the cycles that the injections use, start-up
+* drift of the bias included.
+setplot const
+let targets = vector(3)
+let targets[0] = 3.0
+let targets[1] = 4.0
+let targets[2] = 5.0
+let bands = vector(3)
+let periods = vector(3)
+let code = 16
+let guess = 450p
+let firsts = vector(3)
+let slope = 0
+let base = 0
+let pass = 0
+let cycles = 4
+while pass < 5
+  reset
+  let rest = code
+  foreach bit vb0 vb1 vb2 vb3 vb4 vb5
+    let level = vd*(rest - 2*floor(rest/2))
+    alter $bit $&level
+    let rest = floor(rest/2)
+  end
+  let tstop = r0 + 100p + (cycles + 0.5)*guess
+  let tmax = guess/50
+  if tmax > 4p
+    let tmax = 4p
+  end
+  tran $&tmax $&tstop 0 $&tmax
+  meas tran ta when v(xd.n4)=$&half rise=2
+  meas tran tb when v(xd.n4)=$&half rise=4
+  let run_period = (tb - ta)/2
+  set first_text = "0"
+  if pass > 1
+    meas tran tc when v(xd.n4)=$&half rise=3
+    meas tran td when v(xd.n4)=$&half rise=11
+    meas tran t_p0 when v(xd.p1)=$&half fall=1
+    meas tran t_p1 when v(xd.p1)=$&half fall=1 td=$&tc
+    let run_period = (td - tc)/8
+    let first = r0 + tc + (t_p1 - tc) - t_p0
+    set first_text = "$&first"
+  end
+  set run_text = "$&run_period"
+  destroy all
+  let period = $run_text
+  if pass = 0
+    let base = period
+    let code = 40
+    let guess = 2*period
+  end
+  if pass = 1
+    let slope = (period - base)/24
+    let base = base - 16*slope
+  end
+  if pass > 1
+    let bands[pass-2] = code
+    let periods[pass-2] = period
+    let firsts[pass-2] = $first_text
+  end
+  if pass < 4
+    if pass > 0
+      let cycles = 11
+      let code = floor((1e-9/targets[pass-1] - base)/slope + 0.5)
+      if code < 0
+        let code = 0
+      end
+      if code > 63
+        let code = 63
+      end
+      let guess = base + slope*code
+    end
+  end
+  let pass = pass + 1
+end
+
+* injection runs, two a band: a reference injection and seven offsets late,
+* then the same early, one a ring cycle from the third
+let late_side = vector(8)
+let late_side[0] = -0.05
+let late_side[1] = 0.08
+let late_side[2] = 0.12
+let late_side[3] = 0.15
+let late_side[4] = 0.18
+let late_side[5] = 0.21
+let late_side[6] = 0.25
+let late_side[7] = 0.30
+let early_side = -late_side
+let early_side[0] = -0.05
+let early = vector(3)
+let late = vector(3)
+let release = vector(3)
+let k = 0
+while k < 3
+  let tk = periods[k]
+  set tp_text = "$&tk"
+  alterparam tp = $tp_text
+  let side = 0
+  while side < 2
+    let offsets = late_side
+    if side = 1
+      let offsets = early_side
+    end
+
+    * planned edges: the ring's own third edge, then a cycle on from where
+    * the last injection should have put it, moved by the offset
+    let t_edge = firsts[k]
+    let j = 0
+    while j < 8
+      let t_edge = t_edge + offsets[j]*tk
+      let name = j + 1
+      set r_text = "$&t_edge"
+      set r_name = "$&name"
+      alterparam r$r_name = $r_text
+      let t_edge = t_edge + tk
+      let j = j + 1
+    end
+    reset
+    let rest = bands[k]
+    foreach bit vb0 vb1 vb2 vb3 vb4 vb5
+      let level = vd*(rest - 2*floor(rest/2))
+      alter $bit $&level
+      let rest = floor(rest/2)
+    end
+    let tstop = t_edge + 0.2*tk
+    let tmax = tk/50
+    if tmax > 4p
+      let tmax = 4p
+    end
+    tran $&tmax $&tstop 0 $&tmax
+
+    * release delay, and the first stage's delay on a free ring edge
+    meas tran t_r0 when v(ref)=$&half rise=1
+    meas tran t_p0 when v(xd.p1)=$&half fall=1
+    meas tran t_p2 when v(xd.p1)=$&half fall=3
+    let t_from = t_p2 - 0.4*tk
+    meas tran t_n2 when v(xd.n4)=$&half rise=1 td=$&t_from
+    let d_ring = t_p2 - t_n2
+    let release_ps = (t_p0 - t_r0)*1e12
+
+    * each injection in turn until the first that is not corrected: the
+    * reference edge, the ring's own edge at the mux input, the first-stage
+    * edge and the next rising one. The range is the last offset corrected
+    * within 1 ps, interpolated on the error up to the first that is not; an
+    * extra edge (the first stage back up within 0.3 of a period) ends it at
+    * the last good offset.
+    let d_ref = 0
+    let best = 0
+    let x_last = 0
+    let e_last = 0
+    let done = 0
+    let j = 0
+    while j < 8
+      if done = 0
+        let n = j + 2
+        meas tran t_ref when v(ref)=$&half rise=$&n
+        let t_from = t_ref - 0.45*tk
+        meas tran t_own when v(xd.n4)=$&half rise=1 td=$&t_from
+        meas tran t_in when v(xd.p1)=$&half fall=1 td=$&t_from
+        meas tran t_back when v(xd.p1)=$&half rise=1 td=$&t_in
+        if j = 0
+          let d_ref = t_in - t_ref
+        end
+        let x = abs(((t_ref + d_ref) - (t_own + d_ring))/tk)
+        let e = abs(t_in - (t_ref + d_ref))*1e12
+        let gap = (t_back - t_in)/tk
+        echo "injection $&j offset $&x error_ps $&e gap $&gap"
+        if j > 0
+          if gap < 0.3
+            let done = 1
+          else
+            if e > 1
+              if j > 1
+                let best = x_last + (x - x_last)*(1 - e_last)/(e - e_last)
+              end
+              let done = 1
+            else
+              let best = x
+            end
+          end
+        end
+        let x_last = x
+        let e_last = e
+      end
+      let j = j + 1
+    end
+    let band_code = bands[k]
+    let d_ring_ps = d_ring*1e12
+    let d_ref_ps = d_ref*1e12
+    let period_ps = tk*1e12
+    echo "band $&band_code side $&side period_ps $&period_ps d_ring_ps $&d_ring_ps d_ref_ps $&d_ref_ps range $&best"
+
+    set best_text = "$&best"
+    set release_text = "$&release_ps"
+    destroy all
+    let release[k] = $release_text
+    if side = 0
+      let late[k] = $best_text
+    else
+      let early[k] = $best_text
+    end
+    let side = side + 1
+  end
+  let k = k + 1
+end
+
+* figures
+let v0 = bands[0]
+let v1 = bands[1]
+let v2 = bands[2]
+echo "band_3g = $&v0"
+echo "band_4g = $&v1"
+echo "band_5g = $&v2"
+let v0 = release[0]
+let v1 = release[1]
+let v2 = release[2]
+echo "release_3g_ps = $&v0"
+echo "release_4g_ps = $&v1"
+echo "release_5g_ps = $&v2"
+let v0 = early[0]
+let v1 = late[0]
+echo "early_3g = $&v0"
+echo "late_3g = $&v1"
+let v0 = early[1]
+let v1 = late[1]
+echo "early_4g = $&v0"
+echo "late_4g = $&v1"
+let v0 = early[2]
+let v1 = late[2]
+echo "early_5g = $&v0"
+echo "late_5g = $&v1"
+.endc
+.end
