@@ -66,7 +66,7 @@ module mdll_model
     .due_ps, .divck);
 
   mdll_mux u_mux (
-    .ref_clk, .inj, .start, .iref_en(iref_on), .period_ps, .edge_due, .due_ps, .hold, .resume,
+    .ref_clk, .inj, .start, .iref_en(iref_on), .period_ps, .edge_due, .due_ps, .in_lock, .hold, .resume,
     .count_start, .start_ps, .fbg);
 
   mdll_pfd u_pfd (

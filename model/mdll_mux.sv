@@ -15,6 +15,7 @@ module mdll_mux
   input  real  period_ps,
   input  logic edge_due,
   input  real  due_ps,
+  input  logic in_lock,
   output logic hold,
   output logic resume,
   output logic count_start,
@@ -82,21 +83,22 @@ module mdll_mux
     end
   end
 
-  // What the transistors assume: a REF edge inside the lock window of the
-  // ring's due edge falls between SEL's rise and the backup edge, so it is
-  // the edge injected, and SEL falls after it. A REF edge further off, or
-  // none at all, is left to the backup edge and the loop's pull-in.
+  // What the transistors assume in lock: a REF edge inside the lock window
+  // of the ring's due edge falls between SEL's rise and the backup edge, so
+  // it is the edge injected, and SEL falls after it. A REF edge further off,
+  // or none at all once REF stops, is left to the backup edge, and while the
+  // loop acquires that is its normal pull-in.
   real check_due_ps, check_end_ps, check_sel_ps, check_backup_ps;
 
   always @(edge_due) begin
-    if (!hold && inj) begin
+    if (!hold && inj && in_lock) begin
       check_due_ps = due_ps;
       check_sel_ps = due_ps - (SEL_EARLY_PS[0] + SEL_EARLY_PS[1] * period_ps);
       check_backup_ps = due_ps + BACKUP_PS[0] + BACKUP_PS[1] * period_ps;
       check_end_ps = check_due_ps - WIN_LOW_PS;
       if (check_backup_ps > check_end_ps) check_end_ps = check_backup_ps;
       if (check_end_ps > $realtime) #(check_end_ps - $realtime + 1.0);
-      if (inj && ref_rise_ps > check_due_ps - WIN_HIGH_PS && ref_rise_ps < check_due_ps - WIN_LOW_PS)
+      if (inj && in_lock && ref_rise_ps > check_due_ps - WIN_HIGH_PS && ref_rise_ps < check_due_ps - WIN_LOW_PS)
         assert (ref_rise_ps > check_sel_ps && ref_rise_ps < check_backup_ps
                 && SEL_LATE_PS[0] + SEL_LATE_PS[1] * period_ps > 0.0)
           else $error("REF at %0.1f ps, %0.1f ps from the ring's due edge, is not inside SEL (%0.1f to %0.1f ps)",

@@ -25,9 +25,9 @@ package jurtick_pkg;
   // take the small currents. Chosen from the model bench's G at tt, ss and
   // ff to hold G within 0.12 to 0.26.
   //                                          group 7  6  5  4  3  2  1  0
-  localparam logic [15:0] ICP_RATIO_12 = 16'h05BF;  // 00 00 01 01 10 11 11 11
-  localparam logic [15:0] ICP_RATIO_16 = 16'h005F;  // 00 00 00 00 01 01 11 11
-  localparam logic [15:0] ICP_RATIO_20 = 16'h0007;  // 00 00 00 00 00 00 01 11
+  localparam logic [15:0] ICP_RATIO_12 = 16'h006B;  // 00 00 00 00 01 10 10 11
+  localparam logic [15:0] ICP_RATIO_16 = 16'h000A;  // 00 00 00 00 00 00 10 10
+  localparam logic [15:0] ICP_RATIO_20 = 16'h0002;  // 00 00 00 00 00 00 00 10
 
   function automatic logic [1:0] icp_for(input logic [2:0] band_group, input logic [1:0] ratio);
     logic [15:0] row;

@@ -15,6 +15,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 TREF_PS = 4000.0
 RATIOS = (12, 16, 20)
+RELEASE_PS = 300.0        # REF edge that releases the ring in the ring deck
 
 
 class BlockError(Exception):
@@ -157,12 +158,12 @@ def ring_run(folder, band, levels, lengths, inject):
     lengths: time at each level (and at the injection level), ps. Returns the
     time (ps), the waves and the level boundaries.
     """
-    names = PHASES + ["sel", "fbg", "refg", "ref"]
+    names = PHASES + ["sel", "fbg", "refg", "ref", "seli", "gp", "gn"]
     bounds = list(np.cumsum(lengths))
     count = len(levels)
     times = bounds[:count] + [bounds[count - 1] + 20.0 * k for k in range(1, 5 - count)]
     padded = list(levels) + [levels[-1]] * (4 - count)
-    params = {"band": band, "inject": 1 if inject is not None else 0,
+    params = {"band": band, "inject": 1 if inject is not None else 0, "trel": f"{RELEASE_PS:.0f}p",
               "vinj": f"{inject if inject is not None else levels[-1]:.4f}",
               "tinj": f"{bounds[count - 1]:.1f}p", "tstop": f"{bounds[-1]:.1f}p"}
     for k in range(4):
@@ -195,7 +196,7 @@ def measure_band(folder, band, levels, guesses, vdd, inject_level=None):
     guesses: expected period at each level and, last, at the injection level.
     """
     lengths = [2.7 * guess for guess in guesses]
-    lengths[0] += 100.0
+    lengths[0] += RELEASE_PS + 40.0
     count = len(levels)
     for attempt in range(3):
         inject = levels[inject_level] if inject_level is not None else None
@@ -205,7 +206,7 @@ def measure_band(folder, band, levels, guesses, vdd, inject_level=None):
         rises = [crossings(time, waves[name], half) for name in PHASES]
         periods = []
         for k in range(count + (1 if inject is not None else 0)):
-            start = 90.0 if k == 0 else bounds[k]
+            start = RELEASE_PS + 30.0 if k == 0 else bounds[k]
             period = level_period(rises, start, bounds[k + 1], 1.4 * guesses[k])
             if period is None:
                 break
@@ -227,7 +228,10 @@ def injection_window(time, waves, half, bounds, inject_level, count, periods):
 
     Times are taken at the REF input: the ring's edge is FBG less the REF
     leg's delay (REF to REFG), its replica. SEL rising after the ring's
-    edge gives a negative early range.
+    edge gives a negative early range. The first stage decides between REF
+    and the ring where the split REF meets the gated SEL, so SEL's rise is
+    carried there: later by its gate (SEL to SELI, in the injection level)
+    and earlier by the REF split's delay (REF to the replica's split).
     """
     ref = crossings(time, waves["ref"], half)
     refg = crossings(time, waves["refg"], half)
@@ -250,6 +254,23 @@ def injection_window(time, waves, half, bounds, inject_level, count, periods):
         raise BlockError("no SEL rise within half a period of the ring's edge")
     early = ring_edge - near[0]
 
+    # SEL's gate and the REF split, carried to the first stage
+    split = []
+    for name in ("gp", "gn"):
+        moves = np.sort(np.concatenate([crossings(time, waves[name], half),
+                                        crossings(time, waves[name], half, rising=False)]))
+        moves = moves[(moves > ref[0]) & (moves < ref[0] + 200)]
+        if len(moves) == 0:
+            raise BlockError(f"REF split output {name} did not follow REF")
+        split.append(moves[0] - ref[0])
+    seli_up = crossings(time, waves["seli"], half)
+    opened = [up for up in sel_up[sel_up > bounds[count]]
+              if len(seli_up[(seli_up > up) & (seli_up < up + 0.5 * period)])]
+    if not opened:
+        raise BlockError("SELI did not follow SEL in the injection level")
+    gate = float(seli_up[seli_up > opened[-1]][0] - opened[-1])
+    early += float(np.mean(split)) - gate
+
     # injection level: the backup edge replaces the ring's edge
     backup = injected_period - period
     edges = fbg[(fbg > bounds[count]) & (fbg <= bounds[count + 1])]
@@ -259,7 +280,8 @@ def injection_window(time, waves, half, bounds, inject_level, count, periods):
     falls = sel_down[sel_down > injected]
     if len(falls) == 0 or falls[0] - injected > period:
         raise BlockError("no SEL fall after the injected edge")
-    return {"period_ps": period, "ref_leg_ps": leg, "sel_early_ps": early,
+    return {"period_ps": period, "ref_leg_ps": leg, "sel_gate_ps": gate,
+            "ref_split_ps": float(np.mean(split)), "sel_early_ps": early,
             "backup_ps": backup, "sel_late_ps": falls[0] - injected}
 
 

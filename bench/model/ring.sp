@@ -32,14 +32,16 @@ Vb0 B0 0 {b0*vdd}
 * backup edge replaces the ring's edge inside SEL
 Vinj INJ 0 pwl(0 0 {tinj} 0 {tinj+10p} {inject*vdd})
 
-* START held until 30 ps, then one REF pulse releases the ring
+* START held until 30 ps, then one REF pulse at trel releases the ring.
+* The mux's start latch needs well over 30 ps to take START's fall before
+* REF closes it.
 Vstart STARTV 0 pulse(0 {vdd} 30p 5p 5p 1 2)
 Rstarts STARTV STARTS 2k
 Cwstarts STARTS 0 {wire_cap}
 Nstp START STARTS VDD VDD pmos_rvt l=20n nfin=2
 Nstn START STARTS 0 0 nmos_rvt l=20n nfin=2
 Cwstart START 0 {wire_cap}
-Vref REFV 0 pulse({vdd} 0 60p 5p 5p 150p 1)
+Vref REFV 0 pulse({vdd} 0 {trel} 5p 5p 150p 1)
 Rrefs REFV REFS 2k
 Cwrefs REFS 0 {wire_cap}
 Nrefp REF REFS VDD VDD pmos_rvt l=20n nfin=2
@@ -57,11 +59,12 @@ Nirep5 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
 * opens around every injected edge. The flop is cleared with START, as in
 * the loop, because its floating nodes stop the operating point at ff.
 XD REF SEL INJ START VCTRL B5 B4 B3 B2 B1 B0 IREP REFG FBG Q1P Q1N Q2P Q2N Q3P Q3N Q4P Q4N VDD 0 dline
-Xrt HI Q2P Q2N START SEL SELB VDD 0 retime
+Xrt HI Q2P Q1P START SEL SELB VDD 0 retime
 
-* next-stage loads
-XL1 Q1P L1 VDD 0 tap
-XL2 Q1N L2 VDD 0 tap
+* next-stage loads, as in the top cell: the divider on Q3N, the output
+* buffer on Q4P and dummies on the other phases that the flop leaves free
+XL1 Q1N L1 VDD 0 tap
+XL2 Q2N L2 VDD 0 tap
 XL3 Q3P L3 VDD 0 tap
 XL4 Q3N L4 VDD 0 tap
 XL5 Q4P L5 VDD 0 tap
@@ -69,16 +72,20 @@ XL6 Q4N L6 VDD 0 tap
 XL7 REFG L7 VDD 0 tap
 XL8 FBG L8 VDD 0 tap
 XL9 SELB L9 VDD 0 tap
-XL10 Q2P L10 VDD 0 tap
-XL11 Q2N L11 VDD 0 tap
 
-.options noopiter gminfactor=100 rshunt=1e10 chgtol=1e-17
+* The held ring and the mux's start latch have more than one operating
+* point, and at ff the search for one failed without a starting guess.
+.nodeset v(xd.p1)={vdd} v(xd.n1)=0 v(xd.p2)=0 v(xd.n2)={vdd} v(xd.p3)={vdd} v(xd.n3)=0
++ v(xd.p4)=0 v(xd.n4)={vdd} v(xd.xm.lb)=0 v(xd.xm.l)={vdd} v(xd.xm.arm)=0 v(xd.xm.run)=0
++ v(xd.xm.runb)={vdd}
+.options noopiter gminfactor=10 vntol=10u rshunt=1e10 chgtol=1e-17
 .tran 3p {tstop} 0 3p
 .save v(q1p) v(q1n) v(q2p) v(q2n) v(q3p) v(q3n) v(q4p) v(q4n) v(sel) v(fbg) v(refg) v(ref)
++ v(xd.xm.seli) v(xd.xm.gp) v(xd.xm.gn)
 
 .control
 set num_threads=1
 run
-wrdata ring.txt v(q1p) v(q1n) v(q2p) v(q2n) v(q3p) v(q3n) v(q4p) v(q4n) v(sel) v(fbg) v(refg) v(ref)
+wrdata ring.txt v(q1p) v(q1n) v(q2p) v(q2n) v(q3p) v(q3n) v(q4p) v(q4n) v(sel) v(fbg) v(refg) v(ref) v(xd.xm.seli) v(xd.xm.gp) v(xd.xm.gn)
 .endc
 .end

@@ -25,7 +25,7 @@ IREF_EN low stops the ring and the pump, as the starved stages and the pump's bi
 
 ## Assertions
 
-The mux checks what its transistors are built for. A REF edge within the lock window (WIN) of the ring's due edge must fall between SEL's rise and the backup edge, so it is the edge injected, and SEL must fall after it. A REF edge further off, or none at all after the reference stops, is left to the backup edge and the loop's pull-in, and is not an error even while the sequencer still shows LOCKED. While LOCKED, every compare inside the lock window must find VCTRL between 0.15 V and VDD − 0.15 V. The sequencer's state must be one of its named states at every REF edge.
+The mux checks what its transistors are built for in lock. While the sequencer is in LOCKED, a REF edge within the lock window (WIN) of the ring's due edge must fall between SEL's rise and the backup edge, so it is the edge injected, and SEL must fall after it. A REF edge further off, or none at all after the reference stops, is left to the backup edge, and is not an error even while the sequencer still shows LOCKED. During acquisition that is the loop's normal pull-in. While LOCKED, every compare inside the lock window must find VCTRL between 0.15 V and VDD − 0.15 V. The sequencer's state must be one of its named states at every REF edge.
 
 ## Model bench
 

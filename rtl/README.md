@@ -22,9 +22,9 @@ ICP follows the band and the ratio, one entry for each group of eight bands (ban
 
 | Ratio | Groups 0 to 7 | Word |
 |---|---|---|
-| 12 | 11 11 11 10 01 01 00 00 | 16'h05BF |
-| 16 | 11 11 01 01 00 00 00 00 | 16'h005F |
-| 20 | 11 01 00 00 00 00 00 00 | 16'h0007 |
+| 12 | 11 10 10 01 00 00 00 00 | 16'h006B |
+| 16 | 10 10 00 00 00 00 00 00 | 16'h000A |
+| 20 | 10 00 00 00 00 00 00 00 | 16'h0002 |
 
 ## Registers
 
