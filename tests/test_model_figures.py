@@ -216,3 +216,53 @@ def test_wave_file_must_be_whole(tmp_path):
         blocks.read_columns(str(good), ["a", "b", "c"])
     with pytest.raises(blocks.BlockError):
         blocks.read_columns(str(tmp_path / "none.txt"), ["a"])
+
+
+# injection window on made-up waves: SEL 10 ps ahead of the ring's edge at
+# the pins, REF split 24 ps and SEL gate 20 ps, so 14 ps at the first stage
+
+def pulses(time, rises, width):
+    wave = np.zeros_like(time)
+    for rise in rises:
+        wave[(time >= rise) & (time < rise + width)] = 0.7
+    return wave
+
+
+def window_waves(gate=20.0, split=24.0, with_seli=True):
+    period, leg, backup, first = 200.0, 80.0, 70.0, 400.0
+    time = np.arange(0.0, 3000.0, 0.5)
+    free = [first + k * period for k in range(6)]              # level 0 up to 1600 ps
+    injected = [1600.0 + 100.0 + k * (period + backup) for k in range(5)]
+    fbg = free + injected
+    ring_edges = [edge - leg for edge in fbg]
+    sel = [edge - 10.0 for edge in ring_edges]
+    waves = {
+        "ref": pulses(time, [300.0], 150.0),
+        "refg": pulses(time, [300.0 + leg], 150.0),
+        "gp": pulses(time, [300.0 + split], 150.0),
+        "gn": 0.7 - pulses(time, [300.0 + split], 150.0),
+        "fbg": pulses(time, fbg, 50.0),
+        "sel": pulses(time, sel, 110.0 + 10.0),
+        "seli": pulses(time, [rise + gate for rise in sel if rise > 1600.0] if with_seli else [], 100.0),
+    }
+    bounds = [0.0, 1600.0, 3000.0]
+    return time, waves, bounds, [period, period + backup]
+
+
+def test_injection_window_carries_sel_to_the_first_stage():
+    time, waves, bounds, periods = window_waves()
+    window = blocks.injection_window(time, waves, 0.35, bounds, 0, 1, periods)
+    assert window["ref_split_ps"] == pytest.approx(24.0, abs=1.0)
+    assert window["sel_gate_ps"] == pytest.approx(20.0, abs=1.0)
+    assert window["sel_early_ps"] == pytest.approx(14.0, abs=1.5)
+    assert window["backup_ps"] == pytest.approx(70.0, abs=0.1)
+    # a slower gate than split gives less room, not more
+    time, waves, bounds, periods = window_waves(gate=30.0, split=10.0)
+    window = blocks.injection_window(time, waves, 0.35, bounds, 0, 1, periods)
+    assert window["sel_early_ps"] == pytest.approx(-10.0, abs=1.5)
+
+
+def test_injection_window_needs_the_gated_sel():
+    time, waves, bounds, periods = window_waves(with_seli=False)
+    with pytest.raises(blocks.BlockError):
+        blocks.injection_window(time, waves, 0.35, bounds, 0, 1, periods)
