@@ -21,8 +21,9 @@ Vb2 B2 0 {vdd}
 Vb1 B1 0 0
 Vb0 B0 0 0
 
-* injection enable
-Vinj INJ 0 {inj_level}
+* injection enable, raised after the operating point, which does not
+* converge at ff with injection on
+Vinj INJ 0 pwl(0 0 40p 0 45p {inj_level})
 
 * SEL window and reference edges through kit inverters, wire loads on
 * the bench nets too; the first reference edge releases the ring
