@@ -39,8 +39,10 @@ Rtcs TCS TCR 2k
 Xtd1 TCR TCB VDD 0 tap
 Xtd2 TCB TC VDD 0 tap
 
-* injection on; START and CLR held until 30 ps, the ring released on the first reference edge
-Vinjs INJS 0 {vdd}
+* injection on from 45 ps, since the operating point does not converge at ff
+* with it on; START and CLR held until 30 ps, the ring released on the first
+* reference edge
+Vinjs INJS 0 pwl(0 0 40p 0 45p {vdd})
 Rinjs INJS INJR 2k
 Xid1 INJR INJB VDD 0 tap
 Xid2 INJB INJ VDD 0 tap

@@ -31,8 +31,10 @@ Rrefs REFS REFR 2k
 Xrd1 REFR REFB VDD 0 tap
 Xrd2 REFB REF VDD 0 tap
 
-* injection on; START and CLR held until 30 ps, the ring released on the first reference edge
-Vinjs INJS 0 {vdd}
+* injection on from 45 ps, since the operating point does not converge at ff
+* with it on; START and CLR held until 30 ps, the ring released on the first
+* reference edge
+Vinjs INJS 0 pwl(0 0 40p 0 45p {vdd})
 Rinjs INJS INJR 2k
 Xid1 INJR INJB VDD 0 tap
 Xid2 INJB INJ VDD 0 tap
