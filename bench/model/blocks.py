@@ -16,6 +16,8 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 TREF_PS = 4000.0
 RATIOS = (12, 16, 20)
 RELEASE_PS = 300.0        # REF edge that releases the ring in the ring deck
+RING_GMIN_STEPPING = [".options gminfactor=10", ".options gminfactor=100 gminsteps=20",
+                      ".options gminfactor=10 gminsteps=50"]
 
 
 class BlockError(Exception):
@@ -24,7 +26,7 @@ class BlockError(Exception):
 
 # decks
 
-def run_deck(folder, name, body, params, tail=()):
+def run_deck(folder, name, body, params, tail=(), options=()):
     """Write and run one deck; return the run folder. Fails on any error line."""
     path = os.path.join(folder, name)
     os.makedirs(path, exist_ok=True)
@@ -39,6 +41,7 @@ def run_deck(folder, name, body, params, tail=()):
     if body == "ring.sp":
         lines.append(f".include {os.path.join(ROOT, 'spice', 'dline.sp')}")
     lines += [f".param {key}={value}" for key, value in params.items()]
+    lines += list(options)
     lines.append(rest)
     lines += list(tail)
     with open(os.path.join(path, "deck.sp"), "w") as handle:
@@ -169,7 +172,15 @@ def ring_run(folder, band, levels, lengths, inject):
     for k in range(4):
         params[f"v{k + 1}"] = f"{padded[k]:.4f}"
         params[f"t{k + 1}"] = f"{times[k]:.1f}p"
-    path = run_deck(folder, f"ring_b{band}", "ring.sp", params)
+    # The ring's operating point at ff found its way with one gmin stepping
+    # and not the other, from band to band, so a failed one is tried again.
+    for tries, stepping in enumerate(RING_GMIN_STEPPING, 1):
+        try:
+            path = run_deck(folder, f"ring_b{band}", "ring.sp", params, options=[stepping])
+            break
+        except BlockError as error:
+            if "operating point" not in str(error) or tries == len(RING_GMIN_STEPPING):
+                raise
     time, waves = read_columns(os.path.join(path, "ring.txt"), names)
     return time * 1e12, waves, [0.0] + bounds
 

@@ -74,11 +74,13 @@ XL8 FBG L8 VDD 0 tap
 XL9 SELB L9 VDD 0 tap
 
 * The held ring and the mux's start latch have more than one operating
-* point, and at ff the search for one failed without a starting guess.
+* point, and at ff the search for one failed without a starting guess. The
+* script puts the gmin stepping ahead of these lines, and tries another
+* when the operating point still fails.
 .nodeset v(xd.p1)={vdd} v(xd.n1)=0 v(xd.p2)=0 v(xd.n2)={vdd} v(xd.p3)={vdd} v(xd.n3)=0
 + v(xd.p4)=0 v(xd.n4)={vdd} v(xd.xm.lb)=0 v(xd.xm.l)={vdd} v(xd.xm.arm)=0 v(xd.xm.run)=0
 + v(xd.xm.runb)={vdd}
-.options noopiter gminfactor=10 vntol=10u rshunt=1e10 chgtol=1e-17
+.options noopiter vntol=10u rshunt=1e10 chgtol=1e-17
 .tran 3p {tstop} 0 3p
 .save v(q1p) v(q1n) v(q2p) v(q2n) v(q3p) v(q3n) v(q4p) v(q4n) v(sel) v(fbg) v(refg) v(ref)
 + v(xd.xm.seli) v(xd.xm.gp) v(xd.xm.gn)
