@@ -14,7 +14,7 @@ The control logic (module `jurtick_ctrl`) starts the MDLL by itself after reset,
 | LOCKED | WIN low in 8 of 16 cycles is a loss of lock: back to SETTLE on the same band, and to SEARCH on a second loss | |
 | FAIL | CAL_FAIL, VCTRL at VPRE | restart, ratio change or override |
 
-A search that ends on band 0 or 63 with its last vote still pointing past that band leaves a frequency error far beyond the injection range (up to 18% at ff for 3 GHz). Left to the pump, that pull-in rings, because the phase that piles up outside the injection range keeps pumping after the frequency has crossed. So SETTLE then restarts the ring every four cycles and lets the pump take two compares between restarts, until the first compare after a restart is inside WIN. The loop follows the frequency error in this phase and settles without overshoot (37 cycles for a 12% error in the typical model). Its retries keep pumping rather than search again, so CAL_FAIL at an end code means the band failed with VCTRL at the end of its range.
+A search that ends on band 0 or 63 with its last vote still pointing past that band leaves a frequency error far beyond the injection range (up to 18% at ff for 3 GHz). Left to the pump, that pull-in rings, because the phase that piles up outside the injection range keeps pumping after the frequency has crossed. So SETTLE then restarts the ring every four cycles and lets the pump take two compares between restarts, until the first compare after a restart is inside WIN. The loop follows the frequency error in this phase and settles without overshoot. Its retries keep pumping rather than search again, so CAL_FAIL at an end code means the band failed with VCTRL at the end of its range.
 
 ## Pump range table
 
