@@ -16,8 +16,11 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 TREF_PS = 4000.0
 RATIOS = (12, 16, 20)
 RELEASE_PS = 300.0        # REF edge that releases the ring in the ring deck
-RING_GMIN_STEPPING = [".options gminfactor=10", ".options gminfactor=100 gminsteps=20",
-                      ".options gminfactor=10 gminsteps=50"]
+RING_NODESET = (".nodeset v(xd.p1)={vdd} v(xd.n1)=0 v(xd.p2)=0 v(xd.n2)={vdd} v(xd.p3)={vdd} "
+                "v(xd.n3)=0 v(xd.p4)=0 v(xd.n4)={vdd} v(xd.xm.lb)=0 v(xd.xm.l)={vdd} "
+                "v(xd.xm.arm)=0 v(xd.xm.run)=0 v(xd.xm.runb)={vdd}")
+RING_GMIN_STEPPING = [[".options gminfactor=10", RING_NODESET], [".options gminfactor=10"],
+                      [".options gminfactor=100 gminsteps=20"]]
 
 
 class BlockError(Exception):
@@ -176,7 +179,7 @@ def ring_run(folder, band, levels, lengths, inject):
     # and not the other, from band to band, so a failed one is tried again.
     for tries, stepping in enumerate(RING_GMIN_STEPPING, 1):
         try:
-            path = run_deck(folder, f"ring_b{band}", "ring.sp", params, options=[stepping])
+            path = run_deck(folder, f"ring_b{band}", "ring.sp", params, options=stepping)
             break
         except BlockError as error:
             if "operating point" not in str(error) or tries == len(RING_GMIN_STEPPING):

@@ -8,8 +8,9 @@ Vdd VDD 0 {vdd}
 Vhi HI 0 {vdd}
 
 * control voltage, levels v1 to v4 ending at t1 to t4, then vinj for the
-* injection run until t5
-Vctrl VCTRL 0 pwl(0 {v1} {t1} {v1} {t1+10p} {v2}
+* injection run until t5. It starts at mid-range for 20 ps, because the
+* operating point at 0.15 V and ff was not found.
+Vctrl VCTRL 0 pwl(0 {vdd/2} 20p {vdd/2} 30p {v1} {t1} {v1} {t1+10p} {v2}
 + {t2} {v2} {t2+10p} {v3}
 + {t3} {v3} {t3+10p} {v4}
 + {t4} {v4} {t4+10p} {vinj})
@@ -74,12 +75,9 @@ XL8 FBG L8 VDD 0 tap
 XL9 SELB L9 VDD 0 tap
 
 * The held ring and the mux's start latch have more than one operating
-* point, and at ff the search for one failed without a starting guess. The
-* script puts the gmin stepping ahead of these lines, and tries another
-* when the operating point still fails.
-.nodeset v(xd.p1)={vdd} v(xd.n1)=0 v(xd.p2)=0 v(xd.n2)={vdd} v(xd.p3)={vdd} v(xd.n3)=0
-+ v(xd.p4)=0 v(xd.n4)={vdd} v(xd.xm.lb)=0 v(xd.xm.l)={vdd} v(xd.xm.arm)=0 v(xd.xm.run)=0
-+ v(xd.xm.runb)={vdd}
+* point, and at ff the search for one fails on some bands. The script puts
+* the gmin stepping and a starting guess ahead of these lines, and tries
+* another way when the operating point still fails.
 .options noopiter vntol=10u rshunt=1e10 chgtol=1e-17
 .tran 3p {tstop} 0 3p
 .save v(q1p) v(q1n) v(q2p) v(q2n) v(q3p) v(q3n) v(q4p) v(q4n) v(sel) v(fbg) v(refg) v(ref)
