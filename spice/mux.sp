@@ -44,6 +44,7 @@ XF RINGP RINGN VSS VDD VSS VDD SELB SEL VDD VSS FOP FON VBN VBP VDD VSS mux_core
 XFL1 FOP VDD VSS mux_load
 XFL2 FON VDD VSS mux_load
 XFO FOP FBG VDD VSS mux_inv
+Cft FOP VDD {0.3f*cap_scale}   $ skew trim: the ring leg replica ran 1.6 to 1.8 ps ahead of the reference leg replica at every corner; tied to VDD, where the ff operating point converges
 XFD FON FD VDD VSS mux_inv
 
 * wire loads
@@ -239,7 +240,7 @@ Np Y A VDD VDD pmos_rvt l=20n nfin=4
 Nnu Y A VSS VSS nmos_rvt l=40n nfin=1
 Nns Y A S VSS nmos_rvt l=20n nfin=1
 Nb S VBN VSS VSS nmos_rvt l=40n nfin=2
-Nc VSS Y VSS VSS nmos_rvt l=40n nfin=32   $ load, sets the backup delay
+Cc Y VSS {2f*cap_scale}   $ load, sets the backup delay; a capacitor in place of a 32-fin MOS load, because a MOS load with all three terminals on one rail stopped the operating point at ff
 Cw1 S VSS {wire_cap}
 .ends
 
@@ -248,7 +249,7 @@ Nn Y A VSS VSS nmos_rvt l=20n nfin=4
 Npu Y A VDD VDD pmos_rvt l=40n nfin=1
 Nps Y A S VDD pmos_rvt l=20n nfin=1
 Nb S VBP VDD VDD pmos_rvt l=40n nfin=2
-Nc VDD Y VDD VDD pmos_rvt l=40n nfin=32   $ load, sets the backup delay
+Cc Y VDD {2.3f*cap_scale}   $ load, sets the backup delay, the gate capacitance of the 32-fin MOS load it replaces
 Cw1 S VSS {wire_cap}
 .ends
 
