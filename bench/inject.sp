@@ -61,11 +61,11 @@ Nirep5 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
 
 * delay line and the retime flop that makes SEL, as in the top cell
 XD REF SEL INJ START VCTRL B5 B4 B3 B2 B1 B0 IREP REFG FBG Q1P Q1N Q2P Q2N Q3P Q3N Q4P Q4N VDD 0 dline
-XR TC Q2P Q1P CLR SEL SELB VDD 0 retime
+XR TC Q2P Q2N CLR SEL SELB VDD 0 retime
 
 * next-stage loads
 XL1 Q1N L1 VDD 0 tap
-XL2 Q2N L2 VDD 0 tap
+XL2 Q1P L2 VDD 0 tap
 XL3 Q3P L3 VDD 0 tap
 XL4 Q3N L4 VDD 0 tap
 XL5 Q4P L5 VDD 0 tap

@@ -54,11 +54,11 @@ Nirep5 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
 * delay line, divider and retime flop wired as in the top cell
 XD REF SEL INJ START VCTRL B5 B4 B3 B2 B1 B0 IREP REFG FBG Q1P Q1N Q2P Q2N Q3P Q3N Q4P Q4N VDD 0 dline
 Xdiv Q3N CLR RATIO1 RATIO0 TC DIVCK VDD 0 divider
-Xret TC Q2P Q1P CLR SEL SELB VDD 0 retime
+Xret TC Q2P Q2N CLR SEL SELB VDD 0 retime
 
 * next-stage loads
 XL1 Q1N L1 VDD 0 tap
-XL2 Q2N L2 VDD 0 tap
+XL2 Q1P L2 VDD 0 tap
 XL3 Q3P L3 VDD 0 tap
 XL4 Q4P L4 VDD 0 tap
 XL5 Q4N L5 VDD 0 tap

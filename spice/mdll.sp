@@ -25,11 +25,11 @@ Xdline REF SEL INJ START VCTRL B5 B4 B3 B2 B1 B0 IREP REFG FBG
 
 * count and select
 Xdiv Q3N CLR RATIO1 RATIO0 TC DIVCK VDD VSS divider
-Xret TC Q2P Q1P CLR SEL SELB VDD VSS retime
+Xret TC Q2P Q2N CLR SEL SELB VDD VSS retime
 
 * output and dummy phase loads
 Xout Q4P CKOUT VDD VSS outbuf
-Xd2n Q2N L2N VDD VSS tap
+Xd1p Q1P L1P VDD VSS tap
 Xd1n Q1N L1N VDD VSS tap
 Xd3p Q3P L3P VDD VSS tap
 Xd4n Q4N L4N VDD VSS tap

@@ -60,12 +60,12 @@ Nirep5 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
 * opens around every injected edge. The flop is cleared with START, as in
 * the loop, because its floating nodes stop the operating point at ff.
 XD REF SEL INJ START VCTRL B5 B4 B3 B2 B1 B0 IREP REFG FBG Q1P Q1N Q2P Q2N Q3P Q3N Q4P Q4N VDD 0 dline
-Xrt HI Q2P Q1P START SEL SELB VDD 0 retime
+Xrt HI Q2P Q2N START SEL SELB VDD 0 retime
 
 * next-stage loads, as in the top cell: the divider on Q3N, the output
 * buffer on Q4P and dummies on the other phases that the flop leaves free
 XL1 Q1N L1 VDD 0 tap
-XL2 Q2N L2 VDD 0 tap
+XL2 Q1P L2 VDD 0 tap
 XL3 Q3P L3 VDD 0 tap
 XL4 Q3N L4 VDD 0 tap
 XL5 Q4P L5 VDD 0 tap
