@@ -6,12 +6,16 @@ dline band edges at both ends of the control range
 .include "../spice/mux.sp"
 .include "../spice/dline.sp"
 
-* supply
-Vdd VDD 0 {vdd}
+* supply, ramped from 0 V, where the operating point is trivial: at ff it fails
+* at full supply with the merged first stage; Vlevel gives the control block the level
+Vdd VDD 0 pwl(0 0 100p {vdd})
+Vlevel LEVEL 0 {vdd}
+Cwlevel LEVEL 0 {wire_cap}
 
 * control voltage, stepped from the bottom to the top of its range
 .param vctrl_step=1n
-Vctrl VCTRL 0 pwl(0 0.15 {vctrl_step} 0.15 {vctrl_step+10p} {vdd-0.15})
+* VCTRL starts at mid-range and reaches the bottom of its range long before the release
+Vctrl VCTRL 0 pwl(0 {vdd/2} 10p {vdd/2} 20p 0.15 {vctrl_step} 0.15 {vctrl_step+10p} {vdd-0.15})
 
 * band code
 Vb5 B5 0 0
@@ -25,14 +29,17 @@ Vb0 B0 0 0
 Vinj INJ 0 0
 Vsel SEL 0 0
 
-* reference held low, start pulse at power-up, wire loads on the bench nets
-Vref REFV 0 {vdd}
+* start pulse at power-up, then one reference edge, which releases START in the mux.
+* The release waits 1.5 ns for the bias at the bottom of the range: band 0 at tt read
+* 6.18, 6.94 and 7.00 GHz with the release at 0.35, 1 and 2 ns. Injection is off,
+* so REF stays high after that edge
+Vref REFV 0 pwl(0 {vdd} 1.5n {vdd} 1.505n 0)
 Rrefs REFV REFS 2k
 Cwrefs REFS 0 {wire_cap}
 Nrefp REF REFS VDD VDD pmos_rvt l=20n nfin=2
 Nrefn REF REFS 0 0 nmos_rvt l=20n nfin=2
 Cwref REF 0 {wire_cap}
-Vstart STARTV 0 pulse(0 {vdd} 30p 5p 5p 1 2)
+Vstart STARTV 0 pulse(0 {vdd} 150p 5p 5p 1 2)
 Rstarts STARTV STARTS 2k
 Cwstarts STARTS 0 {wire_cap}
 Nstp START STARTS VDD VDD pmos_rvt l=20n nfin=2
@@ -71,23 +78,14 @@ XL10 FBG L10 VDD 0 tap
 .control
 set num_threads=1
 
-* IREP at the bottom, middle and top of the control range
-let vd = @vdd[dc]
+* levels
+let vd = @vlevel[dc]
 let half = vd/2
 let vlow = 0.15
 let vhigh = vd - 0.15
-let vspan = (vhigh - vlow)/2
-dc vctrl $&vlow $&vhigh $&vspan
-let irep_low = -i(virep)[0]*1e6
-let irep_mid = -i(virep)[1]*1e6
-let irep_high = -i(virep)[2]*1e6
-echo "irep_low_ua = $&irep_low"
-echo "irep_mid_ua = $&irep_mid"
-echo "irep_high_ua = $&irep_high"
-destroy all
 
 * band edges, ends of the range and every band near 3 to 5 GHz
-* One run a band: the second ring period after START falls is measured at
+* One run a band: the second ring period after the release is measured at
 * the bottom of the control range, then VCTRL steps to the top and a
 * period is measured from 1.2 periods after the step, by when the bias
 * has settled. Run length and step size follow a guess of the period that
@@ -116,7 +114,7 @@ echo "vctrl_v $&vlow $&vhigh" > bands.txt
 echo "code f_low_ghz f_high_ghz" >> bands.txt
 save v(q1p)
 while phase < 4
-  let step_time = 40p + 3.0*period
+  let step_time = 1.54n + 4.0*period
   let settle_time = step_time + 1.2*period
   let tstop = settle_time + 1.9*period
   let tmax = period/50
