@@ -4,13 +4,13 @@ VENV    := build/venv
 PY      := $(VENV)/bin/python
 CORNER  ?= tt
 
-.PHONY: all venv test loop dline plots signoff pending clean
+.PHONY: all venv test loop dline plots signoff pending clean model model-params model-bench logic logic-bench logic-lint logic-synth
 
 all: test
 
 $(PY):
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy matplotlib pytest
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
 
 venv: $(PY)
 
@@ -26,10 +26,40 @@ loop: $(PY)
 # tuning curves of every band
 dline: $(PY)
 	signoff sim $(CONFIG) dline --corner $(CORNER)
-	$(PY) bench/plot_bands.py build/signoff/jurtick.sim.dline/spec/dline/$(CORNER)/bands.txt doc/img/tuning_$(CORNER).png
+	$(PY) bench/plot_bands.py build/signoff/jurtick.sim.dline/spec/dline/$(CORNER)/bands.txt "dline bench, $(CORNER), schematic" doc/img/tuning_$(CORNER).png
 
 bench-%:
 	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+# model bench at one corner: block runs, fit, lock and bandwidth in Verilator
+model: $(PY)
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/sim-$(CORNER) -j 1
+
+# the committed typical fit, model/mdll_params.svh, from the model bench's block runs
+model-params: $(PY)
+	-$(MAKE) model CORNER=tt
+	$(PY) model/fit.py build/model/sim-tt/spec/model/tt/blocks.json model/mdll_params.svh
+
+# the model bench's command, run by signoff in the corner's folder
+model-bench: $(PY)
+	$(PY) bench/model/run.py
+
+# logic: bench around the model and Icarus reset test, lint, synthesis check
+LOGIC_RTL := rtl/jurtick_pkg.sv rtl/jurtick_sync.sv rtl/jurtick_reset_sync.sv rtl/jurtick_lor.sv \
+             rtl/jurtick_seq.sv rtl/jurtick_regs.sv rtl/jurtick_ctrl.sv
+
+logic:
+	signoff sim $(CONFIG) logic --out build/logic/sim -j 1
+
+logic-bench:
+	sh bench/logic/run.sh
+
+logic-lint:
+	verilator --lint-only -Wall --top-module jurtick_ctrl $(LOGIC_RTL)
+
+logic-synth:
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -p "read_slang --ignore-assertions $(LOGIC_RTL) --top jurtick_ctrl; synth -top jurtick_ctrl; stat"
 
 # every check, every corner
 signoff:
