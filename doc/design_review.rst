@@ -28,17 +28,19 @@ Plan review
        stage 2's P output, and SEL is that flop AND the tap of stage 2's N
        output, which rises a quarter period before the expected edge and falls
        two stages after the edge actually injected.
-     - loop bench: ``sel_rise_margin`` and ``sel_fall_margin`` rows at every
-       corner. Met at tt (23.5 and 26.4 ps). At ss the fall margin is 6.6 ps
-       with the loop unsettled, and ff does not run; both are pending.
+     - select bench: ``sel_rise_margin_12/16/20`` and
+       ``sel_fall_margin_12/16/20`` at every corner, with the divider and
+       retime flop closing on the ring at each ratio. At N = 12, 16, 20 the rise margin is 24.7, 4.5 and -8.4 ps at tt and 3.8, -19.2 and -28.9 ps at ss, and ff gives no value (sign-off run of 9cc49ef); pending.
    * - 2
      - PFD edges gated by SEL misread a slow ring, so the band search ends at
        the wrong code.
      - critical
      - REFG is every reference edge and FBG the ring's own edge during SEL,
        each through a replica of its mux leg.
-     - Transistor side: the mux replicas in dline and the muxskew bench. The
-       band search itself is pending with the logic.
+     - Transistor side: the mux replicas in dline and the muxskew bench. Logic
+       side: the logic bench's starts 30% slow and 30% fast at each ratio,
+       which pass on the typical fit. The transistor band-search run is not
+       built yet.
    * - 3
      - Loss of reference stops the logic that must handle it, and a ring that
        waits for REF stops DIVCK.
@@ -46,63 +48,75 @@ Plan review
      - The mux ORs a copy of the ring input delayed by about one stage into
        the reference leg, so the ring never stops. The DIVCK-clocked detector
        is part of the logic.
-     - refstop bench: ``ref_stop_ring`` row at every corner (transistors),
-       met at tt (3.34 GHz) and ss (3.49 GHz). The detector is pending with
-       the logic.
+     - startup bench: ``ref_stop_ring`` row at every corner (transistors),
+       3.20 and 3.34 GHz at tt and ss and 3.11 GHz at ff (sign-off run of 9cc49ef). The
+       detector is built and the logic bench stops REF low and high in every
+       state.
    * - 4
      - The range misses 3.0 GHz at ff and 5.0 GHz at ss.
      - critical
      - The typical delay line is designed for about 1.8 to 7.5 GHz with a
        six-bit bank of more than 4.2:1.
      - dline bench: ``range_low``, ``range_high`` and ``band_overlap`` at
-       every corner, met at tt (1.84 to 7.68 GHz) and ss (1.18 to 5.57 GHz).
-       ff does not run yet (transient stall at -40 C), pending.
+       every corner, met at tt (1.59 to 8.99 GHz), ss (1.01 to 6.48 GHz) and
+       ff (2.65 to 12.24 GHz) in the sign-off run of 9cc49ef. The crossings
+       run is not made yet.
    * - 5
      - A lock window of +-15 ps is narrower than the ripple error, so loss of
        lock fires under the specified supply ripple.
      - major
      - WIN is +-30 ps. Loss of lock needs WIN low in 8 of 16 cycles.
-     - pfd bench: ``pfd_window`` row. The ripple run in LOCKED is pending
-       with the model.
+     - pfd bench: ``pfd_window`` row, and the logic bench's 10 us of LOCKED
+       under 3 mV at 25 MHz, which passes on the typical fit. The model
+       bench's own ripple run at every corner is not wired yet.
    * - 6
      - The trim decides during settling, and a single-instance pump has too
        much mismatch for +-30% of trim.
      - major
      - Pump sources are built of at least five repeated instances. The wait
        before each trim bit and the vote are part of the logic.
-     - Pending: the pfdcp bench and the logic.
+     - The logic's wait and vote are built, and the logic bench's trimmable
+       and untrimmable pump cases pass. The pfdcp bench is pending.
    * - 7
      - A band chosen at mid-range can miss the target, and at ss with N = 20
        every trial reads slow.
      - major
      - Bands are decided at VPRE, half a band step above mid-band, and an end
        code fails only at the end of its range.
-     - Pending: the logic and the model's lock runs.
+     - The logic bench's cases with the target between two bands and beyond
+       either end of the bank. The beyond-slowest case is one listed miss
+       (far beyond ff, the vote misreads a ring more than twice too fast).
+       lock_time is pending: the model bench stops on its mux check.
    * - 8
      - The loop gain spreads over 3:1 across corners.
      - major
      - The pump current follows the ring's starving current through IREP,
        and ICP is picked from the band and ratio by a table.
-     - Pending: the model's bandwidth rows at every corner and ratio.
+     - The ICP table in the logic, from the model bench's fit. The bandwidth
+       rows are pending: the model bench stops on its mux check before it
+       reaches every ratio.
    * - 9
      - A dead start hangs silently (ring in common mode, reference in its
        zero-current state).
      - major
      - START forces the ring's first stage to opposite levels. BIAS leaves
        only once DIVCK toggles, and retries otherwise.
-     - startup bench: ``start_up`` row at every corner, met at tt (11.5 ns)
-       and ss (11.4 ns). The retry is pending with the logic.
+     - startup bench: ``start_up`` row at every corner, 10.4 and 9.96 ns at
+       tt and ss and 10.6 ns at ff (sign-off run of 9cc49ef). The retry is built, and
+       the logic bench runs a reference that fails to start once and twice.
    * - 10
      - Skew between the mux's REF and ring legs is invisible to the loop.
      - major
      - REFG and FBG come from replicas of the two legs, loaded like INP.
-     - muxskew bench: ``mux_skew`` row at every corner, met (-0.11 to
-       -0.13 ps).
+     - muxskew bench: ``mux_skew`` row at every corner: 0.48 and 0.32 ps at
+       tt and ss, -1.74 ps at ff (missed, pending) in the sign-off run of
+       9cc49ef, on the merged first stage.
    * - 11
      - A fixed 32-cycle SETTLE ends before the loop has settled.
      - minor
      - SETTLE ends after 8 cycles with WIN high, 64 at most.
-     - Pending: the logic and the model's lock runs.
+     - The logic bench's starts at each ratio. lock_time is pending with the
+       model bench.
    * - 12
      - The pfdcp bench cannot run in its time budget.
      - major
@@ -130,7 +144,9 @@ Second review
      - Rule for the logic: in SEARCH the divider and PFD are cleared and the
        ring restarted on a REF edge before each vote, and LEAD is read at the
        next one. The model's lock runs sweep the starting phase.
-     - Pending: the logic and the model.
+     - The logic restarts the ring with the divider cleared before every vote,
+       and the logic bench's starts and target-between-bands cases pass on the
+       typical fit. The model's lock runs are pending with the model bench.
    * - S2
      - The four-stage ring latches with equal outputs at power-up, and
        nothing starts it.
@@ -161,11 +177,129 @@ Second review
      - The top level has separate PUMP_EN and IREF_EN inputs. Loss of
        reference forces only PUMP_EN and INJ low.
      - startup bench runs BIAS with IREF_EN high and PUMP_EN low. The
-       detector is pending with the logic.
+       logic forces only PUMP_EN and INJ low on loss of reference, and the
+       logic bench's REF-stop cases check it.
    * - S6
      - Eight-sample trim votes take the wrong sign under the specified supply
        ripple.
      - major
      - Rule for the logic: the last three trim bits vote over whole ripple
        periods, and pfdcp applies the 3 mV ripple during trim.
-     - Pending: the logic and the pfdcp bench.
+     - The logic's last three trim bits vote over ten reference cycles. The
+       pfdcp bench with the ripple is pending.
+
+Review of the first loop
+------------------------
+
+The first closed loop was read block by block, its runs at tt and ss were
+read as waveforms and tables, and the revised plan was read against what was
+measured. Each row gives the failing case, its severity, the change, and the
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The dline, loop, refstop and startup transients stop at ff (-40 C)
+       with "Timestep too small", so range_low, band_overlap and every loop
+       row are unmeasured there.
+     - critical
+     - ``.options chgtol=1e-17`` in every block deck and 1e-16 in the
+       whole-loop decks. The default charge tolerance let every step run at
+       its cap, and at ff one capped step spanned a whole edge.
+     - In the sign-off run of 9cc49ef dline at ff gives 2.65 to 12.24 GHz
+       with 94.0% overlap, and startup completes at ff. The loop at ff still
+       stopped at 47 ns with "Timestep too small" at the reference driver's
+       node (1.88 ps before the stop), so lock_corners stands in pending. range_low, range_high and band_overlap are met at tt, ss
+       and ff.
+   * - R2
+     - Injection corrects too narrow and too lopsided a range: the backup
+       edge is one unstarved stage late, SEL sits 17 ps late at ss, and the
+       ss loop swung out to 153 ps from a 52 ps start.
+     - critical
+     - The injection gate is merged into a starved first stage with separate
+       starving sources for its ring and reference legs. The backup edge is
+       one skewed starved element on the stages' bias and an inverter (about
+       74 ps at tt). SEL stays on the retime flop gated by Q2N: moving the
+       gate clock one stage earlier (Q1P) made the first SEL after a restart
+       come one DIVCK late in the loop, and was reverted.
+     - inject bench: rows inject_early_3g to inject_late_5g at every corner,
+       and select bench: sel_rise_margin_12/16/20 and sel_fall_margin_12/16/20
+       at every corner. In the sign-off run of 9cc49ef the best early and late ranges are 0.078 and 0.087 of a period (3 GHz, tt). The injection range is not met: SEL opens
+       after the ring's due edge at 4 and 5 GHz (model bench's block runs,
+       -37 ps at ss for 5 GHz). The rows stand in signoff/pending with the
+       three recorded attempts on the merged gate.
+   * - R3
+     - The band steps are uneven (8.2% against a mean of 2.6% at tt), so a
+       search residual of half the largest step is four times the injection
+       range.
+     - major
+     - The bank's capacitors are sized so that each bit's switched-in load is
+       binary, counting the series wire load of an off switch's node, and
+       trimmed from the steps measured at tt, ss and ff. Switch fins follow
+       the capacitor from bit 2 on.
+     - dline bench: band_step row (largest adjacent step over the mean step in
+       3 to 5 GHz, at most 1.5) at every corner, met at 1.33, 1.34 and 1.38
+       at tt, ss and ff (sign-off run of 9cc49ef).
+   * - R4
+     - The band-search vote reads LEAD before the PFD has made it, and the
+       divider has no clear, so the first TC after a restart comes after 1 to
+       N ring cycles.
+     - critical
+     - The divider and the retime flop have a clear (CLR) that acts while
+       START holds the ring, and a latch in the mux releases START on the next
+       REF rising edge through a copy of the reference split. The logic reads
+       LEAD on REF falling, three reference cycles a vote.
+     - select bench: restart_count_12/16/20, the ring edges from the first
+       edge after a restart to the edge inside the first SEL window, exactly
+       N. Exactly 12, 16 and 20 at tt and ss; no value at ff, where the select bench's band search fails (sign-off run of 9cc49ef). The logic bench's PFD model holds the old LEAD until 1 ns
+       after the later edge, and the bench passes every start and search case.
+   * - R5
+     - The model's pump would be fitted with an ideal IREP, 20% off the
+       loop's pump at ss.
+     - major
+     - The model bench measures charge against error with iref and dbias
+       driving the pump at each VCTRL, and the ICP table is fitted from it.
+     - model bench: the pump's charge against error is measured from -200 to
+       +200 ps at 0.15 V, VDD/2 and VDD - 0.15 V with iref and dbias driving
+       it, and the ICP table in rtl/jurtick_pkg.sv is taken from that fit.
+       bandwidth_low is not yet measured at every corner (the model bench
+       stops on its mux check), and the agree bench is built next.
+   * - R6
+     - The trim nulls the pump, not the PFD's input paths, whose mismatch
+       stays as static phase error (3.4 ps at 3 sigma at ss).
+     - major
+     - The PFD's input inverters and flop gates on the REFG and FBG sides are
+       built of repeated units (2, 4, 6 and 6 along the path). In a 30-seed
+       run of the PFD alone at ss, outside the project's benches, the sigma
+       of the REFG to FBG delay difference fell from 1.62 to 0.44 ps.
+     - The 30-seed run above, outside the project's benches. The pfdcp bench,
+       with mismatch on the PFD's front end and its 3-sigma case, is built
+       next and stands in signoff/pending.
+   * - R7
+     - The logic is absent from the transistor loop, which runs on static
+       codes from bench sources.
+     - major
+     - The loop bench is to carry the RTL through d_cosim with manual band
+       and trim.
+     - Not built yet: the loop with the logic through d_cosim comes with the
+       next revision and stands in signoff/pending. The logic itself and its
+       bench around the model are built (``logic_bench``, ``logic_reset``).
+   * - R8
+     - CI outgrows its time: loop, agree, refstop and startup at three
+       corners came to about 430 CPU-minutes.
+     - major
+     - chgtol 1e-16 in the whole-loop decks, a loop bench of 20 reference
+       cycles from a slow start that the mux releases on a REF edge (no
+       alignment pass), start-up and both reference-stop cases in one run a
+       corner, each stop case started at the lock point, and a delay-line
+       bench that measures the range ends and the bands in 3 to 5 GHz.
+     - The CI time recorded in the README. The loop bench took 20 to 35 CPU-minutes a corner at
+       the three corners, and the whole CI 328 CPU-minutes and 56 minutes on 8 cores, over the 200 CPU-minutes
+       aimed at; the overrun stands in signoff/pending.

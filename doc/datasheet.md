@@ -1,6 +1,6 @@
 # Jurtick datasheet
 
-Jurtick is a ring-based multiplying DLL for a system on chip. A 250 MHz reference is multiplied by 12, 16 or 20 to 3.0, 4.0 or 5.0 GHz. The design is pre-layout, on the ASAP7 predictive FinFET models, and every analog block is a transistor-level SPICE subcircuit. This revision has every analog block on transistors and the loop locking at the typical corner. The control logic and the model are not built yet, so the loop is started from preset codes in the benches.
+Jurtick is a ring-based multiplying DLL for a system on chip. A 250 MHz reference is multiplied by 12, 16 or 20 to 3.0, 4.0 or 5.0 GHz. The design is pre-layout, on the ASAP7 predictive FinFET models, and every analog block is a transistor-level SPICE subcircuit. The control logic is synthesisable SystemVerilog, and a real-number model of every block around that logic gives the lock time and loop bandwidth. In this revision the transistor loop still runs on preset codes, because the logic does not run inside it yet.
 
 ## Operating conditions
 
@@ -15,11 +15,13 @@ Jurtick is a ring-based multiplying DLL for a system on chip. A 250 MHz referenc
 
 ## How it works
 
-The ring has four pseudo-differential current-starved stages with a weak cross-coupled pair on each. Its period is eight stage delays, with the injection multiplexer inside the first. A six-bit binary capacitor bank on every stage sets the band, and VCTRL tunes within the band through dbias, which sets the stages' starving current and gives a copy of it (IREP) to the pump.
+The ring has four pseudo-differential current-starved stages with a weak cross-coupled pair on each. Its period is eight stage delays. A six-bit binary capacitor bank on every stage sets the band (code 0 is the fastest), and VCTRL tunes within the band through dbias, which sets the stages' starving current and gives a copy of it (IREP) to the pump.
 
-The divider counts ring cycles from the tap of stage 3 and marks the last cycle of each count with TC. The retime flop takes TC on the tap of stage 2's P output, and SEL is that flop's output ANDed with the tap of stage 2's N output. SEL is therefore half a ring period wide, rises a quarter period before the ring edge that will be replaced, and falls two stages after the edge actually injected. While SEL and INJ are high, the multiplexer passes the reference edge in place of the ring's own edge, ORed with a copy of the ring input delayed by about one stage. A late or missing reference edge therefore delays the ring by a stage at most, and the ring never stops.
+The first stage is also the injection gate, so injection adds no fixed delay to the ring. It is a starved pseudo-differential complex gate with the stage's unstarved and starved shares. SEL, gated by INJ, turns its ring leg off and a reference leg of the same structure on, and the two legs have starving sources of their own. While SEL is high the stage's hold path does not pass through the ring input, so the reference edge meets the same load whether or not the ring's edge has come. A backup edge, one skewed starved element on the stages' bias and an inverter (about 74 ps at tt), is ANDed with the ring input, so a late or missing reference edge delays the ring but never stops it. START holds the first stage differential. A latch samples it while REF is low, and its release passes through a copy of the reference split, so the first ring edge after a restart lands where an injected edge would. CLR, held with START, clears the divider and the retime flop while the held ring leaves every flop clock low, so the first SEL after a restart falls on ring edge N.
 
-The PFD compares REFG, every reference edge through a replica of the multiplexer's reference leg, with FBG, the ring's own edge through a replica of its ring leg, passed during SEL only. Both replicas are loaded like the multiplexer output, so the loop nulls the error at the ring itself. Injection resets the phase every reference cycle, so the loop is first order: a phase error e moves VCTRL by Icp·e/C_f, and the next error is (1 − G)·e with G = Tref·K_rel·Icp/C_f.
+The divider counts ring cycles from the tap of stage 3 and marks the last cycle of each count with TC. The retime flop takes TC on the tap of stage 2's P output, and SEL is that flop's output ANDed with the tap of stage 2's N output, so it is half a ring period wide. The PFD compares REFG, every reference edge through a full copy of the first stage's reference leg, with FBG, the ring's own edge through a copy of its ring leg, passed during SEL only. Both copies carry the first stage's load, and a 0.3 fF trim on the ring leg's copy brings the skew the loop can't see inside ±1 ps at tt and ss.
+
+Injection resets the phase every reference cycle, so the loop is first order: a phase error e moves VCTRL by Icp·e/C_f, and the next error is (1 − G)·e with G = Tref·K_rel·Icp/C_f. The bandwidth is fref·ln(1/(1 − G))/2π.
 
 ## Gate-switched charge pump
 
@@ -33,50 +35,89 @@ The switch complements matter as much as the currents. With UPB and DNB taken on
 
 ICP scales both sides by switching units of the P diode (7, 10, 14 or 20 units against 20 in the sources), because the N side follows the P side through the replica. TRIM is a binary DAC in the P replica, so it scales only the N side, linearly, by -30% to +30% of the nominal current.
 
+## Control logic
+
+The logic (rtl/, top module `jurtick_ctrl`) is clocked by REF, with a loss-of-reference detector on DIVCK and an APB register block on pclk. Every analog control leaves on REF falling, so the mux's latch releases a restart on a REF rising edge, and LEAD and WIN are read on REF falling, at least 1 ns after the PFD has decided.
+
+| Port | Direction | Function |
+|---|---|---|
+| por_n | in | asynchronous power-on reset, active low |
+| ref_clk | in | REF, 250 MHz |
+| divck | in | DIVCK, for the loss-of-reference detector |
+| lead, win | in | the PFD's LEAD (REF came first) and WIN (edges within ±30 ps) |
+| pclk, presetn, psel, penable, pwrite, paddr[3:0], pwdata[15:0] | in | register port |
+| prdata[15:0], pslverr | out | register port |
+| preset, pump_en, iref_en, inj, start, div_clr, pfd_rstb | out | to the mdll pins PRESET, PUMP_EN, IREF_EN, INJ, START, CLR and RSTB |
+| band[5:0], trim[5:0], icp[1:0], ratio[1:0] | out | to B5..B0, TRIM5..TRIM0, ICP1..ICP0 and RATIO1..RATIO0 |
+
+| State | Action | Leaves |
+|---|---|---|
+| BIAS | reference current and ring on, band 0, pump off, VCTRL at VPRE | DIVCK seen toggling; otherwise IREF_EN is pulsed, twice at most, then CAL_FAIL |
+| SEARCH | band SAR over six bits, three votes a bit, each on a ring restarted on REF with the divider cleared and read three reference cycles later (55 cycles) | after bit 0 |
+| SETTLE | pump on, ICP from the band and ratio table | WIN high for 8 cycles, or a retry after 64 |
+| TRIM | trim SAR on LEAD over six bits, with a wait of ln(2^(b+2))/0.096 cycles before the votes of bit b, then 8 votes (bits 5 to 3) or 10 votes over whole ripple periods (bits 2 to 0) | after bit 0 |
+| LOCK | WIN high for 64 cycles in a row | LOCKED, or a retry after 256 |
+| LOCKED | WIN low in 8 of 16 cycles is a loss of lock: back to SETTLE on the same band, and to SEARCH on a second loss | |
+| FAIL | CAL_FAIL, pump off, VCTRL at VPRE | restart, ratio change or override |
+
+A search that ends on band 0 or 63 with its last vote still pointing past it leaves a frequency error far beyond the injection range. SETTLE then restarts the ring every four cycles until the first compare after a restart is inside WIN, so that pull-in follows the frequency error without ringing, and CAL_FAIL at an end code means that band failed with VCTRL at the end of its range. The DIVCK-clocked detector declares loss of reference when no REF rising edge comes in two DIVCK periods (eight while the pump is off, because search trials run DIVCK fast), and a pclk watchdog covers the search, when START holds the ring and DIVCK stops. Either forces PUMP_EN and INJ low and holds the sequencer in reset until REF has moved in 16 DIVCK periods.
+
+| Address | Register | Bits |
+|---|---|---|
+| 0 | CTRL | 0 ENABLE (reset 1), 1 RESTART (write 1), 3:2 RATIO (00 = 12, 01 = 16 at reset, 10 = 20, 11 refused), 4 BAND_MANUAL, 5 TRIM_MANUAL |
+| 1 | BAND | 5:0 override value on write, band in use on read |
+| 2 | TRIM | 5:0 override value on write, trim in use on read (a larger TRIM gives more DN current) |
+| 3 | STATUS | 0 LOCKED, 1 LOL (sticky, write 1 to clear), 2 LOR (sticky, write 1 to clear), 3 CAL_FAIL, 4 REF_ACTIVE, 5 ERR (write 1 to clear), 10:8 STATE |
+
+Addresses 4 to 15 hold no register: an access there answers PSLVERR and reads zero, and a write there sets ERR and changes nothing. A write of ratio code 11 is refused the same way. A change of ratio, a restart or an override passes through BIAS again. The ICP table, one code per group of eight bands for each ratio, is in rtl/README.md.
+
+The logic passes Verilator's lint with -Wall and synthesises in Yosys (`make logic-lint`, `make logic-synth`). Yosys reads it with `read_slang --ignore-assertions`, and Icarus with `-gsupported-assertions`.
+
+## Real-number model
+
+The model (model/, described in model/README.md) runs the logic above around one real-number module a block, cycle by cycle of the reference, in Verilator. The ring's period is a cubic in VCTRL fitted over the band code's switched load, the mux injects REF only inside the measured SEL window and otherwise takes the backup edge, the pump gives the measured charge against error from −200 to +200 ps at three control voltages with iref and dbias driving it, and C_f, VPRE and the WIN edges are measured too. The model bench makes its own block runs at each corner, fits them, and runs the model at N = 12, 16 and 20 from reset and from the worst search residual of each sign. G at the lock point comes from the fitted slopes, and the model's own response to a 0.2% ring-speed step must give the same bandwidth within 10%.
+
 ## Block figures
 
-Each block bench was run with `signoff sim signoff/jurtick.toml BENCH --corner C` on the schematic while the blocks were designed. From this revision the pump, pfd, divider and retime benches also run in `signoff run` through rows of their own. The outbuf bench has no row yet.
+Every figure below comes from the sign-off run of commit 9cc49ef (`.ci/run` in a fresh clone, `signoff run`, schematic), bench and corner as named. The outbuf bench has no row, so that run did not simulate it.
 
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
-| dline | lowest and highest frequency, all 64 bands | 1.84 to 7.68 GHz | 1.18 to 5.57 GHz | not measured |
-| dline | least overlap of adjacent bands in 3 to 5 GHz | 66.4% | 54.5% | not measured |
-| dline | relative gain of the band nearest 4 GHz | 0.57 /V (band 23) | 0.41 /V (band 8) | not measured |
-| dline | IREP at VCTRL 0.15 V, mid, VDD - 0.15 V | 6.8, 17.1, 29.0 uA | 6.6, 14.0, 21.8 uA | |
-| stage | stage delay at the band nearest 4 GHz | 23.0 ps | 35.7 ps | 14.6 ps |
-| mux | ring leg and reference leg delay | 29.1 and 26.3 ps | 41.2 and 36.2 ps | 20.8 and 19.6 ps |
-| mux | skew the loop can't see | -0.11 ps | -0.13 ps | -0.13 ps |
+| dline | lowest and highest frequency | 1.59 to 8.99 GHz | 1.01 to 6.48 GHz | 2.65 to 12.24 GHz |
+| dline | least overlap of adjacent bands in 3 to 5 GHz | 88.0% | 71.1% | 94.0% |
+| dline | largest band step over the mean step | 1.33 | 1.34 | 1.38 |
+| dline | band nearest 4 GHz and its relative gain | 19, 0.71 /V | 7, 0.56 /V | 44, 0.75 /V |
+| mux | ring leg to INP, reference leg to INP | 34.0 and 61.2 ps | 52.5 and 84.5 ps | 22.0 and 43.7 ps |
+| mux | skew the loop can't see | 0.48 ps | 0.32 ps | -1.74 ps |
+| stage | stage delay near 4 GHz (muxskew) | 29.7 ps | 46.1 ps | 18.8 ps |
 | pump | UP and DN current at VDD/2 (ICP 01, TRIM 32) | 41.7 and 41.9 uA | 42.7 and 42.9 uA | 41.9 and 42.2 uA |
-| pump | worst UP/DN mismatch, 0.15 V to VDD - 0.15 V | 1.3% | 1.9% | 2.0% |
+| pump | worst UP/DN mismatch, 0.15 V to VDD - 0.15 V | 1.32% | 1.88% | 1.96% |
 | pump | trim range of the N side | -30.3 to +29.7% | -30.4 to +29.8% | -30.4 to +29.8% |
-| pump | ICP 11 against ICP 00 (nominal 2.86) | 2.73 | 2.59 | 2.78 |
-| pfd | charge per ps of error into C_f | 0.043 fC | 0.045 fC | 0.043 fC |
-| pfd | charge left at zero error | 0.09 fC | 0.20 fC | 0.01 fC |
 | pfd | WIN and LEAD correct | yes | yes | yes |
 | iref | VPRE | 0.389 V | 0.366 V | 0.410 V |
-| divider | count at ratio codes 00, 01, 10 | 12, 16, 20 | 12, 16, 20 | 12, 16, 20 |
-| divider | count 16 at 7.5 and 1.8 GHz | 16, 16 | 16, 16 | 16, 16 |
-| divider | CK to TC | 25.1 ps | 34.2 ps | 18.9 ps |
-| retime | SEL width at 4 GHz (T/2 = 125 ps) | 126.6 ps | 127.2 ps | 126.3 ps |
-| retime | SEL centre after the ideal centre | 12.9 ps | 17.5 ps | 9.8 ps |
-| retime | setup and hold margin of TC | 87.4 and 27.4 ps | 75.9 and 30.7 ps | 94.9 and 25.3 ps |
-| outbuf | rise and fall into 30 fF | 15.4 and 14.9 ps | 23.7 and 21.6 ps | 10.4 and 10.6 ps |
+| divider | count at ratio codes 00, 01, 10, and 16 at 7.5 and 1.8 GHz | 12, 16, 20, 16, 16 | 12, 16, 20, 16, 16 | 12, 16, 20, 16, 16 |
+| divider | CK to TC | 24.0 ps | 32.4 ps | 18.1 ps |
+| retime | setup and hold margin of TC | 87.8 and 26.3 ps | 76.5 and 28.9 ps | 95.1 and 24.5 ps |
+| inject | early and late range at the band nearest 4 GHz | 0 and 0.097 T | 0 and 0 | 0 and 0 |
+| select | SEL rise margin at N = 12, 16, 20 | 24.7, 4.5, -8.4 ps | 3.8, -19.2, -28.9 ps | no value |
+| select | ring edges from a restart to the first SEL | 12, 16, 20 | 12, 16, 20 | no value |
 
-At 4 GHz and tt the divider draws 11 uW, the retime 5 uW and the output buffer 84 uW, of which 59 uW is the 30 fF load. The pump draws 80 uA when idle, including IREP and the floor currents, and the reference 20 uA.
+The bank's capacitors are 0.265, 0.468, 0.83, 1.49, 2.84 and 5.46 fF with switches of 1, 1, 2, 4, 8 and 16 fins, sized so the switched-in loads are binary. The retime bench still drives its gate clock with the timing of the first loop, so its SEL width and centre prints do not describe the top cell.
 
 ## Closed loop
 
-The loop bench runs the whole MDLL at N = 16 on transistors from a supply ramp, with the band and VCTRL preset so that the ring starts slow by about 50 ps a reference cycle. A first pass with injection and the pump off finds where the ring's own edge falls, and the second pass puts the reference edge on it and closes the loop for 40 reference cycles. Figures are from `signoff run` (loop bench, schematic).
+The loop bench runs the whole MDLL at N = 16 on transistors from a supply ramp, with band, trim and ICP preset per corner (bench/preset.inc) and VCTRL preset so that the ring starts slow. The mux releases the ring on the first REF edge, and the loop runs for 20 reference cycles. The startup bench ramps the supply from 0 V with the ring in common mode to the third DIVCK edge, then stops REF low and high from the lock point.
 
-| Figure | tt | ss |
-|---|---|---|
-| Start error at the second compared edge | 61.6 ps | 51.9 ps |
-| Largest error over the last eight cycles | 1.1 ps | 19.7 ps |
-| SEL margin at its rising and falling edge | 23.5 and 26.4 ps | 11.5 and 6.6 ps |
-| Supply power over the last eight cycles | 0.33 mW | 0.27 mW |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Start error at the first compared edge | 40.0 ps | 67.3 ps | 46.6 ps |
+| Largest error over the last eight cycles | 2.02 ps | 11.1 ps | no value (stopped at 47 ns) |
+| Supply power over the last eight cycles | 0.339 mW | 0.281 mW | |
+| START falling to the third DIVCK edge | 10.4 ns | 9.96 ns | 10.6 ns |
+| Ring with REF stopped, lower of low and high | 3.20 GHz | 3.34 GHz | 3.11 GHz |
 
-At tt the loop settles with a -1.1 ps residual, the untrimmed offset of the pump and PFD. At ss it had not settled by cycle 40. The start error there exceeds the range that injection corrects in full, which runs from SEL rising to the backup edge and is narrowed at ss by SEL's 17 ps lateness, so part of each error carries into the next cycle. At ff the transient stalls at -40 C before the loop closes. Both stand in signoff/pending.
+At tt the loop overshoots to about -50 ps before it settles (doc/img/lock_tt.png), because SEL opens after the ring's edge, so an early ring edge reads as late until the error is back inside. At ss the same effect leaves 11.1 ps after 20 cycles. At ff the transient stopped at 47 ns at the reference driver's node.
 
 ## Not yet built
 
-The sequencer, band search, trim, lock and loss-of-reference logic, the real-number model, the noise budget and the pfdcp, spur and agree benches are not built yet. The rows that rest on them (lock time, bandwidth, static phase error, reference spur, jitter, model agreement, the logic's bench and timing) stand in signoff/pending with the reason.
+The loop with the logic through d_cosim, the pfdcp, spur, agree and flow benches, the noise budget and the supply sensitivity, the doubled-wire-load study and the band-bit fault are not built yet. Every row that rests on them, and every row missed in the run above, stands in signoff/pending with its reason and best figure.

@@ -8,11 +8,33 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **The backup edge raced the reference edge.** Two fast inverters made the delayed copy of the ring input arrive early enough to speed up the injected INP edge, a skew of -1.0 ps. The backup path is now four long inverters, about one stage, and the skew is -0.11 ps.
 
-**Runs stalled with "Timestep too small" at REF or START.** Steps above about 4 ps collapsed near the bench drivers' edges. KLU, gear, itl4, vntol, rshunt and stronger drivers did not cure it. The delay-line decks cap the step at 3 ps. The cause is not found.
+**Runs stalled with "Timestep too small" at REF or START.** Steps above about 4 ps collapsed near the bench drivers' edges. The cause was ngspice's default charge tolerance (chgtol, 1e-14 C), about a hundred times the charge on one of these sub-femtofarad nodes, so the truncation-error check never limited the step and every step ran at its cap. Every transient deck now sets chgtol (1e-17 in block decks, 1e-16 in the whole-loop decks), and the error check sets the step. The delay-line deck still caps the step at 3 ps, because its slowest band at ff stopped at REFS with 5 and 11 ps caps even with chgtol set: a step taken at its cap in a quiet stretch can still span the next edge.
+
+**The band steps were uneven.** At tt the step from code 31 to 32 was 6.6% against a mean of 1.9% in 3 to 5 GHz (a step ratio of 3.5). With a switch off, each small capacitor sat in series with its switch node's 0.15 fF wire load, so bits 0 to 3 switched in 25 to 50% less than their binary share. The capacitors are now sized so the switched-in loads are binary, first from the series formula and then trimmed from the steps measured at tt, ss and ff, and the switch fins follow the capacitor from bit 2 on. An even bank can't go much below a ratio of 1.3, because a fixed step in period is a relative step that falls as 1/f across 3 to 5 GHz.
+
+**The delay-line bench outgrew its time.** All 64 bands took over 20 minutes at ss. The bench now measures codes 0 and 63 and the bands that reach into 3 to 5 GHz, and bands.py checks that no band inside the window was skipped.
+
+**The delay-line bench never started the merged first stage.** START is now released by a latch on the next REF rising edge, and the deck held REF low throughout, so no band was measured. The deck now gives one REF edge after START falls. The latch needs START low for some tens of picoseconds before that edge.
+
+**Band frequencies at the bottom of the range read slow right after a supply ramp.** With the release 0.35 ns after the ramp, band 0 at tt read 6.18 GHz at VCTRL = 0.15 V, against 6.94 and 7.00 GHz with the release at 1 and 2 ns, because the bias at a few microamps settles slowly. The release now waits 1.5 ns.
+
+## Injection mux
+
+**The reference edge depended on the ring's own edge.** In the first merged gate the hold pull-up had the ring input's device in parallel with a three-device enable stack, so the contention that the reference edge met depended on whether the ring edge had come. While SEL is high the pull-up is now one branch through the select complement, the backup and the reference.
+
+**A slow backup ramp pulled stage 1 early.** Two skewed starved elements gave the backup leg's gate a slow ramp, which discharged the stage early in proportion to the reference's lateness. The backup is now one skewed starved element followed by an inverter.
+
+**A shared starving source coupled the two legs.** The disabled ring leg's middle node, precharged while SEL was low, dumped its charge into the source it shared with the reference leg when the ring's edge came during injection. Each leg now has its own starving source.
+
+**The backup delay's MOS loads stopped the operating point at ff.** A 32-fin device with drain, source and bulk on one rail gave a singular matrix at its internal nodes, and the delay-line deck failed its operating point at ff. They are now capacitors of the same gate capacitance at mid-rail (2.0 and 2.3 fF at tt, scaled with cap_scale).
+
+**The replicas missed the legs by 1.6 to 1.8 ps.** With the first stage merged, the ring leg's replica ran ahead of the reference leg's by 1.78, 1.59 and 1.63 ps at tt, ss and ff. A 0.3 fF trim on the ring leg replica's output centres the skew (-0.50 ps at tt and +0.50 ps at ss in muxskew runs outside sign-off). With the MOS loads of the backup delay still in place, the trim capacitor tied to VSS stopped the ff operating point and tied to VDD it did not.
+
+**The select clock on Q1P made the first SEL late.** With the retime flop's gate clock on Q1P, one stage earlier than Q2N, the first SEL after the release came one DIVCK late in the loop deck at tt, ss and ff. The first compared edge then had no FBG, the PFD held UP for 3.7 ns, and VCTRL reached the rail in one cycle. The gate clock is back on Q2N, where the loop at tt started 34.8 ps slow and pulled in. SEL then opens only a few picoseconds before the ring's edge at 4 and 5 GHz, and the injection range stays open (see signoff/pending).
 
 **The operating point failed at -40 C.** The mux alone reproduced it, and the delay line and muxskew benches could not run at ff. `.options rshunt=1e10`, as the pump benches had found, lets the operating point converge there.
 
-**Transients stall at -40 C (not fixed).** At ff the dline, loop, refstop and startup runs stop with "Timestep too small" at a node of a bench driver (ref, refb, refs, refsr), often where nothing switches. A 3 ps step cap, rshunt, vntol and a 2 kOhm source impedance on every bench driver each moved the stall to the next node but did not remove it, and one loop probe that passed with the source impedance failed again in the full run. The muxskew bench runs at ff. The cause is not found, and the rows that rest on those benches stand in signoff/pending for ff.
+**Transients stalled at -40 C.** At ff the dline, loop, refstop and startup runs stopped with "Timestep too small" at a node of a bench driver, often where nothing switched. A step cap, rshunt, vntol and a source impedance each moved the stall to the next node. The cause is the same default chgtol: at ff one capped step spans a whole edge, Newton fails on the BSIM-CMG cards, and the node named is only the one with the largest error. With chgtol set, the delay-line and startup benches complete at ff (sign-off run of 9cc49ef). The loop bench at ff, at chgtol 1e-16, still stopped at 47 ns at the reference driver's node refsr (not fixed).
 
 **The ring latches in common mode without START.** From a supply ramp with equal outputs, the four stages held P1 = N1 = 0.66 V and P4 = N4 = 0.03 V with no swing. With START high for 2 ns the ring started at 4.19 GHz. This is the second review's case S2, and the mux now has the START input.
 
@@ -27,6 +49,8 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 **The lock window was 47 ps wide.** The delayed path had inverters that the undelayed path lacked. Both paths now pass the same inverters, and the window's edges fall between 30 and 35 ps at every corner.
 
 **Latches without a DC state stalled the PFD bench** when RSTB was released. RSTB low now holds the strobe open and sets the LEAD latch.
+
+**The PFD input paths spread 1.6 ps at ss.** With 10 mV of threshold sigma on every PFD device, the REFG-to-FBG delay difference had a sigma of 1.62 ps over 30 seeds of the PFD alone at ss, more than the 1.1 ps estimated, and the slave's AOI21 NMOS and its NOR's series PMOS dominated. The input paths are now built of repeated units (2, 4, 6 and 6 along the path), which gave 0.44 ps in the same 30-seed run. That run was a script outside the project, so the figure is not a bench figure yet.
 
 ## Divider, retime and output buffer
 
@@ -69,3 +93,39 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 **Injection before the first reference edge moved the ring.** With INJ high from the start, every SEL window before the first reference edge took the backup edge and delayed the ring by one stage, so the reference no longer met the edge found in pass 1. INJ now rises with RSTB, just ahead of the first compared edge.
 
 **A ref-stop pass altered a source that had no PWL.** `alter @V[pwl]` on a DC source did nothing, and both stuck cases measured the same ring. The gate sources are declared as PWL.
+
+**The first compared edge came without FBG.** With the select clock on Q1P the first SEL after the release was one DIVCK late, the PFD held UP for a whole cycle, and VCTRL went to the top rail in one cycle. The tri-state PFD then paired each REFG with the next FBG, so the loop never came back. The select clock is back on Q2N. A way back from a railed VCTRL is the logic's ring restart, which the loop does not carry yet.
+
+**Loop presets went stale when the bank was resized.** At ss band 10 ran the ring so slow that VCTRL railed. Bands now come from the delay-line runs and lock voltages from the loop's own runs.
+
+**A power-up REFG edge was counted as a compared cycle** and read as a -1016 ps start error. The lock measurement now counts REFG edges after the release edge.
+
+**An early ring edge reads as late.** At ss SEL rose only 4 ps before the ring's edge, so FBG was gated and the pump pushed the wrong way for five cycles before the loop settled.
+
+## Logic
+
+**LOCK never fired once WIN had held through the trim.** The WIN run counter saturated at 127 and was not cleared on entering LOCK, and LOCK compared it for equality. It is now cleared on every state entry and compared with `>=`.
+
+**SETTLE released the PFD before the restart's REF edge.** That edge had no ring edge to pair with, so it gave a 4 ns UP pulse. The PFD now stays cleared through it, and a search vote takes three reference cycles.
+
+**An end code set CAL_FAIL while the loop was still pulling in** from VPRE (tt fit, ratio 12). Pull-in on an end band rang, because phase piled up outside the injection range. SETTLE now restarts the ring every four cycles until the first compare after a restart is inside WIN, and its retries keep pumping.
+
+**BIAS on band 32 never saw three DIVCK edges in 16 cycles on a ring at 0.3 times its speed.** BIAS now runs on band 0.
+
+**Loss of reference would never clear while DIVCK ran more than twice as fast as REF.** The release now counts DIVCK periods in which REF moved.
+
+**A search vote misreads a ring more than twice too fast (not fixed).** Its Nth edge comes before the PFD is released half a cycle after the ring, so the vote reads slow. It shows only far beyond ff (1.88 times the typical ring speed), as the one miss of the logic bench.
+
+## Model
+
+**A ring fit linear in the bank's nominal capacitors left 2 to 3% error**, because the small bits act smaller than their capacitors. A fitted switch load per bit brings the lock bands within 0.12% at every corner.
+
+**The ring fit followed its cubic out past the control range**, so band 63 locked near 0 V and band 0 stopped gaining speed near 0.49 V. The period is now held at its values at 0.15 V and VDD - 0.15 V.
+
+**The end bands, measured at one voltage, bent the fit** and distorted K_rel at the lock point. They now weigh 0.1.
+
+**A one-way step response read G about 6% off** the small-signal figure, because the trimmed pump's two sides differ. The check averages a step each way.
+
+**The mux check fired after REF stops and frequency steps.** "Every injected edge in lock is REF" is now "a REF edge inside WIN while LOCKED must be injected".
+
+**The model bench's ring deck never started the merged first stage**, because the START latch needs more than 30 ps before REF rises. The ring is released at 300 ps. At ff its operating point failed at VCTRL = 0.15 V and is solved at mid-range.
