@@ -41,6 +41,9 @@ module jurtick_ctrl
   logic [2:0] ref_gray;
   logic [2:0] divck_gray;
   logic [2:0] divck_gray_s;
+  logic [2:0] divck_fall_gray;
+  logic [2:0] divck_fall_meta;
+  logic [2:0] divck_fall_s;
   logic       seq_pump_en;
   logic       seq_inj;
   state_t     state;
@@ -71,7 +74,7 @@ module jurtick_ctrl
 
   jurtick_lor u_lor (
     .divck(divck), .por_n(por_n), .ref_gray(ref_gray), .pump_on(seq_pump_en),
-    .lor(lor), .divck_gray(divck_gray));
+    .lor(lor), .divck_gray(divck_gray), .divck_fall_gray(divck_fall_gray));
 
   // crossings into the REF domain
   jurtick_sync #(.WIDTH(3)) u_divck_sync (
@@ -82,9 +85,23 @@ module jurtick_ctrl
     .q({cfg_enable_s, cfg_ratio_s, cfg_band_manual_s, cfg_band_s, cfg_trim_manual_s, cfg_trim_s,
         cfg_restart_s}));
 
+  // DIVCK falls, first stage on REF rising and second on REF falling
+  // The search's frequency check needs the count taken on the compared REF
+  // edge by the next rising edge, when the vote is taken. Half a reference
+  // period (2 ns) is still ample time for the first stage to resolve.
+  always_ff @(posedge ref_clk or negedge ref_por_n) begin
+    if (!ref_por_n) divck_fall_meta <= '0;
+    else            divck_fall_meta <= divck_fall_gray;
+  end
+
+  always_ff @(negedge ref_clk or negedge ref_por_n) begin
+    if (!ref_por_n) divck_fall_s <= '0;
+    else            divck_fall_s <= divck_fall_meta;
+  end
+
   jurtick_seq u_seq (
     .clk(ref_clk), .rst_n(ref_run_n), .cfg_rst_n(ref_por_n),
-    .lead(lead), .win(win), .divck_gray(divck_gray_s),
+    .lead(lead), .win(win), .divck_gray(divck_gray_s), .divck_fall_gray(divck_fall_s),
     .cfg_enable(cfg_enable_s), .cfg_ratio(cfg_ratio_s),
     .cfg_band_manual(cfg_band_manual_s), .cfg_band(cfg_band_s),
     .cfg_trim_manual(cfg_trim_manual_s), .cfg_trim(cfg_trim_s), .cfg_restart(cfg_restart_s),

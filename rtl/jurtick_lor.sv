@@ -4,15 +4,16 @@
 // LOR. While the pump is off we allow eight periods, because the band search
 // tries bands far from the target and DIVCK may run at several times REF.
 // LOR clears once REF has moved in 16 DIVCK periods with no gap of eight
-// between them. A Gray count of DIVCK edges goes the other way so the
-// sequencer can see that the ring runs.
+// between them. Gray counts of DIVCK rising and falling edges go the other
+// way, so the sequencer can see that the ring runs and how fast.
 module jurtick_lor (
   input  logic       divck,
   input  logic       por_n,
   input  logic [2:0] ref_gray,
   input  logic       pump_on,
   output logic       lor,
-  output logic [2:0] divck_gray
+  output logic [2:0] divck_gray,
+  output logic [2:0] divck_fall_gray
 );
 
   localparam logic [3:0] GAP_PUMP_ON  = 4'd2;
@@ -26,6 +27,7 @@ module jurtick_lor (
   logic [3:0] gap_next;
   logic [3:0] good;
   logic [2:0] divck_count;
+  logic [2:0] fall_count;
   logic       moved;
 
   jurtick_reset_sync u_rst (.clk(divck), .arst_n(por_n), .rst_n(rst_n));
@@ -72,6 +74,19 @@ module jurtick_lor (
     end else begin
       divck_count <= divck_count + 3'd1;
       divck_gray  <= (divck_count + 3'd1) ^ ((divck_count + 3'd1) >> 1);
+    end
+  end
+
+  // DIVCK fall count, in Gray code for the search's frequency check
+  // Every divider count has exactly one fall, wherever DIVCK rests while the
+  // ring is held, so falls count ring cycles of N where rises might not.
+  always_ff @(negedge divck or negedge rst_n) begin
+    if (!rst_n) begin
+      fall_count      <= '0;
+      divck_fall_gray <= '0;
+    end else begin
+      fall_count      <= fall_count + 3'd1;
+      divck_fall_gray <= (fall_count + 3'd1) ^ ((fall_count + 3'd1) >> 1);
     end
   end
 

@@ -1,11 +1,12 @@
 `timescale 1ps/1fs
 // Start-up sequencer, band search, trim and lock detector, clocked by REF.
 // BIAS starts the ring and waits for DIVCK, SEARCH picks the band by a SAR
-// with the pump off and VCTRL at VPRE, SETTLE closes the loop until WIN
-// holds, TRIM nulls the pump mismatch by a second SAR on LEAD, and LOCK waits
-// for 64 cycles of WIN in a row. Every analog control changes on REF falling,
-// so a restart is always released by the mux's flop on a REF rising edge, and
-// LEAD and WIN are read on REF falling, well after the PFD has made them.
+// on LEAD and a count of DIVCK falls with the pump off and VCTRL at VPRE,
+// SETTLE closes the loop until WIN holds, TRIM nulls the pump mismatch by a
+// second SAR on LEAD, and LOCK waits for 64 cycles of WIN in a row. Every
+// analog control changes on REF falling, so a restart is always released by
+// the mux's flop on a REF rising edge, and LEAD and WIN are read on REF
+// falling, well after the PFD has made them.
 module jurtick_seq
   import jurtick_pkg::*;
 (
@@ -15,6 +16,7 @@ module jurtick_seq
   input  logic       lead,
   input  logic       win,
   input  logic [2:0] divck_gray,
+  input  logic [2:0] divck_fall_gray,
 
   input  logic       cfg_enable,
   input  logic [1:0] cfg_ratio,
@@ -102,6 +104,14 @@ module jurtick_seq
   assign divck_delta = divck_bin - divck_prev;
   assign divck_sum   = {2'b0, divck_edges} + {1'b0, divck_delta};
 
+  // DIVCK falls in a search vote
+  logic [2:0] fall_bin;
+  logic [2:0] fall_base;
+  logic [2:0] vote_falls;
+
+  assign fall_bin   = {divck_fall_gray[2], divck_fall_gray[2] ^ divck_fall_gray[1], ^divck_fall_gray};
+  assign vote_falls = fall_bin - fall_base;
+
   // sequencer registers
   logic [8:0]  count;
   logic [1:0]  retries;
@@ -128,6 +138,7 @@ module jurtick_seq
   logic       bias_done;
   logic       bias_timeout;
   logic       vote_in;
+  logic       vote_fast;
   logic [1:0] slow_sum;
   logic       search_bit_done;
   logic       search_bit_slow;
@@ -150,7 +161,16 @@ module jurtick_seq
 
   // A vote's LEAD reaches lead_fall in the phase-0 cycle of the next vote.
   assign vote_in         = (state == ST_SEARCH) && (phase == 2'd0) && !first_vote;
-  assign slow_sum        = slow + {1'b0, lead_fall};
+
+  // Frequency check of a vote. The PFD ignores the ring until half a cycle
+  // after the restart, so on a ring about twice too fast it misses the first
+  // count's edge, and the second, pushed out by the backup edge, can land just
+  // after the compared REF edge and read slow. Two DIVCK falls from the REF
+  // edge before the restart to the compared one mean that a whole count of
+  // N ring cycles ended before the compared edge, so that vote is fast
+  // whatever LEAD says.
+  assign vote_fast       = (vote_falls >= 3'd2);
+  assign slow_sum        = slow + {1'b0, lead_fall && !vote_fast};
   assign search_bit_done = vote_in && (vote == 2'd2);
   assign search_bit_slow = (slow_sum >= 2'd2);
   assign search_end_pull = (band_d == 6'd0 && search_bit_slow) || (band_d == 6'd63 && !search_bit_slow);
@@ -255,6 +275,7 @@ module jurtick_seq
       pulling     <= 1'b0;
       divck_prev  <= '0;
       divck_edges <= '0;
+      fall_base   <= '0;
       lol_toggle  <= 1'b0;
     end else if (restart_req) begin
       state      <= ST_OFF;
@@ -311,6 +332,10 @@ module jurtick_seq
           phase <= (phase == 2'd2) ? 2'd0 : phase + 2'd1;
           if (phase == 2'd0)
             first_vote <= 1'b0;
+
+          // count taken on the last REF edge, with the ring held
+          if (phase == 2'd1)
+            fall_base <= fall_bin;
           if (vote_in) begin
             if (vote == 2'd2) begin
               vote <= '0;
@@ -461,7 +486,9 @@ module jurtick_seq
       end
       // A vote takes three cycles: START and CLR high across one REF edge,
       // the ring released on the next, and the PFD let go half a cycle later
-      // so it skips that edge, which has no ring edge to pair with.
+      // so it skips that edge, which has no ring edge to pair with. DIVCK
+      // falls are counted from the REF edge before the release to the
+      // compared one.
       ST_SEARCH: begin
         preset_d   = 1'b1;
         inj_d      = 1'b1;

@@ -7,12 +7,14 @@ The control logic (module `jurtick_ctrl`) starts the MDLL by itself after reset,
 | State | What happens | Leaves |
 |---|---|---|
 | BIAS | Reference current and ring on, fastest band, pump off, VCTRL held at VPRE | DIVCK seen toggling; otherwise IREF_EN is turned off and on again, twice at most, then CAL_FAIL |
-| SEARCH | Band SAR over six bits with the pump off and VCTRL at VPRE, three votes a bit, each on a ring restarted on REF with the divider cleared | after bit 0 |
+| SEARCH | Band SAR over six bits with the pump off and VCTRL at VPRE, three votes a bit, each on a ring restarted on REF with the divider cleared, on LEAD unless DIVCK shows the ring fast | after bit 0 |
 | SETTLE | Pump on with the ICP from the band and ratio table, until WIN has been high for 8 cycles | settled, or after 64 cycles a retry |
 | TRIM | Trim SAR on LEAD over six bits, larger TRIM giving more DN current | after bit 0 |
 | LOCK | 64 cycles in a row with WIN high | LOCKED, or after 256 cycles a retry |
 | LOCKED | WIN low in 8 of 16 cycles is a loss of lock: back to SETTLE on the same band, and to SEARCH on a second loss | |
 | FAIL | CAL_FAIL, VCTRL at VPRE | restart, ratio change or override |
+
+Each search vote also checks the ring's frequency on DIVCK. The PFD is let go only half a cycle after the release, so it misses the first compared edge of a ring about twice too fast. The second edge comes a backup delay later than twice the ring's count, and it can land just after the compared REF edge, so LEAD reads that ring as slow. We therefore count DIVCK falls from the REF edge before the release to the compared one. Every divider count has exactly one fall, so two falls mean a whole count of N ring cycles ended before the compared edge, and the vote is taken as fast whatever LEAD says. Falls are counted rather than rises, so the check does not depend on the level at which DIVCK rests while the ring is held (the divider's clear takes it low, and the model keeps its last level). The count crosses from DIVCK in Gray code through a stage on REF rising and one on REF falling, so it is in by the vote on the next rising edge, and the first stage still has 2 ns to resolve. For example, in a trace of the model on the typical fit at ratio 12 with the ring 1.88 times faster than typical (the logic bench's end-band case), band 32 ran its twelve ring periods in 1995 ps and LEAD read it 64 ps late. The check took those votes as fast, and the search went on to band 63 and locked there.
 
 A search that ends on band 0 or 63 with its last vote still pointing past that band leaves a frequency error far beyond the injection range (up to 18% at ff for 3 GHz). Left to the pump, that pull-in rings, because the phase that piles up outside the injection range keeps pumping after the frequency has crossed. So SETTLE then restarts the ring every four cycles and lets the pump take two compares between restarts, until the first compare after a restart is inside WIN. The loop follows the frequency error in this phase and settles without overshoot. Its retries keep pumping rather than search again, so CAL_FAIL at an end code means the band failed with VCTRL at the end of its range.
 
