@@ -84,8 +84,8 @@ Plan review
      - Bands are decided at VPRE, half a band step above mid-band, and an end
        code fails only at the end of its range.
      - The logic bench's cases with the target between two bands and beyond
-       either end of the bank. The beyond-slowest case is one listed miss
-       (far beyond ff, the vote misreads a ring more than twice too fast).
+       either end of the bank. The beyond-slowest case passes since each
+       vote also counts DIVCK falls (logic bench on commit 1c534ec).
        lock_time is pending: the model bench stops on its mux check.
    * - 8
      - The loop gain spreads over 3:1 across corners.

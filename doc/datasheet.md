@@ -53,12 +53,14 @@ The logic (rtl/, top module `jurtick_ctrl`) is clocked by REF, with a loss-of-re
 | State | Action | Leaves |
 |---|---|---|
 | BIAS | reference current and ring on, band 0, pump off, VCTRL at VPRE | DIVCK seen toggling; otherwise IREF_EN is pulsed, twice at most, then CAL_FAIL |
-| SEARCH | band SAR over six bits, three votes a bit, each on a ring restarted on REF with the divider cleared and read three reference cycles later (55 cycles) | after bit 0 |
+| SEARCH | band SAR over six bits, three votes a bit, each on a ring restarted on REF with the divider cleared and read three reference cycles later (55 cycles); a vote is taken as fast when DIVCK falls twice before the compared REF edge, otherwise on LEAD | after bit 0 |
 | SETTLE | pump on, ICP from the band and ratio table | WIN high for 8 cycles, or a retry after 64 |
 | TRIM | trim SAR on LEAD over six bits, with a wait of ln(2^(b+2))/0.096 cycles before the votes of bit b, then 8 votes (bits 5 to 3) or 10 votes over whole ripple periods (bits 2 to 0) | after bit 0 |
 | LOCK | WIN high for 64 cycles in a row | LOCKED, or a retry after 256 |
 | LOCKED | WIN low in 8 of 16 cycles is a loss of lock: back to SETTLE on the same band, and to SEARCH on a second loss | |
 | FAIL | CAL_FAIL, pump off, VCTRL at VPRE | restart, ratio change or override |
+
+Each search vote also counts DIVCK falls from the REF edge before the ring's release to the compared REF edge. The PFD is let go half a cycle after the release, so on a ring about twice too fast it misses the first count's edge, and the second edge, delayed by the backup edge, can arrive just after the compared REF edge and read slow. Every divider count has exactly one fall, so two falls in that window mean a whole count ended before the compared edge, and the vote is taken as fast whatever LEAD says. The count crosses from DIVCK in Gray code through one stage on REF rising and one on REF falling.
 
 A search that ends on band 0 or 63 with its last vote still pointing past it leaves a frequency error far beyond the injection range. SETTLE then restarts the ring every four cycles until the first compare after a restart is inside WIN, so that pull-in follows the frequency error without ringing, and CAL_FAIL at an end code means that band failed with VCTRL at the end of its range. The DIVCK-clocked detector declares loss of reference when no REF rising edge comes in two DIVCK periods (eight while the pump is off, because search trials run DIVCK fast), and a pclk watchdog covers the search, when START holds the ring and DIVCK stops. Either forces PUMP_EN and INJ low and holds the sequencer in reset until REF has moved in 16 DIVCK periods.
 

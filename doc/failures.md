@@ -114,7 +114,7 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **Loss of reference would never clear while DIVCK ran more than twice as fast as REF.** The release now counts DIVCK periods in which REF moved.
 
-**A search vote misreads a ring more than twice too fast (not fixed).** Its Nth edge comes before the PFD is released half a cycle after the ring, so the vote reads slow. It shows only far beyond ff (1.88 times the typical ring speed), as the one miss of the logic bench.
+**A search vote read a ring about twice too fast as slow.** At ratio 12 with the ring 1.88 times faster than typical (logic bench, case beyond_slowest_band_ratio_12, typical fit), band 32 ran twelve ring periods in 1995 ps. The PFD is let go half a cycle after the release, so it missed that edge. The second edge, pushed out by the backup edge, came 64 ps after the compared REF edge, so the SAR walked to the fast side and the start ended in CAL_FAIL on band 31. Each vote now counts DIVCK falls from the REF edge before the release to the compared one, and two falls make the vote fast whatever LEAD says. The logic bench passes with 0 failures (logic bench run on commit 1c534ec).
 
 ## Model
 
