@@ -32,7 +32,7 @@ set num_threads=1
 * converge, and every run starts from uic.
 
 * 4 GHz by 16
-tran 0.5p 15.5n 0 1p uic
+tran 0.5p 14.5n 0 1p uic
 let half = v(vdd)[0]/2
 let tk = 250e-12
 let tstart = 8*tk + 0.5e-9
@@ -66,8 +66,9 @@ echo "divider_uw = $&divider_uw"
 
 * 4 GHz by 12
 alterparam r0=0
+destroy all
 reset
-tran 1p 12.5n 0 2p uic
+tran 1p 11.5n 0 2p uic
 let half = v(vdd)[0]/2
 let tk = 250e-12
 let tstart = 8*tk + 0.5e-9
@@ -91,8 +92,9 @@ set w12 = $&w
 
 * 4 GHz by 20
 alterparam r1=1
+destroy all
 reset
-tran 1p 18.5n 0 2p uic
+tran 1p 13.5n 0 2p uic
 let half = v(vdd)[0]/2
 let tk = 250e-12
 let tstart = 8*tk + 0.5e-9
@@ -128,8 +130,9 @@ echo "tc_width_periods = $&width"
 alterparam r1=0
 alterparam r0=1
 alterparam tck=133.333p
+destroy all
 reset
-tran 1p 8.5n 0 1p uic
+tran 1p 8n 0 1p uic
 let half = v(vdd)[0]/2
 let tk = 133.333e-12
 let tstart = 8*tk + 0.5e-9
@@ -149,8 +152,9 @@ echo "count16_fast = $&n"
 
 * 1.8 GHz by 16
 alterparam tck=555.556p
+destroy all
 reset
-tran 1p 33.5n 0 2p uic
+tran 2p 31.5n 0 4p uic
 let half = v(vdd)[0]/2
 let tk = 555.556e-12
 let tstart = 8*tk + 0.5e-9

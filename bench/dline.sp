@@ -58,9 +58,7 @@ Nirep5 IREPD IREPD VDD VDD pmos_rvt l=40n nfin=2
 * device under test
 XD REF SEL INJ START VCTRL B5 B4 B3 B2 B1 B0 IREP REFG FBG Q1P Q1N Q2P Q2N Q3P Q3N Q4P Q4N VDD 0 dline
 
-* next-stage loads
-XL1 Q1P L1 VDD 0 tap
-XL2 Q1N L2 VDD 0 tap
+* next-stage loads, as in the top cell, where the mux takes Q1P and Q1N
 XL3 Q2P L3 VDD 0 tap
 XL4 Q2N L4 VDD 0 tap
 XL5 Q3P L5 VDD 0 tap
@@ -88,12 +86,13 @@ let vhigh = vd - 0.15
 * One run a band: the second ring period after the release is measured at
 * the bottom of the control range, then VCTRL steps to the top and a
 * period is measured from 1.2 periods after the step, by when the bias
-* has settled. Run length and step size follow a guess of the period that
-* never falls short: the band before for a neighbouring code, a straight
-* line between codes 0 and 63 after a jump, since the period is convex in
-* the code. Steps stay at 3 ps or less even with chgtol set: at ff the
-* slowest band still stopped with "Timestep too small" at REFS with 5 and
-* 11 ps caps, and ran at 3 ps.
+* has settled. The second period ends about 1.6 periods after the
+* release, so the step comes at 2.6. Run length and step size follow a
+* guess of the period that never falls short: the band before for a
+* neighbouring code, a straight line between codes 0 and 63 after a jump,
+* since the period is convex in the code. Steps stay at 3 ps or less even
+* with chgtol set: at ff the slowest band still stopped with "Timestep too
+* small" at REFS with 5 and 11 ps caps, and ran at 3 ps.
 * Codes 0 and 63 give the range. The walk then starts a code below where
 * the line puts 5 GHz at the bottom of the range and goes up until a band
 * lies wholly below 3 GHz. If its first band already reaches 5 GHz, it also
@@ -114,7 +113,7 @@ echo "vctrl_v $&vlow $&vhigh" > bands.txt
 echo "code f_low_ghz f_high_ghz" >> bands.txt
 save v(q1p)
 while phase < 4
-  let step_time = 1.54n + 4.0*period
+  let step_time = 1.54n + 2.6*period
   let settle_time = step_time + 1.2*period
   let tstop = settle_time + 1.9*period
   let tmax = period/50

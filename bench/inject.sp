@@ -9,10 +9,14 @@ injection range against the ring's own edge at the bands nearest 3, 4 and 5 GHz
 
 * ring period estimate and reference edges: r0 releases the ring, r1 to r8 inject
 .param tp=250p
-.param r0=150p r1=100n r2=110n r3=120n r4=130n r5=140n r6=150n r7=160n r8=170n
+.param r0=650p r1=100n r2=110n r3=120n r4=130n r5=140n r6=150n r7=160n r8=170n
+.param f1=101n f2=111n f3=121n f4=131n f5=141n f6=151n f7=161n f8=171n
 
 * supply and control voltage at mid-range
-Vdd VDD 0 {vdd}
+* The supply ramps from 0 V over 0.3 ns, where the operating point is trivial,
+* because at ff the operating point with the supply up does not converge.
+.param t0=500p
+Vdd VDD 0 dc {vdd} pwl(0 0 300p {vdd})
 Vctrl VCTRL 0 {vdd/2}
 
 * band code, set from the control block
@@ -23,30 +27,33 @@ Vb2 B2 0 0
 Vb1 B1 0 0
 Vb0 B0 0 0
 
-* reference: one pulse a ring cycle wide at each edge, through the kit driver
+* reference: one pulse at each edge, through the kit driver. Pulse k rises at rk and
+* falls at fk, 0.45 of a ring period after the ring's own edge there, so that REF is
+* low again before the next cycle's window opens, as it is in the loop, where
+* the next window comes N cycles later.
 Vref REFS 0 pwl(0 0 {r0} 0 {r0+20p} {vdd} {r0+0.55*tp} {vdd} {r0+0.55*tp+20p} 0
-+ {r1} 0 {r1+20p} {vdd} {r1+0.55*tp} {vdd} {r1+0.55*tp+20p} 0 {r2} 0 {r2+20p} {vdd} {r2+0.55*tp} {vdd} {r2+0.55*tp+20p} 0
-+ {r3} 0 {r3+20p} {vdd} {r3+0.55*tp} {vdd} {r3+0.55*tp+20p} 0 {r4} 0 {r4+20p} {vdd} {r4+0.55*tp} {vdd} {r4+0.55*tp+20p} 0
-+ {r5} 0 {r5+20p} {vdd} {r5+0.55*tp} {vdd} {r5+0.55*tp+20p} 0 {r6} 0 {r6+20p} {vdd} {r6+0.55*tp} {vdd} {r6+0.55*tp+20p} 0
-+ {r7} 0 {r7+20p} {vdd} {r7+0.55*tp} {vdd} {r7+0.55*tp+20p} 0 {r8} 0 {r8+20p} {vdd} {r8+0.55*tp} {vdd} {r8+0.55*tp+20p} 0)
++ {r1} 0 {r1+20p} {vdd} {f1} {vdd} {f1+20p} 0 {r2} 0 {r2+20p} {vdd} {f2} {vdd} {f2+20p} 0
++ {r3} 0 {r3+20p} {vdd} {f3} {vdd} {f3+20p} 0 {r4} 0 {r4+20p} {vdd} {f4} {vdd} {f4+20p} 0
++ {r5} 0 {r5+20p} {vdd} {f5} {vdd} {f5+20p} 0 {r6} 0 {r6+20p} {vdd} {f6} {vdd} {f6+20p} 0
++ {r7} 0 {r7+20p} {vdd} {f7} {vdd} {f7+20p} 0 {r8} 0 {r8+20p} {vdd} {f8} {vdd} {f8+20p} 0)
 Rrefs REFS REFR 2k
 Xrd1 REFR REFB VDD 0 tap
 Xrd2 REFB REF VDD 0 tap
 
-* terminal count held high from the cycle before the first injection, so SEL then opens every cycle
+* terminal count held high from the cycle before the first injection, so SEL stays high and
+* the window opens every cycle
 Vtc TCS 0 pwl(0 0 {r1-1.325*tp+60p} 0 {r1-1.325*tp+80p} {vdd})
 Rtcs TCS TCR 2k
 Xtd1 TCR TCB VDD 0 tap
 Xtd2 TCB TC VDD 0 tap
 
-* injection on from 45 ps, since the operating point does not converge at ff
-* with it on; START and CLR held until 30 ps, the ring released on the first
-* reference edge
-Vinjs INJS 0 pwl(0 0 40p 0 45p {vdd})
+* injection on from t0 + 15 ps; START and CLR held until t0, the ring released
+* on the first reference edge
+Vinjs INJS 0 pwl(0 0 {t0+10p} 0 {t0+15p} {vdd})
 Rinjs INJS INJR 2k
 Xid1 INJR INJB VDD 0 tap
 Xid2 INJB INJ VDD 0 tap
-Vstart STARTS 0 pwl(0 {vdd} 30p {vdd} 50p 0)
+Vstart STARTS 0 pwl(0 {vdd} {t0} {vdd} {t0+20p} 0)
 Rstarts STARTS STARTR 2k
 Xsd1 STARTR STARTB VDD 0 tap
 Xsd2 STARTB START VDD 0 tap
@@ -61,18 +68,17 @@ Nirep5 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
 
 * delay line and the retime flop that makes SEL, as in the top cell
 XD REF SEL INJ START VCTRL B5 B4 B3 B2 B1 B0 IREP REFG FBG Q1P Q1N Q2P Q2N Q3P Q3N Q4P Q4N VDD 0 dline
-XR TC Q2P Q2N CLR SEL SELB VDD 0 retime
+XR TC Q2N CLR SEL VDD 0 retime
 
-* next-stage loads
-XL1 Q1N L1 VDD 0 tap
-XL2 Q1P L2 VDD 0 tap
+* next-stage loads, as in the top cell (the mux takes Q1P, Q1N, Q2P and Q2N, the
+* retime flop Q2N, and Q3N stands in for the divider's input)
+XL2 Q2P L2 VDD 0 tap
 XL3 Q3P L3 VDD 0 tap
 XL4 Q3N L4 VDD 0 tap
 XL5 Q4P L5 VDD 0 tap
 XL6 Q4N L6 VDD 0 tap
 XL7 REFG L7 VDD 0 tap
 XL8 FBG L8 VDD 0 tap
-XL9 SELB L9 VDD 0 tap
 Cw1 REFS 0 {wire_cap}
 Cw2 REFR 0 {wire_cap}
 Cw3 TCS 0 {wire_cap}
@@ -86,15 +92,17 @@ Cw10 TCB 0 {wire_cap}
 Cw11 INJB 0 {wire_cap}
 Cw12 STARTB 0 {wire_cap}
 
-* The operating point needs gmin stepping, so the plain Newton pass is skipped.
-.options noopiter gminfactor=100 vntol=10u rshunt=1e10 chgtol=1e-17
+* Held nets sit microvolts from a rail, where the default 1 uV voltage tolerance stalls the run.
+.options vntol=10u rshunt=1e10 chgtol=1e-17
 
 .control
 set num_threads=1
 let vd = @vdd[dc]
 let half = vd/2
-let r0 = 150p
-save v(ref) v(sel) v(xd.n4) v(xd.p1)
+let r0 = 650p
+* edges are counted from 400 ps, after the supply ramp
+let tz = 400p
+save v(ref) v(xd.n4) v(xd.p1)
 
 * Bands: the period of codes 16 and 40 gives a straight line in the code,
 * which places the band nearest each target. The placed band then runs
@@ -124,19 +132,21 @@ while pass < 5
     let rest = floor(rest/2)
   end
   let tstop = r0 + 100p + (cycles + 0.5)*guess
+  * steps of 3 ps at most: at ff the band runs stopped with "Timestep too small" with 4 ps, as the
+  * delay-line bench's did with 5 ps
   let tmax = guess/50
-  if tmax > 4p
-    let tmax = 4p
+  if tmax > 3p
+    let tmax = 3p
   end
   tran $&tmax $&tstop 0 $&tmax
-  meas tran ta when v(xd.n4)=$&half rise=2
-  meas tran tb when v(xd.n4)=$&half rise=4
+  meas tran ta when v(xd.n4)=$&half rise=2 td=$&tz
+  meas tran tb when v(xd.n4)=$&half rise=4 td=$&tz
   let run_period = (tb - ta)/2
   set first_text = "0"
   if pass > 1
-    meas tran tc when v(xd.n4)=$&half rise=3
-    meas tran td when v(xd.n4)=$&half rise=11
-    meas tran t_p0 when v(xd.p1)=$&half fall=1
+    meas tran tc when v(xd.n4)=$&half rise=3 td=$&tz
+    meas tran td when v(xd.n4)=$&half rise=11 td=$&tz
+    meas tran t_p0 when v(xd.p1)=$&half fall=1 td=$&tz
     meas tran t_p1 when v(xd.p1)=$&half fall=1 td=$&tc
     let run_period = (td - tc)/8
     let first = r0 + tc + (t_p1 - tc) - t_p0
@@ -208,11 +218,14 @@ while k < 3
     let t_edge = firsts[k]
     let j = 0
     while j < 8
+      let t_fall = t_edge + 0.45*tk
       let t_edge = t_edge + offsets[j]*tk
       let name = j + 1
       set r_text = "$&t_edge"
+      set f_text = "$&t_fall"
       set r_name = "$&name"
       alterparam r$r_name = $r_text
+      alterparam f$r_name = $f_text
       let t_edge = t_edge + tk
       let j = j + 1
     end
@@ -225,15 +238,15 @@ while k < 3
     end
     let tstop = t_edge + 0.2*tk
     let tmax = tk/50
-    if tmax > 4p
-      let tmax = 4p
+    if tmax > 3p
+      let tmax = 3p
     end
     tran $&tmax $&tstop 0 $&tmax
 
     * release delay, and the first stage's delay on a free ring edge
-    meas tran t_r0 when v(ref)=$&half rise=1
-    meas tran t_p0 when v(xd.p1)=$&half fall=1
-    meas tran t_p2 when v(xd.p1)=$&half fall=3
+    meas tran t_r0 when v(ref)=$&half rise=1 td=$&tz
+    meas tran t_p0 when v(xd.p1)=$&half fall=1 td=$&tz
+    meas tran t_p2 when v(xd.p1)=$&half fall=3 td=$&tz
     let t_from = t_p2 - 0.4*tk
     meas tran t_n2 when v(xd.n4)=$&half rise=1 td=$&t_from
     let d_ring = t_p2 - t_n2
@@ -254,7 +267,7 @@ while k < 3
     while j < 8
       if done = 0
         let n = j + 2
-        meas tran t_ref when v(ref)=$&half rise=$&n
+        meas tran t_ref when v(ref)=$&half rise=$&n td=$&tz
         let t_from = t_ref - 0.45*tk
         meas tran t_own when v(xd.n4)=$&half rise=1 td=$&t_from
         meas tran t_in when v(xd.p1)=$&half fall=1 td=$&t_from

@@ -1,23 +1,29 @@
-Jurtick closed loop at N = 16: lock from a slow start, SEL margins and power
+Jurtick closed loop at N = 16: lock from a slow start and power
 .include "../spice/mdll.sp"
 
 .include "preset.inc"
 
-* The ring starts below 4 GHz (vctrl0) and is released on the first REF edge,
-* so the first compared edge comes late by sixteen periods' worth of frequency error.
+* The supply ramps from 0 V with VCTRL held at vctrl0, so the ring starts slow. The
+* ring is released on the first REF edge, so the first compared edge comes late by
+* sixteen periods' worth of frequency error.
 .param tref=4n
 .param t_ramp=0.5n t_release=0.8n t_ref=1.2n t_enable=2.2n
-.param t_stop=1 stop_level=0 preset_on=0 pump_on=1 vctrl_ic={vctrl0}
+.param ref_pulses=1e6 stop_level=0 preset_on=0 pump_on=1 vctrl_ic={vctrl0}
 .include "loop_drive.inc"
 
 .control
 set num_threads=1
+save v(vdd) i(vdd) v(vctrl) v(xdut.refg) v(xdut.fbg)
 
-* REFG edges from the one after the release edge are compared
+* REFG edges from the one after the release edge are compared, twelve to settle and eight
+* to judge: from a slow start the loop swings out to several times its first compared
+* error at cycles 5 and 6 and is inside 5 ps by cycle 10 to 12 (loop bench runs, tt, ss
+* and ff).
+* The run ends 0.6 ns after the last REF edge, once the ring's edge has passed.
 let tref = 4n
 let t_first = 1.2n + tref/2
 let ncycles = 20
-let t_end = t_first + (ncycles - 0.5)*tref + 1.5n
+let t_end = t_first + (ncycles - 0.5)*tref + 0.6n
 tran 3p $&t_end 0 3p
 let full = v(vdd)[length(v(vdd))-1]
 let half = full/2

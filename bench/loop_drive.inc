@@ -1,15 +1,18 @@
 * Bench drivers, static controls and loads of the whole-loop decks
-* The deck sets tref, t_ramp, t_release, t_ref, t_enable, t_stop, stop_level, preset_on, pump_on and vctrl_ic.
+* The deck sets tref, t_ramp, t_release, t_ref, t_enable, ref_pulses, stop_level,
+* preset_on, pump_on and vctrl_ic.
 
 * supplies: the loop alone on VDD, bench drivers on VDDB
 Vdd VDD 0 pwl(0 0 {t_ramp} {vdd})
 Vddb VDDB 0 pwl(0 0 {t_ramp} {vdd})
 
-* reference from t_ref, stopped low or high (stop_level) at t_stop by a bench gate
-Vrefp REFP 0 pulse(0 {vdd} {t_ref} 20p 20p {tref/2-20p} {tref})
-Vrefen REFEN 0 pwl(0 1 {t_stop} 1 {t_stop+20p} 0)
-Vrefhi REFHI 0 pwl(0 0 {t_stop} 0 {t_stop+20p} {stop_level})
-Brefs REFS 0 V = min(V(REFP)*V(REFEN) + {vdd}*V(REFHI), {vdd})
+* reference from t_ref, ref_pulses periods, then held at stop_level from t_stop
+* The hold source in series rises exactly while the last pulse falls, so a stop high
+* leaves REFS flat at VDD. Both are plain sources: a behavioural min() gate here had a
+* kink that stalled the fast corner.
+.param t_stop={t_ref + (ref_pulses - 0.5)*tref}
+Vrefs REFS REFH pulse(0 {vdd} {t_ref} 20p 20p {tref/2-20p} {tref} {ref_pulses})
+Vrefh REFH 0 pwl(0 0 {t_stop} 0 {t_stop+20p} {stop_level*vdd})
 Rrefs REFS REFSR 2k
 Cwrefs REFSR 0 {wire_cap}
 Xrd1 REFSR REFB VDDB 0 tap

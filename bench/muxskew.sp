@@ -7,10 +7,13 @@ injection mux leg skew that the loop cannot see
 .include "../spice/dline.sp"
 
 * injection and window timing, set from the free-running ring
-.param inj_level=0 sel_start=2n sel_width=100p ref_rise=2n
+.param inj_level=0 sel_start=2.5n sel_width=100p ref_rise=2.5n
 
 * supply
-Vdd VDD 0 {vdd}
+* The supply ramps from 0 V over 0.3 ns, where the operating point is trivial,
+* because at ff the operating point with the supply up does not converge.
+* The stimulus starts 0.5 ns later.
+Vdd VDD 0 dc {vdd} pwl(0 0 300p {vdd})
 
 * control voltage at mid-range, band nearest 4 GHz at tt (code 20)
 Vctrl VCTRL 0 {vdd/2}
@@ -21,25 +24,26 @@ Vb2 B2 0 {vdd}
 Vb1 B1 0 0
 Vb0 B0 0 0
 
-* injection enable, raised after the operating point, which does not
-* converge at ff with injection on
-Vinj INJ 0 pwl(0 0 40p 0 45p {inj_level})
+* injection enable, raised after the ring is held
+Vinj INJ 0 pwl(0 0 540p 0 545p {inj_level})
 
-* SEL window and reference edges through kit inverters, wire loads on
-* the bench nets too; the first reference edge releases the ring
+* SEL (the retime flop's enable) and reference edges through kit inverters,
+* wire loads on the bench nets too; the first reference edge releases the
+* ring. SEL rises and falls outside the mux's window, which the ring's own
+* taps open and close around the measured edge.
 Vsel SELV 0 pulse({vdd} 0 {sel_start} 5p 5p {sel_width} 1)
 Rsels SELV SELS 2k
 Nselp SEL SELS VDD VDD pmos_rvt l=20n nfin=2
 Nseln SEL SELS 0 0 nmos_rvt l=20n nfin=2
 Cwsel SEL 0 {wire_cap}
-Vref REFV 0 pwl(0 {vdd} 100p {vdd} 105p 0 300p 0 305p {vdd} {ref_rise} {vdd} {ref_rise+5p} 0)
+Vref REFV 0 pwl(0 {vdd} 600p {vdd} 605p 0 800p 0 805p {vdd} {ref_rise} {vdd} {ref_rise+5p} 0)
 Rrefs REFV REFS 2k
 Nrefp REF REFS VDD VDD pmos_rvt l=20n nfin=2
 Nrefn REF REFS 0 0 nmos_rvt l=20n nfin=2
 Cwref REF 0 {wire_cap}
 
 * start pulse at power-up
-Vstart STARTV 0 pulse(0 {vdd} 30p 5p 5p 1 2)
+Vstart STARTV 0 pulse(0 {vdd} 530p 5p 5p 1 2)
 Rstarts STARTV STARTS 2k
 Nstp START STARTS VDD VDD pmos_rvt l=20n nfin=2
 Nstn START STARTS 0 0 nmos_rvt l=20n nfin=2
@@ -55,9 +59,9 @@ Nirep5 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
 * device under test
 XD REF SEL INJ START VCTRL B5 B4 B3 B2 B1 B0 IREP REFG FBG Q1P Q1N Q2P Q2N Q3P Q3N Q4P Q4N VDD 0 dline
 
-* next-stage loads
-XL1 Q1P L1 VDD 0 tap
-XL2 Q1N L2 VDD 0 tap
+* next-stage loads, as in the top cell: one inverter on every phase beside
+* the mux's window gates (on Q2N for the retime flop's clock, on Q4P for the
+* output buffer)
 XL3 Q2P L3 VDD 0 tap
 XL4 Q2N L4 VDD 0 tap
 XL5 Q3P L5 VDD 0 tap
@@ -67,23 +71,22 @@ XL8 Q4N L8 VDD 0 tap
 XL9 REFG L9 VDD 0 tap
 XL10 FBG L10 VDD 0 tap
 
-* The operating point needs gmin stepping, so the plain Newton pass is
-* skipped. Held nets such as REF sit microvolts from a rail, where the
-* default 1 uV voltage tolerance stalls the run at the START edge.
-.options noopiter gminfactor=100 vntol=10u rshunt=1e10 chgtol=1e-17
+* Held nets such as REF sit microvolts from a rail, where the default 1 uV
+* voltage tolerance stalls the run at the START edge.
+.options vntol=10u rshunt=1e10 chgtol=1e-17
 
 .control
 set num_threads=1
 save v(xd.n4) v(xd.p1) v(xd.n1) v(xd.p2) v(xd.p4) v(ref) v(refg) v(fbg) v(sel) v(vdd)
 
 * free-running ring: period and the fourth RINGP rising edge
-tran 1p 2n 0 1p
-let half = v(vdd)[0]/2
-meas tran t_edge3 when v(xd.n4)=$&half rise=3
-meas tran t_edge4 when v(xd.n4)=$&half rise=4
+tran 1p 2.5n 0 1p
+let half = @vdd[dc]/2
+meas tran t_edge3 when v(xd.n4)=$&half rise=3 td=400p
+meas tran t_edge4 when v(xd.n4)=$&half rise=4 td=400p
 let period = t_edge4 - t_edge3
-let sel_start = t_edge4 - period/4 - 5p
-let sel_width = period/2
+let sel_start = t_edge4 - 0.55*period - 5p
+let sel_width = 0.85*period
 let ref_rise = t_edge4 - 5p
 let ring_ghz = 1e-9/period
 set sel_start_text = "$&sel_start"
@@ -94,17 +97,17 @@ set half_text = "$&half"
 set vdd_text = "$&level"
 echo "ring_ghz = $&ring_ghz"
 
-* injection off: ring leg and its replica on the edge inside SEL, and the
+* injection off: ring leg and its replica on the edge inside the window, and the
 * lag of the reference driver, taken out of the reference edge below
 alterparam sel_start = $sel_start_text
 alterparam sel_width = $sel_width_text
 alterparam ref_rise = $ref_rise_text
 alterparam inj_level = 0
 reset
-tran 1p 2n 0 1p
-meas tran t_ring when v(xd.n4)=$half_text rise=4
+tran 1p 2.5n 0 1p
+meas tran t_ring when v(xd.n4)=$half_text rise=4 td=400p
 meas tran t_inp when v(xd.p1)=$half_text fall=1 td=$&t_ring
-meas tran t_fbg when v(fbg)=$half_text rise=1
+meas tran t_fbg when v(fbg)=$half_text rise=1 td=400p
 meas tran t_p4 when v(xd.p4)=$half_text rise=1 td=$&t_inp
 meas tran t_inn when v(xd.n1)=$half_text rise=1 td=$&t_ring
 let ring_inn_lag = t_inn - t_inp
@@ -115,7 +118,7 @@ let stage_ps = (t_p4 - t_inp)*1e12/3
 meas tran t_next when v(xd.p2)=$half_text rise=1 td=$&t_inp
 let ring_to_next = (t_next - t_ring)*1e12
 set ring_to_next_text = "$&ring_to_next"
-meas tran t_ref when v(ref)=$half_text rise=2
+meas tran t_ref when v(ref)=$half_text rise=2 td=400p
 let ref_rise = $ref_rise_text - (t_ref - t_ring)
 set ref_rise_text = "$&ref_rise"
 set ring_to_inp = "$&ring_to_inp_ps"
@@ -131,12 +134,12 @@ echo "stage_ps = $&stage_ps"
 alterparam inj_level = $vdd_text
 alterparam ref_rise = $ref_rise_text
 reset
-tran 1p 2n 0 1p
-meas tran t_ref when v(ref)=$half_text rise=2
-meas tran t_ring when v(xd.n4)=$half_text rise=4
+tran 1p 2.5n 0 1p
+meas tran t_ref when v(ref)=$half_text rise=2 td=400p
+meas tran t_ring when v(xd.n4)=$half_text rise=4 td=400p
 let t_from = t_ring - 30p
 meas tran t_inp when v(xd.p1)=$half_text fall=1 td=$&t_from
-meas tran t_refg when v(refg)=$half_text rise=2
+meas tran t_refg when v(refg)=$half_text rise=2 td=400p
 meas tran t_inn when v(xd.n1)=$half_text rise=1 td=$&t_from
 let halves_ps = (t_inn - t_inp - $ring_inn_lag_text)*1e12
 let ref_to_inp_ps = (t_inp - t_ref)*1e12

@@ -1,4 +1,4 @@
-retime select width, centring and flop margins on an eight-phase clock at 4 and 7.5 GHz
+retime select enable and flop margins on ring phases at 4 and 7.5 GHz
 .include "../spice/tap.sp"
 .include "../spice/divider.sp"
 .include "../spice/retime.sp"
@@ -10,7 +10,8 @@ Vdd VDD 0 {vdd}
 Vhi HI 0 {vdd}
 Vrt VRT 0 {vdd}
 
-* ring phases Q2P, Q3N and Q2N, a quarter, three eighths and three quarters of a period after the injected edge
+* ring phases Q2P, Q3N and Q2N, a quarter, three eighths and three quarters of a period after the injected edge;
+* the flop clocks on Q2N falling, with Q2P rising
 V2p S2P 0 pulse(0 {vdd} {100p+tck/4} 10p 10p {tck/2-10p} {tck})
 V3n S3N 0 pulse(0 {vdd} {100p+3*tck/8} 10p 10p {tck/2-10p} {tck})
 V2n S2N 0 pulse(0 {vdd} {100p+3*tck/4} 10p 10p {tck/2-10p} {tck})
@@ -24,16 +25,18 @@ Xt2p R2P Q2P VDD 0 tap
 Xt3n R3N Q3N VDD 0 tap
 Xt2n R2N Q2N VDD 0 tap
 
-* divider, retime and the mux's select loads
+* divider, retime and the mux's SEL loads (its enable NAND, SEL inverter and the
+* replica's window gates, about 17 fins, as four two-fin inverters)
 Xdiv Q3N 0 0 HI TC DV VDD 0 divider
 Xdl DV DL VDD 0 tap
-Xrt TC Q2P Q2N 0 SEL SELB VRT 0 retime
+Xl2p Q2P L2P VDD 0 tap
+Xrt TC Q2N 0 SEL VRT 0 retime
 Xl1 SEL L1 VDD 0 tap
 Xl2 SEL L2 VDD 0 tap
 Xl3 SEL L3 VDD 0 tap
-Xl4 SELB L4 VDD 0 tap
+Xl4 SEL L4 VDD 0 tap
 
-* flop characterisation: a data edge rising or falling near one clock edge
+* flop characterisation: a data edge rising or falling near one falling clock edge
 Vck SC 0 pulse(0 {vdd} 20p 10p 10p 115p 250p)
 Vdr SDR 0 pulse(0 {vdd} {dr} 10p 10p 2n 4n)
 Vdf SDF 0 pulse({vdd} 0 {df} 10p 10p 2n 4n)
@@ -46,8 +49,8 @@ Nnf RDF SDF 0 0 nmos_rvt l=20n nfin=2
 Xtc RC CKC VDD 0 tap
 Xtr RDR DR VDD 0 tap
 Xtf RDF DF VDD 0 tap
-Xcr DR CKC HI 0 QR QRB VDD 0 retime
-Xcf DF CKC HI 0 QF QFB VDD 0 retime
+Xcr DR CKC 0 QR VDD 0 retime
+Xcf DF CKC 0 QF VDD 0 retime
 Xlr QR LR VDD 0 tap
 Xlf QF LF VDD 0 tap
 
@@ -60,10 +63,10 @@ set num_threads=1
 * converge, and every run starts from uic.
 
 * data offset at which the flop flips, by bisection on the third clock edge
-set rpass = 400e-12
-set rfail = 600e-12
-set fpass = 400e-12
-set ffail = 600e-12
+set rpass = 550e-12
+set rfail = 750e-12
+set fpass = 550e-12
+set ffail = 750e-12
 set orpass = 0
 set orfail = 0
 set ofpass = 0
@@ -76,9 +79,9 @@ repeat 9
   alterparam dr=$drs
   alterparam df=$dfs
   reset
-  tran 0.5p 700p 0 0.5p uic
+  tran 0.5p 800p 0 0.5p uic
   let half = v(vdd)[0]/2
-  meas tran te when v(ckc)=$&half rise=3
+  meas tran te when v(ckc)=$&half fall=3
   meas tran tr when v(dr)=$&half rise=1
   meas tran tf when v(df)=$&half fall=1
   let tq = te + 125e-12
@@ -120,23 +123,23 @@ foreach period 250e-12 133.333e-12
   let half = v(vdd)[0]/2
   let tstart = 8*tk + 0.5e-9
 
-  * select edges against the injected edge between the Q2N and Q2P rising edges
+  * SEL, one ring cycle high each count, from a Q2N fall to the next; its
+  * delay from the clock edge that sets it
   meas tran sr when v(sel)=$&half rise=1 td=$&tstart
   meas tran sf when v(sel)=$&half fall=1 td=$&sr
   meas tran sr2 when v(sel)=$&half rise=2 td=$&tstart
-  let tw = sr - tk/4
-  meas tran n2 when v(q2n)=$&half rise=1 td=$&tw
-  meas tran p2 when v(q2p)=$&half rise=1 td=$&n2
+  let tw = sr - tk/2
+  meas tran n2 when v(q2n)=$&half fall=1 td=$&tw
   let width = (sf - sr)*1e12
-  let centre = ((sr + sf)/2 - (n2 + p2)/2)*1e12
+  let clk_to_sel = (sr - n2)*1e12
   let count = floor((sr2 - sr)/tk + 0.5)
 
-  * terminal count against the Q2P edges around it
+  * terminal count against the Q2N falling edges around it
   let tw = sr - tk
   meas tran cr when v(tc)=$&half rise=1 td=$&tw
   meas tran cf when v(tc)=$&half fall=1 td=$&cr
-  meas tran e1 when v(q2p)=$&half rise=1 td=$&cr
-  meas tran e2 when v(q2p)=$&half rise=1 td=$&cf
+  meas tran e1 when v(q2n)=$&half fall=1 td=$&cr
+  meas tran e2 when v(q2n)=$&half fall=1 td=$&cf
   let e0 = e1 - tk
   let su1 = $flipr - (cr - e1)
   let su0 = $flipf - (cf - e2)
@@ -155,7 +158,7 @@ foreach period 250e-12 133.333e-12
 
   if tk > 200e-12
     echo "sel_width_ps = $&width"
-    echo "sel_centre_ps = $&centre"
+    echo "clk_to_sel_ps = $&clk_to_sel"
     echo "sel_period_cycles = $&count"
     set su4 = $&setup
     set ho4 = $&hold
@@ -164,7 +167,7 @@ foreach period 250e-12 133.333e-12
     echo "retime_uw = $&retime_uw"
   else
     echo "sel_width_fast_ps = $&width"
-    echo "sel_centre_fast_ps = $&centre"
+    echo "clk_to_sel_fast_ps = $&clk_to_sel"
     echo "sel_period_fast_cycles = $&count"
     set su7 = $&setup
     set ho7 = $&hold

@@ -9,10 +9,13 @@ SEL margins and the first select after a restart at N = 12, 16 and 20
 .include "../spice/retime.sp"
 
 * reference edges: r0 releases the ring, r1 lands on the ring's own edge N cycles later
-.param r0=150p r1=100n rw=2n
+.param r0=650p r1=100n rw=2n
 
 * supply and control voltage at mid-range
-Vdd VDD 0 {vdd}
+* The supply ramps from 0 V over 0.3 ns, where the operating point is trivial,
+* because at ff the operating point with the supply up does not converge.
+.param t0=500p
+Vdd VDD 0 dc {vdd} pwl(0 0 300p {vdd})
 Vctrl VCTRL 0 {vdd/2}
 
 * band code and ratio, set from the control block
@@ -31,14 +34,13 @@ Rrefs REFS REFR 2k
 Xrd1 REFR REFB VDD 0 tap
 Xrd2 REFB REF VDD 0 tap
 
-* injection on from 45 ps, since the operating point does not converge at ff
-* with it on; START and CLR held until 30 ps, the ring released on the first
-* reference edge
-Vinjs INJS 0 pwl(0 0 40p 0 45p {vdd})
+* injection on from t0 + 15 ps; START and CLR held until t0, the ring released
+* on the first reference edge
+Vinjs INJS 0 pwl(0 0 {t0+10p} 0 {t0+15p} {vdd})
 Rinjs INJS INJR 2k
 Xid1 INJR INJB VDD 0 tap
 Xid2 INJB INJ VDD 0 tap
-Vstart STARTS 0 pwl(0 {vdd} 30p {vdd} 50p 0)
+Vstart STARTS 0 pwl(0 {vdd} {t0} {vdd} {t0+20p} 0)
 Rstarts STARTS STARTR 2k
 Xsd1 STARTR STARTB VDD 0 tap
 Xsd2 STARTB START VDD 0 tap
@@ -54,17 +56,15 @@ Nirep5 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
 * delay line, divider and retime flop wired as in the top cell
 XD REF SEL INJ START VCTRL B5 B4 B3 B2 B1 B0 IREP REFG FBG Q1P Q1N Q2P Q2N Q3P Q3N Q4P Q4N VDD 0 dline
 Xdiv Q3N CLR RATIO1 RATIO0 TC DIVCK VDD 0 divider
-Xret TC Q2P Q2N CLR SEL SELB VDD 0 retime
+Xret TC Q2N CLR SEL VDD 0 retime
 
-* next-stage loads
-XL1 Q1N L1 VDD 0 tap
-XL2 Q1P L2 VDD 0 tap
+* next-stage loads, as in the top cell
 XL3 Q3P L3 VDD 0 tap
+XL10 Q2P L10 VDD 0 tap
 XL4 Q4P L4 VDD 0 tap
 XL5 Q4N L5 VDD 0 tap
 XL6 REFG L6 VDD 0 tap
 XL7 FBG L7 VDD 0 tap
-XL8 SELB L8 VDD 0 tap
 XL9 DIVCK L9 VDD 0 tap
 Cw1 REFS 0 {wire_cap}
 Cw2 REFR 0 {wire_cap}
@@ -76,15 +76,17 @@ Cw7 REFB 0 {wire_cap}
 Cw8 INJB 0 {wire_cap}
 Cw9 STARTB 0 {wire_cap}
 
-* The operating point needs gmin stepping, so the plain Newton pass is skipped.
-.options noopiter gminfactor=100 vntol=10u rshunt=1e10 chgtol=1e-17
+* Held nets sit microvolts from a rail, where the default 1 uV voltage tolerance stalls the run.
+.options vntol=10u rshunt=1e10 chgtol=1e-17
 
 .control
 set num_threads=1
 let vd = @vdd[dc]
 let half = vd/2
-let r0 = 150p
-save v(ref) v(sel) v(tc) v(xd.n4) v(xd.p1)
+let r0 = 650p
+* edges are counted from 400 ps, after the supply ramp
+let tz = 400p
+save v(ref) v(xd.xm.seli) v(tc) v(xd.n4) v(xd.p1)
 
 * Bands: the period of codes 16 and 40 gives a straight line in the code,
 * which places the band for each ratio. The placed band then runs N cycles
@@ -126,17 +128,17 @@ while pass < 5
     let tmax = 4p
   end
   tran $&tmax $&tstop 0 $&tmax
-  meas tran ta when v(xd.n4)=$&half rise=2
-  meas tran tb when v(xd.n4)=$&half rise=4
+  meas tran ta when v(xd.n4)=$&half rise=2 td=$&tz
+  meas tran tb when v(xd.n4)=$&half rise=4 td=$&tz
   let run_period = (tb - ta)/2
   set run_text = "$&run_period"
   set place_text = "0"
   if pass > 1
-    meas tran t_ref0 when v(ref)=$&half rise=1
-    meas tran t_p0 when v(xd.p1)=$&half fall=1
-    meas tran t_n1 when v(xd.n4)=$&half rise=1
+    meas tran t_ref0 when v(ref)=$&half rise=1 td=$&tz
+    meas tran t_p0 when v(xd.p1)=$&half fall=1 td=$&tz
+    meas tran t_n1 when v(xd.n4)=$&half rise=1 td=$&tz
     meas tran t_p1 when v(xd.p1)=$&half fall=1 td=$&t_n1
-    meas tran t_own when v(xd.n4)=$&half rise=$&cycles
+    meas tran t_own when v(xd.n4)=$&half rise=$&cycles td=$&tz
     let place = r0 + t_own + (t_p1 - t_n1) - t_p0
     set place_text = "$&place"
   end
@@ -211,24 +213,24 @@ while k < 3
   end
   tran $&tmax $&tstop 0 $&tmax
 
-  * ring edges from the released one to the one inside the first SEL window
-  meas tran t_first when v(xd.p1)=$&half fall=1
-  meas tran t_selr when v(sel)=$&half rise=1
+  * ring edges from the released one to the one inside the first window
+  meas tran t_first when v(xd.p1)=$&half fall=1 td=$&tz
+  meas tran t_selr when v(xd.xm.seli)=$&half rise=1 td=$&tz
   meas tran t_inside when v(xd.p1)=$&half fall=1 td=$&t_selr
   let count = floor((t_inside - t_first)/tk + 0.5)
 
   * margins around the injected edge, as in the lock measurement
-  meas tran t_refr when v(ref)=$&half rise=2
+  meas tran t_refr when v(ref)=$&half rise=2 td=$&tz
   meas tran t_ringr when v(xd.n4)=$&half rise=1 td=$&t_selr
-  meas tran t_self when v(sel)=$&half fall=1 td=$&t_selr
+  meas tran t_self when v(xd.xm.seli)=$&half fall=1 td=$&t_selr
   meas tran t_ringf when v(xd.n4)=$&half fall=1 td=$&t_ringr
   let rise_ps = (min(t_ringr, t_refr) - t_selr)*1e12
   let fall_ps = (min(t_self - max(t_ringr, t_refr), t_ringf - t_self))*1e12
   let band_code = bands[k]
   let period_ps = tk*1e12
   let lead_ps = (t_ringr - t_refr)*1e12
-  meas tran t_p0 when v(xd.p1)=$&half fall=1
-  meas tran t_r0 when v(ref)=$&half rise=1
+  meas tran t_p0 when v(xd.p1)=$&half fall=1 td=$&tz
+  meas tran t_r0 when v(ref)=$&half rise=1 td=$&tz
   let release_ps = (t_p0 - t_r0)*1e12
   let inject_ps = (t_inside - t_refr)*1e12
   echo "ratio $&ratio band $&band_code period_ps $&period_ps ring_after_ref_ps $&lead_ps release_ps $&release_ps inject_ps $&inject_ps"

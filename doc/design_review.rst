@@ -7,6 +7,10 @@ Each row gives the failing case, its severity, what was changed, and the run
 or test that covers it. Where the part that covers a case is not built yet,
 the row says so and names that part, and the case stands in signoff/pending.
 
+The pre-landing sign-off run named below is ``signoff run signoff/jurtick.toml``
+on the schematic, made on 2026-12-22 in a copy of the tree that this table
+lands with, before its last change to the startup deck (see the README).
+
 Plan review
 -----------
 
@@ -24,13 +28,13 @@ Plan review
        again, so the injected half period stretches by up to T/2 (about
        -12 dBc of spur at 4 GHz).
      - critical
-     - SEL is half a ring period wide. The retime flop takes TC on the tap of
-       stage 2's P output, and SEL is that flop AND the tap of stage 2's N
-       output, which rises a quarter period before the expected edge and falls
-       two stages after the edge actually injected.
+     - The window is made inside the mux from the ring's own taps: it opens
+       on the stage-1 tap, three stage delays before the expected edge, and
+       closes on the stage-2 tap, two stage delays after it, enabled by the
+       retime flop, which takes TC on Q2N falling a cycle ahead.
      - select bench: ``sel_rise_margin_12/16/20`` and
        ``sel_fall_margin_12/16/20`` at every corner, with the divider and
-       retime flop closing on the ring at each ratio. At N = 12, 16, 20 the rise margin is 24.7, 4.5 and -8.4 ps at tt and 3.8, -19.2 and -28.9 ps at ss, and ff gives no value (sign-off run of 9cc49ef); pending.
+       retime flop closing on the ring at each ratio. At N = 12, 16, 20 the opening margin is 71.6, 40.8 and 21.6 ps at tt, 53.9, 21.2 and 1.0 ps at ss, and 72.5, 53.1 and 34.4 ps at ff (pre-landing sign-off run); N = 20 at ss is pending.
    * - 2
      - PFD edges gated by SEL misread a slow ring, so the band search ends at
        the wrong code.
@@ -49,7 +53,7 @@ Plan review
        the reference leg, so the ring never stops. The DIVCK-clocked detector
        is part of the logic.
      - startup bench: ``ref_stop_ring`` row at every corner (transistors),
-       3.20 and 3.34 GHz at tt and ss and 3.11 GHz at ff (sign-off run of 9cc49ef). The
+       3.20 and 3.35 GHz at tt and ss (pre-landing sign-off run), and 3.11 GHz at ff from a startup run of the landed deck, whose stop runs take 2.5 ps steps. The
        detector is built and the logic bench stops REF low and high in every
        state.
    * - 4
@@ -58,8 +62,8 @@ Plan review
      - The typical delay line is designed for about 1.8 to 7.5 GHz with a
        six-bit bank of more than 4.2:1.
      - dline bench: ``range_low``, ``range_high`` and ``band_overlap`` at
-       every corner, met at tt (1.59 to 8.99 GHz), ss (1.01 to 6.48 GHz) and
-       ff (2.65 to 12.24 GHz) in the sign-off run of 9cc49ef. The crossings
+       every corner, met at tt (1.59 to 9.01 GHz), ss (1.01 to 6.49 GHz) and
+       ff (2.65 to 12.28 GHz) in the pre-landing sign-off run. The crossings
        run is not made yet.
    * - 5
      - A lock window of +-15 ps is narrower than the ripple error, so loss of
@@ -101,16 +105,17 @@ Plan review
      - major
      - START forces the ring's first stage to opposite levels. BIAS leaves
        only once DIVCK toggles, and retries otherwise.
-     - startup bench: ``start_up`` row at every corner, 10.4 and 9.96 ns at
-       tt and ss and 10.6 ns at ff (sign-off run of 9cc49ef). The retry is built, and
+     - startup bench: ``start_up`` row at every corner, 10.4 and 9.94 ns at
+       tt and ss (pre-landing sign-off run) and 10.6 ns at ff (startup run of
+       the landed deck). The retry is built, and
        the logic bench runs a reference that fails to start once and twice.
    * - 10
      - Skew between the mux's REF and ring legs is invisible to the loop.
      - major
      - REFG and FBG come from replicas of the two legs, loaded like INP.
-     - muxskew bench: ``mux_skew`` row at every corner: 0.48 and 0.32 ps at
-       tt and ss, -1.74 ps at ff (missed, pending) in the sign-off run of
-       9cc49ef, on the merged first stage.
+     - muxskew bench: ``mux_skew`` row at every corner: 0.05, 0.24 and
+       0.27 ps at tt, ss and ff in the pre-landing sign-off run, on the merged
+       first stage with the window from the ring's taps.
    * - 11
      - A fixed 32-cycle SETTLE ends before the loop has settled.
      - minor
@@ -213,11 +218,14 @@ run that covers it.
      - ``.options chgtol=1e-17`` in every block deck and 1e-16 in the
        whole-loop decks. The default charge tolerance let every step run at
        its cap, and at ff one capped step spanned a whole edge.
-     - In the sign-off run of 9cc49ef dline at ff gives 2.65 to 12.24 GHz
-       with 94.0% overlap, and startup completes at ff. The loop at ff still
-       stopped at 47 ns with "Timestep too small" at the reference driver's
-       node (1.88 ps before the stop), so lock_corners stands in pending. range_low, range_high and band_overlap are met at tt, ss
-       and ff.
+     - In the pre-landing sign-off run dline at ff gives 2.65 to 12.28 GHz
+       with 93.8% overlap, and the loop at ff runs its 20 cycles (0.83 ps)
+       since its reference driver is plain sources in place of a
+       behavioural min(). range_low, range_high, band_overlap and
+       lock_corners are met at tt, ss and ff. The startup bench's
+       reference-stop run at ff stopped at 33.09 ns with "Timestep too small"
+       at the reference driver's node; with steps capped at 2.5 ps it runs
+       through (10.6 ns and 3.11 GHz, startup run at ff outside sign-off).
    * - R2
      - Injection corrects too narrow and too lopsided a range: the backup
        edge is one unstarved stage late, SEL sits 17 ps late at ss, and the
@@ -226,15 +234,17 @@ run that covers it.
      - The injection gate is merged into a starved first stage with separate
        starving sources for its ring and reference legs. The backup edge is
        one skewed starved element on the stages' bias and an inverter (about
-       74 ps at tt). SEL stays on the retime flop gated by Q2N: moving the
-       gate clock one stage earlier (Q1P) made the first SEL after a restart
-       come one DIVCK late in the loop, and was reverted.
+       70 ps at tt). The window is made inside the mux from the ring's own
+       taps, opened by the stage-1 tap and closed by the stage-2 tap, and
+       enabled a cycle ahead by the retime flop, so it follows the ring over
+       bands and corners.
      - inject bench: rows inject_early_3g to inject_late_5g at every corner,
        and select bench: sel_rise_margin_12/16/20 and sel_fall_margin_12/16/20
-       at every corner. In the sign-off run of 9cc49ef the best early and late ranges are 0.078 and 0.087 of a period (3 GHz, tt). The injection range is not met: SEL opens
-       after the ring's due edge at 4 and 5 GHz (model bench's block runs,
-       -37 ps at ss for 5 GHz). The rows stand in signoff/pending with the
-       three recorded attempts on the merged gate.
+       at every corner. In the pre-landing sign-off run every SEL margin is
+       met but the opening at N = 20 at ss (1.0 ps against 10). The
+       injection range is not met: best early 0.138 (3 GHz, ff) and best
+       late 0.119 of a period (4 GHz, tt), 0 on one side at many bands and
+       corners. Those rows stand in signoff/pending with their attempts.
    * - R3
      - The band steps are uneven (8.2% against a mean of 2.6% at tt), so a
        search residual of half the largest step is four times the injection
@@ -245,8 +255,8 @@ run that covers it.
        trimmed from the steps measured at tt, ss and ff. Switch fins follow
        the capacitor from bit 2 on.
      - dline bench: band_step row (largest adjacent step over the mean step in
-       3 to 5 GHz, at most 1.5) at every corner, met at 1.33, 1.34 and 1.38
-       at tt, ss and ff (sign-off run of 9cc49ef).
+       3 to 5 GHz, at most 1.5) at every corner, met at 1.33, 1.26 and 1.44
+       at tt, ss and ff (pre-landing sign-off run).
    * - R4
      - The band-search vote reads LEAD before the PFD has made it, and the
        divider has no clear, so the first TC after a restart comes after 1 to
@@ -258,7 +268,9 @@ run that covers it.
        LEAD on REF falling, three reference cycles a vote.
      - select bench: restart_count_12/16/20, the ring edges from the first
        edge after a restart to the edge inside the first SEL window, exactly
-       N. Exactly 12, 16 and 20 at tt and ss; no value at ff, where the select bench's band search fails (sign-off run of 9cc49ef). The logic bench's PFD model holds the old LEAD until 1 ns
+       N. Exactly 12, 16 and 20 at tt, ss and ff (pre-landing sign-off run;
+       the select bench now ramps its supply, where its operating point at ff
+       had failed). The logic bench's PFD model holds the old LEAD until 1 ns
        after the later edge, and the bench passes every start and search case.
    * - R5
      - The model's pump would be fitted with an ideal IREP, 20% off the
@@ -269,8 +281,9 @@ run that covers it.
      - model bench: the pump's charge against error is measured from -200 to
        +200 ps at 0.15 V, VDD/2 and VDD - 0.15 V with iref and dbias driving
        it, and the ICP table in rtl/jurtick_pkg.sv is taken from that fit.
-       bandwidth_low is not yet measured at every corner (the model bench
-       stops on its mux check), and the agree bench is built next.
+       In the pre-landing sign-off run bandwidth_low is 7.05 MHz at tt and
+       12.43 MHz at ff; at ss the model bench stops on its mux check at
+       N = 20, where the window opens late. The agree bench is built next.
    * - R6
      - The trim nulls the pump, not the PFD's input paths, whose mismatch
        stays as static phase error (3.4 ps at 3 sigma at ss).
@@ -300,6 +313,6 @@ run that covers it.
        alignment pass), start-up and both reference-stop cases in one run a
        corner, each stop case started at the lock point, and a delay-line
        bench that measures the range ends and the bands in 3 to 5 GHz.
-     - The CI time recorded in the README. The loop bench took 20 to 35 CPU-minutes a corner at
-       the three corners, and the whole CI 328 CPU-minutes and 56 minutes on 8 cores, over the 200 CPU-minutes
-       aimed at; the overrun stands in signoff/pending.
+     - The CI time recorded in the README. In the pre-landing sign-off run
+       the loop bench took 9.4 to 12.7 CPU-minutes a corner and the whole
+       run 142 CPU-minutes, under the 200 aimed at.

@@ -1,8 +1,9 @@
 * Delay line: injection gate in the first stage, three more stages, band banks, bias and phase taps
 .subckt dline REF SEL INJ START VCTRL B5 B4 B3 B2 B1 B0 IREP REFG FBG Q1P Q1N Q2P Q2N Q3P Q3N Q4P Q4N VDD VSS
 
-* first stage with the injection gate, closed on stage 4 crossed
-XM N4 P4 REF SEL INJ START P1 N1 REFG FBG VBN VBP VDD VSS mux
+* first stage with the injection gate, closed on stage 4 crossed, its window
+* opened by the stage-1 taps and closed by the stage-2 taps
+XM N4 P4 REF SEL INJ START Q1P Q1N Q2P Q2N P1 N1 REFG FBG VBN VBP VDD VSS mux
 
 * bias
 XB VCTRL VBN VBP IREP VDD VSS dbias

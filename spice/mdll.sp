@@ -25,12 +25,14 @@ Xdline REF SEL INJ START VCTRL B5 B4 B3 B2 B1 B0 IREP REFG FBG
 
 * count and select
 Xdiv Q3N CLR RATIO1 RATIO0 TC DIVCK VDD VSS divider
-Xret TC Q2P Q2N CLR SEL SELB VDD VSS retime
+Xret TC Q2N CLR SEL VDD VSS retime
 
 * output and dummy phase loads
+* The four window phases (Q1P, Q1N, Q2P, Q2N) drive the mux's window gates, and Q2N
+* the retime clock as well. Every other phase drives one two-fin inverter (Q4P the
+* output buffer's), and Q2P one more as Q2N's retime inverter.
 Xout Q4P CKOUT VDD VSS outbuf
-Xd1p Q1P L1P VDD VSS tap
-Xd1n Q1N L1N VDD VSS tap
+Xd2p Q2P L2P VDD VSS tap
 Xd3p Q3P L3P VDD VSS tap
 Xd4n Q4N L4N VDD VSS tap
 .ends

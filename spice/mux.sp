@@ -1,10 +1,31 @@
 * Injection multiplexer merged into the ring's first stage
-.subckt mux RINGP RINGN REF SEL INJ START INP INN REFG FBG VBN VBP VDD VSS
+.subckt mux RINGP RINGN REF SEL INJ START PHOP PHON PHCP PHCN INP INN REFG FBG VBN VBP VDD VSS
 
-* select gated by INJ, and the complements
-XSG SEL INJ SELIB VDD VSS mux_nand2
-XSI SELIB SELI VDD VSS mux_inv4
+* injection enable
+XEG SEL INJ ENB VDD VSS mux_nand2
+XEI ENB EN VDD VSS mux_inv
+
+* Injection window from the ring's own taps. It opens when the opening tap PHOP
+* rises, three stage delays before the ring's due edge at RINGP (the stage-1 tap,
+* which rises once stage 1 has passed the ring's other edge), and closes when the
+* closing tap PHCN falls, two stage delays after the due edge (the stage-2 tap),
+* so it follows the ring at every band and corner. It must not open before stage 1
+* has passed the other edge: opened on the stage-4 tap, a stage earlier, it cut
+* that edge short while REF was high, and with REF stuck high the ring stopped.
+* SELI = EN (PHOP + PHCN), and SELIB = ENB + PHON PHCP is its exact complement.
+XWO PHOP PHCN EN WB VDD VSS mux_oai21
+XWI WB SELI VDD VSS mux_inv8
+XWA PHON PHCP ENB W VDD VSS mux_aoi21
+XWJ W SELIB VDD VSS mux_inv8
+
+* The ring leg replica has a window of its own, the same taps gated by SEL alone,
+* so FBG carries the ring's edge inside the window with INJ low too (band search
+* and holdover), and the first stage's window nets carry only the first stage.
 XSB SEL SELB VDD VSS mux_inv
+XFW PHOP PHCN SEL FWB VDD VSS mux_oai21s
+XFA PHON PHCP SELB FW VDD VSS mux_aoi21s
+XWF FWB SELF VDD VSS mux_inv4
+XWG FW SELFB VDD VSS mux_inv4
 
 * reference split, gated by INJ
 XSR INJ REF VSS REFP REFN VDD VSS mux_split
@@ -38,9 +59,9 @@ XGL2 GON VDD VSS mux_load
 XGO GOP REFG VDD VSS mux_inv
 XGD GON GD VDD VSS mux_inv
 
-* ring leg replica: ring edge passed during SEL only, with its enables set
-* then as the first stage's are while the ring passes
-XF RINGP RINGN VSS VDD VSS VDD SELB SEL VDD VSS FOP FON VBN VBP VDD VSS mux_core
+* ring leg replica: ring edge passed inside the window only, on the window's
+* own nets, with its enables set then as the first stage's are while the ring passes
+XF RINGP RINGN VSS VDD VSS VDD SELFB SELF VDD VSS FOP FON VBN VBP VDD VSS mux_core
 XFL1 FOP VDD VSS mux_load
 XFL2 FON VDD VSS mux_load
 XFO FOP FBG VDD VSS mux_inv
@@ -50,7 +71,7 @@ XFD FON FD VDD VSS mux_inv
 * wire loads
 Cw1 SELIB VSS {wire_cap}
 Cw2 SELI VSS {wire_cap}
-Cw3 SELB VSS {wire_cap}
+Cw3 ENB VSS {wire_cap}
 Cw4 REFP VSS {wire_cap}
 Cw5 REFN VSS {wire_cap}
 Cw6 LB VSS {wire_cap}
@@ -68,16 +89,24 @@ Cw17 REFG VSS {wire_cap}
 Cw18 GD VSS {wire_cap}
 Cw19 FBG VSS {wire_cap}
 Cw20 FD VSS {wire_cap}
+Cw21 EN VSS {wire_cap}
+Cw22 WB VSS {wire_cap}
+Cw23 W VSS {wire_cap}
+Cw24 SELF VSS {wire_cap}
+Cw25 SELFB VSS {wire_cap}
+Cw26 SELB VSS {wire_cap}
+Cw27 FWB VSS {wire_cap}
+Cw28 FW VSS {wire_cap}
 .ends
 
 * Stage with an injection gate, both halves. Each half has an unstarved and a
-* starved share as in the stage. SELI is SEL gated by INJ and SELIB its
+* starved share as in the stage. SELI is the injection window and SELIB its
 * complement. OP falls on RP (SELIB + DP) + SELI REFP, and ON is its dual on
 * the complement inputs. While SELI is high the pull-up of OP is one branch
 * through SELIB, DP and REFP, and not RP, so the reference edge meets the same
 * load whether the ring's own edge has come or not. The case that branch
 * leaves out (RP low with DP high) lasts only the backup's fast reset and
-* falls outside SEL. Enables sit next to the output and signals next to the
+* falls outside the window. Enables sit next to the output and signals next to the
 * rail. RUN low cuts the P half's pull-down and forces OP high, RUNB the same
 * for the N half.
 .subckt mux_core RP RN REFP REFN DP DN SELI SELIB RUN RUNB OP ON VBN VBP VDD VSS
@@ -171,15 +200,15 @@ Cw6 M3 VSS {wire_cap}
 * and a weak cross-coupled pair pulls the two crossings together.
 .subckt mux_split A B C OT OC VDD VSS
 Npa Y A VDD VDD pmos_rvt l=20n nfin=2
-Npb Y B U VDD pmos_rvt l=20n nfin=2
-Npc U C VDD VDD pmos_rvt l=20n nfin=2
-Nnb Y B S VSS nmos_rvt l=20n nfin=4
-Nnc Y C S VSS nmos_rvt l=20n nfin=4
-Nna S A VSS VSS nmos_rvt l=20n nfin=4
-Npi OT Y VDD VDD pmos_rvt l=20n nfin=4
-Nni OT Y VSS VSS nmos_rvt l=20n nfin=4
-Npt OC VSS Y VDD pmos_rvt l=20n nfin=4
-Nnt OC VDD Y VSS nmos_rvt l=20n nfin=4
+Npb Y B U VDD pmos_rvt l=20n nfin=3
+Npc U C VDD VDD pmos_rvt l=20n nfin=3
+Nnb Y B S VSS nmos_rvt l=20n nfin=8   $ Y and, through the gate, OC carry the reference edge
+Nnc Y C S VSS nmos_rvt l=20n nfin=8
+Nna S A VSS VSS nmos_rvt l=20n nfin=8
+Npi OT Y VDD VDD pmos_rvt l=20n nfin=8
+Nni OT Y VSS VSS nmos_rvt l=20n nfin=8
+Npt OC VSS Y VDD pmos_rvt l=20n nfin=8
+Nnt OC VDD Y VSS nmos_rvt l=20n nfin=8
 Nxp1 OC OT VDD VDD pmos_rvt l=40n nfin=1
 Nxn1 OC OT VSS VSS nmos_rvt l=40n nfin=1
 Nxp2 OT OC VDD VDD pmos_rvt l=40n nfin=1
@@ -208,6 +237,11 @@ Np Y A VDD VDD pmos_rvt l=20n nfin=2
 Nn Y A VSS VSS nmos_rvt l=20n nfin=2
 .ends
 
+.subckt mux_inv8 A Y VDD VSS
+Np Y A VDD VDD pmos_rvt l=20n nfin=8
+Nn Y A VSS VSS nmos_rvt l=20n nfin=8
+.ends
+
 .subckt mux_inv4 A Y VDD VSS
 Np Y A VDD VDD pmos_rvt l=20n nfin=6
 Nn Y A VSS VSS nmos_rvt l=20n nfin=6
@@ -224,6 +258,59 @@ Npb Y B VDD VDD pmos_rvt l=20n nfin=4
 Nna Y A S VSS nmos_rvt l=20n nfin=6
 Nnb S B VSS VSS nmos_rvt l=20n nfin=6
 Cw1 S VSS {wire_cap}
+.ends
+
+* Y = !((A + B) C), A the opening tap and B the closing one. The window opens
+* on A rising, through Nna, and closes on B falling, through the P stack with B
+* next to the output. Nnb only holds Y low between A's fall and B's, so two fins
+* keep the closing tap's load down.
+.subckt mux_oai21 A B C Y VDD VSS
+Nna Y A S VSS nmos_rvt l=20n nfin=6
+Nnb Y B S VSS nmos_rvt l=20n nfin=2
+Nnc S C VSS VSS nmos_rvt l=20n nfin=6
+Npa U A VDD VDD pmos_rvt l=20n nfin=6
+Npb Y B U VDD pmos_rvt l=20n nfin=6
+Npc Y C VDD VDD pmos_rvt l=20n nfin=2
+Cw1 S VSS {wire_cap}
+Cw2 U VSS {wire_cap}
+.ends
+
+* small copies for the replica's window, which only has to straddle the ring's
+* edge: two fins, so the taps carry little more than the first stage's window
+.subckt mux_oai21s A B C Y VDD VSS
+Nna Y A S VSS nmos_rvt l=20n nfin=2
+Nnb Y B S VSS nmos_rvt l=20n nfin=2
+Nnc S C VSS VSS nmos_rvt l=20n nfin=2
+Npa U A VDD VDD pmos_rvt l=20n nfin=2
+Npb Y B U VDD pmos_rvt l=20n nfin=2
+Npc Y C VDD VDD pmos_rvt l=20n nfin=1
+Cw1 S VSS {wire_cap}
+Cw2 U VSS {wire_cap}
+.ends
+
+.subckt mux_aoi21s A B C Y VDD VSS
+Npa U A VDD VDD pmos_rvt l=20n nfin=2
+Npb U B VDD VDD pmos_rvt l=20n nfin=2
+Npc Y C U VDD pmos_rvt l=20n nfin=2
+Nna Y A S VSS nmos_rvt l=20n nfin=2
+Nnb S B VSS VSS nmos_rvt l=20n nfin=2
+Nnc Y C VSS VSS nmos_rvt l=20n nfin=1
+Cw1 S VSS {wire_cap}
+Cw2 U VSS {wire_cap}
+.ends
+
+* Y = !(A B + C), the dual: opens on A falling through Npa, closes on B rising
+* through the N stack with B next to the output; Npb only holds Y high
+* between A's rise and B's
+.subckt mux_aoi21 A B C Y VDD VSS
+Npa U A VDD VDD pmos_rvt l=20n nfin=6
+Npb U B VDD VDD pmos_rvt l=20n nfin=2
+Npc Y C U VDD pmos_rvt l=20n nfin=6
+Nnb Y B S VSS nmos_rvt l=20n nfin=6
+Nna S A VSS VSS nmos_rvt l=20n nfin=6
+Nnc Y C VSS VSS nmos_rvt l=20n nfin=2
+Cw1 S VSS {wire_cap}
+Cw2 U VSS {wire_cap}
 .ends
 
 .subckt mux_nor2 A B Y VDD VSS

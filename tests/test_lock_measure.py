@@ -11,38 +11,31 @@ PERIOD = 4e-9
 FIRST = 1e-9
 
 
-def deck(errors_ps, fbg=True, sel_early_ps=60, sel_late_ps=62, ref_lead_ps=20, skip=1):
+def deck(errors_ps, fbg=True, skip=1, fbg_edges=None, cut_ns=0):
     """Ten reference cycles. FBG follows REFG by errors_ps[k]; N4 rises on the reference edge.
-    The first skip REFG edges come before t_first and are not compared."""
+    The first skip REFG edges come before t_first and are not compared. FBG stops after
+    fbg_edges edges, and the transient stops cut_ns before the end that the measurement expects."""
     cycles = len(errors_ps)
     points = ["0 0"]
-    for k, error in enumerate(errors_ps):
+    for k, error in enumerate(errors_ps[:fbg_edges]):
         edge = FIRST + k * PERIOD + error * 1e-12
         points += [f"{edge:.6e} 0", f"{edge + 5e-12:.6e} 0.7", f"{edge + 100e-12:.6e} 0.7", f"{edge + 105e-12:.6e} 0"]
     fbg_source = f"Vfg FBG 0 pwl({' '.join(points)})" if fbg else "Vfg FBG 0 0"
     end = FIRST + cycles * PERIOD - 1e-9
-    sel_start = FIRST - sel_early_ps * 1e-12
-    sel_width = (sel_early_ps + sel_late_ps) * 1e-12 - 5e-12
     return f"""lock measurement case
 Vdd VDD 0 0.7
 Rload VDD 0 7k
-Vref REF 0 pulse(0 0.7 {FIRST - ref_lead_ps * 1e-12:.6e} 5p 5p 1.99n 4n)
 Vctrl VCTRL 0 0.3
 Xdut fake
 
 .subckt fake
 Vrg REFG 0 pulse(0 0.7 {FIRST:.6e} 5p 5p 1.99n 4n)
 {fbg_source}
-Vsel SEL 0 pulse(0 0.7 {sel_start:.6e} 5p 5p {sel_width:.6e} 4n)
-Xdline ring
 .ends
 
-.subckt ring
-Vn4 N4 0 pulse(0 0.7 {FIRST:.6e} 5p 5p 120p 4n)
-.ends
 
 .control
-tran 1p {end:.6e} 0 1p
+tran 1p {end - cut_ns * 1e-9:.6e} 0 1p
 let full = 0.7
 let half = 0.35
 let tref = 4n
@@ -57,7 +50,7 @@ let t_first = {FIRST + (skip - 0.5) * PERIOD:.6e}
 
 def measure(tmp_path, text):
     (tmp_path / "case.sp").write_text(text)
-    log = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, capture_output=True, text=True).stdout
+    log = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True).stdout
     figures = dict(re.findall(r"(?m)^(\w+_(?:ps|mw)) = (\S+)$", log))
     return {name: float(value) for name, value in figures.items()}, log
 
@@ -66,7 +59,8 @@ ERRORS = [0, 12, -4, 5, 9, -7, 3, 2, 1, 6]
 
 
 def test_worst_of_last_eight(tmp_path):
-    figures, _ = measure(tmp_path, deck(ERRORS))
+    figures, log = measure(tmp_path, deck(ERRORS))
+    assert "Error" not in log
     assert figures["lock_error_ps"] == pytest.approx(9, abs=0.3)
     assert figures["start_error_ps"] == pytest.approx(12, abs=0.3)
 
@@ -90,17 +84,6 @@ def test_negative_worst_and_sign(tmp_path):
     assert figures["start_error_ps"] == pytest.approx(-12, abs=0.3)
 
 
-def test_sel_margins(tmp_path):
-    figures, _ = measure(tmp_path, deck(ERRORS, sel_early_ps=60, sel_late_ps=62, ref_lead_ps=20))
-    assert figures["sel_rise_margin_ps"] == pytest.approx(40, abs=0.5)
-    assert figures["sel_fall_margin_ps"] == pytest.approx(62, abs=0.5)
-
-
-def test_sel_late_rise_is_negative(tmp_path):
-    figures, _ = measure(tmp_path, deck(ERRORS, sel_early_ps=10, ref_lead_ps=30))
-    assert figures["sel_rise_margin_ps"] == pytest.approx(-20, abs=0.5)
-
-
 def test_power(tmp_path):
     figures, _ = measure(tmp_path, deck(ERRORS))
     assert figures["power_mw"] == pytest.approx(0.07, rel=0.01)
@@ -110,3 +93,15 @@ def test_missing_feedback_fails(tmp_path):
     figures, log = measure(tmp_path, deck(ERRORS, fbg=False))
     assert "failed" in log
     assert figures.get("lock_error_ps", -1) < 0
+
+
+def test_missing_late_feedback_fails(tmp_path):
+    figures, log = measure(tmp_path, deck(ERRORS, fbg_edges=6))
+    assert "no FBG edge at cycle 6" in log
+    assert "lock_error_ps" not in figures
+
+
+def test_run_stopped_early_fails(tmp_path):
+    figures, log = measure(tmp_path, deck(ERRORS, cut_ns=5))
+    assert "run ended at" in log
+    assert "lock_error_ps" not in figures

@@ -218,8 +218,9 @@ def test_wave_file_must_be_whole(tmp_path):
         blocks.read_columns(str(tmp_path / "none.txt"), ["a"])
 
 
-# injection window on made-up waves: SEL 10 ps ahead of the ring's edge at
-# the pins, REF split 24 ps and SEL gate 20 ps, so 14 ps at the first stage
+# injection window on made-up waves: in the injection level the window opens
+# 30 ps before the ring's edge at the pins and closes 60 ps after it, and the
+# REF split takes 24 ps, so REF is inside from 54 ps early to 36 ps late
 
 def pulses(time, rises, width):
     wave = np.zeros_like(time)
@@ -228,41 +229,61 @@ def pulses(time, rises, width):
     return wave
 
 
-def window_waves(gate=20.0, split=24.0, with_seli=True):
-    period, leg, backup, first = 200.0, 80.0, 70.0, 400.0
+def window_waves(split=24.0, open_=30.0, close=60.0, with_seli=True):
+    period, leg, backup = 200.0, 80.0, 70.0
     time = np.arange(0.0, 3000.0, 0.5)
-    free = [first + k * period for k in range(6)]              # level 0 up to 1600 ps
+    # level 0, free-running, up to 1600 ps; the window is shut there
     injected = [1600.0 + 100.0 + k * (period + backup) for k in range(5)]
-    fbg = free + injected
-    ring_edges = [edge - leg for edge in fbg]
-    sel = [edge - 10.0 for edge in ring_edges]
+    ring_edges = [edge - leg for edge in injected]
+    seli = [edge - open_ for edge in ring_edges]
     waves = {
         "ref": pulses(time, [300.0], 150.0),
         "refg": pulses(time, [300.0 + leg], 150.0),
         "gp": pulses(time, [300.0 + split], 150.0),
         "gn": 0.7 - pulses(time, [300.0 + split], 150.0),
-        "fbg": pulses(time, fbg, 50.0),
-        "sel": pulses(time, sel, 110.0 + 10.0),
-        "seli": pulses(time, [rise + gate for rise in sel if rise > 1600.0] if with_seli else [], 100.0),
+        "fbg": pulses(time, injected, 50.0),
+        "seli": pulses(time, seli if with_seli else [], open_ + close),
     }
     bounds = [0.0, 1600.0, 3000.0]
     return time, waves, bounds, [period, period + backup]
 
 
-def test_injection_window_carries_sel_to_the_first_stage():
+def test_injection_window_carries_seli_to_the_ref_input():
     time, waves, bounds, periods = window_waves()
     window = blocks.injection_window(time, waves, 0.35, bounds, 0, 1, periods)
     assert window["ref_split_ps"] == pytest.approx(24.0, abs=1.0)
-    assert window["sel_gate_ps"] == pytest.approx(20.0, abs=1.0)
-    assert window["sel_early_ps"] == pytest.approx(14.0, abs=1.5)
+    assert window["ref_leg_ps"] == pytest.approx(80.0, abs=1.0)
+    assert window["sel_early_ps"] == pytest.approx(54.0, abs=1.5)
+    assert window["sel_late_ps"] == pytest.approx(36.0, abs=1.5)
+    assert window["window_ps"] == pytest.approx(90.0, abs=1.0)
     assert window["backup_ps"] == pytest.approx(70.0, abs=0.1)
-    # a slower gate than split gives less room, not more
-    time, waves, bounds, periods = window_waves(gate=30.0, split=10.0)
+    # a window that opens after the ring's edge gives a negative early range,
+    # and a longer split moves both ends the same way
+    time, waves, bounds, periods = window_waves(split=10.0, open_=-20.0, close=70.0)
     window = blocks.injection_window(time, waves, 0.35, bounds, 0, 1, periods)
     assert window["sel_early_ps"] == pytest.approx(-10.0, abs=1.5)
+    assert window["sel_late_ps"] == pytest.approx(60.0, abs=1.5)
 
 
-def test_injection_window_needs_the_gated_sel():
+def test_injection_window_skips_the_supply_ramp():
+    # a REF bump during the supply ramp is not the release edge
+    time, waves, bounds, periods = window_waves()
+    waves["ref"] = np.maximum(waves["ref"], pulses(time, [100.0], 30.0))
+    window = blocks.injection_window(time, waves, 0.35, bounds, 0, 1, periods)
+    assert window["ref_leg_ps"] == pytest.approx(80.0, abs=1.0)
+    assert window["sel_early_ps"] == pytest.approx(54.0, abs=1.5)
+
+
+def test_injection_window_longer_than_the_free_period():
+    # the window spans more than the free-running period but less than the
+    # injected one, as the backup edge stretches each cycle
+    time, waves, bounds, periods = window_waves(open_=100.0, close=120.0)
+    window = blocks.injection_window(time, waves, 0.35, bounds, 0, 1, periods)
+    assert window["window_ps"] == pytest.approx(220.0, abs=1.0)
+    assert window["sel_late_ps"] == pytest.approx(96.0, abs=1.5)
+
+
+def test_injection_window_needs_the_window():
     time, waves, bounds, periods = window_waves(with_seli=False)
     with pytest.raises(blocks.BlockError):
         blocks.injection_window(time, waves, 0.35, bounds, 0, 1, periods)

@@ -9,11 +9,15 @@ Bcode CODE VSS V = 32*(V(B5)>h) + 16*(V(B4)>h) + 8*(V(B3)>h) + 4*(V(B2)>h) + 2*(
 Bdrive DRIVE VSS V = (0.5 + V(VCTRL)/vdd)/(1 + kc*V(CODE))
 Birep IREP VSS I = 20u*V(DRIVE)
 
+* injection window: SEL and INJ, open from the stage-1 tap's rise to the stage-2
+* tap's fall, as in the mux
+Bwin WIN VSS V = vdd*lg(V(SEL))*lg(V(INJ))*(1 - (1 - lg(V(Q1P)))*(1 - lg(V(Q2N))))
+
 * mux: reference edge ORed with the ring input one stage late
 Bbk RDT VSS V = vdd*lg(V(N4))
 Rbk RDT RD 1k
 Cbk RD VSS 50f
-Bmux MPT VSS V = vdd*(1 - lg(V(START)))*(lg(V(SEL))*lg(V(INJ))*(1 - (1 - lg(V(REF)))*(1 - lg(V(RD)))) + (1 - lg(V(SEL))*lg(V(INJ)))*lg(V(N4)))
+Bmux MPT VSS V = vdd*(1 - lg(V(START)))*(lg(V(WIN))*(1 - (1 - lg(V(REF)))*(1 - lg(V(RD)))) + (1 - lg(V(WIN)))*lg(V(N4)))
 Rmp MPT MP 1k
 Cmp MP VSS 5f
 Bmuxn MNT VSS V = vdd - V(MPT)
@@ -24,7 +28,7 @@ Cmn MN VSS 5f
 Brg RGT VSS V = vdd*lg(V(REF))
 Rrg RGT REFG 1k
 Crg REFG VSS 5f
-Bfg FGT VSS V = vdd*lg(V(SEL))*lg(V(N4))
+Bfg FGT VSS V = vdd*lg(V(WIN))*lg(V(N4))
 Rfg FGT FBG 1k
 Cfg FBG VSS 5f
 

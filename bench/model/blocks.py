@@ -15,7 +15,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 TREF_PS = 4000.0
 RATIOS = (12, 16, 20)
-RELEASE_PS = 300.0        # REF edge that releases the ring in the ring deck
+RELEASE_PS = 400.0        # REF edge that releases the ring in the ring deck
+RAMP_PS = 200.0           # the ring deck's supply ramp, whose glitches no edge search may take
 RING_NODESET = (".nodeset v(xd.p1)={vdd} v(xd.n1)=0 v(xd.p2)=0 v(xd.n2)={vdd} v(xd.p3)={vdd} "
                 "v(xd.n3)=0 v(xd.p4)=0 v(xd.n4)={vdd} v(xd.xm.lb)=0 v(xd.xm.l)={vdd} "
                 "v(xd.xm.arm)=0 v(xd.xm.run)=0 v(xd.xm.runb)={vdd}")
@@ -164,7 +165,7 @@ def ring_run(folder, band, levels, lengths, inject):
     lengths: time at each level (and at the injection level), ps. Returns the
     time (ps), the waves and the level boundaries.
     """
-    names = PHASES + ["sel", "fbg", "refg", "ref", "seli", "gp", "gn"]
+    names = PHASES + ["fbg", "refg", "ref", "seli", "gp", "gn"]
     bounds = list(np.cumsum(lengths))
     count = len(levels)
     times = bounds[:count] + [bounds[count - 1] + 20.0 * k for k in range(1, 5 - count)]
@@ -238,37 +239,28 @@ def measure_band(folder, band, levels, guesses, vdd, inject_level=None):
 
 
 def injection_window(time, waves, half, bounds, inject_level, count, periods):
-    """SEL rise before the ring's edge, backup delay and SEL fall after the injected edge.
+    """Injection window's opening before the ring's due edge, its closing after
+    it, and the backup delay, from the injection level.
 
-    Times are taken at the REF input: the ring's edge is FBG less the REF
-    leg's delay (REF to REFG), its replica. SEL rising after the ring's
-    edge gives a negative early range. The first stage decides between REF
-    and the ring where the split REF meets the gated SEL, so SEL's rise is
-    carried there: later by its gate (SEL to SELI, in the injection level)
-    and earlier by the REF split's delay (REF to the replica's split).
+    With SEL and INJ high and REF low the window (SELI) opens every cycle and
+    the backup edge replaces the ring's own. Times are taken at the REF input:
+    the ring's due edge is FBG, the ring leg's replica, less the REF leg's
+    delay (REF to REFG). The first stage decides between REF and the ring
+    where the split REF meets SELI, so a REF edge is inside the window when
+    it reaches the split's output inside it: SELI's edges are carried back
+    to the REF input by the split's delay (REF to the replica's split). A
+    window that opens after the due edge gives a negative early range.
     """
     ref = crossings(time, waves["ref"], half)
+    ref = ref[ref > RAMP_PS]
     refg = crossings(time, waves["refg"], half)
+    refg = refg[refg > RAMP_PS]
     if len(ref) < 1 or len(refg) < 1 or not 0 < refg[0] - ref[0] < 200:
         raise BlockError("REF leg delay not measured")
     leg = refg[0] - ref[0]
-    sel_up = crossings(time, waves["sel"], half)
-    sel_down = crossings(time, waves["sel"], half, rising=False)
-    fbg = crossings(time, waves["fbg"], half)
     period = periods[inject_level]
-    injected_period = periods[count]
+    backup = periods[count] - period
 
-    # free-running level: last ring edge and the SEL rise before it
-    edges = fbg[(fbg > bounds[inject_level]) & (fbg <= bounds[inject_level + 1])]
-    if len(edges) < 2:
-        raise BlockError("no FBG edge in the free-running level")
-    ring_edge = edges[-1] - leg
-    near = sel_up[np.abs(sel_up - ring_edge) < 0.5 * period]
-    if len(near) != 1:
-        raise BlockError("no SEL rise within half a period of the ring's edge")
-    early = ring_edge - near[0]
-
-    # SEL's gate and the REF split, carried to the first stage
     split = []
     for name in ("gp", "gn"):
         moves = np.sort(np.concatenate([crossings(time, waves[name], half),
@@ -277,26 +269,25 @@ def injection_window(time, waves, half, bounds, inject_level, count, periods):
         if len(moves) == 0:
             raise BlockError(f"REF split output {name} did not follow REF")
         split.append(moves[0] - ref[0])
-    seli_up = crossings(time, waves["seli"], half)
-    opened = [up for up in sel_up[sel_up > bounds[count]]
-              if len(seli_up[(seli_up > up) & (seli_up < up + 0.5 * period)])]
-    if not opened:
-        raise BlockError("SELI did not follow SEL in the injection level")
-    gate = float(seli_up[seli_up > opened[-1]][0] - opened[-1])
-    early += float(np.mean(split)) - gate
+    split = float(np.mean(split))
 
-    # injection level: the backup edge replaces the ring's edge
-    backup = injected_period - period
+    fbg = crossings(time, waves["fbg"], half)
     edges = fbg[(fbg > bounds[count]) & (fbg <= bounds[count + 1])]
     if len(edges) < 2:
         raise BlockError("no FBG edge in the injection level")
-    injected = edges[-2] - leg + backup
-    falls = sel_down[sel_down > injected]
-    if len(falls) == 0 or falls[0] - injected > period:
-        raise BlockError("no SEL fall after the injected edge")
-    return {"period_ps": period, "ref_leg_ps": leg, "sel_gate_ps": gate,
-            "ref_split_ps": float(np.mean(split)), "sel_early_ps": early,
-            "backup_ps": backup, "sel_late_ps": falls[0] - injected}
+    due = edges[-2] - leg
+    seli_up = crossings(time, waves["seli"], half)
+    seli_down = crossings(time, waves["seli"], half, rising=False)
+    opened = seli_up[(seli_up > edges[-2] - period) & (seli_up < edges[-2])]
+    if len(opened) != 1:
+        raise BlockError("no window opening within a period before the ring's edge")
+    closed = seli_down[(seli_down > opened[0]) & (seli_down < opened[0] + periods[count])]
+    if len(closed) == 0:
+        raise BlockError("no window closing within a period of its opening")
+    return {"period_ps": period, "ref_leg_ps": leg, "ref_split_ps": split,
+            "window_ps": float(closed[0] - opened[0]),
+            "sel_early_ps": float(due - (opened[0] - split)), "backup_ps": backup,
+            "sel_late_ps": float(closed[0] - split - due)}
 
 
 def band_load(band, loads):

@@ -3,9 +3,10 @@ Ring period of one band at four control voltages, and the injection window
 * run's parameters (band, v1 to v4, vinj, t1 to t5, tinj, tstop, inject)
 * ahead of these lines.
 
-* supply
-Vdd VDD 0 {vdd}
-Vhi HI 0 {vdd}
+* supply, ramped from 0 V over 0.2 ns: with the supply up, the operating point
+* of the held ring with the window gates failed at ff (band 0, every gmin stepping)
+Vdd VDD 0 dc {vdd} pwl(0 0 200p {vdd})
+Vhi HI 0 dc {vdd} pwl(0 0 200p {vdd})
 
 * control voltage, levels v1 to v4 ending at t1 to t4, then vinj for the
 * injection run until t5. It starts at mid-range for 20 ps, because the
@@ -30,13 +31,13 @@ Vb1 B1 0 {b1*vdd}
 Vb0 B0 0 {b0*vdd}
 
 * injection off until the last level, then on with REF low, so the
-* backup edge replaces the ring's edge inside SEL
+* backup edge replaces the ring's edge inside the window
 Vinj INJ 0 pwl(0 0 {tinj} 0 {tinj+10p} {inject*vdd})
 
-* START held until 30 ps, then one REF pulse at trel releases the ring.
-* The mux's start latch needs well over 30 ps to take START's fall before
-* REF closes it.
-Vstart STARTV 0 pulse(0 {vdd} 30p 5p 5p 1 2)
+* START held until 250 ps, after the ramp, then one REF pulse at trel releases
+* the ring. The mux's start latch needs well over 30 ps to take START's fall
+* before REF closes it.
+Vstart STARTV 0 pulse(0 {vdd} 250p 5p 5p 1 2)
 Rstarts STARTV STARTS 2k
 Cwstarts STARTS 0 {wire_cap}
 Nstp START STARTS VDD VDD pmos_rvt l=20n nfin=2
@@ -56,23 +57,23 @@ Nirep3 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
 Nirep4 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
 Nirep5 IREP IREP VDD VDD pmos_rvt l=40n nfin=2
 
-* delay line, and the retime flop with its count held high, so SEL
-* opens around every injected edge. The flop is cleared with START, as in
+* delay line, and the retime flop with its count held high, so SEL stays
+* high and the window opens around every ring edge once INJ is high. The
+* flop is cleared with START, as in
 * the loop, because its floating nodes stop the operating point at ff.
 XD REF SEL INJ START VCTRL B5 B4 B3 B2 B1 B0 IREP REFG FBG Q1P Q1N Q2P Q2N Q3P Q3N Q4P Q4N VDD 0 dline
-Xrt HI Q2P Q2N START SEL SELB VDD 0 retime
+Xrt HI Q2N START SEL VDD 0 retime
 
 * next-stage loads, as in the top cell: the divider on Q3N, the output
-* buffer on Q4P and dummies on the other phases that the flop leaves free
-XL1 Q1N L1 VDD 0 tap
-XL2 Q1P L2 VDD 0 tap
+* buffer on Q4P and dummies on the other phases that the mux and the flop
+* leave free
+XL2 Q2P L2 VDD 0 tap
 XL3 Q3P L3 VDD 0 tap
 XL4 Q3N L4 VDD 0 tap
 XL5 Q4P L5 VDD 0 tap
 XL6 Q4N L6 VDD 0 tap
 XL7 REFG L7 VDD 0 tap
 XL8 FBG L8 VDD 0 tap
-XL9 SELB L9 VDD 0 tap
 
 * The held ring and the mux's start latch have more than one operating
 * point, and at ff the search for one fails on some bands. The script puts
@@ -80,12 +81,12 @@ XL9 SELB L9 VDD 0 tap
 * another way when the operating point still fails.
 .options noopiter vntol=10u rshunt=1e10 chgtol=1e-17
 .tran 3p {tstop} 0 3p
-.save v(q1p) v(q1n) v(q2p) v(q2n) v(q3p) v(q3n) v(q4p) v(q4n) v(sel) v(fbg) v(refg) v(ref)
+.save v(q1p) v(q1n) v(q2p) v(q2n) v(q3p) v(q3n) v(q4p) v(q4n) v(fbg) v(refg) v(ref)
 + v(xd.xm.seli) v(xd.xm.gp) v(xd.xm.gn)
 
 .control
 set num_threads=1
 run
-wrdata ring.txt v(q1p) v(q1n) v(q2p) v(q2n) v(q3p) v(q3n) v(q4p) v(q4n) v(sel) v(fbg) v(refg) v(ref) v(xd.xm.seli) v(xd.xm.gp) v(xd.xm.gn)
+wrdata ring.txt v(q1p) v(q1n) v(q2p) v(q2n) v(q3p) v(q3n) v(q4p) v(q4n) v(fbg) v(refg) v(ref) v(xd.xm.seli) v(xd.xm.gp) v(xd.xm.gn)
 .endc
 .end

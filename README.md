@@ -24,37 +24,36 @@ The control logic (rtl/) starts the loop by itself: it searches the band with th
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/jurtick.toml` on the schematic (every block on transistors, no layout), made by `.ci/run` in a fresh clone of commit 9cc49ef with an empty HOME on 2026-12-22. The run names the bench and the corner. A row that is missed or not measured stands in signoff/pending with its reason.
+Every figure below comes from one `signoff run signoff/jurtick.toml -j 6` on the schematic (every block on transistors, no layout), made on 2026-12-22 in a copy of the tree that this README lands with, before the landing (the pre-landing run). In that run the startup bench's stop run at ff stalled at 33.09 ns; its steps are now capped at 2.5 ps, and its ff figures come from a startup run at ff of the landed deck (`signoff sim ... startup --corner ff`, outside sign-off). The run names the bench and the corner. A row that is missed or not measured stands in signoff/pending with its reason.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Lock on transistors, typical (`lock_typical`) | ≤ 5 ps | **2.02 ps** | | | loop |
-| Lock on transistors, every corner (`lock_corners`) | ≤ 5 ps | 2.02 ps | 11.1 ps (missed) | no value (the transient stopped at 47 ns, 1.88 ps before it) | loop |
-| Start error of the lock run | slow start | 40.0 ps | 67.3 ps | 46.6 ps | loop |
-| Power at 4 GHz (`power`) | ≤ 6 mW (stretch 4 mW) | **0.339 mW** | | | loop |
+| Lock on transistors, typical (`lock_typical`) | ≤ 5 ps | **2.06 ps** | | | loop |
+| Lock on transistors, every corner (`lock_corners`) | ≤ 5 ps | 2.06 ps | 2.19 ps | 0.83 ps | loop |
+| Start error of the lock run | slow start | 8.3 ps | 4.1 ps | 24.3 ps | loop |
+| Power at 4 GHz (`power`) | ≤ 6 mW (stretch 4 mW) | **0.341 mW** | | | loop |
 | Lowest frequency (`range_low`) | ≤ 3.0 GHz | 1.59 GHz | 1.01 GHz | 2.65 GHz | dline |
-| Highest frequency (`range_high`) | ≥ 5.0 GHz | 8.99 GHz | 6.48 GHz | 12.24 GHz | dline |
-| Least band overlap (`band_overlap`) | ≥ 10% | 88.0% | 71.1% | 94.0% | dline |
-| Largest band step over the mean (`band_step`) | ≤ 1.5 | 1.33 | 1.34 | 1.38 | dline |
-| Mux leg skew against replicas (`mux_skew`) | ±1.4 ps | 0.48 ps | 0.32 ps | -1.74 ps (missed) | muxskew |
-| Start from 0 V in common mode (`start_up`) | ≤ 32 ns | 10.4 ns | 9.96 ns | 10.6 ns | startup |
-| Ring with the reference stopped (`ref_stop_ring`) | ≥ 1 GHz | 3.20 GHz | 3.34 GHz | 3.11 GHz | startup |
-| Injection range early / late at the band nearest 3 GHz (`inject_early_3g`, `inject_late_3g`) | ≥ 0.15 T each | 0.078 / 0.087 (missed) | 0 / 0 (missed) | 0 / 0 (missed) | inject |
-| Injection range early / late nearest 4 GHz (`inject_early_4g`, `inject_late_4g`) | ≥ 0.15 T each | 0 / 0.097 (missed) | 0 / 0 (missed) | 0 / 0 (missed) | inject |
-| Injection range early / late nearest 5 GHz (`inject_early_5g`, `inject_late_5g`) | ≥ 0.15 T each | 0 / 0 (missed) | 0 / 0 (missed) | 0 / 0.100 (missed) | inject |
-| SEL rise margin at N = 12, 16, 20 (`sel_rise_margin_12/16/20`) | ≥ 10 ps | 24.7, 4.5, -8.4 ps | 3.8, -19.2, -28.9 ps | no value | select |
-| SEL fall margin at N = 12, 16, 20 (`sel_fall_margin_12/16/20`) | ≥ 10 ps | 48.1, 30.0, 18.2 ps | 39.8, 19.5, 8.9 ps | no value | select |
-| Ring edges from a restart to the first SEL (`restart_count_12/16/20`) | exactly N | 12, 16, 20 | 12, 16, 20 | no value | select |
-| Lock from reset (`lock_time`) | ≤ 2 us | stopped at N = 16 (N = 12: 1.70 us) | stopped at N = 12 | stopped at N = 20 (N = 12 and 16: 1.76 and 1.68 us) | model |
-| Loop bandwidth (`bandwidth_low`, `bandwidth_high`) | 4 to 16 MHz | N = 12: 7.22 MHz, then stopped | stopped | N = 12 and 16: 12.35 and 13.48 MHz, then stopped | model |
-| Failed checks of the logic bench (`logic_bench`) | 0 | 0 (logic bench on commit 1c534ec; the sign-off run of 9cc49ef had 1 listed miss) | | | logic |
+| Highest frequency (`range_high`) | ≥ 5.0 GHz | 9.01 GHz | 6.49 GHz | 12.28 GHz | dline |
+| Least band overlap (`band_overlap`) | ≥ 10% | 87.9% | 69.6% | 93.8% | dline |
+| Largest band step over the mean (`band_step`) | ≤ 1.5 | 1.33 | 1.26 | 1.44 | dline |
+| Mux leg skew against replicas (`mux_skew`) | ±1.4 ps | 0.05 ps | 0.24 ps | 0.27 ps | muxskew |
+| Start from 0 V in common mode (`start_up`) | ≤ 32 ns | 10.4 ns | 9.94 ns | 10.6 ns (startup run with 2.5 ps steps) | startup |
+| Ring with the reference stopped (`ref_stop_ring`) | ≥ 1 GHz | 3.20 GHz | 3.35 GHz | 3.11 GHz (startup run with 2.5 ps steps) | startup |
+| Injection range early / late at the band nearest 3 GHz (`inject_early_3g`, `inject_late_3g`) | ≥ 0.15 T each | 0.107 / 0.072 (missed) | 0 / 0.086 (missed) | 0.138 / 0 (missed) | inject |
+| Injection range early / late nearest 4 GHz (`inject_early_4g`, `inject_late_4g`) | ≥ 0.15 T each | 0 / 0.119 (missed) | 0 / 0 (missed) | 0.121 / 0 (missed) | inject |
+| Injection range early / late nearest 5 GHz (`inject_early_5g`, `inject_late_5g`) | ≥ 0.15 T each | 0 / 0.112 (missed) | 0 / 0.089 (missed) | 0.094 / 0.082 (missed) | inject |
+| Window opening before the first mux input edge at N = 12, 16, 20 (`sel_rise_margin_12/16/20`) | ≥ 10 ps | 71.6, 40.8, 21.6 ps | 53.9, 21.2, 1.0 ps (N = 20 missed) | 72.5, 53.1, 34.4 ps | select |
+| Window closing margin at N = 12, 16, 20 (`sel_fall_margin_12/16/20`) | ≥ 10 ps | 48.8, 31.7, 20.7 ps | 42.3, 23.4, 12.4 ps | 47.6, 36.1, 26.0 ps | select |
+| Ring edges from a restart to the first window (`restart_count_12/16/20`) | exactly N | 12, 16, 20 | 12, 16, 20 | 12, 16, 20 | select |
+| Retime setup / hold margin (`retime_setup`, `retime_hold`) | ≥ 0 | 83.2 / 29.7 ps | 70.1 / 33.8 ps | 92.0 / 26.9 ps | retime |
+| Lock from reset (`lock_time`) | ≤ 2 us | 1.76 us | no value (mux check at N = 20) | 1.76 us | model |
+| Loop bandwidth (`bandwidth_low`, `bandwidth_high`) | 4 to 16 MHz | 7.05 to 7.15 MHz | no value (7.99 and 8.39 MHz at N = 12, 16) | 12.43 to 13.26 MHz | model |
+| Failed checks of the logic bench (`logic_bench`) | 0 | **0** | | | logic |
 | Unknown outputs after reset (`logic_reset`) | 0 | **0** | | | logic |
 
-At ff the select bench's band search fails and prints placeholders, and the loop transient stopped at 47 ns with "Timestep too small" at the reference driver's node, so the R1 stall is not gone from the whole-loop deck at ff.
+The injection window is now made inside the mux from the ring's own taps, so it follows the ring over bands and corners: SELI opens on the stage-1 tap and closes on the stage-2 tap, enabled by the retime flop a cycle ahead. Every SEL margin and restart count is met but one: at ss on the band for 5 GHz the window opens only 1.0 ps before the reference pin's edge, because the tap and its gates take most of the three stage delays of lead. The same late opening stops the model bench's ratio-20 run at ss on its mux check. The injection range stays short of 0.15 of a period on both sides: an early reference edge moves the first stage's output by more than 1 ps once it is about a tenth of a period early. The loop on transistors locks at every corner from a slow start, and swings out to several times its first compared error (to -46 ps at tt and -74 ps at ss) at cycles 5 and 6 before it settles.
 
-The model bench stops wherever the model's mux check finds a REF edge inside the lock window that is not inside SEL, because the first stage's SEL opens only after the ring's due edge at the faster bands: its early side measured -37 ps at ss for 5 GHz and -7 ps for 3 GHz (model bench, ss, block runs). The same SEL timing leaves the injection range far below its 0.15 of a period, and it is the main open item of this revision. At tt the ring's relative gain at band 19, the band nearest 4 GHz, is 0.71 per volt (dline), and the model's fitted loop gain at tt is G = 0.165 at ICP 00 (7.2 MHz).
-
-The logic bench's one miss is a case far beyond ff: with the ring 1.88 times faster than typical, the search's vote reads a ring more than twice too fast as slow, because its edge comes before the PFD is released, and the search ends in CAL_FAIL on band 31 instead of at the slowest band.
+The model's fit at tt gives G = 0.165 at ICP 00 (7.15 MHz) at ratio 12, and the logic bench passes with the typical parameters refitted by model/fit.py from that run's tt block runs (logic bench run after the refit, 0 failures).
 
 ![Lock transient at tt](doc/img/lock_tt.png)
 
@@ -62,9 +61,7 @@ The logic bench's one miss is a case far beyond ff: with the ring 1.88 times fas
 
 ## CI time
 
-The sign-off run of 9cc49ef by `.ci/run` in a fresh clone took 56 minutes on 8 cores and 328 CPU-minutes (user and system time of the whole run, from `/usr/bin/time -v`). That is over the 200 CPU-minutes aimed at, and on a 2-core machine it would take about 165 minutes, past CI's 120. The loop and startup benches take 20 to 35 CPU-minutes a corner, the delay-line bench 17 to 20, and the model bench and its fault rerun about 9 each. The overrun stands in signoff/pending (ci_time).
-
-That run ended SIGNOFF FAIL on its faults check alone: both new planted faults guard rows that do not pass yet, so they can catch nothing, and they were not yet listed. They are now listed in signoff/pending, and the spec check's open rows were listed exactly as that run found them.
+The pre-landing sign-off run above took 142 CPU-minutes (user and system time of the whole run, from `/usr/bin/time -v`) and 31 minutes with `-j 6`, while three other bench runs shared the machine. That is under the 200 CPU-minutes aimed at; on a 2-core machine it would take over 71 minutes. In that run the loop bench took 9.4 to 12.7 CPU-minutes a corner at 20 reference cycles (from ngspice's own totals), the startup bench 9.1 to 10.8, and the model bench about 4 a corner; the faults check, which reruns the model bench with the doubled pump mirror, took 7.8 minutes. CI by `.ci/run` on a clean clone of this landing is recorded in the issue's closing note.
 
 ## Running it
 

@@ -17,9 +17,9 @@ Jurtick is a ring-based multiplying DLL for a system on chip. A 250 MHz referenc
 
 The ring has four pseudo-differential current-starved stages with a weak cross-coupled pair on each. Its period is eight stage delays. A six-bit binary capacitor bank on every stage sets the band (code 0 is the fastest), and VCTRL tunes within the band through dbias, which sets the stages' starving current and gives a copy of it (IREP) to the pump.
 
-The first stage is also the injection gate, so injection adds no fixed delay to the ring. It is a starved pseudo-differential complex gate with the stage's unstarved and starved shares. SEL, gated by INJ, turns its ring leg off and a reference leg of the same structure on, and the two legs have starving sources of their own. While SEL is high the stage's hold path does not pass through the ring input, so the reference edge meets the same load whether or not the ring's edge has come. A backup edge, one skewed starved element on the stages' bias and an inverter (about 74 ps at tt), is ANDed with the ring input, so a late or missing reference edge delays the ring but never stops it. START holds the first stage differential. A latch samples it while REF is low, and its release passes through a copy of the reference split, so the first ring edge after a restart lands where an injected edge would. CLR, held with START, clears the divider and the retime flop while the held ring leaves every flop clock low, so the first SEL after a restart falls on ring edge N.
+The first stage is also the injection gate, so injection adds no fixed delay to the ring. It is a starved pseudo-differential complex gate with the stage's unstarved and starved shares. Inside the injection window SELI it turns its ring leg off and a reference leg of the same structure on, and the two legs have starving sources of their own. While the window is open the stage's hold path does not pass through the ring input, so the reference edge meets the same load whether or not the ring's edge has come. A backup edge, one skewed starved element on the stages' bias and an inverter (about 70 ps at tt), is ANDed with the ring input, so a late or missing reference edge delays the ring but never stops it. START holds the first stage differential. A latch samples it while REF is low, and its release passes through a copy of the reference split, so the first ring edge after a restart lands where an injected edge would. CLR, held with START, clears the divider and the retime flop, so the first window after a restart falls on ring edge N.
 
-The divider counts ring cycles from the tap of stage 3 and marks the last cycle of each count with TC. The retime flop takes TC on the tap of stage 2's P output, and SEL is that flop's output ANDed with the tap of stage 2's N output, so it is half a ring period wide. The PFD compares REFG, every reference edge through a full copy of the first stage's reference leg, with FBG, the ring's own edge through a copy of its ring leg, passed during SEL only. Both copies carry the first stage's load, and a 0.3 fF trim on the ring leg's copy brings the skew the loop can't see inside ±1 ps at tt and ss.
+The window is made from the ring's own taps, so it follows the ring at every band and corner: SELI = EN (Q4P + Q2N) opens when the stage-4 tap rises, four stage delays before the ring's due edge at the first stage's input, and closes when the stage-2 tap falls, two stage delays after it. EN = SEL INJ comes from the retime flop, which takes TC from the divider on Q2N falling, a cycle ahead of the window it enables. The divider counts ring cycles from the tap of stage 3 and marks the last cycle of each count with TC. The PFD compares REFG, every reference edge through a full copy of the first stage's reference leg, with FBG, the ring's own edge through a copy of its ring leg, passed inside a window of the same taps gated by SEL alone, so the band search gets FBG with INJ low. Both copies carry the first stage's load, and a 0.3 fF trim on the ring leg's copy brings the skew the loop can't see inside ±1 ps.
 
 Injection resets the phase every reference cycle, so the loop is first order: a phase error e moves VCTRL by Icp·e/C_f, and the next error is (1 − G)·e with G = Tref·K_rel·Icp/C_f. The bandwidth is fref·ln(1/(1 − G))/2π.
 
@@ -77,48 +77,50 @@ The logic passes Verilator's lint with -Wall and synthesises in Yosys (`make log
 
 ## Real-number model
 
-The model (model/, described in model/README.md) runs the logic above around one real-number module a block, cycle by cycle of the reference, in Verilator. The ring's period is a cubic in VCTRL fitted over the band code's switched load, the mux injects REF only inside the measured SEL window and otherwise takes the backup edge, the pump gives the measured charge against error from −200 to +200 ps at three control voltages with iref and dbias driving it, and C_f, VPRE and the WIN edges are measured too. The model bench makes its own block runs at each corner, fits them, and runs the model at N = 12, 16 and 20 from reset and from the worst search residual of each sign. G at the lock point comes from the fitted slopes, and the model's own response to a 0.2% ring-speed step must give the same bandwidth within 10%.
+The model (model/, described in model/README.md) runs the logic above around one real-number module a block, cycle by cycle of the reference, in Verilator. The ring's period is a cubic in VCTRL fitted over the band code's switched load, the mux injects REF only inside the measured window (SELI's opening and closing in the ring deck, carried back to the REF pin by the reference split's delay) and otherwise takes the backup edge, the pump gives the measured charge against error from −200 to +200 ps at three control voltages with iref and dbias driving it, and C_f, VPRE and the WIN edges are measured too. The model bench makes its own block runs at each corner, fits them, and runs the model at N = 12, 16 and 20 from reset and from the worst search residual of each sign. G at the lock point comes from the fitted slopes, and the model's own response to a 0.2% ring-speed step must give the same bandwidth within 10%.
 
 ## Block figures
 
-Every figure below comes from the sign-off run of commit 9cc49ef (`.ci/run` in a fresh clone, `signoff run`, schematic), bench and corner as named. The outbuf bench has no row, so that run did not simulate it.
+Every figure below comes from the pre-landing sign-off run (`signoff run`, schematic, 2026-12-22, on the tree of this landing before its last change to the startup deck), bench and corner as named. The outbuf bench has no row, so that run did not simulate it.
 
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
-| dline | lowest and highest frequency | 1.59 to 8.99 GHz | 1.01 to 6.48 GHz | 2.65 to 12.24 GHz |
-| dline | least overlap of adjacent bands in 3 to 5 GHz | 88.0% | 71.1% | 94.0% |
-| dline | largest band step over the mean step | 1.33 | 1.34 | 1.38 |
-| dline | band nearest 4 GHz and its relative gain | 19, 0.71 /V | 7, 0.56 /V | 44, 0.75 /V |
-| mux | ring leg to INP, reference leg to INP | 34.0 and 61.2 ps | 52.5 and 84.5 ps | 22.0 and 43.7 ps |
-| mux | skew the loop can't see | 0.48 ps | 0.32 ps | -1.74 ps |
-| stage | stage delay near 4 GHz (muxskew) | 29.7 ps | 46.1 ps | 18.8 ps |
+| dline | lowest and highest frequency | 1.59 to 9.01 GHz | 1.01 to 6.49 GHz | 2.65 to 12.28 GHz |
+| dline | least overlap of adjacent bands in 3 to 5 GHz | 87.9% | 69.6% | 93.8% |
+| dline | largest band step over the mean step | 1.33 | 1.26 | 1.44 |
+| mux | ring leg to INP, reference leg to INP | 33.8 and 54.7 ps | 52.3 and 76.6 ps | 21.9 and 40.6 ps |
+| mux | skew the loop can't see | 0.05 ps | 0.24 ps | 0.27 ps |
+| stage | stage delay near 4 GHz (muxskew) | 29.7 ps | 46.0 ps | 18.8 ps |
 | pump | UP and DN current at VDD/2 (ICP 01, TRIM 32) | 41.7 and 41.9 uA | 42.7 and 42.9 uA | 41.9 and 42.2 uA |
 | pump | worst UP/DN mismatch, 0.15 V to VDD - 0.15 V | 1.32% | 1.88% | 1.96% |
 | pump | trim range of the N side | -30.3 to +29.7% | -30.4 to +29.8% | -30.4 to +29.8% |
 | pfd | WIN and LEAD correct | yes | yes | yes |
-| iref | VPRE | 0.389 V | 0.366 V | 0.410 V |
+| iref | VPRE (model bench) | 0.389 V | 0.366 V | 0.410 V |
 | divider | count at ratio codes 00, 01, 10, and 16 at 7.5 and 1.8 GHz | 12, 16, 20, 16, 16 | 12, 16, 20, 16, 16 | 12, 16, 20, 16, 16 |
 | divider | CK to TC | 24.0 ps | 32.4 ps | 18.1 ps |
-| retime | setup and hold margin of TC | 87.8 and 26.3 ps | 76.5 and 28.9 ps | 95.1 and 24.5 ps |
-| inject | early and late range at the band nearest 4 GHz | 0 and 0.097 T | 0 and 0 | 0 and 0 |
-| select | SEL rise margin at N = 12, 16, 20 | 24.7, 4.5, -8.4 ps | 3.8, -19.2, -28.9 ps | no value |
-| select | ring edges from a restart to the first SEL | 12, 16, 20 | 12, 16, 20 | no value |
+| retime | setup and hold margin of TC | 83.2 and 29.7 ps | 70.1 and 33.8 ps | 92.0 and 26.9 ps |
+| inject | early and late range at the band nearest 4 GHz | 0 and 0.119 T | 0 and 0 | 0.121 and 0 T |
+| select | window opening before the first mux input edge at N = 12, 16, 20 | 71.6, 40.8, 21.6 ps | 53.9, 21.2, 1.0 ps | 72.5, 53.1, 34.4 ps |
+| select | window closing margin at N = 12, 16, 20 | 48.8, 31.7, 20.7 ps | 42.3, 23.4, 12.4 ps | 47.6, 36.1, 26.0 ps |
+| select | ring edges from a restart to the first window | 12, 16, 20 | 12, 16, 20 | 12, 16, 20 |
+| model | lock from reset, worst case | 1.76 us | stopped at N = 20 | 1.76 us |
+| model | loop bandwidth over N = 12, 16, 20 | 7.05 to 7.15 MHz | 7.99 and 8.39 MHz (N = 12, 16), then stopped | 12.43 to 13.26 MHz |
 
-The bank's capacitors are 0.265, 0.468, 0.83, 1.49, 2.84 and 5.46 fF with switches of 1, 1, 2, 4, 8 and 16 fins, sized so the switched-in loads are binary. The retime bench still drives its gate clock with the timing of the first loop, so its SEL width and centre prints do not describe the top cell.
+The bank's capacitors are 0.265, 0.468, 0.83, 1.49, 2.84 and 5.46 fF with switches of 1, 1, 2, 4, 8 and 16 fins, sized so the switched-in loads are binary. The retime bench clocks the flop on Q2N falling as the top cell does; its SEL is one ring period wide and is the window's enable, not the window.
 
 ## Closed loop
 
-The loop bench runs the whole MDLL at N = 16 on transistors from a supply ramp, with band, trim and ICP preset per corner (bench/preset.inc) and VCTRL preset so that the ring starts slow. The mux releases the ring on the first REF edge, and the loop runs for 20 reference cycles. The startup bench ramps the supply from 0 V with the ring in common mode to the third DIVCK edge, then stops REF low and high from the lock point.
+The loop bench runs the whole MDLL at N = 16 on transistors from a supply ramp, with band, trim and ICP preset per corner (bench/preset.inc) and VCTRL preset so that the ring starts slow. The mux releases the ring on the first REF edge, and the loop runs for 20 reference cycles, the last eight judged. The startup bench ramps the supply from 0 V with the ring in common mode to the third DIVCK edge, then stops REF low and high from the lock point.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Start error at the first compared edge | 40.0 ps | 67.3 ps | 46.6 ps |
-| Largest error over the last eight cycles | 2.02 ps | 11.1 ps | no value (stopped at 47 ns) |
-| Supply power over the last eight cycles | 0.339 mW | 0.281 mW | |
-| START falling to the third DIVCK edge | 10.4 ns | 9.96 ns | 10.6 ns |
-| Ring with REF stopped, lower of low and high | 3.20 GHz | 3.34 GHz | 3.11 GHz |
+| Start error at the first compared edge | 8.3 ps | 4.1 ps | 24.3 ps |
+| Largest error over the last eight cycles | 2.06 ps | 2.19 ps | 0.83 ps |
+| Supply power over the last eight cycles | 0.341 mW | 0.282 mW | 0.454 mW |
+| START falling to the third DIVCK edge | 10.4 ns | 9.94 ns | 10.6 ns |
+| Ring with REF stopped, lower of low and high | 3.20 GHz | 3.35 GHz | 3.11 GHz (startup run of the landed deck) |
 
-At tt the loop overshoots to about -50 ps before it settles (doc/img/lock_tt.png), because SEL opens after the ring's edge, so an early ring edge reads as late until the error is back inside. At ss the same effect leaves 11.1 ps after 20 cycles. At ff the transient stopped at 47 ns at the reference driver's node.
+From its slow start the loop swings out to -46 ps at tt and -74 ps at ss at cycles 5 and 6, several times its first compared error, and is inside 5 ps by cycle 10 at tt and cycle 12 at ss (doc/img/lock_tt.png is from an earlier revision). What it settles to, about 2 ps at tt and ss, is the static phase error that the preset trim leaves.
 
 ## Not yet built
 

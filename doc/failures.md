@@ -32,9 +32,27 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **The select clock on Q1P made the first SEL late.** With the retime flop's gate clock on Q1P, one stage earlier than Q2N, the first SEL after the release came one DIVCK late in the loop deck at tt, ss and ff. The first compared edge then had no FBG, the PFD held UP for 3.7 ns, and VCTRL reached the rail in one cycle. The gate clock is back on Q2N, where the loop at tt started 34.8 ps slow and pulled in. SEL then opens only a few picoseconds before the ring's edge at 4 and 5 GHz, and the injection range stays open (see signoff/pending).
 
+**SEL opened after the ring's due edge at 4 and 5 GHz.** SEL came from the retime flop through a NOR gate with a ring phase, and its delay did not scale with the starved stages: at ss the model bench measured its early side at -37 ps for 5 GHz, and the injection range was 0 on the early side near 4 and 5 GHz at every corner. The window is now made inside the mux from the ring's own taps, SELI = EN (PHOP + PHCN), with an enable EN = SEL INJ that the retime flop (now a plain TSPC flop with a synchronous clear, clocked on Q2N falling) sets a cycle ahead. The ring leg replica has a window of its own on SEL alone, because the band search runs with INJ low and still needs FBG.
+
+**The window opens late on the stage-1 tap at ss (not fixed).** Opened on the stage-1 tap, three stage delays before the due edge, the window loses most of that lead to the tap and its gates at ss on the band for 5 GHz: SELI rose 21 ps after Q1P and 30 ps before the ring's edge, only 0.7 to 1.0 ps before the reference pin's edge (select bench, ss, runs outside sign-off), against 10 ps. Three attempts, none kept: clocking the retime flop one stage earlier (Q1P) gave -2.4 ps, because the enable was not the late signal. Opening on the stage-4 tap, a stage earlier, gave 28.8 ps, but the window then opened while stage 1 was still passing the ring's other edge; with REF high that edge was cut short, and with REF stuck high the ring stopped (startup bench, tt, no CKOUT edge after 7.2 ns). Stage-1 taps of four and six fins gave 9.6 and 14.1 ps, but with six fins the loop at tt had no FBG at its first compare and railed at ss and ff, and the band step at ff rose to 1.54 (sign-off run outside CI). The row stands in signoff/pending.
+
+**The window closed 9.8 ps before the ring's next fall at ss.** The closing tap Q2N drove six fins of each type in the window gate. The device of the closing tap that only holds the gate's output between the two taps' edges is now two fins, and in the complement gate the closing input sits next to the output: 13.3 ps with the window on the stage-4 tap and 12.4 ps on the stage-1 tap (select bench, ss, runs outside sign-off).
+
+**The inject bench's reference pulses overlapped the next window.** Each pulse lasted 0.55 of a ring period, so with the window opening a stage earlier REF was still high when the next cycle's window opened, and that opening injected an edge. In the loop REF has been low for 2 ns when the next window opens, N cycles later. Each bench pulse now falls 0.45 of a period after the ring's own edge.
+
+**Enables next to the output made the early side worse.** Putting the window's enable device between the first stage's output and the ring input's pull-up device, so that the ring input's edge would not load the output, gave 0.093 and 0 early and 0.076 and 0 late at 3 and 4 GHz (inject bench, tt, run outside sign-off). It was not kept. The early side still loses about 2 ps a 20 ps step of earliness near 4 and 5 GHz, and stays in signoff/pending.
+
+**Three mux benches failed their operating point at ff.** With the supply up, gmin stepping, source stepping and the transient operating point all ended in NaN at every node in the inject, select and muxskew decks at ff (the inject deck at the last landing too). These decks now ramp the supply from 0 V over 0.3 ns and start their stimulus at 0.5 ns, as the loop decks do.
+
+**The muxskew bench measured at 0 V.** After the supply ramp it still took its threshold from the supply's first point, which is now 0 V, and read -6.5 ps at ff. It takes the supply's DC value now: 0.069, 0.285 and 0.264 ps at tt, ss and ff (muxskew runs outside sign-off).
+
+**The startup bench's stop run at ff stopped at 33.09 ns** with "Timestep too small" at the reference driver's node refsr, 0.11 ns before its end, long after REF had stopped. Its steps are capped at 2.5 ps now, and it runs through (10.6 ns and 3.11 GHz, startup bench at ff, 651 s of CPU against 645 s).
+
+**The inject bench at ff stopped with "Timestep too small" at REFR.** Its band runs used 4 ps steps; with 3 ps, the cap that the delay-line bench found, they complete.
+
 **The operating point failed at -40 C.** The mux alone reproduced it, and the delay line and muxskew benches could not run at ff. `.options rshunt=1e10`, as the pump benches had found, lets the operating point converge there.
 
-**Transients stalled at -40 C.** At ff the dline, loop, refstop and startup runs stopped with "Timestep too small" at a node of a bench driver, often where nothing switched. A step cap, rshunt, vntol and a source impedance each moved the stall to the next node. The cause is the same default chgtol: at ff one capped step spans a whole edge, Newton fails on the BSIM-CMG cards, and the node named is only the one with the largest error. With chgtol set, the delay-line and startup benches complete at ff (sign-off run of 9cc49ef). The loop bench at ff, at chgtol 1e-16, still stopped at 47 ns at the reference driver's node refsr (not fixed).
+**Transients stalled at -40 C.** At ff the dline, loop, refstop and startup runs stopped with "Timestep too small" at a node of a bench driver, often where nothing switched. A step cap, rshunt, vntol and a source impedance each moved the stall to the next node. The cause is the same default chgtol: at ff one capped step spans a whole edge, Newton fails on the BSIM-CMG cards, and the node named is only the one with the largest error. With chgtol set, the delay-line and startup benches complete at ff (sign-off run of 9cc49ef). The loop bench at ff, at chgtol 1e-16, still stopped at 47 ns at the reference driver's node refsr. That driver gated a pulse through a behavioural min(), whose kink stalled the step; it is now a pulse source with a held source in series, and the loop at ff runs through (loop bench, ff, 13 cycles, run outside sign-off).
 
 **The ring latches in common mode without START.** From a supply ramp with equal outputs, the four stages held P1 = N1 = 0.66 V and P4 = N4 = 0.03 V with no swing. With START high for 2 ns the ring started at 4.19 GHz. This is the second review's case S2, and the mux now has the START input.
 
@@ -82,7 +100,7 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **VPRE sagged to 0.22 V during start-up.** PRESET hangs the 500 fF loop capacitor on the reference's resistor string, whose Thevenin resistance of about 35 kOhm gives a 17 ns time constant. BIAS lasts 64 ns, so VPRE settles in time, but the start-up bench's ring frequency is measured while it is still settling.
 
-**The loop did not settle in 40 cycles at ss (not fixed).** The loop bench at ss starts 52 ps slow, but the full error is injected only while the reference edge falls between SEL rising and the backup edge. At ss SEL is centred about 17 ps late and the backup edge follows the ring edge by about one unstarved stage, so that range is narrower than the start error. Part of each error then carried into the next cycle, the phase integrated, the error swung out to 153 ps, and it was still -15.6 ps at cycle 40 (loop bench, ss, schematic). Centring SEL in the retime and taking the backup edge from a starved copy of a stage, so that it tracks the ring, would widen that range at every corner.
+**The loop did not settle in 40 cycles at ss (fixed later).** The loop bench at ss starts 52 ps slow, but the full error is injected only while the reference edge falls between SEL rising and the backup edge. At ss SEL is centred about 17 ps late and the backup edge follows the ring edge by about one unstarved stage, so that range is narrower than the start error. Part of each error then carried into the next cycle, the phase integrated, the error swung out to 153 ps, and it was still -15.6 ps at cycle 40 (loop bench, ss, schematic). Centring SEL in the retime and taking the backup edge from a starved copy of a stage, so that it tracks the ring, would widen that range at every corner. With the backup edge starved and the window made from the ring's taps, the loop at ss now starts 4 ps slow, swings to -74 ps and settles to 2.19 ps in 20 cycles (pre-landing sign-off run).
 
 **The loop bench ran out of time in CI.** With the block benches added, eight runs shared the eight cores, and the loop at tt had not finished after its 30 minutes. The loop bench now has 60 minutes and refstop 45. A faster loop run, or the two shorter runs that the specification allows for the corners, is still to come.
 
@@ -101,6 +119,10 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 **A power-up REFG edge was counted as a compared cycle** and read as a -1016 ps start error. The lock measurement now counts REFG edges after the release edge.
 
 **An early ring edge reads as late.** At ss SEL rose only 4 ps before the ring's edge, so FBG was gated and the pump pushed the wrong way for five cycles before the loop settled.
+
+**Thirteen cycles judged the overshoot.** Cut to 13 reference cycles to save CPU, the loop bench took its worst error over cycles 6 to 13, while the loop from a slow start swings out to several times its first compared error at cycles 5 and 6 and settles by cycle 10 to 12: 44.2 ps at tt and 95 ps at ss, against 0.33 and -1.73 ps at cycle 13 (loop bench runs outside sign-off). The bench is back at 20 cycles, eight judged.
+
+**A powered start failed at ff.** Starting the loop and startup decks from the operating point with the supply up, to save the ramp, failed the operating point at ff in both. They ramp from 0 V again.
 
 ## Logic
 
