@@ -53,7 +53,7 @@ Plan review
        the reference leg, so the ring never stops. The DIVCK-clocked detector
        is part of the logic.
      - startup bench: ``ref_stop_ring`` row at every corner (transistors),
-       3.20 and 3.35 GHz at tt and ss (pre-landing sign-off run), and 3.11 GHz at ff from a startup run of the landed deck, whose stop runs take 2.5 ps steps. The
+       3.20 and 3.35 GHz at tt and ss (pre-landing sign-off run), and 3.11 GHz at ff in the CI run of 4aca002, whose stop runs take 2.5 ps steps. The
        detector is built and the logic bench stops REF low and high in every
        state.
    * - 4
@@ -106,8 +106,8 @@ Plan review
      - START forces the ring's first stage to opposite levels. BIAS leaves
        only once DIVCK toggles, and retries otherwise.
      - startup bench: ``start_up`` row at every corner, 10.4 and 9.94 ns at
-       tt and ss (pre-landing sign-off run) and 10.6 ns at ff (startup run of
-       the landed deck). The retry is built, and
+       tt and ss (pre-landing sign-off run) and 10.6 ns at ff (CI run of
+       4aca002). The retry is built, and
        the logic bench runs a reference that fails to start once and twice.
    * - 10
      - Skew between the mux's REF and ring legs is invisible to the loop.
@@ -225,7 +225,7 @@ run that covers it.
        lock_corners are met at tt, ss and ff. The startup bench's
        reference-stop run at ff stopped at 33.09 ns with "Timestep too small"
        at the reference driver's node; with steps capped at 2.5 ps it runs
-       through (10.6 ns and 3.11 GHz, startup run at ff outside sign-off).
+       through (10.6 ns and 3.11 GHz, CI run of 4aca002).
    * - R2
      - Injection corrects too narrow and too lopsided a range: the backup
        edge is one unstarved stage late, SEL sits 17 ps late at ss, and the
@@ -313,6 +313,7 @@ run that covers it.
        alignment pass), start-up and both reference-stop cases in one run a
        corner, each stop case started at the lock point, and a delay-line
        bench that measures the range ends and the bands in 3 to 5 GHz.
-     - The CI time recorded in the README. In the pre-landing sign-off run
-       the loop bench took 9.4 to 12.7 CPU-minutes a corner and the whole
-       run 142 CPU-minutes, under the 200 aimed at.
+     - The CI time recorded in the README. In the CI run of 4aca002 the
+       loop bench took 9.2 to 12.7 minutes a corner on one thread each, and
+       the whole of CI 142 CPU-minutes and 26 minutes on 8 cores, under the
+       200 CPU-minutes aimed at.

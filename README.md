@@ -24,7 +24,7 @@ The control logic (rtl/) starts the loop by itself: it searches the band with th
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/jurtick.toml -j 6` on the schematic (every block on transistors, no layout), made on 2026-12-22 in a copy of the tree that this README lands with, before the landing (the pre-landing run). In that run the startup bench's stop run at ff stalled at 33.09 ns; its steps are now capped at 2.5 ps, and its ff figures come from a startup run at ff of the landed deck (`signoff sim ... startup --corner ff`, outside sign-off). The run names the bench and the corner. A row that is missed or not measured stands in signoff/pending with its reason.
+Every figure below comes from the CI run of commit 4aca002: `.ci/run` in a fresh clone with an empty HOME on 2026-12-22, which ran `make test` and `signoff run signoff/jurtick.toml` on the schematic (every block on transistors, no layout) and ended SIGNOFF OPEN, every failure listed in signoff/pending. The run names the bench and the corner. A pre-landing sign-off run of the same tree, before the startup deck's last step cap, gave the same figures except the startup bench's at ff, where its stop run had stalled.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -37,8 +37,8 @@ Every figure below comes from one `signoff run signoff/jurtick.toml -j 6` on the
 | Least band overlap (`band_overlap`) | ≥ 10% | 87.9% | 69.6% | 93.8% | dline |
 | Largest band step over the mean (`band_step`) | ≤ 1.5 | 1.33 | 1.26 | 1.44 | dline |
 | Mux leg skew against replicas (`mux_skew`) | ±1.4 ps | 0.05 ps | 0.24 ps | 0.27 ps | muxskew |
-| Start from 0 V in common mode (`start_up`) | ≤ 32 ns | 10.4 ns | 9.94 ns | 10.6 ns (startup run with 2.5 ps steps) | startup |
-| Ring with the reference stopped (`ref_stop_ring`) | ≥ 1 GHz | 3.20 GHz | 3.35 GHz | 3.11 GHz (startup run with 2.5 ps steps) | startup |
+| Start from 0 V in common mode (`start_up`) | ≤ 32 ns | 10.4 ns | 9.94 ns | 10.6 ns | startup |
+| Ring with the reference stopped (`ref_stop_ring`) | ≥ 1 GHz | 3.20 GHz | 3.35 GHz | 3.11 GHz | startup |
 | Injection range early / late at the band nearest 3 GHz (`inject_early_3g`, `inject_late_3g`) | ≥ 0.15 T each | 0.107 / 0.072 (missed) | 0 / 0.086 (missed) | 0.138 / 0 (missed) | inject |
 | Injection range early / late nearest 4 GHz (`inject_early_4g`, `inject_late_4g`) | ≥ 0.15 T each | 0 / 0.119 (missed) | 0 / 0 (missed) | 0.121 / 0 (missed) | inject |
 | Injection range early / late nearest 5 GHz (`inject_early_5g`, `inject_late_5g`) | ≥ 0.15 T each | 0 / 0.112 (missed) | 0 / 0.089 (missed) | 0.094 / 0.082 (missed) | inject |
@@ -53,15 +53,15 @@ Every figure below comes from one `signoff run signoff/jurtick.toml -j 6` on the
 
 The injection window is now made inside the mux from the ring's own taps, so it follows the ring over bands and corners: SELI opens on the stage-1 tap and closes on the stage-2 tap, enabled by the retime flop a cycle ahead. Every SEL margin and restart count is met but one: at ss on the band for 5 GHz the window opens only 1.0 ps before the reference pin's edge, because the tap and its gates take most of the three stage delays of lead. The same late opening stops the model bench's ratio-20 run at ss on its mux check. The injection range stays short of 0.15 of a period on both sides: an early reference edge moves the first stage's output by more than 1 ps once it is about a tenth of a period early. The loop on transistors locks at every corner from a slow start, and swings out to several times its first compared error (to -46 ps at tt and -74 ps at ss) at cycles 5 and 6 before it settles.
 
-The model's fit at tt gives G = 0.165 at ICP 00 (7.15 MHz) at ratio 12, and the logic bench passes with the typical parameters refitted by model/fit.py from that run's tt block runs (logic bench run after the refit, 0 failures).
+The model's fit at tt gives G = 0.165 at ICP 00 (7.15 MHz) at ratio 12, and the logic bench passes with the typical parameters refitted by model/fit.py from the pre-landing run's tt block runs (logic bench run after the refit and in the CI run, 0 failures).
 
-![Lock transient at tt](doc/img/lock_tt.png)
+![Lock transient at tt, loop bench in the CI run of 4aca002](doc/img/lock_tt.png)
 
-![Tuning curves at tt](doc/img/tuning_tt.png)
+![Tuning curves at tt, dline bench in the CI run of 4aca002](doc/img/tuning_tt.png)
 
 ## CI time
 
-The pre-landing sign-off run above took 142 CPU-minutes (user and system time of the whole run, from `/usr/bin/time -v`) and 31 minutes with `-j 6`, while three other bench runs shared the machine. That is under the 200 CPU-minutes aimed at; on a 2-core machine it would take over 71 minutes. In that run the loop bench took 9.4 to 12.7 CPU-minutes a corner at 20 reference cycles (from ngspice's own totals), the startup bench 9.1 to 10.8, and the model bench about 4 a corner; the faults check, which reruns the model bench with the doubled pump mirror, took 7.8 minutes. CI by `.ci/run` on a clean clone of this landing is recorded in the issue's closing note.
+The CI run of 4aca002 took 142 CPU-minutes (8501 s of user and system time of the whole of `.ci/run`, from `/usr/bin/time -v`) and 26 minutes on 8 cores. That is under the 200 CPU-minutes aimed at; on a 2-core machine it would take over 71 minutes, inside CI's 120. In that run the loop bench took 9.2 to 12.7 minutes a corner at 20 reference cycles (ngspice's own elapsed totals, one thread a run), the startup bench 9.5 to 11.7, and the model bench about 4 a corner; the faults check, which reruns the model bench with the doubled pump mirror, took 7.3 minutes.
 
 ## Running it
 

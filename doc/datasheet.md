@@ -81,7 +81,7 @@ The model (model/, described in model/README.md) runs the logic above around one
 
 ## Block figures
 
-Every figure below comes from the pre-landing sign-off run (`signoff run`, schematic, 2026-12-22, on the tree of this landing before its last change to the startup deck), bench and corner as named. The outbuf bench has no row, so that run did not simulate it.
+Every figure below comes from the pre-landing sign-off run (`signoff run`, schematic, 2026-12-22, on the tree of this landing before its last change to the startup deck), bench and corner as named; the CI run of commit 4aca002 gave the same figures, and the startup figures at ff. The outbuf bench has no row, so that run did not simulate it.
 
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
@@ -118,9 +118,9 @@ The loop bench runs the whole MDLL at N = 16 on transistors from a supply ramp, 
 | Largest error over the last eight cycles | 2.06 ps | 2.19 ps | 0.83 ps |
 | Supply power over the last eight cycles | 0.341 mW | 0.282 mW | 0.454 mW |
 | START falling to the third DIVCK edge | 10.4 ns | 9.94 ns | 10.6 ns |
-| Ring with REF stopped, lower of low and high | 3.20 GHz | 3.35 GHz | 3.11 GHz (startup run of the landed deck) |
+| Ring with REF stopped, lower of low and high | 3.20 GHz | 3.35 GHz | 3.11 GHz (CI run of 4aca002) |
 
-From its slow start the loop swings out to -46 ps at tt and -74 ps at ss at cycles 5 and 6, several times its first compared error, and is inside 5 ps by cycle 10 at tt and cycle 12 at ss (doc/img/lock_tt.png is from an earlier revision). What it settles to, about 2 ps at tt and ss, is the static phase error that the preset trim leaves.
+From its slow start the loop swings out to -46 ps at tt and -74 ps at ss at cycles 5 and 6, several times its first compared error, and is inside 5 ps by cycle 10 at tt and cycle 12 at ss (doc/img/lock_tt.png, loop bench in the CI run of 4aca002). What it settles to, about 2 ps at tt and ss, is the static phase error that the preset trim leaves.
 
 ## Not yet built
 
