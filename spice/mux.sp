@@ -237,6 +237,8 @@ Np Y A VDD VDD pmos_rvt l=20n nfin=2
 Nn Y A VSS VSS nmos_rvt l=20n nfin=2
 .ends
 
+* window driver: SELI and SELIB each reach eight gates of four or six fins in the
+* first stage's four shares, and their edges set the window's opening and closing
 .subckt mux_inv8 A Y VDD VSS
 Np Y A VDD VDD pmos_rvt l=20n nfin=8
 Nn Y A VSS VSS nmos_rvt l=20n nfin=8

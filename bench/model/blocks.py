@@ -170,7 +170,8 @@ def ring_run(folder, band, levels, lengths, inject):
     count = len(levels)
     times = bounds[:count] + [bounds[count - 1] + 20.0 * k for k in range(1, 5 - count)]
     padded = list(levels) + [levels[-1]] * (4 - count)
-    params = {"band": band, "inject": 1 if inject is not None else 0, "trel": f"{RELEASE_PS:.0f}p",
+    params = {"band": band, "inject": 1 if inject is not None else 0,
+              "trel": f"{RELEASE_PS:.0f}p", "tramp": f"{RAMP_PS:.0f}p",
               "vinj": f"{inject if inject is not None else levels[-1]:.4f}",
               "tinj": f"{bounds[count - 1]:.1f}p", "tstop": f"{bounds[-1]:.1f}p"}
     for k in range(4):

@@ -1,12 +1,12 @@
 Ring period of one band at four control voltages, and the injection window
 * The script puts the corner's header, the cells, the delay line and this
-* run's parameters (band, v1 to v4, vinj, t1 to t5, tinj, tstop, inject)
+* run's parameters (band, v1 to v4, vinj, t1 to t5, tinj, tstop, inject, tramp, trel)
 * ahead of these lines.
 
-* supply, ramped from 0 V over 0.2 ns: with the supply up, the operating point
+* supply, ramped from 0 V over tramp: with the supply up, the operating point
 * of the held ring with the window gates failed at ff (band 0, every gmin stepping)
-Vdd VDD 0 dc {vdd} pwl(0 0 200p {vdd})
-Vhi HI 0 dc {vdd} pwl(0 0 200p {vdd})
+Vdd VDD 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+Vhi HI 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 
 * control voltage, levels v1 to v4 ending at t1 to t4, then vinj for the
 * injection run until t5. It starts at mid-range for 20 ps, because the
@@ -34,10 +34,10 @@ Vb0 B0 0 {b0*vdd}
 * backup edge replaces the ring's edge inside the window
 Vinj INJ 0 pwl(0 0 {tinj} 0 {tinj+10p} {inject*vdd})
 
-* START held until 250 ps, after the ramp, then one REF pulse at trel releases
+* START held until 50 ps after the ramp, then one REF pulse at trel releases
 * the ring. The mux's start latch needs well over 30 ps to take START's fall
 * before REF closes it.
-Vstart STARTV 0 pulse(0 {vdd} 250p 5p 5p 1 2)
+Vstart STARTV 0 pulse(0 {vdd} {tramp+50p} 5p 5p 1 2)
 Rstarts STARTV STARTS 2k
 Cwstarts STARTS 0 {wire_cap}
 Nstp START STARTS VDD VDD pmos_rvt l=20n nfin=2
