@@ -16,7 +16,7 @@ from scipy.optimize import brentq, minimize_scalar
 SUPPLY_SENS = 0.6
 PFD_HOLD_PS = 1000.0
 PFD_CLEAR_PS = 50.0
-PUMP_ERRORS_PS = [-200, -50, -10, 0, 10, 50, 200]
+PUMP_ERRORS_PS = [-1000, -200, -50, -10, 0, 10, 50, 200, 1000]
 TREF_PS = 4000.0
 END_WEIGHT = 0.1
 

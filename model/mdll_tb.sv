@@ -1,9 +1,10 @@
 `timescale 1ps/1fs
 // Lock and step-response runs of the model, one ratio and ring speed a run.
-// Plusargs: ratio (12, 16, 20), scale (ring speed), slow (relative slowing of
-// the ring when SETTLE begins), step (relative speeding of the ring once
-// locked, and back 40 cycles later), ripple_mv, timeout_us. Prints lock_ps,
-// the lock point and the error of each cycle around the two steps.
+// Plusargs: ratio (12, 16, 20), scale (ring speed), shift (relative change
+// of ring speed when SETTLE begins, negative for slower), step (relative
+// speeding of the ring once locked, and back 40 cycles later), ripple_mv,
+// timeout_us. Prints lock_ps, the lock point, the error of each cycle around
+// the two steps and the largest error that the pump took.
 module mdll_tb;
 
   localparam real TREF_PS = 4000.0;
@@ -31,7 +32,7 @@ module mdll_tb;
 
   int  ratio = 16;
   real scale = 1.0;
-  real slow = 0.0;
+  real shift = 0.0;
   real step = 0.0;
   real ripple_mv = 0.0;
   real timeout_us = 6.0;
@@ -62,11 +63,18 @@ module mdll_tb;
     pwrite = 1'b0;
   endtask
 
-  // the ring slows as SETTLE begins, for a start from the slow side
+  // the ring's speed moves as SETTLE begins, for a start off the search's residual
   initial begin
     wait (dut.u_ctrl.state == jurtick_pkg::ST_SETTLE);
-    ring_scale = ring_scale * (1.0 - slow);
+    ring_scale = ring_scale * (1.0 + shift);
   end
+
+  // largest error of a compare that the pump acts on
+  real reach_ps = 0.0;
+
+  always @(dut.compared)
+    if (dut.pump_en && dut.iref_on && (phase_err_ps > reach_ps || -phase_err_ps > reach_ps))
+      reach_ps = phase_err_ps > 0.0 ? phase_err_ps : -phase_err_ps;
 
   // every compare, with +trace
   initial begin
@@ -82,7 +90,7 @@ module mdll_tb;
     logic [15:0] unused;
     void'($value$plusargs("ratio=%d", ratio));
     void'($value$plusargs("scale=%f", scale));
-    void'($value$plusargs("slow=%f", slow));
+    void'($value$plusargs("shift=%f", shift));
     void'($value$plusargs("step=%f", step));
     void'($value$plusargs("ripple_mv=%f", ripple_mv));
     void'($value$plusargs("timeout_us=%f", timeout_us));
@@ -117,6 +125,7 @@ module mdll_tb;
       $display("error %0d %0.4f", cycle, phase_err_ps);
     end
     apb(1'b0, 2'd3, '0, status);
+    $display("reach_ps %0.1f", reach_ps);
     $display("status lol %0d lock %0d", status[1], status[0]);
     $finish;
   end

@@ -98,28 +98,95 @@ def test_trim_moves_only_the_down_side():
         == pytest.approx(-0.6 * 31 / 63 * 40 * 30 * 1e-3, rel=1e-6)
 
 
+def start_error(params, ratio, scale, shift):
+    """Relative frequency error of the ring on the search's band as SETTLE begins."""
+    ring = run.ring_of(params)
+    band = run.search_band(params, ratio, scale)
+    period = run.fit.ring_period(run.start_vctrl(params), band, ring) / (scale * (1 + shift))
+    return (4000.0 / ratio) / period - 1
+
+
 def test_residual_cases_bracket_the_search_band():
     params = linear_params()
     params["RING_A"][0] = 150.0
     params["RING_B"][0] = 20.0
     for ratio in (12, 16, 20):
         band = run.search_band(params, ratio, 1.0)
-        (fast, fast_scale, fast_slow), (slow, slow_scale, slow_step) = run.residual_cases(params, ratio)
+        (fast, fast_scale, fast_shift, fast_residual), (slow, slow_scale, slow_shift, slow_residual) \
+            = run.residual_cases(params, ratio)
         assert (fast, slow) == ("fast", "slow")
         assert run.search_band(params, ratio, fast_scale) == band
         assert run.search_band(params, ratio, slow_scale) == band
         assert run.search_band(params, ratio, fast_scale * 1.005) == band + 1
         assert run.search_band(params, ratio, slow_scale * 0.995) == band - 1
-        assert fast_slow == 0.0 and 0 < slow_step < 0.1
+        largest = max(run.band_step(params, band - 1), run.band_step(params, band))
+        assert fast_residual == pytest.approx(largest) and slow_residual == pytest.approx(-largest)
+        assert start_error(params, ratio, fast_scale, fast_shift) == pytest.approx(largest, rel=1e-9)
+        assert start_error(params, ratio, slow_scale, slow_shift) == pytest.approx(-largest, rel=1e-9)
+
+
+def uneven_params(loads):
+    # T = 100 + 40 L ps at VPRE, so at ratio 16 (250 ps) the search ends on band 2
+    params = linear_params()
+    params["RING_A"] = [100.0, -4.0, 0.0, 0.0]
+    params["RING_B"] = [40.0, -1.6, 0.0, 0.0]
+    params["BANK_LOAD_FF"] = loads
+    return params
+
+
+def test_residual_cases_take_the_larger_step_in_both_orders():
+    # loads 1, 3, 4 on bands 1 to 3: 140, 220, 260 ps, the step below band 2 larger
+    below = uneven_params([1.0, 3.0, 8.0, 16.0, 32.0, 64.0])
+    assert run.search_band(below, 16, 1.0) == 2
+    assert run.band_step(below, 1) == pytest.approx(220.0 / 140.0 - 1)
+    assert run.residual_cases(below, 16)[0][3] == pytest.approx(220.0 / 140.0 - 1)
+    # loads 2, 3, 5: 180, 220, 300 ps, the step above band 2 larger
+    above = uneven_params([2.0, 3.0, 8.0, 16.0, 32.0, 64.0])
+    assert run.search_band(above, 16, 1.0) == 2
+    cases = run.residual_cases(above, 16)
+    assert cases[0][3] == pytest.approx(300.0 / 220.0 - 1)
+    assert cases[1][3] == pytest.approx(-(300.0 / 220.0 - 1))
+
+
+def test_residual_cases_start_from_the_centre_tap():
+    params = linear_params()
+    params["RING_A"][0] = 150.0
+    params["RING_B"][0] = 20.0
+    at_vpre = run.residual_cases(params, 16)
+    params["VCEN_V"] = 0.33
+    assert run.start_vctrl(params) == 0.33
+    at_centre = run.residual_cases(params, 16)
+    for (name, scale, shift, residual), (_, _, shift_vpre, _) in zip(at_centre, at_vpre):
+        # the ring is slower at the lower tap, so less slowing is needed, more speeding
+        assert shift > shift_vpre
+        assert start_error(params, 16, scale, shift) == pytest.approx(residual, rel=1e-9)
+    params["BANK_LOAD_FF"] = [-1.0] * 6
+    with pytest.raises(run.BenchError):
+        run.residual_cases(params, 16)
+
+
+def test_pump_reach_in_both_orders_and_beyond_the_fit():
+    params = linear_params()
+    assert run.pump_reach(params, [40.0, 180.0, 95.0]) == 180.0
+    assert run.pump_reach(params, [180.0, 40.0]) == 180.0
+    with pytest.raises(run.BenchError):
+        run.pump_reach(params, [40.0, 210.0])
+    with pytest.raises(run.BenchError):
+        run.pump_reach(params, [40.0, None])
 
 
 def test_parse_run_reads_a_whole_log_and_refuses_a_cut_one():
     with open(os.path.join(CASES, "model_run_ok.log")) as handle:
-        result = run.parse_run(handle.read(), "ok")
+        text = handle.read()
+    result = run.parse_run(text, "ok")
     assert result["lock_ps"] == 1468000.0
     assert (result["band"], result["icp"], result["trim"]) == (25, 1, 37)
     assert result["vctrl"] == pytest.approx(0.37530)
     assert result["errors"][11] == (1, -8.082)
+    assert result["reach_ps"] == pytest.approx(41.3)
+    without = "\n".join(line for line in text.splitlines() if not line.startswith("reach_ps"))
+    with pytest.raises(run.BenchError):
+        run.parse_run(without, "no reach")
     with open(os.path.join(CASES, "model_run_cut.log")) as handle:
         with pytest.raises(run.BenchError):
             run.parse_run(handle.read(), "cut")
@@ -172,9 +239,10 @@ def test_residual_cases_at_the_slowest_band():
     params["RING_B"][0] = 5.0
     assert run.search_band(params, 12, 1.0) == 63
     cases = run.residual_cases(params, 12)
-    assert [name for name, _, _ in cases] == ["slow"]
-    name, scale, step = cases[0]
-    assert run.search_band(params, 12, scale) == 62 and step > 0
+    assert [name for name, _, _, _ in cases] == ["fast", "slow"]
+    for name, scale, shift, residual in cases:
+        assert run.search_band(params, 12, scale) == 62
+    assert cases[0][3] == pytest.approx(max(run.band_step(params, 61), run.band_step(params, 62)))
 
 
 def test_icp_table_picks_the_code_nearest_the_aim():
@@ -287,3 +355,23 @@ def test_injection_window_needs_the_window():
     time, waves, bounds, periods = window_waves(with_seli=False)
     with pytest.raises(blocks.BlockError):
         blocks.injection_window(time, waves, 0.35, bounds, 0, 1, periods)
+
+
+def test_pump_slots_stretch_for_large_errors():
+    # errors up to 200 ps keep 900 ps slots; 500 ps ones leave 500 ps between compares
+    ref, stop = blocks.slot_edges([0.0, 200.0, -200.0, 500.0, -500.0, 10.0], 900.0, 600.0)
+    assert ref == pytest.approx([600.0, 1500.0, 2400.0, 3300.0, 4800.0, 5700.0])
+    assert stop == pytest.approx(6600.0)
+    # an early ring edge first: the ring's edge still comes after first_ps
+    ref, stop = blocks.slot_edges([-500.0, 500.0], 900.0, 600.0)
+    assert ref == pytest.approx([1100.0, 2000.0])
+    assert stop == pytest.approx(3000.0)
+    # REF edges a slot apart, no two ring edges closer than 500 ps, and
+    # 500 ps from one compare's later edge to the next one's earlier edge
+    for errors in ([500.0, -500.0, 200.0, -200.0], [-500.0, 500.0, -200.0, 200.0]):
+        ref, _ = blocks.slot_edges(errors, 900.0, 600.0)
+        ring = [edge + error for edge, error in zip(ref, errors)]
+        assert min(np.diff(ref)) >= 900.0 and min(np.diff(ring)) >= 500.0
+        later = [max(a, b) for a, b in zip(ref, ring)]
+        earlier = [min(a, b) for a, b in zip(ref, ring)]
+        assert min(np.array(earlier[1:]) - np.array(later[:-1])) >= 500.0 - 1e-9

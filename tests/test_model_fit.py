@@ -152,7 +152,8 @@ def test_window_thresholds_refuse_an_inverted_window():
 def test_lead_misreads_counts_wrong_signs():
     levels = pump_levels()
     assert fit.lead_misreads(levels) == 0
-    levels[1]["rows"][4]["lead"] = 0    # +10 ps read as the ring early
+    row = next(row for row in levels[1]["rows"] if row["error_ps"] == 10)
+    row["lead"] = 0    # +10 ps read as the ring early
     assert fit.lead_misreads(levels) == 1
 
 

@@ -17,6 +17,7 @@ TREF_PS = 4000.0
 RATIOS = (12, 16, 20)
 RELEASE_PS = 400.0        # REF edge that releases the ring in the ring deck
 RAMP_PS = 200.0           # the ring deck's supply ramp, whose glitches no edge search may take
+FALL_PS = 250.0           # the pump run's clocks fall this long after the later edge
 RING_NODESET = (".nodeset v(xd.p1)={vdd} v(xd.n1)=0 v(xd.p2)=0 v(xd.n2)={vdd} v(xd.p3)={vdd} "
                 "v(xd.n3)=0 v(xd.p4)=0 v(xd.n4)={vdd} v(xd.xm.lb)=0 v(xd.xm.l)={vdd} "
                 "v(xd.xm.arm)=0 v(xd.xm.run)=0 v(xd.xm.runb)={vdd}")
@@ -343,21 +344,36 @@ def read_pump_dc(path):
     return table
 
 
-def edge_pwl(edges, slot_ps, vdd, rise_ps=20.0):
+def edge_pwl(rises, falls, vdd, rise_ps=20.0):
     points = ["0 0"]
-    for edge in edges:
-        points += [f"{edge:.1f}p 0", f"{edge + rise_ps:.1f}p {vdd}",
-                   f"{edge + slot_ps / 2:.1f}p {vdd}", f"{edge + slot_ps / 2 + rise_ps:.1f}p 0"]
+    for rise, fall in zip(rises, falls):
+        points += [f"{rise:.1f}p 0", f"{rise + rise_ps:.1f}p {vdd}",
+                   f"{fall:.1f}p {vdd}", f"{fall + rise_ps:.1f}p 0"]
     return " ".join(points)
+
+
+def slot_edges(errors, slot_ps, first_ps, gap_ps=500.0):
+    """REF edges of the pump run, one slot an error.
+
+    REF edges are slot_ps apart, and further where a large error would
+    leave less than gap_ps from the later edge of one compare to the
+    earlier edge of the next. Returns the REF edges and the run's end.
+    """
+    ref = [first_ps + max(0.0, -errors[0])]
+    for error, following in zip(errors[:-1], errors[1:]):
+        ref.append(ref[-1] + max(slot_ps, gap_ps + max(0.0, error) + max(0.0, -following)))
+    return ref, ref[-1] + max(slot_ps, gap_ps + max(0.0, errors[-1]))
 
 
 def pump_run(folder, name, vstart, errors, vdd, slot_ps=900.0, first_ps=600.0):
     """Charge into VCTRL, LEAD and WIN for each error, one slot each."""
-    ref = [first_ps + k * slot_ps for k in range(len(errors))]
+    ref, stop = slot_edges(errors, slot_ps, first_ps)
     ring = [edge + error for edge, error in zip(ref, errors)]
-    stop = first_ps + len(errors) * slot_ps
-    tail = [f"Vr R0 0 pwl({edge_pwl(ref, slot_ps, vdd)})",
-            f"Vf F0 0 pwl({edge_pwl(ring, slot_ps, vdd)})",
+    # Both clocks fall together, well after the compare, so their falling
+    # edges share the small time steps that each edge costs.
+    falls = [max(edge, ring_edge) + FALL_PS for edge, ring_edge in zip(ref, ring)]
+    tail = [f"Vr R0 0 pwl({edge_pwl(ref, falls, vdd)})",
+            f"Vf F0 0 pwl({edge_pwl(ring, falls, vdd)})",
             f".tran 2p {stop:.0f}p 0 20p",
             ".control", "set num_threads=1", "run",
             "wrdata pump.txt v(vctrl) v(lead) v(win) i(vam) v(up) v(dn)",
@@ -448,9 +464,13 @@ def measure_all(folder, log):
     result["ring_levels_v"] = levels
 
     # pump and PFD at three control voltages
+    # The pull-in compares one and two cycles after each restart, so the
+    # error there grows by the whole residual a cycle, which at an end code
+    # is more than a band step. The charge is measured out to 1 ns, and the
+    # bench stops if a model run takes the pump further.
     pump_levels = [0.15, 0.5 * vdd, vdd - 0.15]
-    outer = [0, 10, -10, 50, -50, 200, -200]
-    middle = [0, 10, -10, 25, -25, 35, -35, 50, -50, 200, -200]
+    outer = [0, 10, -10, 50, -50, 200, -200, 1000, -1000]
+    middle = [0, 10, -10, 25, -25, 35, -35, 50, -50, 200, -200, 1000, -1000]
     result["pump"] = []
     for k, level in enumerate(pump_levels):
         rows = pump_run(folder, f"pump_{k}", level, middle if k == 1 else outer, vdd)

@@ -115,6 +115,16 @@ def worst(values):
     return max(values)
 
 
+def pump_reach(params, reaches):
+    """The largest error that the pump took in the runs, which its fit must cover."""
+    reach = worst(reaches)
+    covered = max(abs(error) for error in params["PUMP_ERROR_PS"])
+    if reach > covered:
+        raise BenchError(f"the pump took errors out to {reach:.0f} ps, beyond the "
+                         f"{covered:.0f} ps of its fit")
+    return reach
+
+
 # search residuals
 
 def search_band(params, ratio, scale):
@@ -124,27 +134,44 @@ def search_band(params, ratio, scale):
     return max(fast) if fast else 0
 
 
-def residual_cases(params, ratio):
-    """Ring speeds for a start one band step fast and one band step slow.
+def start_vctrl(params):
+    """VCTRL as SETTLE begins: the band's centre tap where the fit has one, else VPRE."""
+    return params.get("VCEN_V", params["VPRE_V"])
 
-    Fast: band c + 1 is just too slow, so the search stops on c, one step fast.
-    Slow: band c is just fast enough, and the ring then slows by one band step
-    as SETTLE begins, standing for a last vote turned by noise or drift. A
-    search that ends on the slowest band has no fast case, and its slow case
-    uses the step below it.
-    """
+
+def band_step(params, band):
+    """Relative frequency step from band to band + 1 at VPRE, from the ring fit."""
     ring, vpre = ring_of(params), params["VPRE_V"]
+    return fit.ring_period(vpre, band + 1, ring) / fit.ring_period(vpre, band, ring) - 1.0
+
+
+def residual_cases(params, ratio):
+    """Ring speeds and SETTLE shifts for the worst search residual of each sign.
+
+    The search ends on band c. Fast: band c + 1 is just too slow at VPRE;
+    slow: band c is just fast enough there. Either way the ring's speed
+    then moves as SETTLE begins, so that its first compare sees the
+    larger band step on either side of c, fast and slow, from the start
+    voltage. That covers half a step of residual from a centred start and
+    a last vote gone wrong. A search that would end on the slowest band
+    is moved to the one above it, so both cases have a slower band.
+    Returns (name, scale, shift, residual) for each.
+    """
+    ring = ring_of(params)
+    vpre, vstart = params["VPRE_V"], start_vctrl(params)
     target = TREF_PS / ratio
-    band = search_band(params, ratio, 1.0)
-    if band == 63:
-        # no slower band to stop short of: the nominal run starts as fast as it gets
-        band = 62
-    period, slower = fit.ring_period(vpre, band, ring), fit.ring_period(vpre, band + 1, ring)
-    slow_scale = period / (target * (1 - EDGE_MARGIN))
-    step = 1.0 - period / slower
-    cases = [("slow", slow_scale, step)]
-    if search_band(params, ratio, 1.0) < 63:
-        cases.insert(0, ("fast", slower / (target * (1 + EDGE_MARGIN)), 0.0))
+    band = min(search_band(params, ratio, 1.0), 62)
+    steps = [band_step(params, lower) for lower in (band - 1, band) if lower >= 0]
+    if not steps or min(steps) <= 0:
+        raise BenchError(f"ratio {ratio}: band steps about band {band} are not positive: {steps}")
+    largest = max(steps)
+    cases = []
+    for name, period, margin, residual in (
+            ("fast", fit.ring_period(vpre, band + 1, ring), EDGE_MARGIN, largest),
+            ("slow", fit.ring_period(vpre, band, ring), -EDGE_MARGIN, -largest)):
+        scale = period / (target * (1 + margin))
+        natural = scale * target / fit.ring_period(vstart, band, ring) - 1.0
+        cases.append((name, scale, (1.0 + residual) / (1.0 + natural) - 1.0, residual))
     return cases
 
 
@@ -193,9 +220,11 @@ def parse_run(text, name):
                           vctrl=float(fields[8]))
         elif fields[0] == "error" and len(fields) == 3:
             result["errors"].append((int(fields[1]), float(fields[2])))
+        elif fields[0] == "reach_ps" and len(fields) == 2:
+            result["reach_ps"] = float(fields[1])
         elif fields[0] == "status" and len(fields) == 5:
             result["lol"] = int(fields[2])
-    needed = ["lock_ps", "band", "icp", "trim", "vctrl", "lol"]
+    needed = ["lock_ps", "band", "icp", "trim", "vctrl", "reach_ps", "lol"]
     missing = [key for key in needed if key not in result]
     if missing or len(result["errors"]) != 90:
         raise BenchError(f"model run {name}: output incomplete, missing {missing}")
@@ -306,7 +335,7 @@ def main(argv):
             log(f"ICP for ratio {ratio} by band group: " + ", ".join(cells))
 
         binary = build_model(folder, rtl_dir, log)
-        locks, bandwidths = [], []
+        locks, bandwidths, reaches = [], [], []
         for ratio in RATIOS:
             nominal = run_model(binary, folder, f"lock_{ratio}",
                                 [f"+ratio={ratio}", "+scale=1.0", f"+step={STEP_REL}"])
@@ -328,14 +357,19 @@ def main(argv):
                 log(f"ratio {ratio}: loss of lock flagged after the step")
             locks.append(nominal["lock_ps"])
             bandwidths.append(bandwidth)
-            for name, scale, slow in residual_cases(params, ratio):
+            for name, scale, shift, residual in residual_cases(params, ratio):
                 case = run_model(binary, folder, f"lock_{ratio}_{name}",
-                                 [f"+ratio={ratio}", f"+scale={scale:.6f}", f"+slow={slow:.6f}",
+                                 [f"+ratio={ratio}", f"+scale={scale:.6f}", f"+shift={shift:.6f}",
                                   "+step=0.0"])
-                log(f"ratio {ratio}, start one band step {name}: lock {case['lock_ps'] / 1e6:.3f} us "
-                    f"at band {case['band']}, VCTRL {case['vctrl']:.3f} V")
+                log(f"ratio {ratio}, start {abs(residual) * 100:.2f}% {name}: lock "
+                    f"{case['lock_ps'] / 1e6:.3f} us at band {case['band']}, VCTRL {case['vctrl']:.3f} V, "
+                    f"largest pumped error {case['reach_ps']:.0f} ps")
                 locks.append(case["lock_ps"])
+                reaches.append(case["reach_ps"])
+            reaches.append(nominal["reach_ps"])
 
+        log(f"largest pumped error {pump_reach(params, reaches):.0f} ps, fitted out to "
+            f"{max(abs(error) for error in params['PUMP_ERROR_PS']):.0f} ps")
         figures = {"lock_time_us": worst(locks) / 1e6, "bw_min_mhz": -worst([-b for b in bandwidths]),
                    "bw_max_mhz": worst(bandwidths)}
     except (blocks.BlockError, fit.FitError, BenchError, OSError, KeyError, ValueError) as error:
