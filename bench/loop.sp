@@ -8,7 +8,7 @@ Jurtick closed loop at N = 16: lock from a slow start and power
 * sixteen periods' worth of frequency error.
 .param tref=4n
 .param t_ramp=0.5n t_release=0.8n t_ref=1.2n t_enable=2.2n
-.param ref_pulses=1e6 stop_level=0 preset_on=0 pump_on=1 vctrl_ic={vctrl0}
+.param ref_pulses=1e6 stop_level=0 preset_on=0 centre_on=0 pump_on=1 vctrl_ic={vctrl0}
 .include "loop_drive.inc"
 
 .control

@@ -38,6 +38,7 @@ Xid1 RSTSR INJB VDDB 0 tap
 Xid2 INJB INJ VDDB 0 tap
 
 * static controls, ramped with the supply
+Vcentre CENTRE 0 pwl(0 0 {t_ramp} {centre_on*vdd})
 Vpreset PRESET 0 pwl(0 0 {t_ramp} {preset_on*vdd})
 Vpen PUMP_EN 0 pwl(0 0 {t_ramp} {pump_on*vdd})
 Viren IREF_EN 0 pwl(0 0 {t_ramp} {vdd})
@@ -59,6 +60,7 @@ Vr1 RATIO1 0 0
 Vr0 RATIO0 0 pwl(0 0 {t_ramp} {vdd})
 
 * wire loads of the control nets
+Cwcentre CENTRE 0 {wire_cap}
 Cwpreset PRESET 0 {wire_cap}
 Cwpen PUMP_EN 0 {wire_cap}
 Cwiren IREF_EN 0 {wire_cap}
@@ -80,7 +82,7 @@ Cwr1 RATIO1 0 {wire_cap}
 Cwr0 RATIO0 0 {wire_cap}
 
 * device under test and its loads
-Xdut REF RSTB PRESET PUMP_EN IREF_EN INJ START CLR B5 B4 B3 B2 B1 B0
+Xdut REF RSTB PRESET CENTRE PUMP_EN IREF_EN INJ START CLR B5 B4 B3 B2 B1 B0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ICP1 ICP0 RATIO1 RATIO0
 + CKOUT DIVCK LEAD WIN VCTRL VDD 0 mdll
 Cload CKOUT 0 30f

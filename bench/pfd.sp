@@ -12,11 +12,11 @@ Vddf  VDDF 0 {vdd}
 
 * PFD, pump at ICP 01 and TRIM 32, loop capacitor preset to VPRE
 XF   REFG FBG RSTB UP UPB DN DNB LEAD WIN VDDF 0 pfd
-XI   VDD IBN IBP VPRE VDD 0 iref
+XI   VDD IBN IBP VPRE VCEN VDD 0 iref
 Irep IREP 0 20u
 XP   UP UPB DN DNB VP IREP IBN IBP VDD 0 0 0 0 0 0 VDD VDD VDD 0 pump
 Vam  VP VCTRL 0
-XL   VCTRL VPRE PRESET VDD 0 lpf
+XL   VCTRL VPRE VCEN PRESET 0 VDD 0 lpf
 
 * logic loads on LEAD and WIN
 Nl1  LEADB LEAD VDD VDD pmos_rvt l=20n nfin=2

@@ -12,7 +12,7 @@ Vddi  VDDI 0 {vdd}
 Vddp  VDDP 0 {vdd}
 
 * static pump: iref, pump, VCTRL forced
-XI1  VDD IBN1 IBP1 VPRE1 VDDI 0 iref
+XI1  VDD IBN1 IBP1 VPRE1 VCEN1 VDDI 0 iref
 Irep1 IREP1 0 20u
 XP1  UP1 UPB1 DN1 DNB1 VC1 IREP1 IBN1 IBP1 T5 T4 T3 T2 T1 T0 C1 C0 VDD VDDP 0 pump
 Vc   VC1  0 0.35
@@ -32,12 +32,12 @@ Vc1  C1 0 0
 Vc0  C0 0 {vdd}
 
 * pulsed pump: PFD edges 50 ps apart into the loop capacitor
-XI2  VDD IBN2 IBP2 VPRE2 VDD 0 iref
+XI2  VDD IBN2 IBP2 VPRE2 VCEN2 VDD 0 iref
 Irep2 IREP2 0 20u
 XF2  REFG FBG RSTB UP2 UPB2 DN2 DNB2 LEAD2 WIN2 VDD 0 pfd
 XP2  UP2 UPB2 DN2 DNB2 VP2 IREP2 IBN2 IBP2 VDD 0 0 0 0 0 0 VDD VDD VDD 0 pump
 Vam  VP2 VF2 0
-XL2  VF2 VPRE2 PRESET VDD 0 lpf
+XL2  VF2 VPRE2 VCEN2 PRESET 0 VDD 0 lpf
 
 * clock drivers, 200 ohm sources and two kit inverters each
 Vr   R0 0 pulse(0 {vdd} 1n 10p 10p 1.99n 4n)

@@ -15,7 +15,7 @@ Jurtick start from a 0 V supply ramp in common mode, then the reference stopped 
 .param t_ref={lock_case ? 1.2n : 3.5n}
 .param t_enable={lock_case ? 1.7n : 1}
 .param ref_pulses={lock_case ? 1 : 1e6}
-.param preset_on={1 - lock_case} pump_on={lock_case}
+.param preset_on={1 - lock_case} centre_on=0 pump_on={lock_case}
 .param vctrl_ic={lock_case ? vctrl_lock : 0}
 .include "loop_drive.inc"
 

@@ -26,7 +26,7 @@ module mdll_model
   output real         vctrl
 );
 
-  logic       preset, pump_en, iref_en, inj, start, div_clr, pfd_rstb;
+  logic       preset, centre, pump_en, iref_en, inj, start, div_clr, pfd_rstb;
   logic [5:0] band, trim;
   logic [1:0] icp, ratio;
   logic       lead, win;
@@ -38,7 +38,7 @@ module mdll_model
 
   jurtick_ctrl u_ctrl (
     .por_n, .ref_clk, .divck, .lead, .win, .pclk, .presetn, .psel, .penable, .pwrite,
-    .paddr, .pwdata, .prdata, .pslverr, .preset, .pump_en, .iref_en, .inj, .start,
+    .paddr, .pwdata, .prdata, .pslverr, .preset, .centre, .pump_en, .iref_en, .inj, .start,
     .div_clr, .pfd_rstb, .band, .trim, .icp, .ratio);
 
   always_comb
@@ -77,7 +77,7 @@ module mdll_model
     .pumped, .charge_fc);
 
   mdll_lpf u_lpf (
-    .pumped, .charge_fc, .preset, .vctrl);
+    .pumped, .charge_fc, .preset, .centre, .vctrl);
 
   // in lock once the sequencer has declared it
   assign in_lock = (u_ctrl.state == jurtick_pkg::ST_LOCKED);

@@ -2,6 +2,7 @@
 // fitted from the tt block runs
 localparam real VDD_V = 0.7;
 localparam real VPRE_V = 0.388726;
+localparam real VCEN_V = 0.369326;
 localparam real CF_FF = 500.30309055522304;
 localparam real SUPPLY_SENS = 0.6;
 localparam real RING_VMID = 0.35;

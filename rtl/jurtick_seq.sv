@@ -2,7 +2,8 @@
 // Start-up sequencer, band search, trim and lock detector, clocked by REF.
 // BIAS starts the ring and waits for DIVCK, SEARCH picks the band by a SAR
 // on LEAD and a count of DIVCK falls with the pump off and VCTRL at VPRE,
-// SETTLE closes the loop until WIN holds, TRIM nulls the pump mismatch by a
+// SETTLE moves VCTRL to the band's centre (VCEN) and closes the loop until
+// WIN holds, TRIM nulls the pump mismatch by a
 // second SAR on LEAD, and LOCK waits for 64 cycles of WIN in a row. Every
 // analog control changes on REF falling, so a restart is always released by
 // the mux's flop on a REF rising edge, and LEAD and WIN are read on REF
@@ -27,6 +28,7 @@ module jurtick_seq
   input  logic       cfg_restart,
 
   output logic       preset,
+  output logic       centre,
   output logic       pump_en,
   output logic       iref_en,
   output logic       inj,
@@ -130,6 +132,7 @@ module jurtick_seq
   logic        trim_check;
   logic        end_pull;
   logic        pulling;
+  logic        centring;
 
   logic [5:0]  band_d;
   logic [5:0]  trim_d;
@@ -273,6 +276,7 @@ module jurtick_seq
       trim_check  <= 1'b0;
       end_pull    <= 1'b0;
       pulling     <= 1'b0;
+      centring    <= 1'b0;
       divck_prev  <= '0;
       divck_edges <= '0;
       fall_base   <= '0;
@@ -307,8 +311,9 @@ module jurtick_seq
             win_run  <= '0;
             end_pull <= 1'b0;
             if (band_manual) begin
-              state   <= ST_SETTLE;
-              pulling <= 1'b0;
+              state    <= ST_SETTLE;
+              pulling  <= 1'b0;
+              centring <= 1'b1;
             end else begin
               state      <= ST_SEARCH;
               phase      <= '0;
@@ -347,6 +352,7 @@ module jurtick_seq
                 win_run  <= '0;
                 end_pull <= search_end_pull;
                 pulling  <= search_end_pull;
+                centring <= 1'b1;
               end else begin
                 sar_bit <= sar_bit - 3'd1;
               end
@@ -360,6 +366,8 @@ module jurtick_seq
         ST_SETTLE: begin
           if (pulling && count[1:0] == 2'd3 && win_fall)
             pulling <= 1'b0;
+          if (count == 9'd1)
+            centring <= 1'b0;
           if (settled) begin
             count   <= '0;
             win_run <= '0;
@@ -459,10 +467,11 @@ module jurtick_seq
   end
 
   // analog controls, launched on REF falling
-  logic preset_d, pump_en_d, iref_en_d, inj_d, start_d, div_clr_d, pfd_rstb_d;
+  logic preset_d, centre_d, pump_en_d, iref_en_d, inj_d, start_d, div_clr_d, pfd_rstb_d;
 
   always_comb begin
     preset_d   = 1'b0;
+    centre_d   = 1'b0;
     pump_en_d  = 1'b0;
     iref_en_d  = 1'b1;
     inj_d      = 1'b0;
@@ -503,8 +512,13 @@ module jurtick_seq
       // restarts, so it follows the frequency error and not the phase that
       // piles up outside the injection range. That pull-in ends once the
       // first compare after a restart is inside WIN.
+      // Coming from VPRE, VCTRL is first moved to VCEN, half a band step
+      // slower, and let go as the pump takes its first compare. A relock,
+      // a pull-in restart or a retry that keeps pumping starts from where
+      // the pump left VCTRL.
       ST_SETTLE: begin
-        inj_d = 1'b1;
+        inj_d    = 1'b1;
+        centre_d = centring && (count < 9'd2);
         if (pulling) begin
           start_d    = (count[1:0] == 2'd0);
           div_clr_d  = (count[1:0] == 2'd0);
@@ -533,6 +547,7 @@ module jurtick_seq
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       preset   <= 1'b0;
+      centre   <= 1'b0;
       pump_en  <= 1'b0;
       iref_en  <= 1'b1;
       inj      <= 1'b0;
@@ -541,6 +556,7 @@ module jurtick_seq
       pfd_rstb <= 1'b0;
     end else begin
       preset   <= preset_d;
+      centre   <= centre_d;
       pump_en  <= pump_en_d;
       iref_en  <= iref_en_d;
       inj      <= inj_d;
@@ -554,6 +570,8 @@ module jurtick_seq
   always_ff @(posedge clk) begin
     assert (!$isunknown(state));
     assert (!(preset && pump_en));
+    assert (!(centre && preset));
+    assert (!(centre && pump_en));
   end
 
   assert property (@(posedge clk) !(state == ST_SEARCH && pump_en));

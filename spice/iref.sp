@@ -1,5 +1,5 @@
 * Self-biased current reference
-.subckt iref EN IBN IBP VPRE VDD VSS
+.subckt iref EN IBN IBP VPRE VCEN VDD VSS
 
 * enable
 Nen1   ENB   EN    VDD   VDD pmos_rvt l=20n nfin=2
@@ -52,23 +52,34 @@ Np5    IBP   VPG   VDD   VDD pmos_rvt l=40n nfin=1
 Np6    IBP   VPG   VDD   VDD pmos_rvt l=40n nfin=1
 Np7    IBP   VPG   VDD   VDD pmos_rvt l=40n nfin=1
 
-* preset voltage, tap 8 of a 14-segment string
-* Move the tap to retune VPRE in steps of VDD/14 (50 mV).
+* preset and centre taps on a 140k string, 2k steps around the middle
+* VCEN sits at the middle of the string and VPRE two steps above it, so both lie
+* near VDD/2, the middle of the control range at every corner, and the taps' 4k
+* spacing is half a band step at the ring's relative gain there (ss, tt and ff
+* block runs). The string keeps its 5 uA and res_scale spread.
 Nv1    TOP   ENB   VDD   VDD pmos_rvt l=20n nfin=2
-Rv1    TOP   T13   {10k*res_scale}
-Rv2    T13   T12   {10k*res_scale}
-Rv3    T12   T11   {10k*res_scale}
-Rv4    T11   T10   {10k*res_scale}
-Rv5    T10   T9    {10k*res_scale}
-Rv6    T9    VPRE  {10k*res_scale}
-Rv7    VPRE  T7    {10k*res_scale}
-Rv8    T7    T6    {10k*res_scale}
-Rv9    T6    T5    {10k*res_scale}
-Rv10   T5    T4    {10k*res_scale}
-Rv11   T4    T3    {10k*res_scale}
-Rv12   T3    T2    {10k*res_scale}
-Rv13   T2    T1    {10k*res_scale}
-Rv14   T1    VSS   {10k*res_scale}
+Rv1   TOP   S130  {10k*res_scale}
+Rv2   S130  S120  {10k*res_scale}
+Rv3   S120  S110  {10k*res_scale}
+Rv4   S110  S100  {10k*res_scale}
+Rv5   S100  S90   {10k*res_scale}
+Rv6   S90   S80   {10k*res_scale}
+Rv7   S80   S78   {2k*res_scale}
+Rv8   S78   S76   {2k*res_scale}
+Rv9   S76   VPRE  {2k*res_scale}
+Rv10  VPRE  S72   {2k*res_scale}
+Rv11  S72   VCEN  {2k*res_scale}
+Rv12  VCEN  S68   {2k*res_scale}
+Rv13  S68   S66   {2k*res_scale}
+Rv14  S66   S64   {2k*res_scale}
+Rv15  S64   S62   {2k*res_scale}
+Rv16  S62   S60   {2k*res_scale}
+Rv17  S60   S50   {10k*res_scale}
+Rv18  S50   S40   {10k*res_scale}
+Rv19  S40   S30   {10k*res_scale}
+Rv20  S30   S20   {10k*res_scale}
+Rv21  S20   S10   {10k*res_scale}
+Rv22  S10   VSS   {10k*res_scale}
 
 * wire loads
 Cw1  ENB  VSS {wire_cap}
@@ -80,17 +91,25 @@ Cw22 SP   VSS {wire_cap}
 Cw6  IBN  VSS {wire_cap}
 Cw7  IBP  VSS {wire_cap}
 Cw8  TOP  VSS {wire_cap}
-Cw9  T13  VSS {wire_cap}
-Cw10 T12  VSS {wire_cap}
-Cw11 T11  VSS {wire_cap}
-Cw12 T10  VSS {wire_cap}
-Cw13 T9   VSS {wire_cap}
-Cw14 VPRE VSS {wire_cap}
-Cw15 T7   VSS {wire_cap}
-Cw16 T6   VSS {wire_cap}
-Cw17 T5   VSS {wire_cap}
-Cw18 T4   VSS {wire_cap}
-Cw19 T3   VSS {wire_cap}
-Cw20 T2   VSS {wire_cap}
-Cw21 T1   VSS {wire_cap}
+Cw9  S130 VSS {wire_cap}
+Cw10 S120 VSS {wire_cap}
+Cw11 S110 VSS {wire_cap}
+Cw12 S100 VSS {wire_cap}
+Cw13 S90  VSS {wire_cap}
+Cw14 S80  VSS {wire_cap}
+Cw15 S78  VSS {wire_cap}
+Cw16 S76  VSS {wire_cap}
+Cw17 VPRE VSS {wire_cap}
+Cw18 S72  VSS {wire_cap}
+Cw19 VCEN VSS {wire_cap}
+Cw20 S68  VSS {wire_cap}
+Cw21 S66  VSS {wire_cap}
+Cw23 S64  VSS {wire_cap}
+Cw24 S62  VSS {wire_cap}
+Cw25 S60  VSS {wire_cap}
+Cw26 S50  VSS {wire_cap}
+Cw27 S40  VSS {wire_cap}
+Cw28 S30  VSS {wire_cap}
+Cw29 S20  VSS {wire_cap}
+Cw30 S10  VSS {wire_cap}
 .ends

@@ -9,15 +9,15 @@
 .include "outbuf.sp"
 .include "tap.sp"
 
-.subckt mdll REF RSTB PRESET PUMP_EN IREF_EN INJ START CLR B5 B4 B3 B2 B1 B0
+.subckt mdll REF RSTB PRESET CENTRE PUMP_EN IREF_EN INJ START CLR B5 B4 B3 B2 B1 B0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ICP1 ICP0 RATIO1 RATIO0
 + CKOUT DIVCK LEAD WIN VCTRL VDD VSS
 
 * bias and pump
-Xiref IREF_EN IBN IBP VPRE VDD VSS iref
+Xiref IREF_EN IBN IBP VPRE VCEN VDD VSS iref
 Xpfd REFG FBG RSTB UP UPB DN DNB LEAD WIN VDD VSS pfd
 Xpump UP UPB DN DNB VCTRL IREP IBN IBP TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ICP1 ICP0 PUMP_EN VDD VSS pump
-Xlpf VCTRL VPRE PRESET VDD VSS lpf
+Xlpf VCTRL VPRE VCEN PRESET CENTRE VDD VSS lpf
 
 * ring with injection
 Xdline REF SEL INJ START VCTRL B5 B4 B3 B2 B1 B0 IREP REFG FBG

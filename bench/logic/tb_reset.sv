@@ -7,17 +7,17 @@ module tb_reset;
   logic [3:0]  paddr;
   logic [15:0] pwdata;
   logic [15:0] prdata;
-  logic        pslverr, preset, pump_en, iref_en, inj, start, div_clr, pfd_rstb;
+  logic        pslverr, preset, centre, pump_en, iref_en, inj, start, div_clr, pfd_rstb;
   logic [5:0]  band, trim;
   logic [1:0]  icp, ratio;
 
   jurtick_ctrl dut (
     .por_n, .ref_clk, .divck, .lead, .win, .pclk, .presetn, .psel, .penable, .pwrite, .paddr,
-    .pwdata, .prdata, .pslverr, .preset, .pump_en, .iref_en, .inj, .start, .div_clr, .pfd_rstb,
+    .pwdata, .prdata, .pslverr, .preset, .centre, .pump_en, .iref_en, .inj, .start, .div_clr, .pfd_rstb,
     .band, .trim, .icp, .ratio);
 
-  localparam int OUTPUT_BITS = 40;
-  wire [OUTPUT_BITS-1:0] outputs = {prdata, pslverr, preset, pump_en, iref_en, inj, start, div_clr,
+  localparam int OUTPUT_BITS = 41;
+  wire [OUTPUT_BITS-1:0] outputs = {prdata, pslverr, preset, centre, pump_en, iref_en, inj, start, div_clr,
                                     pfd_rstb, band, trim, icp, ratio};
 
   int unknown_outputs = 0;

@@ -6,11 +6,11 @@ Pump charge against PFD error, with iref and dbias driving the pump
 Vdd VDD 0 {vdd}
 
 * iref, dbias and pump as in the loop, ICP 01 and TRIM 32
-XI VDD IBN IBP VPRE VDD 0 iref
+XI VDD IBN IBP VPRE VCEN VDD 0 iref
 XB VCTRL VBN VBP IREP VDD 0 dbias
 XP UP UPB DN DNB VP IREP IBN IBP VDD 0 0 0 0 0 0 VDD VDD VDD 0 pump
 Vam VP VCTRL 0
-XL VCTRL VPRE 0 VDD 0 lpf
+XL VCTRL VPRE VCEN 0 0 VDD 0 lpf
 Cwbn VBN 0 {wire_cap}
 Cwbp VBP 0 {wire_cap}
 

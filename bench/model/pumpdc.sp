@@ -6,7 +6,7 @@ Vdd VDD 0 {vdd}
 Vc VCTRL 0 {vdd/2}
 
 * iref, dbias and pump as in the loop
-XI VDD IBN IBP VPRE VDD 0 iref
+XI VDD IBN IBP VPRE VCEN VDD 0 iref
 XB VCTRL VBN VBP IREP VDD 0 dbias
 XP UP UPB DN DNB VCTRL IREP IBN IBP T5 T4 T3 T2 T1 T0 C1 C0 VDD VDD 0 pump
 Cwbn VBN 0 {wire_cap}
