@@ -2,11 +2,17 @@
 // Injection mux: the ring's due edge is replaced by REF when REF comes
 // inside SEL, by SEL's own rise when REF is already high, and by the
 // backup edge when REF is late, so the ring never stops. START holds the
-// ring, and its release waits for a REF rising edge. Without the reference
+// ring, and the hold ends on a REF rising edge with START low, or once REF
+// has had no edge for HOLD_LIMIT_PS, even with START still high, so a
+// reference lost inside a hold can't stop the ring. Without the reference
 // current (IREF_EN low) the starved stages stop too, and the ring starts
 // again as soon as the current returns.
 module mdll_mux
   import mdll_pkg::*;
+#(
+  // self-timed limit of the transistor mux's hold, measured at 2 to 4 ns
+  parameter real HOLD_LIMIT_PS = 3000.0
+)
 (
   input  logic ref_clk,
   input  logic inj,
@@ -24,10 +30,12 @@ module mdll_mux
 );
 
   real ref_rise_ps = -1.0e12;
+  real ref_edge_ps = -1.0e12;
   real sel_ps, backup_ps, inject_ps;
   logic from_ref;
+  logic timed_out = 1'b0;
 
-  assign hold = start || !iref_en;
+  assign hold = (start && !timed_out) || !iref_en;
 
   initial begin
     count_start = 1'b0;
@@ -37,24 +45,37 @@ module mdll_mux
   end
 
   always @(posedge ref_clk) ref_rise_ps = $realtime;
+  always @(posedge ref_clk or negedge ref_clk) ref_edge_ps = $realtime;
+
+  task automatic release_ring();
+    start_ps = $realtime;
+    resume = 1'b1;
+    count_start = !count_start;
+  endtask
 
   // release on REF, and hold while START is high
   always @(negedge start) begin
     @(posedge ref_clk);
-    if (!hold) begin
-      start_ps = $realtime;
-      resume = 1'b1;
-      count_start = !count_start;
+    if (!hold) release_ring();
+  end
+
+  // self-timed release: REF quiet for the limit ends the hold, each REF edge
+  // starting the limit again
+  always @(posedge start) timed_out = 1'b0;
+
+  always begin
+    wait (start && !timed_out);
+    while (start && !timed_out && ref_edge_ps + HOLD_LIMIT_PS > $realtime)
+      #(ref_edge_ps + HOLD_LIMIT_PS - $realtime);
+    if (start && !timed_out) begin
+      timed_out = 1'b1;
+      if (iref_en) release_ring();
     end
   end
 
   // the current returning with START already low restarts the ring at once
   always @(posedge iref_en) begin
-    if (!start) begin
-      start_ps = $realtime;
-      resume = 1'b1;
-      count_start = !count_start;
-    end
+    if (!hold) release_ring();
   end
 
   always @(edge_due) begin

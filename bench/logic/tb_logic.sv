@@ -203,6 +203,10 @@ module tb_logic;
     if (vctrl < vctrl_min) vctrl_min <= vctrl;
   end
 
+  // VCTRL moved to VCEN, once for every SETTLE that starts from VPRE
+  int centre_rises = 0;
+  always @(posedge dut.centre) centre_rises++;
+
   // checks of a finished lock
   task automatic check_locked(input int cycles, input bit locked, input int limit);
     logic [15:0] status;
@@ -230,7 +234,9 @@ module tb_logic;
                                 output bit locked);
     bit failed;
     power_on(scale, 1.0, ratio_code);
+    centre_rises = 0;
     wait_end(LOCK_LIMIT, cycles, locked, failed);
+    check(centre_rises >= 1, "SETTLE did not start from VCEN");
     check(!failed, "CAL_FAIL on a start that can lock");
     check(ratio == ratio_code, $sformatf("ratio output %b, written %b", ratio, ratio_code));
     check(visited[ST_BIAS] && visited[ST_SEARCH] && visited[ST_TRIM], "start did not pass BIAS, SEARCH and TRIM");
@@ -489,6 +495,78 @@ module tb_logic;
     end_case();
   endtask
 
+  // REF stopped while START holds the ring, in a search vote or in a
+  // pull-in restart of SETTLE. The mux's self-timed release must let the
+  // ring go, so DIVCK runs on and the detector on it flags the loss.
+  task automatic case_ref_lost_in_hold(input string name, input state_t when, input real scale,
+                                       input logic [1:0] ratio_code, input logic level);
+    int cycles;
+    bit locked;
+    bit failed;
+    bit found;
+    logic start_was;
+    real stop_ps;
+    real first_divck_ps;
+    int divck_edges;
+    logic [15:0] status;
+    begin_case(name);
+    power_on(scale, 1.0, ratio_code);
+
+    // a hold in the search's third bit, or at SETTLE's second pull-in restart
+    found = 1'b0;
+    for (cycles = 0; cycles < LOCK_LIMIT && !found; cycles++) begin
+      start_was = dut.start;
+      @(negedge ref_clk);
+      #1;
+      found = dut.start && !start_was && seq_state == when &&
+              (when == ST_SEARCH ? dut.u_ctrl.u_seq.sar_bit == 3'd3
+                                 : dut.u_ctrl.u_seq.pulling && dut.u_ctrl.u_seq.count >= 9'd4);
+    end
+    check(found, $sformatf("no hold found in state %0d", when));
+    if (level) @(posedge ref_clk);
+    ref_run = 1'b0;
+    stop_ps = $realtime;
+    check(dut.start, "START low when REF stopped");
+
+    // the ring runs again after the hold's limit
+    first_divck_ps = -1.0;
+    fork
+      begin
+        @(divck);
+        first_divck_ps = $realtime;
+      end
+      #(3.0*TREF);
+    join_any
+    disable fork;
+    check(first_divck_ps > 0.0, "no DIVCK edge within three reference periods of the stop");
+    #(90.0*TREF);
+    divck_edges = 0;
+    fork
+      forever begin
+        @(divck);
+        divck_edges++;
+      end
+      #(10.0*TREF);
+    join_any
+    disable fork;
+    check(divck_edges >= 10, $sformatf("%0d DIVCK edges in the last 10 reference periods", divck_edges));
+    check(dut.u_ctrl.lor, "the DIVCK detector did not flag the loss");
+    check(seq_state == ST_OFF, $sformatf("sequencer in state %0d, not held in reset", seq_state));
+    check(!pump_en && !inj, "PUMP_EN or INJ high with REF stopped");
+    apb_read(2'd3, status);
+    check(status[S_LOR] && !status[S_REF_ACTIVE], $sformatf("STATUS %h with REF stopped", status));
+    if (verbose) $display("    first DIVCK edge %.2f ns after the stop", (first_divck_ps - stop_ps)/1000.0);
+
+    // and locks again once REF is back
+    ref_run = 1'b1;
+    mark();
+    wait_end(LOCK_LIMIT + 100, cycles, locked, failed);
+    check(visited[ST_BIAS], "restart did not run from BIAS");
+    check(!failed, "CAL_FAIL after REF returned");
+    check_locked(cycles, locked, LOCK_LIMIT + 100);
+    end_case();
+  endtask
+
   // A frequency step the band can hold, then one it can't
   task automatic case_loss_of_lock();
     int cycles;
@@ -502,10 +580,12 @@ module tb_logic;
     write_ok(2'd3, 16'h0002);
     mark();
     ring_scale = 1.05;
+    centre_rises = 0;
     #(40.0*TREF);
     wait_end(LOCK_LIMIT, cycles, locked, failed);
     apb_read(2'd3, status);
     check(status[S_LOL], "first step raised no loss of lock");
+    check(centre_rises == 0, "the relock moved VCTRL to VCEN");
     check(visited[ST_SETTLE] && !visited[ST_SEARCH], "first loss did not return to SETTLE alone");
     check(band == first_band, $sformatf("band moved from %0d to %0d on the first loss", first_band, band));
     check_locked(cycles, locked, LOCK_LIMIT);
@@ -660,6 +740,8 @@ module tb_logic;
       case_ref_stuck(s, into, 1'b0);
       case_ref_stuck(s, into, 1'b1);
     end
+    case_ref_lost_in_hold("ref_lost_low_in_search_vote", ST_SEARCH, 1.0, RATIO_16, 1'b0);
+    case_ref_lost_in_hold("ref_lost_high_in_pull_in", ST_SETTLE, 1.7, RATIO_12, 1'b1);
 
     case_loss_of_lock();
     case_ratio_change();
