@@ -106,8 +106,8 @@ module jurtick_ctrl
     .cfg_enable(cfg_enable_s), .cfg_ratio(cfg_ratio_s),
     .cfg_band_manual(cfg_band_manual_s), .cfg_band(cfg_band_s),
     .cfg_trim_manual(cfg_trim_manual_s), .cfg_trim(cfg_trim_s), .cfg_restart(cfg_restart_s),
-    .preset(preset), .centre(centre), .pump_en(seq_pump_en), .iref_en(iref_en), .inj(seq_inj), .start(start),
-    .div_clr(div_clr), .pfd_rstb(pfd_rstb), .band(band), .trim(trim), .icp(icp), .ratio(ratio),
+    .preset(preset), .centre(centre), .pump_en(seq_pump_en), .iref_en(iref_en), .inj(seq_inj),
+    .start(start), .div_clr(div_clr), .pfd_rstb(pfd_rstb), .band(band), .trim(trim), .icp(icp), .ratio(ratio),
     .state(state), .lol_toggle(lol_toggle));
 
   jurtick_regs u_regs (

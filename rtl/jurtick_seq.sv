@@ -3,11 +3,11 @@
 // BIAS starts the ring and waits for DIVCK, SEARCH picks the band by a SAR
 // on LEAD and a count of DIVCK falls with the pump off and VCTRL at VPRE,
 // SETTLE moves VCTRL to the band's centre (VCEN) and closes the loop until
-// WIN holds, TRIM nulls the pump mismatch by a
-// second SAR on LEAD, and LOCK waits for 64 cycles of WIN in a row. Every
-// analog control changes on REF falling, so a restart is always released by
-// the mux's flop on a REF rising edge, and LEAD and WIN are read on REF
-// falling, well after the PFD has made them.
+// WIN holds, TRIM nulls the pump mismatch by a second SAR on LEAD, and LOCK
+// waits for 64 cycles of WIN in a row. Every analog control changes on REF
+// falling, so a restart is always released by the mux's flop on a REF rising
+// edge, and LEAD and WIN are read on REF falling, well after the PFD has made
+// them.
 module jurtick_seq
   import jurtick_pkg::*;
 (
