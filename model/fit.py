@@ -203,6 +203,9 @@ def dc_gains(dc, vctrls_dc):
 def fit(data):
     vdd, loads, ring_runs, levels_v = need(data, "vdd", "bank_loads_f", "ring", "ring_levels_v")
     dc, pump_levels = need(data, "pump_dc", "pump")
+    vpre, vcen = need(dc, "vpre", "vcen")
+    if not 0 < vcen < vpre < vdd:
+        raise FitError(f"VCEN {vcen} V and VPRE {vpre} V are not in order below VDD")
     loads_ff = [load * 1e15 for load in loads]
     vmid, vspan = 0.5 * vdd, 0.5 * vdd - 0.15
     points = [(run["band"], level, period, len(run["levels"]) == 1) for run in ring_runs
@@ -219,7 +222,7 @@ def fit(data):
     # the DC currents are at 0.15 V, mid-range and VDD - 0.15 V; carry them to the pump levels
     to_levels = lambda values: list(np.interp(pump_vctrl, gains["vctrl"], values))
     params = {
-        "VDD_V": vdd, "VPRE_V": dc["vpre"], "CF_FF": cap_ff, "SUPPLY_SENS": SUPPLY_SENS,
+        "VDD_V": vdd, "VPRE_V": vpre, "VCEN_V": vcen, "CF_FF": cap_ff, "SUPPLY_SENS": SUPPLY_SENS,
         "RING_VMID": vmid, "RING_VSPAN": vspan, "RING_A": a, "RING_B": b,
         "BANK_LOAD_FF": loads_ff,
         "SEL_EARLY_PS": list(window["sel_early_ps"]), "BACKUP_PS": list(window["backup_ps"]),

@@ -267,9 +267,11 @@ def test_icp_table_picks_the_code_nearest_the_aim():
 def test_pump_dc_table_and_its_failures():
     table = blocks.read_pump_dc(os.path.join(CASES, "model_pumpdc_ok.txt"))
     assert table["vpre"] == pytest.approx(0.388726)
+    assert table["vcen"] == pytest.approx(0.369326)
     assert table["up1"][1] == pytest.approx(3.7667e-5)
     assert table["trim631"][0] == pytest.approx(3.25206e-5)
-    for name in ("model_pumpdc_cut.txt", "model_pumpdc_garbled.txt", "model_pumpdc_absent.txt"):
+    for name in ("model_pumpdc_cut.txt", "model_pumpdc_garbled.txt", "model_pumpdc_absent.txt",
+                 "model_pumpdc_no_vcen.txt"):
         with pytest.raises(blocks.BlockError):
             blocks.read_pump_dc(os.path.join(CASES, name))
 

@@ -318,7 +318,7 @@ def pump_dc(folder):
 
 
 def read_pump_dc(path):
-    """VPRE, VDD and the pump's DC currents at three control voltages, as the deck wrote them."""
+    """VPRE, VCEN, VDD and the pump's DC currents at three control voltages, as the deck wrote them."""
     if not os.path.exists(path):
         raise BlockError(f"{path} was not written in this run")
     with open(path) as handle:
@@ -336,7 +336,7 @@ def read_pump_dc(path):
                 raise ValueError
         except ValueError:
             raise BlockError(f"pump DC line not understood: {fields}")
-    needed = ["vpre", "vdd", "trim01", "trim631"] + [f"{side}{code}" for side in ("up", "dn")
+    needed = ["vpre", "vcen", "vdd", "trim01", "trim631"] + [f"{side}{code}" for side in ("up", "dn")
                                                      for code in range(4)]
     missing = [key for key in needed if key not in table]
     if missing:
@@ -434,7 +434,7 @@ def measure_all(folder, log):
     dc = pump_dc(folder)
     result["pump_dc"] = dc
     vpre = dc["vpre"]
-    log(f"VPRE {vpre:.4f} V")
+    log(f"VPRE {vpre:.4f} V, VCEN {dc['vcen']:.4f} V")
 
     # end bands at one level, then the band each ratio should need, at four
     # levels that close in on VPRE and at the injection run

@@ -1,4 +1,4 @@
-Pump currents against VCTRL for each range code, trim ends and VPRE
+Pump currents against VCTRL for each range code, trim ends, VPRE and VCEN
 * The script puts the corner's header and the cells ahead of these lines.
 
 * supplies and forced control voltage
@@ -33,6 +33,7 @@ set num_threads=1
 op
 let vd = v(vdd)
 let vpre = v(vpre)
+let vcen = v(vcen)
 let vlo = 0.15
 let vhi = vd - 0.15
 let vst = (vhi - vlo)/2
@@ -41,6 +42,7 @@ set vlo_s = "$&vlo"
 set vhi_s = "$&vhi"
 set vst_s = "$&vst"
 echo "vpre $&vpre" > pumpdc.txt
+echo "vcen $&vcen" >> pumpdc.txt
 echo "vdd $&vd" >> pumpdc.txt
 
 * UP and DN current at three control voltages for each range code
