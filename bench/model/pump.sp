@@ -37,6 +37,9 @@ Ns1 RSTB S1 VDD VDD pmos_rvt l=20n nfin=2
 Ns2 RSTB S1 0 0 nmos_rvt l=20n nfin=2
 Cwrstb RSTB 0 {wire_cap}
 
-.ic v(vctrl)={vstart}
+* The lpf's kick latch has a metastable operating point with PRESET and
+* CENTRE both low, and resolving it stopped the run at tt. It starts as the
+* loop leaves it once SETTLE has begun, with the plate low.
+.ic v(vctrl)={vstart} v(xl.ks)={vdd} v(xl.kr)=0 v(xl.kp)=0
 .options rshunt=1e10 chgtol=1e-17
 .save v(vctrl) v(lead) v(win) i(vam) v(up) v(dn)

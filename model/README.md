@@ -10,7 +10,7 @@ The model is the MDLL in SystemVerilog real numbers around the same control logi
 | mdll_divider | counts N ring periods of the period in force from each injected edge; DIVCK is high for the first N/2. While the ring is held the count stands still, and a release starts it from zero only if CLR came meanwhile | N from RATIO |
 | mdll_mux | the window (SEL in the model, SELI in the mux) opens a_e before the ring's due edge; the injected edge is REF when it rises inside the window, the window's opening when REF is already high, else the backup edge d_b after the due edge; START holds the ring, released on a REF rising edge; without the reference current the ring stops and starts again as soon as the current returns | a_e, d_b and the window's close after the due edge, each a + c T, from the ring runs with the retime flop's count held high and INJ high with REF low; the window's edges are carried back to the REF pin by the reference split's delay |
 | mdll_pfd | e = t_ring − t_REF (positive when the ring is late); LEAD = e > 0 and WIN = e inside the window, both 1 ns after the later edge; RSTB low clears it with LEAD high | WIN edges halfway between the largest error inside and the least outside, PFD and pump run |
-| mdll_pump | Q = g_ICP(V) [Q_m(e, V) + (r − 1) I_UP(V) w_UP − (g_TRIM − 1) I_DN(V) w_DN], w the pulse widths including the reset overlap; no charge without the reference current | Q_m: charge into VCTRL at ±10, ±50 and ±200 ps and zero, at 0.15 V, VDD/2 and VDD − 0.15 V, with iref and dbias driving the pump. g_ICP, g_TRIM, I_UP, I_DN: DC currents of the same pump at the same voltages. r: `pump_ratio` |
+| mdll_pump | Q = g_ICP(V) [Q_m(e, V) + (r − 1) I_UP(V) w_UP − (g_TRIM − 1) I_DN(V) w_DN], w the pulse widths including the reset overlap; no charge without the reference current | Q_m: charge into VCTRL at ±10, ±50, ±200 and ±1000 ps and zero, at 0.15 V, VDD/2 and VDD − 0.15 V, with iref and dbias driving the pump. g_ICP, g_TRIM, I_UP, I_DN: DC currents of the same pump at the same voltages. r: `pump_ratio` |
 | mdll_lpf | V += Q/C_f; PRESET holds V at VPRE | C_f: charge against VCTRL's step in the pump run, checked against the cell's capacitor within 25%. VPRE: operating point of iref |
 
 The loop gain at a lock point is G = Tref K_rel (dQ/de)/C_f, with K_rel = −(dT/dV)/T from the ring fit and dQ/de the pump's slope between −10 and +10 ps at the ICP and TRIM in use, and the bandwidth is fref ln(1/(1 − G))/2π.
@@ -29,4 +29,6 @@ The mux checks what its transistors are built for in lock. While the sequencer i
 
 ## Model bench
 
-`make model-bench` (signoff's `model` bench) runs the block decks of bench/model/ at the corner, fits, builds the model and runs it at N = 12, 16 and 20. Each ratio runs from reset at the corner's ring speed, with a step of 0.2% in ring speed and back once locked, and twice more from the worst search residual of each sign: one band step fast, and one band step slow as SETTLE begins. It prints `lock_time_us` (the worst run), `bw_min_mhz` and `bw_max_mhz`. It stops with an error when the step response's bandwidth differs from the small-signal one by more than 10%. It also logs the ICP code that holds G nearest 0.18 for each ratio and band group.
+`make model-bench` (signoff's `model` bench) runs the block decks of bench/model/ at the corner, fits, builds the model and runs it at N = 12, 16 and 20. Each ratio runs from reset at the corner's ring speed, with a step of 0.2% in ring speed and back once locked, and twice more from the worst search residual of each sign. For those two runs the ring's speed is set so that the search ends on the band it would pick at this corner, just inside one of its decisions, and then moved as SETTLE begins so that the first compare from VCEN sees the larger of the two band steps on either side of that band, once fast and once slow. The steps come from this corner's ring fit at VPRE. A centred start leaves at most half a step and the search's decision error, so a whole step covers a last vote that went the wrong way.
+
+The bench prints `lock_time_us` (the worst run), `bw_min_mhz` and `bw_max_mhz`. It stops with an error when the step response's bandwidth differs from the small-signal one by more than 10%, and when any run's pump took a larger error than the pump runs measured (1 ns). That largest error is logged, as is the ICP code that holds G nearest 0.18 for each ratio and band group.
