@@ -361,7 +361,9 @@ def main(argv):
                 case = run_model(binary, folder, f"lock_{ratio}_{name}",
                                  [f"+ratio={ratio}", f"+scale={scale:.6f}", f"+shift={shift:.6f}",
                                   "+step=0.0"])
-                log(f"ratio {ratio}, start {abs(residual) * 100:.2f}% {name}: lock "
+                natural = (1 + residual) / (1 + shift) - 1
+                log(f"ratio {ratio}, start {abs(residual) * 100:.2f}% {name} (the search alone "
+                    f"leaves {natural * 100:+.2f}%): lock "
                     f"{case['lock_ps'] / 1e6:.3f} us at band {case['band']}, VCTRL {case['vctrl']:.3f} V, "
                     f"largest pumped error {case['reach_ps']:.0f} ps")
                 locks.append(case["lock_ps"])
