@@ -176,3 +176,38 @@ def test_fit_refuses_missing_and_garbled_results(tmp_path):
     out = tmp_path / "params.svh"
     assert fit.main(["fit.py", os.path.join(CASES, "model_blocks_truncated.json"), str(out)]) == 1
     assert not out.exists()
+
+
+def whole_blocks():
+    with open(os.path.join(CASES, "model_blocks_tt.json")) as handle:
+        return json.load(handle)
+
+
+def test_fit_of_whole_block_runs_carries_the_taps_and_the_pump_out_to_1_ns():
+    params, _ = fit.fit(whole_blocks())
+    assert params["VPRE_V"] == pytest.approx(0.359562)
+    assert params["VCEN_V"] == pytest.approx(0.340125)
+    assert params["PUMP_ERROR_PS"][0] == -1000.0 and params["PUMP_ERROR_PS"][-1] == 1000.0
+    mid = params["PUMP_CHARGE_FC"][1]
+    # charge grows with the pulse, each sign, out to the last point
+    assert mid[0] < mid[1] < mid[2] < 0 < mid[-2] < mid[-1]
+    assert mid[-1] / mid[-2] == pytest.approx(1000.0 / 200.0, rel=0.1)
+
+
+def test_fit_refuses_a_missing_or_misplaced_centre_tap():
+    data = whole_blocks()
+    del data["pump_dc"]["vcen"]
+    with pytest.raises(fit.FitError):
+        fit.fit(data)
+    data = whole_blocks()
+    data["pump_dc"]["vcen"], data["pump_dc"]["vpre"] = data["pump_dc"]["vpre"], data["pump_dc"]["vcen"]
+    with pytest.raises(fit.FitError):
+        fit.fit(data)
+
+
+def test_fit_refuses_pump_runs_short_of_1_ns():
+    data = whole_blocks()
+    for level in data["pump"]:
+        level["rows"] = [row for row in level["rows"] if abs(row["error_ps"]) < 1000]
+    with pytest.raises(fit.FitError):
+        fit.fit(data)
