@@ -165,6 +165,27 @@ def test_residual_cases_start_from_the_centre_tap():
         run.residual_cases(params, 16)
 
 
+def test_residual_cases_take_what_the_search_leaves_where_it_is_more():
+    params = linear_params()
+    params["RING_A"][0] = 150.0
+    params["RING_B"][0] = 20.0
+    band = run.search_band(params, 16, 1.0)
+    largest = max(run.band_step(params, band - 1), run.band_step(params, band))
+    assert largest < 0.02
+    # a centre tap 3% below VPRE in frequency leaves the ring slow by more than a step
+    # even when the next band is only just too slow, and then no shift is needed
+    params["VCEN_V"] = 0.20
+    (_, _, fast_shift, fast), (_, slow_scale, slow_shift, slow) = run.residual_cases(params, 16)
+    assert fast == pytest.approx(largest)
+    assert slow < -largest and slow_shift == pytest.approx(0.0, abs=1e-12)
+    assert start_error(params, 16, slow_scale, 0.0) == pytest.approx(slow, rel=1e-9)
+    # and one far above leaves it fast by more than a step
+    params["VCEN_V"] = 0.50
+    (_, fast_scale, fast_shift, fast), (_, _, _, slow) = run.residual_cases(params, 16)
+    assert fast > largest and fast_shift == pytest.approx(0.0, abs=1e-12)
+    assert slow == pytest.approx(-largest)
+
+
 def test_pump_reach_in_both_orders_and_beyond_the_fit():
     params = linear_params()
     assert run.pump_reach(params, [40.0, 180.0, 95.0]) == 180.0

@@ -150,12 +150,13 @@ def residual_cases(params, ratio):
 
     The search ends on band c. Fast: band c + 1 is just too slow at VPRE;
     slow: band c is just fast enough there. Either way the ring's speed
-    then moves as SETTLE begins, so that its first compare sees the
-    larger band step on either side of c, fast and slow, from the start
-    voltage. That covers half a step of residual from a centred start and
-    a last vote gone wrong. A search that would end on the slowest band
-    is moved to the one above it, so both cases have a slower band.
-    Returns (name, scale, shift, residual) for each.
+    then moves as SETTLE begins, so that its first compare from the start
+    voltage sees the larger band step on either side of c, fast and slow,
+    or what the search alone leaves where that is more. A step covers half
+    a step of residual from a centred start and a last vote gone wrong. A
+    search that would end on the slowest band is moved to the one above
+    it, so both cases have a slower band. Returns (name, scale, shift,
+    residual) for each.
     """
     ring = ring_of(params)
     vpre, vstart = params["VPRE_V"], start_vctrl(params)
@@ -166,11 +167,12 @@ def residual_cases(params, ratio):
         raise BenchError(f"ratio {ratio}: band steps about band {band} are not positive: {steps}")
     largest = max(steps)
     cases = []
-    for name, period, margin, residual in (
-            ("fast", fit.ring_period(vpre, band + 1, ring), EDGE_MARGIN, largest),
-            ("slow", fit.ring_period(vpre, band, ring), -EDGE_MARGIN, -largest)):
+    for name, period, margin, sign in (
+            ("fast", fit.ring_period(vpre, band + 1, ring), EDGE_MARGIN, 1.0),
+            ("slow", fit.ring_period(vpre, band, ring), -EDGE_MARGIN, -1.0)):
         scale = period / (target * (1 + margin))
         natural = scale * target / fit.ring_period(vstart, band, ring) - 1.0
+        residual = sign * max(largest, sign * natural)
         cases.append((name, scale, (1.0 + residual) / (1.0 + natural) - 1.0, residual))
     return cases
 
