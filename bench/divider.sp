@@ -32,99 +32,44 @@ set num_threads=1
 * converge, and every run starts from uic.
 
 * 4 GHz by 16
-tran 0.5p 14.5n 0 1p uic
-let half = v(vdd)[0]/2
+set t_stop = 14.5n
+tran 0.5p $t_stop 0 1p uic
 let tk = 250e-12
 let tstart = 8*tk + 0.5e-9
-meas tran b2 when v(dv)=$&half rise=1 td=$&tstart
-meas tran b3 when v(dv)=$&half rise=2 td=$&tstart
-meas tran b4 when v(dv)=$&half rise=3 td=$&tstart
-let c1 = floor((b3 - b2)/tk + 0.5)
-let c2 = floor((b4 - b3)/tk + 0.5)
-let n = c1
-if abs(c2 - 16) > abs(c1 - 16)
-  let n = c2
-end
-if abs((b3 - b2)/tk - c1) > 0.1
-  let n = (b3 - b2)/tk
-end
-echo "count16 = $&n"
-meas tran ra when v(tc)=$&half rise=1 td=$&tstart
-meas tran fa when v(tc)=$&half fall=1 td=$&ra
-meas tran rb when v(tc)=$&half rise=1 td=$&fa
-let w = (fa - ra)/tk
-set w16 = $&w
-let tcp = floor((rb - ra)/tk + 0.5)
-echo "tc_period16 = $&tcp"
-let tdk = ra - tk
-meas tran k when v(ck)=$&half rise=1 td=$&tdk
-let ck_to_tc_ps = (ra - k)*1e12
-echo "ck_to_tc_ps = $&ck_to_tc_ps"
-meas tran idiv avg i(vdiv) from=$&b2 to=$&b4
-let divider_uw = -idiv*v(vdd)[0]*1e6
-echo "divider_uw = $&divider_uw"
+let ratio = 16
+set count_name = count16
+.include "measure/divider_count.inc"
+.include "measure/divider_tc.inc"
+.include "measure/divider_detail.inc"
 
 * 4 GHz by 12
 alterparam r0=0
 destroy all
 reset
-tran 1p 11.5n 0 2p uic
-let half = v(vdd)[0]/2
+set t_stop = 11.5n
+tran 1p $t_stop 0 2p uic
 let tk = 250e-12
 let tstart = 8*tk + 0.5e-9
-meas tran b2 when v(dv)=$&half rise=1 td=$&tstart
-meas tran b3 when v(dv)=$&half rise=2 td=$&tstart
-meas tran b4 when v(dv)=$&half rise=3 td=$&tstart
-let c1 = floor((b3 - b2)/tk + 0.5)
-let c2 = floor((b4 - b3)/tk + 0.5)
-let n = c1
-if abs(c2 - 12) > abs(c1 - 12)
-  let n = c2
-end
-if abs((b3 - b2)/tk - c1) > 0.1
-  let n = (b3 - b2)/tk
-end
-echo "count12 = $&n"
-meas tran ra when v(tc)=$&half rise=1 td=$&tstart
-meas tran fa when v(tc)=$&half fall=1 td=$&ra
-let w = (fa - ra)/tk
-set w12 = $&w
+let ratio = 12
+set count_name = count12
+.include "measure/divider_count.inc"
+.include "measure/divider_tc.inc"
 
 * 4 GHz by 20
 alterparam r1=1
 destroy all
 reset
-tran 1p 13.5n 0 2p uic
-let half = v(vdd)[0]/2
+set t_stop = 13.5n
+tran 1p $t_stop 0 2p uic
 let tk = 250e-12
 let tstart = 8*tk + 0.5e-9
-meas tran b2 when v(dv)=$&half rise=1 td=$&tstart
-meas tran b3 when v(dv)=$&half rise=2 td=$&tstart
-meas tran b4 when v(dv)=$&half rise=3 td=$&tstart
-let c1 = floor((b3 - b2)/tk + 0.5)
-let c2 = floor((b4 - b3)/tk + 0.5)
-let n = c1
-if abs(c2 - 20) > abs(c1 - 20)
-  let n = c2
-end
-if abs((b3 - b2)/tk - c1) > 0.1
-  let n = (b3 - b2)/tk
-end
-echo "count20 = $&n"
-meas tran ra when v(tc)=$&half rise=1 td=$&tstart
-meas tran fa when v(tc)=$&half fall=1 td=$&ra
-let w = (fa - ra)/tk
-set w20 = $&w
+let ratio = 20
+set count_name = count20
+.include "measure/divider_count.inc"
+.include "measure/divider_tc.inc"
 
-* terminal count width, the one farthest from one period
-let width = $w16
-if abs($w12 - 1) > abs(width - 1)
-  let width = $w12
-end
-if abs($w20 - 1) > abs(width - 1)
-  let width = $w20
-end
-echo "tc_width_periods = $&width"
+* terminal count width
+.include "measure/divider_width.inc"
 
 * 7.5 GHz by 16
 alterparam r1=0
@@ -132,44 +77,24 @@ alterparam r0=1
 alterparam tck=133.333p
 destroy all
 reset
-tran 1p 8n 0 1p uic
-let half = v(vdd)[0]/2
+set t_stop = 8n
+tran 1p $t_stop 0 1p uic
 let tk = 133.333e-12
 let tstart = 8*tk + 0.5e-9
-meas tran b2 when v(dv)=$&half rise=1 td=$&tstart
-meas tran b3 when v(dv)=$&half rise=2 td=$&tstart
-meas tran b4 when v(dv)=$&half rise=3 td=$&tstart
-let c1 = floor((b3 - b2)/tk + 0.5)
-let c2 = floor((b4 - b3)/tk + 0.5)
-let n = c1
-if abs(c2 - 16) > abs(c1 - 16)
-  let n = c2
-end
-if abs((b3 - b2)/tk - c1) > 0.1
-  let n = (b3 - b2)/tk
-end
-echo "count16_fast = $&n"
+let ratio = 16
+set count_name = count16_fast
+.include "measure/divider_count.inc"
 
 * 1.8 GHz by 16
 alterparam tck=555.556p
 destroy all
 reset
-tran 2p 31.5n 0 4p uic
-let half = v(vdd)[0]/2
+set t_stop = 31.5n
+tran 2p $t_stop 0 4p uic
 let tk = 555.556e-12
 let tstart = 8*tk + 0.5e-9
-meas tran b2 when v(dv)=$&half rise=1 td=$&tstart
-meas tran b3 when v(dv)=$&half rise=2 td=$&tstart
-meas tran b4 when v(dv)=$&half rise=3 td=$&tstart
-let c1 = floor((b3 - b2)/tk + 0.5)
-let c2 = floor((b4 - b3)/tk + 0.5)
-let n = c1
-if abs(c2 - 16) > abs(c1 - 16)
-  let n = c2
-end
-if abs((b3 - b2)/tk - c1) > 0.1
-  let n = (b3 - b2)/tk
-end
-echo "count16_slow = $&n"
+let ratio = 16
+set count_name = count16_slow
+.include "measure/divider_count.inc"
 .endc
 .end

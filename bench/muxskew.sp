@@ -78,82 +78,40 @@ XL10 FBG L10 VDD 0 tap
 .control
 set num_threads=1
 save v(xd.n4) v(xd.p1) v(xd.n1) v(xd.p2) v(xd.p4) v(ref) v(refg) v(fbg) v(sel) v(vdd)
+set t_stop = 2.5n
 
-* free-running ring: period and the fourth RINGP rising edge
-tran 1p 2.5n 0 1p
-let half = @vdd[dc]/2
-meas tran t_edge3 when v(xd.n4)=$&half rise=3 td=400p
-meas tran t_edge4 when v(xd.n4)=$&half rise=4 td=400p
-let period = t_edge4 - t_edge3
-let sel_start = t_edge4 - 0.55*period - 5p
-let sel_width = 0.85*period
-let ref_rise = t_edge4 - 5p
-let ring_ghz = 1e-9/period
-set sel_start_text = "$&sel_start"
-set sel_width_text = "$&sel_width"
-set ref_rise_text = "$&ref_rise"
-let level = 2*half
-set half_text = "$&half"
-set vdd_text = "$&level"
-echo "ring_ghz = $&ring_ghz"
+* free-running ring: period and the fourth RINGP rising edge, which set the
+* window and the reference edge of the next runs
+tran 1p $t_stop 0 1p
+.include "measure/muxskew_period.inc"
+if $muxskew_ok
+  let sel_start = t_edge4 - 0.55*period - 5p
+  let sel_width = 0.85*period
+  let ref_rise = t_edge4 - 5p
+  set sel_start_text = "$&sel_start"
+  set sel_width_text = "$&sel_width"
+  set ref_rise_text = "$&ref_rise"
 
-* injection off: ring leg and its replica on the edge inside the window, and the
-* lag of the reference driver, taken out of the reference edge below
-alterparam sel_start = $sel_start_text
-alterparam sel_width = $sel_width_text
-alterparam ref_rise = $ref_rise_text
-alterparam inj_level = 0
-reset
-tran 1p 2.5n 0 1p
-meas tran t_ring when v(xd.n4)=$half_text rise=4 td=400p
-meas tran t_inp when v(xd.p1)=$half_text fall=1 td=$&t_ring
-meas tran t_fbg when v(fbg)=$half_text rise=1 td=400p
-meas tran t_p4 when v(xd.p4)=$half_text rise=1 td=$&t_inp
-meas tran t_inn when v(xd.n1)=$half_text rise=1 td=$&t_ring
-let ring_inn_lag = t_inn - t_inp
-set ring_inn_lag_text = "$&ring_inn_lag"
-let ring_to_inp_ps = (t_inp - t_ring)*1e12
-let ring_to_fbg_ps = (t_fbg - t_ring)*1e12
-let stage_ps = (t_p4 - t_inp)*1e12/3
-meas tran t_next when v(xd.p2)=$half_text rise=1 td=$&t_inp
-let ring_to_next = (t_next - t_ring)*1e12
-set ring_to_next_text = "$&ring_to_next"
-meas tran t_ref when v(ref)=$half_text rise=2 td=400p
-let ref_rise = $ref_rise_text - (t_ref - t_ring)
-set ref_rise_text = "$&ref_rise"
-set ring_to_inp = "$&ring_to_inp_ps"
-set ring_to_fbg = "$&ring_to_fbg_ps"
-echo "ring_to_inp_ps = $&ring_to_inp_ps"
-echo "ring_to_fbg_ps = $&ring_to_fbg_ps"
-echo "stage_ps = $&stage_ps"
+  * injection off: ring leg and its replica, and the lag of the reference
+  * driver, taken out of the reference edge below
+  alterparam sel_start = $sel_start_text
+  alterparam sel_width = $sel_width_text
+  alterparam ref_rise = $ref_rise_text
+  alterparam inj_level = 0
+  reset
+  tran 1p $t_stop 0 1p
+  .include "measure/muxskew_ring.inc"
+end
+if $muxskew_ok
+  let ref_rise = $ref_rise_text - (t_ref - t_ring)
+  set ref_rise_text = "$&ref_rise"
 
-* injection on: reference leg and its replica, and the lag of INN behind
-* INP on the injected edge over that on a ring edge. The skew is taken at
-* INP and again at the second stage's output, where the sharper injected
-* edge has moved the ring by the second stage's response to its slope.
-alterparam inj_level = $vdd_text
-alterparam ref_rise = $ref_rise_text
-reset
-tran 1p 2.5n 0 1p
-meas tran t_ref when v(ref)=$half_text rise=2 td=400p
-meas tran t_ring when v(xd.n4)=$half_text rise=4 td=400p
-let t_from = t_ring - 30p
-meas tran t_inp when v(xd.p1)=$half_text fall=1 td=$&t_from
-meas tran t_refg when v(refg)=$half_text rise=2 td=400p
-meas tran t_inn when v(xd.n1)=$half_text rise=1 td=$&t_from
-let halves_ps = (t_inn - t_inp - $ring_inn_lag_text)*1e12
-let ref_to_inp_ps = (t_inp - t_ref)*1e12
-let ref_to_refg_ps = (t_refg - t_ref)*1e12
-let ref_lead_ps = (t_ring - t_ref)*1e12
-let skew = (ref_to_inp_ps - ref_to_refg_ps) - ($ring_to_inp - $ring_to_fbg)
-meas tran t_next when v(xd.p2)=$half_text rise=1 td=$&t_inp
-let ref_to_next = (t_next - t_ref)*1e12
-let skew_next = (ref_to_next - ref_to_refg_ps) - ($ring_to_next_text - $ring_to_fbg)
-echo "ref_to_inp_ps = $&ref_to_inp_ps"
-echo "ref_to_refg_ps = $&ref_to_refg_ps"
-echo "ref_lead_ps = $&ref_lead_ps"
-echo "skew_ps = $&skew"
-echo "halves_ps = $&halves_ps"
-echo "skew_next_ps = $&skew_next"
+  * injection on: reference leg and its replica
+  alterparam inj_level = $vdd_text
+  alterparam ref_rise = $ref_rise_text
+  reset
+  tran 1p $t_stop 0 1p
+  .include "measure/muxskew_skew.inc"
+end
 .endc
 .end

@@ -72,9 +72,6 @@ Np2  PRESET P1 0   0   nmos_rvt l=20n nfin=2
 
 .control
 set num_threads=1
-op
-let vmid_v = v(vdd)/2
-set vmid_s = "$&vmid_v"
 
 * One short run an error: edges at 1 ns, VCTRL read before them and 1.15 ns
 * after, LEAD and WIN read 1.1 ns after. The runs at 25 ps each way go on to
@@ -96,75 +93,11 @@ foreach e -100 -40 -25 -10 -3 0 3 10 25 40 100
   alterparam errps = $e
   reset
   tran 0.5p $tstop 0 1p
-  meas tran t_v0 find v(vctrl) at=0.95n
-  meas tran t_v1 find v(vctrl) at=2.15n
-  meas tran t_q integ i(Vam) from=0.95n to=2.15n
-  meas tran t_la find v(lead) at=2.1n
-  meas tran t_lb find v(lead) at=$thold
-  meas tran t_wa find v(win) at=2.1n
-  meas tran t_wb find v(win) at=$thold
-  meas tran t_if integ i(Vddf) from=0.95n to=2.15n
-  let dv = (t_v1 - t_v0)*1e3
-  let q = t_q*1e15
-  let lead_bit = (t_la gt $vmid_s)*(t_lb gt $vmid_s) + 2*((t_la gt $vmid_s) ne (t_lb gt $vmid_s))
-  let win_bit = (t_wa gt $vmid_s)*(t_wb gt $vmid_s) + 2*((t_wa gt $vmid_s) ne (t_wb gt $vmid_s))
-  let pfd_ua = -t_if/4e-9*1e6
-  echo "dv_{$lab}_mv = $&dv"
-  echo "q_{$lab}_fc = $&q"
-  echo "lead_{$lab} = $&lead_bit"
-  echo "win_{$lab} = $&win_bit"
-  set dv_{$lab} = "$&dv"
-  set lead_{$lab} = "$&lead_bit"
-  set win_{$lab} = "$&win_bit"
-  if $e = 0
-    set pfd_s = "$&pfd_ua"
-    set q0_s = "$&q"
-  end
-  if $e = 10
-    set q10_s = "$&q"
-  end
-  if $e = -10
-    set qm10_s = "$&q"
-  end
+  .include "measure/pfd_compare.inc"
   let kk = $k + 1
   set k = "$&kk"
 end
 
-* figures
-let dvdt_gain_mv_per_ps = ($dv_p10 - $dv_m10)/20
-let q_per_ps_fc = ($q10_s - $qm10_s)/20
-echo "dvdt_gain_mv_per_ps = $&dvdt_gain_mv_per_ps"
-echo "q_per_ps_fc = $&q_per_ps_fc"
-echo "q_zero_fc = $q0_s"
-echo "pfd_supply_ua = $pfd_s"
-
-* dead zone: smallest tested error from which on every response has its sign
-let deadzone_ps = 1000
-let ok = ($dv_p100 gt 0)*($dv_m100 lt 0)
-if ok gt 0
-  let deadzone_ps = 100
-end
-let ok = ok*($dv_p40 gt 0)*($dv_m40 lt 0)
-if ok gt 0
-  let deadzone_ps = 40
-end
-let ok = ok*($dv_p25 gt 0)*($dv_m25 lt 0)
-if ok gt 0
-  let deadzone_ps = 25
-end
-let ok = ok*($dv_p10 gt 0)*($dv_m10 lt 0)
-if ok gt 0
-  let deadzone_ps = 10
-end
-let ok = ok*($dv_p3 gt 0)*($dv_m3 lt 0)
-if ok gt 0
-  let deadzone_ps = 3
-end
-echo "deadzone_ps = $&deadzone_ps"
-
-let win_ok = ($win_m10 eq 1)*($win_p10 eq 1)*($win_m25 eq 1)*($win_p25 eq 1)*($win_m40 eq 0)*($win_p40 eq 0)*($win_m100 eq 0)*($win_p100 eq 0)
-let lead_ok = ($lead_m100 eq 0)*($lead_m40 eq 0)*($lead_m25 eq 0)*($lead_m10 eq 0)*($lead_m3 eq 0)*($lead_p3 eq 1)*($lead_p10 eq 1)*($lead_p25 eq 1)*($lead_p40 eq 1)*($lead_p100 eq 1)
-echo "win_ok = $&win_ok"
-echo "lead_ok = $&lead_ok"
+.include "measure/pfd_figures.inc"
 .endc
 .end

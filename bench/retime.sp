@@ -67,10 +67,7 @@ set rpass = 550e-12
 set rfail = 750e-12
 set fpass = 550e-12
 set ffail = 750e-12
-set orpass = 0
-set orfail = 0
-set ofpass = 0
-set offail = 0
+set t_stop = 800p
 repeat 9
   let drn = ($rpass + $rfail)/2
   let dfn = ($fpass + $ffail)/2
@@ -79,111 +76,41 @@ repeat 9
   alterparam dr=$drs
   alterparam df=$dfs
   reset
-  tran 0.5p 800p 0 0.5p uic
-  let half = v(vdd)[0]/2
-  meas tran te when v(ckc)=$&half fall=3
-  meas tran tr when v(dr)=$&half rise=1
-  meas tran tf when v(df)=$&half fall=1
-  let tq = te + 125e-12
-  meas tran qr find v(qr) at=$&tq
-  meas tran qf find v(qf) at=$&tq
-  let orn = tr - te
-  let ofn = tf - te
-  if qr > half
+  tran 0.5p $t_stop 0 0.5p uic
+  .include "measure/retime_capture.inc"
+  if $rise_taken
     set rpass = $drs
-    set orpass = $&orn
   else
     set rfail = $drs
-    set orfail = $&orn
   end
-  if qf < half
+  if $fall_taken
     set fpass = $dfs
-    set ofpass = $&ofn
   else
     set ffail = $dfs
-    set offail = $&ofn
   end
 end
-let flipr = ($orpass + $orfail)/2
-let flipf = ($ofpass + $offail)/2
-set flipr = $&flipr
-set flipf = $&flipf
-let flip_rise_ps = flipr*1e12
-let flip_fall_ps = flipf*1e12
-echo "flip_rise_ps = $&flip_rise_ps"
-echo "flip_fall_ps = $&flip_fall_ps"
+.include "measure/retime_flip.inc"
 
 * 4 GHz, then 7.5 GHz
 foreach period 250e-12 133.333e-12
   alterparam tck=$period
   reset
   let stop = 1e-9 + 48*$period
-  tran 0.5p $&stop 0 1p uic
+  set t_stop = "$&stop"
+  tran 0.5p $t_stop 0 1p uic
   let tk = $period
-  let half = v(vdd)[0]/2
   let tstart = 8*tk + 0.5e-9
-
-  * SEL, one ring cycle high each count, from a Q2N fall to the next; its
-  * delay from the clock edge that sets it
-  meas tran sr when v(sel)=$&half rise=1 td=$&tstart
-  meas tran sf when v(sel)=$&half fall=1 td=$&sr
-  meas tran sr2 when v(sel)=$&half rise=2 td=$&tstart
-  let tw = sr - tk/2
-  meas tran n2 when v(q2n)=$&half fall=1 td=$&tw
-  let width = (sf - sr)*1e12
-  let clk_to_sel = (sr - n2)*1e12
-  let count = floor((sr2 - sr)/tk + 0.5)
-
-  * terminal count against the Q2N falling edges around it
-  let tw = sr - tk
-  meas tran cr when v(tc)=$&half rise=1 td=$&tw
-  meas tran cf when v(tc)=$&half fall=1 td=$&cr
-  meas tran e1 when v(q2n)=$&half fall=1 td=$&cr
-  meas tran e2 when v(q2n)=$&half fall=1 td=$&cf
-  let e0 = e1 - tk
-  let su1 = $flipr - (cr - e1)
-  let su0 = $flipf - (cf - e2)
-  let ho0 = (cr - e0) - $flipr
-  let ho1 = (cf - e1) - $flipf
-  let setup = su1
-  if su0 < setup
-    let setup = su0
-  end
-  let hold = ho0
-  if ho1 < hold
-    let hold = ho1
-  end
-  let setup = setup*1e12
-  let hold = hold*1e12
-
   if tk > 200e-12
-    echo "sel_width_ps = $&width"
-    echo "clk_to_sel_ps = $&clk_to_sel"
-    echo "sel_period_cycles = $&count"
-    set su4 = $&setup
-    set ho4 = $&hold
-    meas tran irt avg i(vrt) from=$&sr to=$&sr2
-    let retime_uw = -irt*v(vdd)[0]*1e6
-    echo "retime_uw = $&retime_uw"
+    set tag = ""
+    .include "measure/retime_sel.inc"
+    .include "measure/retime_power.inc"
   else
-    echo "sel_width_fast_ps = $&width"
-    echo "clk_to_sel_fast_ps = $&clk_to_sel"
-    echo "sel_period_fast_cycles = $&count"
-    set su7 = $&setup
-    set ho7 = $&hold
+    set tag = "_fast"
+    .include "measure/retime_sel.inc"
   end
 end
 
 * margins, the worse of the two frequencies
-let retime_setup_ps = $su4
-if $su7 < retime_setup_ps
-  let retime_setup_ps = $su7
-end
-let retime_hold_ps = $ho4
-if $ho7 < retime_hold_ps
-  let retime_hold_ps = $ho7
-end
-echo "retime_setup_ps = $&retime_setup_ps"
-echo "retime_hold_ps = $&retime_hold_ps"
+.include "measure/retime_margins.inc"
 .endc
 .end
