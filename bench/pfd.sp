@@ -75,7 +75,9 @@ set num_threads=1
 
 * One short run an error: edges at 1 ns, VCTRL read before them and 1.15 ns
 * after, LEAD and WIN read 1.1 ns after. The runs at 25 ps each way go on to
-* just before the next REFG edge at 5 ns to show that both outputs hold.
+* just before the next REFG edge at 5 ns to show that both outputs hold, and
+* the run at zero error goes on as far for the PFD's supply over a whole
+* reference period.
 set labels = ( m100 m40 m25 m10 m3 z p3 p10 p25 p40 p100 )
 set k = 1
 foreach e -100 -40 -25 -10 -3 0 3 10 25 40 100
@@ -89,6 +91,9 @@ foreach e -100 -40 -25 -10 -3 0 3 10 25 40 100
   if $e = -25
     set tstop = 4.95n
     set thold = 4.9n
+  end
+  if $e = 0
+    set tstop = 4.95n
   end
   alterparam errps = $e
   reset

@@ -27,12 +27,13 @@ def sound():
 
 def deck(levels, cut=None, win_node="WIN"):
     """One run for each label in levels. The charge flows through Vam onto 500 fF, LEAD and
-    WIN switch from their first level to their second at 3 ns, and the PFD's supply carries
-    1 uA. The run of label cut stops at 3 ns."""
+    WIN switch from their first level to their second at 3 ns, and the PFD's supply gives
+    0.9 fC after each clock edge, at 1 ns and at 3 ns. The run of label cut stops at 3 ns."""
     runs = []
     for label, level in levels.items():
-        long_run = abs(ERRORS[label]) == 25
-        tstop, thold = ("4.95n", "4.9n") if long_run else ("2.2n", "2.1n")
+        tstop, thold = ("4.95n", "4.9n") if abs(ERRORS[label]) == 25 else ("2.2n", "2.1n")
+        if label == "z":
+            tstop = "4.95n"
         stop = "3n" if label == cut else tstop
         runs.append(f"""alterparam qfc = {level['q']}
 alterparam la = {level['la']}
@@ -50,7 +51,7 @@ tran 1p {stop} 0 1p
 .param qfc=0 la=0 lb=0 wa=0 wb=0
 Vdd VDD 0 0.7
 Vddf VDDF 0 0.7
-Rpfd VDDF 0 700k
+Ipfd VDDF 0 pwl(0 0 1n 0 1.01n 10u 1.09n 10u 1.1n 0 3n 0 3.01n 10u 3.09n 10u 3.1n 0)
 Iup 0 VP pwl(0 0 1n 0 1.01n {{qfc*1e-15/90p}} 1.09n {{qfc*1e-15/90p}} 1.1n 0)
 Vam VP VCTRL 0
 Cf VCTRL 0 500f
@@ -91,7 +92,8 @@ def test_known_charge_gain_and_supply(tmp_path):
     assert figures["q_per_ps_fc"] == pytest.approx(0.041, rel=0.01)
     assert figures["dvdt_gain_mv_per_ps"] == pytest.approx(0.082, rel=0.01)
     assert figures["q_zero_fc"] == pytest.approx(0.06, rel=0.01)
-    assert figures["pfd_supply_ua"] == pytest.approx(0.3, rel=0.01)
+    # 1.8 fC over the 4 ns reference period
+    assert figures["pfd_supply_ua"] == pytest.approx(0.45, rel=0.01)
 
 
 def test_sound_pfd_passes(tmp_path):
@@ -158,6 +160,13 @@ def test_run_stopped_early_fails(tmp_path):
     assert "dv_p25_mv" not in figures
     for name in ("win_ok", "lead_ok", "deadzone_ps", "dvdt_gain_mv_per_ps"):
         assert name not in figures
+
+
+def test_zero_error_run_stopped_early_fails(tmp_path):
+    figures, log = measure(tmp_path, deck(sound(), cut="z"))
+    assert "the run at error z ended at" in log
+    assert "no supply charge over a whole reference period at zero error" in log
+    assert "pfd_supply_ua" not in figures and "win_ok" not in figures
 
 
 def test_missing_run_fails(tmp_path):

@@ -6,13 +6,12 @@ if have = 0
   echo "pfd measurement failed: an error's run was not measured"
 else
 
-  * gain and supply
+  * gain
   let dvdt_gain_mv_per_ps = ($dv_p10 - $dv_m10)/20
   let q_per_ps_fc = ($q_p10 - $q_m10)/20
   echo "dvdt_gain_mv_per_ps = $&dvdt_gain_mv_per_ps"
   echo "q_per_ps_fc = $&q_per_ps_fc"
   echo "q_zero_fc = $q_z"
-  echo "pfd_supply_ua = $supply_z"
 
   * Dead zone: the smallest tested error from which on every response has its
   * sign. It reads 1000 when even 100 ps of either sign moves VCTRL the wrong way.
@@ -44,4 +43,11 @@ else
   let lead_ok = ($lead_m100 eq 0)*($lead_m40 eq 0)*($lead_m25 eq 0)*($lead_m10 eq 0)*($lead_m3 eq 0)*($lead_p3 eq 1)*($lead_p10 eq 1)*($lead_p25 eq 1)*($lead_p40 eq 1)*($lead_p100 eq 1)
   echo "win_ok = $&win_ok"
   echo "lead_ok = $&lead_ok"
+end
+
+* PFD supply at zero error
+if $?supply_z
+  echo "pfd_supply_ua = $supply_z"
+else
+  echo "pfd measurement failed: no supply charge over a whole reference period at zero error"
 end
