@@ -398,3 +398,23 @@ def test_pump_slots_stretch_for_large_errors():
         later = [max(a, b) for a, b in zip(ref, ring)]
         earlier = [min(a, b) for a, b in zip(ref, ring)]
         assert min(np.array(earlier[1:]) - np.array(later[:-1])) >= 500.0 - 1e-9
+
+
+def uneven_pump(late_slope, early_slope):
+    params = linear_params()
+    params["PUMP_CHARGE_FC"] = [[(late_slope if e > 0 else early_slope) * e
+                                 for e in params["PUMP_ERROR_PS"]]] * 3
+    return params
+
+
+def test_sign_gains_follow_each_side_of_the_pump_in_both_orders():
+    # K_rel 0.2 per volt: G = 4000 * 0.2 * slope / 500
+    late, early = run.sign_gains(uneven_pump(0.05, 0.03), 0, 0.35, 1, 32, 0.0)
+    assert (late, early) == (pytest.approx(0.08, rel=1e-6), pytest.approx(0.048, rel=1e-6))
+    late, early = run.sign_gains(uneven_pump(0.03, 0.05), 0, 0.35, 1, 32, 0.0)
+    assert (late, early) == (pytest.approx(0.048, rel=1e-6), pytest.approx(0.08, rel=1e-6))
+    # about a steady error of +10 ps both slopes are the late side's
+    late, early = run.sign_gains(uneven_pump(0.05, 0.03), 0, 0.35, 1, 32, 10.0)
+    assert late == pytest.approx(0.08, rel=1e-6) and early == pytest.approx(0.08, rel=1e-6)
+    # the symmetric slope reads in between
+    assert run.loop_gain(uneven_pump(0.05, 0.03), 0, 0.35, 1, 32) == pytest.approx(0.064, rel=1e-6)

@@ -78,6 +78,19 @@ def loop_gain(params, band, vctrl, icp, trim, step_ps=10.0):
     return TREF_PS * k_rel * slope / params["CF_FF"]
 
 
+def sign_gains(params, band, vctrl, icp, trim, steady_ps, step_ps=10.0):
+    """G of each sign about the steady error: (ring late, ring early).
+
+    The pump's charge is not odd in the error, so a first-order loop
+    decays at its slope on the side that the error is on.
+    """
+    k_rel = fit.relative_gain(vctrl, band, ring_of(params))
+    at = lambda error: pump_charge(params, error, vctrl, icp, trim)
+    scale = TREF_PS * k_rel / params["CF_FF"]
+    return (scale * (at(steady_ps + step_ps) - at(steady_ps)) / step_ps,
+            scale * (at(steady_ps) - at(steady_ps - step_ps)) / step_ps)
+
+
 def bandwidth_mhz(gain):
     if not 0 < gain < 1:
         raise BenchError(f"loop gain {gain:.3f} is outside 0 to 1, no first-order bandwidth")
@@ -342,23 +355,26 @@ def main(argv):
             nominal = run_model(binary, folder, f"lock_{ratio}",
                                 [f"+ratio={ratio}", "+scale=1.0", f"+step={STEP_REL}"])
             gain = loop_gain(params, nominal["band"], nominal["vctrl"], nominal["icp"], nominal["trim"])
-            bandwidth = bandwidth_mhz(gain)
-            # one step each way, so the pump's two sides weigh as in the small-signal slope
+            steady = sum(error for cycle, error in nominal["errors"] if cycle < 0) / 10.0
+            late, early = sign_gains(params, nominal["band"], nominal["vctrl"], nominal["icp"],
+                                     nominal["trim"], steady)
+            # the ring speeds up at the step, so the error is early, and late after the step back
             back = [(cycle - 40, error) for cycle, error in nominal["errors"] if cycle >= 30]
-            step_gain = 0.5 * (decay_gain(nominal["errors"][:50]) + decay_gain(back))
-            step_bandwidth = bandwidth_mhz(step_gain)
+            step_early, step_late = decay_gain(nominal["errors"][:50]), decay_gain(back)
             log(f"ratio {ratio}: lock {nominal['lock_ps'] / 1e6:.3f} us at band {nominal['band']}, "
                 f"ICP {nominal['icp']}, TRIM {nominal['trim']}, VCTRL {nominal['vctrl']:.3f} V, "
-                f"G {gain:.3f}, {bandwidth:.2f} MHz; step response G {step_gain:.3f}, "
-                f"{step_bandwidth:.2f} MHz")
-            if abs(step_bandwidth / bandwidth - 1) > BW_TOLERANCE:
-                raise BenchError(f"ratio {ratio}: step response gives {step_bandwidth:.2f} MHz "
-                                 f"against {bandwidth:.2f} MHz, more than "
-                                 f"{BW_TOLERANCE * 100:.0f}% apart")
+                f"G {gain:.3f}, late {late:.3f} ({bandwidth_mhz(late):.2f} MHz), early {early:.3f} "
+                f"({bandwidth_mhz(early):.2f} MHz); step response G late {step_late:.3f}, "
+                f"early {step_early:.3f}")
+            for side, fitted, stepped in (("late", late, step_late), ("early", early, step_early)):
+                if abs(bandwidth_mhz(stepped) / bandwidth_mhz(fitted) - 1) > BW_TOLERANCE:
+                    raise BenchError(f"ratio {ratio}: step response gives {bandwidth_mhz(stepped):.2f} MHz "
+                                     f"against {bandwidth_mhz(fitted):.2f} MHz with the ring {side}, "
+                                     f"more than {BW_TOLERANCE * 100:.0f}% apart")
             if nominal["lol"]:
                 log(f"ratio {ratio}: loss of lock flagged after the step")
             locks.append(nominal["lock_ps"])
-            bandwidths.append(bandwidth)
+            bandwidths += [bandwidth_mhz(late), bandwidth_mhz(early)]
             for name, scale, shift, residual in residual_cases(params, ratio):
                 case = run_model(binary, folder, f"lock_{ratio}_{name}",
                                  [f"+ratio={ratio}", f"+scale={scale:.6f}", f"+shift={shift:.6f}",

@@ -13,7 +13,7 @@ The model is the MDLL in SystemVerilog real numbers around the same control logi
 | mdll_pump | Q = g_ICP(V) [Q_m(e, V) + (r − 1) I_UP(V) w_UP − (g_TRIM − 1) I_DN(V) w_DN], w the pulse widths including the reset overlap; no charge without the reference current | Q_m: charge into VCTRL at ±10, ±50, ±200 and ±1000 ps and zero, at 0.15 V, VDD/2 and VDD − 0.15 V, with iref and dbias driving the pump. g_ICP, g_TRIM, I_UP, I_DN: DC currents of the same pump at the same voltages. r: `pump_ratio` |
 | mdll_lpf | V += Q/C_f; PRESET holds V at VPRE | C_f: charge against VCTRL's step in the pump run, checked against the cell's capacitor within 25%. VPRE: operating point of iref |
 
-The loop gain at a lock point is G = Tref K_rel (dQ/de)/C_f, with K_rel = −(dT/dV)/T from the ring fit and dQ/de the pump's slope between −10 and +10 ps at the ICP and TRIM in use, and the bandwidth is fref ln(1/(1 − G))/2π.
+The loop gain at a lock point is G = Tref K_rel (dQ/de)/C_f, with K_rel = −(dT/dV)/T from the ring fit and dQ/de the pump's slope at the ICP and TRIM in use, and the bandwidth is fref ln(1/(1 − G))/2π. The pump's charge is not odd in the error, so the bench takes the slope over 10 ps on each side of the locked run's steady error, and the error decays at the slope of the side it is on. The smaller G of the two sides sets `bw_min_mhz`, the larger `bw_max_mhz`.
 
 ## Control range
 
@@ -31,4 +31,4 @@ The mux checks what its transistors are built for in lock. While the sequencer i
 
 `make model-bench` (signoff's `model` bench) runs the block decks of bench/model/ at the corner, fits, builds the model and runs it at N = 12, 16 and 20. Each ratio runs from reset at the corner's ring speed, with a step of 0.2% in ring speed and back once locked, and twice more from the worst search residual of each sign. For those two runs the ring's speed is set so that the search ends on the band it would pick at this corner, just inside one of its decisions, and then moved as SETTLE begins so that the first compare from VCEN sees the larger of the two band steps on either side of that band, once fast and once slow, or what the search alone leaves where that is more. The steps come from this corner's ring fit at VPRE. A centred start leaves at most half a step and the search's decision error, so a whole step covers a last vote that went the wrong way.
 
-The bench prints `lock_time_us` (the worst run), `bw_min_mhz` and `bw_max_mhz`. It stops with an error when the step response's bandwidth differs from the small-signal one by more than 10%, and when any run's pump took a larger error than the pump runs measured (1 ns). That largest error is logged, as is the ICP code that holds G nearest 0.18 for each ratio and band group.
+The bench prints `lock_time_us` (the worst run), `bw_min_mhz` and `bw_max_mhz`. It stops with an error when the step response's bandwidth on either side differs from that side's small-signal one by more than 10%, and when any run's pump took a larger error than the pump runs measured (1 ns). That largest error is logged, as is the ICP code that holds G nearest 0.18 for each ratio and band group.
