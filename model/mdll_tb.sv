@@ -4,7 +4,8 @@
 // of ring speed when SETTLE begins, negative for slower), step (relative
 // speeding of the ring once locked, and back 40 cycles later), ripple_mv,
 // timeout_us. Prints lock_ps, the lock point, the error of each cycle around
-// the two steps and the largest error that the pump took.
+// the two steps and the largest error that the pump took inside the control
+// range.
 module mdll_tb;
 
   localparam real TREF_PS = 4000.0;
@@ -69,11 +70,14 @@ module mdll_tb;
     ring_scale = ring_scale * (1.0 + shift);
   end
 
-  // largest error of a compare that the pump acts on
+  // Largest error of a compare that the pump acts on inside the control
+  // range. Beyond the range the ring's period is held at its end, so a loop
+  // on a rail only piles up error there, whatever the pump's charge.
   real reach_ps = 0.0;
 
   always @(dut.compared)
-    if (dut.pump_en && dut.iref_on && (phase_err_ps > reach_ps || -phase_err_ps > reach_ps))
+    if (dut.pump_en && dut.iref_on && vctrl >= 0.15 && vctrl <= mdll_pkg::VDD_V - 0.15
+        && (phase_err_ps > reach_ps || -phase_err_ps > reach_ps))
       reach_ps = phase_err_ps > 0.0 ? phase_err_ps : -phase_err_ps;
 
   // every compare, with +trace

@@ -31,4 +31,4 @@ The mux checks what its transistors are built for in lock. While the sequencer i
 
 `make model-bench` (signoff's `model` bench) runs the block decks of bench/model/ at the corner, fits, builds the model and runs it at N = 12, 16 and 20. Each ratio runs from reset at the corner's ring speed, with a step of 0.2% in ring speed and back once locked, and twice more from the worst search residual of each sign. For those two runs the ring's speed is set so that the search ends on the band it would pick at this corner, just inside one of its decisions, and then moved as SETTLE begins so that the first compare from VCEN sees the larger of the two band steps on either side of that band, once fast and once slow, or what the search alone leaves where that is more. The steps come from this corner's ring fit at VPRE. A centred start leaves at most half a step and the search's decision error, so a whole step covers a last vote that went the wrong way.
 
-The bench prints `lock_time_us` (the worst run), `bw_min_mhz` and `bw_max_mhz`. It stops with an error when the step response's bandwidth on either side differs from that side's small-signal one by more than 10%, and when any run's pump took a larger error than the pump runs measured (1 ns). That largest error is logged, as is the ICP code that holds G nearest 0.18 for each ratio and band group.
+The bench prints `lock_time_us` (the worst run), `bw_min_mhz` and `bw_max_mhz`. It stops with an error when the step response's bandwidth on either side differs from that side's small-signal one by more than 10%, and when any run's pump took a larger error than the pump runs measured (1 ns) with VCTRL inside the control range. Beyond the range the ring's period is held at its end, so a loop on a rail only piles up error there. That largest error is logged, as is the ICP code that holds G nearest 0.18 for each ratio and band group.
