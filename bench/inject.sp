@@ -198,19 +198,28 @@ let late_side[6] = 0.25
 let late_side[7] = 0.30
 let early_side = -late_side
 let early_side[0] = -0.05
-let early = vector(3)
-let late = vector(3)
-let release = vector(3)
 let k = 0
 while k < 3
   let tk = periods[k]
   set tp_text = "$&tk"
   alterparam tp = $tp_text
+  set band_text = "3g"
+  set release_name = "release_3g_ps"
+  if k = 1
+    set band_text = "4g"
+    set release_name = "release_4g_ps"
+  end
+  if k = 2
+    set band_text = "5g"
+    set release_name = "release_5g_ps"
+  end
   let side = 0
   while side < 2
     let offsets = late_side
+    set range_name = "late_$band_text"
     if side = 1
       let offsets = early_side
+      set range_name = "early_$band_text"
     end
 
     * planned edges: the ring's own third edge, then a cycle on from where
@@ -243,76 +252,12 @@ while k < 3
     end
     tran $&tmax $&tstop 0 $&tmax
 
-    * release delay, and the first stage's delay on a free ring edge
-    meas tran t_r0 when v(ref)=$&half rise=1 td=$&tz
-    meas tran t_p0 when v(xd.p1)=$&half fall=1 td=$&tz
-    meas tran t_p2 when v(xd.p1)=$&half fall=3 td=$&tz
-    let t_from = t_p2 - 0.4*tk
-    meas tran t_n2 when v(xd.n4)=$&half rise=1 td=$&t_from
-    let d_ring = t_p2 - t_n2
-    let release_ps = (t_p0 - t_r0)*1e12
-
-    * each injection in turn until the first that is not corrected: the
-    * reference edge, the ring's own edge at the mux input, the first-stage
-    * edge and the next rising one. The range is the last offset corrected
-    * within 1 ps, interpolated on the error up to the first that is not; an
-    * extra edge (the first stage back up within 0.3 of a period) ends it at
-    * the last good offset.
-    let d_ref = 0
-    let best = 0
-    let x_last = 0
-    let e_last = 0
-    let done = 0
-    let j = 0
-    while j < 8
-      if done = 0
-        let n = j + 2
-        meas tran t_ref when v(ref)=$&half rise=$&n td=$&tz
-        let t_from = t_ref - 0.45*tk
-        meas tran t_own when v(xd.n4)=$&half rise=1 td=$&t_from
-        meas tran t_in when v(xd.p1)=$&half fall=1 td=$&t_from
-        meas tran t_back when v(xd.p1)=$&half rise=1 td=$&t_in
-        if j = 0
-          let d_ref = t_in - t_ref
-        end
-        let x = abs(((t_ref + d_ref) - (t_own + d_ring))/tk)
-        let e = abs(t_in - (t_ref + d_ref))*1e12
-        let gap = (t_back - t_in)/tk
-        echo "injection $&j offset $&x error_ps $&e gap $&gap"
-        if j > 0
-          if gap < 0.3
-            let done = 1
-          else
-            if e > 1
-              if j > 1
-                let best = x_last + (x - x_last)*(1 - e_last)/(e - e_last)
-              end
-              let done = 1
-            else
-              let best = x
-            end
-          end
-        end
-        let x_last = x
-        let e_last = e
-      end
-      let j = j + 1
-    end
+    let t_end = tstop
     let band_code = bands[k]
-    let d_ring_ps = d_ring*1e12
-    let d_ref_ps = d_ref*1e12
     let period_ps = tk*1e12
-    echo "band $&band_code side $&side period_ps $&period_ps d_ring_ps $&d_ring_ps d_ref_ps $&d_ref_ps range $&best"
-
-    set best_text = "$&best"
-    set release_text = "$&release_ps"
+    echo "band $&band_code side $&side period_ps $&period_ps"
+    .include measure/inject_range.inc
     destroy all
-    let release[k] = $release_text
-    if side = 0
-      let late[k] = $best_text
-    else
-      let early[k] = $best_text
-    end
     let side = side + 1
   end
   let k = k + 1
@@ -325,23 +270,5 @@ let v2 = bands[2]
 echo "band_3g = $&v0"
 echo "band_4g = $&v1"
 echo "band_5g = $&v2"
-let v0 = release[0]
-let v1 = release[1]
-let v2 = release[2]
-echo "release_3g_ps = $&v0"
-echo "release_4g_ps = $&v1"
-echo "release_5g_ps = $&v2"
-let v0 = early[0]
-let v1 = late[0]
-echo "early_3g = $&v0"
-echo "late_3g = $&v1"
-let v0 = early[1]
-let v1 = late[1]
-echo "early_4g = $&v0"
-echo "late_4g = $&v1"
-let v0 = early[2]
-let v1 = late[2]
-echo "early_5g = $&v0"
-echo "late_5g = $&v1"
 .endc
 .end

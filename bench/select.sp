@@ -178,9 +178,6 @@ end
 * the divider and the retime flop cleared, and the second reference edge
 * placed on the ring's own edge N cycles later, so that its injected edge
 * would land where the ring's own one does if the release matched injection
-let counts = vector(3)
-let rises = vector(3)
-let falls = vector(3)
 let k = 0
 while k < 3
   let tk = periods[k]
@@ -213,34 +210,10 @@ while k < 3
   end
   tran $&tmax $&tstop 0 $&tmax
 
-  * ring edges from the released one to the one inside the first window
-  meas tran t_first when v(xd.p1)=$&half fall=1 td=$&tz
-  meas tran t_selr when v(xd.xm.seli)=$&half rise=1 td=$&tz
-  meas tran t_inside when v(xd.p1)=$&half fall=1 td=$&t_selr
-  let count = floor((t_inside - t_first)/tk + 0.5)
-
-  * margins around the injected edge, as in the lock measurement
-  meas tran t_refr when v(ref)=$&half rise=2 td=$&tz
-  meas tran t_ringr when v(xd.n4)=$&half rise=1 td=$&t_selr
-  meas tran t_self when v(xd.xm.seli)=$&half fall=1 td=$&t_selr
-  meas tran t_ringf when v(xd.n4)=$&half fall=1 td=$&t_ringr
-  let rise_ps = (min(t_ringr, t_refr) - t_selr)*1e12
-  let fall_ps = (min(t_self - max(t_ringr, t_refr), t_ringf - t_self))*1e12
   let band_code = bands[k]
-  let period_ps = tk*1e12
-  let lead_ps = (t_ringr - t_refr)*1e12
-  meas tran t_p0 when v(xd.p1)=$&half fall=1 td=$&tz
-  meas tran t_r0 when v(ref)=$&half rise=1 td=$&tz
-  let release_ps = (t_p0 - t_r0)*1e12
-  let inject_ps = (t_inside - t_refr)*1e12
-  echo "ratio $&ratio band $&band_code period_ps $&period_ps ring_after_ref_ps $&lead_ps release_ps $&release_ps inject_ps $&inject_ps"
-  set count_text = "$&count"
-  set rise_text = "$&rise_ps"
-  set fall_text = "$&fall_ps"
+  let t_end = tstop
+  .include measure/select_window.inc
   destroy all
-  let counts[k] = $count_text
-  let rises[k] = $rise_text
-  let falls[k] = $fall_text
   let k = k + 1
 end
 
@@ -251,23 +224,5 @@ let v2 = bands[2]
 echo "band_12 = $&v0"
 echo "band_16 = $&v1"
 echo "band_20 = $&v2"
-let v0 = counts[0]
-let v1 = counts[1]
-let v2 = counts[2]
-echo "count_12 = $&v0"
-echo "count_16 = $&v1"
-echo "count_20 = $&v2"
-let v0 = rises[0]
-let v1 = rises[1]
-let v2 = rises[2]
-echo "sel_rise_margin_12 = $&v0"
-echo "sel_rise_margin_16 = $&v1"
-echo "sel_rise_margin_20 = $&v2"
-let v0 = falls[0]
-let v1 = falls[1]
-let v2 = falls[2]
-echo "sel_fall_margin_12 = $&v0"
-echo "sel_fall_margin_16 = $&v1"
-echo "sel_fall_margin_20 = $&v2"
 .endc
 .end

@@ -19,9 +19,9 @@ XK2 P2 N2 B5 B4 B3 B2 B1 B0 VDD VSS bank
 XK3 P3 N3 B5 B4 B3 B2 B1 B0 VDD VSS bank
 XK4 P4 N4 B5 B4 B3 B2 B1 B0 VDD VSS bank
 
-* phase taps
-XT1P N1 Q1P VDD VSS tap
-XT1N P1 Q1N VDD VSS tap
+* phase taps, the stage-1 ones fast on the edge that opens the injection window
+XT1P N1 Q1P VDD VSS tap_rise
+XT1N P1 Q1N VDD VSS tap_fall
 XT2P N2 Q2P VDD VSS tap
 XT2N P2 Q2N VDD VSS tap
 XT3P N3 Q3P VDD VSS tap

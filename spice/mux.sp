@@ -13,10 +13,15 @@ XEI ENB EN VDD VSS mux_inv
 * has passed the other edge: opened on the stage-4 tap, a stage earlier, it cut
 * that edge short while REF was high, and with REF stuck high the ring stopped.
 * SELI = EN (PHOP + PHCN), and SELIB = ENB + PHON PHCP is its exact complement.
+* Every device that the opening edge passes, from the stage-1 taps to the drivers,
+* is slvt, and those of the closing edge stay rvt. With rvt throughout, the
+* opening path's fixed delay took all but 29 ps of the three stage delays at ss
+* on the band for 5 GHz, and the reference edge comes about that much ahead of
+* the ring's at the mux inputs.
 XWO PHOP PHCN EN WB VDD VSS mux_oai21
-XWI WB SELI VDD VSS mux_inv8
+XWI WB SELI VDD VSS mux_inv8_up
 XWA PHON PHCP ENB W VDD VSS mux_aoi21
-XWJ W SELIB VDD VSS mux_inv8
+XWJ W SELIB VDD VSS mux_inv8_down
 
 * The ring leg replica has a window of its own, the same taps gated by SEL alone,
 * so FBG carries the ring's edge inside the window with INJ low too (band search
@@ -24,8 +29,8 @@ XWJ W SELIB VDD VSS mux_inv8
 XSB SEL SELB VDD VSS mux_inv
 XFW PHOP PHCN SEL FWB VDD VSS mux_oai21s
 XFA PHON PHCP SELB FW VDD VSS mux_aoi21s
-XWF FWB SELF VDD VSS mux_inv4
-XWG FW SELFB VDD VSS mux_inv4
+XWF FWB SELF VDD VSS mux_inv4_up
+XWG FW SELFB VDD VSS mux_inv4_down
 
 * reference split, gated by INJ
 XSR INJ REF VSS REFP REFN VDD VSS mux_split
@@ -237,16 +242,34 @@ Np Y A VDD VDD pmos_rvt l=20n nfin=2
 Nn Y A VSS VSS nmos_rvt l=20n nfin=2
 .ends
 
-* window driver: SELI and SELIB each reach eight gates of four or six fins in the
-* first stage's four shares, and their edges set the window's opening and closing
-.subckt mux_inv8 A Y VDD VSS
-Np Y A VDD VDD pmos_rvt l=20n nfin=8
+* Window drivers: SELI and SELIB each reach eight gates of four or six fins in the
+* first stage's four shares. The device that opens the window is slvt, because
+* the opening must beat three stage delays at ss on the fast bands, and the one
+* that closes it stays rvt, so the closing keeps its timing.
+.subckt mux_inv8_up A Y VDD VSS
+Np Y A VDD VDD pmos_slvt l=20n nfin=8
 Nn Y A VSS VSS nmos_rvt l=20n nfin=8
+.ends
+
+.subckt mux_inv8_down A Y VDD VSS
+Np Y A VDD VDD pmos_rvt l=20n nfin=8
+Nn Y A VSS VSS nmos_slvt l=20n nfin=8
 .ends
 
 .subckt mux_inv4 A Y VDD VSS
 Np Y A VDD VDD pmos_rvt l=20n nfin=6
 Nn Y A VSS VSS nmos_rvt l=20n nfin=6
+.ends
+
+* replica window drivers, opening device slvt as in the first stage's drivers
+.subckt mux_inv4_up A Y VDD VSS
+Np Y A VDD VDD pmos_slvt l=20n nfin=6
+Nn Y A VSS VSS nmos_rvt l=20n nfin=6
+.ends
+
+.subckt mux_inv4_down A Y VDD VSS
+Np Y A VDD VDD pmos_rvt l=20n nfin=6
+Nn Y A VSS VSS nmos_slvt l=20n nfin=6
 .ends
 
 .subckt mux_keep A Y VDD VSS
@@ -267,9 +290,9 @@ Cw1 S VSS {wire_cap}
 * next to the output. Nnb only holds Y low between A's fall and B's, so two fins
 * keep the closing tap's load down.
 .subckt mux_oai21 A B C Y VDD VSS
-Nna Y A S VSS nmos_rvt l=20n nfin=6
+Nna Y A S VSS nmos_slvt l=20n nfin=6   $ opens the window
 Nnb Y B S VSS nmos_rvt l=20n nfin=2
-Nnc S C VSS VSS nmos_rvt l=20n nfin=6
+Nnc S C VSS VSS nmos_slvt l=20n nfin=6   $ in series with Nna at the opening
 Npa U A VDD VDD pmos_rvt l=20n nfin=6
 Npb Y B U VDD pmos_rvt l=20n nfin=6
 Npc Y C VDD VDD pmos_rvt l=20n nfin=2
@@ -280,9 +303,9 @@ Cw2 U VSS {wire_cap}
 * small copies for the replica's window, which only has to straddle the ring's
 * edge: two fins, so the taps carry little more than the first stage's window
 .subckt mux_oai21s A B C Y VDD VSS
-Nna Y A S VSS nmos_rvt l=20n nfin=2
+Nna Y A S VSS nmos_slvt l=20n nfin=2   $ opening devices slvt, as in the first stage's window
 Nnb Y B S VSS nmos_rvt l=20n nfin=2
-Nnc S C VSS VSS nmos_rvt l=20n nfin=2
+Nnc S C VSS VSS nmos_slvt l=20n nfin=2
 Npa U A VDD VDD pmos_rvt l=20n nfin=2
 Npb Y B U VDD pmos_rvt l=20n nfin=2
 Npc Y C VDD VDD pmos_rvt l=20n nfin=1
@@ -291,9 +314,9 @@ Cw2 U VSS {wire_cap}
 .ends
 
 .subckt mux_aoi21s A B C Y VDD VSS
-Npa U A VDD VDD pmos_rvt l=20n nfin=2
+Npa U A VDD VDD pmos_slvt l=20n nfin=2   $ opening devices slvt, as in the first stage's window
 Npb U B VDD VDD pmos_rvt l=20n nfin=2
-Npc Y C U VDD pmos_rvt l=20n nfin=2
+Npc Y C U VDD pmos_slvt l=20n nfin=2
 Nna Y A S VSS nmos_rvt l=20n nfin=2
 Nnb S B VSS VSS nmos_rvt l=20n nfin=2
 Nnc Y C VSS VSS nmos_rvt l=20n nfin=1
@@ -305,9 +328,9 @@ Cw2 U VSS {wire_cap}
 * through the N stack with B next to the output; Npb only holds Y high
 * between A's rise and B's
 .subckt mux_aoi21 A B C Y VDD VSS
-Npa U A VDD VDD pmos_rvt l=20n nfin=6
+Npa U A VDD VDD pmos_slvt l=20n nfin=6   $ opens the window
 Npb U B VDD VDD pmos_rvt l=20n nfin=2
-Npc Y C U VDD pmos_rvt l=20n nfin=6
+Npc Y C U VDD pmos_slvt l=20n nfin=6   $ in series with Npa at the opening
 Nnb Y B S VSS nmos_rvt l=20n nfin=6
 Nna S A VSS VSS nmos_rvt l=20n nfin=6
 Nnc Y C VSS VSS nmos_rvt l=20n nfin=2
