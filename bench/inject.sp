@@ -263,7 +263,7 @@ while k < 3
   let k = k + 1
 end
 
-* figures
+* band codes
 let v0 = bands[0]
 let v1 = bands[1]
 let v2 = bands[2]

@@ -210,14 +210,13 @@ while k < 3
   end
   tran $&tmax $&tstop 0 $&tmax
 
-  let band_code = bands[k]
   let t_end = tstop
   .include measure/select_window.inc
   destroy all
   let k = k + 1
 end
 
-* figures
+* band codes
 let v0 = bands[0]
 let v1 = bands[1]
 let v2 = bands[2]
