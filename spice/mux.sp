@@ -15,9 +15,8 @@ XEI ENB EN VDD VSS mux_inv
 * SELI = EN (PHOP + PHCN), and SELIB = ENB + PHON PHCP is its exact complement.
 * Every device that the opening edge passes, from the stage-1 taps to the drivers,
 * is slvt, and those of the closing edge stay rvt. With rvt throughout, the
-* opening path's fixed delay took all but 29 ps of the three stage delays at ss
-* on the band for 5 GHz, and the reference edge comes about that much ahead of
-* the ring's at the mux inputs.
+* window opened only 29 ps before the ring's edge at ss on the band for 5 GHz,
+* where the reference edge reaches the mux inputs about 28 ps ahead of the ring's.
 XWO PHOP PHCN EN WB VDD VSS mux_oai21
 XWI WB SELI VDD VSS mux_inv8_up
 XWA PHON PHCP ENB W VDD VSS mux_aoi21
