@@ -352,6 +352,19 @@ def main(argv):
         binary = build_model(folder, rtl_dir, log)
         locks, bandwidths, reaches = [], [], []
         for ratio in RATIOS:
+            # the worst starts first, so their lock times are logged even if the
+            # step response then stops at an assertion
+            for name, scale, shift, residual in residual_cases(params, ratio):
+                case = run_model(binary, folder, f"lock_{ratio}_{name}",
+                                 [f"+ratio={ratio}", f"+scale={scale:.6f}", f"+shift={shift:.6f}",
+                                  "+step=0.0"])
+                natural = (1 + residual) / (1 + shift) - 1
+                log(f"ratio {ratio}, start {abs(residual) * 100:.2f}% {name} (the search alone "
+                    f"leaves {natural * 100:+.2f}%): lock "
+                    f"{case['lock_ps'] / 1e6:.3f} us at band {case['band']}, VCTRL {case['vctrl']:.3f} V, "
+                    f"largest pumped error {case['reach_ps']:.0f} ps")
+                locks.append(case["lock_ps"])
+                reaches.append(case["reach_ps"])
             nominal = run_model(binary, folder, f"lock_{ratio}",
                                 [f"+ratio={ratio}", "+scale=1.0", f"+step={STEP_REL}"])
             gain = loop_gain(params, nominal["band"], nominal["vctrl"], nominal["icp"], nominal["trim"])
@@ -375,17 +388,6 @@ def main(argv):
                 log(f"ratio {ratio}: loss of lock flagged after the step")
             locks.append(nominal["lock_ps"])
             bandwidths += [bandwidth_mhz(late), bandwidth_mhz(early)]
-            for name, scale, shift, residual in residual_cases(params, ratio):
-                case = run_model(binary, folder, f"lock_{ratio}_{name}",
-                                 [f"+ratio={ratio}", f"+scale={scale:.6f}", f"+shift={shift:.6f}",
-                                  "+step=0.0"])
-                natural = (1 + residual) / (1 + shift) - 1
-                log(f"ratio {ratio}, start {abs(residual) * 100:.2f}% {name} (the search alone "
-                    f"leaves {natural * 100:+.2f}%): lock "
-                    f"{case['lock_ps'] / 1e6:.3f} us at band {case['band']}, VCTRL {case['vctrl']:.3f} V, "
-                    f"largest pumped error {case['reach_ps']:.0f} ps")
-                locks.append(case["lock_ps"])
-                reaches.append(case["reach_ps"])
             reaches.append(nominal["reach_ps"])
 
         log(f"largest pumped error {pump_reach(params, reaches):.0f} ps, fitted out to "
