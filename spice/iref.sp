@@ -53,10 +53,11 @@ Np6    IBP   VPG   VDD   VDD pmos_rvt l=40n nfin=1
 Np7    IBP   VPG   VDD   VDD pmos_rvt l=40n nfin=1
 
 * preset and centre taps on a 140k string, 2k steps around the middle
-* VCEN sits at the middle of the string and VPRE two steps above it, so both lie
-* near VDD/2, the middle of the control range at every corner, and the taps' 4k
-* spacing is half a band step at the ring's relative gain there (ss, tt and ff
-* block runs). The string keeps its 5 uA and res_scale spread.
+* VCEN sits at the string's middle, just under VDD/2, the middle of the control range
+* at every corner, where each band still tunes 6.6% (ss) to 12.6% (ff) above it.
+* VPRE sits 4k higher, half a band step at tt. The half step runs from 0.6% at ff to
+* 3% at ss against the 1.1 to 2.0% of the 4k spacing (model and dline bench block
+* runs), so no single spacing is half a step at every corner.
 Nv1    TOP   ENB   VDD   VDD pmos_rvt l=20n nfin=2
 Rv1   TOP   S130  {10k*res_scale}
 Rv2   S130  S120  {10k*res_scale}

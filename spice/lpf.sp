@@ -18,28 +18,17 @@ Nsw4   VCTRL CENTREB VCEN VDD pmos_rvt l=20n nfin=2
 
 * centring kick
 * The string's 35 kOhm Thevenin resistance and C_f take 17 to 30 ns to settle,
-* several reference cycles. So a plate under VCTRL falls by VDD as CENTRE rises
-* and moves VCTRL by the taps' difference at once, and the switch only holds it.
-* PRESET raises the plate again while VPRE holds VCTRL, and a relock finds it
-* already low. Ck is to C_f as the taps' spacing is to VDD.
-Nkl1   KS     PRESET  VSS VSS nmos_rvt l=20n nfin=1
-Nkl2   KS     KR      VSS VSS nmos_rvt l=20n nfin=1
-Nkl3   KS     PRESET  KA  VDD pmos_rvt l=20n nfin=1
-Nkl4   KA     KR      VDD VDD pmos_rvt l=20n nfin=1
-Nkl5   KR     CENTRE  VSS VSS nmos_rvt l=20n nfin=1
-Nkl6   KR     KS      VSS VSS nmos_rvt l=20n nfin=1
-Nkl7   KR     CENTRE  KB  VDD pmos_rvt l=20n nfin=1
-Nkl8   KB     KS      VDD VDD pmos_rvt l=20n nfin=1
-Nkd1   KP     KS      VDD VDD pmos_rvt l=20n nfin=2
-Nkd2   KP     KS      VSS VSS nmos_rvt l=20n nfin=2
+* several reference cycles, so VCTRL is moved by charge instead. A plate under
+* VCTRL follows PRESET, and as PRESET falls and CENTRE rises it moves VCTRL down by
+* the taps' difference at once. The switch then only holds VCEN. Ck is to C_f as
+* the taps' spacing is to VDD. PRESET falls without CENTRE only into reset, where
+* VCTRL is preset again before it is used.
+Nkd1   KP     PRESETB VDD VDD pmos_rvt l=20n nfin=2
+Nkd2   KP     PRESETB VSS VSS nmos_rvt l=20n nfin=2
 Ck     VCTRL  KP      {14f*cap_scale}
 
 * wire loads
 Cw1    PRESETB VSS {wire_cap}
 Cw2    CENTREB VSS {wire_cap}
-Cw3    KS      VSS {wire_cap}
-Cw4    KR      VSS {wire_cap}
-Cw5    KA      VSS {wire_cap}
-Cw6    KB      VSS {wire_cap}
-Cw7    KP      VSS {wire_cap}
+Cw3    KP      VSS {wire_cap}
 .ends

@@ -8,10 +8,10 @@ The model is the MDLL in SystemVerilog real numbers around the same control logi
 |---|---|---|
 | mdll_ring | T(V, b) = Σ (A_k + B_k L(b)) x^k over k = 0..3, x = (V − VDD/2)/(VDD/2 − 0.15) held within ±1, divided by `ring_scale` and multiplied by (1 − S ΔVDD/VDD) | A_k, B_k: least squares over the ring runs (four control voltages for the band that each ratio needs, one for bands 0 and 63, which weigh 0.1). L(b): the bank's capacitors of the set bits, read from the cells, plus one fitted switch load a bit. S: 0.6, the budget's value, until the noise budget measures it |
 | mdll_divider | counts N ring periods of the period in force from each injected edge; DIVCK is high for the first N/2. While the ring is held the count stands still, and a release starts it from zero only if CLR came meanwhile | N from RATIO |
-| mdll_mux | the window (SEL in the model, SELI in the mux) opens a_e before the ring's due edge; the injected edge is REF when it rises inside the window, the window's opening when REF is already high, else the backup edge d_b after the due edge; START holds the ring, released on a REF rising edge; without the reference current the ring stops and starts again as soon as the current returns | a_e, d_b and the window's close after the due edge, each a + c T, from the ring runs with the retime flop's count held high and INJ high with REF low; the window's edges are carried back to the REF pin by the reference split's delay |
+| mdll_mux | the window (SEL in the model, SELI in the mux) opens a_e before the ring's due edge; the injected edge is REF when it rises inside the window, the window's opening when REF is already high, else the backup edge d_b after the due edge; START holds the ring, released on a REF rising edge, or once REF has had no edge for `HOLD_LIMIT_PS` even with START high; without the reference current the ring stops and starts again as soon as the current returns | a_e, d_b and the window's close after the due edge, each a + c T, from the ring runs with the retime flop's count held high and INJ high with REF low; the window's edges are carried back to the REF pin by the reference split's delay. `HOLD_LIMIT_PS`: 3 ns, inside the 2 to 4 ns of the transistor mux's self-timed release |
 | mdll_pfd | e = t_ring − t_REF (positive when the ring is late); LEAD = e > 0 and WIN = e inside the window, both 1 ns after the later edge; RSTB low clears it with LEAD high | WIN edges halfway between the largest error inside and the least outside, PFD and pump run |
 | mdll_pump | Q = g_ICP(V) [Q_m(e, V) + (r − 1) I_UP(V) w_UP − (g_TRIM − 1) I_DN(V) w_DN], w the pulse widths including the reset overlap; no charge without the reference current | Q_m: charge into VCTRL at ±10, ±50 and ±200 ps and zero, at 0.15 V, VDD/2 and VDD − 0.15 V, with iref and dbias driving the pump. g_ICP, g_TRIM, I_UP, I_DN: DC currents of the same pump at the same voltages. r: `pump_ratio` |
-| mdll_lpf | V += Q/C_f; PRESET holds V at VPRE | C_f: charge against VCTRL's step in the pump run, checked against the cell's capacitor within 25%. VPRE: operating point of iref |
+| mdll_lpf | V += Q/C_f; PRESET holds V at VPRE, and CENTRE sets V to VCEN as it rises and holds it there | C_f: charge against VCTRL's step in the pump run, checked against the cell's capacitor within 25%. VPRE and VCEN (`VPRE_V`, `VCEN_V`): operating point of iref |
 
 The loop gain at a lock point is G = Tref K_rel (dQ/de)/C_f, with K_rel = −(dT/dV)/T from the ring fit and dQ/de the pump's slope between −10 and +10 ps at the ICP and TRIM in use, and the bandwidth is fref ln(1/(1 − G))/2π.
 

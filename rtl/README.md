@@ -8,7 +8,7 @@ The control logic (module `jurtick_ctrl`) starts the MDLL by itself after reset,
 |---|---|---|
 | BIAS | Reference current and ring on, fastest band, pump off, VCTRL held at VPRE | DIVCK seen toggling; otherwise IREF_EN is turned off and on again, twice at most, then CAL_FAIL |
 | SEARCH | Band SAR over six bits with the pump off and VCTRL at VPRE, three votes a bit, each on a ring restarted on REF with the divider cleared, on LEAD unless DIVCK shows the ring fast | after bit 0 |
-| SETTLE | Pump on with the ICP from the band and ratio table, until WIN has been high for 8 cycles | settled, or after 64 cycles a retry |
+| SETTLE | VCTRL moved from VPRE to VCEN for two cycles with the pump off, then the pump on with the ICP from the band and ratio table, until WIN has been high for 8 cycles | settled, or after 64 cycles a retry |
 | TRIM | Trim SAR on LEAD over six bits, larger TRIM giving more DN current | after bit 0 |
 | LOCK | 64 cycles in a row with WIN high | LOCKED, or after 256 cycles a retry |
 | LOCKED | WIN low in 8 of 16 cycles is a loss of lock: back to SETTLE on the same band, and to SEARCH on a second loss | |
@@ -16,7 +16,13 @@ The control logic (module `jurtick_ctrl`) starts the MDLL by itself after reset,
 
 Each search vote also checks the ring's frequency on DIVCK. The PFD is let go only half a cycle after the release, so it misses the first compared edge of a ring about twice too fast. The second edge comes a backup delay later than twice the ring's count, and it can land just after the compared REF edge, so LEAD reads that ring as slow. We therefore count DIVCK falls from the REF edge before the release to the compared one. Every divider count has exactly one fall, so two falls mean a whole count of N ring cycles ended before the compared edge, and the vote is taken as fast whatever LEAD says. Falls are counted rather than rises, so the check does not depend on the level at which DIVCK rests while the ring is held (the divider's clear takes it low, and the model keeps its last level). The count crosses from DIVCK in Gray code through a stage on REF rising and one on REF falling, so it is in by the vote on the next rising edge, and the first stage still has 2 ns to resolve. For example, in a trace of the model on the typical fit at ratio 12 with the ring 1.88 times faster than typical (the logic bench's end-band case), band 32 ran its twelve ring periods in 1995 ps and LEAD read it 64 ps late. The check took those votes as fast, and the search went on to band 63 and locked there.
 
+The search runs with VCTRL at VPRE, which lies half a band step above the band's centre in frequency, so the band it keeps holds the target within half a step of the frequency it runs at VCEN, the iref tap below VPRE. SETTLE therefore starts from VCEN. CENTRE rises on the REF falling edge that starts SETTLE, together with START, and falls two cycles later as PUMP_EN rises, so the ring's first compared count already runs at VCEN. The first compare then sees at most about half a step of either sign, where a start from VPRE was always fast, by up to a whole step. The lpf lands VCTRL on VCEN within a nanosecond by a kick capacitor, because the string's Thevenin resistance alone would take several reference cycles. Only a SETTLE that starts from VPRE (after the search, or after BIAS with a manual band) is centred. A relock from LOCKED, the pull-in's restarts and a retry that keeps pumping start from wherever the pump left VCTRL, which is a better estimate than the band's centre, and a retry that searches again passes through VPRE and is centred again. CENTRE is never high with PRESET or PUMP_EN, which the sequencer asserts.
+
 A search that ends on band 0 or 63 with its last vote still pointing past that band leaves a frequency error far beyond the injection range (up to 18% at ff for 3 GHz). Left to the pump, that pull-in rings, because the phase that piles up outside the injection range keeps pumping after the frequency has crossed. So SETTLE then restarts the ring every four cycles and lets the pump take two compares between restarts, until the first compare after a restart is inside WIN. The loop follows the frequency error in this phase and settles without overshoot. Its retries keep pumping rather than search again, so CAL_FAIL at an end code means the band failed with VCTRL at the end of its range.
+
+## Loss of reference
+
+The detector on DIVCK raises LOR when two DIVCK periods pass without a REF edge (eight with the pump off, since a search may run the ring several times faster than REF). LOR forces PUMP_EN and INJ low at once and holds the sequencer in reset, so START, CENTRE and PRESET fall too, and the start runs again from BIAS once REF has moved in 16 DIVCK periods. The register block also flags a silent REF on pclk. The detector can only count while the ring runs. A reference that stops inside a restart's hold (a search vote, or every fourth cycle of the pull-in) would leave the ring held with START high, so the mux ends a hold by itself once REF has had no edge for 2 to 4 ns, even with START still high. The logic bench stops REF in both holds and checks that DIVCK runs on, that the detector flags the loss with PUMP_EN and INJ low, and that the loop locks again once REF is back.
 
 ## Pump range table
 
