@@ -16,7 +16,7 @@ The control logic (module `jurtick_ctrl`) starts the MDLL by itself after reset,
 
 Each search vote also checks the ring's frequency on DIVCK. The PFD is let go only half a cycle after the release, so it misses the first compared edge of a ring about twice too fast. The second edge comes a backup delay later than twice the ring's count, and it can land just after the compared REF edge, so LEAD reads that ring as slow. We therefore count DIVCK falls from the REF edge before the release to the compared one. Every divider count has exactly one fall, so two falls mean a whole count of N ring cycles ended before the compared edge, and the vote is taken as fast whatever LEAD says. Falls are counted rather than rises, so the check does not depend on the level at which DIVCK rests while the ring is held (the divider's clear takes it low, and the model keeps its last level). The count crosses from DIVCK in Gray code through a stage on REF rising and one on REF falling, so it is in by the vote on the next rising edge, and the first stage still has 2 ns to resolve. For example, in a trace of the model on the typical fit at ratio 12 with the ring 1.88 times faster than typical (the logic bench's end-band case), band 32 ran its twelve ring periods in 1995 ps and LEAD read it 64 ps late. The check took those votes as fast, and the search went on to band 63 and locked there.
 
-The search runs with VCTRL at VPRE, which lies half a band step above the band's centre in frequency, so the band it keeps holds the target within half a step of the frequency it runs at VCEN, the iref tap below VPRE. SETTLE therefore starts from VCEN. CENTRE rises on the REF falling edge that starts SETTLE, together with START, and falls two cycles later as PUMP_EN rises, so the ring's first compared count already runs at VCEN. The first compare then sees at most about half a step of either sign, where a start from VPRE was always fast, by up to a whole step. The lpf lands VCTRL on VCEN within a nanosecond by a kick capacitor, because the string's Thevenin resistance alone would take several reference cycles. Only a SETTLE that starts from VPRE (after the search, or after BIAS with a manual band) is centred. A relock from LOCKED, the pull-in's restarts and a retry that keeps pumping start from wherever the pump left VCTRL, which is a better estimate than the band's centre, and a retry that searches again passes through VPRE and is centred again. CENTRE is never high with PRESET or PUMP_EN, which the sequencer asserts.
+The search runs with VCTRL at VPRE, so it keeps the slowest band that is still at or above the target there, and the ring is fast by anything from nothing to a whole band step. SETTLE therefore starts from VCEN, a tap 4k lower on iref's string (18 to 21 mV, or 1.1 to 2.0% of frequency), which at tt is half a band step slower than VPRE. The first compare at tt then sees at most about half a step of either sign. The band step varies more than the spacing, so at ss (steps of 3.5 to 6%) the start still leans fast and at ff (steps of about 1.4%) it leans slow (model bench block runs and dline bench at tt, ss and ff, run outside sign-off). CENTRE rises on the REF falling edge that starts SETTLE, together with START, and falls two cycles later as PUMP_EN rises, so the ring's first compared count already runs at VCEN. The lpf lands VCTRL on VCEN within a nanosecond by a kick capacitor, because the string's Thevenin resistance alone would take several reference cycles. Only a SETTLE that starts from VPRE (after the search, or after BIAS with a manual band) is centred. A relock from LOCKED, the pull-in's restarts and a retry that keeps pumping start from wherever the pump left VCTRL, which is a better estimate than the band's centre, and a retry that searches again passes through VPRE and is centred again. CENTRE is never high with PRESET or PUMP_EN, which the sequencer asserts.
 
 A search that ends on band 0 or 63 with its last vote still pointing past that band leaves a frequency error far beyond the injection range (up to 18% at ff for 3 GHz). Left to the pump, that pull-in rings, because the phase that piles up outside the injection range keeps pumping after the frequency has crossed. So SETTLE then restarts the ring every four cycles and lets the pump take two compares between restarts, until the first compare after a restart is inside WIN. The loop follows the frequency error in this phase and settles without overshoot. Its retries keep pumping rather than search again, so CAL_FAIL at an end code means the band failed with VCTRL at the end of its range.
 
