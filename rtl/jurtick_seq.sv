@@ -512,7 +512,7 @@ module jurtick_seq
       // restarts, so it follows the frequency error and not the phase that
       // piles up outside the injection range. That pull-in ends once the
       // first compare after a restart is inside WIN.
-      // Coming from VPRE, VCTRL is first moved to VCEN, half a band step
+      // Coming from VPRE, VCTRL is first moved to VCEN, about half a band step
       // slower, and let go as the pump takes its first compare. A relock,
       // a pull-in restart or a retry that keeps pumping starts from where
       // the pump left VCTRL.
