@@ -229,18 +229,21 @@ def pulses(time, rises, width):
     return wave
 
 
-def window_waves(split=24.0, open_=30.0, close=60.0, with_seli=True):
+def window_waves(split=24.0, open_=30.0, close=60.0, with_seli=True, second_ref=True):
     period, leg, backup = 200.0, 80.0, 70.0
     time = np.arange(0.0, 3000.0, 0.5)
-    # level 0, free-running, up to 1600 ps; the window is shut there
+    # level 0, free-running, up to 1600 ps; the window is shut there. The
+    # releasing REF edge at 300 ps meets a held ring, and its delays are 32 ps
+    # longer than on the second edge at 800 ps, which the window must use.
     injected = [1600.0 + 100.0 + k * (period + backup) for k in range(5)]
     ring_edges = [edge - leg for edge in injected]
     seli = [edge - open_ for edge in ring_edges]
+    refs = [300.0, 800.0] if second_ref else [300.0]
     waves = {
-        "ref": pulses(time, [300.0], 150.0),
-        "refg": pulses(time, [300.0 + leg], 150.0),
-        "gp": pulses(time, [300.0 + split], 150.0),
-        "gn": 0.7 - pulses(time, [300.0 + split], 150.0),
+        "ref": pulses(time, refs, 100.0),
+        "refg": pulses(time, [300.0 + leg + 32.0, 800.0 + leg][:len(refs)], 100.0),
+        "gp": pulses(time, [300.0 + split + 32.0, 800.0 + split][:len(refs)], 100.0),
+        "gn": 0.7 - pulses(time, [300.0 + split + 32.0, 800.0 + split][:len(refs)], 100.0),
         "fbg": pulses(time, injected, 50.0),
         "seli": pulses(time, seli if with_seli else [], open_ + close),
     }
@@ -281,6 +284,12 @@ def test_injection_window_longer_than_the_free_period():
     window = blocks.injection_window(time, waves, 0.35, bounds, 0, 1, periods)
     assert window["window_ps"] == pytest.approx(220.0, abs=1.0)
     assert window["sel_late_ps"] == pytest.approx(96.0, abs=1.5)
+
+
+def test_injection_window_needs_a_second_ref_edge():
+    time, waves, bounds, periods = window_waves(second_ref=False)
+    with pytest.raises(blocks.BlockError):
+        blocks.injection_window(time, waves, 0.35, bounds, 0, 1, periods)
 
 
 def test_injection_window_needs_the_window():

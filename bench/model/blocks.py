@@ -17,6 +17,7 @@ TREF_PS = 4000.0
 RATIOS = (12, 16, 20)
 RELEASE_PS = 400.0        # REF edge that releases the ring in the ring deck
 RAMP_PS = 200.0           # the ring deck's supply ramp, whose glitches no edge search may take
+LEG_PS = 500.0            # second REF edge after the release, once the release's pulse has left the REF leg
 RING_NODESET = (".nodeset v(xd.p1)={vdd} v(xd.n1)=0 v(xd.p2)=0 v(xd.n2)={vdd} v(xd.p3)={vdd} "
                 "v(xd.n3)=0 v(xd.p4)=0 v(xd.n4)={vdd} v(xd.xm.lb)=0 v(xd.xm.l)={vdd} "
                 "v(xd.xm.arm)=0 v(xd.xm.run)=0 v(xd.xm.runb)={vdd}")
@@ -159,11 +160,12 @@ def spice_value(text, cap_scale):
 PHASES = ["q1p", "q1n", "q2p", "q2n", "q3p", "q3n", "q4p", "q4n"]
 
 
-def ring_run(folder, band, levels, lengths, inject):
+def ring_run(folder, band, levels, lengths, inject, leg_at):
     """One band at up to four control levels, then optionally the injection run.
 
-    lengths: time at each level (and at the injection level), ps. Returns the
-    time (ps), the waves and the level boundaries.
+    lengths: time at each level (and at the injection level), ps; leg_at: the
+    second REF edge, in the first level, ps. Returns the time (ps), the waves
+    and the level boundaries.
     """
     names = PHASES + ["fbg", "refg", "ref", "seli", "gp", "gn"]
     bounds = list(np.cumsum(lengths))
@@ -171,7 +173,7 @@ def ring_run(folder, band, levels, lengths, inject):
     times = bounds[:count] + [bounds[count - 1] + 20.0 * k for k in range(1, 5 - count)]
     padded = list(levels) + [levels[-1]] * (4 - count)
     params = {"band": band, "inject": 1 if inject is not None else 0,
-              "trel": f"{RELEASE_PS:.0f}p", "tramp": f"{RAMP_PS:.0f}p",
+              "trel": f"{RELEASE_PS:.0f}p", "tramp": f"{RAMP_PS:.0f}p", "tleg": f"{leg_at:.1f}p",
               "vinj": f"{inject if inject is not None else levels[-1]:.4f}",
               "tinj": f"{bounds[count - 1]:.1f}p", "tstop": f"{bounds[-1]:.1f}p"}
     for k in range(4):
@@ -212,17 +214,17 @@ def measure_band(folder, band, levels, guesses, vdd, inject_level=None):
     guesses: expected period at each level and, last, at the injection level.
     """
     lengths = [2.7 * guess for guess in guesses]
-    lengths[0] += RELEASE_PS + 40.0
+    lengths[0] += RELEASE_PS + LEG_PS + 150.0
     count = len(levels)
     for attempt in range(3):
         inject = levels[inject_level] if inject_level is not None else None
         time, waves, bounds = ring_run(folder, band, levels, lengths[:count + (inject is not None)],
-                                       inject)
+                                       inject, RELEASE_PS + LEG_PS)
         half = vdd / 2
         rises = [crossings(time, waves[name], half) for name in PHASES]
         periods = []
         for k in range(count + (1 if inject is not None else 0)):
-            start = RELEASE_PS + 30.0 if k == 0 else bounds[k]
+            start = RELEASE_PS + LEG_PS + 140.0 if k == 0 else bounds[k]
             period = level_period(rises, start, bounds[k + 1], 1.4 * guesses[k])
             if period is None:
                 break
@@ -251,14 +253,21 @@ def injection_window(time, waves, half, bounds, inject_level, count, periods):
     it reaches the split's output inside it: SELI's edges are carried back
     to the REF input by the split's delay (REF to the replica's split). A
     window that opens after the due edge gives a negative early range.
+
+    Both delays are taken on the second REF edge, with the ring running as it
+    is in lock. On the releasing edge the REF leg replica's ring inputs are
+    held, which made its delay about 30 ps longer at ss.
     """
     ref = crossings(time, waves["ref"], half)
     ref = ref[ref > RAMP_PS]
+    if len(ref) < 2:
+        raise BlockError("no REF edge with the ring running")
+    edge = ref[1]
     refg = crossings(time, waves["refg"], half)
-    refg = refg[refg > RAMP_PS]
-    if len(ref) < 1 or len(refg) < 1 or not 0 < refg[0] - ref[0] < 200:
+    refg = refg[refg > edge]
+    if len(refg) < 1 or not refg[0] - edge < 200:
         raise BlockError("REF leg delay not measured")
-    leg = refg[0] - ref[0]
+    leg = refg[0] - edge
     period = periods[inject_level]
     backup = periods[count] - period
 
@@ -266,10 +275,10 @@ def injection_window(time, waves, half, bounds, inject_level, count, periods):
     for name in ("gp", "gn"):
         moves = np.sort(np.concatenate([crossings(time, waves[name], half),
                                         crossings(time, waves[name], half, rising=False)]))
-        moves = moves[(moves > ref[0]) & (moves < ref[0] + 200)]
+        moves = moves[(moves > edge) & (moves < edge + 200)]
         if len(moves) == 0:
             raise BlockError(f"REF split output {name} did not follow REF")
-        split.append(moves[0] - ref[0])
+        split.append(moves[0] - edge)
     split = float(np.mean(split))
 
     fbg = crossings(time, waves["fbg"], half)

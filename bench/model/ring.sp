@@ -1,6 +1,6 @@
 Ring period of one band at four control voltages, and the injection window
 * The script puts the corner's header, the cells, the delay line and this
-* run's parameters (band, v1 to v4, vinj, t1 to t5, tinj, tstop, inject, tramp, trel)
+* run's parameters (band, v1 to v4, vinj, t1 to t5, tinj, tstop, inject, tramp, trel, tleg)
 * ahead of these lines.
 
 * supply, ramped from 0 V over tramp: with the supply up, the operating point
@@ -36,14 +36,17 @@ Vinj INJ 0 pwl(0 0 {tinj} 0 {tinj+10p} {inject*vdd})
 
 * START held until 50 ps after the ramp, then one REF pulse at trel releases
 * the ring. The mux's start latch needs well over 30 ps to take START's fall
-* before REF closes it.
+* before REF closes it. A second REF pulse at tleg, with the ring running and
+* INJ still low, gives the REF leg's delay: on the releasing edge the held
+* ring inputs of the REF leg replica made it about 30 ps longer at ss.
 Vstart STARTV 0 pulse(0 {vdd} {tramp+50p} 5p 5p 1 2)
 Rstarts STARTV STARTS 2k
 Cwstarts STARTS 0 {wire_cap}
 Nstp START STARTS VDD VDD pmos_rvt l=20n nfin=2
 Nstn START STARTS 0 0 nmos_rvt l=20n nfin=2
 Cwstart START 0 {wire_cap}
-Vref REFV 0 pulse({vdd} 0 {trel} 5p 5p 150p 1)
+Vref REFV 0 pwl(0 {vdd} {trel} {vdd} {trel+5p} 0 {trel+155p} 0 {trel+160p} {vdd}
++ {tleg} {vdd} {tleg+5p} 0 {tleg+105p} 0 {tleg+110p} {vdd})
 Rrefs REFV REFS 2k
 Cwrefs REFS 0 {wire_cap}
 Nrefp REF REFS VDD VDD pmos_rvt l=20n nfin=2
