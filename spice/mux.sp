@@ -37,7 +37,13 @@ XL1 START REF LB VDD VSS mux_latch
 XL2 LB L VDD VSS mux_inv
 XL3 L LB VDD VSS mux_keep
 XL4 START L ARM VDD VSS mux_nor2
-XL5 ARM REF RUN RUN RUNB VDD VSS mux_split
+XL5 ARM REF RUN STUCK RUN RUNB VDD VSS mux_release
+
+* REF activity timer. STUCK sets RUN whatever START is once REF has held one
+* level past the timer's limit, because with REF lost the logic that would
+* drop START has stopped too.
+XL6 REF STUCK VDD VSS mux_timer
+Cwl1 STUCK VSS {wire_cap}
 
 * backup edge, a skewed starved delay of about one and a half stages at 4 GHz on each ring input:
 * slow on the edge that injection replaces, fast on the other, so it is low
@@ -349,4 +355,122 @@ Np Y A VDD VDD pmos_rvt l=20n nfin=6
 Nn Y A VSS VSS nmos_rvt l=20n nfin=6
 Cb A VSS {4f*cap_scale}
 Cw1 Y VSS {wire_cap}
+.ends
+
+* Release gate, the reference split with an override: Y = !(A (B + C) + D).
+* Nnd and Npd are all that is added, and neither is on the path of the REF edge,
+* so a release on REF still lands where an injected edge would.
+.subckt mux_release A B C D OT OC VDD VSS
+Npd P D VDD VDD pmos_rvt l=20n nfin=4   $ in series with the pull-up, which acts on a hold and never on the REF edge
+Npa Y A P VDD pmos_rvt l=20n nfin=2
+Npb Y B U VDD pmos_rvt l=20n nfin=3
+Npc U C P VDD pmos_rvt l=20n nfin=3
+Nnb Y B S VSS nmos_rvt l=20n nfin=8
+Nnc Y C S VSS nmos_rvt l=20n nfin=8
+Nna S A VSS VSS nmos_rvt l=20n nfin=8
+Nnd Y D VSS VSS nmos_rvt l=20n nfin=2   $ small, so Y's load barely moves
+Npi OT Y VDD VDD pmos_rvt l=20n nfin=8
+Nni OT Y VSS VSS nmos_rvt l=20n nfin=8
+Npt OC VSS Y VDD pmos_rvt l=20n nfin=8
+Nnt OC VDD Y VSS nmos_rvt l=20n nfin=8
+Nxp1 OC OT VDD VDD pmos_rvt l=40n nfin=1
+Nxn1 OC OT VSS VSS nmos_rvt l=40n nfin=1
+Nxp2 OT OC VDD VDD pmos_rvt l=40n nfin=1
+Nxn2 OT OC VSS VSS nmos_rvt l=40n nfin=1
+Cw1 Y VSS {wire_cap}
+Cw2 U VSS {wire_cap}
+Cw3 S VSS {wire_cap}
+Cw4 P VSS {wire_cap}
+.ends
+
+* REF activity timer: STUCK rises once REF has held either level for the limit,
+* and every REF edge restarts it. In each leg a resistor charges the gates of a
+* long-channel inverter from 0 V until the inverter trips. The kit's gate oxide is
+* thicker at ss and thinner at ff, so the gate capacitance moves against the
+* resistor's spread, and the limit stays within 2.7 to 2.9 ns at every corner: above
+* the 2 ns of a reference half period, and short enough that the ring runs again
+* within 6 ns of the last REF rising edge.
+.subckt mux_timer REF STUCK VDD VSS
+
+* reference sense
+Nrp REFB REF VDD VDD pmos_rvt l=20n nfin=1   $ one fin, light on REF
+Nrn REFB REF VSS VSS nmos_rvt l=20n nfin=1
+
+* REF low: TL charges through Rl, cleared on REF high
+Npl XL REF VDD VDD pmos_rvt l=20n nfin=1
+Rl XL TL {1meg*res_scale}   $ sets the limit with the detector's gates
+Nnl TL REF VSS VSS nmos_rvt l=20n nfin=1
+
+* REF high: TH charges through Rh, cleared on REF low
+Nph XH REFB VDD VDD pmos_rvt l=20n nfin=1
+Rh XH TH {1meg*res_scale}
+Nnh TH REFB VSS VSS nmos_rvt l=20n nfin=1
+
+* level detectors, whose gates are the timing capacitance
+Ndlp TLB TL VDD VDD pmos_rvt l=200n nfin=8   $ long channel for capacitance; P and N alike keep the trip near VDD/2
+Ndln TLB TL VSS VSS nmos_rvt l=200n nfin=8
+Ndhp THB TH VDD VDD pmos_rvt l=200n nfin=8
+Ndhn THB TH VSS VSS nmos_rvt l=200n nfin=8
+
+* Arming: a supply ramp couples TL and TH half way up through the detectors'
+* gates, so a leg counts only once REF has cleared it. AL is set by a REF high
+* once TLB is back high, and AH by a REF low once THB is, so arming never lets a
+* stale count through, and both power up cleared.
+Nsl1 ALB REF SL VSS nmos_rvt l=20n nfin=2   $ overrides Nblp
+Nsl2 SL TLB VSS VSS nmos_rvt l=20n nfin=2
+Nalp AL ALB VDD VDD pmos_rvt l=80n nfin=1   $ weak, so AL loses the race at power-up
+Naln AL ALB VSS VSS nmos_rvt l=20n nfin=1
+Nblp ALB AL VDD VDD pmos_rvt l=20n nfin=1
+Nbln ALB AL VSS VSS nmos_rvt l=40n nfin=1
+Nsh1 AHB REFB SH VSS nmos_rvt l=20n nfin=2
+Nsh2 SH THB VSS VSS nmos_rvt l=20n nfin=2
+Nahp AH AHB VDD VDD pmos_rvt l=80n nfin=1
+Nahn AH AHB VSS VSS nmos_rvt l=20n nfin=1
+Nbhp AHB AH VDD VDD pmos_rvt l=20n nfin=1
+Nbhn AHB AH VSS VSS nmos_rvt l=40n nfin=1
+Cal AL VSS {1f*cap_scale}   $ power-up skew: AL held down and ALB carried up by the ramp
+Calb ALB VDD {1f*cap_scale}
+Cah AH VSS {1f*cap_scale}
+Cahb AHB VDD {1f*cap_scale}
+
+* STUCK = AL !TLB + AH !THB, from NAND gates, whose outputs rise with the supply
+* at power-up and so hold STUCK low
+Ntlp TLD TLB VDD VDD pmos_rvt l=20n nfin=1
+Ntln TLD TLB VSS VSS nmos_rvt l=20n nfin=1
+Nthp THD THB VDD VDD pmos_rvt l=20n nfin=1
+Nthn THD THB VSS VSS nmos_rvt l=20n nfin=1
+Nglp1 GL AL VDD VDD pmos_rvt l=20n nfin=1
+Nglp2 GL TLD VDD VDD pmos_rvt l=20n nfin=1
+Ngln1 GL AL NL VSS nmos_rvt l=20n nfin=2
+Ngln2 NL TLD VSS VSS nmos_rvt l=20n nfin=2
+Nghp1 GH AH VDD VDD pmos_rvt l=20n nfin=1
+Nghp2 GH THD VDD VDD pmos_rvt l=20n nfin=1
+Nghn1 GH AH NH VSS nmos_rvt l=20n nfin=2
+Nghn2 NH THD VSS VSS nmos_rvt l=20n nfin=2
+Nsp1 STUCK GL VDD VDD pmos_rvt l=20n nfin=2
+Nsp2 STUCK GH VDD VDD pmos_rvt l=20n nfin=2
+Nsn1 STUCK GL NS VSS nmos_rvt l=20n nfin=2
+Nsn2 NS GH VSS VSS nmos_rvt l=20n nfin=2
+
+* wire loads
+Cw1 REFB VSS {wire_cap}
+Cw2 XL VSS {wire_cap}
+Cw3 TL VSS {wire_cap}
+Cw4 XH VSS {wire_cap}
+Cw5 TH VSS {wire_cap}
+Cw6 TLB VSS {wire_cap}
+Cw7 THB VSS {wire_cap}
+Cw8 AL VSS {wire_cap}
+Cw9 ALB VSS {wire_cap}
+Cw10 AH VSS {wire_cap}
+Cw11 AHB VSS {wire_cap}
+Cw12 SL VSS {wire_cap}
+Cw13 SH VSS {wire_cap}
+Cw14 TLD VSS {wire_cap}
+Cw15 THD VSS {wire_cap}
+Cw16 GL VSS {wire_cap}
+Cw17 GH VSS {wire_cap}
+Cw18 NL VSS {wire_cap}
+Cw19 NH VSS {wire_cap}
+Cw20 NS VSS {wire_cap}
 .ends
