@@ -81,15 +81,19 @@ foreach level 0 1
 end
 .include "measure/startup_ring.inc"
 
-* REF stopped low, then high, inside a hold; each run ends once DIVCK has risen and
-* fallen after a ring release at the latest time that the limit allows
+* REF stopped low, then high, inside a hold. DIVCK rises and falls about 2.2 ns
+* after the ring's first edge, so the stop-low run lasts until that has happened
+* after a release at the 6 ns limit, and the stop-high run, whose release comes
+* half a period sooner, until it has happened after one at 4.4 ns. A later release
+* leaves the figure unprinted, never a pass.
 alterparam hold_case=1
 set hold_worst = 0
 set hold_runs = 0
 foreach level 0 1
   alterparam stop_level=$level
   reset
-  tran 3p 11n 0 2.5p
+  let t_hold_end = 10n - 2n*$level
+  tran 3p $&t_hold_end 0 2.5p
   let tref = 4n
 .include "measure/startup_hold.inc"
 end
