@@ -33,7 +33,7 @@ XSR INJ REF VSS REFP REFN VDD VSS mux_split
 * start flop: START latched while REF is low, released on the REF rising edge
 * through the same gate chain as the reference split, so the ring's first edge
 * lands where an injected edge would
-XL1 START REF LB VDD VSS mux_latch
+XL1 START REF LB CKB VDD VSS mux_latch
 XL2 LB L VDD VSS mux_inv
 XL3 L LB VDD VSS mux_keep
 XL4 START L ARM VDD VSS mux_nor2
@@ -41,9 +41,11 @@ XL5 ARM REF RUN STUCK RUN RUNB VDD VSS mux_release
 
 * REF activity timer. STUCK sets RUN whatever START is once REF has held one
 * level past the timer's limit, because with REF lost the logic that would
-* drop START has stopped too.
-XL6 REF STUCK VDD VSS mux_timer
+* drop START has stopped too. It takes REF from the latch's clock inverter, so
+* REF carries no more load than before and its edges keep their timing.
+XL6 CKB STUCK VDD VSS mux_timer
 Cwl1 STUCK VSS {wire_cap}
+Cwl2 CKB VSS {wire_cap}
 
 * backup edge, a skewed starved delay of about one and a half stages at 4 GHz on each ring input:
 * slow on the edge that injection replaces, fast on the other, so it is low
@@ -224,15 +226,14 @@ Cw2 U VSS {wire_cap}
 Cw3 S VSS {wire_cap}
 .ends
 
-* Clocked inverter, transparent while CK is low
-.subckt mux_latch D CK Q VDD VSS
+* Clocked inverter, transparent while CK is low; CKB also feeds the REF timer
+.subckt mux_latch D CK Q CKB VDD VSS
 Npk CKB CK VDD VDD pmos_rvt l=20n nfin=1
 Nnk CKB CK VSS VSS nmos_rvt l=20n nfin=1
 Npd U D VDD VDD pmos_rvt l=20n nfin=2
 Npc Q CK U VDD pmos_rvt l=20n nfin=2
 Nnc Q CKB S VSS nmos_rvt l=20n nfin=2
 Nnd S D VSS VSS nmos_rvt l=20n nfin=2
-Cw1 CKB VSS {wire_cap}
 Cw2 U VSS {wire_cap}
 Cw3 S VSS {wire_cap}
 .ends
@@ -387,14 +388,16 @@ Cw4 P VSS {wire_cap}
 * and every REF edge restarts it. In each leg a resistor charges the gates of a
 * long-channel inverter from 0 V until the inverter trips. The kit's gate oxide is
 * thicker at ss and thinner at ff, so the gate capacitance moves against the
-* resistor's spread, and the limit stays within 2.7 to 2.9 ns at every corner: above
-* the 2 ns of a reference half period, and short enough that the ring runs again
-* within 6 ns of the last REF rising edge.
-.subckt mux_timer REF STUCK VDD VSS
+* resistor's spread, and the limit stays near 3 ns at every corner: above the 2 ns
+* of a reference half period, and short enough that the ring runs again within 6 ns
+* of the last REF rising edge.
+.subckt mux_timer REFB STUCK VDD VSS
 
-* reference sense
-Nrp REFB REF VDD VDD pmos_rvt l=20n nfin=1   $ one fin, light on REF
-Nrn REFB REF VSS VSS nmos_rvt l=20n nfin=1
+* reference sense, from REF's complement
+Nrp REF REFB VDD VDD pmos_rvt l=20n nfin=1   $ one fin, light on the latch's clock inverter
+Nrn REF REFB VSS VSS nmos_rvt l=20n nfin=1
+Nbp REFD REF VDD VDD pmos_rvt l=20n nfin=1
+Nbn REFD REF VSS VSS nmos_rvt l=20n nfin=1
 
 * REF low: TL charges through Rl, cleared on REF high
 Npl XL REF VDD VDD pmos_rvt l=20n nfin=1
@@ -402,9 +405,9 @@ Rl XL TL {1meg*res_scale}   $ sets the limit with the detector's gates
 Nnl TL REF VSS VSS nmos_rvt l=20n nfin=1
 
 * REF high: TH charges through Rh, cleared on REF low
-Nph XH REFB VDD VDD pmos_rvt l=20n nfin=1
+Nph XH REFD VDD VDD pmos_rvt l=20n nfin=1
 Rh XH TH {1meg*res_scale}
-Nnh TH REFB VSS VSS nmos_rvt l=20n nfin=1
+Nnh TH REFD VSS VSS nmos_rvt l=20n nfin=1
 
 * level detectors, whose gates are the timing capacitance
 Ndlp TLB TL VDD VDD pmos_rvt l=200n nfin=8   $ long channel for capacitance; P and N alike keep the trip near VDD/2
@@ -421,8 +424,8 @@ Nsl2 SL TLB VSS VSS nmos_rvt l=20n nfin=2
 Nalp AL ALB VDD VDD pmos_rvt l=80n nfin=1   $ weak, so AL loses the race at power-up
 Naln AL ALB VSS VSS nmos_rvt l=20n nfin=1
 Nblp ALB AL VDD VDD pmos_rvt l=20n nfin=1
-Nbln ALB AL VSS VSS nmos_rvt l=40n nfin=1
-Nsh1 AHB REFB SH VSS nmos_rvt l=20n nfin=2
+Nbln ALB AL VSS VSS nmos_rvt l=40n nfin=1   $ weak, so ALB wins the race at power-up
+Nsh1 AHB REFD SH VSS nmos_rvt l=20n nfin=2
 Nsh2 SH THB VSS VSS nmos_rvt l=20n nfin=2
 Nahp AH AHB VDD VDD pmos_rvt l=80n nfin=1
 Nahn AH AHB VSS VSS nmos_rvt l=20n nfin=1
@@ -441,20 +444,21 @@ Nthp THD THB VDD VDD pmos_rvt l=20n nfin=1
 Nthn THD THB VSS VSS nmos_rvt l=20n nfin=1
 Nglp1 GL AL VDD VDD pmos_rvt l=20n nfin=1
 Nglp2 GL TLD VDD VDD pmos_rvt l=20n nfin=1
-Ngln1 GL AL NL VSS nmos_rvt l=20n nfin=2
+Ngln1 GL AL NL VSS nmos_rvt l=20n nfin=2   $ two in series
 Ngln2 NL TLD VSS VSS nmos_rvt l=20n nfin=2
 Nghp1 GH AH VDD VDD pmos_rvt l=20n nfin=1
 Nghp2 GH THD VDD VDD pmos_rvt l=20n nfin=1
 Nghn1 GH AH NH VSS nmos_rvt l=20n nfin=2
 Nghn2 NH THD VSS VSS nmos_rvt l=20n nfin=2
-Nsp1 STUCK GL VDD VDD pmos_rvt l=20n nfin=2
+Nsp1 STUCK GL VDD VDD pmos_rvt l=20n nfin=2   $ drives the release gate's Nnd and Npd
 Nsp2 STUCK GH VDD VDD pmos_rvt l=20n nfin=2
 Nsn1 STUCK GL NS VSS nmos_rvt l=20n nfin=2
 Nsn2 NS GH VSS VSS nmos_rvt l=20n nfin=2
 
 * wire loads
-Cw1 REFB VSS {wire_cap}
+Cw1 REF VSS {wire_cap}
 Cw2 XL VSS {wire_cap}
+Cw21 REFD VSS {wire_cap}
 Cw3 TL VSS {wire_cap}
 Cw4 XH VSS {wire_cap}
 Cw5 TH VSS {wire_cap}
