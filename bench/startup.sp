@@ -12,7 +12,9 @@ Jurtick start from a 0 V supply ramp in common mode, then the reference stopped 
 * and CLR held from the ramp across that REF edge and dropped at 3.3 ns, just after
 * REF falls, as the logic drops them on the REF fall that ends a hold. REF stopped
 * low leaves no REF edge to release the ring, and REF stopped high leaves the start
-* latch closed, so either way only the mux's timer lets the ring go.
+* latch closed, so either way only the mux's timer lets the ring go. With REF stopped
+* high the logic would keep START and CLR high. The timer does not look at START,
+* and CLR is dropped all the same so that the divider can count.
 .param lock_case=0 stop_level=0 hold_case=0
 .param tref=4n
 .param t_ramp={lock_case ? 0.5n : 2n}
