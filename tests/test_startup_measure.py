@@ -219,6 +219,13 @@ def test_hold_divck_stopped(tmp_path):
     assert "hold_release_ns" not in figures
 
 
+def test_hold_divck_runt(tmp_path):
+    figures, log = run(tmp_path, hold_deck("divck_runt"))
+    assert "too short for a divided clock" in log
+    assert "hold_low_ns" not in figures
+    assert "hold_release_ns" not in figures
+
+
 def test_hold_no_ring_edge(tmp_path):
     figures, log = run(tmp_path, hold_deck("ring_held"))
     assert "no ring edge after the last REF rising edge" in log

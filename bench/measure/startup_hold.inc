@@ -2,7 +2,8 @@
 * hold_worst and hold_runs, the vector tref and the nodes vdd, ref, divck,
 * xdut.xdline.p1 (the first stage's output) and xdut.xdline.xm.run
 * The release counts from the last REF rising edge to the ring's first edge, P1
-* falling, and only when DIVCK rises and falls within two reference periods after it. The
+* falling, and only when DIVCK rises and falls within two reference periods after it,
+* its first pulse lasting a quarter period or more, as a divided clock's does. The
 * timer's limit runs from REF's last edge, falling when stopped low and rising when
 * stopped high, to the mux's RUN rising.
 let hd_half = v(vdd)[length(v(vdd)) - 1]/2
@@ -12,6 +13,7 @@ let t_rise = -1
 let t_fall = -1
 let t_run = -1
 let t_ring = -1
+let t_div1 = -1
 let t_div2 = -1
 meas tran t_rise when v(ref)=$&hd_half rise=last
 if t_rise < 0
@@ -46,6 +48,7 @@ if hd_ok
   end
 end
 if hd_ok
+  meas tran t_div1 when v(divck)=$&hd_half cross=1 td=$&t_ring
   meas tran t_div2 when v(divck)=$&hd_half cross=2 td=$&t_ring
   if t_div2 < 0
     if t_now < t_ring + 2*tref
@@ -58,6 +61,12 @@ if hd_ok
     if t_div2 > t_ring + 2*tref
       echo "startup measurement failed: DIVCK's second edge came at $&t_div2, over two reference periods after the ring's first edge at $&t_ring"
       let hd_ok = 0
+    else
+      if t_div2 - t_div1 < tref/4
+        let pulse = t_div2 - t_div1
+        echo "startup measurement failed: DIVCK's first pulse after the ring's first edge lasts $&pulse, too short for a divided clock"
+        let hd_ok = 0
+      end
     end
   end
 end
