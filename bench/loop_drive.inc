@@ -1,6 +1,6 @@
 * Bench drivers, static controls and loads of the whole-loop decks
-* The deck sets tref, t_ramp, t_release, t_ref, t_enable, ref_pulses, stop_level,
-* preset_on, pump_on and vctrl_ic.
+* The deck sets tref, t_ramp, t_release, t_ref, t_enable, t_pump, ref_pulses,
+* stop_level, preset_on, pump_on and vctrl_ic.
 
 * supplies: the loop alone on VDD, bench drivers on VDDB
 Vdd VDD 0 pwl(0 0 {t_ramp} {vdd})
@@ -37,9 +37,15 @@ Xsd2 RSTSB RSTB VDDB 0 tap
 Xid1 RSTSR INJB VDDB 0 tap
 Xid2 INJB INJ VDDB 0 tap
 
+* pump enable at t_pump, as the logic raises it after the search
+Vpens PENS 0 pwl(0 0 {t_pump} 0 {t_pump+20p} {pump_on*vdd})
+Rpens PENS PENSR 2k
+Cwpens PENSR 0 {wire_cap}
+Xpd1 PENSR PENB VDDB 0 tap
+Xpd2 PENB PUMP_EN VDDB 0 tap
+
 * static controls, ramped with the supply
 Vpreset PRESET 0 pwl(0 0 {t_ramp} {preset_on*vdd})
-Vpen PUMP_EN 0 pwl(0 0 {t_ramp} {pump_on*vdd})
 Viren IREF_EN 0 pwl(0 0 {t_ramp} {vdd})
 Vb5 B5 0 pwl(0 0 {t_ramp} {band5*vdd})
 Vb4 B4 0 pwl(0 0 {t_ramp} {band4*vdd})
@@ -60,7 +66,6 @@ Vr0 RATIO0 0 pwl(0 0 {t_ramp} {vdd})
 
 * wire loads of the control nets
 Cwpreset PRESET 0 {wire_cap}
-Cwpen PUMP_EN 0 {wire_cap}
 Cwiren IREF_EN 0 {wire_cap}
 Cwb5 B5 0 {wire_cap}
 Cwb4 B4 0 {wire_cap}

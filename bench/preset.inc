@@ -1,19 +1,21 @@
 * Per-corner preset of the whole-loop decks, keyed on the corner's capacitor scale
 * Band, trim and pump range stand in for the logic, which is not in the loop yet.
 * The band holds 4 GHz near the middle of its control range. The trim nulls the
-* static phase error that the loop settled to in runs at other codes, and ICP
-* brings the loop gain of the slow and fast corners towards the typical one.
-* vctrl_lock is near where the band runs at 4 GHz in the loop (loop bench runs of 13
-* cycles with the window opened on the stage-1 tap settled at 0.3375 V at tt, 0.3798 V
-* at ff and near 0.275 V at ss; with the window on the stage-4 tap the loop settled 1 to
-* 2 mV higher), and vctrl0 starts the ring slow, by 11 to 25 ps at the first compared
-* edge in those runs.
+* static phase error that the loop settled to in runs at other codes, about 0.4 to
+* 0.5 ps a step (loop bench runs with the pump of this revision: trim 35 left 1.55 ps
+* at tt, 41 left 0.61 ps at ss, 22 left -1.4 ps at ff). At the codes below those runs
+* settled to -0.51 ps at tt, -0.22 ps at ss and 1.1 ps at ff. ICP brings the loop
+* gain of the slow and fast corners towards the typical one.
+* vctrl_lock is near where the band runs at 4 GHz in the loop (loop bench runs of 20
+* cycles at trims 38, 41 and 30 settled at 0.3370 V at tt, 0.2745 V at ss and 0.3797 V
+* at ff, and at the codes below at 0.3379, 0.2747 and 0.3798 V), and vctrl0 starts the
+* ring slow, by 4 to 25 ps at the first compared edge in those runs.
 .param band = {cap_scale > 1.1 ? 7 : (cap_scale < 0.9 ? 48 : 20)}
-.param vctrl_lock = {cap_scale > 1.1 ? 0.2747 : (cap_scale < 0.9 ? 0.3798 : 0.3376)}
+.param vctrl_lock = {cap_scale > 1.1 ? 0.2745 : (cap_scale < 0.9 ? 0.3797 : 0.3370)}
 .param vctrl_slow = {cap_scale > 1.1 ? 0.0030 : (cap_scale < 0.9 ? 0.0025 : 0.0025)}
 .param vctrl0 = {vctrl_lock - vctrl_slow}
 .param icp = {cap_scale > 1.1 ? 3 : (cap_scale < 0.9 ? 0 : 1)}
-.param trim = {cap_scale > 1.1 ? 41 : (cap_scale < 0.9 ? 30 : 38)}
+.param trim = {cap_scale > 1.1 ? 39 : (cap_scale < 0.9 ? 27 : 30)}
 
 * code bits
 .param band5 = {floor(band/32)}

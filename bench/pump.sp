@@ -1,4 +1,4 @@
-Pump currents, matching, ranges and charge per PFD pulse
+Pump currents, matching, ranges, charge per PFD pulse, the first compare after an enable and the rails
 .include "../spice/pump.sp"
 .include "../spice/iref.sp"
 .include "../spice/pfd.sp"
@@ -31,7 +31,7 @@ Vt0  T0 0 0
 Vc1  C1 0 0
 Vc0  C0 0 {vdd}
 
-* pulsed pump: PFD edges 50 ps apart into the loop capacitor
+* pulsed pump: PFD edges errps apart into the loop capacitor
 XI2  VDD IBN2 IBP2 VPRE2 VDD 0 iref
 Irep2 IREP2 0 20u
 XF2  REFG FBG RSTB UP2 UPB2 DN2 DNB2 LEAD2 WIN2 VDD 0 pfd
@@ -39,9 +39,29 @@ XP2  UP2 UPB2 DN2 DNB2 VP2 IREP2 IBN2 IBP2 VDD 0 0 0 0 0 0 VDD VDD VDD 0 pump
 Vam  VP2 VF2 0
 XL2  VF2 VPRE2 PRESET VDD 0 lpf
 
+* enabled pumps: 25 ps each way into VCTRL held at mid-range, EN low for 20 cycles
+XI4a VDD IBN4A IBP4A VPRE4A VDD 0 iref
+Irep4a IREP4A 0 20u
+XF4a REFG4 FBG4A RSTB UP4A UPB4A DN4A DNB4A LEAD4A WIN4A VDD 0 pfd
+XP4a UP4A UPB4A DN4A DNB4A VQ4A IREP4A IBN4A IBP4A VDD 0 0 0 0 0 0 VDD EN4 VDD 0 pump
+Vq4a VQ4A 0 {vdd/2}
+XI4b VDD IBN4B IBP4B VPRE4B VDD 0 iref
+Irep4b IREP4B 0 20u
+XF4b REFG4 FBG4B RSTB UP4B UPB4B DN4B DNB4B LEAD4B WIN4B VDD 0 pfd
+XP4b UP4B UPB4B DN4B DNB4B VQ4B IREP4B IBN4B IBP4B VDD 0 0 0 0 0 0 VDD EN4 VDD 0 pump
+Vq4b VQ4B 0 {vdd/2}
+
+* pump at the rails: 200 ps UP-only and DN-only pulses into VCTRL held at 0.05 V,
+* mid-range and VDD - 0.05 V in turn, each level 14 ns long
+XI3  VDD IBN3 IBP3 VPRE3 VDD 0 iref
+Irep3 IREP3 0 20u
+XP3  UP3 UPB3 DN3 DNB3 VR3 IREP3 IBN3 IBP3 VDD 0 0 0 0 0 0 VDD VDD VDD 0 pump
+Vr3  VR3 0 pwl(0 0.05 13.2n 0.05 14n {vdd/2} 27.2n {vdd/2} 28n {vdd-0.05})
+
 * clock drivers, 200 ohm sources and two kit inverters each
-Vr   R0 0 pulse(0 {vdd} 1n 10p 10p 1.99n 4n)
-Vf   F0 0 pulse(0 {vdd} {1n+errps*1p} 10p 10p 1.99n 4n)
+* The pulsed pump's edges come once, so it rests during the long run of the enabled pumps.
+Vr   R0 0 pulse(0 {vdd} 1n 10p 10p 1.99n 1)
+Vf   F0 0 pulse(0 {vdd} {1n+errps*1p} 10p 10p 1.99n 1)
 Rr   R0 R1 200
 Rf   F0 F1 200
 Nr1  R2 R1 VDD VDD pmos_rvt l=20n nfin=2
@@ -52,16 +72,80 @@ Nf1  F2 F1 VDD VDD pmos_rvt l=20n nfin=2
 Nf2  F2 F1 0   0   nmos_rvt l=20n nfin=2
 Nf3  FBG F2 VDD VDD pmos_rvt l=20n nfin=2
 Nf4  FBG F2 0   0   nmos_rvt l=20n nfin=2
+Vr4  R40 0 pulse(0 {vdd} 1n 10p 10p 1.99n 4n)
+Vf4a F40A 0 pulse(0 {vdd} 1.025n 10p 10p 1.99n 4n)
+Vf4b F40B 0 pulse(0 {vdd} 0.975n 10p 10p 1.99n 4n)
+Rr4  R40 R41 200
+Rf4a F40A F41A 200
+Rf4b F40B F41B 200
+Nr41 R42 R41 VDD VDD pmos_rvt l=20n nfin=2
+Nr42 R42 R41 0   0   nmos_rvt l=20n nfin=2
+Nr43 REFG4 R42 VDD VDD pmos_rvt l=20n nfin=4   $ drives both PFDs
+Nr44 REFG4 R42 0   0   nmos_rvt l=20n nfin=4
+Nfa1 F42A F41A VDD VDD pmos_rvt l=20n nfin=2
+Nfa2 F42A F41A 0   0   nmos_rvt l=20n nfin=2
+Nfa3 FBG4A F42A VDD VDD pmos_rvt l=20n nfin=2
+Nfa4 FBG4A F42A 0   0   nmos_rvt l=20n nfin=2
+Nfb1 F42B F41B VDD VDD pmos_rvt l=20n nfin=2
+Nfb2 F42B F41B 0   0   nmos_rvt l=20n nfin=2
+Nfb3 FBG4B F42B VDD VDD pmos_rvt l=20n nfin=2
+Nfb4 FBG4B F42B 0   0   nmos_rvt l=20n nfin=2
 
 * reset released at 0.3 ns, preset released at 0.6 ns
-Vrs  S0 0 pulse({vdd} 0 0.3n 10p 10p 100n 200n)
-Vpr  P0 0 pulse(0 {vdd} 0.6n 10p 10p 100n 200n)
+Vrs  S0 0 pulse({vdd} 0 0.3n 10p 10p 1 2)
+Vpr  P0 0 pulse(0 {vdd} 0.6n 10p 10p 1 2)
 Rs   S0 S1 200
 Rp   P0 P1 200
 Ns1  RSTB S1 VDD VDD pmos_rvt l=20n nfin=2
 Ns2  RSTB S1 0   0   nmos_rvt l=20n nfin=2
 Np1  PRESET P1 VDD VDD pmos_rvt l=20n nfin=2
 Np2  PRESET P1 0   0   nmos_rvt l=20n nfin=2
+
+* enable at 83 ns, half a period before the compare at 85 ns
+Ve   E0 0 pwl(0 0 83n 0 83.01n {vdd})
+Re   E0 E1 200
+Ne1  E2 E1 VDD VDD pmos_rvt l=20n nfin=2
+Ne2  E2 E1 0   0   nmos_rvt l=20n nfin=2
+Ne3  EN4 E2 VDD VDD pmos_rvt l=20n nfin=2
+Ne4  EN4 E2 0   0   nmos_rvt l=20n nfin=2
+
+* UP and DN drivers of the rail runs, each complement from its own source
+Vu   U0 0 pulse(0 {vdd} 6n 10p 10p 190p 14n)
+Vub  UB0 0 pulse({vdd} 0 6n 10p 10p 190p 14n)
+Vd   D0 0 pulse(0 {vdd} 10n 10p 10p 190p 14n)
+Vdb  DB0 0 pulse({vdd} 0 10n 10p 10p 190p 14n)
+Ru   U0 U1 200
+Rub  UB0 UB1 200
+Rd   D0 D1 200
+Rdb  DB0 DB1 200
+Nu1  U2 U1 VDD VDD pmos_rvt l=20n nfin=2
+Nu2  U2 U1 0   0   nmos_rvt l=20n nfin=2
+Nu3  UP3 U2 VDD VDD pmos_rvt l=20n nfin=4
+Nu4  UP3 U2 0   0   nmos_rvt l=20n nfin=4
+Nub1 UB2 UB1 VDD VDD pmos_rvt l=20n nfin=2
+Nub2 UB2 UB1 0   0   nmos_rvt l=20n nfin=2
+Nub3 UPB3 UB2 VDD VDD pmos_rvt l=20n nfin=4
+Nub4 UPB3 UB2 0   0   nmos_rvt l=20n nfin=4
+Nd1  D2 D1 VDD VDD pmos_rvt l=20n nfin=2
+Nd2  D2 D1 0   0   nmos_rvt l=20n nfin=2
+Nd3  DN3 D2 VDD VDD pmos_rvt l=20n nfin=4
+Nd4  DN3 D2 0   0   nmos_rvt l=20n nfin=4
+Ndb1 DB2 DB1 VDD VDD pmos_rvt l=20n nfin=2
+Ndb2 DB2 DB1 0   0   nmos_rvt l=20n nfin=2
+Ndb3 DNB3 DB2 VDD VDD pmos_rvt l=20n nfin=4
+Ndb4 DNB3 DB2 0   0   nmos_rvt l=20n nfin=4
+
+* bench wire loads
+Cw1  R1 0 {wire_cap}
+Cw2  F1 0 {wire_cap}
+Cw3  E1 0 {wire_cap}
+Cw4  U1 0 {wire_cap}
+Cw5  UB1 0 {wire_cap}
+Cw6  D1 0 {wire_cap}
+Cw7  DB1 0 {wire_cap}
+Cw8  R41 0 {wire_cap}
+Cw9  F41A 0 {wire_cap}
+Cw10 F41B 0 {wire_cap}
 
 * A 10 Gohm shunt on every node lets the operating point converge at -40 C,
 * where the floating stack nodes of the logic otherwise stop it; it leaks
@@ -79,60 +163,60 @@ let vdd_v = v(vdd)
 let vmid_v = v(vdd)/2
 let vhi_v = v(vdd) - 0.15
 set vdd_s = "$&vdd_v"
-set vmid_s = "$&vmid_v"
+set vmid = "$&vmid_v"
 set vhi_s = "$&vhi_v"
-let iref_supply_ua = -i(Vddi)*1e6
-let vpre_v = v(vpre1)
-echo "iref_supply_ua = $&iref_supply_ua"
-echo "vpre_v = $&vpre_v"
+let iref_a = -i(Vddi)
+let vpre_op = v(vpre1)
+set iref_supply = "$&iref_a"
+set vpre = "$&vpre_op"
 alter Vup 0
 alter Vupb $vdd_s
 op
-let pump_idle_ua = -i(Vddp)*1e6
-echo "pump_idle_ua = $&pump_idle_ua"
+let idle_a = -i(Vddp)
+set idle_supply = "$&idle_a"
 
 * UP, then DN, over the control range
 alter Vup $vdd_s
 alter Vupb 0
 dc Vc 0.15 $vhi_s 0.01
 set upplot = $curplot
-let iup = i(Vc)*1e6
+let iup = i(Vc)
 alter Vup 0
 alter Vupb $vdd_s
 alter Vdn $vdd_s
 alter Vdnb 0
 dc Vc 0.15 $vhi_s 0.01
-let idn = -i(Vc)*1e6
-let iupr = {$upplot}.iup
-let mm = abs(iupr - idn)/((iupr + idn)/2)*100
-let mismatch_pct = vecmax(mm)
-echo "mismatch_pct = $&mismatch_pct"
+let idn_sweep = -i(Vc)
+let iup_sweep = {$upplot}.iup
+let vc_sweep = v(vc1)
+set sweepplot = $curplot
+set sweep_low = 0.15
+set sweep_high = $vhi_s
 
 * middle of the range, DN still on
-alter Vc $vmid_s
+alter Vc $vmid
 op
-let icp_dn_ua = -i(Vc)*1e6
-set idn_s = "$&icp_dn_ua"
+let idn_op = -i(Vc)
+set idn_mid = "$&idn_op"
 alter Vdn 0
 alter Vdnb $vdd_s
 alter Vup $vdd_s
 alter Vupb 0
 op
-let icp_up_ua = i(Vc)*1e6
-echo "icp_up_ua = $&icp_up_ua"
-echo "icp_dn_ua = $idn_s"
+let iup_op = i(Vc)
+set iup_mid = "$&iup_op"
 
 * range codes, UP side
 alter Vc1 $vdd_s
 alter Vc0 $vdd_s
 op
-let i11 = i(Vc)
-set i11_s = "$&i11"
+let iup_op = i(Vc)
+set iup_code11 = "$&iup_op"
 alter Vc1 0
 alter Vc0 0
 op
-let icp_range_ratio = $i11_s/i(Vc)
-echo "icp_range_ratio = $&icp_range_ratio"
+let iup_op = i(Vc)
+set iup_code00 = "$&iup_op"
 alter Vc0 $vdd_s
 
 * trim ends, DN side
@@ -142,8 +226,8 @@ alter Vdn $vdd_s
 alter Vdnb 0
 alter Vt5 0
 op
-let trim_low_pct = (-i(Vc)*1e6/$idn_s - 1)*100
-echo "trim_low_pct = $&trim_low_pct"
+let idn_op = -i(Vc)
+set idn_trim0 = "$&idn_op"
 alter Vt5 $vdd_s
 alter Vt4 $vdd_s
 alter Vt3 $vdd_s
@@ -151,30 +235,34 @@ alter Vt2 $vdd_s
 alter Vt1 $vdd_s
 alter Vt0 $vdd_s
 op
-let trim_high_pct = (-i(Vc)*1e6/$idn_s - 1)*100
-echo "trim_high_pct = $&trim_high_pct"
+let idn_op = -i(Vc)
+set idn_trim63 = "$&idn_op"
+setplot $sweepplot
+.include "measure/pump_static.inc"
 
 * charge of a 50 ps error each way, integrated into the loop capacitor
-foreach e 50 -50
-  alterparam errps = $e
-  reset
-  tran 1p 3n 0 2p
-  meas tran t_q integ i(Vam) from=0.95n to=3n
-  meas tran t_upw trig v(up2) val=$vmid_s rise=1 targ v(up2) val=$vmid_s fall=1
-  meas tran t_dnw trig v(dn2) val=$vmid_s rise=1 targ v(dn2) val=$vmid_s fall=1
-  if $e > 0
-    let q_up_fc = t_q*1e15
-    let up_pulse_ps = t_upw*1e12
-    let reset_pulse_ps = t_dnw*1e12
-    echo "q_up_fc = $&q_up_fc"
-    echo "up_pulse_ps = $&up_pulse_ps"
-    echo "reset_pulse_ps = $&reset_pulse_ps"
-  else
-    let q_dn_fc = -t_q*1e15
-    let dn_pulse_ps = t_dnw*1e12
-    echo "q_dn_fc = $&q_dn_fc"
-    echo "dn_pulse_ps = $&dn_pulse_ps"
-  end
-end
+alterparam errps = 50
+reset
+tran 1p 3n 0 2p
+set pulse_late = $curplot
+alterparam errps = -50
+reset
+tran 1p 3n 0 2p
+set pulse_early = $curplot
+set pulse_from = 0.95n
+set pulse_to = 3n
+.include "measure/pump_pulse.inc"
+
+* first compare after 20 parked cycles against the settled eleventh, 25 ps each way
+* The step is capped at 10 ps only: chgtol's error check sets it at each edge,
+* and a 3 ps cap made this run take half an hour.
+tran 1p 128n 0 10p
+set first_pumps = ( a b )
+set tref = 4n
+.include "measure/pump_first.inc"
+
+* 200 ps UP-only and DN-only pulses at the bottom, middle and top of VCTRL
+tran 1p 42n 0 10p
+.include "measure/pump_rails.inc"
 .endc
 .end

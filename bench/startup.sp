@@ -14,6 +14,7 @@ Jurtick start from a 0 V supply ramp in common mode, then the reference stopped 
 .param t_release={lock_case ? 0.8n : 3n}
 .param t_ref={lock_case ? 1.2n : 3.5n}
 .param t_enable={lock_case ? 1.7n : 1}
+.param t_pump={t_ramp}
 .param ref_pulses={lock_case ? 1 : 1e6}
 .param preset_on={1 - lock_case} pump_on={lock_case}
 .param vctrl_ic={lock_case ? vctrl_lock : 0}

@@ -63,7 +63,6 @@ Ndc6   DC    IREP  VDD   VDD pmos_rvt l=40n nfin=1
 Nsa    DA    GA    IREP  VSS nmos_rvt l=20n nfin=4 $ drain-side switch: its drop only moves the units' DIBL
 Nsb    DB    GB    IREP  VSS nmos_rvt l=20n nfin=4
 Nsc    DC    GC    IREP  VSS nmos_rvt l=20n nfin=4
-Npark1 IREP  EN    VDD   VDD pmos_rvt l=20n nfin=4 $ carries IREP and both floors while parked
 Cbp    IREP  VDD  {200f*cap_scale}                  $ reservoir, over 100 times the switched gate
 
 * P sources, gate switched
@@ -77,9 +76,19 @@ Nup7   VCTRL VX    VDD   VDD pmos_rvt l=40n nfin=2
 Nup8   VCTRL VX    VDD   VDD pmos_rvt l=40n nfin=2
 Nup9   VCTRL VX    VDD   VDD pmos_rvt l=40n nfin=2
 Nup10  VCTRL VX    VDD   VDD pmos_rvt l=40n nfin=2
-Nxs1   VX    UP    IREP  VSS nmos_rvt l=20n nfin=4
-Nxs2   VX    UPB   IREP  VDD pmos_rvt l=20n nfin=4
+Nxs1   VX    UP    XI    VSS nmos_rvt l=20n nfin=4
+Nxs2   VX    UPB   XI    VDD pmos_rvt l=20n nfin=4
 Nxs3   VX    UP    VDD   VDD pmos_rvt l=20n nfin=4
+
+* park, P side
+* The enable switch sits between the bias and the UP switch, so UP still reaches
+* the source gates through the same devices and EN adds no logic delay. On the
+* gate side it added charge sharing that gave UP about 1.5 ps more than DN.
+* Parked, XI is held at VDD, so VX stays there whatever UP does, and IREP
+* stays biased.
+Nxe1   XI    EN    IREP  VSS nmos_rvt l=20n nfin=8 $ twice the UP switch, so its series drop is small
+Nxe2   XI    ENB   IREP  VDD pmos_rvt l=20n nfin=8
+Nxe3   XI    EN    VDD   VDD pmos_rvt l=20n nfin=2
 
 * P replica at VCTRL, seven fixed units plus the trim DAC
 Nrp1   REP   IREP  VDD   VDD pmos_rvt l=40n nfin=1
@@ -152,30 +161,57 @@ Nrn3   REP   VBN   VSS   VSS nmos_rvt l=40n nfin=2
 Nrn4   REP   VBN   VSS   VSS nmos_rvt l=40n nfin=2
 Nrn5   REP   VBN   VSS   VSS nmos_rvt l=40n nfin=2
 
+* replica reference, VCTRL capped at VHI
+* Above the usable range the P replica would source nothing with its drain at
+* VCTRL, and the amplifier would turn DN off with it, so the loop could never
+* leave the top rail. There the reference switches to VHI, which sits at or
+* above VDD - 0.15 V at every corner, so DN keeps the current of a drain at VHI.
+* The switch-over happens where VCTRL equals VHI, so the reference is
+* continuous and the comparator needs no hysteresis.
+Rh1    VDD   VHI   {100k*res_scale}
+Rh2    VHI   VSS   {400k*res_scale}
+Rh3    VDD   VHC   {100k*res_scale}                  $ own divider: a comparator on VHI had a second DC state
+Rh4    VHC   VSS   {400k*res_scale}
+Nh0    TH    IBP   VSS   VSS nmos_rvt l=40n nfin=1
+Nh1    HA    VHC   TH    VSS nmos_slvt l=40n nfin=1
+Nh2    HB    VCTRL TH    VSS nmos_slvt l=40n nfin=1
+Nh3    HA    HA    VDD   VDD pmos_rvt l=40n nfin=1
+Nh4    HB    HA    VDD   VDD pmos_rvt l=40n nfin=1
+Nh5    HI    HB    VDD   VDD pmos_rvt l=20n nfin=1
+Nh6    HI    HB    VSS   VSS nmos_rvt l=20n nfin=1
+Nh7    HIB   HI    VDD   VDD pmos_rvt l=20n nfin=1
+Nh8    HIB   HI    VSS   VSS nmos_rvt l=20n nfin=1
+Nvr1   VREF  HIB   VCTRL VSS nmos_rvt l=20n nfin=1 $ one fin, since VHI leaks into VCTRL through it
+Nvr2   VREF  HI    VCTRL VDD pmos_rvt l=20n nfin=1
+Nvr3   VREF  HI    VHI   VSS nmos_rvt l=20n nfin=1
+Nvr4   VREF  HIB   VHI   VDD pmos_rvt l=20n nfin=1
+
 * replica amplifier, complementary inputs for the whole control range
 * It sets VBN so that the N replica sinks what the P replica sources with
-* its drain at VCTRL, which keeps DN equal to UP wherever VCTRL sits. Each
-* pair has low-threshold diode loads, so it stays saturated at its own end
-* of the range, and both halves fold into VBN.
-Nan0   TA    IBP   VSS   VSS nmos_rvt l=40n nfin=1
-Nan1   XA    REP   TA    VSS nmos_slvt l=40n nfin=2
-Nan2   XA2   VCTRL TA    VSS nmos_slvt l=40n nfin=2
-Nan3   XA    XA    VDD   VDD pmos_slvt l=40n nfin=1
-Nan4   VBN   XA    VDD   VDD pmos_slvt l=40n nfin=1
-Nan5   XA2   XA2   VDD   VDD pmos_slvt l=40n nfin=1
-Nan6   XC    XA2   VDD   VDD pmos_slvt l=40n nfin=1
-Nan7   XC    XC    VSS   VSS nmos_slvt l=40n nfin=1
-Nan8   VBN   XC    VSS   VSS nmos_slvt l=40n nfin=1
-Nap0   TB    IREP  VDD   VDD pmos_rvt l=40n nfin=1
-Nap1   XB    REP   TB    VDD pmos_slvt l=40n nfin=2
-Nap2   XB2   VCTRL TB    VDD pmos_slvt l=40n nfin=2
-Nap3   XB    XB    VSS   VSS nmos_slvt l=40n nfin=1
-Nap4   VBN   XB    VSS   VSS nmos_slvt l=40n nfin=1
-Nap5   XB2   XB2   VSS   VSS nmos_slvt l=40n nfin=1
-Nap6   XD    XB2   VSS   VSS nmos_slvt l=40n nfin=1
-Nap7   XD    XD    VDD   VDD pmos_slvt l=40n nfin=1
-Nap8   VBN   XD    VDD   VDD pmos_slvt l=40n nfin=1
-Npark2 VBN   ENB   VSS   VSS nmos_rvt l=20n nfin=2
+* its drain at VREF, which keeps DN equal to UP wherever VCTRL sits in the
+* usable range. Each pair has low-threshold diode loads, so it stays saturated
+* at its own end of the range, and both halves fold into VBN.
+* Every device is four times its first size, so VBN slews about 75 mV/ns and
+* settles within two reference cycles of power-up, where it took 22 ns before.
+* Output mirrors of 1:4 alone rang at ff, so the whole amplifier is scaled.
+Nan0   TA    IBP   VSS   VSS nmos_rvt l=40n nfin=4
+Nan1   XA    REP   TA    VSS nmos_slvt l=40n nfin=8
+Nan2   XA2   VREF  TA    VSS nmos_slvt l=40n nfin=8
+Nan3   XA    XA    VDD   VDD pmos_slvt l=40n nfin=4
+Nan4   VBN   XA    VDD   VDD pmos_slvt l=40n nfin=4
+Nan5   XA2   XA2   VDD   VDD pmos_slvt l=40n nfin=4
+Nan6   XC    XA2   VDD   VDD pmos_slvt l=40n nfin=4
+Nan7   XC    XC    VSS   VSS nmos_slvt l=40n nfin=4
+Nan8   VBN   XC    VSS   VSS nmos_slvt l=40n nfin=4
+Nap0   TB    IREP  VDD   VDD pmos_rvt l=40n nfin=4
+Nap1   XB    REP   TB    VDD pmos_slvt l=40n nfin=8
+Nap2   XB2   VREF  TB    VDD pmos_slvt l=40n nfin=8
+Nap3   XB    XB    VSS   VSS nmos_slvt l=40n nfin=4
+Nap4   VBN   XB    VSS   VSS nmos_slvt l=40n nfin=4
+Nap5   XB2   XB2   VSS   VSS nmos_slvt l=40n nfin=4
+Nap6   XD    XB2   VSS   VSS nmos_slvt l=40n nfin=4
+Nap7   XD    XD    VDD   VDD pmos_slvt l=40n nfin=4
+Nap8   VBN   XD    VDD   VDD pmos_slvt l=40n nfin=4
 Cbn    VBN  VSS  {200f*cap_scale}                  $ reservoir and the amplifier's dominant pole
 
 * N sources, gate switched
@@ -189,9 +225,14 @@ Ndn7   VCTRL VY    VSS   VSS nmos_rvt l=40n nfin=2
 Ndn8   VCTRL VY    VSS   VSS nmos_rvt l=40n nfin=2
 Ndn9   VCTRL VY    VSS   VSS nmos_rvt l=40n nfin=2
 Ndn10  VCTRL VY    VSS   VSS nmos_rvt l=40n nfin=2
-Nys1   VY    DN    VBN   VSS nmos_rvt l=20n nfin=4
-Nys2   VY    DNB   VBN   VDD pmos_rvt l=20n nfin=4
+Nys1   VY    DN    YI    VSS nmos_rvt l=20n nfin=4
+Nys2   VY    DNB   YI    VDD pmos_rvt l=20n nfin=4
 Nys3   VY    DNB   VSS   VSS nmos_rvt l=20n nfin=4
+
+* park, N side
+Nye1   YI    EN    VBN   VSS nmos_rvt l=20n nfin=8
+Nye2   YI    ENB   VBN   VDD pmos_rvt l=20n nfin=8
+Nye3   YI    ENB   VSS   VSS nmos_rvt l=20n nfin=2
 
 * wire loads
 Cw1  ENB VSS {wire_cap}
@@ -230,4 +271,14 @@ Cw40 XD  VSS {wire_cap}
 Cw31 VBN VSS {wire_cap}
 Cw32 VY  VSS {wire_cap}
 Cw33 VCTRL VSS {wire_cap}
+Cw41 XI  VSS {wire_cap}
+Cw42 YI  VSS {wire_cap}
+Cw43 VHI VSS {wire_cap}
+Cw44 TH  VSS {wire_cap}
+Cw45 HA  VSS {wire_cap}
+Cw46 HB  VSS {wire_cap}
+Cw47 HI  VSS {wire_cap}
+Cw48 HIB VSS {wire_cap}
+Cw49 VREF VSS {wire_cap}
+Cw50 VHC VSS {wire_cap}
 .ends
