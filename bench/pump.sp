@@ -176,16 +176,17 @@ let idle_a = -i(Vddp)
 set idle_supply = "$&idle_a"
 
 * UP, then DN, over the control range
+* Steps of 5 mV end exactly on VDD - 0.15 V at every corner's supply.
 alter Vup $vdd_s
 alter Vupb 0
-dc Vc 0.15 $vhi_s 0.01
+dc Vc 0.15 $vhi_s 0.005
 set upplot = $curplot
 let iup = i(Vc)
 alter Vup 0
 alter Vupb $vdd_s
 alter Vdn $vdd_s
 alter Vdnb 0
-dc Vc 0.15 $vhi_s 0.01
+dc Vc 0.15 $vhi_s 0.005
 let idn_sweep = -i(Vc)
 let iup_sweep = {$upplot}.iup
 let vc_sweep = v(vc1)
