@@ -317,3 +317,132 @@ run that covers it.
        loop bench took 9.2 to 12.7 minutes a corner on one thread each, and
        the whole of CI 142 CPU-minutes and 26 minutes on 8 cores, under the
        200 CPU-minutes aimed at.
+
+Review of the corners
+---------------------
+
+The landing that closed the loop at every corner was read through its cycle
+tables, a copy of the loop bench that saved the pump's internal nodes, and
+loop runs from starts that no project bench makes. Each row gives the failing
+case, its severity, the change, and the run that covers it. The runs named
+here are single-bench runs (``signoff sim``, schematic) of the blocks as they
+land; R12 and R13 are built next, with the logic in the transistor loop and
+the agree bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - Every pump enable starts with six cycles of net UP charge: a loop
+       start 8.3 ps slow swung to -46 ps at tt and -74 ps at ss, because EN
+       low grounded VBN and the replica amplifier slewed its reservoir back
+       at about 77 mV a reference cycle.
+     - critical
+     - Parking opens each switch path between its bias and the switch and
+       holds the switch side at its off rail, so the bias branches, the
+       replica amplifier and both reservoirs keep their operating point. The
+       amplifier is four times its first size, so it settles within two
+       reference cycles of power-up. The loop bench raises PUMP_EN one
+       reference cycle before its first compare.
+     - pump bench: ``pump_first_compare`` (first compare after 20 parked
+       cycles over a settled one, worse of 25 ps each way) at 99.8, 100.4
+       and 100.8% at tt, ss and ff. Loop bench cycle tables at tt, ss and ff
+       (README): every VCTRL step has the error's sign and no run swings to
+       the other side.
+   * - R10
+     - The injection window opens after the ring's edge at ss on the fast
+       bands: 1.0 ps of opening margin at N = 20, no early reference edge
+       corrected at ss, and the model's mux check stopped its ratio-20 run,
+       so lock_time and both bandwidth rows had no value at ss.
+     - critical
+     - Every device that the window's opening edge passes is slvt: the
+       stage-1 taps (cells ``tap_rise`` and ``tap_fall``), the opening stacks
+       of the OAI and AOI, the opening devices of the SELI and SELIB drivers,
+       and the same devices of the replica's window. The closing devices stay
+       rvt. The model bench now takes the REF leg's delay on a REF edge with
+       the ring running, where the release edge had read it about 13 to 30 ps
+       long at ss.
+     - select bench: ``sel_rise_margin_20`` 36.2, 23.9 and 45.9 ps at tt, ss
+       and ff (window runs), met. Model bench at ss: lock_time 1.76 us and
+       bandwidth 8.51 to 9.04 MHz. The opening is still short of the 0.15 T
+       budget at ss for 5 GHz (about 27 ps in the model's terms), and the
+       inject rows stay in signoff/pending with their figures.
+   * - R11
+     - The pump has no current at the top rail: with VCTRL at 0.698 V the
+       replica matched DN to a P replica that sources nothing, and the loop
+       could not leave the rail.
+     - critical
+     - Above VDD - 0.15 V the replica amplifier's reference switches from
+       VCTRL to VHI = 0.8 VDD, through a comparator with a divider of its
+       own, so DN keeps the current of a drain at VHI.
+     - pump bench: ``pump_rails`` (the lesser of UP at 0.05 V and DN at
+       VDD - 0.05 V over mid-range) 0.879, 0.808 and 0.896 at tt, ss and ff,
+       with ``pump_match`` still 1.32, 1.95 and 1.96%. A loop run started
+       at a rail was not made.
+   * - R12
+     - Pull-in from beyond the injection range never runs on transistors
+       with the logic that makes it converge.
+     - critical
+     - Built next: the loop bench carries the RTL through d_cosim, and the
+       agree bench starts from residuals beyond the range on each side.
+     - Not built yet; ``loop_logic`` and ``agree`` stand in signoff/pending.
+   * - R13
+     - The transistor loop's gain is not the model's, and depends on the
+       error's sign.
+     - major
+     - Built next: the agree bench's phase steps of each sign from a
+       settled loop, and the model's missing term. The model bench already
+       takes G on each side of the locked run's steady error, bandwidth_low
+       from the smaller and bandwidth_high from the larger.
+     - Not built yet; ``agree`` stands in signoff/pending. Model bench:
+       bandwidth 7.82 to 8.26 MHz at tt, 8.51 to 9.04 at ss, 12.28 to 15.15
+       at ff.
+   * - R14
+     - The decks' own measurements have no tests, so a swapped edge or a
+       factor of two would pass.
+     - major
+     - Every figure of the muxskew, startup, inject, select, pump, pfd,
+       divider and retime decks is computed in an include under
+       bench/measure, run by the deck and by short decks of PWL sources with
+       a known answer, unequal values in both orders where a worst is
+       picked, and a missing edge or a cut run that must print no figure. The
+       tests found a PFD supply figure read over half a period (7.47 against
+       9.86 uA at tt), a divider interval rounded unchecked, and a retime
+       search that printed from preset offsets.
+     - ``make test``.
+   * - R15
+     - SETTLE starts up to a whole band step fast, never slow (up to 104 ps
+       a compare at N = 16), and at ss the ratio-16 start one band step slow
+       took 2.22 us and ended on band 6.
+     - critical
+     - iref gets a second tap, VCEN, 4 kOhm of the string below VPRE, and
+       both now sit either side of VDD/2. A SETTLE entered from VPRE first
+       moves VCTRL to VCEN with the pump off, through a kick capacitor that
+       follows PRESET and a hold switch on CENTRE. The model's lock runs start
+       from the larger band step on either side of the searched band, of each
+       sign, and the pump's charge is measured out to 1 ns.
+     - Model bench: lock_time 1.76, 1.76 and 1.70 us at tt, ss and ff; the
+       largest pumped error was 647 ps (ss). The logic bench checks that
+       every start was centred. The spacing is half a step at tt only (1.1%
+       at ss, 2.05% at ff), which stands in signoff/pending as
+       ``centre_step``.
+   * - R16
+     - A reference lost during a restart's hold stops the ring, DIVCK and
+       the loss-of-reference detector, and is never flagged.
+     - major
+     - A REF activity timer in the mux's start flop sets RUN once REF has
+       held either level past its limit, whatever START is. Each leg is a
+       resistor charging the gates of a long-channel inverter, whose oxide
+       moves against the resistor over the corners, so the limit stays at
+       2.98 to 3.12 ns. The model's mux has the same release.
+     - startup bench: ``hold_release`` 5.01, 5.13 and 5.07 ns at tt, ss and
+       ff. Logic bench: REF stopped inside a search vote's hold and inside a
+       pull-in restart's hold, each ending with DIVCK running and LOR set.
+       With CLR still held high the divider passes runts, which stands in
+       signoff/pending as ``hold_clear``.

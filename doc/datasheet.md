@@ -17,9 +17,9 @@ Jurtick is a ring-based multiplying DLL for a system on chip. A 250 MHz referenc
 
 The ring has four pseudo-differential current-starved stages with a weak cross-coupled pair on each. Its period is eight stage delays. A six-bit binary capacitor bank on every stage sets the band (code 0 is the fastest), and VCTRL tunes within the band through dbias, which sets the stages' starving current and gives a copy of it (IREP) to the pump.
 
-The first stage is also the injection gate, so injection adds no fixed delay to the ring. It is a starved pseudo-differential complex gate with the stage's unstarved and starved shares. Inside the injection window SELI it turns its ring leg off and a reference leg of the same structure on, and the two legs have starving sources of their own. While the window is open the stage's hold path does not pass through the ring input, so the reference edge meets the same load whether or not the ring's edge has come. A backup edge, one skewed starved element on the stages' bias and an inverter (about 70 ps at tt), is ANDed with the ring input, so a late or missing reference edge delays the ring but never stops it. START holds the first stage differential. A latch samples it while REF is low, and its release passes through a copy of the reference split, so the first ring edge after a restart lands where an injected edge would. CLR, held with START, clears the divider and the retime flop, so the first window after a restart falls on ring edge N.
+The first stage is also the injection gate, so injection adds no fixed delay to the ring. It is a starved pseudo-differential complex gate with the stage's unstarved and starved shares. Inside the injection window SELI it turns its ring leg off and a reference leg of the same structure on, and the two legs have starving sources of their own. While the window is open the stage's hold path does not pass through the ring input, so the reference edge meets the same load whether or not the ring's edge has come. A backup edge, one skewed starved element on the stages' bias and an inverter (about 70 ps at tt), is ANDed with the ring input, so a late or missing reference edge delays the ring but never stops it. START holds the first stage differential. A latch samples it while REF is low, and its release passes through a copy of the reference split, so the first ring edge after a restart lands where an injected edge would. A REF activity timer beside the latch ends the hold by itself once REF has held one level for about 3 ns (2.98 to 3.12 ns at tt, ss and ff), even with START still high, because with the reference lost the logic that would lower START has stopped too. Each of its two legs is an ideal resistor charging the gates of a long-channel inverter, and the kit's gate oxide is thicker at ss and thinner at ff, so the gate capacitance moves against the resistor's spread. CLR, held with START, clears the divider and the retime flop, so the first window after a restart falls on ring edge N.
 
-The window is made from the ring's own taps, so it follows the ring at every band and corner: SELI = EN (Q4P + Q2N) opens when the stage-4 tap rises, four stage delays before the ring's due edge at the first stage's input, and closes when the stage-2 tap falls, two stage delays after it. EN = SEL INJ comes from the retime flop, which takes TC from the divider on Q2N falling, a cycle ahead of the window it enables. The divider counts ring cycles from the tap of stage 3 and marks the last cycle of each count with TC. The PFD compares REFG, every reference edge through a full copy of the first stage's reference leg, with FBG, the ring's own edge through a copy of its ring leg, passed inside a window of the same taps gated by SEL alone, so the band search gets FBG with INJ low. Both copies carry the first stage's load, and a 0.3 fF trim on the ring leg's copy brings the skew the loop can't see inside ±1 ps.
+The window is made from the ring's own taps, so it follows the ring at every band and corner: SELI = EN (Q1P + Q2N) opens when the stage-1 tap rises, three stage delays before the ring's due edge at the first stage's input, and closes when the stage-2 tap falls, two stage delays after it. The opening path (tap, OAI and driver) is unstarved logic of fixed delay against stage delays that shrink with the period, so every device that the opening edge passes is slvt, and the closing devices stay rvt. The stage-1 taps (cells tap_rise and tap_fall) carry a single fin on their other edge, so the ring node sees less gate charge than through the plain two-fin tap. EN = SEL INJ comes from the retime flop, which takes TC from the divider on Q2N falling, a cycle ahead of the window it enables. The divider counts ring cycles from the tap of stage 3 and marks the last cycle of each count with TC. The PFD compares REFG, every reference edge through a full copy of the first stage's reference leg, with FBG, the ring's own edge through a copy of its ring leg, passed inside a window of the same taps gated by SEL alone, so the band search gets FBG with INJ low. Both copies carry the first stage's load, and a 0.3 fF trim on the ring leg's copy brings the skew the loop can't see inside ±1 ps.
 
 Injection resets the phase every reference cycle, so the loop is first order: a phase error e moves VCTRL by Icp·e/C_f, and the next error is (1 − G)·e with G = Tref·K_rel·Icp/C_f. The bandwidth is fref·ln(1/(1 − G))/2π.
 
@@ -32,6 +32,10 @@ The published pump ties each source gate straight to its diode and lets a rail s
 The published pump matches UP and DN at one control voltage only. On these FinFET models the drain voltage moves each source by about 13% over the control range, so the two currents would part by up to 26%. We set VBN with a replica: a P replica and an N replica meet at a node that a complementary-input amplifier holds at VCTRL, so the N side sinks what the P side sources wherever VCTRL sits. The worst UP to DN mismatch from 0.15 V to VDD - 0.15 V is then 1.3% at tt and under 2% at ss and ff (pump bench, schematic).
 
 The switch complements matter as much as the currents. With UPB and DNB taken one gate later than UP and DN, the P side turned on late and off early against the N side, and a pulse pair at zero error left 0.5 fC on the capacitor, worth 12 ps of phase. The PFD now makes each complement through an always-on transmission gate in place of an inverter, so the pair crosses together, and the residue at zero error is under 0.1 fC at tt and 0.2 fC at ss (PFD bench, schematic). Charge sharing itself remains, and the trim absorbs what is left of it together with the source mismatch.
+
+We park the pump differently too. EN low opens a transmission gate between each bias and its switch, and a small keeper holds the switch side at its off rail, so the source gates stay off whatever the PFD does during the search, while IREP, VBN, the replica amplifier and both reservoirs stay at their operating point. A first version grounded VBN while parked, and after every enable the amplifier slewed its reservoir back over six reference cycles, each of which pumped net UP. The first compare after 20 parked cycles now carries 99.8, 100.4 and 100.8% of a settled compare's charge at tt, ss and ff. The amplifier is four times its first size, so VBN settles within two reference cycles of power-up.
+
+At the top of VCTRL the P replica sources nothing with its drain at VCTRL, so the replica would turn DN off too, and a loop that reached the rail could never leave it. Above VDD - 0.15 V the amplifier's reference therefore switches from VCTRL to VHI = 0.8 VDD through a comparator with its own divider. At VCTRL = VDD - 0.05 V a DN pulse then carries 0.81 to 0.90 of its mid-range charge, and at 0.05 V an UP pulse 1.07 to 1.08 (pump bench at tt, ss and ff).
 
 ICP scales both sides by switching units of the P diode (7, 10, 14 or 20 units against 20 in the sources), because the N side follows the P side through the replica. TRIM is a binary DAC in the P replica, so it scales only the N side, linearly, by -30% to +30% of the nominal current.
 
@@ -47,18 +51,20 @@ The logic (rtl/, top module `jurtick_ctrl`) is clocked by REF, with a loss-of-re
 | lead, win | in | the PFD's LEAD (REF came first) and WIN (edges within ±30 ps) |
 | pclk, presetn, psel, penable, pwrite, paddr[3:0], pwdata[15:0] | in | register port |
 | prdata[15:0], pslverr | out | register port |
-| preset, pump_en, iref_en, inj, start, div_clr, pfd_rstb | out | to the mdll pins PRESET, PUMP_EN, IREF_EN, INJ, START, CLR and RSTB |
+| preset, centre, pump_en, iref_en, inj, start, div_clr, pfd_rstb | out | to the mdll pins PRESET, CENTRE, PUMP_EN, IREF_EN, INJ, START, CLR and RSTB |
 | band[5:0], trim[5:0], icp[1:0], ratio[1:0] | out | to B5..B0, TRIM5..TRIM0, ICP1..ICP0 and RATIO1..RATIO0 |
 
 | State | Action | Leaves |
 |---|---|---|
 | BIAS | reference current and ring on, band 0, pump off, VCTRL at VPRE | DIVCK seen toggling; otherwise IREF_EN is pulsed, twice at most, then CAL_FAIL |
 | SEARCH | band SAR over six bits, three votes a bit, each on a ring restarted on REF with the divider cleared and read three reference cycles later (55 cycles); a vote is taken as fast when DIVCK falls twice before the compared REF edge, otherwise on LEAD | after bit 0 |
-| SETTLE | pump on, ICP from the band and ratio table | WIN high for 8 cycles, or a retry after 64 |
+| SETTLE | VCTRL moved from VPRE to VCEN for two cycles with the pump off, then the pump on with ICP from the band and ratio table | WIN high for 8 cycles, or a retry after 64 |
 | TRIM | trim SAR on LEAD over six bits, with a wait of ln(2^(b+2))/0.096 cycles before the votes of bit b, then 8 votes (bits 5 to 3) or 10 votes over whole ripple periods (bits 2 to 0) | after bit 0 |
 | LOCK | WIN high for 64 cycles in a row | LOCKED, or a retry after 256 |
 | LOCKED | WIN low in 8 of 16 cycles is a loss of lock: back to SETTLE on the same band, and to SEARCH on a second loss | |
 | FAIL | CAL_FAIL, pump off, VCTRL at VPRE | restart, ratio change or override |
+
+The search keeps the slowest band that is still at or above the target with VCTRL at VPRE, so the ring would start SETTLE fast by anything up to a whole band step. SETTLE therefore starts from VCEN, a second iref tap 4 kOhm of the string below VPRE (18 to 21 mV), which at tt is half a band step slower. The lpf moves VCTRL there within a nanosecond through a 14 fF kick capacitor whose plate follows PRESET, and the CENTRE switch then holds it, because the string's Thevenin resistance would take several reference cycles alone. The band step varies more over the corners than the spacing, so at ss the start still leans fast and at ff it leans slow.
 
 Each search vote also counts DIVCK falls from the REF edge before the ring's release to the compared REF edge. The PFD is let go half a cycle after the release, so on a ring about twice too fast it misses the first count's edge, and the second edge, delayed by the backup edge, can arrive just after the compared REF edge and read slow. Every divider count has exactly one fall, so two falls in that window mean a whole count ended before the compared edge, and the vote is taken as fast whatever LEAD says. The count crosses from DIVCK in Gray code through one stage on REF rising and one on REF falling.
 

@@ -56,6 +56,10 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **The ring latches in common mode without START.** From a supply ramp with equal outputs, the four stages held P1 = N1 = 0.66 V and P4 = N4 = 0.03 V with no swing. With START high for 2 ns the ring started at 4.19 GHz. This is the second review's case S2, and the mux now has the START input.
 
+**The injection window opened after the reference edge at ss on the fast bands.** The window opened on the stage-1 tap through the tap inverter, the OAI and the eight-fin driver, unstarved rvt gates of fixed delay racing three stage delays that shrink with the period. At ss on the band for 5 GHz the select bench gave 1.0 ps of opening margin at N = 20, and the inject bench corrected no early reference edge. Every device that the opening edge passes is now slvt (both stage-1 taps, the OAI's and AOI's opening stacks, the drivers' opening devices and the same devices of the replica's window), and the closing devices stay rvt. The taps carry a single fin on their other edge, so the ring node sees less gate charge than before. The opening margin at N = 20 is now 23.9 ps at ss, 36.2 ps at tt and 45.9 ps at ff (select bench).
+
+**A reference lost inside a restart's hold stopped the ring.** The start flop released the ring only on a REF rising edge, and the REF-clocked logic that would lower START had stopped too, so DIVCK and the loss-of-reference detector stopped with it. A REF activity timer in the mux now sets RUN once REF has held either level for about 3 ns, whatever START is. A first timer fired during the supply ramp, because the ramp coupled its count nodes half way up through the detector gates, so each leg is now armed by the first REF level that clears it. A later version loaded REF with four more fins and moved the select margins by up to 1 ps, so the timer takes REF from the start latch's clock inverter.
+
 ## Pump, PFD and reference
 
 **The pump's replica amplifier lost the currents at the range ends.** Its output sat below the input common mode and both input pairs went into triode, so UP and DN parted by 6.5%. A folded complementary amplifier with low-threshold diode loads tracks VCTRL within 2 mV, and the mismatch is 1.3% at tt.
@@ -69,6 +73,18 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 **Latches without a DC state stalled the PFD bench** when RSTB was released. RSTB low now holds the strobe open and sets the LEAD latch.
 
 **The PFD input paths spread 1.6 ps at ss.** With 10 mV of threshold sigma on every PFD device, the REFG-to-FBG delay difference had a sigma of 1.62 ps over 30 seeds of the PFD alone at ss, more than the 1.1 ps estimated, and the slave's AOI21 NMOS and its NOR's series PMOS dominated. The input paths are now built of repeated units (2, 4, 6 and 6 along the path), which gave 0.44 ps in the same 30-seed run. That run was a script outside the project, so the figure is not a bench figure yet.
+
+**Every pump enable started with six cycles of net UP charge.** EN low grounded VBN and pulled IREP to VDD, so after each enable the replica amplifier slewed its 200 fF reservoir from 0 V at about 20 mV/ns. Meanwhile the N sources sank only part of what the P sources gave, and a loop start 8 ps slow swung to -46 ps at tt and -74 ps at ss. Parking now opens each switch path between its bias and the switch and holds the switch side at the off rail, so the bias, the amplifier and both reservoirs keep their operating point. The amplifier was scaled by four so it settles within two reference cycles of power-up, because output mirrors of 1:4 alone rang at ff. A first version put the enable switch on the gate side, and its charge sharing gave UP 1.5 ps more than DN. The first compare after 20 parked cycles now carries 99.8% (tt), 100.4% (ss) and 100.8% (ff) of a settled one (pump bench).
+
+**The pump had no DN current at the top rail.** The replica amplifier matched DN to the P replica with its drain at VCTRL, and near VDD that replica sources nothing. The reference now switches to VHI = 0.8 VDD once VCTRL passes it, so DN at VDD - 0.05 V is 0.88, 0.81 and 0.90 of mid-range at tt, ss and ff. When the comparator shared VHI's divider the circuit had a second DC state with both switches half on, so the comparator has a divider of its own.
+
+**A one-cycle VCEN preset could not settle.** The string's 35 kOhm Thevenin resistance and C_f give a time constant of 16 to 32 ns, several reference cycles. A 14 fF capacitor from VCTRL to a plate that follows PRESET now moves VCTRL by the tap spacing as PRESET falls, and the CENTRE switch only holds it. VCTRL is within 0.7 mV of VCEN 1 ns later at tt, ss and ff (a settle deck outside the benches). A first plate driven from a latch had a metastable operating point with PRESET and CENTRE both low, and it stopped the model bench's pump run at tt and ff, so the plate follows PRESET through one inverter.
+
+**No single tap spacing is half a band step at every corner (not mended).** Half a step is 0.6% at ff to 3% at ss, and the 4 kOhm spacing gives 1.1% to 2.0%. It stands in signoff/pending as centre_step.
+
+**The PFD supply was read over the rising edges only.** pfd_supply_ua integrated the PFD's supply from 0.95 to 2.15 ns and divided by the 4 ns period, leaving out the charge drawn at the falling clock edges. It read 7.47 uA at tt against 9.86 uA over a whole period, and its known-answer test found it. The charge is now taken over a whole reference period.
+
+**The pump bench's reset source came back at 100 ns.** The PFD reset pulse re-asserted RSTB at 100 ns, which the old 3 ns runs never reached. The 128 ns first-compare run did, and the measurement's sign check caught it.
 
 ## Divider, retime and output buffer
 
@@ -151,3 +167,9 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 **The mux check fired after REF stops and frequency steps.** "Every injected edge in lock is REF" is now "a REF edge inside WIN while LOCKED must be injected".
 
 **The model bench's ring deck never started the merged first stage**, because the START latch needs more than 30 ps before REF rises. The ring is released at 300 ps. At ff its operating point failed at VCTRL = 0.15 V and is solved at mid-range.
+
+**Model lock runs from a slow start ran out of band at ss.** The worst slow start slowed the ring by a band step as SETTLE began with VCTRL still at VPRE, so band 8 had to run 4.8% faster than at VPRE with 4.4% of range left. VCTRL ran to the rail and the error grew to about 715 ps, where the pump had been measured only out to 200 ps, and a second search ended on band 6 at 2.22 us. SETTLE now starts from VCEN, the worst starts are the larger adjacent band step of each sign from the corner's ring fit, and the pump's charge is measured out to 1 ns. The case locks on band 8 in 1.74 us.
+
+**The REF leg's delay was read on the releasing edge.** The model bench took REF to REFG from the edge that releases the held ring, where the REF leg replica's ring inputs are held, and read 124 ps at ss against 111 ps with the ring running. So the window's opening looked about 13 ps later than it is, and the ratio-20 run at ss stopped on the mux check. The ring deck now has a second REF edge with the ring running and INJ low, and both the REF leg and the split are taken there.
+
+**The model's self-timed release fired in every hold.** In Verilator, `always @(ref_clk)` kept the REF edge's time at 0. The time is now taken on both edges.
