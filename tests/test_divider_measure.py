@@ -1,9 +1,9 @@
 """Known-answer runs of the divider bench's measurements on synthetic DIVCK, TC and clock edges."""
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from ngspice_case import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 MEASURE = ROOT / "bench" / "measure"
@@ -66,11 +66,7 @@ Vtc TC 0 pwl(0 0 {{ta}} 0 {{ta+5p}} 0.7 {{ta+tw}} 0.7 {{ta+tw+5p}} 0 {{ta+b3-b2}
 
 
 def measure(tmp_path, text):
-    (tmp_path / "case.sp").write_text(text)
-    log = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, stdout=subprocess.PIPE,
-                         stderr=subprocess.STDOUT, text=True, timeout=60).stdout
-    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log))
-    return {name: float(value) for name, value in figures.items()}, log
+    return run_deck(tmp_path, text)
 
 
 def sequence(**changes):

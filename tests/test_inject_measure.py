@@ -1,9 +1,9 @@
 """Known-answer runs of the inject bench's range measurement on synthetic edges."""
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from ngspice_case import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 MEASURE = ROOT / "bench" / "measure" / "inject_range.inc"
@@ -67,10 +67,7 @@ set release_name = "release_3g_ps"
 
 
 def measure(tmp_path, text):
-    (tmp_path / "case.sp").write_text(text)
-    log = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True).stdout
-    figures = dict(re.findall(r"(?m)^((?:late|early)_3g|release_3g_ps) = (\S+)$", log))
-    return {name: float(value) for name, value in figures.items()}, log
+    return run_deck(tmp_path, text, r"(?:late|early)_3g|release_3g_ps")
 
 
 def test_range_interpolated_to_one_ps(tmp_path):

@@ -1,9 +1,9 @@
 """Known-answer runs of the loop bench's lock measurement on synthetic edges."""
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from ngspice_case import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 MEASURE = ROOT / "bench" / "lock_measure.inc"
@@ -49,10 +49,7 @@ let t_first = {FIRST + (skip - 0.5) * PERIOD:.6e}
 
 
 def measure(tmp_path, text):
-    (tmp_path / "case.sp").write_text(text)
-    log = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True).stdout
-    figures = dict(re.findall(r"(?m)^(\w+_(?:ps|mw)) = (\S+)$", log))
-    return {name: float(value) for name, value in figures.items()}, log
+    return run_deck(tmp_path, text, r"\w+_(?:ps|mw)")
 
 
 ERRORS = [0, 12, -4, 5, 9, -7, 3, 2, 1, 6]

@@ -1,9 +1,9 @@
 """Known-answer runs of the mux skew bench's measurements on synthetic ring, reference and replica edges."""
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from ngspice_case import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 MEASURE = ROOT / "bench" / "measure"
@@ -32,11 +32,7 @@ def square(node, first_rise, cycles=8, delay=0.0, inverted=False):
 
 
 def measure(tmp_path, text):
-    (tmp_path / "case.sp").write_text(text)
-    log = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, stdout=subprocess.PIPE,
-                         stderr=subprocess.STDOUT, text=True, timeout=60).stdout
-    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log))
-    return {name: float(value) for name, value in figures.items()}, log
+    return run_deck(tmp_path, text)
 
 
 def deck(inside, outside, control, include, stop=2.5e-9):

@@ -1,9 +1,9 @@
 """Known-answer runs of the PFD bench's measurement on synthetic pump charge, LEAD and WIN."""
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from ngspice_case import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 COMPARE = ROOT / "bench" / "measure" / "pfd_compare.inc"
@@ -69,11 +69,7 @@ Vwin {win_node} 0 pwl(0 {{wa*0.7}} 3n {{wa*0.7}} 3.05n {{wb*0.7}})
 
 
 def measure(tmp_path, text):
-    (tmp_path / "case.sp").write_text(text)
-    log = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, stdout=subprocess.PIPE,
-                         stderr=subprocess.STDOUT, text=True, timeout=60).stdout
-    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log))
-    return {name: float(value) for name, value in figures.items()}, log
+    return run_deck(tmp_path, text)
 
 
 def with_change(label, **change):

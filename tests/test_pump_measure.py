@@ -1,9 +1,9 @@
 """Known-answer runs of the pump bench's measurements on PWL sources."""
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from ngspice_case import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 MEASURE = ROOT / "bench" / "measure"
@@ -12,11 +12,7 @@ PERIOD = 4e-9
 
 
 def measure(tmp_path, text):
-    (tmp_path / "case.sp").write_text(text)
-    log = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, stdout=subprocess.PIPE,
-                         stderr=subprocess.STDOUT, text=True, timeout=120).stdout
-    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log))
-    return {name: float(value) for name, value in figures.items()}, log
+    return run_deck(tmp_path, text)
 
 
 def pwl(points):

@@ -1,20 +1,16 @@
 """Known-answer runs of the retime bench's measurements on synthetic clock, data, TC and SEL edges."""
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from ngspice_case import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 MEASURE = ROOT / "bench" / "measure"
 
 
 def measure(tmp_path, text):
-    (tmp_path / "case.sp").write_text(text)
-    log = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, stdout=subprocess.PIPE,
-                         stderr=subprocess.STDOUT, text=True, timeout=60).stdout
-    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log))
-    return {name: float(value) for name, value in figures.items()}, log
+    return run_deck(tmp_path, text)
 
 
 # Flip search. The third clock fall crosses at 650 ps and each data edge 5 ps after dr or df.

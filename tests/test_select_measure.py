@@ -1,9 +1,9 @@
 """Known-answer runs of the select bench's window measurement on synthetic edges."""
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from ngspice_case import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 MEASURE = ROOT / "bench" / "measure" / "select_window.inc"
@@ -63,10 +63,7 @@ let t_end = {end:.6e}
 
 
 def measure(tmp_path, text):
-    (tmp_path / "case.sp").write_text(text)
-    log = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True).stdout
-    figures = dict(re.findall(r"(?m)^((?:count|sel_rise_margin|sel_fall_margin)_\d+) = (\S+)$", log))
-    return {name: float(value) for name, value in figures.items()}, log
+    return run_deck(tmp_path, text, r"(?:count|sel_rise_margin|sel_fall_margin)_\d+")
 
 
 def test_known_margins_and_count(tmp_path):

@@ -1,9 +1,9 @@
 """Known-answer runs of the startup deck's measurements on synthetic edges."""
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from ngspice_case import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 MEASURE = ROOT / "bench" / "measure"
@@ -11,11 +11,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def run(tmp_path, text):
-    (tmp_path / "case.sp").write_text(text)
-    log = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, stdout=subprocess.PIPE,
-                         stderr=subprocess.STDOUT, text=True, timeout=120).stdout
-    figures = dict(re.findall(r"(?m)^(\w+_(?:ns|ghz|mv)) = (\S+)$", log))
-    return {name: float(value) for name, value in figures.items()}, log
+    return run_deck(tmp_path, text, r"\w+_(?:ns|ghz|mv)")
 
 
 def edges(times_ns, high=0.7, start_high=False):
