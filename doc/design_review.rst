@@ -325,8 +325,8 @@ The landing that closed the loop at every corner was read through its cycle
 tables, a copy of the loop bench that saved the pump's internal nodes, and
 loop runs from starts that no project bench makes. Each row gives the failing
 case, its severity, the change, and the run that covers it. The runs named
-here are single-bench runs (``signoff sim``, schematic) of the blocks as they
-land; R12 and R13 are built next, with the logic in the transistor loop and
+here are from the CI run of commit 9d14670 (``signoff run``, schematic)
+unless another run is named; R12 and R13 are built next, with the logic in the transistor loop and
 the agree bench.
 
 .. list-table::
@@ -351,9 +351,9 @@ the agree bench.
        reference cycles of power-up. The loop bench raises PUMP_EN one
        reference cycle before its first compare.
      - pump bench: ``pump_first_compare`` (first compare after 20 parked
-       cycles over a settled one, worse of 25 ps each way) at 99.8, 100.4
-       and 100.8% at tt, ss and ff. Loop bench cycle tables at tt, ss and ff
-       (README): every VCTRL step has the error's sign and no run swings to
+       cycles over a settled one, worse of 25 ps each way) at 100.4, 100.2
+       and 100.5% at tt, ss and ff. Loop bench cycle tables at tt, ss and ff
+       (README): every VCTRL step but one of 0.02 mV at ss has the error's sign, and no run swings to
        the other side.
    * - R10
      - The injection window opens after the ring's edge at ss on the fast
@@ -368,11 +368,13 @@ the agree bench.
        rvt. The model bench now takes the REF leg's delay on a REF edge with
        the ring running, where the release edge had read it about 13 to 30 ps
        long at ss.
-     - select bench: ``sel_rise_margin_20`` 36.2, 23.9 and 45.9 ps at tt, ss
-       and ff (window runs), met. Model bench at ss: lock_time 1.76 us and
-       bandwidth 8.51 to 9.04 MHz. The opening is still short of the 0.15 T
-       budget at ss for 5 GHz (about 27 ps in the model's terms), and the
-       inject rows stay in signoff/pending with their figures.
+     - select bench: ``sel_rise_margin_20`` 36.2, 18.6 and 46.0 ps at tt, ss
+       and ff, met. Model bench at ss: lock_time 1.76 us and
+       bandwidth 8.33 to 9.17 MHz. The opening is still short of the 0.15 T
+       budget at ss for 5 GHz: the model bench's ring run on band 3 there
+       reads it 10.1 ps before the due edge, against 29.9 ps at tt (band 12)
+       and 41.1 ps at ff (band 36). The inject rows stay in signoff/pending
+       with their figures.
    * - R11
      - The pump has no current at the top rail: with VCTRL at 0.698 V the
        replica matched DN to a P replica that sources nothing, and the loop
@@ -401,7 +403,7 @@ the agree bench.
        takes G on each side of the locked run's steady error, bandwidth_low
        from the smaller and bandwidth_high from the larger.
      - Not built yet; ``agree`` stands in signoff/pending. Model bench:
-       bandwidth 7.82 to 8.26 MHz at tt, 8.51 to 9.04 at ss, 12.28 to 15.15
+       bandwidth 7.76 to 8.18 MHz at tt, 8.33 to 9.17 at ss, 12.33 to 15.16
        at ff.
    * - R14
      - The decks' own measurements have no tests, so a swapped edge or a

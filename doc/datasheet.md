@@ -33,7 +33,7 @@ The published pump matches UP and DN at one control voltage only. On these FinFE
 
 The switch complements matter as much as the currents. With UPB and DNB taken one gate later than UP and DN, the P side turned on late and off early against the N side, and a pulse pair at zero error left 0.5 fC on the capacitor, worth 12 ps of phase. The PFD now makes each complement through an always-on transmission gate in place of an inverter, so the pair crosses together, and the residue at zero error is under 0.1 fC at tt and 0.2 fC at ss (PFD bench, schematic). Charge sharing itself remains, and the trim absorbs what is left of it together with the source mismatch.
 
-We park the pump differently too. EN low opens a transmission gate between each bias and its switch, and a small keeper holds the switch side at its off rail, so the source gates stay off whatever the PFD does during the search, while IREP, VBN, the replica amplifier and both reservoirs stay at their operating point. A first version grounded VBN while parked, and after every enable the amplifier slewed its reservoir back over six reference cycles, each of which pumped net UP. The first compare after 20 parked cycles now carries 99.8, 100.4 and 100.8% of a settled compare's charge at tt, ss and ff. The amplifier is four times its first size, so VBN settles within two reference cycles of power-up.
+We park the pump differently too. EN low opens a transmission gate between each bias and its switch, and a small keeper holds the switch side at its off rail, so the source gates stay off whatever the PFD does during the search, while IREP, VBN, the replica amplifier and both reservoirs stay at their operating point. A first version grounded VBN while parked, and after every enable the amplifier slewed its reservoir back over six reference cycles, each of which pumped net UP. The first compare after 20 parked cycles now carries 100.4, 100.2 and 100.5% of a settled compare's charge at tt, ss and ff (pump bench in the CI run of 9d14670). The amplifier is four times its first size, so VBN settles within two reference cycles of power-up.
 
 At the top of VCTRL the P replica sources nothing with its drain at VCTRL, so the replica would turn DN off too, and a loop that reached the rail could never leave it. Above VDD - 0.15 V the amplifier's reference therefore switches from VCTRL to VHI = 0.8 VDD through a comparator with its own divider. At VCTRL = VDD - 0.05 V a DN pulse then carries 0.81 to 0.90 of its mid-range charge, and at 0.05 V an UP pulse 1.07 to 1.08 (pump bench at tt, ss and ff).
 
@@ -87,46 +87,49 @@ The model (model/, described in model/README.md) runs the logic above around one
 
 ## Block figures
 
-Every figure below comes from the pre-landing sign-off run (`signoff run`, schematic, 2026-12-22, on the tree of this landing before its last change to the startup deck), bench and corner as named; the CI run of commit 4aca002 gave the same figures, and the startup figures at ff. The outbuf bench has no row, so that run did not simulate it.
+Every figure below comes from the CI run of commit 9d14670 (`signoff run`, schematic, 2026-12-23), bench and corner as named, except VPRE and VCEN, which come from the model bench's block runs of the same tree outside CI. The outbuf bench has no row, so that run did not simulate it.
 
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
 | dline | lowest and highest frequency | 1.59 to 9.01 GHz | 1.01 to 6.49 GHz | 2.65 to 12.28 GHz |
-| dline | least overlap of adjacent bands in 3 to 5 GHz | 87.9% | 69.6% | 93.8% |
-| dline | largest band step over the mean step | 1.33 | 1.26 | 1.44 |
+| dline | least overlap of adjacent bands in 3 to 5 GHz | 88.1% | 70.0% | 93.8% |
+| dline | largest band step over the mean step | 1.33 | 1.34 | 1.44 |
 | mux | ring leg to INP, reference leg to INP | 33.8 and 54.7 ps | 52.3 and 76.6 ps | 21.9 and 40.6 ps |
-| mux | skew the loop can't see | 0.05 ps | 0.24 ps | 0.27 ps |
+| mux | skew the loop can't see | 0.19 ps | 0.60 ps | 0.50 ps |
 | stage | stage delay near 4 GHz (muxskew) | 29.7 ps | 46.0 ps | 18.8 ps |
 | pump | UP and DN current at VDD/2 (ICP 01, TRIM 32) | 41.7 and 41.9 uA | 42.7 and 42.9 uA | 41.9 and 42.2 uA |
-| pump | worst UP/DN mismatch, 0.15 V to VDD - 0.15 V | 1.32% | 1.88% | 1.96% |
+| pump | worst UP/DN mismatch, 0.15 V to VDD - 0.15 V | 1.32% | 1.95% | 1.96% |
 | pump | trim range of the N side | -30.3 to +29.7% | -30.4 to +29.8% | -30.4 to +29.8% |
+| pump | first compare after 20 parked cycles, of a settled one | 100.4% | 100.2% | 100.5% |
+| pump | charge at the rails over mid-range, the lesser side | 0.879 | 0.807 | 0.896 |
 | pfd | WIN and LEAD correct | yes | yes | yes |
-| iref | VPRE (model bench) | 0.389 V | 0.366 V | 0.410 V |
+| iref | VPRE and VCEN (model bench) | 0.360 and 0.340 V | 0.338 and 0.320 V | 0.379 and 0.359 V |
 | divider | count at ratio codes 00, 01, 10, and 16 at 7.5 and 1.8 GHz | 12, 16, 20, 16, 16 | 12, 16, 20, 16, 16 | 12, 16, 20, 16, 16 |
 | divider | CK to TC | 24.0 ps | 32.4 ps | 18.1 ps |
 | retime | setup and hold margin of TC | 83.2 and 29.7 ps | 70.1 and 33.8 ps | 92.0 and 26.9 ps |
-| inject | early and late range at the band nearest 4 GHz | 0 and 0.119 T | 0 and 0 | 0.121 and 0 T |
-| select | window opening before the first mux input edge at N = 12, 16, 20 | 71.6, 40.8, 21.6 ps | 53.9, 21.2, 1.0 ps | 72.5, 53.1, 34.4 ps |
-| select | window closing margin at N = 12, 16, 20 | 48.8, 31.7, 20.7 ps | 42.3, 23.4, 12.4 ps | 47.6, 36.1, 26.0 ps |
+| inject | early and late range at the band nearest 4 GHz | 0.100 and 0.111 T | 0.000 and 0.131 T | 0.138 and 0.000 T |
+| select | window opening before the first mux input edge at N = 12, 16, 20 | 89.1, 56.8, 36.2 ps | 75.8, 40.9, 18.6 ps | 85.9, 65.4, 46.0 ps |
+| select | window closing margin at N = 12, 16, 20 | 48.4, 31.3, 20.0 ps | 41.4, 22.3, 11.1 ps | 47.2, 35.7, 25.6 ps |
 | select | ring edges from a restart to the first window | 12, 16, 20 | 12, 16, 20 | 12, 16, 20 |
-| model | lock from reset, worst case | 1.76 us | stopped at N = 20 | 1.76 us |
-| model | loop bandwidth over N = 12, 16, 20 | 7.05 to 7.15 MHz | 7.99 and 8.39 MHz (N = 12, 16), then stopped | 12.43 to 13.26 MHz |
+| mux | REF lost in a hold, last REF edge to the ring's edge (startup) | 5.01 ns | 5.13 ns | 5.06 ns |
+| model | lock from reset, worst case | 1.76 us | 1.76 us | 1.70 us |
+| model | loop bandwidth over N = 12, 16, 20, smaller and larger G of the two signs | 7.76 to 8.18 MHz | 8.33 to 9.17 MHz | 12.33 to 15.16 MHz |
 
 The bank's capacitors are 0.265, 0.468, 0.83, 1.49, 2.84 and 5.46 fF with switches of 1, 1, 2, 4, 8 and 16 fins, sized so the switched-in loads are binary. The retime bench clocks the flop on Q2N falling as the top cell does; its SEL is one ring period wide and is the window's enable, not the window.
 
 ## Closed loop
 
-The loop bench runs the whole MDLL at N = 16 on transistors from a supply ramp, with band, trim and ICP preset per corner (bench/preset.inc) and VCTRL preset so that the ring starts slow. The mux releases the ring on the first REF edge, and the loop runs for 20 reference cycles, the last eight judged. The startup bench ramps the supply from 0 V with the ring in common mode to the third DIVCK edge, then stops REF low and high from the lock point.
+The loop bench runs the whole MDLL at N = 16 on transistors from a supply ramp, with band, trim and ICP preset per corner (bench/preset.inc) and VCTRL preset so that the ring starts slow. The mux releases the ring on the first REF edge, PUMP_EN rises one reference cycle before the first compare, as the logic raises it after the search, and the loop runs for 20 reference cycles, the last eight judged. The startup bench ramps the supply from 0 V with the ring in common mode to the third DIVCK edge, then stops REF low and high from the lock point.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Start error at the first compared edge | 8.3 ps | 4.1 ps | 24.3 ps |
-| Largest error over the last eight cycles | 2.06 ps | 2.19 ps | 0.83 ps |
-| Supply power over the last eight cycles | 0.341 mW | 0.282 mW | 0.454 mW |
-| START falling to the third DIVCK edge | 10.4 ns | 9.94 ns | 10.6 ns |
-| Ring with REF stopped, lower of low and high | 3.20 GHz | 3.35 GHz | 3.11 GHz (CI run of 4aca002) |
+| Start error at the first compared edge | 9.4 ps | 2.5 ps | 27.1 ps |
+| Largest error over the last eight cycles | 0.43 ps | 0.48 ps | 0.92 ps |
+| Supply power over the last eight cycles | 0.360 mW | 0.305 mW | 0.475 mW |
+| START falling to the third DIVCK edge | 10.4 ns | 9.9 ns | 10.6 ns |
+| Ring with REF stopped, lower of low and high | 3.20 GHz | 3.31 GHz | 3.12 GHz |
 
-From its slow start the loop swings out to -46 ps at tt and -74 ps at ss at cycles 5 and 6, several times its first compared error, and is inside 5 ps by cycle 10 at tt and cycle 12 at ss (doc/img/lock_tt.png, loop bench in the CI run of 4aca002). What it settles to, about 2 ps at tt and ss, is the static phase error that the preset trim leaves.
+From its slow start the loop moves VCTRL with the error's sign at every compare and settles without swinging to the other side: the error falls by 0.6 to 0.8 a cycle from the second compare on and is inside 5 ps by cycle 7 to 9 (doc/img/lock_tt.png and the README's cycle tables, loop bench in the CI run of 9d14670). The second compare is larger than the first, because the mux releases the ring about 11 ps sooner after its REF edge than an injected edge passes, so the first compared cycle is short. What the loop settles to, under 1 ps at every corner, is the static phase error that the preset trim leaves.
 
 ## Not yet built
 

@@ -56,7 +56,7 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **The ring latches in common mode without START.** From a supply ramp with equal outputs, the four stages held P1 = N1 = 0.66 V and P4 = N4 = 0.03 V with no swing. With START high for 2 ns the ring started at 4.19 GHz. This is the second review's case S2, and the mux now has the START input.
 
-**The injection window opened after the reference edge at ss on the fast bands.** The window opened on the stage-1 tap through the tap inverter, the OAI and the eight-fin driver, unstarved rvt gates of fixed delay racing three stage delays that shrink with the period. At ss on the band for 5 GHz the select bench gave 1.0 ps of opening margin at N = 20, and the inject bench corrected no early reference edge. Every device that the opening edge passes is now slvt (both stage-1 taps, the OAI's and AOI's opening stacks, the drivers' opening devices and the same devices of the replica's window), and the closing devices stay rvt. The taps carry a single fin on their other edge, so the ring node sees less gate charge than before. The opening margin at N = 20 is now 23.9 ps at ss, 36.2 ps at tt and 45.9 ps at ff (select bench).
+**The injection window opened after the reference edge at ss on the fast bands.** The window opened on the stage-1 tap through the tap inverter, the OAI and the eight-fin driver, unstarved rvt gates of fixed delay racing three stage delays that shrink with the period. At ss on the band for 5 GHz the select bench gave 1.0 ps of opening margin at N = 20, and the inject bench corrected no early reference edge. Every device that the opening edge passes is now slvt (both stage-1 taps, the OAI's and AOI's opening stacks, the drivers' opening devices and the same devices of the replica's window), and the closing devices stay rvt. The taps carry a single fin on their other edge, so the ring node sees less gate charge than before. The opening margin at N = 20 is now 18.6 ps at ss, 36.2 ps at tt and 46.0 ps at ff (select bench in the CI run of 9d14670), met, but the model bench's ring run at ss on band 3 reads the opening only 10.1 ps ahead of the due edge, short of the 0.15 T budget.
 
 **A reference lost inside a restart's hold stopped the ring.** The start flop released the ring only on a REF rising edge, and the REF-clocked logic that would lower START had stopped too, so DIVCK and the loss-of-reference detector stopped with it. A REF activity timer in the mux now sets RUN once REF has held either level for about 3 ns, whatever START is. A first timer fired during the supply ramp, because the ramp coupled its count nodes half way up through the detector gates, so each leg is now armed by the first REF level that clears it. A later version loaded REF with four more fins and moved the select margins by up to 1 ps, so the timer takes REF from the start latch's clock inverter.
 
@@ -74,7 +74,7 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **The PFD input paths spread 1.6 ps at ss.** With 10 mV of threshold sigma on every PFD device, the REFG-to-FBG delay difference had a sigma of 1.62 ps over 30 seeds of the PFD alone at ss, more than the 1.1 ps estimated, and the slave's AOI21 NMOS and its NOR's series PMOS dominated. The input paths are now built of repeated units (2, 4, 6 and 6 along the path), which gave 0.44 ps in the same 30-seed run. That run was a script outside the project, so the figure is not a bench figure yet.
 
-**Every pump enable started with six cycles of net UP charge.** EN low grounded VBN and pulled IREP to VDD, so after each enable the replica amplifier slewed its 200 fF reservoir from 0 V at about 20 mV/ns. Meanwhile the N sources sank only part of what the P sources gave, and a loop start 8 ps slow swung to -46 ps at tt and -74 ps at ss. Parking now opens each switch path between its bias and the switch and holds the switch side at the off rail, so the bias, the amplifier and both reservoirs keep their operating point. The amplifier was scaled by four so it settles within two reference cycles of power-up, because output mirrors of 1:4 alone rang at ff. A first version put the enable switch on the gate side, and its charge sharing gave UP 1.5 ps more than DN. The first compare after 20 parked cycles now carries 99.8% (tt), 100.4% (ss) and 100.8% (ff) of a settled one (pump bench).
+**Every pump enable started with six cycles of net UP charge.** EN low grounded VBN and pulled IREP to VDD, so after each enable the replica amplifier slewed its 200 fF reservoir from 0 V at about 20 mV/ns. Meanwhile the N sources sank only part of what the P sources gave, and a loop start 8 ps slow swung to -46 ps at tt and -74 ps at ss. Parking now opens each switch path between its bias and the switch and holds the switch side at the off rail, so the bias, the amplifier and both reservoirs keep their operating point. The amplifier was scaled by four so it settles within two reference cycles of power-up, because output mirrors of 1:4 alone rang at ff. A first version put the enable switch on the gate side, and its charge sharing gave UP 1.5 ps more than DN. The first compare after 20 parked cycles now carries 100.4% (tt), 100.2% (ss) and 100.5% (ff) of a settled one (pump bench in the CI run of 9d14670).
 
 **The pump had no DN current at the top rail.** The replica amplifier matched DN to the P replica with its drain at VCTRL, and near VDD that replica sources nothing. The reference now switches to VHI = 0.8 VDD once VCTRL passes it, so DN at VDD - 0.05 V is 0.88, 0.81 and 0.90 of mid-range at tt, ss and ff. When the comparator shared VHI's divider the circuit had a second DC state with both switches half on, so the comparator has a divider of its own.
 
