@@ -459,6 +459,18 @@ module tb_logic;
   endtask
 
   // REF stopped at either level in one state, then restarted
+  // REF back: the start runs again from BIAS and locks
+  task automatic relock_after_ref();
+    int cycles;
+    bit locked, failed;
+    ref_run = 1'b1;
+    mark();
+    wait_end(LOCK_LIMIT + 100, cycles, locked, failed);
+    check(visited[ST_BIAS], "restart did not run from BIAS");
+    check(!failed, "CAL_FAIL after REF returned");
+    check_locked(cycles, locked, LOCK_LIMIT + 100);
+  endtask
+
   task automatic case_ref_stuck(input state_t when, input int into, input logic level);
     int cycles;
     bit locked;
@@ -481,12 +493,7 @@ module tb_logic;
     check(status[S_LOR], "LOR not flagged");
     check(!status[S_REF_ACTIVE], "REF_ACTIVE with REF stopped");
     check(!status[S_LOCKED], "LOCKED with REF stopped");
-    ref_run = 1'b1;
-    mark();
-    wait_end(LOCK_LIMIT + 100, cycles, locked, failed);
-    check(visited[ST_BIAS], "restart did not run from BIAS");
-    check(!failed, "CAL_FAIL after REF returned");
-    check_locked(cycles, locked, LOCK_LIMIT + 100);
+    relock_after_ref();
     apb_read(2'd3, status);
     check(status[S_LOR] && status[S_REF_ACTIVE], $sformatf("STATUS %h after REF returned", status));
     write_ok(2'd3, 16'h0004);
@@ -558,12 +565,7 @@ module tb_logic;
     if (verbose) $display("    first DIVCK edge %.2f ns after the stop", (first_divck_ps - stop_ps)/1000.0);
 
     // and locks again once REF is back
-    ref_run = 1'b1;
-    mark();
-    wait_end(LOCK_LIMIT + 100, cycles, locked, failed);
-    check(visited[ST_BIAS], "restart did not run from BIAS");
-    check(!failed, "CAL_FAIL after REF returned");
-    check_locked(cycles, locked, LOCK_LIMIT + 100);
+    relock_after_ref();
     end_case();
   endtask
 
