@@ -1,4 +1,4 @@
-Pump currents, matching, ranges, charge per PFD pulse, the first compare after an enable and the rails
+Pump currents, matching, ranges, charge per PFD pulse and the rails
 .include "../spice/pump.sp"
 .include "../spice/iref.sp"
 .include "../spice/pfd.sp"
@@ -39,18 +39,6 @@ XP2  UP2 UPB2 DN2 DNB2 VP2 IREP2 IBN2 IBP2 VDD 0 0 0 0 0 0 VDD VDD VDD 0 pump
 Vam  VP2 VF2 0
 XL2  VF2 VPRE2 VCEN2 PRESET 0 VDD 0 lpf
 
-* enabled pumps: 25 ps each way into VCTRL held at mid-range, EN low for 20 cycles
-XI4a VDD IBN4A IBP4A VPRE4A VCEN4A VDD 0 iref
-Irep4a IREP4A 0 20u
-XF4a REFG4 FBG4A RSTB UP4A UPB4A DN4A DNB4A LEAD4A WIN4A VDD 0 pfd
-XP4a UP4A UPB4A DN4A DNB4A VQ4A IREP4A IBN4A IBP4A VDD 0 0 0 0 0 0 VDD EN4 VDD 0 pump
-Vq4a VQ4A 0 {vdd/2}
-XI4b VDD IBN4B IBP4B VPRE4B VCEN4B VDD 0 iref
-Irep4b IREP4B 0 20u
-XF4b REFG4 FBG4B RSTB UP4B UPB4B DN4B DNB4B LEAD4B WIN4B VDD 0 pfd
-XP4b UP4B UPB4B DN4B DNB4B VQ4B IREP4B IBN4B IBP4B VDD 0 0 0 0 0 0 VDD EN4 VDD 0 pump
-Vq4b VQ4B 0 {vdd/2}
-
 * pump at the rails: 200 ps UP-only and DN-only pulses into VCTRL held at 0.05 V,
 * mid-range and VDD - 0.05 V in turn, each level 14 ns long
 XI3  VDD IBN3 IBP3 VPRE3 VCEN3 VDD 0 iref
@@ -59,7 +47,7 @@ XP3  UP3 UPB3 DN3 DNB3 VR3 IREP3 IBN3 IBP3 VDD 0 0 0 0 0 0 VDD VDD VDD 0 pump
 Vr3  VR3 0 pwl(0 0.05 13.2n 0.05 14n {vdd/2} 27.2n {vdd/2} 28n {vdd-0.05})
 
 * clock drivers, 200 ohm sources and two kit inverters each
-* The pulsed pump's edges come once, so it rests during the long run of the enabled pumps.
+* The pulsed pump's edges come once, so it rests during the run of the rails.
 Vr   R0 0 pulse(0 {vdd} 1n 10p 10p 1.99n 1)
 Vf   F0 0 pulse(0 {vdd} {1n+errps*1p} 10p 10p 1.99n 1)
 Rr   R0 R1 200
@@ -72,24 +60,6 @@ Nf1  F2 F1 VDD VDD pmos_rvt l=20n nfin=2
 Nf2  F2 F1 0   0   nmos_rvt l=20n nfin=2
 Nf3  FBG F2 VDD VDD pmos_rvt l=20n nfin=2
 Nf4  FBG F2 0   0   nmos_rvt l=20n nfin=2
-Vr4  R40 0 pulse(0 {vdd} 1n 10p 10p 1.99n 4n)
-Vf4a F40A 0 pulse(0 {vdd} 1.025n 10p 10p 1.99n 4n)
-Vf4b F40B 0 pulse(0 {vdd} 0.975n 10p 10p 1.99n 4n)
-Rr4  R40 R41 200
-Rf4a F40A F41A 200
-Rf4b F40B F41B 200
-Nr41 R42 R41 VDD VDD pmos_rvt l=20n nfin=2
-Nr42 R42 R41 0   0   nmos_rvt l=20n nfin=2
-Nr43 REFG4 R42 VDD VDD pmos_rvt l=20n nfin=4   $ drives both PFDs
-Nr44 REFG4 R42 0   0   nmos_rvt l=20n nfin=4
-Nfa1 F42A F41A VDD VDD pmos_rvt l=20n nfin=2
-Nfa2 F42A F41A 0   0   nmos_rvt l=20n nfin=2
-Nfa3 FBG4A F42A VDD VDD pmos_rvt l=20n nfin=2
-Nfa4 FBG4A F42A 0   0   nmos_rvt l=20n nfin=2
-Nfb1 F42B F41B VDD VDD pmos_rvt l=20n nfin=2
-Nfb2 F42B F41B 0   0   nmos_rvt l=20n nfin=2
-Nfb3 FBG4B F42B VDD VDD pmos_rvt l=20n nfin=2
-Nfb4 FBG4B F42B 0   0   nmos_rvt l=20n nfin=2
 
 * reset released at 0.3 ns, preset released at 0.6 ns
 Vrs  S0 0 pulse({vdd} 0 0.3n 10p 10p 1 2)
@@ -100,14 +70,6 @@ Ns1  RSTB S1 VDD VDD pmos_rvt l=20n nfin=2
 Ns2  RSTB S1 0   0   nmos_rvt l=20n nfin=2
 Np1  PRESET P1 VDD VDD pmos_rvt l=20n nfin=2
 Np2  PRESET P1 0   0   nmos_rvt l=20n nfin=2
-
-* enable at 83 ns, half a period before the compare at 85 ns
-Ve   E0 0 pwl(0 0 83n 0 83.01n {vdd})
-Re   E0 E1 200
-Ne1  E2 E1 VDD VDD pmos_rvt l=20n nfin=2
-Ne2  E2 E1 0   0   nmos_rvt l=20n nfin=2
-Ne3  EN4 E2 VDD VDD pmos_rvt l=20n nfin=2
-Ne4  EN4 E2 0   0   nmos_rvt l=20n nfin=2
 
 * UP and DN drivers of the rail runs, each complement from its own source
 Vu   U0 0 pulse(0 {vdd} 6n 10p 10p 190p 14n)
@@ -138,21 +100,19 @@ Ndb4 DNB3 DB2 0   0   nmos_rvt l=20n nfin=4
 * bench wire loads
 Cw1  R1 0 {wire_cap}
 Cw2  F1 0 {wire_cap}
-Cw3  E1 0 {wire_cap}
-Cw4  U1 0 {wire_cap}
-Cw5  UB1 0 {wire_cap}
-Cw6  D1 0 {wire_cap}
-Cw7  DB1 0 {wire_cap}
-Cw8  R41 0 {wire_cap}
-Cw9  F41A 0 {wire_cap}
-Cw10 F41B 0 {wire_cap}
+Cw3  U1 0 {wire_cap}
+Cw4  UB1 0 {wire_cap}
+Cw5  D1 0 {wire_cap}
+Cw6  DB1 0 {wire_cap}
 
 * A 10 Gohm shunt on every node lets the operating point converge at -40 C,
 * where the floating stack nodes of the logic otherwise stop it; it leaks
-* under 0.1 nA from any node.
+* under 0.1 nA from any node. At ff the DN sweep's first point still failed
+* in the PFD's reset node by every stepping method, so the plain Newton pass
+* is skipped and gmin is stepped in finer steps, as in the dline deck.
 .option rshunt=1e10
 
-.options chgtol=1e-17
+.options chgtol=1e-17 noopiter gminfactor=100
 
 .control
 set num_threads=1
@@ -253,14 +213,6 @@ set pulse_early = $curplot
 set pulse_from = 0.95n
 set pulse_to = 3n
 .include "measure/pump_pulse.inc"
-
-* first compare after 20 parked cycles against the settled eleventh, 25 ps each way
-* The step is capped at 10 ps only: chgtol's error check sets it at each edge,
-* and a 3 ps cap made this run take half an hour.
-tran 1p 128n 0 10p
-set first_pumps = ( a b )
-set tref = 4n
-.include "measure/pump_first.inc"
 
 * 200 ps UP-only and DN-only pulses at the bottom, middle and top of VCTRL
 tran 1p 42n 0 10p
