@@ -3,9 +3,9 @@ Pump: the first compare after 20 parked reference cycles against a settled one, 
 .include "../spice/iref.sp"
 .include "../spice/pfd.sp"
 
-* This run is the pump bench's longest (128 ns), so it has a deck of its own:
-* in the pump deck, with the static, pulsed and rail pumps beside it, it took
-* 30 minutes a corner; alone it takes about 5.
+* This run is the pump bench's longest (128 ns), so it has a deck of its own.
+* In the pump deck, with the static, pulsed and rail pumps beside it, it took
+* 30 minutes a corner, and alone it takes about 6.
 
 * supply
 Vdd   VDD  0 {vdd}
@@ -76,11 +76,10 @@ op
 let vmid_v = v(vdd)/2
 set vmid = "$&vmid_v"
 
-* The step is capped at 25 ps: chgtol's error check sets it at each edge. The
-* compare's charge read with a 10 ps cap differed by 0.3% (100.36 against
-* 100.08 percent at tt, a run outside the benches), and a 50 ps cap stopped
-* this run with "Timestep too small" when it still shared the pump deck.
-tran 1p 128n 0 25p
+* The step is capped at 10 ps only: chgtol's error check sets it at each edge.
+* A 25 ps cap saved little here and moved the first compare by 2% (97.99
+* against 100.46 percent at tt, runs outside the benches).
+tran 1p 128n 0 10p
 set first_pumps = ( a b )
 set tref = 4n
 .include "measure/pump_first.inc"
