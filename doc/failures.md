@@ -86,6 +86,8 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **The pump bench's reset source came back at 100 ns.** The PFD reset pulse re-asserted RSTB at 100 ns, which the old 3 ns runs never reached. The 128 ns first-compare run did, and the measurement's sign check caught it.
 
+**The pump bench took half an hour a corner.** Its 128 ns first-compare run shared the deck with the static, pulsed and rail pumps, so each of its steps solved five pumps, five irefs and three PFDs, and the whole of CI took 300 CPU-minutes. The run now has a deck of its own (bench pump_first) with only the two enabled pumps, their irefs and PFDs, and takes about 6 minutes a corner at the same 10 ps step cap, and the rest of the pump deck 3 to 4. Once split, the pump deck's DN sweep at ff lost its operating point in the PFD's reset node by every stepping method, so that deck now skips the plain Newton pass and steps gmin finely, as the dline deck does. A 25 ps cap on the first-compare run saved little and moved its figure by 2%.
+
 ## Divider, retime and output buffer
 
 **Two TSPC flops stopped the operating point.** Their dynamic nodes have no path to a rail in one clock phase. The block benches start with `uic` and preset states, and the whole-loop decks start from a supply ramp.
