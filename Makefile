@@ -4,7 +4,7 @@ VENV    := build/venv
 PY      := $(VENV)/bin/python
 CORNER  ?= tt
 
-.PHONY: all venv test loop dline plots signoff pending clean model model-params model-bench logic logic-bench logic-lint logic-synth
+.PHONY: all venv test loop loop-bench dline plots signoff pending clean model model-params model-bench logic logic-bench logic-lint logic-synth cosim
 
 all: test
 
@@ -14,14 +14,18 @@ $(PY):
 
 venv: $(PY)
 
-# project tests: measurement scripts and the netlist rules
-test: $(PY)
+# project tests: measurement scripts, the logic's bridges and the netlist rules
+test: $(PY) cosim
 	$(PY) -m pytest -q tests
 
-# closed loop at one corner, with its lock transient plot
+# closed loop at one corner, with the transistor run's lock transient plot
 loop: $(PY)
 	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PY) bench/plot_lock.py build/signoff/jurtick.sim.loop/spec/loop/$(CORNER) doc/img/lock_$(CORNER).png "loop bench, $(CORNER), schematic"
+	$(PY) bench/plot_lock.py build/signoff/jurtick.sim.loop/spec/loop/$(CORNER)/transistor doc/img/lock_$(CORNER).png "loop bench, $(CORNER), schematic"
+
+# the loop bench's command, run by signoff in the corner's folder
+loop-bench: $(PY) cosim
+	$(PY) bench/loop/run.py
 
 # tuning curves of every band
 dline: $(PY)
@@ -61,8 +65,48 @@ logic-synth:
 	mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -p "read_slang --ignore-assertions $(LOGIC_RTL) --top jurtick_ctrl; synth -top jurtick_ctrl; stat"
 
+# the logic, and the settling run's behavioural delay line, as shared libraries
+# for d_cosim, built by ngspice's vlnggen script
+# vlnggen names its output after a .v file and takes relative paths badly, so the
+# sources are copied flat into a build folder and the library renamed. ngspice
+# takes options ahead of "--" as its own.
+# The installed verilator_shim.cpp frees its VerilatedContext as Cosim_setup
+# returns, and a library built with --timing then writes to freed memory (ngspice
+# stopped with "double free detected"). vlnggen takes the shim from its working
+# folder first, so a copy that keeps the context is put there. d_cosim loads every
+# library with RTLD_GLOBAL, and both libraries define the same Verilator classes,
+# so a deck with both crashed; each library therefore exports Cosim_setup alone.
+COSIM_SRC  := $(LOGIC_RTL) bench/cosim/jurtick_cosim.sv
+COSIM_LIB  := build/cosim/jurtick_cosim.so
+RING_LIB   := build/cosim/jurtick_ring.so
+NGSPICE_SRC = $(abspath $(dir $(shell command -v ngspice))../share/ngspice/scripts/src)
+
+define vlnggen
+	rm -rf $(1) $(4)
+	mkdir -p $(1)
+	cp $(2) $(1)/
+	cp -r $(NGSPICE_SRC)/ngspice $(NGSPICE_SRC)/verilator_main.cpp $(1)/
+	sed -e 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp = new VerilatedContext;/' \
+	    -e 's/new Vlng{contextp.get()}/new Vlng{contextp}/' \
+	    -e 's/^extern "C" void Cosim_setup/extern "C" __attribute__((visibility("default"))) void Cosim_setup/' \
+	    $(NGSPICE_SRC)/verilator_shim.cpp > $(1)/verilator_shim.cpp
+	grep -q 'VerilatedContext \*contextp = new' $(1)/verilator_shim.cpp
+	grep -q 'visibility("default"))) void Cosim_setup' $(1)/verilator_shim.cpp
+	cd $(1) && ngspice -- vlnggen $(3) -CFLAGS -fvisibility=hidden -CFLAGS -fvisibility-inlines-hidden $(notdir $(2)) > vlnggen.log 2>&1
+	test -f $(1)/.so || { cat $(1)/vlnggen.log; exit 1; }
+	mv $(1)/.so $(4)
+endef
+
+cosim: $(COSIM_LIB) $(RING_LIB)
+
+$(COSIM_LIB): $(COSIM_SRC)
+	$(call vlnggen,build/cosim/lib,$(COSIM_SRC),,$@)
+
+$(RING_LIB): bench/cosim/jurtick_ring.sv
+	$(call vlnggen,build/cosim/ring,$<,--timing,$@)
+
 # every check, every corner
-signoff:
+signoff: cosim
 	signoff run $(CONFIG)
 
 pending:

@@ -1,6 +1,10 @@
 * Lock measurement of a loop run. It needs the vectors half, full, tref, t_end,
 * t_first (REFG edges after it are compared) and ncycles, and the nodes xdut.refg,
 * xdut.fbg, vctrl and i(vdd).
+* Each compare's VCTRL step is taken between the levels 1 ns ahead of its REFG edge
+* and of the next, and must have the sign of the compare's error (a late ring, error
+* above zero, raises VCTRL). Only errors of 2 ps or more are judged, because near
+* zero the pump's own offset sets the step.
 .control
 * A failed measure keeps its old value, so each one is preset and checked, and
 * nothing is printed from a run that stopped early or missed an edge.
@@ -14,6 +18,8 @@ end
 * phase error at the PFD inputs, cycle by cycle
 let k = 1
 let worst = -1
+let sign_steps = 0
+let wrong_sign_steps = 0
 echo "cycle t_ref_ns error_ps vctrl_v" > cycles.txt
 while k <= ncycles
   let t_rg = -1
@@ -34,6 +40,20 @@ while k <= ncycles
   let err = (t_fb - t_rg)*1e12
   meas tran v_at find v(vctrl) at=$&t_rg
   echo "$&k $&t_rg $&err $&v_at" >> cycles.txt
+  let t_before = t_rg - 1n
+  meas tran v_before find v(vctrl) at=$&t_before
+  if k > 1
+    if abs(err_last) >= 2
+      let sign_steps = sign_steps + 1
+      if (v_before - v_last)*err_last <= 0
+        let wrong_sign_steps = wrong_sign_steps + 1
+        echo "VCTRL step after compare $&k_last has the wrong sign"
+      end
+    end
+  end
+  let err_last = err
+  let v_last = v_before
+  let k_last = k
   if k > ncycles - 8
     if abs(err) > worst
       let worst = abs(err)
@@ -61,6 +81,8 @@ if measured
   echo "start_error_ps = $&start_err"
   echo "lock_error_ps = $&worst"
   echo "power_mw = $&power"
+  echo "sign_steps = $&sign_steps"
+  echo "wrong_sign_steps = $&wrong_sign_steps"
 end
 rusage totalcputime
 .endc

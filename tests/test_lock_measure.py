@@ -11,11 +11,18 @@ PERIOD = 4e-9
 FIRST = 1e-9
 
 
-def deck(errors_ps, fbg=True, skip=1, fbg_edges=None, cut_ns=0):
+def deck(errors_ps, fbg=True, skip=1, fbg_edges=None, cut_ns=0, steps_mv=None):
     """Ten reference cycles. FBG follows REFG by errors_ps[k]; N4 rises on the reference edge.
     The first skip REFG edges come before t_first and are not compared. FBG stops after
-    fbg_edges edges, and the transient stops cut_ns before the end that the measurement expects."""
+    fbg_edges edges, and the transient stops cut_ns before the end that the measurement expects.
+    VCTRL moves by steps_mv[k] 0.3 ns after reference edge k."""
     cycles = len(errors_ps)
+    level, points = 0.3, ["0 0.3"]
+    for k, step in enumerate(steps_mv or []):
+        edge = FIRST + k * PERIOD + 0.3e-9
+        points += [f"{edge:.6e} {level:.6f}", f"{edge + 20e-12:.6e} {level + step * 1e-3:.6f}"]
+        level += step * 1e-3
+    vctrl_source = f"Vctrl VCTRL 0 pwl({' '.join(points)})"
     points = ["0 0"]
     for k, error in enumerate(errors_ps[:fbg_edges]):
         edge = FIRST + k * PERIOD + error * 1e-12
@@ -25,7 +32,7 @@ def deck(errors_ps, fbg=True, skip=1, fbg_edges=None, cut_ns=0):
     return f"""lock measurement case
 Vdd VDD 0 0.7
 Rload VDD 0 7k
-Vctrl VCTRL 0 0.3
+{vctrl_source}
 Xdut fake
 
 .subckt fake
@@ -49,7 +56,7 @@ let t_first = {FIRST + (skip - 0.5) * PERIOD:.6e}
 
 
 def measure(tmp_path, text):
-    return run_deck(tmp_path, text, r"\w+_(?:ps|mw)")
+    return run_deck(tmp_path, text, r"\w+_(?:ps|mw)|sign_steps|wrong_sign_steps")
 
 
 ERRORS = [0, 12, -4, 5, 9, -7, 3, 2, 1, 6]
@@ -102,3 +109,51 @@ def test_run_stopped_early_fails(tmp_path):
     figures, log = measure(tmp_path, deck(ERRORS, cut_ns=5))
     assert "run ended at" in log
     assert "lock_error_ps" not in figures
+
+
+# VCTRL steps against the errors' signs: a late ring (error above zero) must raise VCTRL
+
+def following(errors, gain=0.1):
+    return [gain * error for error in errors]
+
+
+def test_steps_of_the_right_sign(tmp_path):
+    figures, log = measure(tmp_path, deck(ERRORS, steps_mv=following(ERRORS)))
+    # compares 12, -4, 5, 9, -7, 3, 2 and 1 ps are followed by a step; 1 ps is not judged
+    assert figures["sign_steps"] == 7
+    assert figures["wrong_sign_steps"] == 0
+
+
+def test_wrong_step_early(tmp_path):
+    steps = following(ERRORS)
+    steps[2] = -steps[2]
+    figures, log = measure(tmp_path, deck(ERRORS, steps_mv=steps))
+    assert figures["wrong_sign_steps"] == 1
+    assert "after compare 2 has the wrong sign" in log
+
+
+def test_wrong_step_late(tmp_path):
+    steps = following(ERRORS)
+    steps[7] = -steps[7]
+    figures, log = measure(tmp_path, deck(ERRORS, steps_mv=steps))
+    assert figures["wrong_sign_steps"] == 1
+    assert "after compare 7 has the wrong sign" in log
+
+
+def test_swapped_pump(tmp_path):
+    figures, _ = measure(tmp_path, deck(ERRORS, steps_mv=following(ERRORS, -0.1)))
+    assert figures["wrong_sign_steps"] == figures["sign_steps"] == 7
+
+
+def test_missing_step_is_wrong(tmp_path):
+    steps = following(ERRORS)
+    steps[4] = 0
+    figures, _ = measure(tmp_path, deck(ERRORS, steps_mv=steps))
+    assert figures["wrong_sign_steps"] == 1
+
+
+def test_small_errors_not_judged(tmp_path):
+    errors = [0, 1.5, -1.8, 1.0, 0.5, -0.4, 1.9, -1.2, 0.3, 0.1]
+    figures, _ = measure(tmp_path, deck(errors, steps_mv=following(errors, -0.1)))
+    assert figures["sign_steps"] == 0
+    assert figures["wrong_sign_steps"] == 0

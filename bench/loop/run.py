@@ -1,0 +1,186 @@
+#!/usr/bin/env python3
+"""Loop bench: a settling run on a behavioural delay line fitted at the corner, then ten cycles on transistors."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+BENCH = os.path.dirname(HERE)
+ROOT = os.path.dirname(BENCH)
+sys.path.insert(0, os.path.join(BENCH, "model"))
+
+import blocks  # noqa: E402
+
+TREF_PS = 4000.0
+RATIO = 16
+# fit levels about the lock point: the settling run starts from VCEN, some tens of
+# millivolts off, and the period is taken as linear between levels and beyond them
+FIT_OFFSETS_V = (-0.06, -0.02, 0.02, 0.06)
+FIT_INJECT_LEVEL = 2
+BAD_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted|failed", re.I)
+FIGURE = re.compile(r"(?m)^(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I)
+
+# figures of each run that the bench prints, the settling run's under settle_
+TRANSISTOR_FIGURES = ("lock_error_ps", "start_error_ps", "power_mw", "sign_steps", "wrong_sign_steps",
+                      "ring_count_min", "ring_count_max", "logic_state", "logic_locked", "logic_lol", "logic_lor")
+SETTLE_FIGURES = ("lock_error_ps", "start_error_ps", "sign_steps", "wrong_sign_steps",
+                  "logic_state", "logic_locked", "logic_lol", "logic_lor")
+
+
+class LoopError(Exception):
+    pass
+
+
+def leaf_cells(netlist):
+    with open(netlist) as handle:
+        return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", handle.read())}
+
+
+def inline(path, cells, seen=()):
+    """The file's lines with its includes read in and $ROOT set. A file of spice/ whose
+    first subcircuit is a cell of the netlist is left out, so the corner's cells stand."""
+    with open(path) as handle:
+        text = handle.read().replace("$ROOT", ROOT)
+    first = re.search(r"(?im)^\.subckt\s+(\S+)", text)
+    if seen and os.path.dirname(path) == os.path.join(ROOT, "spice") and first and first[1].lower() in cells:
+        return []
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r'(?i)^\.include\s+"?([^"\s]+)"?', line)
+        if match:
+            target = os.path.normpath(os.path.join(os.path.dirname(path), match[1]))
+            if target not in seen:
+                lines += inline(target, cells, (*seen, path))
+        elif line.strip().lower() != ".end" or not seen:
+            lines.append(line)
+    return lines
+
+
+def compose(deck, folder):
+    """The deck with the corner's header and cells ahead of it, as run.sp in folder."""
+    os.makedirs(folder, exist_ok=True)
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    body = inline(deck, leaf_cells(netlist))
+    lines = [body[0], f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}", *body[1:]]
+    path = os.path.join(folder, "run.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run(deck, folder):
+    """Runs the deck in folder. Returns its figures."""
+    path = compose(deck, folder)
+    with open(os.path.join(folder, "run.log"), "w") as log:
+        code = subprocess.call(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, "run.log")) as log:
+        text = log.read()
+    bad = [line for line in text.splitlines() if BAD_LINE.search(line)]
+    if code != 0 or bad:
+        raise LoopError(f"{os.path.basename(folder)} run: ngspice failed (exit {code}): {bad[:3]}")
+    return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+def preset(folder):
+    """Band and lock point of the whole-loop decks at this corner, from preset.inc."""
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "preset.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join([
+            "preset values of the loop decks",
+            f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.path.join(BENCH, 'preset.inc')}",
+            "V1 A 0 1", "R1 A 0 1k",
+            ".meas tran band_code param='band'",
+            ".meas tran vctrl_lock_v param='vctrl_lock'",
+            ".control", "tran 1p 2p", ".endc",
+            ".end"]) + "\n")
+    text = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True).stdout
+    values = {name.lower(): float(value) for name, value in
+              re.findall(r"(?m)^(band_code|vctrl_lock_v)\s+=\s+(\S+)", text)}
+    if set(values) != {"band_code", "vctrl_lock_v"}:
+        raise LoopError(f"preset values not read: {text[-500:]}")
+    return int(round(values["band_code"])), values["vctrl_lock_v"]
+
+
+def ring_fit(folder, band, vctrl_lock, vdd):
+    """Periods of the loop's band at four control levels and the injection window, on
+    the transistor delay line (the model bench's ring deck), as the behavioural delay
+    line reads them."""
+    levels = [vctrl_lock + offset for offset in FIT_OFFSETS_V]
+    target = TREF_PS / RATIO
+    run = blocks.measure_band(folder, band, levels, [target] * (len(levels) + 1), vdd,
+                              inject_level=FIT_INJECT_LEVEL)
+    window = run["window"]
+    return {"levels_v": levels, "periods_ps": run["periods_ps"], "sel_early_ps": window["sel_early_ps"],
+            "backup_ps": window["backup_ps"], "ref_leg_ps": window["ref_leg_ps"]}
+
+
+def write_fit(folder, fit):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "ring_fit.txt"), "w") as handle:
+        handle.write("levels_v " + " ".join(f"{level:.5f}" for level in fit["levels_v"]) + "\n")
+        handle.write("periods_ps " + " ".join(f"{period:.3f}" for period in fit["periods_ps"]) + "\n")
+        for name in ("sel_early_ps", "backup_ps", "ref_leg_ps"):
+            handle.write(f"{name} {fit[name]:.3f}\n")
+
+
+def cycle_table(folder):
+    with open(os.path.join(folder, "cycles.txt")) as handle:
+        return [line.split() for line in handle.read().splitlines()[1:] if line.strip()]
+
+
+def report(name, folder, figures, wanted, prefix):
+    missing = [figure for figure in wanted if figure not in figures]
+    if missing:
+        raise LoopError(f"{name}: no {', '.join(missing)} (see {folder}/run.log)")
+    print(f"{name} cycle table (error ps, VCTRL V):")
+    for row in cycle_table(folder):
+        print(f"  {int(row[0]):3d} {float(row[2]):8.2f} {float(row[3]):.5f}")
+    for figure in wanted:
+        print(f"{prefix}{figure} = {figures[figure]:g}")
+
+
+def main():
+    out = os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "loop", "run"))
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    cpu = [child_cpu()]
+
+    band, vctrl_lock = preset(os.path.join(out, "preset"))
+    fit = ring_fit(os.path.join(out, "fit"), band, vctrl_lock, vdd)
+    cpu.append(child_cpu())
+    print(f"ring fit of band {band}: periods " + ", ".join(
+        f"{period:.1f} ps at {level:.4f} V" for level, period in zip(fit["levels_v"], fit["periods_ps"]))
+        + f"; window opens {fit['sel_early_ps']:.1f} ps ahead, backup {fit['backup_ps']:.1f} ps,"
+        f" REF leg {fit['ref_leg_ps']:.1f} ps")
+
+    settle = os.path.join(out, "settle")
+    write_fit(settle, fit)
+    figures = run(os.path.join(HERE, "settle.sp"), settle)
+    cpu.append(child_cpu())
+    report("settling run", settle, figures, SETTLE_FIGURES, "settle_")
+    print(f"settle_vctrl_v = {float(cycle_table(settle)[-1][3]):.5f}")
+
+    transistor = os.path.join(out, "transistor")
+    figures = run(os.path.join(BENCH, "loop.sp"), transistor)
+    cpu.append(child_cpu())
+    report("transistor run", transistor, figures, TRANSISTOR_FIGURES, "")
+    print(f"CPU: preset and ring fit {cpu[1] - cpu[0]:.0f} s, settling run {cpu[2] - cpu[1]:.0f} s, "
+          f"transistor run {cpu[3] - cpu[2]:.0f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (LoopError, blocks.BlockError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,44 @@
+Jurtick settling run at N = 16: behavioural delay line and divider fitted at the corner, logic through d_cosim from SETTLE's start
+.include "mdll_settle.sp"
+
+.include "../preset.inc"
+
+* The logic's pre-roll runs BIAS with the band and trim written over its register
+* port, and it takes over in SETTLE's first cycle on the first REF falling edge
+* (3.2 ns), with VCTRL held at VPRE until then. SETTLE moves VCTRL to VCEN, releases
+* the ring on the REF edge at 9.2 ns and turns the pump on a cycle before the first
+* compare at 13.2 ns. The start's phase error is then the band's own offset from
+* VCEN, as after a search. The run goes on through LOCK's 64 cycles to LOCKED.
+.param tref=4n
+.param t_ramp=0.5n t_roll=0.55n roll_pulses=120 t_por=0.65n t_ref=1.2n t_pclk={t_ref + tref/8}
+.param start_mode=1 ratio_code=1 vctrl_ic={vctrl_lock}
+Vrefs REFS 0 pulse(0 {vdd} {t_ref} 20p 20p {tref/2-20p} {tref})
+.include "../cosim/logic.inc"
+.include "../cosim/drive.inc"
+
+* device under test and its loads
+Xdut REF RSTB PRESET CENTRE PUMP_EN IREF_EN INJ START CLR B5 B4 B3 B2 B1 B0
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 ICP1 ICP0 RATIO1 RATIO0
++ CKOUT DIVCK LEAD WIN VCTRL VDD 0 mdll_settle
+Cload CKOUT 0 30f
+.ic v(vctrl)={vctrl_ic}
+
+.control
+set num_threads=1
+* xtrtol keeps trtol at 7 with the XSPICE devices in the circuit
+set xtrtol=7
+save v(vdd) i(vdd) v(vctrl) v(xdut.refg) v(xdut.fbg) v(state2) v(state1) v(state0) v(locked) v(lol) v(lor) v(handed)
+
+* every compare from the first, and the last eight judged
+let tref = 4n
+let t_first = 9.2n + tref/2
+let ncycles = 84
+let t_end = t_first + (ncycles - 0.5)*tref + 0.6n
+tran 3p $&t_end 0 10p
+let full = v(vdd)[length(v(vdd))-1]
+let half = full/2
+.endc
+
+.include "../lock_measure.inc"
+.include "../cosim/state_measure.inc"
+.end
