@@ -4,7 +4,7 @@ VENV    := build/venv
 PY      := $(VENV)/bin/python
 CORNER  ?= tt
 
-.PHONY: all venv test loop loop-bench dline plots signoff pending clean model model-params model-bench logic logic-bench logic-lint logic-synth cosim
+.PHONY: all venv test loop settle-bench dline plots signoff pending clean model model-params model-bench logic logic-bench logic-lint logic-synth cosim
 
 all: test
 
@@ -18,13 +18,13 @@ venv: $(PY)
 test: $(PY) cosim
 	$(PY) -m pytest -q tests
 
-# closed loop at one corner, with the transistor run's lock transient plot
-loop: $(PY)
+# closed loop at one corner, with its lock transient plot
+loop: $(PY) cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PY) bench/plot_lock.py build/signoff/jurtick.sim.loop/spec/loop/$(CORNER)/transistor doc/img/lock_$(CORNER).png "loop bench, $(CORNER), schematic"
+	$(PY) bench/plot_lock.py build/signoff/jurtick.sim.loop/spec/loop/$(CORNER) doc/img/lock_$(CORNER).png "loop bench, $(CORNER), schematic"
 
-# the loop bench's command, run by signoff in the corner's folder
-loop-bench: $(PY) cosim
+# the settling run's command, run by signoff in the corner's folder
+settle-bench: $(PY) cosim
 	$(PY) bench/loop/run.py
 
 # tuning curves of every band

@@ -66,6 +66,11 @@ def test_count_twelve(tmp_path):
     assert figures == {"ring_count_min": 12, "ring_count_max": 12}
 
 
+def test_count_at_twice_and_half_the_ratio(tmp_path):
+    figures, _ = measure(tmp_path, deck([16, 32, 16, 8, 16]))
+    assert figures == {"ring_count_min": 8, "ring_count_max": 32}
+
+
 def test_stopped_ring_counts_none(tmp_path):
     figures, log = measure(tmp_path, deck([16] * 6, ckout_periods=3))
     assert figures == {"ring_count_min": 0, "ring_count_max": 16}

@@ -53,8 +53,10 @@ Bv2 VC2 VSS V = vdd*(floor(v(VCTRL)/0.0002) - 2*floor(v(VCTRL)/0.0004))
 Bv1 VC1 VSS V = vdd*(floor(v(VCTRL)/0.0001) - 2*floor(v(VCTRL)/0.0002))
 Bv0 VC0 VSS V = vdd*(floor(v(VCTRL)/5e-05) - 2*floor(v(VCTRL)/0.0001))
 
-* The model times its edges itself, so its bridges take the least delay that they
-* allow, the same on REFG and FBG.
+* The model times its edges itself, so d_cosim adds the least delay that it allows.
+* It moves an output that the model made inside a SPICE step to the step's end
+* ("output scheduled with impossible delay"), by under a picosecond in the runs here.
+* With a delay of 20 ps the runs stopped with "Timestep too small" after six compares.
 Ain [REF START INJ RATIO1 RATIO0 VC13 VC12 VC11 VC10 VC9 VC8 VC7 VC6 VC5 VC4 VC3 VC2 VC1 VC0]
 + [d_ref d_start d_inj d_r1 d_r0 d_v13 d_v12 d_v11 d_v10 d_v9 d_v8 d_v7 d_v6 d_v5 d_v4 d_v3 d_v2 d_v1 d_v0] ring_in
 .model ring_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)

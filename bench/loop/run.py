@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop bench: a settling run on a behavioural delay line fitted at the corner, then ten cycles on transistors."""
+"""Settling run of the loop: the behavioural delay line and divider fitted at the corner, the logic from SETTLE."""
 
 import os
 import re
@@ -20,12 +20,15 @@ RATIO = 16
 # millivolts off, and the period is taken as linear between levels and beyond them
 FIT_OFFSETS_V = (-0.06, -0.02, 0.02, 0.06)
 FIT_INJECT_LEVEL = 2
-BAD_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted|failed", re.I)
+BAD_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted|failed|in the past", re.I)
+# d_cosim moves an edge of the behavioural delay line that falls inside a SPICE step
+# to the step's end, and says by how much; more than 1 ps from the first compare on
+# spoils the settling run
+MOVED_EDGE = re.compile(r"impossible delay \((-?[0-9.e+-]+)\) at ([0-9.e+-]+)")
+MOVED_EDGE_LIMIT_S = 1e-12
+MOVED_EDGE_FROM_S = 11e-9
 FIGURE = re.compile(r"(?m)^(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I)
 
-# figures of each run that the bench prints, the settling run's under settle_
-TRANSISTOR_FIGURES = ("lock_error_ps", "start_error_ps", "power_mw", "sign_steps", "wrong_sign_steps",
-                      "ring_count_min", "ring_count_max", "logic_state", "logic_locked", "logic_lol", "logic_lor")
 SETTLE_FIGURES = ("lock_error_ps", "start_error_ps", "sign_steps", "wrong_sign_steps",
                   "logic_state", "logic_locked", "logic_lol", "logic_lor")
 
@@ -77,7 +80,7 @@ def child_cpu():
 
 
 def run(deck, folder):
-    """Runs the deck in folder. Returns its figures."""
+    """Runs the deck in folder, one thread. Returns its figures."""
     path = compose(deck, folder)
     with open(os.path.join(folder, "run.log"), "w") as log:
         code = subprocess.call(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -86,6 +89,14 @@ def run(deck, folder):
     bad = [line for line in text.splitlines() if BAD_LINE.search(line)]
     if code != 0 or bad:
         raise LoopError(f"{os.path.basename(folder)} run: ngspice failed (exit {code}): {bad[:3]}")
+    moved = [(abs(float(delay)), float(when)) for delay, when in MOVED_EDGE.findall(text)
+             if float(when) > MOVED_EDGE_FROM_S]
+    if moved:
+        worst = max(moved)
+        print(f"{os.path.basename(folder)} run: d_cosim moved {len(moved)} edges, the most by "
+              f"{worst[0] * 1e12:.2f} ps at {worst[1] * 1e9:.2f} ns")
+        if worst[0] > MOVED_EDGE_LIMIT_S:
+            raise LoopError(f"{os.path.basename(folder)} run: an edge moved by {worst[0] * 1e12:.2f} ps")
     return {name: float(value) for name, value in FIGURE.findall(text)}
 
 
@@ -139,7 +150,7 @@ def cycle_table(folder):
         return [line.split() for line in handle.read().splitlines()[1:] if line.strip()]
 
 
-def report(name, folder, figures, wanted, prefix):
+def report(name, folder, figures, wanted):
     missing = [figure for figure in wanted if figure not in figures]
     if missing:
         raise LoopError(f"{name}: no {', '.join(missing)} (see {folder}/run.log)")
@@ -147,11 +158,11 @@ def report(name, folder, figures, wanted, prefix):
     for row in cycle_table(folder):
         print(f"  {int(row[0]):3d} {float(row[2]):8.2f} {float(row[3]):.5f}")
     for figure in wanted:
-        print(f"{prefix}{figure} = {figures[figure]:g}")
+        print(f"{figure} = {figures[figure]:g}")
 
 
 def main():
-    out = os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "loop", "run"))
+    out = os.environ.get("SIGNOFF_DIR", os.path.join(ROOT, "build", "settle", "run"))
     vdd = float(os.environ["SIGNOFF_VDD"])
     cpu = [child_cpu()]
 
@@ -167,20 +178,14 @@ def main():
     write_fit(settle, fit)
     figures = run(os.path.join(HERE, "settle.sp"), settle)
     cpu.append(child_cpu())
-    report("settling run", settle, figures, SETTLE_FIGURES, "settle_")
-    print(f"settle_vctrl_v = {float(cycle_table(settle)[-1][3]):.5f}")
-
-    transistor = os.path.join(out, "transistor")
-    figures = run(os.path.join(BENCH, "loop.sp"), transistor)
-    cpu.append(child_cpu())
-    report("transistor run", transistor, figures, TRANSISTOR_FIGURES, "")
-    print(f"CPU: preset and ring fit {cpu[1] - cpu[0]:.0f} s, settling run {cpu[2] - cpu[1]:.0f} s, "
-          f"transistor run {cpu[3] - cpu[2]:.0f} s")
+    report("settling run", settle, figures, SETTLE_FIGURES)
+    print(f"vctrl_v = {float(cycle_table(settle)[-1][3]):.5f}")
+    print(f"CPU: preset and ring fit {cpu[1] - cpu[0]:.0f} s, settling run {cpu[2] - cpu[1]:.0f} s")
 
 
 if __name__ == "__main__":
     try:
         main()
     except (LoopError, blocks.BlockError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
+        print(f"settle bench failed: {error}", file=sys.stderr)
         sys.exit(1)

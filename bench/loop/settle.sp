@@ -8,7 +8,8 @@ Jurtick settling run at N = 16: behavioural delay line and divider fitted at the
 * (3.2 ns), with VCTRL held at VPRE until then. SETTLE moves VCTRL to VCEN, releases
 * the ring on the REF edge at 9.2 ns and turns the pump on a cycle before the first
 * compare at 13.2 ns. The start's phase error is then the band's own offset from
-* VCEN, as after a search. The run goes on through LOCK's 64 cycles to LOCKED.
+* VCEN, as after a search. The run goes on until the loop has settled and the logic
+* has passed from SETTLE to LOCK.
 .param tref=4n
 .param t_ramp=0.5n t_roll=0.55n roll_pulses=120 t_por=0.65n t_ref=1.2n t_pclk={t_ref + tref/8}
 .param start_mode=1 ratio_code=1 vctrl_ic={vctrl_lock}
@@ -32,8 +33,9 @@ save v(vdd) i(vdd) v(vctrl) v(xdut.refg) v(xdut.fbg) v(state2) v(state1) v(state
 * every compare from the first, and the last eight judged
 let tref = 4n
 let t_first = 9.2n + tref/2
-let ncycles = 84
+let ncycles = 26
 let t_end = t_first + (ncycles - 0.5)*tref + 0.6n
+* Steps of 20 and 40 ps stopped the run at 5.4 ns with "Timestep too small".
 tran 3p $&t_end 0 10p
 let full = v(vdd)[length(v(vdd))-1]
 let half = full/2
