@@ -85,18 +85,22 @@ def run(deck, folder):
     with open(os.path.join(folder, "run.log"), "w") as log:
         code = subprocess.call(["ngspice", "-b", path], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     with open(os.path.join(folder, "run.log")) as log:
-        text = log.read()
+        return read_log(log.read(), code, os.path.basename(folder))
+
+
+def read_log(text, code, run_name):
+    """Figures of a run's log, or LoopError for a failed run or a moved edge."""
     bad = [line for line in text.splitlines() if BAD_LINE.search(line)]
     if code != 0 or bad:
-        raise LoopError(f"{os.path.basename(folder)} run: ngspice failed (exit {code}): {bad[:3]}")
+        raise LoopError(f"{run_name} run: ngspice failed (exit {code}): {bad[:3]}")
     moved = [(abs(float(delay)), float(when)) for delay, when in MOVED_EDGE.findall(text)
              if float(when) > MOVED_EDGE_FROM_S]
     if moved:
         worst = max(moved)
-        print(f"{os.path.basename(folder)} run: d_cosim moved {len(moved)} edges, the most by "
+        print(f"{run_name} run: d_cosim moved {len(moved)} edges, the most by "
               f"{worst[0] * 1e12:.2f} ps at {worst[1] * 1e9:.2f} ns")
         if worst[0] > MOVED_EDGE_LIMIT_S:
-            raise LoopError(f"{os.path.basename(folder)} run: an edge moved by {worst[0] * 1e12:.2f} ps")
+            raise LoopError(f"{run_name} run: an edge moved by {worst[0] * 1e12:.2f} ps")
     return {name: float(value) for name, value in FIGURE.findall(text)}
 
 
