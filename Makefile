@@ -44,6 +44,23 @@ model-params: $(PY)
 model-bench: $(PY)
 	$(PY) bench/model/run.py
 
+# Pull-in on transistors from the worst start of each sign at tt and ff (CI runs
+# it at ss). Each corner's result goes into build/pull-in/results.txt, a failed
+# run's too.
+.PHONY: pull-in
+pull-in: $(PY)
+	rm -rf build/pull-in && mkdir -p build/pull-in
+	for corner in tt ff; do \
+	  ( AGREE_PULL_IN=1 signoff sim $(CONFIG) agree --corner $$corner --out build/pull-in/$$corner -j 1 \
+	      > build/pull-in/$$corner.log 2>&1; echo $$? > build/pull-in/$$corner.exit ) & \
+	done; wait
+	for corner in tt ff; do \
+	  echo "== $$corner, signoff sim exit $$(cat build/pull-in/$$corner.exit)"; \
+	  grep -h -A14 "^pull-in\|^agree bench\|^step_error_pct\|^G on" build/pull-in/$$corner/spec/agree/$$corner/agree.txt \
+	    || echo "no agree summary was written"; \
+	done > build/pull-in/results.txt
+	cat build/pull-in/results.txt
+
 # logic: bench around the model and Icarus reset test, lint, synthesis check
 LOGIC_RTL := rtl/jurtick_pkg.sv rtl/jurtick_sync.sv rtl/jurtick_reset_sync.sv rtl/jurtick_lor.sv \
              rtl/jurtick_seq.sv rtl/jurtick_regs.sv rtl/jurtick_ctrl.sv

@@ -44,7 +44,15 @@ module mdll_tb;
     .por_n, .ref_clk, .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata,
     .pslverr, .ring_scale, .pump_ratio, .ripple_v, .ripple_hz, .divck, .phase_err_ps, .vctrl);
 
-  always #(TREF_PS / 2.0) ref_clk = !ref_clk;
+  // A REF phase step lengthens or shortens one low half, set during the
+  // high half before it.
+  real ref_shift_ps = 0.0;
+
+  always begin
+    #(TREF_PS / 2.0 + (ref_clk ? 0.0 : ref_shift_ps));
+    if (!ref_clk) ref_shift_ps = 0.0;
+    ref_clk = !ref_clk;
+  end
   always #(PCLK_HALF_PS) pclk = !pclk;
 
   // APB, driven on pclk falling
@@ -92,6 +100,7 @@ module mdll_tb;
 
   initial begin
     logic [15:0] unused;
+    if ($test$plusargs("lock_band")) wait (1'b0);
     void'($value$plusargs("ratio=%d", ratio));
     void'($value$plusargs("scale=%f", scale));
     void'($value$plusargs("shift=%f", shift));
@@ -132,6 +141,82 @@ module mdll_tb;
     $display("reach_ps %0.1f", reach_ps);
     $display("status lol %0d lock %0d", status[1], status[0]);
     $finish;
+  end
+
+  // Runs of the agree bench, on a manual band and trim (+lock_band,
+  // +lock_trim). With +cycles the loop is locked and settled first, then
+  // each cycle's error and VCTRL are printed, with REF late by ref_step_ps
+  // from cycle step_at and back from cycle back_at. With +pull_cycles the
+  // first compares of SETTLE are printed instead, from the centred start,
+  // with the ring speed that +scale gives.
+  int  lock_band = -1;
+  int  lock_trim = 32;
+  int  cycles = 0;
+  int  step_at = 5;
+  int  back_at = 12;
+  int  pull_cycles = 0;
+  real ref_step_ps = 0.0;
+
+  initial begin
+    logic [15:0] unused;
+    logic [1:0]  ratio_code;
+    if ($value$plusargs("lock_band=%d", lock_band)) begin
+      void'($value$plusargs("lock_trim=%d", lock_trim));
+      void'($value$plusargs("ratio=%d", ratio));
+      void'($value$plusargs("scale=%f", scale));
+      void'($value$plusargs("cycles=%d", cycles));
+      void'($value$plusargs("step_at=%d", step_at));
+      void'($value$plusargs("back_at=%d", back_at));
+      void'($value$plusargs("ref_step_ps=%f", ref_step_ps));
+      void'($value$plusargs("pull_cycles=%d", pull_cycles));
+      void'($value$plusargs("timeout_us=%f", timeout_us));
+      if ((cycles > 0) == (pull_cycles > 0)) $fatal(1, "give either +cycles or +pull_cycles");
+      ring_scale = scale;
+      ratio_code = (ratio == 12) ? 2'b00 : ((ratio == 20) ? 2'b10 : 2'b01);
+
+      // manual band and trim, then enable
+      #(RESET_PS);
+      por_n = 1'b1;
+      presetn = 1'b1;
+      apb(1'b1, 4'd1, {10'd0, 6'(lock_band)}, unused);
+      apb(1'b1, 4'd2, {10'd0, 6'(lock_trim)}, unused);
+      apb(1'b1, 4'd0, {10'd0, 1'b1, 1'b1, ratio_code, 2'b01}, unused);
+
+      if (pull_cycles > 0) begin
+        // SETTLE's compares from the first with the pump on
+        wait (dut.u_ctrl.state == jurtick_pkg::ST_SETTLE);
+        wait (dut.pump_en);
+        for (int compare = 1; compare <= pull_cycles; compare++) begin
+          @(dut.compared);
+          #1;
+          $display("pull %0d error %0.4f vctrl %0.5f state %0d win %0d", compare, phase_err_ps,
+                   vctrl, dut.u_ctrl.state, phase_err_ps > mdll_pkg::WIN_LOW_PS
+                   && phase_err_ps < mdll_pkg::WIN_HIGH_PS);
+        end
+      end else begin
+        status = '0;
+        while (!status[0]) begin
+          #(40000);
+          apb(1'b0, 4'd3, '0, status);
+          if (status[3]) $fatal(1, "CAL_FAIL at %0.0f ps", $realtime);
+          if ($realtime - RESET_PS > timeout_us * 1e6) $fatal(1, "no lock in %0.1f us", timeout_us);
+        end
+        repeat (100) @(posedge ref_clk);
+        $display("point band %0d icp %0d trim %0d vctrl %0.5f", dut.band, dut.icp, dut.trim, vctrl);
+
+        // the error of each compare, read 1.5 ns after its REF edge
+        for (int cycle = 0; cycle < cycles; cycle++) begin
+          @(posedge ref_clk);
+          #(1500);
+          $display("cycle %0d error %0.4f vctrl %0.5f", cycle, phase_err_ps, vctrl);
+          if (cycle == step_at - 1) ref_shift_ps = ref_step_ps;
+          if (cycle == back_at - 1) ref_shift_ps = -ref_step_ps;
+        end
+        apb(1'b0, 4'd3, '0, status);
+        $display("status lol %0d lock %0d", status[1], status[0]);
+      end
+      $finish;
+    end
   end
 
 endmodule

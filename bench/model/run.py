@@ -291,6 +291,27 @@ def brentq_or(function, low, high):
     return fit.brentq(function, low, high, xtol=1e-5)
 
 
+def fit_at_corner(folder, log):
+    """Block runs at the corner and their fit; writes blocks.json and mdll_params.svh."""
+    started = time.time()
+    data = blocks.measure_all(os.path.join(folder, "blocks"), log)
+    with open(os.path.join(folder, "blocks.json"), "w") as handle:
+        json.dump(data, handle, indent=1)
+    params, report = fit.fit(data)
+    cf_netlist = data["cf_netlist_ff"]
+    if abs(params["CF_FF"] / cf_netlist - 1) > 0.25:
+        raise BenchError(f"VCTRL capacitance {params['CF_FF']:.0f} fF is far from the "
+                         f"netlist's C_f of {cf_netlist:.0f} fF")
+    with open(os.path.join(folder, "mdll_params.svh"), "w") as handle:
+        handle.write(fit.render(params, f"the {data['corner']} block runs of the model bench"))
+    log(f"ring fit residual {report['ring_residual_pct']:.2f} % in the lock bands, "
+        f"{report['end_residual_pct']:.2f} % at the end bands, VCTRL capacitance "
+        f"{params['CF_FF']:.1f} fF (C_f {cf_netlist:.1f} fF), WIN {params['WIN_LOW_PS']:.1f} "
+        f"to {params['WIN_HIGH_PS']:.1f} ps, LEAD misread at {report['lead_misreads']} errors, "
+        f"block runs {time.time() - started:.0f} s")
+    return params
+
+
 def main(argv):
     rtl_dir = os.path.join(ROOT, "rtl")
     if len(argv) == 3 and argv[1] == "--rtl":
@@ -311,21 +332,7 @@ def main(argv):
 
     started = time.time()
     try:
-        data = blocks.measure_all(os.path.join(folder, "blocks"), log)
-        with open(os.path.join(folder, "blocks.json"), "w") as handle:
-            json.dump(data, handle, indent=1)
-        params, report = fit.fit(data)
-        cf_netlist = data["cf_netlist_ff"]
-        if abs(params["CF_FF"] / cf_netlist - 1) > 0.25:
-            raise BenchError(f"VCTRL capacitance {params['CF_FF']:.0f} fF is far from the "
-                             f"netlist's C_f of {cf_netlist:.0f} fF")
-        with open(os.path.join(folder, "mdll_params.svh"), "w") as handle:
-            handle.write(fit.render(params, f"the {data['corner']} block runs of the model bench"))
-        log(f"ring fit residual {report['ring_residual_pct']:.2f} % in the lock bands, "
-            f"{report['end_residual_pct']:.2f} % at the end bands, VCTRL capacitance "
-            f"{params['CF_FF']:.1f} fF (C_f {cf_netlist:.1f} fF), WIN {params['WIN_LOW_PS']:.1f} "
-            f"to {params['WIN_HIGH_PS']:.1f} ps, LEAD misread at {report['lead_misreads']} errors, "
-            f"block runs {time.time() - started:.0f} s")
+        params = fit_at_corner(folder, log)
 
         low, high = 0.15, params["VDD_V"] - 0.15
         for ratio in RATIOS:

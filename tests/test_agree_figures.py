@@ -1,0 +1,223 @@
+"""Known-answer tests of the agree bench's figures and readers."""
+
+import math
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "bench", "model"))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import agree  # noqa: E402
+import fit  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+# codes and start points
+
+def test_table_icp_picks_the_band_group():
+    # word 1B4E: groups 0 to 7 are 10 11 00 01 11 10 01 00
+    package = case("agree_icp_pkg.sv")
+    assert [agree.table_icp(band, 16, package) for band in (0, 8, 16, 24, 32, 40, 48, 56)] == \
+        [2, 3, 0, 1, 3, 2, 1, 0]
+    assert agree.table_icp(15, 16, package) == 3
+    assert agree.table_icp(7, 12, package) == 3
+    assert agree.table_icp(7, 20, package) == 0
+
+
+def test_table_icp_of_the_logic():
+    package = os.path.join(ROOT, "rtl", "jurtick_pkg.sv")
+    assert agree.table_icp(8, 16, package) == 2
+    assert agree.table_icp(20, 16, package) == 0
+
+
+def test_table_icp_without_the_word_fails():
+    with pytest.raises(agree.AgreeError):
+        agree.table_icp(8, 16, case("agree_preset.inc"))
+
+
+def test_preset_value_by_corner():
+    with open(case("agree_preset.inc")) as handle:
+        text = handle.read()
+    assert agree.preset_value(text, "band", 1.2) == 7
+    assert agree.preset_value(text, "band", 0.8) == 48
+    assert agree.preset_value(text, "band", 1.0) == 20
+    assert agree.preset_value(text, "vctrl_lock", 0.8) == pytest.approx(0.3797)
+    assert agree.preset_value(text, "trim", 1.2) == 39
+    with pytest.raises(agree.AgreeError):
+        agree.preset_value(text, "icp", 1.0)
+    with pytest.raises(agree.AgreeError):
+        agree.preset_value(text, "ratio", 1.0)
+    with pytest.raises(agree.AgreeError):
+        agree.preset_value(text, "band", float("nan"))
+
+
+def ring_params():
+    # period 250 ps at 0.35 V on band 0, 10 ps more for each fF of load, and
+    # 50 ps shorter for each 0.2 V higher
+    return {"RING_A": [250.0, -50.0, 0.0, 0.0], "RING_B": [10.0, 0.0, 0.0, 0.0],
+            "RING_VMID": 0.35, "RING_VSPAN": 0.2, "BANK_LOAD_FF": [1.0, 2.0, 4.0, 8.0, 16.0, 32.0],
+            "VDD_V": 0.7}
+
+
+def test_lock_point_moves_by_what_the_fit_misses_on_the_preset_band():
+    params = ring_params()
+    # band 1 (10 fF more) locks at 0.39 V in the fit, band 0 at 0.35 V
+    vctrl, offset = agree.lock_point(params, 1, (0, 0.344))
+    assert offset == pytest.approx(-0.006, abs=1e-6)
+    assert vctrl == pytest.approx(0.384, abs=1e-6)
+    vctrl, offset = agree.lock_point(params, 0, (1, 0.395))
+    assert vctrl == pytest.approx(0.355, abs=1e-6)
+
+
+def test_lock_point_outside_the_range_fails():
+    with pytest.raises(agree.AgreeError):
+        agree.lock_point(ring_params(), 63, (0, 0.35))
+
+
+def test_model_scale_puts_the_band_at_the_target():
+    params = ring_params()
+    assert agree.model_scale(params, 0, 0.35) == pytest.approx(1.0)
+    assert agree.model_scale(params, 1, 0.35) == pytest.approx(260.0 / 250.0)
+    assert agree.model_scale(params, 0, 0.35, 0.05) == pytest.approx(1.05)
+    period = fit.ring_period(0.35, 1, {"a": params["RING_A"], "b": params["RING_B"], "vmid": 0.35,
+                                       "vspan": 0.2, "loads": params["BANK_LOAD_FF"]})
+    assert period / agree.model_scale(params, 1, 0.35) == pytest.approx(250.0)
+
+
+# decks
+
+def edges(source):
+    values = source[source.index("(") + 1:source.rindex(")")].split()
+    return [(float(values[k]) * 1e12, values[k + 1]) for k in range(0, len(values), 2)]
+
+
+def test_reference_source_steps_the_chosen_edges():
+    source = agree.reference_source(4000.0, 4, lambda k: 15.0 if 1 <= k < 3 else 0.0)
+    assert source.startswith("Vrefs REFS 0 pwl(")
+    points = edges(source)
+    rises = [at for (at, level), (_, before) in zip(points[1:], points) if level == "{vdd}" and before == "0"]
+    starts = [rise - agree.EDGE_PS for rise in rises]
+    assert starts == pytest.approx([5200.0, 9215.0, 13215.0, 17200.0])
+    falls = [at for (at, level), (_, before) in zip(points[1:], points) if level == "0" and before == "{vdd}"]
+    assert [fall - agree.EDGE_PS - start for fall, start in zip(falls, starts)] == pytest.approx([2000.0] * 4)
+    times = [at for at, _ in points]
+    assert times == sorted(times)
+
+
+def test_reference_source_of_another_period():
+    points = edges(agree.reference_source(4200.0, 2, lambda k: 0.0))
+    assert points[5][0] - points[1][0] == pytest.approx(4200.0)
+
+
+def test_read_cycles_known():
+    rows = agree.read_cycles(case("agree_cycles_ok.txt"), 3)
+    assert [row[0] for row in rows] == [1, 2, 3]
+    assert rows[1][2] == pytest.approx(1.20)
+    assert rows[2][3] == pytest.approx(0.33745)
+
+
+@pytest.mark.parametrize("name", ["agree_cycles_short.txt", "agree_cycles_garbled.txt",
+                                  "no_such_file.txt"])
+def test_read_cycles_refuses_a_bad_file(name):
+    with pytest.raises(agree.AgreeError):
+        agree.read_cycles(case(name), 3)
+
+
+# model runs
+
+def test_parse_model_known():
+    with open(case("agree_model_ok.log")) as handle:
+        rows = agree.parse_model(handle.read(), "cycle", 3)
+    assert rows[1] == (1, pytest.approx(-16.272), pytest.approx(0.33199))
+
+
+def test_parse_model_refuses_a_cut_run():
+    with open(case("agree_model_cut.log")) as handle:
+        text = handle.read()
+    with pytest.raises(agree.AgreeError):
+        agree.parse_model(text, "cycle", 3)
+    with pytest.raises(agree.AgreeError):
+        agree.parse_model(text, "cycle", 2)
+    with pytest.raises(agree.AgreeError):
+        agree.parse_model("cycle 0 error x vctrl 0.3\n", "cycle", 1)
+
+
+# figures
+
+def test_deviations_from_the_steady_error():
+    values, steady = agree.deviations([-15.5, 2.5, 1.5], [-0.4, -0.6])
+    assert steady == pytest.approx(-0.5)
+    assert values == pytest.approx([-15.0, 3.0, 2.0])
+    with pytest.raises(agree.AgreeError):
+        agree.deviations([1.0], [0.0])
+
+
+def test_step_error_pct_in_both_orders():
+    transistor = [-15.0, 3.0, 2.4, 1.9]
+    model = [-15.0, 2.7, 2.2, 1.8]
+    assert agree.step_error_pct(transistor, model, 15.0) == pytest.approx(2.0)
+    assert agree.step_error_pct(model, transistor, 15.0) == pytest.approx(2.0)
+    # a response twice the other's is far out
+    doubled = [2 * value for value in model]
+    assert agree.step_error_pct(doubled, model, 15.0) == pytest.approx(100.0)
+    with pytest.raises(agree.AgreeError):
+        agree.step_error_pct(transistor, model[:3], 15.0)
+    with pytest.raises(agree.AgreeError):
+        agree.step_error_pct([], [], 15.0)
+
+
+def response(g_late, g_early, steady=-0.4, step=15.0, step_at=4, back_at=11, count=18):
+    """A first-order loop's compares around a REF step late and back."""
+    errors, deviation = [], 0.0
+    for k in range(count):
+        if k == step_at:
+            errors.append(steady - step)
+            deviation = g_late * step
+            continue
+        if k == back_at:
+            errors.append(steady + step + deviation)
+            deviation = (1 - g_early) * deviation - g_early * step
+            continue
+        errors.append(steady + deviation)
+        gain = g_late if deviation > 0 else g_early
+        deviation *= 1 - gain
+    return errors
+
+
+@pytest.mark.parametrize("g_late, g_early", [(0.3, 0.15), (0.15, 0.3), (0.2, 0.2)])
+def test_step_gains_recovers_each_sign(g_late, g_early):
+    late, early = agree.step_gains(response(g_late, g_early), 4, 11)
+    assert late == pytest.approx(g_late, rel=0.02)
+    assert early == pytest.approx(g_early, rel=0.1)
+
+
+def test_step_gains_refuses_a_decay_on_the_wrong_side():
+    errors = response(0.2, 0.2)
+    flipped = errors[:5] + [2 * errors[0] - error for error in errors[5:11]] + errors[11:]
+    with pytest.raises(agree.AgreeError):
+        agree.step_gains(flipped, 4, 11)
+
+
+def test_step_gains_refuses_a_flat_response():
+    with pytest.raises(agree.AgreeError):
+        agree.step_gains([0.0] * 18, 4, 11)
+
+
+def test_pull_cycles_first_inside_win():
+    assert agree.pull_cycles([-180.0, -250.0, -31.0, -29.0, 10.0], -30.0, 30.0) == 4
+    assert agree.pull_cycles([120.0, 30.0, 29.5], -30.0, 30.0) == 3
+    assert agree.pull_cycles([-180.0, -30.0, 30.0], -30.0, 30.0) is None
+    assert agree.pull_cycles([], -30.0, 30.0) is None
+
+
+def test_child_cpu_counts():
+    before = agree.child_cpu()
+    assert before >= 0 and math.isfinite(before)
