@@ -221,3 +221,15 @@ def test_pull_cycles_first_inside_win():
 def test_child_cpu_counts():
     before = agree.child_cpu()
     assert before >= 0 and math.isfinite(before)
+
+
+def test_read_figure_takes_the_last_value():
+    text = "vctrl_after_ramp = 0.3339\nnoise\nvctrl_after_ramp = 0.33386 \n"
+    assert agree.read_figure(text, "vctrl_after_ramp") == pytest.approx(0.33386)
+
+
+@pytest.mark.parametrize("text", ["", "vctrl_after_ramp = nan?\n", "vctrl_after = 0.3\n",
+                                  "x vctrl_after_ramp = 0.3\n"])
+def test_read_figure_refuses_a_missing_or_garbled_value(text):
+    with pytest.raises(agree.AgreeError):
+        agree.read_figure(text, "vctrl_after_ramp")

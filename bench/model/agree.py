@@ -100,8 +100,7 @@ def reference_source(tref_ps, count, shifts):
     return "Vrefs REFS 0 pwl(" + " ".join(points) + ")"
 
 
-def loop_deck(folder, name, band, trim, icp, vctrl, tref_ps, compares, shifts, pump_ns):
-    """Whole loop on transistors from vctrl; returns the rows of its cycles.txt."""
+def deck_setup(band, trim, icp, vctrl, tref_ps, compares, shifts, pump_ns):
     params = {"tref": f"{tref_ps * 1e-12:.6e}", "t_ramp": f"{T_RAMP_NS}n",
               "t_release": f"{T_RELEASE_NS}n", "t_enable": f"{T_ENABLE_NS}n",
               "t_pump": f"{pump_ns}n", "band": band, "trim": trim, "icp": icp,
@@ -109,6 +108,41 @@ def loop_deck(folder, name, band, trim, icp, vctrl, tref_ps, compares, shifts, p
     options = [f".include {os.path.join(ROOT, 'spice', 'mdll.sp')}",
                f".include {os.path.join(HERE, 'agree_drive.inc')}",
                reference_source(tref_ps, compares + 3, shifts)]
+    return params, options
+
+
+def ramp_droop(folder, band, trim, icp, vctrl):
+    """How far VCTRL falls from its initial condition while the supply ramps.
+
+    The supply's ramp couples VCTRL down by 1 to 6 mV, more than a cycle's
+    worth of error, so the loop decks start that much higher. A run of the
+    ramp alone, 1.5 ns, measures it.
+    """
+    params, options = deck_setup(band, trim, icp, vctrl, TREF_PS, 1, lambda k: 0.0, 10.0)
+    tail = [".control", "set num_threads=1", "save v(vctrl)", "tran 3p 1.5n 0 3p",
+            "let v_ramp = -1", "meas tran v_ramp find v(vctrl) at=1.4n",
+            "if v_ramp > 0", "  echo \"vctrl_after_ramp = $&v_ramp\"", "end", ".endc"]
+    started, cpu = time.time(), child_cpu()
+    path = blocks.run_deck(folder, "loop_ramp", "agree.sp", params, tail=tail, options=options)
+    with open(os.path.join(path, "run.log")) as handle:
+        after = read_figure(handle.read(), "vctrl_after_ramp")
+    return vctrl - after, time.time() - started, child_cpu() - cpu
+
+
+def read_figure(text, name):
+    """The value of the last 'name = number' line; a missing or garbled one fails."""
+    found = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
+    if not found:
+        raise AgreeError(f"no {name} in the run's log")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise AgreeError(f"{name} = {found[-1]} is not a number")
+
+
+def loop_deck(folder, name, band, trim, icp, vctrl, tref_ps, compares, shifts, pump_ns):
+    """Whole loop on transistors from vctrl; returns the rows of its cycles.txt."""
+    params, options = deck_setup(band, trim, icp, vctrl, tref_ps, compares, shifts, pump_ns)
     tail = [".control",
             "set num_threads=1",
             "save v(vdd) i(vdd) v(vctrl) v(xdut.refg) v(xdut.fbg)",
@@ -251,7 +285,10 @@ def step_run(params, folder, binary, log, band, trim, icp, vctrl):
     # its release is short (start_release), and that compare would kick VCTRL
     # like a phase step of its own.
     pump_ns = T_REF_NS + TREF_PS * 1e-3 + 1.2
-    rows, wall, cpu = loop_deck(folder, "loop_step", band, trim, icp, vctrl, TREF_PS, COMPARES,
+    droop, wall, cpu = ramp_droop(folder, band, trim, icp, vctrl)
+    log(f"the supply's ramp takes VCTRL {droop * 1e3:.2f} mV down ({wall:.0f} s, {cpu:.0f} s of CPU), "
+        f"so the step run starts at {vctrl + droop:.4f} V")
+    rows, wall, cpu = loop_deck(folder, "loop_step", band, trim, icp, vctrl + droop, TREF_PS, COMPARES,
                                 late, pump_ns)
     log(f"step run on transistors: {COMPARES} compares, {wall:.0f} s, "
         f"{cpu:.0f} s of CPU")
@@ -309,16 +346,16 @@ def step_run(params, folder, binary, log, band, trim, icp, vctrl):
         g_late, g_early = step_gains(errors_t, STEP_AT - 1, BACK_AT - 1)
     except AgreeError as error:
         log(f"no G on transistors: {error}")
-        return figures
+        return figures, droop
     log(f"G on transistors: ring late {g_late:.3f} ({run.bandwidth_mhz(g_late):.2f} MHz), "
         f"ring early {g_early:.3f} ({run.bandwidth_mhz(g_early):.2f} MHz)")
     figures.update(g_late=g_late, g_early=g_early,
                    bw_transistor_low_mhz=run.bandwidth_mhz(min(g_late, g_early)),
                    bw_transistor_high_mhz=run.bandwidth_mhz(max(g_late, g_early)))
-    return figures
+    return figures, droop
 
 
-def pull_run(params, folder, binary, log, band, trim, icp, vcen, offset):
+def pull_run(params, folder, binary, log, band, trim, icp, vcen, offset, droop):
     """Pull-in from the worst start of each sign, transistors against the model."""
     ring = run.ring_of(params)
     period_vcen = fit.ring_period(vcen - offset, band, ring)  # the loop runs as the fit does offset lower
@@ -326,7 +363,7 @@ def pull_run(params, folder, binary, log, band, trim, icp, vcen, offset):
     for name, _, _, residual in run.residual_cases(params, RATIO):
         # REF's period puts the ring at VCEN off by the residual
         tref_ps = round(RATIO * period_vcen * (1.0 + residual), 1)
-        rows, wall, cpu = loop_deck(folder, f"loop_pull_{name}", band, trim, icp, vcen, tref_ps,
+        rows, wall, cpu = loop_deck(folder, f"loop_pull_{name}", band, trim, icp, vcen + droop, tref_ps,
                                     PULL_COMPARES, lambda k: 0.0, T_REF_NS + 0.2)
         errors_t = [row[2] for row in rows]
         first = errors_t[0]
@@ -383,9 +420,10 @@ def main(argv):
             f"trim {trim}; lock at {vctrl:.4f} V, the fit's lock voltage moved by {offset * 1e3:+.1f} mV, "
             f"what it misses on band {preset[0]} against the loop bench's {preset[1]:.4f} V")
         binary = run.build_model(folder, os.path.join(ROOT, "rtl"), log)
-        figures = step_run(params, folder, binary, log, band, trim, icp, vctrl)
+        figures, droop = step_run(params, folder, binary, log, band, trim, icp, vctrl)
         if pull:
-            counts = pull_run(params, folder, binary, log, band, trim, icp, params["VCEN_V"], offset)
+            counts = pull_run(params, folder, binary, log, band, trim, icp, params["VCEN_V"], offset,
+                              droop)
             if all(counts.values()):
                 figures["pull_in_cycles"] = max(counts.values())
             else:
