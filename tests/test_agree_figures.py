@@ -105,7 +105,7 @@ def test_reference_source_steps_the_chosen_edges():
     points = edges(source)
     rises = [at for (at, level), (_, before) in zip(points[1:], points) if level == "{vdd}" and before == "0"]
     starts = [rise - agree.EDGE_PS for rise in rises]
-    assert starts == pytest.approx([5200.0, 9215.0, 13215.0, 17200.0])
+    assert starts == pytest.approx([1200.0, 5215.0, 9215.0, 13200.0])
     falls = [at for (at, level), (_, before) in zip(points[1:], points) if level == "0" and before == "{vdd}"]
     assert [fall - agree.EDGE_PS - start for fall, start in zip(falls, starts)] == pytest.approx([2000.0] * 4)
     times = [at for at, _ in points]
@@ -118,7 +118,7 @@ def test_reference_source_of_another_period():
 
 
 def test_read_cycles_known():
-    rows = agree.read_cycles(case("agree_cycles_ok.txt"), 3)
+    rows = agree.read_cycles(case("agree_cycles_ok.txt"))
     assert [row[0] for row in rows] == [1, 2, 3]
     assert rows[1][2] == pytest.approx(1.20)
     assert rows[2][3] == pytest.approx(0.33745)
@@ -128,7 +128,7 @@ def test_read_cycles_known():
                                   "no_such_file.txt"])
 def test_read_cycles_refuses_a_bad_file(name):
     with pytest.raises(agree.AgreeError):
-        agree.read_cycles(case(name), 3)
+        agree.read_cycles(case(name), least=3)
 
 
 # model runs
@@ -152,14 +152,6 @@ def test_parse_model_refuses_a_cut_run():
 
 # figures
 
-def test_deviations_from_the_steady_error():
-    values, steady = agree.deviations([-15.5, 2.5, 1.5], [-0.4, -0.6])
-    assert steady == pytest.approx(-0.5)
-    assert values == pytest.approx([-15.0, 3.0, 2.0])
-    with pytest.raises(agree.AgreeError):
-        agree.deviations([1.0], [0.0])
-
-
 def test_step_error_pct_in_both_orders():
     transistor = [-15.0, 3.0, 2.4, 1.9]
     model = [-15.0, 2.7, 2.2, 1.8]
@@ -174,41 +166,55 @@ def test_step_error_pct_in_both_orders():
         agree.step_error_pct([], [], 15.0)
 
 
-def response(g_late, g_early, steady=-0.4, step=15.0, step_at=4, back_at=11, count=18):
-    """A first-order loop's compares around a REF step late and back."""
-    errors, deviation = [], 0.0
+def first_order(g_late, g_early, steady=-0.4, start=2.0, step=15.0, step_at=5, back_at=12, count=19):
+    """Compares of a first-order loop that settles from start (ps of frequency error) while REF
+    comes step late from step_at and back at back_at; returns the errors and the REF jumps."""
+    jumps = [step if k == step_at else (-step if k == back_at else 0.0) for k in range(count)]
+    errors, frequency = [], start
     for k in range(count):
-        if k == step_at:
-            errors.append(steady - step)
-            deviation = g_late * step
-            continue
-        if k == back_at:
-            errors.append(steady + step + deviation)
-            deviation = (1 - g_early) * deviation - g_early * step
-            continue
-        errors.append(steady + deviation)
-        gain = g_late if deviation > 0 else g_early
-        deviation *= 1 - gain
-    return errors
+        error = frequency + steady - jumps[k]
+        errors.append(error)
+        frequency -= (g_late if error > steady else g_early) * (error - steady)
+    return errors, jumps
 
 
 @pytest.mark.parametrize("g_late, g_early", [(0.3, 0.15), (0.15, 0.3), (0.2, 0.2)])
-def test_step_gains_recovers_each_sign(g_late, g_early):
-    late, early = agree.step_gains(response(g_late, g_early), 4, 11)
-    assert late == pytest.approx(g_late, rel=0.02)
-    assert early == pytest.approx(g_early, rel=0.1)
+@pytest.mark.parametrize("start", [0.0, 3.0, -2.5])
+def test_recurrence_gains_recovers_each_sign(g_late, g_early, start):
+    errors, jumps = first_order(g_late, g_early, start=start)
+    late, early, steady, rms = agree.recurrence_gains(errors, jumps, first=1)
+    assert late == pytest.approx(g_late, abs=0.002)
+    assert early == pytest.approx(g_early, abs=0.002)
+    assert steady == pytest.approx(-0.4, abs=0.02)
+    assert rms < 0.01
 
 
-def test_step_gains_refuses_a_decay_on_the_wrong_side():
-    errors = response(0.2, 0.2)
-    flipped = errors[:5] + [2 * errors[0] - error for error in errors[5:11]] + errors[11:]
+def test_recurrence_gains_swapped_jumps_misfit():
+    # REF steps taken with the wrong sign leave a large residual
+    errors, jumps = first_order(0.2, 0.2)
     with pytest.raises(agree.AgreeError):
-        agree.step_gains(flipped, 4, 11)
+        agree.recurrence_gains(errors, [-jump for jump in jumps], first=1)
 
 
-def test_step_gains_refuses_a_flat_response():
+def test_recurrence_gains_refuses_a_flat_or_short_run():
     with pytest.raises(agree.AgreeError):
-        agree.step_gains([0.0] * 18, 4, 11)
+        agree.recurrence_gains([0.0] * 19, [0.0] * 19)
+    with pytest.raises(agree.AgreeError):
+        agree.recurrence_gains([1.0, 0.5], [0.0, 0.0])
+
+
+def test_step_response_removes_the_settling():
+    settled, jumps = first_order(0.25, 0.15, start=0.0)
+    settling, _ = first_order(0.25, 0.15, start=4.0)
+    from_settled = agree.step_response(settled, jumps, 5, 0.25, 0.15, -0.4)
+    from_settling = agree.step_response(settling, jumps, 5, 0.25, 0.15, -0.4)
+    assert from_settled[0] == pytest.approx(-15.0)
+    # the kick of a compare on the early side takes the early G
+    assert from_settled[1] == pytest.approx(0.15 * 15.0)
+    # The sides' G differ, so the settling and the step don't add exactly: within 1% of the step.
+    # Left in, the settling would put 0.9 to 0.4 ps on these compares.
+    assert from_settling == pytest.approx(from_settled, abs=0.15)
+    assert len(from_settled) == 14
 
 
 def test_pull_cycles_first_inside_win():

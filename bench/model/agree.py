@@ -26,13 +26,13 @@ import run  # noqa: E402
 RATIO = 16
 TREF_PS = run.TREF_PS
 STEP_PS = 15.0            # REF phase step, inside the injection range of every corner
-STEP_AT = 5               # compare whose REF edge comes late
-BACK_AT = 12              # compare whose REF edge is back on time
-COMPARES = 18             # compares of the step run
-PULL_COMPARES = 12        # compares of each pull-in run
+STEP_AT = 6               # compare whose REF edge comes late
+BACK_AT = 13              # compare whose REF edge is back on time
+COMPARES = 19             # compares of the step run
+PULL_COMPARES = 10        # compares of each pull-in run, about
 SETTLE_LIMIT = 54         # pumped compares in which SETTLE must first see WIN
 EDGE_PS = 20.0            # REF rise and fall time at the source
-T_RAMP_NS, T_RELEASE_NS, T_REF_NS, T_ENABLE_NS = 0.5, 4.8, 5.2, 6.2
+T_REF_NS = 1.2            # first REF edge; the logic's pre-roll ends before it
 
 
 class AgreeError(Exception):
@@ -90,7 +90,11 @@ def model_scale(params, band, vctrl, relative=0.0):
 # decks
 
 def reference_source(tref_ps, count, shifts):
-    """PWL of REF from T_REF_NS, count pulses, each rising edge moved by shifts(k) ps."""
+    """PWL of REF from T_REF_NS, count pulses, each rising edge moved by shifts(k) ps.
+
+    Pulse k is compared at compare k - 1 in a LOCK start: pulse 0 starts
+    the logic's handover and pulse 1 releases the ring.
+    """
     points = ["0 0"]
     for k in range(count):
         rise = T_REF_NS * 1e3 + k * tref_ps + shifts(k)
@@ -100,33 +104,79 @@ def reference_source(tref_ps, count, shifts):
     return "Vrefs REFS 0 pwl(" + " ".join(points) + ")"
 
 
-def deck_setup(band, trim, icp, vctrl, tref_ps, compares, shifts, pump_ns):
-    params = {"tref": f"{tref_ps * 1e-12:.6e}", "t_ramp": f"{T_RAMP_NS}n",
-              "t_release": f"{T_RELEASE_NS}n", "t_enable": f"{T_ENABLE_NS}n",
-              "t_pump": f"{pump_ns}n", "band": band, "trim": trim, "icp": icp,
-              "vctrl_ic": f"{vctrl:.5f}"}
-    options = [f".include {os.path.join(ROOT, 'spice', 'mdll.sp')}",
-               f".include {os.path.join(HERE, 'agree_drive.inc')}",
-               reference_source(tref_ps, compares + 3, shifts)]
-    return params, options
+def logic_include(path):
+    """The cosim include with the project's root in place of $ROOT, which only signoff's own decks get."""
+    with open(path) as handle:
+        text = handle.read()
+    library = os.path.join(ROOT, "build", "cosim", "jurtick_cosim.so")
+    if "$ROOT/build/cosim/jurtick_cosim.so" not in text:
+        raise AgreeError(f"{path} does not load the logic from $ROOT/build/cosim")
+    if not os.path.exists(library):
+        raise AgreeError(f"{library} is not built (make cosim)")
+    return text.replace("$ROOT", ROOT).splitlines()
 
 
-def ramp_droop(folder, band, trim, icp, vctrl):
-    """How far VCTRL falls from its initial condition while the supply ramps.
+def loop_deck(folder, name, mode, band, trim, vctrl, tref_ps, pulses, shifts, control):
+    """Whole loop on transistors with the logic started in mode (2 LOCK, 1 SETTLE).
 
-    The supply's ramp couples VCTRL down by 1 to 6 mV, more than a cycle's
-    worth of error, so the loop decks start that much higher. A run of the
-    ramp alone, 1.5 ns, measures it.
+    A LOCK start holds VCTRL at vctrl through the supply ramp; a SETTLE start
+    holds it at VPRE by PRESET until the logic centres it. control: the
+    lines that run the transient and set the vectors that lock_measure.inc
+    needs. Returns the rows of cycles.txt, the log, and the wall and CPU
+    seconds.
     """
-    params, options = deck_setup(band, trim, icp, vctrl, TREF_PS, 1, lambda k: 0.0, 10.0)
-    tail = [".control", "set num_threads=1", "save v(vctrl)", "tran 3p 1.5n 0 3p",
-            "let v_ramp = -1", "meas tran v_ramp find v(vctrl) at=1.4n",
-            "if v_ramp > 0", "  echo \"vctrl_after_ramp = $&v_ramp\"", "end", ".endc"]
+    params = {"tref": f"{tref_ps * 1e-12:.6e}", "t_ramp": "0.5n", "t_roll": "0.55n",
+              "roll_pulses": 120, "t_por": "0.65n", "t_pclk": f"{T_REF_NS + tref_ps * 1e-3 / 8:.4f}n",
+              "start_mode": mode, "ratio_code": 1, "band": band, "trim": trim,
+              "vctrl_ic": f"{vctrl:.5f}", "vctrl_start": f"{vctrl:.5f}",
+              "hold_on": 1 if mode == 2 else 0, "t_hold": "4.6n"}
+    options = [f".include {os.path.join(ROOT, 'spice', 'mdll.sp')}",
+               f".include {os.path.join(HERE, 'agree_dut.inc')}",
+               *logic_include(os.path.join(ROOT, "bench", "cosim", "logic.inc")),
+               f".include {os.path.join(ROOT, 'bench', 'cosim', 'drive.inc')}",
+               reference_source(tref_ps, pulses, shifts)]
+    tail = [".control",
+            "set num_threads=1",
+            # with XSPICE devices ngspice lowers trtol to 1; the decks' step control is kept
+            "set xtrtol=7",
+            "save v(vdd) i(vdd) v(vctrl) v(xdut.refg) v(xdut.fbg) v(pump_en) v(state2) v(state1) "
+            "v(state0) v(locked) v(lol) v(lor) v(handed)",
+            f"let tref = {tref_ps * 1e-12:.6e}",
+            *control,
+            ".endc",
+            f".include {os.path.join(ROOT, 'bench', 'lock_measure.inc')}",
+            f".include {os.path.join(ROOT, 'bench', 'cosim', 'state_measure.inc')}"]
     started, cpu = time.time(), child_cpu()
-    path = blocks.run_deck(folder, "loop_ramp", "agree.sp", params, tail=tail, options=options)
+    path = blocks.run_deck(folder, name, "agree.sp", params, tail=tail, options=options)
     with open(os.path.join(path, "run.log")) as handle:
-        after = read_figure(handle.read(), "vctrl_after_ramp")
-    return vctrl - after, time.time() - started, child_cpu() - cpu
+        text = handle.read()
+    rows = read_cycles(os.path.join(path, "cycles.txt"))
+    return rows, text, time.time() - started, child_cpu() - cpu
+
+
+def lock_control(compares):
+    """A LOCK start: the ring is released on REF pulse 1, and compared from pulse 2 on."""
+    return [f"let t_first = {T_REF_NS}n + 1.5*tref",
+            f"let ncycles = {compares}",
+            "let t_end = t_first + (ncycles - 0.5)*tref + 0.6n",
+            "tran 3p $&t_end 0 3p",
+            "let full = v(vdd)[length(v(vdd))-1]",
+            "let half = full/2"]
+
+
+def settle_control(stop_ns):
+    """A SETTLE start: compared from the first REF edge a cycle after PUMP_EN rises."""
+    return [f"tran 3p {stop_ns:.3f}n 0 3p",
+            "let full = v(vdd)[length(v(vdd))-1]",
+            "let half = full/2",
+            "let t_pump = -1",
+            "meas tran t_pump when v(pump_en)=$&half rise=1 td=1n",
+            "if t_pump < 0",
+            "  echo \"pull-in failed: PUMP_EN never rose\"",
+            "end",
+            "let t_first = t_pump + tref",
+            f"let ncycles = floor(({stop_ns:.3f}n - 0.6n - t_first)/tref + 0.5)",
+            "let t_end = t_first + (ncycles - 0.5)*tref + 0.6n"]
 
 
 def read_figure(text, name):
@@ -140,28 +190,7 @@ def read_figure(text, name):
         raise AgreeError(f"{name} = {found[-1]} is not a number")
 
 
-def loop_deck(folder, name, band, trim, icp, vctrl, tref_ps, compares, shifts, pump_ns):
-    """Whole loop on transistors from vctrl; returns the rows of its cycles.txt."""
-    params, options = deck_setup(band, trim, icp, vctrl, tref_ps, compares, shifts, pump_ns)
-    tail = [".control",
-            "set num_threads=1",
-            "save v(vdd) i(vdd) v(vctrl) v(xdut.refg) v(xdut.fbg)",
-            f"let tref = {tref_ps * 1e-12:.6e}",
-            f"let t_first = {T_REF_NS}n + tref/2",
-            f"let ncycles = {compares}",
-            "let t_end = t_first + (ncycles - 0.5)*tref + 0.6n",
-            "tran 3p $&t_end 0 3p",
-            "let full = v(vdd)[length(v(vdd))-1]",
-            "let half = full/2",
-            ".endc",
-            f".include {os.path.join(ROOT, 'bench', 'lock_measure.inc')}"]
-    started, cpu = time.time(), child_cpu()
-    path = blocks.run_deck(folder, name, "agree.sp", params, tail=tail, options=options)
-    rows = read_cycles(os.path.join(path, "cycles.txt"), compares)
-    return rows, time.time() - started, child_cpu() - cpu
-
-
-def read_cycles(path, compares):
+def read_cycles(path, least=3):
     """cycles.txt of lock_measure.inc: (cycle, t_ref_ns, error_ps, vctrl_v) for every compare."""
     if not os.path.exists(path):
         raise AgreeError(f"{path} was not written in this run")
@@ -177,8 +206,8 @@ def read_cycles(path, compares):
                          float(fields[3])))
         except (ValueError, IndexError):
             raise AgreeError(f"{path}: line {line!r} not understood")
-    if [row[0] for row in rows] != list(range(1, compares + 1)):
-        raise AgreeError(f"{path}: {len(rows)} compares, {compares} expected")
+    if len(rows) < least or [row[0] for row in rows] != list(range(1, len(rows) + 1)):
+        raise AgreeError(f"{path}: {len(rows)} compares, at least {least} in order expected")
     return rows
 
 
@@ -220,14 +249,6 @@ def run_model(binary, folder, name, args):
 
 # figures
 
-def deviations(errors, before):
-    """Errors less the mean of the before cycles that precede the first step."""
-    if len(before) < 2:
-        raise AgreeError("fewer than two cycles before the step")
-    steady = sum(before) / len(before)
-    return [error - steady for error in errors], steady
-
-
 def step_error_pct(transistor, model, step_ps):
     """Largest difference of two step responses (deviations, cycle by cycle), in percent of the step."""
     if len(transistor) != len(model) or not transistor:
@@ -237,30 +258,50 @@ def step_error_pct(transistor, model, step_ps):
     return max(abs(t - m) for t, m in zip(transistor, model)) / step_ps * 100.0
 
 
-def step_gains(errors, step_at, back_at):
-    """G from the decay after each step, (ring late, ring early).
+def recurrence_gains(errors, jumps, first=1, span=10.0, grid=0.01):
+    """G of each sign from each compare's effect on the next: (ring late, ring early, steady, rms).
 
-    errors: the error of every compare, the first REF step at index
-    step_at and the step back at back_at. A REF edge late makes that
-    compare read the ring early, and the loop then runs late while it
-    decays; the step back does the opposite. Both decays are taken
-    against the steady error before the first step.
+    In a first-order loop a compare's error c[k] is the ring's frequency
+    error p[k] plus the steady error s less the REF step that came with
+    that edge (jumps[k], ps late), and the pump moves p by -G (c[k] - s),
+    with G taken on the side of s that c[k] is on. So
+    (c[k+1] + jumps[k+1]) - (c[k] + jumps[k]) = -G (c[k] - s), which holds
+    whatever the loop was settling from. s is the value within span of
+    zero that fits best. Pairs from index first on are used.
     """
-    before = [(k - step_at, error) for k, error in enumerate(errors[:step_at]) if step_at - k <= 3]
-    late_side = before + [(k - step_at, error) for k, error in enumerate(errors)
-                          if step_at <= k < back_at]
-    early_side = before + [(k - back_at, error) for k, error in enumerate(errors) if k >= back_at]
-    gains = []
-    for side, sign in ((late_side, 1.0), (early_side, -1.0)):
-        steady = sum(error for cycle, error in side if cycle < 0) / len([c for c, _ in side if c < 0])
-        tail = [error - steady for cycle, error in side if cycle >= 2]
-        if tail and sum(tail) * sign < 0:
-            raise AgreeError("the loop decays from the wrong side after a step")
-        try:
-            gains.append(run.decay_gain(side))
-        except run.BenchError as error:
-            raise AgreeError(str(error))
-    return gains[0], gains[1]
+    pairs = [(errors[k], errors[k + 1] + jumps[k + 1] - errors[k] - jumps[k])
+             for k in range(first, len(errors) - 1)]
+    best = None
+    for step in range(int(round(2 * span / grid)) + 1):
+        steady = -span + step * grid
+        fit_ = []
+        for side in (lambda x: x > steady, lambda x: x <= steady):
+            points = [(x - steady, y) for x, y in pairs if side(x)]
+            if len(points) < 2:
+                break
+            gain = -sum(x * y for x, y in points) / sum(x * x for x, _ in points)
+            fit_.append((gain, sum((y + gain * x) ** 2 for x, y in points)))
+        if len(fit_) < 2:
+            continue
+        total = fit_[0][1] + fit_[1][1]
+        if best is None or total < best[0]:
+            best = (total, fit_[0][0], fit_[1][0], steady)
+    if best is None:
+        raise AgreeError("too few compares on each side of the steady error for a G of each sign")
+    total, late, early, steady = best
+    if not (0 < late < 1 and 0 < early < 1):
+        raise AgreeError(f"G of {late:.3f} (late) and {early:.3f} (early) are outside 0 to 1")
+    return late, early, steady, math.sqrt(total / len(pairs))
+
+
+def step_response(errors, jumps, step_index, late, early, steady):
+    """Errors from step_index on, less the steady error and the decay that was under way before it."""
+    trend = errors[step_index - 1] + jumps[step_index - 1] - steady
+    response = []
+    for k in range(step_index, len(errors)):
+        trend *= 1.0 - (late if trend > 0 else early)
+        response.append(errors[k] - steady - trend)
+    return response
 
 
 def pull_cycles(errors, win_low, win_high):
@@ -280,109 +321,114 @@ def table(header, rows):
 # the bench
 
 def step_run(params, folder, binary, log, band, trim, icp, vctrl):
-    late = lambda k: STEP_PS if STEP_AT <= k < BACK_AT else 0.0
-    # The pump comes on after the first compare: the ring's first cycle after
-    # its release is short (start_release), and that compare would kick VCTRL
-    # like a phase step of its own.
-    pump_ns = T_REF_NS + TREF_PS * 1e-3 + 1.2
-    droop, wall, cpu = ramp_droop(folder, band, trim, icp, vctrl)
-    log(f"the supply's ramp takes VCTRL {droop * 1e3:.2f} mV down ({wall:.0f} s, {cpu:.0f} s of CPU), "
-        f"so the step run starts at {vctrl + droop:.4f} V")
-    rows, wall, cpu = loop_deck(folder, "loop_step", band, trim, icp, vctrl + droop, TREF_PS, COMPARES,
-                                late, pump_ns)
-    log(f"step run on transistors: {COMPARES} compares, {wall:.0f} s, "
-        f"{cpu:.0f} s of CPU")
+    late_edges = lambda k: STEP_PS if STEP_AT <= k - 1 < BACK_AT else 0.0
+    rows, text, wall, cpu = loop_deck(folder, "loop_step", 2, band, trim, vctrl, TREF_PS, COMPARES + 3,
+                                      late_edges, lock_control(COMPARES))
+    log(f"step run on transistors, the logic started in LOCK: {len(rows)} compares, {wall:.0f} s, "
+        f"{cpu:.0f} s of CPU; logic state at the end {read_figure(text, 'logic_state'):.0f}, "
+        f"LOCKED {read_figure(text, 'logic_locked'):.0f}, LOL {read_figure(text, 'logic_lol'):.0f}")
+    if len(rows) != COMPARES:
+        raise AgreeError(f"the step run compared {len(rows)} edges, {COMPARES} expected")
     errors_t = [row[2] for row in rows]
     vctrl_t = [row[3] for row in rows]
-    locked_at = vctrl_t[STEP_AT - 1]
+    jumps = [STEP_PS if k == STEP_AT else (-STEP_PS if k == BACK_AT else 0.0) for k in range(1, COMPARES + 1)]
 
     # the model from the same start: locked on the same band and trim at that VCTRL
     settle = 4
+    count = COMPARES - STEP_AT + 1 + settle
+    locked_at = vctrl_t[STEP_AT - 1]
     text = run_model(binary, folder, "model_step",
                      [f"+lock_band={band}", f"+lock_trim={trim}", f"+ratio={RATIO}",
                       f"+scale={model_scale(params, band, locked_at):.7f}",
-                      f"+cycles={COMPARES - STEP_AT + 1 + settle}", f"+step_at={settle}",
+                      f"+cycles={count}", f"+step_at={settle}",
                       f"+back_at={settle + BACK_AT - STEP_AT}", f"+ref_step_ps={STEP_PS}"])
     point = re.search(r"^point band (\d+) icp (\d+) trim (\d+) vctrl ([0-9.]+)", text, re.M)
     if not point or int(point.group(1)) != band or int(point.group(3)) != trim:
         raise AgreeError("the model did not lock on the band and trim given")
     if int(point.group(2)) != icp:
-        raise AgreeError(f"the model's logic picked ICP {point.group(2)}, the deck ran {icp}")
-    model_rows = parse_model(text, "cycle", COMPARES - STEP_AT + 1 + settle)
+        raise AgreeError(f"the model's logic picked ICP {point.group(2)}, the table gives {icp}")
+    model_rows = parse_model(text, "cycle", count)
     errors_m = [row[1] for row in model_rows]
     vctrl_m = [row[2] for row in model_rows]
+    jumps_m = jumps[STEP_AT - 1 - settle:]
 
-    dev_t, steady_t = deviations(errors_t[STEP_AT - 1:], errors_t[STEP_AT - 4:STEP_AT - 1])
-    dev_m, steady_m = deviations(errors_m[settle:], errors_m[:settle])
-    pct = step_error_pct(dev_t, dev_m, STEP_PS)
+    # G of each sign, and each side's response to the steps alone
+    g_late, g_early, steady_t, rms_t = recurrence_gains(errors_t, jumps, first=1)
+    gm_late, gm_early, steady_m, rms_m = recurrence_gains(errors_m, jumps_m, first=0)
+    response_t = step_response(errors_t, jumps, STEP_AT - 1, g_late, g_early, steady_t)
+    response_m = step_response(errors_m, jumps_m, settle, gm_late, gm_early, steady_m)
+    pct = step_error_pct(response_t, response_m, STEP_PS)
     sign_late, sign_early = run.sign_gains(params, band, float(point.group(4)), icp, trim, steady_m)
 
     cells = []
     for k, (cycle, _, error, volts) in enumerate(rows):
         index = k - (STEP_AT - 1) + settle
         step_t = (vctrl_t[k + 1] - volts) * 1e3 if k + 1 < len(rows) else None
-        model_cells = ["", "", ""]
+        row = [str(cycle), f"{error:.2f}", f"{step_t:+.2f}" if step_t is not None else ""]
         if 0 <= index < len(errors_m):
             step_m = (vctrl_m[index] - vctrl_m[index - 1]) * 1e3 if index > 0 else None
-            model_cells = [f"{errors_m[index]:.2f}", f"{step_m:+.2f}" if step_m is not None else "",
-                           f"{dev_t[k - STEP_AT + 1] - dev_m[index - settle]:+.2f}"
-                           if k >= STEP_AT - 1 else ""]
-        cells.append([str(cycle), f"{error:.2f}", f"{step_t:+.2f}" if step_t is not None else "",
-                      model_cells[0], model_cells[1], model_cells[2]])
-    log("compares on transistors and in the model (REF late by "
-        f"{STEP_PS:.0f} ps from compare {STEP_AT}, back at {BACK_AT}; VCTRL step of each compare, "
-        "difference of the deviations from each side's steady error):\n"
-        + table(["compare", "transistor error (ps)", "transistor VCTRL step (mV)", "model error (ps)",
-                 "model VCTRL step (mV)", "difference (ps)"], cells))
-    log(f"steady error before the step {steady_t:.2f} ps on transistors at VCTRL {locked_at:.4f} V, "
-        f"{steady_m:.2f} ps in the model at {float(point.group(4)):.4f} V")
+            row += [f"{errors_m[index]:.2f}", f"{step_m:+.2f}" if step_m is not None else ""]
+        else:
+            row += ["", ""]
+        if k >= STEP_AT - 1:
+            row += [f"{response_t[k - STEP_AT + 1]:.2f}", f"{response_m[k - STEP_AT + 1]:.2f}"]
+        else:
+            row += ["", ""]
+        cells.append(row)
+    log(f"compares on transistors and in the model, REF {STEP_PS:.0f} ps late from compare {STEP_AT} "
+        f"and back at {BACK_AT}. The VCTRL step is the one each compare makes (transistors: to the "
+        "next REFG edge; model: from the compare before), and each response is the error less the "
+        "steady error and the decay under way before the step:\n"
+        + table(["compare", "transistors (ps)", "VCTRL step (mV)", "model (ps)", "VCTRL step (mV)",
+                 "response, transistors (ps)", "response, model (ps)"], cells))
+    log(f"steady error {steady_t:.2f} ps on transistors at VCTRL {locked_at:.4f} V, {steady_m:.2f} ps in "
+        f"the model at {float(point.group(4)):.4f} V; first-order fit rms {rms_t:.2f} ps on transistors, "
+        f"{rms_m:.2f} ps in the model")
     log(f"step_error_pct {pct:.1f} over compares {STEP_AT} to {COMPARES}")
-    figures = {"step_error_pct": pct}
-    gm_late, gm_early = step_gains(errors_m, settle, settle + BACK_AT - STEP_AT)
-    log(f"model: G from its step response late {gm_late:.3f}, early {gm_early:.3f}; from the pump's "
-        f"slope at its lock point late {sign_late:.3f}, early {sign_early:.3f}")
-    # a response that can't give a G leaves the figures out and the rows unmeasured
-    try:
-        g_late, g_early = step_gains(errors_t, STEP_AT - 1, BACK_AT - 1)
-    except AgreeError as error:
-        log(f"no G on transistors: {error}")
-        return figures, droop
-    log(f"G on transistors: ring late {g_late:.3f} ({run.bandwidth_mhz(g_late):.2f} MHz), "
-        f"ring early {g_early:.3f} ({run.bandwidth_mhz(g_early):.2f} MHz)")
-    figures.update(g_late=g_late, g_early=g_early,
-                   bw_transistor_low_mhz=run.bandwidth_mhz(min(g_late, g_early)),
-                   bw_transistor_high_mhz=run.bandwidth_mhz(max(g_late, g_early)))
-    return figures, droop
+    log(f"G on transistors: ring late {g_late:.3f} ({run.bandwidth_mhz(g_late):.2f} MHz), ring early "
+        f"{g_early:.3f} ({run.bandwidth_mhz(g_early):.2f} MHz); model from its run late {gm_late:.3f}, "
+        f"early {gm_early:.3f}, from the pump's slope at its lock point late {sign_late:.3f}, "
+        f"early {sign_early:.3f}")
+    return {"step_error_pct": pct, "g_late": g_late, "g_early": g_early,
+            "bw_transistor_low_mhz": run.bandwidth_mhz(min(g_late, g_early)),
+            "bw_transistor_high_mhz": run.bandwidth_mhz(max(g_late, g_early))}
 
 
-def pull_run(params, folder, binary, log, band, trim, icp, vcen, offset, droop):
-    """Pull-in from the worst start of each sign, transistors against the model."""
+def pull_run(params, folder, binary, log, band, trim, offset):
+    """Pull-in from the worst start of each sign, transistors against the model.
+
+    The logic starts in SETTLE on the band, so VCTRL goes from VPRE to VCEN
+    as after a search, and REF's period puts the ring at VCEN off by the
+    start's residual. Returns the compares to the first inside WIN on
+    transistors for each start, None where none was.
+    """
     ring = run.ring_of(params)
-    period_vcen = fit.ring_period(vcen - offset, band, ring)  # the loop runs as the fit does offset lower
+    # the transistor loop runs as the fit does offset lower
+    period_vcen = fit.ring_period(params["VCEN_V"] - offset, band, ring)
     counts = {}
     for name, _, _, residual in run.residual_cases(params, RATIO):
-        # REF's period puts the ring at VCEN off by the residual
         tref_ps = round(RATIO * period_vcen * (1.0 + residual), 1)
-        rows, wall, cpu = loop_deck(folder, f"loop_pull_{name}", band, trim, icp, vcen + droop, tref_ps,
-                                    PULL_COMPARES, lambda k: 0.0, T_REF_NS + 0.2)
+        stop_ns = T_REF_NS + (5 + PULL_COMPARES) * tref_ps * 1e-3 + 0.6
+        rows, text, wall, cpu = loop_deck(folder, f"loop_pull_{name}", 1, band, trim, params["VPRE_V"],
+                                          tref_ps, PULL_COMPARES + 7, lambda k: 0.0, settle_control(stop_ns))
         errors_t = [row[2] for row in rows]
         first = errors_t[0]
-        text = run_model(binary, folder, f"model_pull_{name}",
-                         [f"+lock_band={band}", f"+lock_trim={trim}", f"+ratio={RATIO}",
-                          f"+scale={model_scale(params, band, params['VCEN_V'], -first / tref_ps):.7f}",
-                          f"+pull_cycles={PULL_COMPARES}"])
-        model_rows = parse_model(text, "pull", PULL_COMPARES)
+        text_m = run_model(binary, folder, f"model_pull_{name}",
+                           [f"+lock_band={band}", f"+lock_trim={trim}", f"+ratio={RATIO}",
+                            f"+scale={model_scale(params, band, params['VCEN_V'], -first / tref_ps):.7f}",
+                            f"+pull_cycles={len(rows)}"])
+        model_rows = parse_model(text_m, "pull", len(rows))
         errors_m = [row[1] for row in model_rows]
         win = (params["WIN_LOW_PS"], params["WIN_HIGH_PS"])
         n_t, n_m = pull_cycles(errors_t, *win), pull_cycles(errors_m, *win)
         cells = [[str(k + 1), f"{errors_t[k]:.1f}", f"{rows[k][3]:.4f}", f"{errors_m[k]:.1f}",
-                  f"{model_rows[k][2]:.4f}"] for k in range(PULL_COMPARES)]
-        log(f"pull-in {name}, start {residual * 100:+.2f}% (REF period {tref_ps:.1f} ps), "
-            f"{wall:.0f} s, {cpu:.0f} s of CPU; first compare inside WIN: "
-            f"transistors {n_t if n_t else 'none in ' + str(PULL_COMPARES)}, model "
-            f"{n_m if n_m else 'none in ' + str(PULL_COMPARES)}\n"
-            + table(["compare", "transistor error (ps)", "transistor VCTRL (V)", "model error (ps)",
-                     "model VCTRL (V)"], cells))
+                  f"{model_rows[k][2]:.4f}"] for k in range(len(rows))]
+        log(f"pull-in {name}, start {residual * 100:+.2f}% (REF period {tref_ps:.1f} ps), {wall:.0f} s, "
+            f"{cpu:.0f} s of CPU; logic state at the end {read_figure(text, 'logic_state'):.0f}; first "
+            f"compare inside WIN: transistors {n_t if n_t else 'none in ' + str(len(rows))}, model "
+            f"{n_m if n_m else 'none in ' + str(len(rows))}\n"
+            + table(["compare", "transistors (ps)", "VCTRL at the compare (V)", "model (ps)",
+                     "VCTRL after it (V)"], cells))
         counts[name] = n_t
     return counts
 
@@ -420,10 +466,9 @@ def main(argv):
             f"trim {trim}; lock at {vctrl:.4f} V, the fit's lock voltage moved by {offset * 1e3:+.1f} mV, "
             f"what it misses on band {preset[0]} against the loop bench's {preset[1]:.4f} V")
         binary = run.build_model(folder, os.path.join(ROOT, "rtl"), log)
-        figures, droop = step_run(params, folder, binary, log, band, trim, icp, vctrl)
+        figures = step_run(params, folder, binary, log, band, trim, icp, vctrl)
         if pull:
-            counts = pull_run(params, folder, binary, log, band, trim, icp, params["VCEN_V"], offset,
-                              droop)
+            counts = pull_run(params, folder, binary, log, band, trim, offset)
             if all(counts.values()):
                 figures["pull_in_cycles"] = max(counts.values())
             else:
