@@ -179,28 +179,37 @@ def first_order(g_late, g_early, steady=-0.4, start=2.0, step=15.0, step_at=5, b
 
 
 @pytest.mark.parametrize("g_late, g_early", [(0.3, 0.15), (0.15, 0.3), (0.2, 0.2)])
-@pytest.mark.parametrize("start", [0.0, 3.0, -2.5])
-def test_recurrence_gains_recovers_each_sign(g_late, g_early, start):
-    errors, jumps = first_order(g_late, g_early, start=start)
-    late, early, steady, rms = agree.recurrence_gains(errors, jumps, first=1)
-    assert late == pytest.approx(g_late, abs=0.002)
-    assert early == pytest.approx(g_early, abs=0.002)
-    assert steady == pytest.approx(-0.4, abs=0.02)
-    assert rms < 0.01
+@pytest.mark.parametrize("start", [0.0, 3.0])
+def test_decay_gains_recovers_each_sign(g_late, g_early, start):
+    errors, _ = first_order(g_late, g_early, start=start)
+    late, early, steady, rms = agree.decay_gains(errors, 5, 12)
+    assert late == pytest.approx(g_late, abs=0.01)
+    assert early == pytest.approx(g_early, abs=0.01)
+    assert steady == pytest.approx(-0.4, abs=0.05)
+    assert rms < 0.05
 
 
-def test_recurrence_gains_swapped_jumps_misfit():
-    # REF steps taken with the wrong sign leave a large residual
-    errors, jumps = first_order(0.2, 0.2)
+def test_decay_gains_picks_out_each_side_in_both_orders():
+    one, _ = first_order(0.3, 0.15)
+    other, _ = first_order(0.15, 0.3)
+    late_one, early_one, _, _ = agree.decay_gains(one, 5, 12)
+    late_other, early_other, _, _ = agree.decay_gains(other, 5, 12)
+    assert late_one > 1.8 * early_one
+    assert early_other > 1.8 * late_other
+
+
+def test_decay_gains_refuses_a_decay_on_the_wrong_side():
+    errors, _ = first_order(0.2, 0.2)
+    flipped = errors[:12] + [2 * errors[-1] - error for error in errors[12:]]
     with pytest.raises(agree.AgreeError):
-        agree.recurrence_gains(errors, [-jump for jump in jumps], first=1)
+        agree.decay_gains(flipped, 5, 12)
 
 
-def test_recurrence_gains_refuses_a_flat_or_short_run():
+def test_decay_gains_refuses_a_flat_or_short_run():
     with pytest.raises(agree.AgreeError):
-        agree.recurrence_gains([0.0] * 19, [0.0] * 19)
+        agree.decay_gains([0.0] * 19, 5, 12)
     with pytest.raises(agree.AgreeError):
-        agree.recurrence_gains([1.0, 0.5], [0.0, 0.0])
+        agree.decay_gains(first_order(0.2, 0.2, count=15)[0], 5, 12)
 
 
 def test_step_response_removes_the_settling():

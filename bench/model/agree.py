@@ -30,7 +30,6 @@ STEP_AT = 6               # compare whose REF edge comes late
 BACK_AT = 13              # compare whose REF edge is back on time
 COMPARES = 19             # compares of the step run
 PULL_COMPARES = 10        # compares of each pull-in run, about
-SETTLE_LIMIT = 54         # pumped compares in which SETTLE must first see WIN
 EDGE_PS = 20.0            # REF rise and fall time at the source
 T_REF_NS = 1.2            # first REF edge; the logic's pre-roll ends before it
 
@@ -258,40 +257,55 @@ def step_error_pct(transistor, model, step_ps):
     return max(abs(t - m) for t, m in zip(transistor, model)) / step_ps * 100.0
 
 
-def recurrence_gains(errors, jumps, first=1, span=10.0, grid=0.01):
-    """G of each sign from each compare's effect on the next: (ring late, ring early, steady, rms).
+def decay_gains(errors, step_index, back_index, settle_from=2, points=200, grid=0.005):
+    """G of each sign from the decays after the two REF steps: (ring late, ring early, steady, rms).
 
-    In a first-order loop a compare's error c[k] is the ring's frequency
-    error p[k] plus the steady error s less the REF step that came with
-    that edge (jumps[k], ps late), and the pump moves p by -G (c[k] - s),
-    with G taken on the side of s that c[k] is on. So
-    (c[k+1] + jumps[k+1]) - (c[k] + jumps[k]) = -G (c[k] - s), which holds
-    whatever the loop was settling from. s is the value within span of
-    zero that fits best. Pairs from index first on are used.
+    A REF edge late at step_index makes that compare read the ring early, and
+    the loop then decays from the late side; the step back at back_index
+    leaves it decaying from the early side. Each decay, from settle_from
+    compares after its step, is fitted as s + A (1 - G)^k with one steady
+    error s for both, which must lie between them. Fitting s as well keeps
+    a decay still under way before the first step out of it.
     """
-    pairs = [(errors[k], errors[k + 1] + jumps[k + 1] - errors[k] - jumps[k])
-             for k in range(first, len(errors) - 1)]
+    late = errors[step_index + settle_from:back_index]
+    early = errors[back_index + settle_from:]
+    if len(late) < 3 or len(early) < 3:
+        raise AgreeError("fewer than three compares in a decay")
+    low, high = max(early), min(late)
+    if low >= high:
+        raise AgreeError("the decays after the two steps are not on either side of one steady error")
+
+    # The fit is made on the errors themselves, not their logs, because a log
+    # weights the compares nearest the steady error most and they are the noisiest.
+    gains = [grid * k for k in range(1, int(round(1 / grid)))]
     best = None
-    for step in range(int(round(2 * span / grid)) + 1):
-        steady = -span + step * grid
-        fit_ = []
-        for side in (lambda x: x > steady, lambda x: x <= steady):
-            points = [(x - steady, y) for x, y in pairs if side(x)]
-            if len(points) < 2:
+    for k in range(1, points):
+        steady = low + (high - low) * k / points
+        total, picked = 0.0, []
+        for tail, sign in ((late, 1.0), (early, -1.0)):
+            offsets = [error - steady for error in tail]
+            fits = []
+            for gain in gains:
+                shape = [(1.0 - gain) ** index for index in range(len(tail))]
+                size = sum(s * y for s, y in zip(shape, offsets)) / sum(s * s for s in shape)
+                if size * sign <= 0:
+                    continue
+                fits.append((sum((y - size * s) ** 2 for s, y in zip(shape, offsets)), gain))
+            if not fits:
                 break
-            gain = -sum(x * y for x, y in points) / sum(x * x for x, _ in points)
-            fit_.append((gain, sum((y + gain * x) ** 2 for x, y in points)))
-        if len(fit_) < 2:
+            residual, gain = min(fits)
+            total += residual
+            picked.append(gain)
+        if len(picked) < 2:
             continue
-        total = fit_[0][1] + fit_[1][1]
         if best is None or total < best[0]:
-            best = (total, fit_[0][0], fit_[1][0], steady)
+            best = (total, picked[0], picked[1], steady)
     if best is None:
-        raise AgreeError("too few compares on each side of the steady error for a G of each sign")
-    total, late, early, steady = best
-    if not (0 < late < 1 and 0 < early < 1):
-        raise AgreeError(f"G of {late:.3f} (late) and {early:.3f} (early) are outside 0 to 1")
-    return late, early, steady, math.sqrt(total / len(pairs))
+        raise AgreeError("no decay of either sign fits the compares after the steps")
+    total, g_late, g_early, steady = best
+    if min(g_late, g_early) <= gains[0] or max(g_late, g_early) >= gains[-1]:
+        raise AgreeError(f"G of {g_late:.3f} (late) and {g_early:.3f} (early) are at the edge of 0 to 1")
+    return g_late, g_early, steady, math.sqrt(total / (len(late) + len(early)))
 
 
 def step_response(errors, jumps, step_index, late, early, steady):
@@ -353,8 +367,8 @@ def step_run(params, folder, binary, log, band, trim, icp, vctrl):
     jumps_m = jumps[STEP_AT - 1 - settle:]
 
     # G of each sign, and each side's response to the steps alone
-    g_late, g_early, steady_t, rms_t = recurrence_gains(errors_t, jumps, first=1)
-    gm_late, gm_early, steady_m, rms_m = recurrence_gains(errors_m, jumps_m, first=0)
+    g_late, g_early, steady_t, rms_t = decay_gains(errors_t, STEP_AT - 1, BACK_AT - 1)
+    gm_late, gm_early, steady_m, rms_m = decay_gains(errors_m, settle, settle + BACK_AT - STEP_AT)
     response_t = step_response(errors_t, jumps, STEP_AT - 1, g_late, g_early, steady_t)
     response_m = step_response(errors_m, jumps_m, settle, gm_late, gm_early, steady_m)
     pct = step_error_pct(response_t, response_m, STEP_PS)
@@ -382,7 +396,7 @@ def step_run(params, folder, binary, log, band, trim, icp, vctrl):
         + table(["compare", "transistors (ps)", "VCTRL step (mV)", "model (ps)", "VCTRL step (mV)",
                  "response, transistors (ps)", "response, model (ps)"], cells))
     log(f"steady error {steady_t:.2f} ps on transistors at VCTRL {locked_at:.4f} V, {steady_m:.2f} ps in "
-        f"the model at {float(point.group(4)):.4f} V; first-order fit rms {rms_t:.2f} ps on transistors, "
+        f"the model at {float(point.group(4)):.4f} V; rms of the decays' fit {rms_t:.2f} ps on transistors, "
         f"{rms_m:.2f} ps in the model")
     log(f"step_error_pct {pct:.1f} over compares {STEP_AT} to {COMPARES}")
     log(f"G on transistors: ring late {g_late:.3f} ({run.bandwidth_mhz(g_late):.2f} MHz), ring early "
@@ -409,13 +423,29 @@ def pull_run(params, folder, binary, log, band, trim, offset):
     for name, _, _, residual in run.residual_cases(params, RATIO):
         tref_ps = round(RATIO * period_vcen * (1.0 + residual), 1)
         stop_ns = T_REF_NS + (5 + PULL_COMPARES) * tref_ps * 1e-3 + 0.6
-        rows, text, wall, cpu = loop_deck(folder, f"loop_pull_{name}", 1, band, trim, params["VPRE_V"],
-                                          tref_ps, PULL_COMPARES + 7, lambda k: 0.0, settle_control(stop_ns))
+        # a run that loses the ring's edge is a pull-in that failed, and the other start still runs
+        try:
+            rows, text, wall, cpu = loop_deck(folder, f"loop_pull_{name}", 1, band, trim, params["VPRE_V"],
+                                              tref_ps, PULL_COMPARES + 7, lambda k: 0.0,
+                                              settle_control(stop_ns))
+        except (AgreeError, blocks.BlockError) as error:
+            partial = os.path.join(folder, f"loop_pull_{name}", "cycles.txt")
+            with open(partial) if os.path.exists(partial) else open(os.devnull) as handle:
+                log(f"pull-in {name}, start {residual * 100:+.2f}% (REF period {tref_ps:.1f} ps) failed: "
+                    f"{error}\ncompares it made:\n{handle.read()}")
+            counts[name] = None
+            continue
         errors_t = [row[2] for row in rows]
-        first = errors_t[0]
+        # The model starts from the transistors' first compare, unless that compare is not
+        # the start's error (an edge lost on the way), when it takes the intended start.
+        start = -errors_t[0] / tref_ps
+        if not 0.5 < start / residual < 2.0:
+            log(f"pull-in {name}: the first compare on transistors ({errors_t[0]:.0f} ps) is not the "
+                f"start's error, so the model starts {residual * 100:+.2f}% off")
+            start = residual
         text_m = run_model(binary, folder, f"model_pull_{name}",
                            [f"+lock_band={band}", f"+lock_trim={trim}", f"+ratio={RATIO}",
-                            f"+scale={model_scale(params, band, params['VCEN_V'], -first / tref_ps):.7f}",
+                            f"+scale={model_scale(params, band, params['VCEN_V'], start):.7f}",
                             f"+pull_cycles={len(rows)}"])
         model_rows = parse_model(text_m, "pull", len(rows))
         errors_m = [row[1] for row in model_rows]
