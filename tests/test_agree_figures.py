@@ -233,6 +233,24 @@ def test_pull_cycles_first_inside_win():
     assert agree.pull_cycles([], -30.0, 30.0) is None
 
 
+def test_bandwidth_rows_take_the_smaller_and_larger_g_in_both_orders():
+    # G of 0.0957 is 4 MHz at 250 MHz, 0.331 is 16 MHz
+    assert agree.bandwidth_rows(0.331, 0.0957) == pytest.approx((4.0, 16.0), abs=0.01)
+    assert agree.bandwidth_rows(0.0957, 0.331) == pytest.approx((4.0, 16.0), abs=0.01)
+    low, high = agree.bandwidth_rows(0.2, 0.2)
+    assert low == high == pytest.approx(8.88, abs=0.01)
+    with pytest.raises(Exception):
+        agree.bandwidth_rows(0.2, -0.1)
+
+
+def test_pull_in_figure_is_the_slower_start_in_both_orders():
+    assert agree.pull_in_figure({"fast": 12, "slow": 30}) == 30
+    assert agree.pull_in_figure({"fast": 30, "slow": 12}) == 30
+    assert agree.pull_in_figure({"fast": 12, "slow": None}) is None
+    assert agree.pull_in_figure({"fast": None, "slow": 12}) is None
+    assert agree.pull_in_figure({}) is None
+
+
 def test_child_cpu_counts():
     before = agree.child_cpu()
     assert before >= 0 and math.isfinite(before)

@@ -318,6 +318,18 @@ def step_response(errors, jumps, step_index, late, early, steady):
     return response
 
 
+def bandwidth_rows(g_late, g_early):
+    """(low, high) bandwidth in MHz, the low row on the smaller G of the two signs."""
+    return run.bandwidth_mhz(min(g_late, g_early)), run.bandwidth_mhz(max(g_late, g_early))
+
+
+def pull_in_figure(counts):
+    """Compares to WIN of the slower start, None unless every start reached WIN."""
+    if not counts or not all(counts.values()):
+        return None
+    return max(counts.values())
+
+
 def pull_cycles(errors, win_low, win_high):
     """1-based index of the first compare inside WIN, or None."""
     for index, error in enumerate(errors, 1):
@@ -403,9 +415,9 @@ def step_run(params, folder, binary, log, band, trim, icp, vctrl):
         f"{g_early:.3f} ({run.bandwidth_mhz(g_early):.2f} MHz); model from its run late {gm_late:.3f}, "
         f"early {gm_early:.3f}, from the pump's slope at its lock point late {sign_late:.3f}, "
         f"early {sign_early:.3f}")
+    low, high = bandwidth_rows(g_late, g_early)
     return {"step_error_pct": pct, "g_late": g_late, "g_early": g_early,
-            "bw_transistor_low_mhz": run.bandwidth_mhz(min(g_late, g_early)),
-            "bw_transistor_high_mhz": run.bandwidth_mhz(max(g_late, g_early))}
+            "bw_transistor_low_mhz": low, "bw_transistor_high_mhz": high}
 
 
 def pull_run(params, folder, binary, log, band, trim, offset):
@@ -499,8 +511,9 @@ def main(argv):
         figures = step_run(params, folder, binary, log, band, trim, icp, vctrl)
         if pull:
             counts = pull_run(params, folder, binary, log, band, trim, offset)
-            if all(counts.values()):
-                figures["pull_in_cycles"] = max(counts.values())
+            worst = pull_in_figure(counts)
+            if worst is not None:
+                figures["pull_in_cycles"] = worst
             else:
                 log("pull-in: no compare inside WIN within the run for "
                     + ", ".join(name for name, count in counts.items() if not count))
