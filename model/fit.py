@@ -16,7 +16,9 @@ from scipy.optimize import brentq, minimize_scalar
 SUPPLY_SENS = 0.6
 PFD_HOLD_PS = 1000.0
 PFD_CLEAR_PS = 50.0
-PUMP_ERRORS_PS = [-1000, -200, -50, -10, 0, 10, 50, 200, 1000]
+PUMP_ERRORS_PS = [-1000, -200, -50, -10, -5, 0, 5, 10, 50, 200, 1000]
+CARRY_ERRORS_PS = [-24, -16, -8, 0, 8, 16, 24]
+CARRY_MARGIN_PS = 1.0
 TREF_PS = 4000.0
 END_WEIGHT = 0.1
 
@@ -132,6 +134,81 @@ def fit_window(ring_runs):
     return fitted
 
 
+def fit_carry(ring_runs):
+    """Where an injected edge lands against its REF edge, by the error it met.
+
+    Partial injection leaves the injected edge between REF and the ring's
+    own edge, so part of the error carries into the next cycle. Each ring
+    run's carry samples (e, F) inside its window, CARRY_MARGIN_PS from either
+    end, are read at CARRY_ERRORS_PS by straight lines between neighbours and
+    held flat beyond the outermost, so a side of the error with fewer than
+    two samples inside the window (a window that opens only a few ps early,
+    as at ss on the band for 5 GHz) gets no carry. A band whose carry run
+    failed, or left fewer than three samples inside the window, is left out.
+    Returns the kept runs' periods, rising, a row of F for each, and notes on
+    the bands left out and the sides held flat. With no band kept, F is zero
+    at every error.
+    """
+    rows, notes = [], []
+    for run in ring_runs:
+        if "carry_failed" in run:
+            notes.append((run["band"], f"left out: {run['carry_failed']}"))
+            continue
+        if "carry" not in run:
+            continue
+        if "window" not in run:
+            raise FitError(f"band {run['band']}: carry samples without a window")
+        window = run["window"]
+        if any(len(sample) != 2 or not all(math.isfinite(value) for value in sample)
+               for sample in run["carry"]):
+            raise FitError(f"band {run['band']}: carry sample is not a pair of numbers")
+        inside = sorted((error, landed) for error, landed in run["carry"]
+                        if -window["backup_ps"] + CARRY_MARGIN_PS < error
+                        < window["sel_early_ps"] - CARRY_MARGIN_PS)
+        if len(inside) < 3:
+            notes.append((run["band"], f"left out: {len(inside)} samples inside the window"))
+            continue
+        for side, count in (("late", sum(1 for error, _ in inside if error > 1.0)),
+                            ("early", sum(1 for error, _ in inside if error < -1.0))):
+            if count < 2:
+                notes.append((run["band"], f"ring {side} side held flat: {count} samples "
+                                           f"inside the window"))
+        errors, landed = np.array(inside).T
+        rows.append((window["period_ps"], list(np.interp(CARRY_ERRORS_PS, errors, landed))))
+    if not rows:
+        return [TREF_PS], [[0.0] * len(CARRY_ERRORS_PS)], notes
+    rows.sort()
+    return [period for period, _ in rows], [row for _, row in rows], notes
+
+
+def carry_at(error, period, carry):
+    """F(e) at the ring period: straight lines in error, then in period
+    between the measured bands, held at the ends. Python twin of carry_ps
+    in model/mdll_pkg.sv."""
+    periods, rows = carry["periods"], carry["rows"]
+    at_band = [float(np.interp(error, CARRY_ERRORS_PS, row)) for row in rows]
+    return float(np.interp(period, periods, at_band))
+
+
+def dominant_gain(gain, carry):
+    """Loop gain of the slower root once injection carries part of the error.
+
+    With e[k+1] = c e[k] + u[k+1] and u[k+1] = u[k] - G e[k], the error
+    follows z^2 - (1 + c - G) z + c = 0. Returns 1 - |z| of the larger root,
+    which is G itself when c = 0, and whether the roots are complex, in which
+    case the error rings inside an envelope that shrinks by sqrt(c) a cycle.
+    Returns None when the larger root is not inside the unit circle.
+    """
+    total = 1.0 + carry - gain
+    disc = total * total - 4.0 * carry
+    if disc < 0:
+        return 1.0 - math.sqrt(carry), True
+    root = 0.5 * (abs(total) + math.sqrt(disc))
+    if total <= 0 or not 0.0 < root < 1.0:
+        return None
+    return 1.0 - root, False
+
+
 # pump and PFD
 
 def pump_table(levels):
@@ -215,6 +292,7 @@ def fit(data):
     a, b, residual, end_residual = fit_ring(points, loads_ff, vmid, vspan, END_WEIGHT)
     ring = {"a": a, "b": b, "vmid": vmid, "vspan": vspan, "loads": loads_ff}
     window = fit_window(ring_runs)
+    carry_periods, carry_rows, carry_notes = fit_carry(ring_runs)
     pump_vctrl, charge, cap_ff = pump_table(pump_levels)
     win_low, win_high = window_thresholds(pump_levels)
     vlo, vhi = 0.15, vdd - 0.15
@@ -227,6 +305,9 @@ def fit(data):
         "BANK_LOAD_FF": loads_ff,
         "SEL_EARLY_PS": list(window["sel_early_ps"]), "BACKUP_PS": list(window["backup_ps"]),
         "SEL_LATE_PS": list(window["sel_late_ps"]),
+        "CARRY_BANDS": len(carry_periods), "CARRY_PERIOD_PS": carry_periods,
+        "CARRY_ERRORS": len(CARRY_ERRORS_PS),
+        "CARRY_ERROR_PS": [float(error) for error in CARRY_ERRORS_PS], "CARRY_PS": carry_rows,
         "PFD_HOLD_PS": PFD_HOLD_PS, "PFD_CLEAR_PS": PFD_CLEAR_PS, "LEAD_OFFSET_PS": 0.0,
         "WIN_LOW_PS": win_low, "WIN_HIGH_PS": win_high,
         "PUMP_ERRORS": len(PUMP_ERRORS_PS), "PUMP_ERROR_PS": [float(e) for e in PUMP_ERRORS_PS],
@@ -238,7 +319,7 @@ def fit(data):
     }
     report = {"ring_residual_pct": residual, "end_residual_pct": end_residual,
               "switch_load_ff": extra_ff, "lead_misreads": lead_misreads(pump_levels),
-              "cf_netlist_ff": data.get("cf_netlist_ff")}
+              "cf_netlist_ff": data.get("cf_netlist_ff"), "carry_notes": carry_notes}
     return params, report
 
 

@@ -1,10 +1,11 @@
 `timescale 1ps/1fs
 // Injection mux: the ring's due edge is replaced by REF when REF comes
-// inside SEL, by SEL's own rise when REF is already high, and by the
-// backup edge when REF is late, so the ring never stops. START holds the
-// ring, and the hold ends on a REF rising edge with START low, or once REF
-// has had no edge for HOLD_LIMIT_PS, even with START still high, so a
-// reference lost inside a hold can't stop the ring. Without the reference
+// inside SEL (less the measured carry of partial injection), by SEL's own
+// rise when REF is already high, and by the backup edge when REF is late,
+// so the ring never stops. START holds the ring, and the hold ends on a REF
+// rising edge with START low, or once REF has had no edge for HOLD_LIMIT_PS,
+// even with START still high, so a reference lost inside a hold can't stop
+// the ring. Without the reference
 // current (IREF_EN low) the starved stages stop too, and the ring starts
 // again as soon as the current returns.
 module mdll_mux
@@ -93,7 +94,10 @@ module mdll_mux
         end else begin
           if (backup_ps > $realtime) #(backup_ps - $realtime);
           from_ref = ref_rise_ps > sel_ps;
-          inject_ps = from_ref ? ref_rise_ps : backup_ps;
+          // a REF edge inside the window lands only part of the way from the
+          // ring's own edge, by the measured carry
+          inject_ps = from_ref ? ref_rise_ps + carry_ps(due_ps - ref_rise_ps, period_ps)
+                               : backup_ps;
         end
       end
       if (!hold) begin

@@ -42,6 +42,28 @@ package mdll_pkg;
                         PUMP_CHARGE_FC[level][seg], PUMP_CHARGE_FC[level][seg + 1]);
   endfunction
 
+  // Where an injected edge lands against REF, by the error it met (positive
+  // with the ring late): straight lines in error, then in period between the
+  // measured bands, held flat beyond the tables.
+  function automatic real carry_at_band(input int band_run, input real error_ps);
+    int seg = 0;
+    if (error_ps <= CARRY_ERROR_PS[0]) return CARRY_PS[band_run][0];
+    if (error_ps >= CARRY_ERROR_PS[CARRY_ERRORS - 1]) return CARRY_PS[band_run][CARRY_ERRORS - 1];
+    while (seg < CARRY_ERRORS - 2 && error_ps > CARRY_ERROR_PS[seg + 1]) seg++;
+    return line_between(error_ps, CARRY_ERROR_PS[seg], CARRY_ERROR_PS[seg + 1],
+                        CARRY_PS[band_run][seg], CARRY_PS[band_run][seg + 1]);
+  endfunction
+
+  function automatic real carry_ps(input real error_ps, input real period_ps);
+    int lower = 0;
+    if (CARRY_BANDS == 1 || period_ps <= CARRY_PERIOD_PS[0]) return carry_at_band(0, error_ps);
+    if (period_ps >= CARRY_PERIOD_PS[CARRY_BANDS - 1])
+      return carry_at_band(CARRY_BANDS - 1, error_ps);
+    while (lower < CARRY_BANDS - 2 && period_ps > CARRY_PERIOD_PS[lower + 1]) lower++;
+    return line_between(period_ps, CARRY_PERIOD_PS[lower], CARRY_PERIOD_PS[lower + 1],
+                        carry_at_band(lower, error_ps), carry_at_band(lower + 1, error_ps));
+  endfunction
+
   // a pump table entry at the control voltage, between its two nearest levels
   function automatic int pump_segment(input real vctrl);
     return (vctrl > PUMP_VCTRL_V[1]) ? 1 : 0;

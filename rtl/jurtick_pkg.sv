@@ -22,10 +22,11 @@ package jurtick_pkg;
   // Pump range code against band and ratio, one 2-bit entry for each group
   // of eight bands (band[5:3]), group 0 in the low bits. A ratio's band
   // tells the corner's ring speed over its capacitance, so the fast bands
-  // take the small currents. Chosen from the model bench's G at tt, ss and
-  // ff to hold G within 0.12 to 0.26.
+  // take the small currents. Chosen from the model bench's G of both error
+  // signs at tt, ss and ff, with the carry of partial injection, to hold G
+  // within 0.12 to 0.26 where the smallest code allows.
   //                                          group 7  6  5  4  3  2  1  0
-  localparam logic [15:0] ICP_RATIO_12 = 16'h006B;  // 00 00 00 00 01 10 10 11
+  localparam logic [15:0] ICP_RATIO_12 = 16'h002B;  // 00 00 00 00 00 10 10 11
   localparam logic [15:0] ICP_RATIO_16 = 16'h000A;  // 00 00 00 00 00 00 10 10
   localparam logic [15:0] ICP_RATIO_20 = 16'h0002;  // 00 00 00 00 00 00 00 10
 

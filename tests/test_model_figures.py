@@ -72,6 +72,7 @@ def linear_params(slope_fc_per_ps=0.04, period_slope=-50.0):
         "PUMP_DOWN_UA": [40.0] * 3, "PUMP_UP_UA": [40.0] * 3,
         "TRIM_LOW": [0.7] * 3, "TRIM_HIGH": [1.3] * 3, "PUMP_OVERLAP_PS": 30.0,
         "ICP_GAIN": [[0.7] * 3, [1.0] * 3, [1.4] * 3, [2.0] * 3],
+        "CARRY_PERIOD_PS": [250.0], "CARRY_PS": [[0.0] * 7],
     }
 
 
@@ -243,6 +244,14 @@ def test_capacitor_values_from_the_cells(monkeypatch):
     assert blocks.bank_loads(path) == pytest.approx([x * 1.2e-15 for x in (0.17, 0.34, 0.68, 1.36, 2.72, 5.44)])
     with pytest.raises(blocks.BlockError):
         blocks.loop_capacitor(os.path.join(CASES, "model_blocks_truncated.json"))
+
+
+def test_anchor_period_on_the_load_line():
+    loads = [1.0, 2.0, 4.0, 8.0, 16.0, 32.0]
+    # 100 ps at band 0 and 415 ps at band 63 (load 63): 5 ps a unit of load
+    assert blocks.anchor_period([(0, 100.0), (63, 415.0)], loads, 30) == pytest.approx(250.0)
+    assert blocks.anchor_period([(63, 415.0), (0, 100.0)], loads, 30) == pytest.approx(250.0)
+    assert blocks.anchor_period([(0, 100.0), (63, 415.0)], loads, 1) == pytest.approx(105.0)
 
 
 def test_predicted_bands_follow_the_load():
@@ -427,3 +436,196 @@ def test_sign_gains_follow_each_side_of_the_pump_in_both_orders():
     assert late == pytest.approx(0.08, rel=1e-6) and early == pytest.approx(0.08, rel=1e-6)
     # the symmetric slope reads in between
     assert run.loop_gain(uneven_pump(0.05, 0.03), 0, 0.35, 1, 32) == pytest.approx(0.064, rel=1e-6)
+
+
+# carry of partial injection
+
+def carried(params, late_slope, early_slope, offset=0.0, periods=(250.0,)):
+    params["CARRY_PERIOD_PS"] = list(periods)
+    params["CARRY_PS"] = [[offset + (late_slope if e > 0 else early_slope) * e
+                           for e in run.fit.CARRY_ERRORS_PS]] * len(periods)
+    return params
+
+
+def test_carry_slopes_each_side_in_both_orders():
+    late, early = run.carry_slopes(carried(linear_params(), 0.0, 0.2, offset=5.0), 250.0, 0.0)
+    assert (late, early) == (pytest.approx(0.0, abs=1e-9), pytest.approx(0.2, rel=1e-6))
+    late, early = run.carry_slopes(carried(linear_params(), 0.2, 0.0, offset=5.0), 250.0, 0.0)
+    assert (late, early) == (pytest.approx(0.2, rel=1e-6), pytest.approx(0.0, abs=1e-9))
+
+
+def test_effective_gains_take_each_side_of_pump_and_carry():
+    # pump G 0.08 late and 0.048 early; a carry of 0.2 on the early side only
+    params = carried(uneven_pump(0.05, 0.03), 0.0, 0.2)
+    (late, early), pumps, carries, rings = run.effective_gains(params, 0, 0.35, 1, 32, 0.0, 250.0)
+    assert rings == (False, False)
+    assert pumps == (pytest.approx(0.08, rel=1e-6), pytest.approx(0.048, rel=1e-6))
+    assert late == pytest.approx(0.08, rel=1e-6)
+    # z^2 - (1 + 0.2 - 0.048) z + 0.2 = 0, larger root 0.9569
+    root = 0.5 * (1.152 + math.sqrt(1.152 ** 2 - 0.8))
+    assert early == pytest.approx(1 - root, rel=1e-6)
+    assert early > 0.048
+    # the carry on the other side moves the other gain
+    params = carried(uneven_pump(0.05, 0.03), 0.2, 0.0)
+    (late, early), _, _, _ = run.effective_gains(params, 0, 0.35, 1, 32, 0.0, 250.0)
+    assert early == pytest.approx(0.048, rel=1e-6) and late > 0.08
+
+
+def test_effective_gains_of_a_ringing_loop():
+    # pump G 0.64 with a carry of 0.36 on both sides: complex roots, envelope 0.6 a cycle
+    params = carried(linear_params(slope_fc_per_ps=0.4), 0.36, 0.36)
+    (late, early), pumps, _, rings = run.effective_gains(params, 0, 0.35, 1, 32, 0.0, 250.0)
+    assert pumps[0] == pytest.approx(0.64, rel=1e-6)
+    assert (late, early) == (pytest.approx(0.4, rel=1e-6), pytest.approx(0.4, rel=1e-6))
+    assert rings == (True, True)
+    # and the ICP table never picks a code that rings
+    params["RING_A"] = [150.0, -6.0, 0.0, 0.0]
+    params["RING_B"] = [20.0, -0.8, 0.0, 0.0]
+    for row in run.icp_table(params, 0.15, 0.55).values():
+        for entry in row:
+            if entry:
+                assert math.isfinite(entry["g"][entry["icp"]][1]) or all(
+                    not math.isfinite(entry["g"][icp][1]) for icp in range(4))
+
+
+def test_effective_gains_refuse_an_unstable_loop():
+    params = carried(linear_params(slope_fc_per_ps=1.6), 0.0, 0.0)
+    with pytest.raises(run.BenchError):
+        run.effective_gains(params, 0, 0.35, 1, 32, 0.0, 250.0)
+
+
+def test_icp_table_raises_its_code_less_with_a_carry():
+    params = linear_params()
+    params["RING_A"] = [150.0, -6.0, 0.0, 0.0]
+    params["RING_B"] = [20.0, -0.8, 0.0, 0.0]
+    params["PUMP_CHARGE_FC"] = [[2 * charge for charge in row] for row in params["PUMP_CHARGE_FC"]]
+    plain = [entry for row in run.icp_table(params, 0.15, 0.55).values() for entry in row if entry]
+    params = carried(params, 0.15, 0.15, periods=(100.0, 1000.0))
+    heavy = [entry for row in run.icp_table(params, 0.15, 0.55).values() for entry in row if entry]
+    assert all(a["icp"] > b["icp"] for a, b in zip(plain, heavy))
+
+
+# carry samples on made-up edges: the ring's free period is 250 ps, and stage 1
+# passes each REF edge 5 ps late, less 0.2 of the error where the ring is early
+
+def landing(error):
+    return 5.0 + 0.2 * min(error, 0.0)
+
+
+def landing_late(error):
+    return 5.0 + 0.2 * max(error, 0.0)
+
+
+def carry_waves(period=250.0, drop=None, leg=80.0, fbg_count=None, lands=landing):
+    carry = blocks.carry_edges(1000.0, period - 1.5)
+    # REF follows its drive 12 ps later, and the PFD would see it a leg later
+    ref = [edge + 12.0 for edge in carry]
+    # first due edge 3 ps after the REF edge that releases the ring, and the
+    # ring free for a period between REF edges
+    fbg = [ref[0] + leg + 3.0]
+    for k in range(1, len(ref)):
+        error = fbg[-1] - ref[k - 1] - leg
+        fbg.append(ref[k - 1] + leg + lands(error) + 2 * period)
+    if drop is not None:
+        del ref[drop]
+    time = np.arange(0.0, carry[-1] + 600.0, 0.1)
+    shown = fbg[:fbg_count] if fbg_count else fbg
+    waves = {"ref": pulses(time, ref, 0.8 * period), "fbg": pulses(time, shown, 0.25 * period)}
+    return time, waves, carry
+
+
+def test_carry_samples_recover_the_landing():
+    time, waves, carry = carry_waves()
+    samples = blocks.carry_samples(time, waves, 0.35, carry, 250.0, 80.0)
+    assert len(samples) == len(blocks.CARRY_TARGETS_PS) + 1
+    for error, landed in samples:
+        assert landed == pytest.approx(landing(error), abs=0.3)
+    errors = [error for error, _ in samples]
+    # targets about the 5 ps landing plus 3 ps of drift, both signs
+    assert max(errors) > 40 and min(errors) < -30
+    # a free period read 1 % long shows as a carry everywhere, twice over
+    wrong = blocks.carry_samples(time, waves, 0.35, carry, 252.5, 80.0)
+    assert all(abs(landed - landing(error) + 5.0) < 0.3 for error, landed in wrong)
+    # a leg delay read 10 ps long moves every error and landing by 10 ps, and
+    # leaves the carry's slope
+    shifted = blocks.carry_samples(time, waves, 0.35, carry, 250.0, 90.0)
+    for (error, landed), (moved, moved_landing) in zip(samples, shifted):
+        assert moved == pytest.approx(error - 10.0, abs=1e-9)
+        assert moved_landing == pytest.approx(landed - 10.0, abs=1e-9)
+
+
+def test_carry_samples_keep_the_side_of_the_carry():
+    # the same carry on the late side instead reads on the late side only
+    time, waves, carry = carry_waves(lands=landing_late)
+    samples = blocks.carry_samples(time, waves, 0.35, carry, 250.0, 80.0)
+    for error, landed in samples:
+        assert landed == pytest.approx(landing_late(error), abs=0.3)
+    late = [(error, landed) for error, landed in samples if error > 10.0]
+    early = [(error, landed) for error, landed in samples if error < -10.0]
+    assert late and early
+    assert all(landed > 6.5 for _, landed in late) and all(abs(landed - 5.0) < 0.3 for _, landed in early)
+
+
+def test_carry_samples_end_where_fbg_stops():
+    # FBG stops after the ninth carry edge, as when an edge beyond the window
+    # leaves the ring out of step with the count: seven edges from the third,
+    # so six samples
+    time, waves, carry = carry_waves(fbg_count=9)
+    samples = blocks.carry_samples(time, waves, 0.35, carry, 250.0, 80.0)
+    assert len(samples) == 6
+    for error, landed in samples:
+        assert landed == pytest.approx(landing(error), abs=0.3)
+
+
+def test_carry_samples_refuse_missing_edges():
+    time, waves, carry = carry_waves(drop=6)
+    with pytest.raises(blocks.BlockError):
+        blocks.carry_samples(time, waves, 0.35, carry, 250.0, 80.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.carry_samples(time, waves, 0.35, carry[:3], 250.0, 80.0)
+    time, waves, carry = carry_waves(fbg_count=5)
+    with pytest.raises(blocks.BlockError):
+        blocks.carry_samples(time, waves, 0.35, carry, 250.0, 80.0)
+
+
+def pwl_points(line):
+    body = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    return [(float(time[:-1]), level) for time, level in zip(body[0::2], body[1::2])]
+
+
+def test_ref_source_wakes_the_timer_before_the_hold():
+    carry = blocks.carry_edges(10000.0, 250.0)
+    points = pwl_points(blocks.ref_source(400.0, 900.0, carry, 250.0, 9000.0))
+    # REF is high while its drive is low
+    ref_high = lambda at: [level for time, level in points if time <= at][-1] == "0"
+    assert ref_high(9050.0) and not ref_high(9200.0) and not ref_high(9990.0)
+    for edge in carry:
+        assert ref_high(edge + 10.0) and ref_high(edge + 0.85 * 250.0)
+        assert not ref_high(edge + 0.95 * 250.0) and not ref_high(edge - 10.0)
+    # no carry run, no wake pulse
+    assert not any(9000.0 <= time <= 9200.0 for time, _ in
+                   pwl_points(blocks.ref_source(400.0, 900.0, [], 0.0)))
+
+
+def test_count_source_brackets_each_carry_edge_after_the_release():
+    carry = blocks.carry_edges(10000.0, 250.0)
+    points = pwl_points(blocks.count_source(9500.0, carry, 250.0))
+    high = lambda at: [level for time, level in points if time <= at][-1] != "0"
+    assert high(5000.0) and not high(9800.0)
+    # the release edge has no window; every later edge has one from 0.75 of a
+    # period before it to 0.25 after, and the count is low a period either side
+    assert not high(carry[0])
+    for edge in carry[1:]:
+        assert high(edge - 0.7 * 250.0) and high(edge + 0.2 * 250.0)
+        assert not high(edge - 1.0 * 250.0) and not high(edge + 0.5 * 250.0)
+    # no carry run: the count stays high
+    assert all(level != "0" for time, level in pwl_points(blocks.count_source(9500.0, [], 0.0))[1:])
+
+
+def test_carry_edges_follow_the_targets():
+    edges = blocks.carry_edges(1000.0, 250.0)
+    assert edges[:3] == [1000.0, 1500.0, 2000.0]
+    steps = np.diff(edges[2:])
+    assert list(steps[:-1]) == pytest.approx([500.0 - t for t in blocks.CARRY_TARGETS_PS])
+    assert steps[-1] == 500.0
+    assert sum(1 for t in blocks.CARRY_TARGETS_PS if t > 0) == sum(1 for t in blocks.CARRY_TARGETS_PS if t < 0)

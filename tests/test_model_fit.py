@@ -194,6 +194,22 @@ def test_fit_of_whole_block_runs_carries_the_taps_and_the_pump_out_to_1_ns():
     assert mid[-1] / mid[-2] == pytest.approx(1000.0 / 200.0, rel=0.1)
 
 
+def test_fit_of_whole_block_runs_carries_each_lock_band():
+    params, report = fit.fit(whole_blocks())
+    # bands 13, 21 and 37 at tt, by period
+    assert params["CARRY_BANDS"] == 3
+    assert params["CARRY_PERIOD_PS"] == sorted(params["CARRY_PERIOD_PS"])
+    assert params["CARRY_PERIOD_PS"][1] == pytest.approx(242.6, abs=0.1)
+    # band 13's window opens 32 ps early, and no late sample fell inside it
+    assert report["carry_notes"] == [(13, "ring late side held flat: 0 samples inside the window")]
+    # band 21: the injected edge lands about 13 ps ahead of REF, and a late
+    # ring is overcorrected by about 0.08 of its error
+    row = params["CARRY_PS"][1]
+    zero = fit.CARRY_ERRORS_PS.index(0)
+    assert row[zero] == pytest.approx(-13.25, abs=0.1)
+    assert (row[zero + 1] - row[zero]) / 8.0 == pytest.approx(-0.081, abs=0.01)
+
+
 def test_fit_refuses_a_missing_or_misplaced_centre_tap():
     data = whole_blocks()
     del data["pump_dc"]["vcen"]
@@ -211,3 +227,84 @@ def test_fit_refuses_pump_runs_short_of_1_ns():
         level["rows"] = [row for row in level["rows"] if abs(row["error_ps"]) < 1000]
     with pytest.raises(fit.FitError):
         fit.fit(data)
+
+
+# carry of partial injection
+
+def carry_run(band, period, slope_late, slope_early, offset=5.0, errors=None,
+              early_window=50.0, backup=70.0):
+    errors = errors or [-30.0, -22.0, -14.0, -6.0, -2.0, 0.0, 2.0, 6.0, 14.0, 22.0, 60.0]
+    samples = [[e, offset + (slope_late if e > 0 else slope_early) * e] for e in errors]
+    return {"band": band, "levels": [0.4], "periods_ps": [period],
+            "window": {"period_ps": period, "sel_early_ps": early_window, "backup_ps": backup},
+            "carry": samples}
+
+
+def test_carry_fit_reads_the_table_inside_the_window():
+    periods, rows, _ = fit.fit_carry([carry_run(21, 250.0, 0.0, 0.2)])
+    assert periods == [250.0]
+    # samples beyond 49 ps late (60 ps) lie outside the window's margin
+    expected = [5.0 + (0.2 * e if e < 0 else 0.0) for e in fit.CARRY_ERRORS_PS]
+    assert rows[0] == pytest.approx(expected, abs=1e-9)
+    # held flat beyond the samples inside the window: -30 is the last inside on the late side
+    periods, rows, _ = fit.fit_carry([carry_run(21, 250.0, 0.0, 0.2, backup=30.5)])
+    assert rows[0][0] == pytest.approx(5.0 - 0.2 * 22.0)
+
+
+def test_carry_fit_sorts_bands_by_period_and_interpolates():
+    runs = [carry_run(37, 333.0, 0.0, 0.3), carry_run(12, 200.0, 0.0, 0.1)]
+    periods, rows, _ = fit.fit_carry(runs)
+    assert periods == [200.0, 333.0]
+    carry = {"periods": periods, "rows": rows}
+    assert fit.carry_at(-10.0, 200.0, carry) == pytest.approx(5.0 - 1.0)
+    assert fit.carry_at(-10.0, 333.0, carry) == pytest.approx(5.0 - 3.0)
+    assert fit.carry_at(-10.0, 266.5, carry) == pytest.approx(5.0 - 2.0)
+    # held at the ends in period and in error
+    assert fit.carry_at(-10.0, 150.0, carry) == pytest.approx(4.0)
+    assert fit.carry_at(-100.0, 333.0, carry) == pytest.approx(5.0 - 0.3 * 24.0)
+
+
+def test_carry_fit_leaves_out_failed_bands_and_holds_thin_sides_flat():
+    one_sided = carry_run(21, 250.0, 0.2, 0.2, errors=[-20.0, -12.0, -6.0, 2.0])
+    narrow = carry_run(12, 200.0, 0.0, 0.2, errors=[-20.0, 2.0])
+    failed = {"band": 3, "levels": [0.4], "periods_ps": [190.0], "window": narrow["window"],
+              "carry_failed": "carry run: 0 ring edges"}
+    periods, rows, notes = fit.fit_carry([one_sided, narrow, failed, carry_run(37, 333.0, 0.0, 0.3)])
+    assert periods == [250.0, 333.0]
+    assert notes == [(21, "ring late side held flat: 1 samples inside the window"),
+                     (12, "left out: 2 samples inside the window"),
+                     (3, "left out: carry run: 0 ring edges")]
+    # the thin late side is flat beyond its one sample, the early side keeps its slope
+    assert rows[0][-1] == pytest.approx(5.0 + 0.2 * 2.0)
+    assert rows[0][0] == pytest.approx(5.0 - 0.2 * 20.0)
+    # with no band kept the carry is zero, and every band is named
+    periods, rows, notes = fit.fit_carry([narrow, failed])
+    assert rows == [[0.0] * len(fit.CARRY_ERRORS_PS)] and len(notes) == 2
+
+
+def test_carry_fit_refuses_garbled_samples():
+    run = carry_run(21, 250.0, 0.0, 0.2)
+    run["carry"][3][1] = float("nan")
+    with pytest.raises(fit.FitError):
+        fit.fit_carry([run])
+    run = carry_run(21, 250.0, 0.0, 0.2)
+    run["carry"][3] = [1.0]
+    with pytest.raises(fit.FitError):
+        fit.fit_carry([run])
+    run = carry_run(21, 250.0, 0.0, 0.2)
+    del run["window"]
+    with pytest.raises(fit.FitError):
+        fit.fit_carry([run])
+
+
+def test_dominant_gain_known_roots():
+    assert fit.dominant_gain(0.2, 0.0) == (pytest.approx(0.2, rel=1e-9), False)
+    # z^2 - 0.972 z + 0.2: roots 0.6762 and 0.2958
+    assert fit.dominant_gain(0.228, 0.2)[0] == pytest.approx(1 - 0.67624, abs=1e-4)
+    # twice the carry is told apart, and a carry of the other sign slows the loop
+    assert fit.dominant_gain(0.228, 0.1)[0] < fit.dominant_gain(0.228, 0.2)[0] - 0.04
+    assert fit.dominant_gain(0.228, -0.1)[0] < 0.228
+    # complex roots: the error rings inside an envelope of sqrt(c) a cycle
+    assert fit.dominant_gain(0.6, 0.36) == (pytest.approx(0.4, rel=1e-9), True)
+    # a root outside the unit circle gives none
+    assert fit.dominant_gain(2.5, 0.0) is None

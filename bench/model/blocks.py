@@ -19,6 +19,15 @@ RELEASE_PS = 400.0        # REF edge that releases the ring in the ring deck
 RAMP_PS = 200.0           # the ring deck's supply ramp, whose glitches no edge search may take
 FALL_PS = 250.0           # the pump run's clocks fall this long after the later edge
 LEG_PS = 500.0            # second REF edge after the release, once the release's pulse has left the REF leg
+# REF offsets of the carry run (ps, positive with REF early, so the ring is
+# late), after three edges that bring the ring onto REF. The ring's steady
+# error moves them, by up to about 30 ps at ss, so they reach 44 ps.
+CARRY_TARGETS_PS = (4, -4, 12, -12, 20, -20, 28, -28, 36, -36, 44, -44)
+CARRY_ACQUIRE = 3
+CARRY_CYCLES = 2          # ring periods from one carry edge to the next
+CARRY_WAKE_PS = 150.0     # a REF pulse this long before START holds the ring again
+CARRY_HOLD_PS = 300.0     # START held again before the carry run
+CARRY_RELEASE_PS = 150.0  # from START's fall to the REF edge that releases the ring
 RING_NODESET = (".nodeset v(xd.p1)={vdd} v(xd.n1)=0 v(xd.p2)=0 v(xd.n2)={vdd} v(xd.p3)={vdd} "
                 "v(xd.n3)=0 v(xd.p4)=0 v(xd.n4)={vdd} v(xd.xm.lb)=0 v(xd.xm.l)={vdd} "
                 "v(xd.xm.arm)=0 v(xd.xm.run)=0 v(xd.xm.runb)={vdd}")
@@ -32,7 +41,7 @@ class BlockError(Exception):
 
 # decks
 
-def run_deck(folder, name, body, params, tail=(), options=()):
+def run_deck(folder, name, body, params, tail=(), options=(), sources=()):
     """Write and run one deck; return the run folder. Fails on any error line."""
     path = os.path.join(folder, name)
     os.makedirs(path, exist_ok=True)
@@ -48,6 +57,7 @@ def run_deck(folder, name, body, params, tail=(), options=()):
         lines.append(f".include {os.path.join(ROOT, 'spice', 'dline.sp')}")
     lines += [f".param {key}={value}" for key, value in params.items()]
     lines += list(options)
+    lines += list(sources)
     lines.append(rest)
     lines += list(tail)
     with open(os.path.join(path, "deck.sp"), "w") as handle:
@@ -161,36 +171,100 @@ def spice_value(text, cap_scale):
 PHASES = ["q1p", "q1n", "q2p", "q2n", "q3p", "q3n", "q4p", "q4n"]
 
 
-def ring_run(folder, band, levels, lengths, inject, leg_at):
-    """One band at up to four control levels, then optionally the injection run.
+def carry_edges(start, period):
+    """REF rising edges of the carry run: the edge that releases the ring and
+    two more CARRY_CYCLES periods apart, then one a target, each CARRY_CYCLES
+    periods after the last less its target, and one more that reads where
+    the last one left the ring."""
+    step = CARRY_CYCLES * period
+    edges = [start + k * step for k in range(CARRY_ACQUIRE)]
+    for target in CARRY_TARGETS_PS:
+        edges.append(edges[-1] + step - target)
+    edges.append(edges[-1] + step)
+    return edges
+
+
+def ref_source(release, leg, carry, period, wake=None):
+    """Vref, REF's drive before its inverter: low pulses on REFV are REF's high ones.
+
+    The mux's REF activity timer lets the ring run whatever START says once
+    REF has been quiet for about 3 ns, so a 100 ps pulse at wake, after the
+    injection level, comes just before START holds the ring for the carry
+    run. REF falls again 0.9 of a ring period after each carry edge, well
+    before the next window opens.
+    """
+    points = [(0.0, "{vdd}"), (release, "{vdd}"), (release + 5, "0"), (release + 155, "0"),
+              (release + 160, "{vdd}"), (leg, "{vdd}"), (leg + 5, "0"), (leg + 105, "0"),
+              (leg + 110, "{vdd}")]
+    if carry:
+        points += [(wake, "{vdd}"), (wake + 5, "0"), (wake + 100, "0"), (wake + 105, "{vdd}")]
+    for edge in carry:
+        points += [(edge, "{vdd}"), (edge + 5, "0"), (edge + 0.9 * period, "0"),
+                   (edge + 0.9 * period + 5, "{vdd}")]
+    text = " ".join(f"{time:.1f}p {level}" for time, level in points)
+    return f"Vref REFV 0 pwl({text})"
+
+
+def count_source(hold, carry, period):
+    """Vtc, the retime flop's count: high with the supply until the carry run,
+    low while START holds the ring, then high from 0.75 of a period before
+    each carry edge after the releasing one to 0.25 after it, so the flop's
+    clock edge just ahead of the due edge takes it and the ones a period
+    either side don't."""
+    points = [(0.0, "0"), (RAMP_PS, "{vdd}")]
+    if carry:
+        points += [(hold, "{vdd}"), (hold + 10, "0")]
+        for edge in carry[1:]:
+            points += [(edge - 0.75 * period, "0"), (edge - 0.75 * period + 10, "{vdd}"),
+                       (edge + 0.25 * period, "{vdd}"), (edge + 0.25 * period + 10, "0")]
+    text = " ".join(f"{time:.1f}p {level}" for time, level in points)
+    return f"Vtc TCS 0 pwl({text})"
+
+
+def ring_run(folder, band, levels, lengths, inject, leg_at, carry_period=None):
+    """One band at up to four control levels, then optionally the injection
+    run and the carry run.
 
     lengths: time at each level (and at the injection level), ps; leg_at: the
-    second REF edge, in the first level, ps. Returns the time (ps), the waves
-    and the level boundaries.
+    second REF edge, in the first level, ps; carry_period: REF's period in
+    the carry run. Returns the time (ps), the waves, the level boundaries and
+    the carry run's REF edges.
     """
     names = PHASES + ["fbg", "refg", "ref", "seli", "gp", "gn"]
     bounds = list(np.cumsum(lengths))
     count = len(levels)
     times = bounds[:count] + [bounds[count - 1] + 20.0 * k for k in range(1, 5 - count)]
     padded = list(levels) + [levels[-1]] * (4 - count)
+    carry = []
+    stop = bounds[-1]
+    hold, free = stop + 1000.0, stop + 1100.0
+    if inject is not None and carry_period:
+        hold = bounds[-1] + CARRY_WAKE_PS
+        free = hold + CARRY_HOLD_PS
+        carry = carry_edges(free + CARRY_RELEASE_PS, carry_period)
+        stop = carry[-1] + 0.6 * carry_period
     params = {"band": band, "inject": 1 if inject is not None else 0,
-              "trel": f"{RELEASE_PS:.0f}p", "tramp": f"{RAMP_PS:.0f}p", "tleg": f"{leg_at:.1f}p",
+              "tramp": f"{RAMP_PS:.0f}p",
               "vinj": f"{inject if inject is not None else levels[-1]:.4f}",
-              "tinj": f"{bounds[count - 1]:.1f}p", "tstop": f"{bounds[-1]:.1f}p"}
+              "tinj": f"{bounds[count - 1]:.1f}p", "tstop": f"{stop:.1f}p",
+              "thold": f"{hold:.1f}p", "tfree": f"{free:.1f}p"}
     for k in range(4):
         params[f"v{k + 1}"] = f"{padded[k]:.4f}"
         params[f"t{k + 1}"] = f"{times[k]:.1f}p"
+    sources = [ref_source(RELEASE_PS, leg_at, carry, carry_period or 0.0, bounds[-1]),
+               count_source(hold, carry, carry_period or 0.0)]
     # The ring's operating point at ff found its way with one gmin stepping
     # and not the other, from band to band, so a failed one is tried again.
     for tries, stepping in enumerate(RING_GMIN_STEPPING, 1):
         try:
-            path = run_deck(folder, f"ring_b{band}", "ring.sp", params, options=stepping)
+            path = run_deck(folder, f"ring_b{band}", "ring.sp", params, options=stepping,
+                            sources=sources)
             break
         except BlockError as error:
             if "operating point" not in str(error) or tries == len(RING_GMIN_STEPPING):
                 raise
     time, waves = read_columns(os.path.join(path, "ring.txt"), names)
-    return time * 1e12, waves, [0.0] + bounds
+    return time * 1e12, waves, [0.0] + bounds, carry
 
 
 def level_period(rises, start, stop, settle):
@@ -209,18 +283,23 @@ def level_period(rises, start, stop, settle):
     return float(np.mean(periods))
 
 
-def measure_band(folder, band, levels, guesses, vdd, inject_level=None):
+def measure_band(folder, band, levels, guesses, vdd, inject_level=None, carry_period=None):
     """Periods of one band at its levels, rerun longer if a level was too short.
 
-    guesses: expected period at each level and, last, at the injection level.
+    guesses: expected period at each level and, last, at the injection level;
+    carry_period: REF's period in the carry run, the guess at the injection
+    level's control voltage unless given.
     """
     lengths = [2.7 * guess for guess in guesses]
     lengths[0] += RELEASE_PS + LEG_PS + 150.0
     count = len(levels)
     for attempt in range(3):
         inject = levels[inject_level] if inject_level is not None else None
-        time, waves, bounds = ring_run(folder, band, levels, lengths[:count + (inject is not None)],
-                                       inject, RELEASE_PS + LEG_PS)
+        time, waves, bounds, carry = ring_run(folder, band, levels,
+                                              lengths[:count + (inject is not None)], inject,
+                                              RELEASE_PS + LEG_PS,
+                                              (carry_period or guesses[inject_level])
+                                              if inject is not None else None)
         half = vdd / 2
         rises = [crossings(time, waves[name], half) for name in PHASES]
         periods = []
@@ -239,7 +318,55 @@ def measure_band(folder, band, levels, guesses, vdd, inject_level=None):
     result = {"band": band, "levels": list(levels), "periods_ps": periods[:count]}
     if inject is not None:
         result["window"] = injection_window(time, waves, half, bounds, inject_level, count, periods)
+        # a carry run that loses an edge leaves its band out of the fit, which says so
+        try:
+            result["carry"] = carry_samples(time, waves, half, carry, periods[inject_level],
+                                            result["window"]["ref_leg_ps"])
+        except BlockError as error:
+            result["carry_failed"] = str(error)
     return result
+
+
+def carry_samples(time, waves, half, carry, period, leg):
+    """Where each injected edge lands against its REF edge, and the error it met.
+
+    Each carry edge meets the ring's due edge with the error that the PFD
+    would read, e = FBG - (REF + leg), positive when the ring is late. The
+    REF leg replica can't follow REF pulses this close at ss, so REF's own
+    edge and the leg delay of the window run stand in for REFG. The ring
+    then runs CARRY_CYCLES free periods from the edge that stage 1 passed,
+    so the next error tells where that edge landed against REF:
+    F = e_next + (REF_next - REF) - CARRY_CYCLES T. Full injection gives
+    F = 0, and F = e when the ring keeps its own edge. The targets grow
+    through the run, and an edge beyond the window leaves the ring out of
+    step with the count, so the samples end at the first REF edge with no
+    FBG edge within half a period. Returns (e, F) in ps for every carry edge
+    before that, after the first two, which bring the ring onto REF.
+    """
+    if len(carry) < CARRY_ACQUIRE + 1:
+        raise BlockError("no carry run")
+    rises = crossings(time, waves["ref"], half)
+    ref = []
+    for edge in carry:
+        after = rises[(rises > edge) & (rises < edge + 0.8 * period)]
+        if len(after) != 1:
+            raise BlockError(f"carry run: {len(after)} REF edges after the drive's edge at {edge:.0f} ps")
+        ref.append(after[0])
+    if len(rises[rises > carry[0]]) != len(carry):
+        raise BlockError(f"carry run: {len(rises[rises > carry[0]])} REF edges for "
+                         f"{len(carry)} planned")
+    fbg = crossings(time, waves["fbg"], half)
+    errors = []
+    for edge in ref[CARRY_ACQUIRE - 1:]:
+        near = fbg[np.abs(fbg - edge - leg) < 0.5 * period]
+        if len(near) != 1:
+            break
+        errors.append(float(near[0] - edge - leg))
+    if len(errors) < 4:
+        raise BlockError(f"carry run: FBG follows only {len(errors)} REF edges from the third")
+    ref = ref[CARRY_ACQUIRE - 1:]
+    return [[errors[k], float(errors[k + 1] + (ref[k + 1] - ref[k]) - CARRY_CYCLES * period)]
+            for k in range(len(errors) - 1)]
 
 
 def injection_window(time, waves, half, bounds, inject_level, count, periods):
@@ -303,6 +430,13 @@ def injection_window(time, waves, half, bounds, inject_level, count, periods):
 
 def band_load(band, loads):
     return sum(loads[bit] for bit in range(6) if band >> bit & 1)
+
+
+def anchor_period(anchors, loads, band):
+    """Period of a band at the end bands' level, on a straight line in the bank's load."""
+    (band_a, period_a), (band_b, period_b) = anchors
+    load_a, load_b = band_load(band_a, loads), band_load(band_b, loads)
+    return period_a + (period_b - period_a) * (band_load(band, loads) - load_a) / (load_b - load_a)
 
 
 def predict_bands(anchors, loads, vdd):
@@ -453,7 +587,8 @@ def measure_all(folder, log):
     last = measure_band(folder, 63, [levels[anchor]], [5.0 * first["periods_ps"][0]], vdd)
     log(f"band 0 {first['periods_ps'][0]:.1f} ps, band 63 {last['periods_ps'][0]:.1f} ps "
         f"at {levels[anchor]:.3f} V")
-    chosen = predict_bands([(0, first["periods_ps"][0]), (63, last["periods_ps"][0])], loads, vdd)
+    ends = [(0, first["periods_ps"][0]), (63, last["periods_ps"][0])]
+    chosen = predict_bands(ends, loads, vdd)
     log(f"bands expected at 12, 16, 20: {chosen[12]}, {chosen[16]}, {chosen[20]}")
     shape = [1.25, 1.05, 0.97, 0.93, 1.2]
     measured = {}
@@ -462,13 +597,20 @@ def measure_all(folder, log):
         if band in measured:
             continue
         target = TREF_PS / ratio
+        # REF's period in the carry run comes from the end bands, which ran at
+        # the injection level, and is within about 2% of the band's own
         run = measure_band(folder, band, levels, [target * ratio_ for ratio_ in shape], vdd,
-                           inject_level=anchor)
+                           inject_level=anchor, carry_period=anchor_period(ends, loads, band))
         measured[band] = run
         shape = [period / target for period in run["periods_ps"]]
         shape.append(shape[anchor] + run["window"]["backup_ps"] / target)
         log(f"band {band}: periods {[round(p, 1) for p in run['periods_ps']]} ps, window "
             + ", ".join(f"{key} {value:.1f}" for key, value in run["window"].items()))
+        if "carry" in run:
+            log(f"band {band}: injected edge against REF by error, ps: "
+                + ", ".join(f"{error:+.1f}:{landed:.2f}" for error, landed in sorted(run["carry"])))
+        else:
+            log(f"band {band}: carry not measured: {run['carry_failed']}")
     result["ring"] = [first, last] + list(measured.values())
     result["ring_levels_v"] = levels
 
@@ -478,8 +620,9 @@ def measure_all(folder, log):
     # is more than a band step. The charge is measured out to 1 ns, and the
     # bench stops if a model run takes the pump further.
     pump_levels = [0.15, 0.5 * vdd, vdd - 0.15]
-    outer = [0, 10, -10, 50, -50, 200, -200, 1000, -1000]
-    middle = [0, 10, -10, 25, -25, 35, -35, 50, -50, 200, -200, 1000, -1000]
+    # The errors of 5 ps give the charge by sign close about the lock point.
+    outer = [0, 5, -5, 10, -10, 50, -50, 200, -200, 1000, -1000]
+    middle = [0, 5, -5, 10, -10, 25, -25, 35, -35, 50, -50, 200, -200, 1000, -1000]
     result["pump"] = []
     for k, level in enumerate(pump_levels):
         rows = pump_run(folder, f"pump_{k}", level, middle if k == 1 else outer, vdd)

@@ -27,6 +27,7 @@ RATIOS = (12, 16, 20)
 STEP_REL = 0.002          # ring speed step once locked, about 8 ps of error
 EDGE_MARGIN = 0.002       # how far inside a search decision the worst cases sit
 BW_TOLERANCE = 0.10       # step response against the small-signal figure
+SMALL_PS = 5.0            # error span of the small-signal slopes, as the step response decays through
 G_RANGE = (0.12, 0.26)
 RTL_FILES = ["jurtick_pkg.sv", "jurtick_sync.sv", "jurtick_reset_sync.sv", "jurtick_lor.sv",
              "jurtick_regs.sv", "jurtick_seq.sv", "jurtick_ctrl.sv"]
@@ -89,6 +90,42 @@ def sign_gains(params, band, vctrl, icp, trim, steady_ps, step_ps=10.0):
     scale = TREF_PS * k_rel / params["CF_FF"]
     return (scale * (at(steady_ps + step_ps) - at(steady_ps)) / step_ps,
             scale * (at(steady_ps) - at(steady_ps - step_ps)) / step_ps)
+
+
+def has_carry(params):
+    return any(value != 0.0 for row in params["CARRY_PS"] for value in row)
+
+
+def carry_slopes(params, period, steady_ps, step_ps=10.0):
+    """Slope of the injection carry F(e) about the steady error: (ring late, ring early)."""
+    carry = {"periods": params["CARRY_PERIOD_PS"], "rows": params["CARRY_PS"]}
+    at = lambda error: fit.carry_at(error, period, carry)
+    return ((at(steady_ps + step_ps) - at(steady_ps)) / step_ps,
+            (at(steady_ps) - at(steady_ps - step_ps)) / step_ps)
+
+
+def effective_gains(params, band, vctrl, icp, trim, steady_ps, period):
+    """G of each sign with the carry of partial injection: (ring late, ring early).
+
+    The pump's charge and the carry are both curved, so their slopes are
+    taken over SMALL_PS each side of the steady error, the errors that the
+    model's 0.2% step response decays through. Each side's pump gain and
+    carry give the slower root of that side's second-order loop, and the
+    error decays at it while it keeps its sign. Where the roots are complex
+    the error rings, and G is taken from the envelope. Also returns the
+    pump's G, the carry and whether each side rings.
+    """
+    pumps = sign_gains(params, band, vctrl, icp, trim, steady_ps, SMALL_PS)
+    carries = carry_slopes(params, period, steady_ps, SMALL_PS)
+    gains, rings = [], []
+    for side, pump, carry in zip(("late", "early"), pumps, carries):
+        found = fit.dominant_gain(pump, carry)
+        if found is None:
+            raise BenchError(f"band {band}, ring {side}: pump G {pump:.3f} with carry {carry:.3f} "
+                             f"leaves a root outside the unit circle")
+        gains.append(found[0])
+        rings.append(found[1])
+    return tuple(gains), pumps, carries, tuple(rings)
 
 
 def bandwidth_mhz(gain):
@@ -253,7 +290,9 @@ def icp_table(params, low, high, spread=0.07):
 
     The bands are those that the search ends on for ring speeds within
     spread of this corner's. Each locks between VPRE and the voltage at
-    which it runs as the next band does at VPRE, and G is taken at both.
+    which it runs as the next band does at VPRE, and G of both signs, with
+    the carry, is taken at both. The code whose smallest and largest G have
+    their geometric mean nearest 0.18 is chosen.
     """
     ring, vpre = ring_of(params), params["VPRE_V"]
     table = {}
@@ -270,8 +309,17 @@ def icp_table(params, low, high, spread=0.07):
             for vctrl in (lowest, vpre):
                 entry = row[band // 8] or {"bands": [], "g": {icp: [] for icp in range(4)}}
                 entry["bands"].append(band)
+                period = fit.ring_period(vctrl, band, ring)
                 for icp in range(4):
-                    entry["g"][icp].append(loop_gain(params, band, vctrl, icp, 32))
+                    # a code under which the loop rings is never the one chosen
+                    try:
+                        gains, _, _, rings = effective_gains(params, band, vctrl, icp, 32, 0.0,
+                                                             period)
+                        if any(rings):
+                            gains = (math.inf, math.inf)
+                    except BenchError:
+                        gains = (math.inf, math.inf)
+                    entry["g"][icp] += list(gains)
                 row[band // 8] = entry
         for entry in row:
             if entry is None:
@@ -326,6 +374,10 @@ def main(argv):
             f"{params['CF_FF']:.1f} fF (C_f {cf_netlist:.1f} fF), WIN {params['WIN_LOW_PS']:.1f} "
             f"to {params['WIN_HIGH_PS']:.1f} ps, LEAD misread at {report['lead_misreads']} errors, "
             f"block runs {time.time() - started:.0f} s")
+        for band, note in report["carry_notes"]:
+            log(f"band {band} carry: {note}")
+        if not has_carry(params):
+            log("no band's carry was measured at this corner, so the model carries none")
 
         low, high = 0.15, params["VDD_V"] - 0.15
         for ratio in RATIOS:
@@ -334,10 +386,19 @@ def main(argv):
             if vctrl is None:
                 log(f"ratio {ratio}: band {band} from the search cannot reach N times REF")
                 continue
-            gains = ", ".join(f"{icp:02b}: {loop_gain(params, band, vctrl, icp, 32):.3f}"
-                              for icp in range(4))
+            cells = []
+            for icp in range(4):
+                try:
+                    (late, early), _, _, rings = effective_gains(params, band, vctrl, icp, 32, 0.0,
+                                                                 TREF_PS / ratio)
+                    marks = ["r" if ring else "" for ring in rings]
+                    cells.append(f"{icp:02b}: {late:.3f}{marks[0]}/{early:.3f}{marks[1]}")
+                except BenchError:
+                    cells.append(f"{icp:02b}: unstable")
+            carries = carry_slopes(params, TREF_PS / ratio, 0.0, SMALL_PS)
             log(f"ratio {ratio}: the search should end on band {band}, lock at {vctrl:.3f} V, "
-                f"G by ICP {gains}")
+                f"carry late {carries[0]:.3f}, early {carries[1]:.3f}, G late/early by ICP "
+                + ", ".join(cells))
         for ratio, row in icp_table(params, low, high).items():
             cells = []
             for group, entry in enumerate(row):
@@ -369,25 +430,37 @@ def main(argv):
                                 [f"+ratio={ratio}", "+scale=1.0", f"+step={STEP_REL}"])
             gain = loop_gain(params, nominal["band"], nominal["vctrl"], nominal["icp"], nominal["trim"])
             steady = sum(error for cycle, error in nominal["errors"] if cycle < 0) / 10.0
-            late, early = sign_gains(params, nominal["band"], nominal["vctrl"], nominal["icp"],
-                                     nominal["trim"], steady)
+            (late, early), pumps, carries, rings = effective_gains(
+                params, nominal["band"], nominal["vctrl"], nominal["icp"], nominal["trim"], steady,
+                TREF_PS / ratio)
             # the ring speeds up at the step, so the error is early, and late after the step back
             back = [(cycle - 40, error) for cycle, error in nominal["errors"] if cycle >= 30]
             step_early, step_late = decay_gain(nominal["errors"][:50]), decay_gain(back)
             log(f"ratio {ratio}: lock {nominal['lock_ps'] / 1e6:.3f} us at band {nominal['band']}, "
                 f"ICP {nominal['icp']}, TRIM {nominal['trim']}, VCTRL {nominal['vctrl']:.3f} V, "
-                f"G {gain:.3f}, late {late:.3f} ({bandwidth_mhz(late):.2f} MHz), early {early:.3f} "
-                f"({bandwidth_mhz(early):.2f} MHz); step response G late {step_late:.3f}, "
-                f"early {step_early:.3f}")
-            for side, fitted, stepped in (("late", late, step_late), ("early", early, step_early)):
+                f"G {gain:.3f}, pump G late {pumps[0]:.3f}, early {pumps[1]:.3f}, carry late "
+                f"{carries[0]:.3f}, early {carries[1]:.3f}, so G late {late:.3f} "
+                f"({bandwidth_mhz(late):.2f} MHz{', rings' if rings[0] else ''}), early {early:.3f} "
+                f"({bandwidth_mhz(early):.2f} MHz{', rings' if rings[1] else ''}); "
+                f"step response G late {step_late:.3f}, early {step_early:.3f}")
+            # A side that rings changes sign as it decays, so its step response
+            # fits no single decay; it is not compared, and the faster of the
+            # envelope and the step response counts.
+            sides = []
+            for side, fitted, stepped, ringing in (("late", late, step_late, rings[0]),
+                                                   ("early", early, step_early, rings[1])):
+                if ringing:
+                    sides.append(max(fitted, stepped))
+                    continue
                 if abs(bandwidth_mhz(stepped) / bandwidth_mhz(fitted) - 1) > BW_TOLERANCE:
                     raise BenchError(f"ratio {ratio}: step response gives {bandwidth_mhz(stepped):.2f} MHz "
                                      f"against {bandwidth_mhz(fitted):.2f} MHz with the ring {side}, "
                                      f"more than {BW_TOLERANCE * 100:.0f}% apart")
+                sides.append(fitted)
             if nominal["lol"]:
                 log(f"ratio {ratio}: loss of lock flagged after the step")
             locks.append(nominal["lock_ps"])
-            bandwidths += [bandwidth_mhz(late), bandwidth_mhz(early)]
+            bandwidths += [bandwidth_mhz(gain) for gain in sides]
             reaches.append(nominal["reach_ps"])
 
         log(f"largest pumped error {pump_reach(params, reaches):.0f} ps, fitted out to "

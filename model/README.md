@@ -8,12 +8,22 @@ The model is the MDLL in SystemVerilog real numbers around the same control logi
 |---|---|---|
 | mdll_ring | T(V, b) = Σ (A_k + B_k L(b)) x^k over k = 0..3, x = (V − VDD/2)/(VDD/2 − 0.15) held within ±1, divided by `ring_scale` and multiplied by (1 − S ΔVDD/VDD) | A_k, B_k: least squares over the ring runs (four control voltages for the band that each ratio needs, one for bands 0 and 63, which weigh 0.1). L(b): the bank's capacitors of the set bits, read from the cells, plus one fitted switch load a bit. S: 0.6, the budget's value, until the noise budget measures it |
 | mdll_divider | counts N ring periods of the period in force from each injected edge; DIVCK is high for the first N/2. While the ring is held the count stands still, and a release starts it from zero only if CLR came meanwhile | N from RATIO |
-| mdll_mux | the window (SEL in the model, SELI in the mux) opens a_e before the ring's due edge; the injected edge is REF when it rises inside the window, the window's opening when REF is already high, else the backup edge d_b after the due edge; START holds the ring, released on a REF rising edge, or once REF has had no edge for `HOLD_LIMIT_PS` even with START high; without the reference current the ring stops and starts again as soon as the current returns | a_e, d_b and the window's close after the due edge, each a + c T, from the ring runs with the retime flop's count held high and INJ high with REF low; the window's edges are carried back to the REF pin by the reference split's delay. `HOLD_LIMIT_PS`: 3 ns, inside the 2 to 4 ns of the transistor mux's self-timed release |
+| mdll_mux | the window (SEL in the model, SELI in the mux) opens a_e before the ring's due edge; the injected edge is REF plus the carry F(e, T) when REF rises inside the window, the window's opening when REF is already high, else the backup edge d_b after the due edge; START holds the ring, released on a REF rising edge, or once REF has had no edge for `HOLD_LIMIT_PS` even with START high; without the reference current the ring stops and starts again as soon as the current returns | a_e, d_b and the window's close after the due edge, each a + c T, from the ring runs with the retime flop's count held high and INJ high with REF low; the window's edges are carried back to the REF pin by the reference split's delay. F(e, T): the carry run that follows, straight lines in e between −24 and +24 ps for each measured band and in T between bands, flat beyond. `HOLD_LIMIT_PS`: 3 ns, inside the 2 to 4 ns of the transistor mux's self-timed release |
 | mdll_pfd | e = t_ring − t_REF (positive when the ring is late); LEAD = e > 0 and WIN = e inside the window, both 1 ns after the later edge; RSTB low clears it with LEAD high | WIN edges halfway between the largest error inside and the least outside, PFD and pump run |
-| mdll_pump | Q = g_ICP(V) [Q_m(e, V) + (r − 1) I_UP(V) w_UP − (g_TRIM − 1) I_DN(V) w_DN], w the pulse widths including the reset overlap; no charge without the reference current | Q_m: charge into VCTRL at ±10, ±50, ±200 and ±1000 ps and zero, at 0.15 V, VDD/2 and VDD − 0.15 V, with iref and dbias driving the pump. g_ICP, g_TRIM, I_UP, I_DN: DC currents of the same pump at the same voltages. r: `pump_ratio` |
+| mdll_pump | Q = g_ICP(V) [Q_m(e, V) + (r − 1) I_UP(V) w_UP − (g_TRIM − 1) I_DN(V) w_DN], w the pulse widths including the reset overlap; no charge without the reference current | Q_m: charge into VCTRL at ±5, ±10, ±50, ±200 and ±1000 ps and zero, at 0.15 V, VDD/2 and VDD − 0.15 V, with iref and dbias driving the pump. g_ICP, g_TRIM, I_UP, I_DN: DC currents of the same pump at the same voltages. r: `pump_ratio` |
 | mdll_lpf | V += Q/C_f; PRESET holds V at VPRE, and CENTRE sets V to VCEN as it rises and holds it there | C_f: charge against VCTRL's step in the pump run, checked against the cell's capacitor within 25%. VPRE and VCEN (`VPRE_V`, `VCEN_V`): operating point of iref |
 
-The loop gain at a lock point is G = Tref K_rel (dQ/de)/C_f, with K_rel = −(dT/dV)/T from the ring fit and dQ/de the pump's slope at the ICP and TRIM in use, and the bandwidth is fref ln(1/(1 − G))/2π. The pump's charge is not odd in the error, so the bench takes the slope over 10 ps on each side of the locked run's steady error, and the error decays at the slope of the side it is on. The smaller G of the two sides sets `bw_min_mhz`, the larger `bw_max_mhz`.
+The pump's gain at a lock point is G_p = Tref K_rel (dQ/de)/C_f, with K_rel = −(dT/dV)/T from the ring fit and dQ/de the pump's slope at the ICP and TRIM in use. The pump's charge is not odd in the error, so the bench takes the slope over 5 ps on each side of the locked run's steady error, about the errors that the model's step response decays through.
+
+## Partial injection
+
+The first stage passes a REF edge inside the window only part of the way from the ring's own edge. The injected edge lands F(e) after REF, so the next compare reads e' = F(e) + u, where u is what the ring's period drifts from Tref/N over one reference cycle. With u' = u − G_p e from the pump, a side on which F has the slope c follows
+
+z² − (1 + c − G_p) z + c = 0,
+
+a second pole rather than a different gain. The slope c is taken over the same 5 ps as the pump's. The error decays at the larger root z₁ while it keeps its sign, and we take G = 1 − z₁ on each side, which is G_p itself when c = 0. Where the roots are complex the error rings inside an envelope that shrinks by √c a cycle, whatever G_p is, and G = 1 − √c. The bandwidth is fref ln(1/(1 − G))/2π. The smaller G of the two sides sets `bw_min_mhz`, the larger `bw_max_mhz`.
+
+The carry run measures F in each ring run of a band that a ratio needs. After the injection level, a short REF pulse restarts the mux's REF activity timer, START holds the ring again, and one REF edge releases it, so the ring's due edges are where the script expects them. REF then rises every other ring period, two edges to bring the ring onto REF and then twelve at planned offsets of both signs, and the retime flop's count is high for one period about each, so SEL opens one window for each REF edge and the ring runs a free cycle between, as in the loop. F = e' + (REF' − REF) − 2T, with T the free period at the same control voltage, and e = FBG − REF − the REF leg's delay. REF's own edge and the window run's leg delay stand in for REFG, because the REF leg replica missed edges at ss when REF came every ring period. The offsets grow through the run, and an edge beyond the window leaves the ring out of step with the count, so the samples end at the first REF edge that FBG does not follow. A constant part of F only moves the lock point, and its slope c is what the loop feels. A side of the error with fewer than two samples inside the window is held flat (no carry), and a band whose carry run fails is left out, both with a line in the bench's log.
 
 ## Control range
 
@@ -31,4 +41,4 @@ The mux checks what its transistors are built for in lock. While the sequencer i
 
 `make model-bench` (signoff's `model` bench) runs the block decks of bench/model/ at the corner, fits, builds the model and runs it at N = 12, 16 and 20. Each ratio runs from reset at the corner's ring speed, with a step of 0.2% in ring speed and back once locked, and twice more from the worst search residual of each sign. For those two runs the ring's speed is set so that the search ends on the band it would pick at this corner, just inside one of its decisions, and then moved as SETTLE begins so that the first compare from VCEN sees the larger of the two band steps on either side of that band, once fast and once slow, or what the search alone leaves where that is more. The steps come from this corner's ring fit at VPRE. A centred start leaves at most half a step and the search's decision error, so a whole step covers a last vote that went the wrong way.
 
-The bench prints `lock_time_us` (the worst run), `bw_min_mhz` and `bw_max_mhz`. It stops with an error when the step response's bandwidth on either side differs from that side's small-signal one by more than 10%, and when any run's pump took a larger error than the pump runs measured (1 ns) with VCTRL inside the control range. Beyond the range the ring's period is held at its end, so a loop on a rail only piles up error there. That largest error is logged, as is the ICP code that holds G nearest 0.18 for each ratio and band group.
+The bench prints `lock_time_us` (the worst run), `bw_min_mhz` and `bw_max_mhz`. It stops with an error when the step response's bandwidth on either side differs from that side's small-signal one by more than 10%. A side that rings changes sign as it decays and fits no single decay, so it is not compared, and the faster of its envelope and its step response counts. The bench also stops when any run's pump took a larger error than the pump runs measured (1 ns) with VCTRL inside the control range. Beyond the range the ring's period is held at its end, so a loop on a rail only piles up error there. That largest error is logged, as is the ICP code that holds G nearest 0.18 for each ratio and band group.
