@@ -408,7 +408,10 @@ module tb_logic;
     check(failed && band == end_code, $sformatf("no CAL_FAIL at band %0d at scale %.4f", end_code, far));
     lock_scale = near;
     fail_scale = far;
-    for (int i = 0; i < 8; i++) begin
+    // Ten halvings put the boundary within 0.12% of ring speed. Near the top
+    // of the range band 0's period flattens, so eight (0.47%) left the last
+    // lock up to 45 mV short of the end at tt.
+    for (int i = 0; i < 10; i++) begin
       mid = $sqrt(lock_scale*fail_scale);
       end_run(mid, ratio_code, locked, failed);
       if (locked) begin
