@@ -24,6 +24,11 @@ Xdut REF RSTB PRESET CENTRE PUMP_EN IREF_EN INJ START CLR B5 B4 B3 B2 B1 B0
 Cload CKOUT 0 30f
 .ic v(vctrl)={vctrl_ic}
 
+* The whole-loop decks' chgtol of 1e-16 stopped the run at ff with "Timestep too
+* small" at 15.3 ns (7.3 ns with a 5 ps cap), so this deck, with its cheaper ring,
+* takes the block benches' 1e-17. It follows drive.inc, whose value it replaces.
+.options chgtol=1e-17
+
 .control
 set num_threads=1
 * xtrtol keeps trtol at 7 with the XSPICE devices in the circuit
