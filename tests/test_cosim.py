@@ -184,7 +184,7 @@ ref_leg_ps 100
 """
 
 
-def ring_deck(vctrl, ncycles=10, inject=1):
+def ring_deck(vctrl, ncycles=10, inject=1, step_ps=0.25, cap_ps=0.25):
     """REF at 250 MHz, the ring held until 3 ns and released on the REF edge at 5.2 ns,
     N = 16, VCTRL held. Each compare reads N T(VCTRL) - Tref plus what injection left."""
     text = (ROOT / "bench" / "loop" / "mdll_settle.sp").read_text().replace("$ROOT", str(ROOT))
@@ -205,7 +205,7 @@ Vctrl VCTRL 0 {vctrl}
 Xdut VCTRL fake
 
 .control
-tran 0.25p {7.2 + (ncycles - 0.5) * 4 + 0.6}n 0 0.25p
+tran {step_ps}p {7.2 + (ncycles - 0.5) * 4 + 0.6}n 0 {cap_ps}p
 let full = 0.7
 let half = 0.35
 let tref = 4n
@@ -259,6 +259,23 @@ def test_ring_backup_limits_a_fast_ring(tmp_path):
 def test_ring_without_injection_drifts(tmp_path):
     _, _, errors = run_ring(tmp_path, 0.39, ncycles=4, inject=0)
     assert errors == pytest.approx([8.0, 16.0, 24.0, 32.0], abs=0.3)
+
+
+SS_FIT = """levels_v 0.2145 0.2545 0.2945 0.3345
+periods_ps 263.3 253.6 245.4 238.9
+sel_early_ps 54.6
+backup_ps 117.5
+ref_leg_ps 104.8
+"""
+
+
+@pytest.mark.parametrize("vctrl, error_ps", [(0.2722, -0.54), (0.2719, 0.45)])
+def test_ring_at_the_settling_run_step(tmp_path, vctrl, error_ps):
+    # REF just after the due edge at the settling run's 3 to 10 ps steps: without
+    # the tick the model took REF as high at the window's opening (-54.7 ps)
+    figures, log, errors = run_ring(tmp_path, vctrl, fit=SS_FIT, ncycles=6, step_ps=3, cap_ps=10)
+    assert errors == pytest.approx([error_ps] * 6, abs=0.1)
+    assert "impossible delay" not in log
 
 
 def test_ring_without_fit_fails(tmp_path):

@@ -10,7 +10,7 @@
 // REF never stops in the settling run.
 /* verilator lint_off ZERODLY */
 module jurtick_ring (
-  input  logic [18:0] bench_in,
+  input  logic [19:0] bench_in,
   output logic [2:0]  bench_out
 );
 
@@ -23,7 +23,15 @@ module jurtick_ring (
   logic [1:0]  ratio;
   logic [13:0] vctrl_code;
 
-  assign {ref_in, start, inj, ratio, vctrl_code} = bench_in;
+  logic        tick;
+
+  // d_cosim advances the model only when an input changes, so a bench tick
+  // keeps its time within 10 ps of the deck's; without it a REF edge that
+  // came after the window's opening was taken as already high there.
+  assign {ref_in, start, inj, ratio, vctrl_code, tick} = bench_in;
+
+  logic unused;
+  assign unused = tick;
 
   logic refg = 1'b0;
   logic fbg = 1'b0;

@@ -57,10 +57,11 @@ Bv0 VC0 VSS V = vdd*(floor(v(VCTRL)/5e-05) - 2*floor(v(VCTRL)/0.0001))
 * It moves an output that the model made inside a SPICE step to the step's end
 * ("output scheduled with impossible delay"), by under a picosecond in the runs here.
 * With a delay of 20 ps the runs stopped with "Timestep too small" after six compares.
-Ain [REF START INJ RATIO1 RATIO0 VC13 VC12 VC11 VC10 VC9 VC8 VC7 VC6 VC5 VC4 VC3 VC2 VC1 VC0]
-+ [d_ref d_start d_inj d_r1 d_r0 d_v13 d_v12 d_v11 d_v10 d_v9 d_v8 d_v7 d_v6 d_v5 d_v4 d_v3 d_v2 d_v1 d_v0] ring_in
+Vtick TICK VSS pulse(0 {vdd} 0 1p 1p 9p 20p)
+Ain [REF START INJ RATIO1 RATIO0 VC13 VC12 VC11 VC10 VC9 VC8 VC7 VC6 VC5 VC4 VC3 VC2 VC1 VC0 TICK]
++ [d_ref d_start d_inj d_r1 d_r0 d_v13 d_v12 d_v11 d_v10 d_v9 d_v8 d_v7 d_v6 d_v5 d_v4 d_v3 d_v2 d_v1 d_v0 d_tick] ring_in
 .model ring_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-Aring [d_ref d_start d_inj d_r1 d_r0 d_v13 d_v12 d_v11 d_v10 d_v9 d_v8 d_v7 d_v6 d_v5 d_v4 d_v3 d_v2 d_v1 d_v0]
+Aring [d_ref d_start d_inj d_r1 d_r0 d_v13 d_v12 d_v11 d_v10 d_v9 d_v8 d_v7 d_v6 d_v5 d_v4 d_v3 d_v2 d_v1 d_v0 d_tick]
 + [d_refg d_fbg d_divck] ring_model
 .model ring_model d_cosim simulation="$ROOT/build/cosim/jurtick_ring.so" delay=1p irreversible=2
 Aout [d_refg d_fbg d_divck] [REFGD FBGD DIVCK] ring_out
