@@ -27,11 +27,14 @@ Jurtick start from a 0 V supply ramp in common mode, then the reference stopped 
 .param vctrl_ic={lock_case ? vctrl_lock : 0}
 .include "loop_drive.inc"
 
+* A save command in the control block is lost at every reset and delete all,
+* after which a run keeps every node of the loop, so the list is a card.
+.save v(vdd) v(start) v(divck) v(ckout) v(xdut.vpre) v(ref) v(xdut.xdline.p1) v(xdut.xdline.xm.run)
+
 .control
 set num_threads=1
-save v(vdd) v(start) v(divck) v(ckout) v(xdut.vpre) v(ref) v(xdut.xdline.p1) v(xdut.xdline.xm.run)
 
-* start-up, paused every nanosecond from 12 ns until the third DIVCK edge, 32 ns after START at most
+* start-up, paused every 0.2 ns from 12 ns until the third DIVCK edge, 32 ns after START at most
 let check = 12n
 stop when time > $&check
 tran 3p 35.5n 0 3p
@@ -56,7 +59,7 @@ while found = 0
       let found = -1
     else
       delete all
-      let check = check + 1n
+      let check = check + 0.2n
       if check < 35.5n
         stop when time > $&check
       end
@@ -85,10 +88,12 @@ end
 .include "measure/startup_ring.inc"
 
 * REF stopped low, then high, inside a hold. DIVCK rises and falls about 2.2 ns
-* after the ring's first edge, so the stop-low run lasts until that has happened
+* after the ring's first edge, so the stop-low run may last until that has happened
 * after a release at the 6 ns limit, and the stop-high run, whose release comes
 * half a period sooner, until it has happened after one at 4.4 ns. A later release
 * leaves the figure unprinted, never a pass.
+* Each run pauses every 0.2 ns from 5 ns and ends once DIVCK has risen and
+* fallen after the ring's first edge, the last edges that the figure reads.
 alterparam hold_case=1
 set hold_worst = 0
 set hold_runs = 0
@@ -96,7 +101,37 @@ foreach level 0 1
   alterparam stop_level=$level
   reset
   let t_hold_end = 10n - 2n*$level
+  stop when time > 5n
   tran 3p $&t_hold_end 0 2.5p
+  * vectors made before the tran stay in the plot before it
+  let t_hold_end = 10n - 2n*$level
+  let check = 5n
+  let waiting = 1
+  while waiting = 1
+    let hw_half = v(vdd)[length(v(vdd)) - 1]/2
+    let t_now = time[length(time) - 1]
+    let t_last_ref = -1
+    let t_first_ring = -1
+    let t_div_fall = -1
+    meas tran t_last_ref when v(ref)=$&hw_half rise=last
+    if t_last_ref > 0
+      meas tran t_first_ring when v(xdut.xdline.p1)=$&hw_half fall=1 td=$&t_last_ref
+    end
+    if t_first_ring > 0
+      meas tran t_div_fall when v(divck)=$&hw_half cross=2 td=$&t_first_ring
+    end
+    let waiting = 0
+    if t_div_fall < 0
+      if t_now < t_hold_end - 1p
+        let waiting = 1
+        delete all
+        let check = check + 0.2n
+        stop when time > $&check
+        resume
+      end
+    end
+  end
+  delete all
   let tref = 4n
 .include "measure/startup_hold.inc"
 end
