@@ -62,13 +62,17 @@ Ns2  RSTB S1 0   0   nmos_rvt l=20n nfin=2
 Np1  PRESET P1 VDD VDD pmos_rvt l=20n nfin=2
 Np2  PRESET P1 0   0   nmos_rvt l=20n nfin=2
 
-* Steps of 1 ps at most: at -40 C larger steps collapse near the edges.
+* Steps of 3 ps at most. Without chgtol, steps over 1 ps collapsed near the
+* edges at -40 C. With it, the error check sets the step at every edge.
 * A 10 Gohm shunt on every node lets the operating point converge at -40 C,
 * where the floating stack nodes of the logic otherwise stop it; it leaks
 * under 0.1 nA from any node.
 .option rshunt=1e10
 
 .options chgtol=1e-17
+
+* vectors the measurements read, since a run without this card keeps every node
+.save v(vdd) v(vctrl) v(lead) v(win) i(vam) i(vddf)
 
 .control
 set num_threads=1
@@ -97,7 +101,7 @@ foreach e -100 -40 -25 -10 -3 0 3 10 25 40 100
   end
   alterparam errps = $e
   reset
-  tran 0.5p $tstop 0 1p
+  tran 0.5p $tstop 0 3p
   .include "measure/pfd_compare.inc"
   let kk = $k + 1
   set k = "$&kk"
