@@ -88,6 +88,8 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **The pump bench took half an hour a corner.** Its 128 ns first-compare run shared the deck with the static, pulsed and rail pumps, so each of its steps solved five pumps, five irefs and three PFDs, and the whole of CI took 300 CPU-minutes. The run now has a deck of its own (bench pump_first) with only the two enabled pumps, their irefs and PFDs, and takes about 6 minutes a corner at the same 10 ps step cap, and the rest of the pump deck 3 to 4. Once split, the pump deck's DN sweep at ff lost its operating point in the PFD's reset node by every stepping method, so that deck now skips the plain Newton pass and steps gmin finely, as the dline deck does. A 25 ps cap on the first-compare run saved little and moved its figure by 2%.
 
+**WIN never rose in the transistor loop at ss.** With the logic in the loop, the lock detector never counted at ss, although every compare was within 2.7 to 8 ps. The window arbiters, cross-coupled NANDs on the two clock copies, hold their decision only while both copies are high, and the WIN latch stays open until the PFD's reset has ended plus about three gates. The ring's FBG pulse is about 105 ps wide at ss (94 at tt, 82 at ff), so FBG fell while the latch was still open and WIN was latched low. A PFD-alone deck at ss with a 3 ps error gave WIN 0 V with a 105 ps FBG pulse and 0.665 V with a 1.99 ns one. The pfd bench drove FBG with long pulses, so it never saw this, and the settling run on the behavioural delay line passed because the model's FBG lasts half a period.
+
 ## Divider, retime and output buffer
 
 **Two TSPC flops stopped the operating point.** Their dynamic nodes have no path to a rail in one clock phase. The block benches start with `uic` and preset states, and the whole-loop decks start from a supply ramp.
@@ -122,6 +124,8 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **The loop bench ran out of time in CI.** With the block benches added, eight runs shared the eight cores, and the loop at tt had not finished after its 30 minutes. The loop bench now has 60 minutes and refstop 45. A faster loop run, or the two shorter runs that the specification allows for the corners, is still to come.
 
+**Saved vectors were lost at the first reset.** ngspice drops a control block's `save` at `reset` and `delete all`, so the startup deck's reference-stop and hold runs kept every node of the loop (835 MB resident). The list is a `.save` card now, in the pfd deck too. A 5 ps cap on the reference-stop runs cut a third of their time at tt but stopped at ff at 1.57 ns with "Timestep too small" at refsr, so they stay at 2.5 ps.
+
 ## Loop bench
 
 **Vectors vanished after the second transient.** ngspice keeps `let` vectors in the plot of the analysis that made them, so pass 2 could not see pass 1's timing. Values carried between passes are now held in `set` variables.
@@ -142,6 +146,10 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **A powered start failed at ff.** Starting the loop and startup decks from the operating point with the supply up, to save the ramp, failed the operating point at ff in both. They ramp from 0 V again.
 
+**The loop bench's cost moved to its settling run.** The loop takes the specification's two-run form: ten transistor cycles from lock with the logic through d_cosim (7 to 10 CPU-minutes a corner), and a settling run on a behavioural delay line and divider fitted at the corner. d_cosim advances the Verilated delay line only when one of its inputs changes, so when the model's time lagged the deck's, a REF edge just after the due edge was taken as already high when the window opened, and the ss settling run lost FBG at compare 14 (3703 ps). A 20 ps bench tick on one spare input bit keeps the model within 10 ps of the deck, but its breakpoints took the settling run from about 4 to about 16 CPU-minutes a corner. At chgtol 1e-16 the settling run stopped at ff with "Timestep too small", so it runs at 1e-17.
+
+**The logic's ICP table is not the preset's.** With band and trim written through the register block, the logic picks ICP 0 at tt and 2 at ss, where bench/preset.inc had 1 and 3, and the trim was nulled at the preset's ICP. So the transistor run at tt decays only about 0.9 a cycle and is still 2.1 ps off at compare 10, and the settling runs settle at +1.2 to +1.8 ps. At ff the first compare reads short (`start_release`), its step takes VCTRL 0.6 mV below the start, and the error peaks at 5.1 ps at compare 3 against the 5 ps of lock_corners.
+
 ## Logic
 
 **LOCK never fired once WIN had held through the trim.** The WIN run counter saturated at 127 and was not cleared on entering LOCK, and LOCK compared it for equality. It is now cleared on every state entry and compared with `>=`.
@@ -155,6 +163,8 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 **Loss of reference would never clear while DIVCK ran more than twice as fast as REF.** The release now counts DIVCK periods in which REF moved.
 
 **A search vote read a ring about twice too fast as slow.** At ratio 12 with the ring 1.88 times faster than typical (logic bench, case beyond_slowest_band_ratio_12, typical fit), band 32 ran twelve ring periods in 1995 ps. The PFD is let go half a cycle after the release, so it missed that edge. The second edge, pushed out by the backup edge, came 64 ps after the compared REF edge, so the SAR walked to the fast side and the start ended in CAL_FAIL on band 31. Each vote now counts DIVCK falls from the REF edge before the release to the compared one, and two falls make the vote fast whatever LEAD says. The logic bench passes with 0 failures (logic bench run on commit 1c534ec).
+
+**The end-band case missed on the refitted typical parameters.** Band 0's fitted period flattens above 0.51 V (it changes 0.25% from 0.51 to 0.55 V), so the bench's eight halvings of the ring speed, each 0.47%, left the last lock 41 mV from the end of the range. The case now halves ten times. Band 0 is measured at one control level only, so its fit near the top is an extrapolation.
 
 ## Model
 
@@ -175,3 +185,7 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 **The REF leg's delay was read on the releasing edge.** The model bench took REF to REFG from the edge that releases the held ring, where the REF leg replica's ring inputs are held, and read 124 ps at ss against 111 ps with the ring running. So the window's opening looked about 13 ps later than it is, and the ratio-20 run at ss stopped on the mux check. The ring deck now has a second REF edge with the ring running and INJ low, and both the REF leg and the split are taken there.
 
 **The model's self-timed release fired in every hold.** In Verilator, `always @(ref_clk)` kept the REF edge's time at 0. The time is now taken on both edges.
+
+**The model had no carry of partial injection.** The model bench's ring runs now measure where an injected edge lands against REF for errors of each sign in every lock band, and the model's mux injects at REF plus that offset. Near zero error the slope is small at tt, late edges are overcorrected at ss (c of -0.1 to -0.26), and at ff early edges are taken only in part (c of 0.23 to 0.34 at bands 47 and 63). A loop with such a carry has a second pole, and at ff it rings inside an envelope that shrinks by the square root of c a cycle whatever the ICP, so the model's bandwidth_high at ff reads 29.5 MHz with ICP 00 already in use. The agree bench's transistor run at ff reads 9.9 and 13.6 MHz from its two decays.
+
+**The slow pull-in start slipped half a period on transistors.** The ring starts about 0.2 ns after the REF edge that releases it. With the ring slow, the next REF edge came about 330 ps before the ring's 16th edge at ss, before the window opened, so injection missed it, the divider slipped about eight edges, and REF then sat half a period from FB while the PFD pumped VCTRL to 0.658 V. At tt the run stopped after three compares with VCTRL at 0.673 V. The fast start passes because the release delay partly cancels its error. The model lacks that release delay.
