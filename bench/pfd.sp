@@ -4,7 +4,7 @@ PFD transfer, dead zone, lead and window through pump and loop capacitor
 .include "../spice/lpf.sp"
 .include "../spice/iref.sp"
 
-.param errps=0
+.param errps=0 fbw=1.99n
 
 * supplies, the PFD on its own
 Vdd   VDD  0 {vdd}
@@ -24,9 +24,9 @@ Nl2  LEADB LEAD 0   0   nmos_rvt l=20n nfin=2
 Nw1  WINB  WIN  VDD VDD pmos_rvt l=20n nfin=2
 Nw2  WINB  WIN  0   0   nmos_rvt l=20n nfin=2
 
-* clock drivers, 200 ohm sources and two kit inverters each; FBG late by errps
+* clock drivers, 200 ohm sources and two kit inverters each; FBG late by errps, high for fbw
 Vr   R0 0 pulse(0 {vdd} 1n 10p 10p 1.99n 4n)
-Vf   F0 0 pulse(0 {vdd} {1n+errps*1p} 10p 10p 1.99n 4n)
+Vf   F0 0 pulse(0 {vdd} {1n+errps*1p} 10p 10p {fbw} 4n)
 Rr   R0 R1 200
 Rf   F0 F1 200
 Nr1  R2 R1 VDD VDD pmos_rvt l=20n nfin=2
@@ -108,5 +108,22 @@ foreach e -100 -40 -25 -10 -3 0 3 10 25 40 100
 end
 
 .include "measure/pfd_figures.inc"
+
+* FBG high for 80 ps, the ring's shortest pulse (ff), with REF at half duty as
+* in the loop. LEAD and WIN must hold to the REF fall at 3 ns.
+alterparam fbw = 80p
+set labels = ( m40 m10 p10 p40 )
+set k = 1
+foreach e -40 -10 10 40
+  set lab = $labels[$k]
+  alterparam errps = $e
+  reset
+  tran 0.5p 3.05n 0 3p
+  .include "measure/pfd_ring.inc"
+  let kk = $k + 1
+  set k = "$&kk"
+end
+
+.include "measure/pfd_ring_figures.inc"
 .endc
 .end

@@ -108,6 +108,21 @@ XaA2  FUN   AB2   AA2   VDD VSS pfd_nand2
 XaB2  RDL   AA2   AB2   VDD VSS pfd_nand2
 XaW   AA1   AA2   WP    VDD VSS pfd_nor2
 
+* window hold, open while both clocks agree
+* An arbiter keeps its decision only while both of its clocks are high, and a
+* ring-width FBG pulse (80 to 110 ps) ends before the strobe closes. This latch
+* is steered from the first buffer stage, so it closes about three gates before
+* a falling clock reaches WP. It opens again once both clocks are low, where WP
+* is low, so a compare whose clocks never overlap reads low.
+XhE   RA    FCK   FA    RCK   WHE   VDD VSS pfd_aoi22   $ one input on each buffer stage, both sides alike
+XhEB  WHE   WHEB  VDD VSS pfd_inv
+Nht1  WP    WHE   WH    VSS nmos_rvt l=20n nfin=2   $ as the output latches
+Nht2  WP    WHEB  WH    VDD pmos_rvt l=20n nfin=2
+XhI1  WH    WHB   VDD VSS pfd_inv
+XhI2  WHB   WHF   VDD VSS pfd_inv
+Nht3  WHF   WHEB  WH    VSS nmos_rvt l=20n nfin=2
+Nht4  WHF   WHE   WH    VDD pmos_rvt l=20n nfin=2
+
 * output latches, open during the strobe
 Nlt1  P     STB   LL    VSS nmos_rvt l=20n nfin=2
 Nlt2  P     STBB  LL    VDD pmos_rvt l=20n nfin=2
@@ -116,8 +131,8 @@ XlI2  LLB   LLF   VDD VSS pfd_inv
 Nlt3  LLF   STBB  LL    VSS nmos_rvt l=20n nfin=2
 Nlt4  LLF   STB   LL    VDD pmos_rvt l=20n nfin=2
 XlO   LLB   LEAD  VDD VSS pfd_inv
-Nwt1  WP    STB   WL    VSS nmos_rvt l=20n nfin=2
-Nwt2  WP    STBB  WL    VDD pmos_rvt l=20n nfin=2
+Nwt1  WH    STB   WL    VSS nmos_rvt l=20n nfin=2
+Nwt2  WH    STBB  WL    VDD pmos_rvt l=20n nfin=2
 XwI1  WL    WLB   VDD VSS pfd_inv
 XwI2  WLB   WLF   VDD VSS pfd_inv
 Nwt3  WLF   STBB  WL    VSS nmos_rvt l=20n nfin=2
@@ -199,6 +214,11 @@ Cw50 DN   VSS {wire_cap}
 Cw51 DNB  VSS {wire_cap}
 Cw52 LEAD VSS {wire_cap}
 Cw53 WIN  VSS {wire_cap}
+Cw60 WHE  VSS {wire_cap}
+Cw61 WHEB VSS {wire_cap}
+Cw62 WH   VSS {wire_cap}
+Cw63 WHB  VSS {wire_cap}
+Cw64 WHF  VSS {wire_cap}
 .ends
 
 * gates used only by the PFD
@@ -237,6 +257,21 @@ Npb Y B S   VDD pmos_rvt l=20n nfin=3
 Nna Y A VSS VSS nmos_rvt l=20n nfin=2
 Nnb Y B VSS VSS nmos_rvt l=20n nfin=2
 Cw1 S VSS {wire_cap}
+.ends
+
+* Y = not (A1 and A2 or B1 and B2)
+.subckt pfd_aoi22 A1 A2 B1 B2 Y VDD VSS
+Npa1 S A1 VDD VDD pmos_rvt l=20n nfin=3   $ two in series, as in the aoi21
+Npa2 S A2 VDD VDD pmos_rvt l=20n nfin=3
+Npb1 Y B1 S   VDD pmos_rvt l=20n nfin=3
+Npb2 Y B2 S   VDD pmos_rvt l=20n nfin=3
+Nna1 Y A1 T   VSS nmos_rvt l=20n nfin=3
+Nna2 T A2 VSS VSS nmos_rvt l=20n nfin=3
+Nnb1 Y B1 U   VSS nmos_rvt l=20n nfin=3
+Nnb2 U B2 VSS VSS nmos_rvt l=20n nfin=3
+Cw1 S VSS {wire_cap}
+Cw2 T VSS {wire_cap}
+Cw3 U VSS {wire_cap}
 .ends
 
 * Y = not (A and B or C)
