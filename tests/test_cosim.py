@@ -189,7 +189,7 @@ def ring_deck(vctrl, ncycles=10, inject=1, step_ps=0.25, cap_ps=0.25):
     N = 16, VCTRL held. Each compare reads N T(VCTRL) - Tref plus what injection left."""
     text = (ROOT / "bench" / "loop" / "mdll_settle.sp").read_text().replace("$ROOT", str(ROOT))
     return f"""ring model case
-.param vdd=0.7 wire_cap=0.15f
+.param vdd=0.7 wire_cap=0.15f tref=4n t_ref=1.2n
 {text}
 .subckt fake VCTRL
 Vrefs REF 0 pulse(0 0.7 1.2n 20p 20p 1.98n 4n)

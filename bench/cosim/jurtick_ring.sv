@@ -26,8 +26,9 @@ module jurtick_ring (
   logic        tick;
 
   // d_cosim advances the model only when an input changes, so a bench tick
-  // keeps its time within 10 ps of the deck's; without it a REF edge that
-  // came after the window's opening was taken as already high there.
+  // around each REF edge keeps its time within 10 ps of the deck's there;
+  // without it a REF edge that came after the window's opening was taken as
+  // already high at the opening.
   assign {ref_in, start, inj, ratio, vctrl_code, tick} = bench_in;
 
   logic unused;

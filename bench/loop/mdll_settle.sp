@@ -57,7 +57,22 @@ Bv0 VC0 VSS V = vdd*(floor(v(VCTRL)/5e-05) - 2*floor(v(VCTRL)/0.0001))
 * It moves an output that the model made inside a SPICE step to the step's end
 * ("output scheduled with impossible delay"), by under a picosecond in the runs here.
 * With a delay of 20 ps the runs stopped with "Timestep too small" after six compares.
-Vtick TICK VSS pulse(0 {vdd} 0 1p 1p 9p 20p)
+* d_cosim advances the model only on an input change, so a tick edge comes every
+* 10 ps from 150 ps before each REF source edge to 400 ps after it, over the window,
+* the REF edge and FBG. The tick is kept to this burst because its breakpoints set
+* the run's CPU: a tick through the whole cycle tripled it.
+Vtick TICK VSS pwl(
++ 0 0 10p 0 11p {vdd} 20p {vdd} 21p 0 30p 0 31p {vdd} 40p {vdd} 41p 0 50p 0 51p {vdd} 60p {vdd} 61p 0
++ 70p 0 71p {vdd} 80p {vdd} 81p 0 90p 0 91p {vdd} 100p {vdd} 101p 0 110p 0 111p {vdd} 120p {vdd}
++ 121p 0 130p 0 131p {vdd} 140p {vdd} 141p 0 150p 0 151p {vdd} 160p {vdd} 161p 0 170p 0 171p {vdd}
++ 180p {vdd} 181p 0 190p 0 191p {vdd} 200p {vdd} 201p 0 210p 0 211p {vdd} 220p {vdd} 221p 0 230p 0
++ 231p {vdd} 240p {vdd} 241p 0 250p 0 251p {vdd} 260p {vdd} 261p 0 270p 0 271p {vdd} 280p {vdd}
++ 281p 0 290p 0 291p {vdd} 300p {vdd} 301p 0 310p 0 311p {vdd} 320p {vdd} 321p 0 330p 0 331p {vdd}
++ 340p {vdd} 341p 0 350p 0 351p {vdd} 360p {vdd} 361p 0 370p 0 371p {vdd} 380p {vdd} 381p 0 390p 0
++ 391p {vdd} 400p {vdd} 401p 0 410p 0 411p {vdd} 420p {vdd} 421p 0 430p 0 431p {vdd} 440p {vdd}
++ 441p 0 450p 0 451p {vdd} 460p {vdd} 461p 0 470p 0 471p {vdd} 480p {vdd} 481p 0 490p 0 491p {vdd}
++ 500p {vdd} 501p 0 510p 0 511p {vdd} 520p {vdd} 521p 0 530p 0 531p {vdd} 540p {vdd} 541p 0 550p 0
++ 551p {vdd} 560p {vdd} 561p 0 {tref} 0) td={t_ref - 160p} r=0
 Ain [REF START INJ RATIO1 RATIO0 VC13 VC12 VC11 VC10 VC9 VC8 VC7 VC6 VC5 VC4 VC3 VC2 VC1 VC0 TICK]
 + [d_ref d_start d_inj d_r1 d_r0 d_v13 d_v12 d_v11 d_v10 d_v9 d_v8 d_v7 d_v6 d_v5 d_v4 d_v3 d_v2 d_v1 d_v0 d_tick] ring_in
 .model ring_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
