@@ -59,8 +59,10 @@ Bv0 VC0 VSS V = vdd*(floor(v(VCTRL)/5e-05) - 2*floor(v(VCTRL)/0.0001))
 * With a delay of 20 ps the runs stopped with "Timestep too small" after six compares.
 * d_cosim advances the model only on an input change, so a tick edge comes every
 * 10 ps from 150 ps before each REF source edge to 400 ps after it, over the window,
-* the REF edge and FBG. The tick is kept to this burst because its breakpoints set
-* the run's CPU: a tick through the whole cycle tripled it.
+* the REF edge and FBG, and again around the REF falling edge, where the logic moves
+* its outputs. Without the second burst d_cosim moved a ring edge by 2.3 ps at ff.
+* The tick is kept to these bursts because its breakpoints set the run's CPU: a tick
+* through the whole cycle tripled it.
 Vtick TICK VSS pwl(
 + 0 0 10p 0 11p {vdd} 20p {vdd} 21p 0 30p 0 31p {vdd} 40p {vdd} 41p 0 50p 0 51p {vdd} 60p {vdd} 61p 0
 + 70p 0 71p {vdd} 80p {vdd} 81p 0 90p 0 91p {vdd} 100p {vdd} 101p 0 110p 0 111p {vdd} 120p {vdd}
@@ -72,7 +74,14 @@ Vtick TICK VSS pwl(
 + 391p {vdd} 400p {vdd} 401p 0 410p 0 411p {vdd} 420p {vdd} 421p 0 430p 0 431p {vdd} 440p {vdd}
 + 441p 0 450p 0 451p {vdd} 460p {vdd} 461p 0 470p 0 471p {vdd} 480p {vdd} 481p 0 490p 0 491p {vdd}
 + 500p {vdd} 501p 0 510p 0 511p {vdd} 520p {vdd} 521p 0 530p 0 531p {vdd} 540p {vdd} 541p 0 550p 0
-+ 551p {vdd} 560p {vdd} 561p 0 {tref} 0) td={t_ref - 160p} r=0
++ 551p {vdd} 560p {vdd} 561p 0
++ 2060p 0 2061p {vdd} 2070p {vdd} 2071p 0 2080p 0 2081p {vdd} 2090p {vdd} 2091p 0 2100p 0 2101p {vdd} 2110p {vdd} 2111p 0 2120p 0 2121p {vdd} 2130p {vdd} 2131p 0
++ 2140p 0 2141p {vdd} 2150p {vdd} 2151p 0 2160p 0 2161p {vdd} 2170p {vdd} 2171p 0 2180p 0 2181p {vdd} 2190p {vdd} 2191p 0 2200p 0 2201p {vdd} 2210p {vdd} 2211p 0
++ 2220p 0 2221p {vdd} 2230p {vdd} 2231p 0 2240p 0 2241p {vdd} 2250p {vdd} 2251p 0 2260p 0 2261p {vdd} 2270p {vdd} 2271p 0 2280p 0 2281p {vdd} 2290p {vdd} 2291p 0
++ 2300p 0 2301p {vdd} 2310p {vdd} 2311p 0 2320p 0 2321p {vdd} 2330p {vdd} 2331p 0 2340p 0 2341p {vdd} 2350p {vdd} 2351p 0 2360p 0 2361p {vdd} 2370p {vdd} 2371p 0
++ 2380p 0 2381p {vdd} 2390p {vdd} 2391p 0 2400p 0 2401p {vdd} 2410p {vdd} 2411p 0 2420p 0 2421p {vdd} 2430p {vdd} 2431p 0 2440p 0 2441p {vdd} 2450p {vdd} 2451p 0
++ 2460p 0 2461p {vdd} 2470p {vdd} 2471p 0
++ {tref} 0) td={t_ref - 160p} r=0
 Ain [REF START INJ RATIO1 RATIO0 VC13 VC12 VC11 VC10 VC9 VC8 VC7 VC6 VC5 VC4 VC3 VC2 VC1 VC0 TICK]
 + [d_ref d_start d_inj d_r1 d_r0 d_v13 d_v12 d_v11 d_v10 d_v9 d_v8 d_v7 d_v6 d_v5 d_v4 d_v3 d_v2 d_v1 d_v0 d_tick] ring_in
 .model ring_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)

@@ -88,7 +88,7 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **The pump bench took half an hour a corner.** Its 128 ns first-compare run shared the deck with the static, pulsed and rail pumps, so each of its steps solved five pumps, five irefs and three PFDs, and the whole of CI took 300 CPU-minutes. The run now has a deck of its own (bench pump_first) with only the two enabled pumps, their irefs and PFDs, and takes about 6 minutes a corner at the same 10 ps step cap, and the rest of the pump deck 3 to 4. Once split, the pump deck's DN sweep at ff lost its operating point in the PFD's reset node by every stepping method, so that deck now skips the plain Newton pass and steps gmin finely, as the dline deck does. A 25 ps cap on the first-compare run saved little and moved its figure by 2%.
 
-**WIN never rose in the transistor loop at ss.** With the logic in the loop, the lock detector never counted at ss, although every compare was within 2.7 to 8 ps. The window arbiters, cross-coupled NANDs on the two clock copies, hold their decision only while both copies are high, and the WIN latch stays open until the PFD's reset has ended plus about three gates. The ring's FBG pulse is about 105 ps wide at ss (94 at tt, 82 at ff), so FBG fell while the latch was still open and WIN was latched low. A PFD-alone deck at ss with a 3 ps error gave WIN 0 V with a 105 ps FBG pulse and 0.665 V with a 1.99 ns one. The pfd bench drove FBG with long pulses, so it never saw this, and the settling run on the behavioural delay line passed because the model's FBG lasts half a period.
+**WIN never rose in the transistor loop at ss.** With the logic in the loop, the lock detector never counted at ss, although every compare was within 2.7 to 8 ps. The window arbiters, cross-coupled NANDs on the two clock copies, hold their decision only while both copies are high, and the WIN latch stays open until the PFD's reset has ended plus about three gates. The ring's FBG pulse is about 105 ps wide at ss (94 at tt, 82 at ff), so FBG fell while the latch was still open and WIN was latched low. A PFD-alone deck at ss with a 3 ps error gave WIN 0 V with a 105 ps FBG pulse and 0.665 V with a 1.99 ns one. The pfd bench drove FBG with long pulses, so it never saw this, and the settling run on the behavioural delay line passed because the model's FBG lasts half a period. A window hold latch between the arbiters and the strobe, transparent while both clocks are at the same level and closed when either falls, now holds the decision, and the pfd bench has a case with an 80 ps FBG pulse at every corner.
 
 ## Divider, retime and output buffer
 
