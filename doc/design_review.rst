@@ -299,11 +299,23 @@ run that covers it.
      - The logic is absent from the transistor loop, which runs on static
        codes from bench sources.
      - major
-     - The loop bench is to carry the RTL through d_cosim with manual band
-       and trim.
-     - Not built yet: the loop with the logic through d_cosim comes with the
-       next revision and stands in signoff/pending. The logic itself and its
-       bench around the model are built (``logic_bench``, ``logic_reset``).
+     - The loop bench carries the RTL through d_cosim (one input and one
+       output vector, bridges with real delays), with band and trim written
+       over the register port, so the lock detector and loss of lock act
+       during the run. The loop takes the specification's two-run form: ten
+       transistor cycles from the lock point, and a settling run on a
+       behavioural delay line and divider fitted at the corner (bench
+       settle). The logic in the loop found that WIN never rose at ss: the
+       PFD's window arbiters held their decision only while both clock
+       copies were high, and the ring's FBG pulse (about 105 ps at ss) ended
+       before the strobe closed. A window hold latch that closes on either
+       clock's fall now holds the decision.
+     - loop bench: ``loop_logic_locked`` 1 and ``loop_logic_lor`` 0 at tt,
+       ss and ff, with the state printed beside lock_error_ps and power_mw.
+       pfd bench: ``pfd_window_ring`` with an 80 ps FBG pulse at every
+       corner. settle bench: ``settle_lock``, ``settle_logic_state`` and
+       ``settle_logic_lor``. ``lock_corners`` is missed at ff (5.04 ps) and
+       stands in signoff/pending.
    * - R8
      - CI outgrows its time: loop, agree, refstop and startup at three
        corners came to about 430 CPU-minutes.
@@ -326,8 +338,8 @@ tables, a copy of the loop bench that saved the pump's internal nodes, and
 loop runs from starts that no project bench makes. Each row gives the failing
 case, its severity, the change, and the run that covers it. The runs named
 here are from the CI run of commit 9d14670 (``signoff run``, schematic)
-unless another run is named; R12 and R13 are built next, with the logic in the transistor loop and
-the agree bench.
+unless another run is named, and those of R7, R12 and R13 from the CI run
+named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -391,20 +403,38 @@ the agree bench.
      - Pull-in from beyond the injection range never runs on transistors
        with the logic that makes it converge.
      - critical
-     - Built next: the loop bench carries the RTL through d_cosim, and the
-       agree bench starts from residuals beyond the range on each side.
-     - Not built yet; ``loop_logic`` and ``agree`` stand in signoff/pending.
+     - The agree bench runs the whole transistor loop with the logic in
+       SETTLE from a start fast and a start slow by the largest band step,
+       at ss in CI and at tt and ff through ``make pull-in``, and the model
+       from the same starts. No fix of the plan's order (a smaller ICP in
+       SETTLE, restarts until the error is inside the range) has been tried
+       yet.
+     - agree bench at ss: ``pull_in`` has no value, because the bench
+       stopped at ss before its pull-in runs (R13). ``make pull-in`` was not run
+       for this landing. The row stands in signoff/pending.
    * - R13
      - The transistor loop's gain is not the model's, and depends on the
        error's sign.
      - major
-     - Built next: the agree bench's phase steps of each sign from a
-       settled loop, and the model's missing term. The model bench already
-       takes G on each side of the locked run's steady error, bandwidth_low
-       from the smaller and bandwidth_high from the larger.
-     - Not built yet; ``agree`` stands in signoff/pending. Model bench:
-       bandwidth 7.76 to 8.18 MHz at tt, 8.33 to 9.17 at ss, 12.33 to 15.16
-       at ff.
+     - The agree bench starts the transistor loop in lock with the logic,
+       steps REF 15 ps late and back, runs the model from the same start,
+       and takes G of each sign from the two decays. The model now carries
+       the carry of partial injection, measured in the model bench's ring
+       runs of every lock band for errors of both signs, and G of each sign
+       comes from the pump's slope and the carry together, as a loop with a
+       second pole. The ICP table was refitted on it (ratio 12, group 3 to
+       00).
+     - agree bench: ``model_agreement`` 10.8% at tt and 13.5% at ff;
+       ``bandwidth_transistor_low`` and ``bandwidth_transistor_high`` 7.18
+       and 8.14 MHz at tt, 9.38 and 12.0 MHz at ff. At ss the bench stopped:
+       after the step back the error climbs from -1.4 to +1.4 ps while VCTRL
+       still falls, so the two decays do not meet at one steady error, and
+       the three rows stand in signoff/pending. Model bench: ``bandwidth_high``
+       at ff reads 29.5 MHz with the carry (early edges at ff are taken only
+       in part, c of 0.23 to 0.34), ICP 00 already in use, and stands in
+       signoff/pending. The one-cycle-late peak seen at tt under the later
+       measurement was not reproduced by the carry, and a lag in the bias
+       path was not measured.
    * - R14
      - The decks' own measurements have no tests, so a swapped edge or a
        factor of two would pass.

@@ -20,18 +20,27 @@ A four-stage pseudo-differential current-starved ring runs at N times the refere
    logic (SystemVerilog, rtl/): sequencer, band search, trim, lock, loss of reference, registers
 ```
 
-The control logic (rtl/) starts the loop by itself: it searches the band with the pump off, trims the pump's mismatch, and watches lock and the reference. It is checked in a self-checking Verilator bench closed around a real-number model of every block (model/), which is fitted to block simulations at each corner. On transistors the loop benches still run on preset codes from bench/preset.inc, because the logic does not run inside the transistor loop yet.
+The control logic (rtl/) starts the loop by itself: it searches the band with the pump off, trims the pump's mismatch, and watches lock and the reference. It is checked in a self-checking Verilator bench closed around a real-number model of every block (model/), which is fitted to block simulations at each corner. In the transistor loop the same RTL runs through ngspice's d_cosim, Verilated, with band and trim written over its register port, so its lock detector and loss-of-reference detector act during the run.
 
 ## Results
 
-Every figure below comes from the CI run of commit 9d14670: `.ci/run` in a fresh clone with an empty HOME and a copy of the shared folder beside it on 2026-12-23, which ran `make test` and `signoff run signoff/jurtick.toml` on the schematic (every block on transistors, no layout) and ended SIGNOFF OPEN with exit 0, every failure listed in signoff/pending, and all three planted faults caught (the doubled pump mirror fails bandwidth_high at every corner). The run names the bench and the corner.
+Every figure below comes from the CI run of commit cdcb1ef: `.ci/run` in a fresh clone with an empty HOME and a copy of the shared folder beside it on 2026-12-23, which ran `make test` and `signoff run signoff/jurtick.toml` on the schematic (every block on transistors, no layout) and ended SIGNOFF FAIL with exit 2: the model bench stopped at ss in its block runs (no lock_time, bandwidth_low or bandwidth_high at ss), the agree bench at ss stopped the same way, and the pump-mirror fault can catch nothing while bandwidth_high fails at ff without it. The landing is not green, and those three items are the first work of the next session. The ss model and agree figures in the table below are from runs of the same tree outside CI and do not stand as signed. The run names the bench and the corner.
+
+The whole loop takes the specification's two-run form. The loop bench runs ten reference cycles of the whole MDLL on transistors from the lock point, with the logic through d_cosim, and the settle bench runs the settling from SETTLE's centred start on a behavioural delay line and divider fitted at the corner, with the PFD, pump, filter and logic as in the loop. Each row names its run.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Lock on transistors, typical (`lock_typical`) | ≤ 5 ps | **0.43 ps** | | | loop |
-| Lock on transistors, every corner (`lock_corners`) | ≤ 5 ps | 0.43 ps | 0.48 ps | 0.92 ps | loop |
-| Start error of the lock run | slow start | 9.4 ps | 2.52 ps | 27.1 ps | loop |
-| Power at 4 GHz (`power`) | ≤ 6 mW (stretch 4 mW) | **0.36 mW** | | | loop |
+| Lock on transistors, typical (`lock_typical`) | ≤ 5 ps | **4.11 ps** | | | loop |
+| Lock on transistors, every corner (`lock_corners`) | ≤ 5 ps | 4.11 ps | 3.23 ps | 5.04 ps (missed) | loop |
+| LOCKED and LOR from STATUS at the end (`loop_logic_locked`, `loop_logic_lor`) | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | loop |
+| Ring edges a DIVCK period (`loop_count_low`, `loop_count_high`) | exactly 16 | 16 | 16 | 16 | loop |
+| VCTRL steps against their error's sign, of those judged (`loop_step_sign`) | 0 | 0 of 9 | 0 of 9 | 0 of 6 | loop |
+| Power at 4 GHz (`power`) | ≤ 6 mW (stretch 4 mW) | **0.352 mW** | | | loop |
+| Settling from SETTLE's start, last eight of 26 compares (`settle_lock`) | ≤ 5 ps | 2.29 ps | 1.20 ps | 1.21 ps | settle |
+| State and LOR at the end of the settling run (`settle_logic_state`, `settle_logic_lor`) | LOCK or LOCKED, 0 | LOCK, 0 | LOCK, 0 | LOCK, 0 | settle |
+| Model against transistors, 15 ps REF step each way (`model_agreement`) | ≤ 20% | 10.8% | no value | 13.5% | agree |
+| Transistor loop bandwidth, smaller and larger G (`bandwidth_transistor_low`, `bandwidth_transistor_high`) | 4 to 16 MHz | 7.18 / 8.14 MHz | no value | 9.38 / 12.0 MHz | agree |
+| Pull-in from the largest band step of each sign (`pull_in`) | ≤ 54 compares | | no value | | agree |
 | Lowest frequency (`range_low`) | ≤ 3.0 GHz | 1.59 GHz | 1.01 GHz | 2.65 GHz | dline |
 | Highest frequency (`range_high`) | ≥ 5.0 GHz | 9.02 GHz | 6.495 GHz | 12.29 GHz | dline |
 | Least band overlap (`band_overlap`) | ≥ 10% | 88.1% | 70% | 93.8% | dline |
@@ -40,8 +49,9 @@ Every figure below comes from the CI run of commit 9d14670: `.ci/run` in a fresh
 | Start from 0 V in common mode (`start_up`) | ≤ 32 ns | 10.4 ns | 9.92 ns | 10.6 ns | startup |
 | Ring with the reference stopped (`ref_stop_ring`) | ≥ 1 GHz | 3.2 GHz | 3.31 GHz | 3.12 GHz | startup |
 | REF lost inside a restart's hold, last REF edge to the ring's edge (`hold_release`) | ≤ 6 ns | 5.01 ns | 5.13 ns | 5.06 ns | startup |
-| First compare after 20 parked cycles, of a settled one (`pump_first_compare`) | 90 to 110% | 100.4% | 100.2% | 100.5% | pump |
-| Charge at the rails over mid-range, lesser of UP at 0.05 V and DN at VDD - 0.05 V (`pump_rails`) | ≥ 0.5 | 0.879 | 0.807 | 0.896 | pump |
+| WIN for a ±10 ps error with an 80 ps FBG pulse, of VDD (`pfd_window_ring`) | ≥ 0.9 | 1.000 | 1.000 | 1.000 | pfd |
+| First compare after 20 parked cycles, of a settled one (`pump_first_compare`) | 90 to 110% | 100.5% | 100.0% | 100.8% | pump_first |
+| Charge at the rails over mid-range, lesser of UP at 0.05 V and DN at VDD - 0.05 V (`pump_rails`) | ≥ 0.5 | 0.879 | 0.807 | 0.897 | pump |
 | UP to DN mismatch, 0.15 V to VDD - 0.15 V (`pump_match`) | ≤ 5% | 1.32% | 1.95% | 1.96% | pump |
 | Injection range early / late at the band nearest 3 GHz (`inject_early_3g`, `inject_late_3g`) | ≥ 0.15 T each | 0.124 / 0.0653 | 0 / 0.121 | 0.148 / 0 | inject |
 | Injection range early / late nearest 4 GHz (`inject_early_4g`, `inject_late_4g`) | ≥ 0.15 T each | 0.0998 / 0.111 | 0 / 0.131 | 0.138 / 0 | inject |
@@ -50,49 +60,43 @@ Every figure below comes from the CI run of commit 9d14670: `.ci/run` in a fresh
 | Window closing margin at N = 12, 16, 20 (`sel_fall_margin_12/16/20`) | ≥ 10 ps | 48.4, 31.3, 20 ps | 41.4, 22.3, 11.1 ps | 47.2, 35.7, 25.6 ps | select |
 | Ring edges from a restart to the first window (`restart_count_12/16/20`) | exactly N | 12, 16, 20 | 12, 16, 20 | 12, 16, 20 | select |
 | Retime setup / hold margin (`retime_setup`, `retime_hold`) | ≥ 0 | 83.2 / 29.7 ps | 70.1 / 33.8 ps | 92 / 26.9 ps | retime |
-| Lock from reset (`lock_time`) | ≤ 2 us | 1.76 us | 1.76 us | 1.7 us | model |
-| Loop bandwidth, smaller and larger G (`bandwidth_low`, `bandwidth_high`) | 4 to 16 MHz | 7.76 / 8.178 MHz | 8.33 / 9.167 MHz | 12.33 / 15.16 MHz | model |
+| Lock from reset (`lock_time`) | ≤ 2 us | 1.76 us | 1.82 us | 1.7 us | model |
+| Loop bandwidth from the model, smaller and larger G (`bandwidth_low`, `bandwidth_high`) | 4 to 16 MHz | 6.85 / 9.38 MHz | 6.88 / 8.61 MHz | 12.8 / 29.5 MHz (missed) | model |
 | Failed checks of the logic bench (`logic_bench`) | 0 | **0** | | | logic |
 | Unknown outputs after reset (`logic_reset`) | 0 | **0** | | | logic |
 
-The pump now parks by opening its switch paths and keeps its bias, replica amplifier and reservoirs at their operating point, so the first compare after an enable carries its whole charge, and above VDD - 0.15 V the replica takes a fixed reference so DN keeps its current at the top rail. The loop bench enables the pump one reference cycle before its first compare, as the logic does. In the cycle tables below every VCTRL step has the sign of the error of the compare before it, counted from the static phase error that the trim leaves, but for one step of 0.02 mV at ss noted below, and no run swings out past its start, where the previous revision swung from +8.3 to -46 ps at tt. The second compare is larger than the first at every corner, because the mux releases the ring about 11 ps sooner after its REF edge than an injected edge passes, so the first compared cycle is short (`start_release` in signoff/pending). From the second compare on the error falls by 0.6 to 0.8 a cycle.
+### The loop on transistors with the logic
 
-Loop bench cycle tables in the CI run of 9d14670: the error at the PFD inputs (FBG less REFG) of each compared cycle, and the VCTRL step that the compare before it made. The loop starts from VCTRL 0.3317 V at tt, 0.2705 V at ss and 0.3708 V at ff, and settles at 0.3375, 0.2746 and 0.3796 V.
+The logic is brought to LOCK by a short pre-roll on a fast clock with its outputs held, with band and trim written over its register port, and it then runs on REF. VCTRL starts 0.5 mV below the lock point of the earlier loop runs, and the mux releases the ring on a REF edge. Cycle tables of the loop bench: the error at the PFD inputs (FBG less REFG) of each compare and VCTRL after it.
 
-| Cycle | tt error (ps) | tt VCTRL step (mV) | ss error (ps) | ss VCTRL step (mV) | ff error (ps) | ff VCTRL step (mV) |
+| Cycle | tt error (ps) | tt VCTRL (V) | ss error (ps) | ss VCTRL (V) | ff error (ps) | ff VCTRL (V) |
 |---|---|---|---|---|---|---|
-| 1 | 9.40 |  | 2.52 |  | 27.05 |  |
-| 2 | 18.87 | +0.52 | 12.17 | +0.29 | 28.42 | +1.92 |
-| 3 | 13.94 | +1.30 | 7.67 | +1.21 | 20.87 | +2.08 |
-| 4 | 10.85 | +0.95 | 5.43 | +0.80 | 14.80 | +1.61 |
-| 5 | 8.06 | +0.77 | 3.66 | +0.59 | 10.97 | +1.14 |
-| 6 | 5.98 | +0.59 | 2.35 | +0.42 | 7.33 | +0.84 |
-| 7 | 4.28 | +0.48 | 1.44 | +0.29 | 4.94 | +0.48 |
-| 8 | 3.00 | +0.34 | 0.81 | +0.21 | 3.57 | +0.33 |
-| 9 | 1.99 | +0.27 | 0.36 | +0.15 | 2.04 | +0.18 |
-| 10 | 1.32 | +0.18 | 0.03 | +0.10 | 1.63 | +0.09 |
-| 11 | 0.80 | +0.15 | -0.18 | +0.07 | 1.34 | +0.09 |
-| 12 | 0.39 | +0.11 | -0.31 | +0.05 | 0.75 | +0.08 |
-| 13 | -0.01 | +0.10 | -0.42 | +0.03 | 0.50 | +0.00 |
-| 14 | -0.25 | +0.07 | -0.48 | +0.02 | 0.76 | -0.04 |
-| 15 | -0.36 | +0.02 | -0.43 | -0.02 | 0.60 | +0.01 |
-| 16 | -0.29 | +0.00 | -0.35 | -0.03 | 0.87 | -0.03 |
-| 17 | -0.35 | +0.01 | -0.29 | -0.02 | 0.70 | +0.01 |
-| 18 | -0.43 | +0.01 | -0.25 | -0.02 | 0.80 | -0.02 |
-| 19 | -0.38 | -0.00 | -0.23 | -0.01 | 0.92 | +0.01 |
-| 20 | -0.36 | -0.00 | -0.21 | -0.01 | 0.82 | +0.01 |
+| 1 | -9.74 | 0.33687 | -8.11 | 0.27407 | -5.51 | 0.37899 |
+| 2 | 3.39 | 0.33617 | 4.23 | 0.27327 | 2.79 | 0.37837 |
+| 3 | 4.11 | 0.33627 | 3.23 | 0.27340 | 5.04 | 0.37852 |
+| 4 | 3.55 | 0.33641 | 3.11 | 0.27345 | 4.37 | 0.37883 |
+| 5 | 3.23 | 0.33652 | 2.98 | 0.27349 | 3.32 | 0.37909 |
+| 6 | 2.89 | 0.33661 | 2.91 | 0.27351 | 2.57 | 0.37928 |
+| 7 | 2.61 | 0.33668 | 2.83 | 0.27354 | 1.68 | 0.37943 |
+| 8 | 2.36 | 0.33674 | 2.76 | 0.27356 | 1.18 | 0.37948 |
+| 9 | 2.17 | 0.33680 | 2.70 | 0.27358 | 1.16 | 0.37946 |
+| 10 | 2.02 | 0.33684 | 2.65 | 0.27359 | 1.55 | 0.37945 |
 
-Each error is read against the static phase error that the run settles to (-0.36, -0.21 and +0.82 ps), where the pump's net charge is zero. At ss the error passes that value by 0.27 ps at cycle 14 and the step of cycle 14 still has the earlier sign, a one-cycle lag of the size that finding R13 describes, which the agree bench is to measure.
+Read as a designer reads it, this is not yet a clean first-order decay. The first compare reads the ring early at every corner although it starts a little slow, because the mux releases the ring about 11 ps sooner after its REF edge than an injected edge passes (`start_release`), and that compare's step overshoots to the other side. From there the error falls by only about 0.9 a cycle at tt and 0.96 at ss, far slower than the 0.8 or so that G gives, toward a static error of 2 to 3 ps. The logic's ICP table gives ICP 00 at tt and 10 at ss, where the preset runs of before used 01 and 11, and the trim was nulled at the preset's ICP. At ss the pfd bench shows VCTRL drifting down by about 0.5 mV a compare at zero error and a 10 ps dead zone, and the loop settles where that drift and the pump's charge cancel. At ff the error grows from 2.79 to 5.04 ps after a step of the right sign, the carry of partial injection at ff (below), and misses lock_corners by 0.04 ps. These stand in signoff/pending.
 
-The injection window opens through slvt devices on its opening path, so at ss on the band for 5 GHz it now opens well ahead of the ring's due edge, and the model bench runs its ratio-20 case at ss. The injection range itself stays short of 0.15 of a period at most bands and corners, because the first stage corrects an early edge only in part once it is about a tenth of a period early. SETTLE starts from VCEN, a second preset tap below VPRE, and a REF activity timer in the mux ends a restart's hold when the reference is lost. The model bench takes G on each side of the locked run's steady error, and bandwidth_low and bandwidth_high come from the smaller and the larger. The logic bench passes on the typical parameters refitted by model/fit.py from the tt block runs of this tree (a model bench run outside CI).
+With the logic in the loop, WIN was found never to rise at ss: the PFD's window arbiters held their decision only while both clock copies were high, and the ring's FBG pulse, about 105 ps wide at ss, ended before the strobe closed. A window hold latch that closes when either clock falls now holds the decision, and the pfd bench checks it with an 80 ps FBG pulse at every corner.
 
-![Lock transient at tt, loop bench in the CI run of 9d14670](doc/img/lock_tt.png)
+### The model against the transistors
+
+The agree bench fits the model at the corner, runs the whole transistor loop from lock with the logic, steps REF 15 ps late and back, and runs the model from the same start. The model now carries the carry of partial injection: the model bench's ring runs measure where an injected edge lands against REF for errors of each sign in every lock band, and G of each sign comes from the pump's slope and that carry together. At ff early edges are taken only in part (a carry of 0.23 to 0.34 at bands 47 and 63), so the model's loop rings inside an envelope that shrinks by the square root of the carry a cycle, and its bandwidth_high reads 29.5 MHz with ICP 00, the smallest code, already in use. The transistor run at N = 16 on band 47 reads 9.4 and 12.0 MHz from its two decays. At ss the agree bench stops, because after the step back the error climbs from -1.4 to +1.4 ps while VCTRL still falls, so the two decays do not lie on either side of one steady error. The pull-in runs at ss therefore have no value in this run, and `make pull-in` (tt and ff) was not run for this landing.
+
+![Lock transient at tt, loop bench in the CI run of cdcb1ef](doc/img/lock_tt.png)
 
 ![Tuning curves at tt, dline bench in the CI run of 4aca002](doc/img/tuning_tt.png)
 
 ## CI time
 
-The CI run of 9d14670 took 300 CPU-minutes (17978 s of user and system time of the whole of `.ci/run`, from `/usr/bin/time -v`) and 55.5 minutes on 8 cores. That is over the 200 CPU-minutes aimed at, and on a 2-core machine it would take about 150 minutes or more, past CI's 120, so it stands in signoff/pending as `ci_time`. The spec check alone took 47 minutes of wall time. The cause is the pump bench, which now takes 30 to 32 minutes a corner (one thread a run) for its 128 ns first-compare run, against about 1 minute before. The loop bench took 14 to 20 minutes a corner at 20 reference cycles, and the startup bench, with its two new hold runs, 17 to 22 (ngspice's own elapsed totals on a loaded machine).
+The CI run of cdcb1ef took 328 CPU-minutes (19680 s of user and system time of the whole of `.ci/run`, from `/usr/bin/time -v`) and 55.7 minutes on 8 cores, over the 200 CPU-minutes aimed at, so `ci_time` stays in signoff/pending. The spec check took 40 minutes of wall time and the faults 14.5.
 
 ## Running it
 
@@ -102,7 +106,8 @@ The project's tests, which CI runs:
 
 | Command | What it runs |
 |---|---|
-| `make loop CORNER=tt` | the closed loop on transistors, and the lock transient in doc/img/lock_tt.png |
+| `make loop CORNER=tt` | the closed loop on transistors with the logic, ten cycles from lock, and the lock transient in doc/img/lock_tt.png |
+| `make pull-in` | the agree bench's pull-in runs at tt and ff, from the largest band step of each sign |
 | `make dline` | the delay-line bench, and the tuning curves in doc/img/tuning_tt.png |
 | `make model CORNER=ss` | the model bench at one corner: block runs, fit, lock time and bandwidth |
 | `make model-params` | the typical fit, model/mdll_params.svh, which the logic bench uses |

@@ -1,6 +1,6 @@
 # Jurtick datasheet
 
-Jurtick is a ring-based multiplying DLL for a system on chip. A 250 MHz reference is multiplied by 12, 16 or 20 to 3.0, 4.0 or 5.0 GHz. The design is pre-layout, on the ASAP7 predictive FinFET models, and every analog block is a transistor-level SPICE subcircuit. The control logic is synthesisable SystemVerilog, and a real-number model of every block around that logic gives the lock time and loop bandwidth. In this revision the transistor loop still runs on preset codes, because the logic does not run inside it yet.
+Jurtick is a ring-based multiplying DLL for a system on chip. A 250 MHz reference is multiplied by 12, 16 or 20 to 3.0, 4.0 or 5.0 GHz. The design is pre-layout, on the ASAP7 predictive FinFET models, and every analog block is a transistor-level SPICE subcircuit. The control logic is synthesisable SystemVerilog, and a real-number model of every block around that logic gives the lock time and loop bandwidth. In the transistor loop the logic runs through ngspice's d_cosim.
 
 ## Operating conditions
 
@@ -87,7 +87,7 @@ The model (model/, described in model/README.md) runs the logic above around one
 
 ## Block figures
 
-Every figure below comes from the CI run of commit 9d14670 (`signoff run`, schematic, 2026-12-23), bench and corner as named, except VPRE and VCEN, which come from the model bench's block runs of the same tree outside CI. The outbuf bench has no row, so that run did not simulate it.
+Every figure below comes from the CI run named in the README (`signoff run`, schematic, 2026-12-23), bench and corner as named, except VPRE and VCEN, which come from the model bench's block runs of the same tree outside CI. The outbuf bench has no row, so that run did not simulate it.
 
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
@@ -100,9 +100,9 @@ Every figure below comes from the CI run of commit 9d14670 (`signoff run`, schem
 | pump | UP and DN current at VDD/2 (ICP 01, TRIM 32) | 41.7 and 41.9 uA | 42.7 and 42.9 uA | 41.9 and 42.2 uA |
 | pump | worst UP/DN mismatch, 0.15 V to VDD - 0.15 V | 1.32% | 1.95% | 1.96% |
 | pump | trim range of the N side | -30.3 to +29.7% | -30.4 to +29.8% | -30.4 to +29.8% |
-| pump | first compare after 20 parked cycles, of a settled one | 100.4% | 100.2% | 100.5% |
+| pump | first compare after 20 parked cycles, of a settled one (pump_first) | 100.5% | 100.0% | 100.8% |
 | pump | charge at the rails over mid-range, the lesser side | 0.879 | 0.807 | 0.896 |
-| pfd | WIN and LEAD correct | yes | yes | yes |
+| pfd | WIN and LEAD correct, with long and with 80 ps FBG pulses | yes | yes | yes |
 | iref | VPRE and VCEN (model bench) | 0.360 and 0.340 V | 0.338 and 0.320 V | 0.379 and 0.359 V |
 | divider | count at ratio codes 00, 01, 10, and 16 at 7.5 and 1.8 GHz | 12, 16, 20, 16, 16 | 12, 16, 20, 16, 16 | 12, 16, 20, 16, 16 |
 | divider | CK to TC | 24.0 ps | 32.4 ps | 18.1 ps |
@@ -112,25 +112,28 @@ Every figure below comes from the CI run of commit 9d14670 (`signoff run`, schem
 | select | window closing margin at N = 12, 16, 20 | 48.4, 31.3, 20.0 ps | 41.4, 22.3, 11.1 ps | 47.2, 35.7, 25.6 ps |
 | select | ring edges from a restart to the first window | 12, 16, 20 | 12, 16, 20 | 12, 16, 20 |
 | mux | REF lost in a hold, last REF edge to the ring's edge (startup) | 5.01 ns | 5.13 ns | 5.06 ns |
-| model | lock from reset, worst case | 1.76 us | 1.76 us | 1.70 us |
-| model | loop bandwidth over N = 12, 16, 20, smaller and larger G of the two signs | 7.76 to 8.18 MHz | 8.33 to 9.17 MHz | 12.33 to 15.16 MHz |
+| model | lock from reset, worst case | 1.76 us | 1.82 us | 1.70 us |
+| model | loop bandwidth over N = 12, 16, 20, smaller and larger G of the two signs, with the carry of partial injection | 6.85 to 9.38 MHz | 6.88 to 8.61 MHz | 12.8 to 29.5 MHz |
 
 The bank's capacitors are 0.265, 0.468, 0.83, 1.49, 2.84 and 5.46 fF with switches of 1, 1, 2, 4, 8 and 16 fins, sized so the switched-in loads are binary. The retime bench clocks the flop on Q2N falling as the top cell does; its SEL is one ring period wide and is the window's enable, not the window.
 
 ## Closed loop
 
-The loop bench runs the whole MDLL at N = 16 on transistors from a supply ramp, with band, trim and ICP preset per corner (bench/preset.inc) and VCTRL preset so that the ring starts slow. The mux releases the ring on the first REF edge, PUMP_EN rises one reference cycle before the first compare, as the logic raises it after the search, and the loop runs for 20 reference cycles, the last eight judged. The startup bench ramps the supply from 0 V with the ring in common mode to the third DIVCK edge, then stops REF low and high from the lock point.
+The loop takes the specification's two-run form. The loop bench runs the whole MDLL at N = 16 on transistors for ten reference cycles from the lock point, with the logic through d_cosim in LOCK and band and trim written over its register port. The settle bench runs the settling from SETTLE's centred start for 26 compares on a behavioural delay line and divider fitted to their block runs at the corner, with the PFD, pump, filter and logic as in the loop. The startup bench ramps the supply from 0 V with the ring in common mode to the third DIVCK edge, then stops REF low and high from the lock point. Figures from the CI run named in the README.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Start error at the first compared edge | 9.4 ps | 2.5 ps | 27.1 ps |
-| Largest error over the last eight cycles | 0.43 ps | 0.48 ps | 0.92 ps |
-| Supply power over the last eight cycles | 0.360 mW | 0.305 mW | 0.475 mW |
+| Largest error over the last eight cycles, transistor run from lock | 4.11 ps | 3.23 ps | 5.04 ps |
+| State at the end of the transistor run | LOCKED | LOCKED | LOCKED |
+| Supply power over the last eight cycles | 0.352 mW | 0.293 mW | 0.476 mW |
+| Start error and largest error over the last eight compares, settling run | 21.5 and 2.29 ps | -44.6 and 1.20 ps | 79.9 and 1.21 ps |
 | START falling to the third DIVCK edge | 10.4 ns | 9.9 ns | 10.6 ns |
 | Ring with REF stopped, lower of low and high | 3.20 GHz | 3.31 GHz | 3.12 GHz |
+| Model against transistors on a 15 ps REF step | 10.8% | no value | 13.5% |
+| Transistor loop bandwidth, smaller and larger G | 7.18 and 8.14 MHz | no value | 9.38 and 12.0 MHz |
 
-From its slow start the loop moves VCTRL with the error's sign at every compare and settles without swinging to the other side: the error falls by 0.6 to 0.8 a cycle from the second compare on and is inside 5 ps by cycle 7 to 9 (doc/img/lock_tt.png and the README's cycle tables, loop bench in the CI run of 9d14670). The second compare is larger than the first, because the mux releases the ring about 11 ps sooner after its REF edge than an injected edge passes, so the first compared cycle is short. What the loop settles to, under 1 ps at every corner, is the static phase error that the preset trim leaves.
+Every VCTRL step of the judged compares has its error's sign, but the transistor runs from lock settle to a static error of 2 to 3 ps at tt and ss and decay more slowly than their G gives, and at ss the agree bench's decays after a step each way do not meet at one steady error (README and signoff/pending).
 
 ## Not yet built
 
-The loop with the logic through d_cosim, the pfdcp, spur, agree and flow benches, the noise budget and the supply sensitivity, the doubled-wire-load study and the band-bit fault are not built yet. Every row that rests on them, and every row missed in the run above, stands in signoff/pending with its reason and best figure.
+The pfdcp, spur and flow benches, the noise budget and the supply sensitivity, the doubled-wire-load study and the band-bit fault are not built yet. Every row that rests on them, and every row missed in the run above, stands in signoff/pending with its reason and best figure.
