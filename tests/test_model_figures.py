@@ -41,6 +41,25 @@ def test_decay_gain_recovers_the_gain(gain, first):
     assert run.decay_gain(decay(gain, first)) == pytest.approx(gain, rel=1e-3)
 
 
+def two_sided_decay(first, steady, gain_first, gain_other):
+    errors = [(k, steady) for k in range(-10, 0)]
+    offset = first
+    for k in range(1, 40):
+        errors.append((k, steady + offset))
+        crossed = (steady + offset) * first <= 0
+        offset *= 1 - (gain_other if crossed else gain_first)
+    return errors
+
+
+@pytest.mark.parametrize("first, steady", [(9.0, -0.8), (-9.0, 0.8)])
+def test_decay_gain_takes_the_side_of_the_step(first, steady):
+    # the step's own side decays at 0.17, past zero at 0.26
+    errors = two_sided_decay(first, steady, 0.17, 0.26)
+    assert run.decay_gain(errors) == pytest.approx(0.17, rel=1e-3)
+    swapped = two_sided_decay(first, steady, 0.26, 0.17)
+    assert run.decay_gain(swapped) == pytest.approx(0.26, rel=1e-3)
+
+
 def test_decay_gain_refuses_a_flat_or_short_response():
     with pytest.raises(run.BenchError):
         run.decay_gain([(k, 0.0) for k in range(-10, 40)])

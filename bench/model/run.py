@@ -138,7 +138,9 @@ def decay_gain(errors, settle_from=2, floor_ps=0.2):
     """G from the error's decay after a step: e[k] - e_ss = e0 (1 - G)^k.
 
     errors: (cycle, error_ps) with cycles below 0 before the step. The
-    steady error is the mean before the step.
+    steady error is the mean before the step. The pump and the carry
+    take each sign of error at its own gain, so where the steady error
+    has the other sign the fit ends as the error crosses zero.
     """
     before = [error for cycle, error in errors if cycle < 0]
     after = [(cycle, error) for cycle, error in errors if cycle >= settle_from]
@@ -146,8 +148,13 @@ def decay_gain(errors, settle_from=2, floor_ps=0.2):
         raise BenchError("step response has too few cycles")
     steady = sum(before) / len(before)
     first = after[0][1] - steady
-    points = [(cycle, math.log(abs(error - steady))) for cycle, error in after
-              if abs(error - steady) > floor_ps and (error - steady) * first > 0]
+    side = math.copysign(1.0, after[0][1])
+    points = []
+    for cycle, error in after:
+        if error * side <= 0:
+            break
+        if abs(error - steady) > floor_ps and (error - steady) * first > 0:
+            points.append((cycle, math.log(abs(error - steady))))
     if len(points) < 3:
         raise BenchError("step response decays below the floor within three cycles")
     count = len(points)
