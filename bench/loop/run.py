@@ -20,6 +20,10 @@ RATIO = 16
 # millivolts off, and the period is taken as linear between levels and beyond them
 FIT_OFFSETS_V = (-0.06, -0.02, 0.02, 0.06)
 FIT_INJECT_LEVEL = 2
+# The levels run 1.5 times the lengths of a one-period guess from the first run,
+# because at that guess the slowest level at tt had too few settled edges and
+# the fit always ran a second time.
+FIT_STRETCH = 1.5
 BAD_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted|failed|in the past", re.I)
 # d_cosim moves an edge of the behavioural delay line that falls inside a SPICE step
 # to the step's end, and says by how much; more than 1 ps from the first compare on
@@ -134,7 +138,7 @@ def ring_fit(folder, band, vctrl_lock, vdd):
     levels = [vctrl_lock + offset for offset in FIT_OFFSETS_V]
     target = TREF_PS / RATIO
     run = blocks.measure_band(folder, band, levels, [target] * (len(levels) + 1), vdd,
-                              inject_level=FIT_INJECT_LEVEL)
+                              inject_level=FIT_INJECT_LEVEL, with_carry=False, stretch=FIT_STRETCH)
     window = run["window"]
     return {"levels_v": levels, "periods_ps": run["periods_ps"], "sel_early_ps": window["sel_early_ps"],
             "backup_ps": window["backup_ps"], "ref_leg_ps": window["ref_leg_ps"]}

@@ -283,15 +283,18 @@ def level_period(rises, start, stop, settle):
     return float(np.mean(periods))
 
 
-def measure_band(folder, band, levels, guesses, vdd, inject_level=None, carry_period=None):
+def measure_band(folder, band, levels, guesses, vdd, inject_level=None, carry_period=None,
+                 with_carry=True, stretch=1.0):
     """Periods of one band at its levels, rerun longer if a level was too short.
 
     guesses: expected period at each level and, last, at the injection level;
     carry_period: REF's period in the carry run, the guess at the injection
-    level's control voltage unless given.
+    level's control voltage unless given; with_carry: run the carry run after
+    the injection run; stretch: the first run's lengths over the guessed ones.
     """
     lengths = [2.7 * guess for guess in guesses]
     lengths[0] += RELEASE_PS + LEG_PS + 150.0
+    lengths = [stretch * length for length in lengths]
     count = len(levels)
     for attempt in range(3):
         inject = levels[inject_level] if inject_level is not None else None
@@ -299,7 +302,7 @@ def measure_band(folder, band, levels, guesses, vdd, inject_level=None, carry_pe
                                               lengths[:count + (inject is not None)], inject,
                                               RELEASE_PS + LEG_PS,
                                               (carry_period or guesses[inject_level])
-                                              if inject is not None else None)
+                                              if inject is not None and with_carry else None)
         half = vdd / 2
         rises = [crossings(time, waves[name], half) for name in PHASES]
         periods = []
@@ -318,6 +321,7 @@ def measure_band(folder, band, levels, guesses, vdd, inject_level=None, carry_pe
     result = {"band": band, "levels": list(levels), "periods_ps": periods[:count]}
     if inject is not None:
         result["window"] = injection_window(time, waves, half, bounds, inject_level, count, periods)
+    if inject is not None and with_carry:
         # a carry run that loses an edge leaves its band out of the fit, which says so
         try:
             result["carry"] = carry_samples(time, waves, half, carry, periods[inject_level],
