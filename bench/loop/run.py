@@ -20,9 +20,9 @@ RATIO = 16
 # millivolts off, and the period is taken as linear between levels and beyond them
 FIT_OFFSETS_V = (-0.06, -0.02, 0.02, 0.06)
 FIT_INJECT_LEVEL = 2
-# The levels run 1.5 times the lengths of a one-period guess from the first run,
-# because at that guess the slowest level at tt had too few settled edges and
-# the fit always ran a second time.
+# The levels run 1.5 times the lengths of a one-period guess from the first run.
+# At that guess the slowest level had too few settled edges at tt and ff, and the
+# fit always ran a second time.
 FIT_STRETCH = 1.5
 BAD_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted|failed|in the past", re.I)
 # d_cosim moves an edge of the behavioural delay line that falls inside a SPICE step
