@@ -52,9 +52,13 @@ Cw10 PRESET 0 {wire_cap}
 Cw11 LEADB  0 {wire_cap}
 Cw12 WINB   0 {wire_cap}
 
-* reset released at 0.3 ns, preset released at 0.6 ns
+* preset released at 0.2 ns, reset released at 0.3 ns
+* PRESET's fall kicks VCTRL down through the loop filter's centring capacitor,
+* whose plate settles with a time constant of about 0.12 ns at ss. Released at
+* 0.6 ns, the kick's tail moved VCTRL by 0.5 mV inside the readings from 0.95 ns
+* and showed as a 10 ps dead zone at ss that the pump's charge did not have.
 Vrs  S0 0 pulse({vdd} 0 0.3n 10p 10p 100n 200n)
-Vpr  P0 0 pulse(0 {vdd} 0.6n 10p 10p 100n 200n)
+Vpr  P0 0 pulse(0 {vdd} 0.2n 10p 10p 100n 200n)
 Rs   S0 S1 200
 Rp   P0 P1 200
 Ns1  RSTB S1 VDD VDD pmos_rvt l=20n nfin=2

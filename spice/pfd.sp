@@ -275,10 +275,15 @@ Cw3 U VSS {wire_cap}
 .ends
 
 * Y = not (A and B or C)
+* C, the flop's own output, sits at the supply end of the P stack. With the
+* clock's device there, a ring-width FBG falling inside the reset recharged S,
+* and S kicked DQ up through the C device's gate while RST pulled it down, so DN
+* ended about 1.7 ps late at ss. The loop settled 1.8 ps off for it, which no
+* bench with wide clocks showed.
 .subckt pfd_aoi21 A B C Y VDD VSS
-Npa S A VDD VDD pmos_rvt l=20n nfin=3
-Npb S B VDD VDD pmos_rvt l=20n nfin=3
-Npc Y C S   VDD pmos_rvt l=20n nfin=3
+Npc S C VDD VDD pmos_rvt l=20n nfin=3
+Npa Y A S   VDD pmos_rvt l=20n nfin=3
+Npb Y B S   VDD pmos_rvt l=20n nfin=3
 Nna Y A T   VSS nmos_rvt l=20n nfin=3
 Nnb T B VSS VSS nmos_rvt l=20n nfin=3
 Nnc Y C VSS VSS nmos_rvt l=20n nfin=2
