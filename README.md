@@ -24,22 +24,22 @@ The control logic (rtl/) starts the loop by itself: it searches the band with th
 
 ## Results
 
-Every figure below comes from the CI run of commit cdcb1ef: `.ci/run` in a fresh clone with an empty HOME and a copy of the shared folder beside it on 2026-12-23, which ran `make test` and `signoff run signoff/jurtick.toml` on the schematic (every block on transistors, no layout) and ended SIGNOFF FAIL with exit 2: the model bench stopped at ss in its block runs (no lock_time, bandwidth_low or bandwidth_high at ss), the agree bench at ss stopped the same way, and the pump-mirror fault can catch nothing while bandwidth_high fails at ff without it. The landing is not green, and those three items are the first work of the next session. The ss model and agree figures in the table below are from runs of the same tree outside CI and do not stand as signed. The run names the bench and the corner.
+Every figure below comes from the CI run of commit 4efe6cd: `.ci/run` in a fresh clone with an empty HOME and a copy of the shared folder beside it on 2026-12-23, which ran `make test` and `signoff run signoff/jurtick.toml` on the schematic (every block on transistors, no layout). It ended SIGNOFF FAIL, because the settle bench stopped at ss on its own check of the d_cosim bridge (an edge moved by 1.10 ps against its 1 ps limit) after the PFD fix of this landing changed the ss run, and the settle rows at ss were not in the pending list when the run began. They are listed now, and the landing is not green. The run names the bench and the corner.
 
 The whole loop takes the specification's two-run form. The loop bench runs ten reference cycles of the whole MDLL on transistors from the lock point, with the logic through d_cosim, and the settle bench runs the settling from SETTLE's centred start on a behavioural delay line and divider fitted at the corner, with the PFD, pump, filter and logic as in the loop. Each row names its run.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Lock on transistors, typical (`lock_typical`) | ≤ 5 ps | **4.11 ps** | | | loop |
-| Lock on transistors, every corner (`lock_corners`) | ≤ 5 ps | 4.11 ps | 3.23 ps | 5.04 ps (missed) | loop |
+| Lock on transistors, typical (`lock_typical`) | ≤ 5 ps | **4.19 ps** | | | loop |
+| Lock on transistors, every corner (`lock_corners`) | ≤ 5 ps | 4.19 ps | 2.54 ps | 4.99 ps | loop |
 | LOCKED and LOR from STATUS at the end (`loop_logic_locked`, `loop_logic_lor`) | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | loop |
 | Ring edges a DIVCK period (`loop_count_low`, `loop_count_high`) | exactly 16 | 16 | 16 | 16 | loop |
 | VCTRL steps against their error's sign, of those judged (`loop_step_sign`) | 0 | 0 of 9 | 0 of 9 | 0 of 6 | loop |
 | Power at 4 GHz (`power`) | ≤ 6 mW (stretch 4 mW) | **0.352 mW** | | | loop |
-| Settling from SETTLE's start, last eight of 26 compares (`settle_lock`) | ≤ 5 ps | 2.29 ps | 1.20 ps | 1.21 ps | settle |
-| State and LOR at the end of the settling run (`settle_logic_state`, `settle_logic_lor`) | LOCK or LOCKED, 0 | LOCK, 0 | LOCK, 0 | LOCK, 0 | settle |
-| Model against transistors, 15 ps REF step each way (`model_agreement`) | ≤ 20% | 10.8% | no value | 13.5% | agree |
-| Transistor loop bandwidth, smaller and larger G (`bandwidth_transistor_low`, `bandwidth_transistor_high`) | 4 to 16 MHz | 7.18 / 8.14 MHz | no value | 9.38 / 12.0 MHz | agree |
+| Settling from SETTLE's start, last eight of 26 compares (`settle_lock`) | ≤ 5 ps | 2.29 ps | no value | 1.22 ps | settle |
+| State and LOR at the end of the settling run (`settle_logic_state`, `settle_logic_lor`) | LOCK or LOCKED, 0 | LOCK, 0 | no value | LOCK, 0 | settle |
+| Model against transistors, 15 ps REF step each way (`model_agreement`) | ≤ 20% | 10.6% | no value | 13.8% | agree |
+| Transistor loop bandwidth, smaller and larger G (`bandwidth_transistor_low`, `bandwidth_transistor_high`) | 4 to 16 MHz | 6.00 / 9.63 MHz | no value | 9.38 / 12.25 MHz | agree |
 | Pull-in from the largest band step of each sign (`pull_in`) | ≤ 54 compares | | no value | | agree |
 | Lowest frequency (`range_low`) | ≤ 3.0 GHz | 1.59 GHz | 1.01 GHz | 2.65 GHz | dline |
 | Highest frequency (`range_high`) | ≥ 5.0 GHz | 9.02 GHz | 6.495 GHz | 12.29 GHz | dline |
@@ -61,7 +61,7 @@ The whole loop takes the specification's two-run form. The loop bench runs ten r
 | Ring edges from a restart to the first window (`restart_count_12/16/20`) | exactly N | 12, 16, 20 | 12, 16, 20 | 12, 16, 20 | select |
 | Retime setup / hold margin (`retime_setup`, `retime_hold`) | ≥ 0 | 83.2 / 29.7 ps | 70.1 / 33.8 ps | 92 / 26.9 ps | retime |
 | Lock from reset (`lock_time`) | ≤ 2 us | 1.76 us | 1.82 us | 1.7 us | model |
-| Loop bandwidth from the model, smaller and larger G (`bandwidth_low`, `bandwidth_high`) | 4 to 16 MHz | 6.85 / 9.38 MHz | 6.88 / 8.61 MHz | 12.8 / 29.5 MHz (missed) | model |
+| Loop bandwidth from the model, smaller and larger G (`bandwidth_low`, `bandwidth_high`) | 4 to 16 MHz | 7.11 / 9.33 MHz | 6.76 / 8.83 MHz | 12.6 / 29.5 MHz (missed) | model |
 | Failed checks of the logic bench (`logic_bench`) | 0 | **0** | | | logic |
 | Unknown outputs after reset (`logic_reset`) | 0 | **0** | | | logic |
 
@@ -71,24 +71,24 @@ The logic is brought to LOCK by a short pre-roll on a fast clock with its output
 
 | Cycle | tt error (ps) | tt VCTRL (V) | ss error (ps) | ss VCTRL (V) | ff error (ps) | ff VCTRL (V) |
 |---|---|---|---|---|---|---|
-| 1 | -9.74 | 0.33687 | -8.11 | 0.27407 | -5.51 | 0.37899 |
-| 2 | 3.39 | 0.33617 | 4.23 | 0.27327 | 2.79 | 0.37837 |
-| 3 | 4.11 | 0.33627 | 3.23 | 0.27340 | 5.04 | 0.37852 |
-| 4 | 3.55 | 0.33641 | 3.11 | 0.27345 | 4.37 | 0.37883 |
-| 5 | 3.23 | 0.33652 | 2.98 | 0.27349 | 3.32 | 0.37909 |
-| 6 | 2.89 | 0.33661 | 2.91 | 0.27351 | 2.57 | 0.37928 |
-| 7 | 2.61 | 0.33668 | 2.83 | 0.27354 | 1.68 | 0.37943 |
-| 8 | 2.36 | 0.33674 | 2.76 | 0.27356 | 1.18 | 0.37948 |
-| 9 | 2.17 | 0.33680 | 2.70 | 0.27358 | 1.16 | 0.37946 |
-| 10 | 2.02 | 0.33684 | 2.65 | 0.27359 | 1.55 | 0.37945 |
+| 1 | -9.732 | 0.33687 | -8.119 | 0.27407 | -5.528 | 0.37899 |
+| 2 | 3.46 | 0.33615 | 3.89 | 0.27339 | 2.8 | 0.37841 |
+| 3 | 4.19 | 0.33624 | 2.54 | 0.27364 | 4.99 | 0.37853 |
+| 4 | 3.77 | 0.33636 | 2.15 | 0.27378 | 4.13 | 0.37890 |
+| 5 | 3.4 | 0.33647 | 1.78 | 0.27390 | 2.92 | 0.37920 |
+| 6 | 3.05 | 0.33657 | 1.5 | 0.27399 | 2.07 | 0.37938 |
+| 7 | 2.76 | 0.33664 | 1.31 | 0.27405 | 1.35 | 0.37949 |
+| 8 | 2.52 | 0.33670 | 1.15 | 0.27411 | 0.82 | 0.37954 |
+| 9 | 2.33 | 0.33675 | 1.01 | 0.27415 | 0.73 | 0.37959 |
+| 10 | 2.26 | 0.33677 | 0.91 | 0.27418 | 0.4 | 0.37960 |
 
-Read as a designer reads it, this is not yet a clean first-order decay. The first compare reads the ring early at every corner although it starts a little slow, because the mux releases the ring about 11 ps sooner after its REF edge than an injected edge passes (`start_release`), and that compare's step overshoots to the other side. From there the error falls by only about 0.9 a cycle at tt and 0.96 at ss, far slower than the 0.8 or so that G gives, toward a static error of 2 to 3 ps. The logic's ICP table gives ICP 00 at tt and 10 at ss, where the preset runs of before used 01 and 11, and the trim was nulled at the preset's ICP. At ss the pfd bench shows VCTRL drifting down by about 0.5 mV a compare at zero error and a 10 ps dead zone, and the loop settles where that drift and the pump's charge cancel. At ff the error grows from 2.79 to 5.04 ps after a step of the right sign, the carry of partial injection at ff (below), and misses lock_corners by 0.04 ps. These stand in signoff/pending.
+Read as a designer reads it, this is not yet a clean first-order decay. The first compare reads the ring early at every corner although it starts a little slow, because the mux releases the ring about 11 ps sooner after its REF edge than an injected edge passes (`start_release`), and that compare's step overshoots to the other side. From there the error falls by about 0.9 a cycle at tt, 0.87 at ss and 0.7 at ff, slower at tt and ss than the 0.8 or so that G gives. The logic's ICP table gives ICP 00 at tt and 10 at ss, where the preset runs of before used 01 and 11, and the trim was nulled at the preset's ICP. At ff the error grows from 2.8 to 4.99 ps after a step of the right sign, which meets lock_corners by only 0.01 ps. In the last landing the ss loop settled near 3 ps with VCTRL falling at small negative errors. The cause was in the PFD: FBG is one ring pulse wide, and its falling edge inside the reset recharged the DN flop's slave through its clock device and stretched DN by about 1.6 ps. The flop's own output now takes the supply end of that stack, and the ss run decays toward 0.9 ps. The 10 ps dead zone that the pfd bench had shown at ss was the filter's centring kick inside its reading window.
 
 With the logic in the loop, WIN was found never to rise at ss: the PFD's window arbiters held their decision only while both clock copies were high, and the ring's FBG pulse, about 105 ps wide at ss, ended before the strobe closed. A window hold latch that closes when either clock falls now holds the decision, and the pfd bench checks it with an 80 ps FBG pulse at every corner.
 
 ### The model against the transistors
 
-The agree bench fits the model at the corner, runs the whole transistor loop from lock with the logic, steps REF 15 ps late and back, and runs the model from the same start. The model now carries the carry of partial injection: the model bench's ring runs measure where an injected edge lands against REF for errors of each sign in every lock band, and G of each sign comes from the pump's slope and that carry together. At ff early edges are taken only in part (a carry of 0.23 to 0.34 at bands 47 and 63), so the model's loop rings inside an envelope that shrinks by the square root of the carry a cycle, and its bandwidth_high reads 29.5 MHz with ICP 00, the smallest code, already in use. The transistor run at N = 16 on band 47 reads 9.4 and 12.0 MHz from its two decays. At ss the agree bench stops, because after the step back the error climbs from -1.4 to +1.4 ps while VCTRL still falls, so the two decays do not lie on either side of one steady error. The pull-in runs at ss therefore have no value in this run, and `make pull-in` (tt and ff) was not run for this landing.
+The agree bench fits the model at the corner, runs the whole transistor loop from lock with the logic, steps REF 15 ps late and back, and runs the model from the same start. The model carries the carry of partial injection: the model bench's ring runs measure where an injected edge lands against REF for errors of each sign in every lock band, and G of each sign comes from the pump's slope and that carry together. At ff the model bench reads a carry of 0.23 to 0.34 at bands 47 and 63, so its loop rings inside an envelope that shrinks by the square root of the carry a cycle, and its bandwidth_high reads 29.5 MHz with ICP 00, the smallest code, in use. The transistors do not bear that out: at N = 16 on band 47 they read 9.38 and 12.25 MHz, and after the early step the error crosses zero once and decays without ringing. A pump ladder a step lower met the model's row but put the transistor loop at 3.3 MHz, and was not kept (doc/failures.md). The model's carry at ff is the next thing to find. At ss the agree bench stops in the model's step run: the transistor decays fit G 0.205 and 0.185 about a steady error of 0.17 ps, while the model settles at +5.1 ps and swings past its late decay after the step back. The pull-in runs at ss therefore have no value in this run.
 
 ![Lock transient at tt, loop bench in the CI run of cdcb1ef](doc/img/lock_tt.png)
 
@@ -96,7 +96,9 @@ The agree bench fits the model at the corner, runs the whole transistor loop fro
 
 ## CI time
 
-The CI run of cdcb1ef took 328 CPU-minutes (19680 s of user and system time of the whole of `.ci/run`, from `/usr/bin/time -v`) and 55.7 minutes on 8 cores, over the 200 CPU-minutes aimed at, so `ci_time` stays in signoff/pending. The spec check took 40 minutes of wall time and the faults 14.5.
+The CI run of 4efe6cd took 383 CPU-minutes (22985 s of user and system time of the whole of `.ci/run`, from `/usr/bin/time -v`) and 75.1 minutes on 8 cores, far over the 200 CPU-minutes aimed at, so `ci_time` stays in signoff/pending with the CPU of each bench. The spec check took 57 minutes of wall time and the faults 16. `make pull-in` ran beside it on the same machine for its whole length, two more simulations on eight cores, so both figures are inflated by that load; the CI run of cdcb1ef, alone on the machine, took 328 CPU-minutes and 55.7 minutes.
+
+`make pull-in` on 4efe6cd (tt and ff, each from the largest band step of each sign, with the transistor loop and the model from the same start): at tt the fast start (+3.47%) reached WIN at compare 9 on transistors and not within 11 in the model, and the slow start (-3.47%) failed, as the divider slipped at the first compare (-1855 ps) and VCTRL ran to 0.67 V until a measure found no FBG edge; at ff the fast start (+1.47%) reached WIN at compare 4 (model 5) and the slow start (-1.83%) at compare 2 (model 2). Results are in build/pull-in/results.txt of that run.
 
 ## Running it
 

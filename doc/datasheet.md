@@ -113,7 +113,7 @@ Every figure below comes from the CI run named in the README (`signoff run`, sch
 | select | ring edges from a restart to the first window | 12, 16, 20 | 12, 16, 20 | 12, 16, 20 |
 | mux | REF lost in a hold, last REF edge to the ring's edge (startup) | 5.01 ns | 5.13 ns | 5.06 ns |
 | model | lock from reset, worst case | 1.76 us | 1.82 us | 1.70 us |
-| model | loop bandwidth over N = 12, 16, 20, smaller and larger G of the two signs, with the carry of partial injection | 6.85 to 9.38 MHz | 6.88 to 8.61 MHz | 12.8 to 29.5 MHz |
+| model | loop bandwidth over N = 12, 16, 20, smaller and larger G of the two signs, with the carry of partial injection | 7.11 to 9.33 MHz | 6.76 to 8.83 MHz | 12.6 to 29.5 MHz |
 
 The bank's capacitors are 0.265, 0.468, 0.83, 1.49, 2.84 and 5.46 fF with switches of 1, 1, 2, 4, 8 and 16 fins, sized so the switched-in loads are binary. The retime bench clocks the flop on Q2N falling as the top cell does; its SEL is one ring period wide and is the window's enable, not the window.
 
@@ -123,16 +123,16 @@ The loop takes the specification's two-run form. The loop bench runs the whole M
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Largest error over the last eight cycles, transistor run from lock | 4.11 ps | 3.23 ps | 5.04 ps |
+| Largest error over the last eight cycles, transistor run from lock | 4.19 ps | 2.54 ps | 4.99 ps |
 | State at the end of the transistor run | LOCKED | LOCKED | LOCKED |
 | Supply power over the last eight cycles | 0.352 mW | 0.293 mW | 0.476 mW |
-| Start error and largest error over the last eight compares, settling run | 21.5 and 2.29 ps | -44.6 and 1.20 ps | 79.9 and 1.21 ps |
+| Start error and largest error over the last eight compares, settling run | 21.5 and 2.29 ps | no value (the run stopped on its bridge check) | 79.9 and 1.22 ps |
 | START falling to the third DIVCK edge | 10.4 ns | 9.9 ns | 10.6 ns |
 | Ring with REF stopped, lower of low and high | 3.20 GHz | 3.31 GHz | 3.12 GHz |
-| Model against transistors on a 15 ps REF step | 10.8% | no value | 13.5% |
-| Transistor loop bandwidth, smaller and larger G | 7.18 and 8.14 MHz | no value | 9.38 and 12.0 MHz |
+| Model against transistors on a 15 ps REF step | 10.6% | no value | 13.8% |
+| Transistor loop bandwidth, smaller and larger G | 6.00 and 9.63 MHz | no value | 9.38 and 12.25 MHz |
 
-Every VCTRL step of the judged compares has its error's sign, but the transistor runs from lock settle to a static error of 2 to 3 ps at tt and ss and decay more slowly than their G gives, and at ss the agree bench's decays after a step each way do not meet at one steady error (README and signoff/pending).
+Every VCTRL step of the judged compares has its error's sign, but the transistor runs from lock decay more slowly at tt and ss than their G gives, the model bench's bandwidth at ff rests on a carry that the transistor step does not show, and at ss the agree bench stops in the model's step run (README and signoff/pending).
 
 ## Not yet built
 

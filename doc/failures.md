@@ -90,6 +90,12 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **WIN never rose in the transistor loop at ss.** With the logic in the loop, the lock detector never counted at ss, although every compare was within 2.7 to 8 ps. The window arbiters, cross-coupled NANDs on the two clock copies, hold their decision only while both copies are high, and the WIN latch stays open until the PFD's reset has ended plus about three gates. The ring's FBG pulse is about 105 ps wide at ss (94 at tt, 82 at ff), so FBG fell while the latch was still open and WIN was latched low. A PFD-alone deck at ss with a 3 ps error gave WIN 0 V with a 105 ps FBG pulse and 0.665 V with a 1.99 ns one. The pfd bench drove FBG with long pulses, so it never saw this, and the settling run on the behavioural delay line passed because the model's FBG lasts half a period. A window hold latch between the arbiters and the strobe, transparent while both clocks are at the same level and closed when either falls, now holds the decision, and the pfd bench has a case with an 80 ps FBG pulse at every corner.
 
+**A ring-width FBG stretched DN in the loop.** In the loop, DN ran 1.7 to 2.7 ps longer than the error between REFG and FBG gave, while the block benches, whose clocks are wide, read within 0.6 ps. FBG is one ring pulse wide (about 105 ps at ss), so its falling edge reaches the DN flop about 15 ps into the reset, and through the clock's P device at the supply it recharged the slave's stack node against RST. The DN side took about 20% more charge a picosecond, and the ss loop settled near +3 ps with VCTRL falling at a small negative error. Swapping the slave's inputs left a 1.5 ps stretch, and a keeper on the stack node 1.0 ps. The flop's own output now takes the supply end of the slave's P stack in both flops, and a 105 ps FBG gives -0.003 fC at zero error against -0.005 fC with wide clocks. The loop at ss now settles at 0.17 ps, and lock_corners at ff reads 4.99 ps (loop bench, signoff sim on a8b2603). No block bench yet measures the charge with a ring-width FBG (`pfd_ring_charge` in the pending list).
+
+**The pfd bench's 10 ps dead zone at ss was the bench's own.** The deck released PRESET at 0.6 ns, and the filter's centring kick was still moving VCTRL by 0.5 to 0.8 mV when the reading began at 0.95 ns. PRESET is now released at 0.2 ns. The deck's deadzone_ps still reads 10 at ss, because it counts an offset over 3 ps as dead zone, and at trim 32 and ICP 01 the offset is -3.6 ps, which the trim removes.
+
+**A lower pump current for ff's bands met the model and missed on transistors.** With the ICP ladder a step lower (code 00 at half the old lowest current) the model bench's bandwidth_high at ff read 11.43 MHz, but the agree bench's transistor loop at ff read 3.32 MHz for its smaller G, under the 4 MHz of bandwidth_transistor_low. At the small code the pump's fixed charge at zero error does not scale with ICP, and near lock the VCTRL steps shrank to 0.03 to 0.05 mV a compare and took the wrong sign for errors of +2.3 to +4 ps. Code 00 at 34 units with the trim renulled met both transistor rows (4.86 and 5.09 MHz) but stopped the model bench's step-response check at ratio 12. Neither was kept, because the transistors at the old code already read 9.38 and 11.98 MHz, and the model's carry at ff, which the transistor step does not show, is what reads high.
+
 ## Divider, retime and output buffer
 
 **Two TSPC flops stopped the operating point.** Their dynamic nodes have no path to a rail in one clock phase. The block benches start with `uic` and preset states, and the whole-loop decks start from a supply ramp.
@@ -189,3 +195,13 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 **The model had no carry of partial injection.** The model bench's ring runs now measure where an injected edge lands against REF for errors of each sign in every lock band, and the model's mux injects at REF plus that offset. Near zero error the slope is small at tt, late edges are overcorrected at ss (c of -0.1 to -0.26), and at ff early edges are taken only in part (c of 0.23 to 0.34 at bands 47 and 63). A loop with such a carry has a second pole, and at ff it rings inside an envelope that shrinks by the square root of c a cycle whatever the ICP, so the model's bandwidth_high at ff reads 29.5 MHz with ICP 00 already in use. The agree bench's transistor run at ff reads 9.9 and 13.6 MHz from its two decays.
 
 **The slow pull-in start slipped half a period on transistors.** The ring starts about 0.2 ns after the REF edge that releases it. With the ring slow, the next REF edge came about 330 ps before the ring's 16th edge at ss, before the window opened, so injection missed it, the divider slipped about eight edges, and REF then sat half a period from FB while the PFD pumped VCTRL to 0.658 V. At tt the run stopped after three compares with VCTRL at 0.673 V. The fast start passes because the release delay partly cancels its error. The model lacks that release delay.
+
+**The model bench's step-response check failed at ss after the PFD's window latch.** The late step of ratio 12 decayed across zero to a steady error of -0.8 ps, and past zero the pump and the carry take the early side's gain, so the fit over the whole decay read 8.45 MHz against 7.57 from the late side's slopes. The fit now ends where the error changes sign, and the model bench at ss gives lock_time 1.76 us and bandwidth 6.63 to 8.81 MHz (signoff sim on 9325d8d).
+
+**The agree bench stops at ss in the model's step run.** With the PFD fix the transistor decays at ss fit G 0.205 and 0.185 about a steady error of 0.17 ps, but the model settles at +5.1 ps and after the step back swings from -3.1 to +6.1 ps, past its late decay. Model trims 34 to 39 did not make it agree. Its carry and trim terms at ss are still to be found.
+
+**The model's carry at ff is about twice what the transistors show.** The model bench reads G 0.371 and 0.524 at ff (18.4 and 29.5 MHz) from a measured carry of 0.23 to 0.34, while the agree bench's transistor run reads 0.210 and 0.260, and after an early step its error crosses zero once and decays without ringing.
+
+**The model's ring levels are read before the ring settles.** Each level's period is taken about two periods after its VCTRL step, while the period settles over four to five, so a level's period depends on its length by up to 0.9% (band 13 at tt, 215.3 against 213.3 ps), and the first lock band at tt and ss is rerun twice (164 and 115 s of CPU). Longer levels would remove both, at the cost of a refit at every corner, and are not done yet.
+
+**CPU cuts that failed.** A 5 ps cap on the startup bench's runs from the lock point stopped the stop-low run at 24.72 ns with "Timestep too small" at tt, and one 16-period span of the stop-high run read 3807 ps (4.20 against 4.83 GHz); at a 2 ps cap that figure reads 4.787 GHz, so it carries about 1% of step noise. KLU ran a stop run 9% slower than the default solver. A 6 ps cap on the model's ring runs saved nothing, since their step is set by the truncation error (median 1.6 ps). A triangle bench tick in the settling run cost a quarter less CPU but failed the known-answer test at the settling run's steps (-52 ps against -0.54 ps), as did a digital oscillator tick. An agree step run of 17 compares moved G at ff by 0.10, because the step then lands on the start's own transient, and was not kept. The settle bench's ring fit now skips the carry run, which only the model's fit reads, and starts at the length it always repeated at, 519 to 574 CPU-s a corner against 683 to 753 with identical fit files.
