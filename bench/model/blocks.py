@@ -296,32 +296,31 @@ def measure_band(folder, band, levels, guesses, vdd, inject_level=None, carry_pe
     lengths[0] += RELEASE_PS + LEG_PS + 150.0
     lengths = [stretch * length for length in lengths]
     count = len(levels)
+    inject = levels[inject_level] if inject_level is not None else None
+    runs = count + (inject is not None)
+    carry_ref_ps = ((carry_period or guesses[inject_level])
+                    if inject is not None and with_carry else None)
     for attempt in range(3):
-        inject = levels[inject_level] if inject_level is not None else None
-        time, waves, bounds, carry = ring_run(folder, band, levels,
-                                              lengths[:count + (inject is not None)], inject,
-                                              RELEASE_PS + LEG_PS,
-                                              (carry_period or guesses[inject_level])
-                                              if inject is not None and with_carry else None)
+        time, waves, bounds, carry = ring_run(folder, band, levels, lengths[:runs], inject,
+                                              RELEASE_PS + LEG_PS, carry_ref_ps)
         half = vdd / 2
         rises = [crossings(time, waves[name], half) for name in PHASES]
         periods = []
-        for k in range(count + (1 if inject is not None else 0)):
+        for k in range(runs):
             start = RELEASE_PS + LEG_PS + 140.0 if k == 0 else bounds[k]
             period = level_period(rises, start, bounds[k + 1], 1.4 * guesses[k])
             if period is None:
                 break
             periods.append(period)
-        if len(periods) == count + (1 if inject is not None else 0):
+        if len(periods) == runs:
             break
         lengths = [1.5 * length for length in lengths]
-        guesses = [1.0 * guess for guess in guesses]
     else:
         raise BlockError(f"band {band}: no settled period at every level")
     result = {"band": band, "levels": list(levels), "periods_ps": periods[:count]}
     if inject is not None:
         result["window"] = injection_window(time, waves, half, bounds, inject_level, count, periods)
-    if inject is not None and with_carry:
+    if carry_ref_ps is not None:
         # a carry run that loses an edge leaves its band out of the fit, which says so
         try:
             result["carry"] = carry_samples(time, waves, half, carry, periods[inject_level],
