@@ -184,9 +184,15 @@ ref_leg_ps 100
 """
 
 
-def ring_deck(vctrl, ncycles=10, inject=1, step_ps=0.25, cap_ps=0.25):
+def ring_deck(vctrl, ncycles=10, inject=1, step_ps=0.25, cap_ps=0.25, kick_v=0, ripple_v=0):
     """REF at 250 MHz, the ring held until 3 ns and released on the REF edge at 5.2 ns,
-    N = 16, VCTRL held. Each compare reads N T(VCTRL) - Tref plus what injection left."""
+    N = 16, VCTRL held, kicked up after each compare and back over 2 ns, or with a
+    1.37 GHz ripple. Each compare reads N T(VCTRL) - Tref plus what injection left."""
+    source = vctrl
+    if kick_v:
+        source = f"pulse({vctrl} {vctrl + kick_v} 1.36n 160p 2n 1p 4n)"
+    if ripple_v:
+        source = f"sin({vctrl} {ripple_v} 1.37G)"
     text = (ROOT / "bench" / "loop" / "mdll_settle.sp").read_text().replace("$ROOT", str(ROOT))
     return f"""ring model case
 .param vdd=0.7 wire_cap=0.15f tref=4n t_ref=1.2n
@@ -201,7 +207,7 @@ Xring REF START INJ R1 R0 VCTRL REFG FBG DIVCK VDD 0 ring_behav
 .ends
 Vdd VDD 0 0.7
 Rload VDD 0 7k
-Vctrl VCTRL 0 {vctrl}
+Vctrl VCTRL 0 {source}
 Xdut VCTRL fake
 
 .control
@@ -271,10 +277,29 @@ ref_leg_ps 104.8
 
 @pytest.mark.parametrize("vctrl, error_ps", [(0.2722, -0.54), (0.2719, 0.45)])
 def test_ring_at_the_settling_run_step(tmp_path, vctrl, error_ps):
-    # REF just after the due edge at the settling run's 3 to 10 ps steps: without
-    # the tick the model took REF as high at the window's opening (-54.7 ps)
+    # REF just after the due edge at the settling run's 3 to 10 ps steps: with a
+    # d_cosim delay of 1 ps the model took REF as high at the window's opening
+    # (-55.7 ps) and d_cosim moved its edges
     figures, log, errors = run_ring(tmp_path, vctrl, fit=SS_FIT, ncycles=6, step_ps=3, cap_ps=10)
     assert errors == pytest.approx([error_ps] * 6, abs=0.1)
+    assert "impossible delay" not in log
+
+
+@pytest.mark.parametrize("vctrl_move", [{"kick_v": 0.5e-3}, {"ripple_v": 0.5e-3}])
+def test_ring_with_moving_vctrl_at_the_settling_run_step(tmp_path, vctrl_move):
+    # VCTRL's bits change every 12 to 16 ps, around FBG's falling edge as after a
+    # pump pulse or through the whole cycle, each an input inside a SPICE step. The
+    # compares at the settling run's steps are read against the same run at 0.25 ps
+    # steps. With a d_cosim delay of 1 ps the kick's run took REF as high at the
+    # window's opening (-54.5 ps) and moved edges by up to 3.7 ps, and with one of
+    # 10 ps the ripple's run lost REFG at the fifth compare.
+    fine, coarse = tmp_path / "fine", tmp_path / "coarse"
+    fine.mkdir()
+    coarse.mkdir()
+    _, _, reference = run_ring(fine, 0.2719, fit=SS_FIT, ncycles=6, **vctrl_move)
+    figures, log, errors = run_ring(coarse, 0.2719, fit=SS_FIT, ncycles=6, step_ps=3, cap_ps=10, **vctrl_move)
+    assert len(reference) == 6
+    assert errors == pytest.approx(reference, abs=0.1)
     assert "impossible delay" not in log
 
 

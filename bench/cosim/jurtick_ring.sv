@@ -10,7 +10,7 @@
 // REF never stops in the settling run.
 /* verilator lint_off ZERODLY */
 module jurtick_ring (
-  input  logic [19:0] bench_in,
+  input  logic [18:0] bench_in,
   output logic [2:0]  bench_out
 );
 
@@ -23,16 +23,7 @@ module jurtick_ring (
   logic [1:0]  ratio;
   logic [13:0] vctrl_code;
 
-  logic        tick;
-
-  // d_cosim advances the model only when an input changes, so a bench tick
-  // around each REF edge keeps its time within 10 ps of the deck's there;
-  // without it a REF edge that came after the window's opening was taken as
-  // already high at the opening.
-  assign {ref_in, start, inj, ratio, vctrl_code, tick} = bench_in;
-
-  logic unused;
-  assign unused = tick;
+  assign {ref_in, start, inj, ratio, vctrl_code} = bench_in;
 
   logic refg = 1'b0;
   logic fbg = 1'b0;

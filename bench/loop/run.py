@@ -25,10 +25,12 @@ FIT_INJECT_LEVEL = 2
 # fit always ran a second time.
 FIT_STRETCH = 1.5
 BAD_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|aborted|failed|in the past", re.I)
-# d_cosim moves an edge of the behavioural delay line that falls inside a SPICE step
-# to the step's end, and says by how much; more than 1 ps from the first compare on
-# spoils the settling run
-MOVED_EDGE = re.compile(r"impossible delay \((-?[0-9.e+-]+)\) at ([0-9.e+-]+)")
+# An output that d_cosim learns of too late for its delay is put 1 ps after the
+# SPICE step's end, and the log gives the delay that it would have needed (zero or
+# less). The edge then lands 1 ps minus that delay late, whatever the model's delay.
+# More than 1 ps from the first compare on spoils the settling run.
+MOVED_EDGE = re.compile(r"impossible delay \((\S*)\) at (\S*?)/")
+MOVED_EDGE_PLACED_S = 1e-12
 MOVED_EDGE_LIMIT_S = 1e-12
 MOVED_EDGE_FROM_S = 11e-9
 FIGURE = re.compile(r"(?m)^(\w+) = (-?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.I)
@@ -97,8 +99,19 @@ def read_log(text, code, run_name):
     bad = [line for line in text.splitlines() if BAD_LINE.search(line)]
     if code != 0 or bad:
         raise LoopError(f"{run_name} run: ngspice failed (exit {code}): {bad[:3]}")
-    moved = [(abs(float(delay)), float(when)) for delay, when in MOVED_EDGE.findall(text)
-             if float(when) > MOVED_EDGE_FROM_S]
+    moved = []
+    for line in text.splitlines():
+        if "impossible delay" not in line:
+            continue
+        match = MOVED_EDGE.search(line)
+        try:
+            delay, when = float(match[1]), float(match[2])
+        except (TypeError, ValueError):
+            raise LoopError(f"{run_name} run: unread d_cosim line: {line.strip()}") from None
+        if delay > 0:
+            raise LoopError(f"{run_name} run: unread d_cosim line: {line.strip()}")
+        if when > MOVED_EDGE_FROM_S:
+            moved.append((MOVED_EDGE_PLACED_S - delay, when))
     if moved:
         worst = max(moved)
         print(f"{run_name} run: d_cosim moved {len(moved)} edges, the most by "

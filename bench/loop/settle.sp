@@ -40,7 +40,8 @@ let tref = 4n
 let t_first = 9.2n + tref/2
 let ncycles = 26
 let t_end = t_first + (ncycles - 0.5)*tref + 0.6n
-* Steps of 20 and 40 ps stopped the run at 5.4 ns with "Timestep too small".
+* Steps of 20 and 40 ps stopped the run at 5.4 ns with "Timestep too small". The
+* behavioural delay line's d_cosim delay must be at least twice this cap.
 tran 3p $&t_end 0 10p
 let full = v(vdd)[length(v(vdd))-1]
 let half = full/2
