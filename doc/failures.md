@@ -152,7 +152,7 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **A powered start failed at ff.** Starting the loop and startup decks from the operating point with the supply up, to save the ramp, failed the operating point at ff in both. They ramp from 0 V again.
 
-**The loop bench's cost moved to its settling run.** The loop takes the specification's two-run form: ten transistor cycles from lock with the logic through d_cosim (7 to 10 CPU-minutes a corner), and a settling run on a behavioural delay line and divider fitted at the corner. d_cosim advances the Verilated delay line only when one of its inputs changes, so when the model's time lagged the deck's, a REF edge just after the due edge was taken as already high when the window opened, and the ss settling run lost FBG at compare 14 (3703 ps). A 20 ps bench tick on one spare input bit keeps the model within 10 ps of the deck, but its breakpoints took the settling run from about 4 to about 16 CPU-minutes a corner. At chgtol 1e-16 the settling run stopped at ff with "Timestep too small", so it runs at 1e-17.
+**The loop bench's cost moved to its settling run.** The loop takes the specification's two-run form: ten transistor cycles from lock with the logic through d_cosim (7 to 10 CPU-minutes a corner), and a settling run on a behavioural delay line and divider fitted at the corner. The ss settling run lost FBG at compare 14 (3703 ps), where a REF edge just after the due edge was taken as already high when the window opened. A 20 ps bench tick hid it at about four times the CPU. The cause was d_cosim learning of the model's edges late (see the settling run's moved edges below). At chgtol 1e-16 the settling run stopped at ff with "Timestep too small", so it runs at 1e-17.
 
 **The logic's ICP table is not the preset's.** With band and trim written through the register block, the logic picks ICP 0 at tt and 2 at ss, where bench/preset.inc had 1 and 3, and the trim was nulled at the preset's ICP. So the transistor run at tt decays only about 0.9 a cycle and is still 2.1 ps off at compare 10, and the settling runs settle at +1.2 to +1.8 ps. At ff the first compare reads short (`start_release`), its step takes VCTRL 0.6 mV below the start, and the error peaks at 5.1 ps at compare 3 against the 5 ps of lock_corners.
 
@@ -205,3 +205,5 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 **The model's ring levels are read before the ring settles.** Each level's period is taken about two periods after its VCTRL step, while the period settles over four to five, so a level's period depends on its length by up to 0.9% (band 13 at tt, 215.3 against 213.3 ps), and the first lock band at tt and ss is rerun twice (164 and 115 s of CPU). Longer levels would remove both, at the cost of a refit at every corner, and are not done yet.
 
 **CPU cuts that failed.** A 5 ps cap on the startup bench's runs from the lock point stopped the stop-low run at 24.72 ns with "Timestep too small" at tt, and one 16-period span of the stop-high run read 3807 ps (4.20 against 4.83 GHz); at a 2 ps cap that figure reads 4.787 GHz, so it carries about 1% of step noise. KLU ran a stop run 9% slower than the default solver. A 6 ps cap on the model's ring runs saved nothing, since their step is set by the truncation error (median 1.6 ps). A triangle bench tick in the settling run cost a quarter less CPU but failed the known-answer test at the settling run's steps (-52 ps against -0.54 ps), as did a digital oscillator tick. An agree step run of 17 compares moved G at ff by 0.10, because the step then lands on the start's own transient, and was not kept. The settle bench's ring fit now skips the carry run, which only the model's fit reads, and starts at the length it always repeated at, 519 to 574 CPU-s a corner against 683 to 753 with identical fit files.
+
+**The settling run moved model edges at ss.** The settle bench stopped at ss in the CI run of 4efe6cd with an edge moved by 1.10 ps. d_cosim runs the Verilated delay line to the end of every accepted step, but after an input inside a step it leaves the model at that input until the next step. VCTRL's bits change inside steps while VCTRL moves after each compare, and at ss a bit changed 0.2 ps before FBG's falling edge. d_cosim learned of that edge only after SPICE had passed it, and with a 1 ps delay it put the edge 1 ps after the step's end, 2.1 ps late. The bench read the logged delay (-1.06 ps) as the move, which always understates it by 1 ps. The model's d_cosim delay is now twice the run's 10 ps step cap, so every edge lands at its own time plus 20 ps, REFG and FBG alike. A delay equal to the cap lost a REFG edge in a ring deck with a fast VCTRL ripple. The bench tick is gone, and the settling run now takes 250, 290 and 358 CPU-s at ss, tt and ff, against about 630 to 640 before, with lock_error 1.11, 2.29 and 1.22 ps (settle bench, signoff sim on the settless branch).
