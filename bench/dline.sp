@@ -85,17 +85,23 @@ let vhigh = vd - 0.15
 * band edges, ends of the range and every band near 3 to 5 GHz
 * One run a band: the second ring period after the release is measured at
 * the bottom of the control range, then VCTRL steps to the top and a
-* period is measured from 1.2 periods after the step, by when the bias
-* has settled. The second period ends about 1.6 periods after the
-* release, so the step comes at 2.6. Run length and step size follow a
-* guess of the period that never falls short: the band before for a
+* period is measured from 0.5 ns after the step, or 1.2 periods in slow
+* bands. After the step the band period came within 0.05% of its settled
+* value in 0.51 ns at ss, 0.45 ns at tt and 0.40 ns at ff, while 1.2
+* periods left the fastest bands near 5 GHz 0.2 to 0.7% slow. The second
+* period ends about 1.6 periods after the release, so the step comes at
+* 2.0, which still clears it when the guess is a band step short. Step
+* size and run length follow a guess of the period: the band before for a
 * neighbouring code, a straight line between codes 0 and 63 after a jump,
-* since the period is convex in the code. Steps stay at 3 ps or less even
-* with chgtol set: at ff the slowest band still stopped with "Timestep too
-* small" at REFS with 5 and 11 ps caps, and ran at 3 ps.
-* Codes 0 and 63 give the range. The walk then starts a code below where
-* the line puts 5 GHz at the bottom of the range and goes up until a band
-* lies wholly below 3 GHz. If its first band already reaches 5 GHz, it also
+* since the period is convex in the code, and 5.5 times band 0 for code
+* 63, against 5.3 measured at ss. Steps stay at 3 ps or less even with
+* chgtol set: at ff the slowest band still stopped with "Timestep too
+* small" at REFS with 5 and 11 ps caps, and ran at 3 ps. Each run stops
+* at the second rising edge after the settling time, and 1.9 periods past
+* that time is only its limit.
+* Codes 0 and 63 give the range. The walk then starts where the line
+* puts 5 GHz at the bottom of the range and goes up until a band lies
+* wholly below 3 GHz. If its first band already reaches 5 GHz, it also
 * goes down until a band lies wholly above 5 GHz. The codes skipped lie
 * outside the window, which bands.py checks on both sides of every gap.
 * Vectors that must outlive a run live in the const plot, and each run's
@@ -113,9 +119,16 @@ echo "vctrl_v $&vlow $&vhigh" > bands.txt
 echo "code f_low_ghz f_high_ghz" >> bands.txt
 save v(q1p)
 while phase < 4
-  let step_time = 1.54n + 2.6*period
-  let settle_time = step_time + 1.2*period
+  let step_time = 1.54n + 2.0*period
+  let settle_time = step_time + 0.5n
+  if 1.2*period > 0.5n
+    let settle_time = step_time + 1.2*period
+  end
   let tstop = settle_time + 1.9*period
+  * tstop goes through text as the tran line reads it, so that an ended
+  * run's last time point equals it
+  set stop_text = "$&tstop"
+  let tstop = $stop_text
   let tmax = period/50
   if tmax > 3p
     let tmax = 3p
@@ -130,7 +143,24 @@ while phase < 4
     let rest = floor(rest/2)
   end
 
+  * stop points at the settling time and the next two rising edges
+  stop when time gt $&settle_time
   tran $&tmax $&tstop 0 $&tmax
+  let edge = 0
+  while edge < 4
+    delete all
+    if edge = 0 or edge = 2
+      stop when v(q1p) lt $&half
+    else
+      stop when v(q1p) gt $&half
+    end
+    if time[length(time) - 1] < tstop
+      resume
+    end
+    let edge = edge + 1
+  end
+  delete all
+
   meas tran t_low1 when v(q1p)=$&half rise=2
   meas tran t_low2 when v(q1p)=$&half rise=3
   meas tran t_high1 when v(q1p)=$&half rise=1 td=$&settle_time
@@ -156,12 +186,12 @@ while phase < 4
   if phase = 0
     let period0 = period
     let code = 63
-    let period = 4.5*period0
+    let period = 5.5*period0
     let phase = 1
   else
     if phase = 1
       let period63 = period
-      let start_code = floor(63*(1e-9/f_top - period0)/(period63 - period0)) - 1
+      let start_code = floor(63*(1e-9/f_top - period0)/(period63 - period0))
       if start_code < 1
         let start_code = 1
       end
