@@ -207,3 +207,5 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 **CPU cuts that failed.** A 5 ps cap on the startup bench's runs from the lock point stopped the stop-low run at 24.72 ns with "Timestep too small" at tt, and one 16-period span of the stop-high run read 3807 ps (4.20 against 4.83 GHz); at a 2 ps cap that figure reads 4.787 GHz, so it carries about 1% of step noise. KLU ran a stop run 9% slower than the default solver. A 6 ps cap on the model's ring runs saved nothing, since their step is set by the truncation error (median 1.6 ps). A triangle bench tick in the settling run cost a quarter less CPU but failed the known-answer test at the settling run's steps (-52 ps against -0.54 ps), as did a digital oscillator tick. An agree step run of 17 compares moved G at ff by 0.10, because the step then lands on the start's own transient, and was not kept. The settle bench's ring fit now skips the carry run, which only the model's fit reads, and starts at the length it always repeated at, 519 to 574 CPU-s a corner against 683 to 753 with identical fit files.
 
 **The settling run moved model edges at ss.** The settle bench stopped at ss in the CI run of 4efe6cd with an edge moved by 1.10 ps. d_cosim runs the Verilated delay line to the end of every accepted step, but after an input inside a step it leaves the model at that input until the next step. VCTRL's bits change inside steps while VCTRL moves after each compare, and at ss a bit changed 0.2 ps before FBG's falling edge. d_cosim learned of that edge only after SPICE had passed it, and with a 1 ps delay it put the edge 1 ps after the step's end, 2.1 ps late. The bench read the logged delay (-1.06 ps) as the move, which always understates it by 1 ps. The model's d_cosim delay is now twice the run's 10 ps step cap, so every edge lands at its own time plus 20 ps, REFG and FBG alike. A delay equal to the cap lost a REFG edge in a ring deck with a fast VCTRL ripple. The bench tick is gone, and the settling run now takes 250, 290 and 358 CPU-s at ss, tt and ff, against about 630 to 640 before, with lock_error 1.11, 2.29 and 1.22 ps (settle bench, signoff sim on the settless branch).
+
+**Band frequencies at the top of the range read slow in the fastest bands.** The delay-line bench measured the top of the range from 1.2 periods after the control step, 0.24 ns in the bands near 5 GHz. After the step, the period takes 0.40 to 0.51 ns (ff to ss) to come within 0.05% of its settled value, so these bands read up to 1% slow at ss and 0.15% at tt and ff. That took 1.5 points off the least overlap at ss and put range_high 0.13 to 0.28% low. The period at the top is now measured from 0.5 ns after the step, or 1.2 periods in slower bands (dline bench at tt, ss and ff on the dcost branch: overlap at ss 69.97 to 71.51%, fmax 6.4945 to 6.5127 GHz at ss).
