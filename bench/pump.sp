@@ -1,4 +1,4 @@
-Pump currents, matching, ranges, charge per PFD pulse and the rails
+Pump currents, matching, ranges and charge per PFD pulse
 .include "../spice/pump.sp"
 .include "../spice/iref.sp"
 .include "../spice/pfd.sp"
@@ -39,15 +39,7 @@ XP2  UP2 UPB2 DN2 DNB2 VP2 IREP2 IBN2 IBP2 VDD 0 0 0 0 0 0 VDD VDD VDD 0 pump
 Vam  VP2 VF2 0
 XL2  VF2 VPRE2 VCEN2 PRESET 0 VDD 0 lpf
 
-* pump at the rails: 200 ps UP-only and DN-only pulses into VCTRL held at 0.05 V,
-* mid-range and VDD - 0.05 V in turn, each level 14 ns long
-XI3  VDD IBN3 IBP3 VPRE3 VCEN3 VDD 0 iref
-Irep3 IREP3 0 20u
-XP3  UP3 UPB3 DN3 DNB3 VR3 IREP3 IBN3 IBP3 VDD 0 0 0 0 0 0 VDD VDD VDD 0 pump
-Vr3  VR3 0 pwl(0 0.05 13.2n 0.05 14n {vdd/2} 27.2n {vdd/2} 28n {vdd-0.05})
-
 * clock drivers, 200 ohm sources and two kit inverters each
-* The pulsed pump's edges come once, so it rests during the run of the rails.
 Vr   R0 0 pulse(0 {vdd} 1n 10p 10p 1.99n 1)
 Vf   F0 0 pulse(0 {vdd} {1n+errps*1p} 10p 10p 1.99n 1)
 Rr   R0 R1 200
@@ -71,39 +63,9 @@ Ns2  RSTB S1 0   0   nmos_rvt l=20n nfin=2
 Np1  PRESET P1 VDD VDD pmos_rvt l=20n nfin=2
 Np2  PRESET P1 0   0   nmos_rvt l=20n nfin=2
 
-* UP and DN drivers of the rail runs, each complement from its own source
-Vu   U0 0 pulse(0 {vdd} 6n 10p 10p 190p 14n)
-Vub  UB0 0 pulse({vdd} 0 6n 10p 10p 190p 14n)
-Vd   D0 0 pulse(0 {vdd} 10n 10p 10p 190p 14n)
-Vdb  DB0 0 pulse({vdd} 0 10n 10p 10p 190p 14n)
-Ru   U0 U1 200
-Rub  UB0 UB1 200
-Rd   D0 D1 200
-Rdb  DB0 DB1 200
-Nu1  U2 U1 VDD VDD pmos_rvt l=20n nfin=2
-Nu2  U2 U1 0   0   nmos_rvt l=20n nfin=2
-Nu3  UP3 U2 VDD VDD pmos_rvt l=20n nfin=4
-Nu4  UP3 U2 0   0   nmos_rvt l=20n nfin=4
-Nub1 UB2 UB1 VDD VDD pmos_rvt l=20n nfin=2
-Nub2 UB2 UB1 0   0   nmos_rvt l=20n nfin=2
-Nub3 UPB3 UB2 VDD VDD pmos_rvt l=20n nfin=4
-Nub4 UPB3 UB2 0   0   nmos_rvt l=20n nfin=4
-Nd1  D2 D1 VDD VDD pmos_rvt l=20n nfin=2
-Nd2  D2 D1 0   0   nmos_rvt l=20n nfin=2
-Nd3  DN3 D2 VDD VDD pmos_rvt l=20n nfin=4
-Nd4  DN3 D2 0   0   nmos_rvt l=20n nfin=4
-Ndb1 DB2 DB1 VDD VDD pmos_rvt l=20n nfin=2
-Ndb2 DB2 DB1 0   0   nmos_rvt l=20n nfin=2
-Ndb3 DNB3 DB2 VDD VDD pmos_rvt l=20n nfin=4
-Ndb4 DNB3 DB2 0   0   nmos_rvt l=20n nfin=4
-
 * bench wire loads
 Cw1  R1 0 {wire_cap}
 Cw2  F1 0 {wire_cap}
-Cw3  U1 0 {wire_cap}
-Cw4  UB1 0 {wire_cap}
-Cw5  D1 0 {wire_cap}
-Cw6  DB1 0 {wire_cap}
 
 * A 10 Gohm shunt on every node lets the operating point converge at -40 C,
 * where the floating stack nodes of the logic otherwise stop it; it leaks
@@ -213,9 +175,5 @@ set pulse_early = $curplot
 set pulse_from = 0.95n
 set pulse_to = 3n
 .include "measure/pump_pulse.inc"
-
-* 200 ps UP-only and DN-only pulses at the bottom, middle and top of VCTRL
-tran 1p 42n 0 10p
-.include "measure/pump_rails.inc"
 .endc
 .end

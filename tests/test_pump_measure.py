@@ -160,15 +160,14 @@ def test_pulse_cut_run_fails(tmp_path):
 
 # first compare after an enable
 
-def first_deck(pumps, enable_ns=83.0, end_ns=128.0, fbg=True):
-    """pumps: (error_ps, first_percent) for each pump. The compare j after EN has the charge
-    q*(1 + 0.05*(j - 11)) for j > 1 and q*first_percent/100 at j = 1, so picking a
-    neighbour of either compare gives another answer; q has the error's sign."""
-    sources, names = [], []
+def first_deck(pumps, enable_ns=83.0, end_ns=108.0, fbg=True, last_end_ns=None, runs=None):
+    """pumps: (error_ps, first_percent), one run each. The compare j after EN has the charge
+    q*(1 + 0.05*(j - 6)) for j > 1 and q*first_percent/100 at j = 1, so picking a
+    neighbour of either compare gives another answer; q has the error's sign.
+    last_end_ns cuts the last run alone, and runs replaces the list of plots."""
+    sources, feedbacks, charges = [], [], []
     after = [n for n in range(32) if 1e-9 + n * PERIOD > enable_ns * 1e-9]
     for k, (error_ps, percent) in enumerate(pumps):
-        name = "abcd"[k]
-        names.append(name)
         q = 0.5e-15 if error_ps > 0 else -0.5e-15
         pulses = []
         for j in range(32):
@@ -178,19 +177,39 @@ def first_deck(pumps, enable_ns=83.0, end_ns=128.0, fbg=True):
             elif index == 1:
                 charge = q * percent / 100
             else:
-                charge = q * (1 + 0.05 * (index - 11))
+                charge = q * (1 + 0.05 * (index - 6))
             edge = 1e-9 + j * PERIOD + max(error_ps, 0) * 1e-12 - 20e-12
             pulses.append((edge, 110e-12, charge / 100e-12))
         feedback = f"pulse(0 0.7 {1e-9 + error_ps * 1e-12:.6e} 5p 5p 1.99n 4n)" if fbg else "0"
-        sources.append(f"Vfb{name} FBG4{name} 0 {feedback}\nIq{name} 0 VQ4{name} {current_pulses(pulses)}\n"
-                       f"Vq4{name} VQ4{name} 0 0")
+        sources.append(f"Vfb{k} FB{k} 0 {feedback}\nIq{k} 0 QS{k} {current_pulses(pulses)}\n"
+                       f"Vs{k} QS{k} QG{k} 0\nRg{k} QG{k} 0 1m")
+        feedbacks.append(f"V(FB{k})")
+        charges.append(f"I(Vs{k})")
+
+    def pick(terms):
+        text = terms[-1]
+        for k in reversed(range(len(terms) - 1)):
+            text = f"{{run}} < {k + 0.5} ? {terms[k]} : ({text})"
+        return text
+
+    analyses = []
+    for k in range(len(pumps)):
+        end = last_end_ns if last_end_ns and k == len(pumps) - 1 else end_ns
+        if k > 0:
+            analyses.append(f"alterparam run = {k}\nreset")
+        analyses.append(f"tran 5p {end}n 0 5p\nset run{k} = $curplot")
+    plots = runs if runs is not None else " ".join(f"$run{k}" for k in range(len(pumps)))
     return f"""first compare measurement case
+.param run=0
 Ven EN4 0 pwl(0 0 {enable_ns}n 0 {enable_ns + 0.01}n 0.7)
 Vrg REFG4 0 pulse(0 0.7 1n 5p 5p 1.99n 4n)
 {chr(10).join(sources)}
+Bfb FBG4 0 V = {pick(feedbacks)}
+Bq 0 VQ4 I = {pick(charges)}
+Vq4 VQ4 0 0
 .control
-tran 5p {end_ns}n 0 5p
-set first_pumps = ( {' '.join(names)} )
+{chr(10).join(analyses)}
+set first_runs = ( {plots} )
 set tref = 4n
 set vmid = 0.35
 .include "{MEASURE / 'pump_first.inc'}"
@@ -213,7 +232,7 @@ def test_first_compare_worse_of_both_errors(tmp_path, pumps, worst):
 
 def test_first_compare_needs_both_signs(tmp_path):
     figures, log = measure(tmp_path, first_deck([(25, 95.0), (25, 97.0)]))
-    assert "no pump with FBG early" in log
+    assert "no run with FBG early" in log
     assert "first_compare_pct" not in figures
 
 
@@ -230,9 +249,91 @@ def test_first_compare_missing_feedback_fails(tmp_path):
 
 
 def test_first_compare_cut_run_fails(tmp_path):
-    figures, log = measure(tmp_path, first_deck([(25, 95.0), (-25, 97.0)], end_ns=126.0))
-    assert "the run ended at" in log
+    figures, log = measure(tmp_path, first_deck([(25, 95.0), (-25, 97.0)], last_end_ns=106.0))
+    assert "ended at" in log
     assert "first_compare_pct" not in figures
+
+
+def test_first_compare_unknown_plot_fails(tmp_path):
+    figures, log = measure(tmp_path, first_deck([(25, 95.0), (-25, 97.0)], runs="$run0 tran9"))
+    assert "no plot tran9" in log
+    assert "first_compare_pct" not in figures
+
+
+def test_first_compare_no_runs_fails(tmp_path):
+    deck = first_deck([(25, 95.0), (-25, 97.0)]).replace("set first_runs", "set other_runs")
+    figures, log = measure(tmp_path, deck)
+    assert "no runs named" in log
+    assert "first_compare_pct" not in figures
+
+
+def first_raw(path, error_ps, percent, ringing):
+    """A transient plot of one pump on a uniform 10 ps grid, written as an ASCII rawfile.
+    Each compare is a 100 ps pulse of q (q*percent/100 at the first after EN, q at the
+    others) followed by a current that flips sign at every point for 1.5 ns, as the
+    solver leaves it after an edge. The flipping adds no charge, but its sign at the
+    first compare is the opposite of that at the others."""
+    step = 10e-12
+    count = int(round(108e-9 / step)) + 1
+    times = [k * step for k in range(count)]
+
+    def ramp(t, start, width):
+        if t <= start or t >= start + width + 20e-12:
+            return 0.0
+        if t < start + 10e-12:
+            return (t - start) / 10e-12
+        if t > start + width + 10e-12:
+            return (start + width + 20e-12 - t) / 10e-12
+        return 1.0
+
+    def clock(t, delay):
+        phase = (t - delay) % PERIOD if t >= delay else -1
+        return 0.7 * ramp(phase, 0, 1.98e-9) if phase >= 0 else 0.0
+
+    q = 0.5e-15 if error_ps > 0 else -0.5e-15
+    edges = [1e-9 + j * PERIOD + max(error_ps, 0) * 1e-12 for j in range(27)]
+    first = next(e for e in edges if e > 83e-9)
+    rows = []
+    for t in times:
+        current = 0.0
+        for edge in edges:
+            if edge - 10e-12 <= t <= edge + 120e-12:
+                charge = q * percent / 100 if edge == first else q
+                current = charge / 100e-12 * ramp(t, edge, 90e-12)
+            point = round((t - edge - 200e-12) / step)
+            if 0 <= point < 150:
+                sign = 1 if point % 2 == 0 else -1
+                current = (-1 if edge == first else 1) * sign * ringing
+        en = 0.7 * min(max((t - 83e-9) / 10e-12, 0), 1)
+        rows.append((t, en, clock(t, 1e-9), clock(t, 1e-9 + error_ps * 1e-12), current))
+    lines = ["Title: first compare raw case", "Date: none", "Plotname: Transient Analysis",
+             "Flags: real", "No. Variables: 5", f"No. Points: {count}", "Variables:",
+             "\t0\ttime\ttime", "\t1\tv(en4)\tvoltage", "\t2\tv(refg4)\tvoltage",
+             "\t3\tv(fbg4)\tvoltage", "\t4\ti(vq4)\tcurrent", "Values:"]
+    for k, row in enumerate(rows):
+        lines.append(f" {k}\t{row[0]:.12e}")
+        lines += [f"\t{value:.12e}" for value in row[1:]]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_first_compare_charge_ignores_flipping_current(tmp_path):
+    first_raw(tmp_path / "late.raw", 25, 104.0, 5e-6)
+    first_raw(tmp_path / "early.raw", -25, 97.0, 5e-6)
+    figures, log = measure(tmp_path, f"""first compare rawfile case
+.control
+load late.raw
+set run0 = $curplot
+load early.raw
+set run1 = $curplot
+set first_runs = ( $run0 $run1 )
+set tref = 4n
+set vmid = 0.35
+.include "{MEASURE / 'pump_first.inc'}"
+.endc
+.end
+""")
+    assert "failed" not in log
+    assert figures["first_compare_pct"] == pytest.approx(104.0, abs=0.3)
 
 
 # charge at the rails
