@@ -35,7 +35,7 @@ The switch complements matter as much as the currents. With UPB and DNB taken on
 
 We park the pump differently too. EN low opens a transmission gate between each bias and its switch, and a small keeper holds the switch side at its off rail, so the source gates stay off whatever the PFD does during the search, while IREP, VBN, the replica amplifier and both reservoirs stay at their operating point. A first version grounded VBN while parked, and after every enable the amplifier slewed its reservoir back over six reference cycles, each of which pumped net UP. The first compare after 20 parked cycles now carries 100.4, 100.2 and 100.5% of a settled compare's charge at tt, ss and ff (pump bench in the CI run of 9d14670). The amplifier is four times its first size, so VBN settles within two reference cycles of power-up.
 
-At the top of VCTRL the P replica sources nothing with its drain at VCTRL, so the replica would turn DN off too, and a loop that reached the rail could never leave it. Above VDD - 0.15 V the amplifier's reference therefore switches from VCTRL to VHI = 0.8 VDD through a comparator with its own divider. At VCTRL = VDD - 0.05 V a DN pulse then carries 0.81 to 0.90 of its mid-range charge, and at 0.05 V an UP pulse 1.07 to 1.08 (pump bench at tt, ss and ff).
+At the top of VCTRL the P replica sources nothing with its drain at VCTRL, so the replica would turn DN off too, and a loop that reached the rail could never leave it. Above VDD - 0.15 V the amplifier's reference therefore switches from VCTRL to VHI = 0.8 VDD through a comparator with its own divider. At VCTRL = VDD - 0.05 V a DN pulse then carries 0.81 to 0.90 of its mid-range charge, and at 0.05 V an UP pulse 1.07 to 1.08 (pump_rails bench at tt, ss and ff).
 
 ICP scales both sides by switching units of the P diode (7, 10, 14 or 20 units against 20 in the sources), because the N side follows the P side through the replica. TRIM is a binary DAC in the P replica, so it scales only the N side, linearly, by -30% to +30% of the nominal current.
 

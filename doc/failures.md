@@ -209,3 +209,8 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 **The settling run moved model edges at ss.** The settle bench stopped at ss in the CI run of 4efe6cd with an edge moved by 1.10 ps. d_cosim runs the Verilated delay line to the end of every accepted step, but after an input inside a step it leaves the model at that input until the next step. VCTRL's bits change inside steps while VCTRL moves after each compare, and at ss a bit changed 0.2 ps before FBG's falling edge. d_cosim learned of that edge only after SPICE had passed it, and with a 1 ps delay it put the edge 1 ps after the step's end, 2.1 ps late. The bench read the logged delay (-1.06 ps) as the move, which always understates it by 1 ps. The model's d_cosim delay is now twice the run's 10 ps step cap, so every edge lands at its own time plus 20 ps, REFG and FBG alike. A delay equal to the cap lost a REFG edge in a ring deck with a fast VCTRL ripple. The bench tick is gone, and the settling run now takes 250, 290 and 358 CPU-s at ss, tt and ff, against about 630 to 640 before, with lock_error 1.11, 2.29 and 1.22 ps (settle bench, signoff sim on the settless branch).
 
 **Band frequencies at the top of the range read slow in the fastest bands.** The delay-line bench measured the top of the range from 1.2 periods after the control step, 0.24 ns in the bands near 5 GHz. After the step, the period takes 0.40 to 0.51 ns (ff to ss) to come within 0.05% of its settled value, so these bands read up to 1% slow at ss and 0.15% at tt and ff. That took 1.5 points off the least overlap at ss and put range_high 0.13 to 0.28% low. The period at the top is now measured from 0.5 ns after the step, or 1.2 periods in slower bands (dline bench at tt, ss and ff on the dcost branch: overlap at ss 69.97 to 71.51%, fmax 6.4945 to 6.5127 GHz at ss).
+
+**meas integ misread the pump's compare charge.** ngspice's meas integ applies Simpson's rules wherever consecutive steps are equal. After each compare the solver leaves the pump's output current flipping sign from one 10 ps step to the next (about 0.13 uA at tt, 1 to 3 uA at ff). This adds no charge, but Simpson's weights read it as charge, so a settled compare at ff read 1.5% high and the first-compare figure read from 97.9 to 100.6% depending on which settled compare it was taken against. This was likely why a 25 ps cap had moved the figure by 2%. The first-compare measurement now takes the trapezoidal sum. The pump pulse and PFD compare measurements still use meas integ.
+
+**The first-compare run paid for both pumps at every edge.** Side by side, each pump took the small steps of the other's edges (16 ns of both cost 84 CPU-s at tt against 27 for one). The two errors now run one after the other, and the settled compare is the sixth. A corner costs 355, 325 and 241 CPU-s at tt, ff and ss against 664, 587 and 392, with pump_first_compare at 100.05, 100.58 and 100.44% (pump_first bench on the pcost branch). The rail run left the pump deck too (bench pump_rails). Read against each settled compare of one run in turn, the first-compare figure spans 0.27 to 0.46 points, so a change of step pattern alone moves it by that much.
+
