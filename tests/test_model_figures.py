@@ -535,9 +535,10 @@ def landing_late(error):
     return 5.0 + 0.2 * max(error, 0.0)
 
 
-def carry_waves(period=250.0, drop=None, leg=80.0, fbg_count=None, lands=landing):
+def carry_waves(period=250.0, drop=None, leg=80.0, fbg_count=None, lands=landing, refg_drop=None,
+                refg_extra=None):
     carry = blocks.carry_edges(1000.0, period - 1.5)
-    # REF follows its drive 12 ps later, and the PFD would see it a leg later
+    # REF follows its drive 12 ps later, and the PFD sees it a leg later at REFG
     ref = [edge + 12.0 for edge in carry]
     # first due edge 3 ps after the REF edge that releases the ring, and the
     # ring free for a period between REF edges
@@ -545,17 +546,21 @@ def carry_waves(period=250.0, drop=None, leg=80.0, fbg_count=None, lands=landing
     for k in range(1, len(ref)):
         error = fbg[-1] - ref[k - 1] - leg
         fbg.append(ref[k - 1] + leg + lands(error) + 2 * period)
+    refg = [edge + leg + (refg_extra(k) if refg_extra else 0.0) for k, edge in enumerate(ref)]
     if drop is not None:
         del ref[drop]
+    if refg_drop is not None:
+        del refg[refg_drop]
     time = np.arange(0.0, carry[-1] + 600.0, 0.1)
     shown = fbg[:fbg_count] if fbg_count else fbg
-    waves = {"ref": pulses(time, ref, 0.8 * period), "fbg": pulses(time, shown, 0.25 * period)}
+    waves = {"ref": pulses(time, ref, 0.8 * period), "refg": pulses(time, refg, 0.8 * period),
+             "fbg": pulses(time, shown, 0.25 * period)}
     return time, waves, carry
 
 
 def test_carry_samples_recover_the_landing():
     time, waves, carry = carry_waves()
-    samples = blocks.carry_samples(time, waves, 0.35, carry, 250.0, 80.0)
+    samples = blocks.carry_samples(time, waves, 0.35, carry, 250.0)
     assert len(samples) == len(blocks.CARRY_TARGETS_PS) + 1
     for error, landed in samples:
         assert landed == pytest.approx(landing(error), abs=0.3)
@@ -563,20 +568,40 @@ def test_carry_samples_recover_the_landing():
     # targets about the 5 ps landing plus 3 ps of drift, both signs
     assert max(errors) > 40 and min(errors) < -30
     # a free period read 1 % long shows as a carry everywhere, twice over
-    wrong = blocks.carry_samples(time, waves, 0.35, carry, 252.5, 80.0)
+    wrong = blocks.carry_samples(time, waves, 0.35, carry, 252.5)
     assert all(abs(landed - landing(error) + 5.0) < 0.3 for error, landed in wrong)
-    # a leg delay read 10 ps long moves every error and landing by 10 ps, and
-    # leaves the carry's slope
-    shifted = blocks.carry_samples(time, waves, 0.35, carry, 250.0, 90.0)
-    for (error, landed), (moved, moved_landing) in zip(samples, shifted):
-        assert moved == pytest.approx(error - 10.0, abs=1e-9)
-        assert moved_landing == pytest.approx(landed - 10.0, abs=1e-9)
+
+
+def test_carry_samples_take_the_leg_on_the_acquiring_edges():
+    time, waves, carry = carry_waves()
+    samples = blocks.carry_samples(time, waves, 0.35, carry, 250.0)
+    # REFG 10 ps later than the leg the ring was placed by, or 6 ps sooner:
+    # every error and landing moves by as much, and the carry's slope stays
+    for extra in (10.0, -6.0):
+        time, waves, carry = carry_waves(refg_extra=lambda k: extra)
+        shifted = blocks.carry_samples(time, waves, 0.35, carry, 250.0)
+        assert len(shifted) == len(samples)
+        for (error, landed), (moved, moved_landing) in zip(samples, shifted):
+            assert moved == pytest.approx(error - extra, abs=0.2)
+            assert moved_landing == pytest.approx(landed - extra, abs=0.2)
+    # 30 ps more on the releasing edge, where the replica's ring inputs are
+    # held, and 4 ps more on the carry edges, leave the samples as they were
+    time, waves, carry = carry_waves(refg_extra=lambda k: 30.0 if k == 0 else (4.0 if k > 2 else 0.0))
+    same = blocks.carry_samples(time, waves, 0.35, carry, 250.0)
+    for (error, landed), (again, again_landing) in zip(samples, same):
+        assert again == pytest.approx(error, abs=0.2)
+        assert again_landing == pytest.approx(landed, abs=0.2)
+    # the two acquiring edges are averaged: 2 and 6 ps more read as 4
+    time, waves, carry = carry_waves(refg_extra=lambda k: {1: 2.0, 2: 6.0}.get(k, 0.0))
+    averaged = blocks.carry_samples(time, waves, 0.35, carry, 250.0)
+    for (error, _), (moved, _) in zip(samples, averaged):
+        assert moved == pytest.approx(error - 4.0, abs=0.2)
 
 
 def test_carry_samples_keep_the_side_of_the_carry():
     # the same carry on the late side instead reads on the late side only
     time, waves, carry = carry_waves(lands=landing_late)
-    samples = blocks.carry_samples(time, waves, 0.35, carry, 250.0, 80.0)
+    samples = blocks.carry_samples(time, waves, 0.35, carry, 250.0)
     for error, landed in samples:
         assert landed == pytest.approx(landing_late(error), abs=0.3)
     late = [(error, landed) for error, landed in samples if error > 10.0]
@@ -590,7 +615,7 @@ def test_carry_samples_end_where_fbg_stops():
     # leaves the ring out of step with the count: seven edges from the third,
     # so six samples
     time, waves, carry = carry_waves(fbg_count=9)
-    samples = blocks.carry_samples(time, waves, 0.35, carry, 250.0, 80.0)
+    samples = blocks.carry_samples(time, waves, 0.35, carry, 250.0)
     assert len(samples) == 6
     for error, landed in samples:
         assert landed == pytest.approx(landing(error), abs=0.3)
@@ -599,12 +624,17 @@ def test_carry_samples_end_where_fbg_stops():
 def test_carry_samples_refuse_missing_edges():
     time, waves, carry = carry_waves(drop=6)
     with pytest.raises(blocks.BlockError):
-        blocks.carry_samples(time, waves, 0.35, carry, 250.0, 80.0)
+        blocks.carry_samples(time, waves, 0.35, carry, 250.0)
     with pytest.raises(blocks.BlockError):
-        blocks.carry_samples(time, waves, 0.35, carry[:3], 250.0, 80.0)
+        blocks.carry_samples(time, waves, 0.35, carry[:3], 250.0)
     time, waves, carry = carry_waves(fbg_count=5)
     with pytest.raises(blocks.BlockError):
-        blocks.carry_samples(time, waves, 0.35, carry, 250.0, 80.0)
+        blocks.carry_samples(time, waves, 0.35, carry, 250.0)
+    # an acquiring REF edge that REFG does not follow
+    for missing in (1, 2):
+        time, waves, carry = carry_waves(refg_drop=missing)
+        with pytest.raises(blocks.BlockError):
+            blocks.carry_samples(time, waves, 0.35, carry, 250.0)
 
 
 def pwl_points(line):

@@ -200,14 +200,15 @@ def test_fit_of_whole_block_runs_carries_each_lock_band():
     assert params["CARRY_BANDS"] == 3
     assert params["CARRY_PERIOD_PS"] == sorted(params["CARRY_PERIOD_PS"])
     assert params["CARRY_PERIOD_PS"][1] == pytest.approx(242.6, abs=0.1)
-    # band 13's window opens 32 ps early, and no late sample fell inside it
-    assert report["carry_notes"] == [(13, "ring late side held flat: 0 samples inside the window")]
-    # band 21: the injected edge lands about 13 ps ahead of REF, and a late
-    # ring is overcorrected by about 0.08 of its error
+    # every band has samples of both signs inside its window
+    assert report["carry_notes"] == []
+    # band 21: the injected edge lands about 1.6 ps behind REF, and keeps
+    # about 0.03 of a late error and 0.06 of an early one
     row = params["CARRY_PS"][1]
     zero = fit.CARRY_ERRORS_PS.index(0)
-    assert row[zero] == pytest.approx(-13.25, abs=0.1)
-    assert (row[zero + 1] - row[zero]) / 8.0 == pytest.approx(-0.081, abs=0.01)
+    assert row[zero] == pytest.approx(1.59, abs=0.1)
+    assert (row[zero + 1] - row[zero]) / 8.0 == pytest.approx(0.029, abs=0.01)
+    assert (row[zero] - row[zero - 1]) / 8.0 == pytest.approx(0.057, abs=0.01)
 
 
 def test_fit_refuses_a_missing_or_misplaced_centre_tap():

@@ -323,28 +323,30 @@ def measure_band(folder, band, levels, guesses, vdd, inject_level=None, carry_pe
     if carry_ref_ps is not None:
         # a carry run that loses an edge leaves its band out of the fit, which says so
         try:
-            result["carry"] = carry_samples(time, waves, half, carry, periods[inject_level],
-                                            result["window"]["ref_leg_ps"])
+            result["carry"] = carry_samples(time, waves, half, carry, periods[inject_level])
         except BlockError as error:
             result["carry_failed"] = str(error)
     return result
 
 
-def carry_samples(time, waves, half, carry, period, leg):
+def carry_samples(time, waves, half, carry, period):
     """Where each injected edge lands against its REF edge, and the error it met.
 
     Each carry edge meets the ring's due edge with the error that the PFD
     would read, e = FBG - (REF + leg), positive when the ring is late. The
-    REF leg replica can't follow REF pulses this close at ss, so REF's own
-    edge and the leg delay of the window run stand in for REFG. The ring
-    then runs CARRY_CYCLES free periods from the edge that stage 1 passed,
-    so the next error tells where that edge landed against REF:
-    F = e_next + (REF_next - REF) - CARRY_CYCLES T. Full injection gives
-    F = 0, and F = e when the ring keeps its own edge. The targets grow
-    through the run, and an edge beyond the window leaves the ring out of
-    step with the count, so the samples end at the first REF edge with no
-    FBG edge within half a period. Returns (e, F) in ps for every carry edge
-    before that, after the first two, which bring the ring onto REF.
+    leg delay (REF to REFG) is taken in the carry run itself, on the edges
+    that bring the ring onto REF, because the REF leg replica is starved
+    like the ring and its delay follows the control voltage: at ff it took
+    56 ps at 0.15 V, where the window run measures it, and 48 ps at the
+    carry run's level. The ring then runs CARRY_CYCLES free periods from the
+    edge that stage 1 passed, so the next error tells where that edge
+    landed against REF: F = e_next + (REF_next - REF) - CARRY_CYCLES T. Full
+    injection gives F = 0, and F = e when the ring keeps its own edge. The
+    targets grow through the run, and an edge beyond the window leaves the
+    ring out of step with the count, so the samples end at the first REF
+    edge with no FBG edge within half a period. Returns (e, F) in ps for
+    every carry edge before that, after the first two, which bring the ring
+    onto REF.
     """
     if len(carry) < CARRY_ACQUIRE + 1:
         raise BlockError("no carry run")
@@ -358,6 +360,18 @@ def carry_samples(time, waves, half, carry, period, leg):
     if len(rises[rises > carry[0]]) != len(carry):
         raise BlockError(f"carry run: {len(rises[rises > carry[0]])} REF edges for "
                          f"{len(carry)} planned")
+
+    # leg delay on the two acquiring edges; the releasing edge is left out,
+    # as the replica's ring inputs are still held there
+    replica = crossings(time, waves["refg"], half)
+    legs = []
+    for edge in ref[1:CARRY_ACQUIRE]:
+        refg = replica[(replica > edge) & (replica < edge + 0.8 * period)]
+        if len(refg) != 1:
+            raise BlockError(f"carry run: {len(refg)} REFG edges after the REF edge at {edge:.0f} ps")
+        legs.append(refg[0] - edge)
+    leg = float(np.mean(legs))
+
     fbg = crossings(time, waves["fbg"], half)
     errors = []
     for edge in ref[CARRY_ACQUIRE - 1:]:
