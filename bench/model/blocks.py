@@ -630,6 +630,10 @@ def measure_all(folder, log):
     chosen = predict_bands(ends, loads, vdd)
     log(f"bands expected at 12, 16, 20: {chosen[12]}, {chosen[16]}, {chosen[20]}")
     shape = [1.25, 1.05, 0.97, 0.93, 1.2]
+    # The first band's level lengths are guessed, and at tt and ss its period
+    # settled only on the second rerun, at 2.25 times, so every corner starts
+    # that band there
+    stretch = 2.25
     measured = {}
     for ratio in sorted(RATIOS, reverse=True):
         band = chosen[ratio]
@@ -639,7 +643,9 @@ def measure_all(folder, log):
         # REF's period in the carry run comes from the end bands, which ran at
         # the injection level, and is within about 2% of the band's own
         run = measure_band(folder, band, levels, [target * ratio_ for ratio_ in shape], vdd,
-                           inject_level=anchor, carry_period=anchor_period(ends, loads, band))
+                           inject_level=anchor, carry_period=anchor_period(ends, loads, band),
+                           stretch=stretch)
+        stretch = 1.0
         measured[band] = run
         shape = [period / target for period in run["periods_ps"]]
         shape.append(shape[anchor] + run["window"]["backup_ps"] / target)

@@ -200,7 +200,9 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **The agree bench stops at ss in the model's step run.** With the PFD fix the transistor decays at ss fit G 0.205 and 0.185 about a steady error of 0.17 ps, but the model settles at +5.1 ps and after the step back swings from -3.1 to +6.1 ps, past its late decay. Model trims 34 to 39 did not make it agree. Its carry and trim terms at ss are still to be found.
 
-**The model's carry at ff is about twice what the transistors show.** The model bench reads G 0.371 and 0.524 at ff (18.4 and 29.5 MHz) from a measured carry of 0.23 to 0.34, while the agree bench's transistor run reads 0.210 and 0.260, and after an early step its error crosses zero once and decays without ringing.
+**The carry's errors were read against the REF leg delay of another control voltage.** The model bench took REF to REFG on the ring deck's second REF edge, at 0.15 V. The REF leg replica is starved like the ring, so its delay follows VCTRL. At ff it is 56 ps there and 47 to 48 ps at the carry run's level, at tt 80 to 84 against 66, and at ss 108 to 111 against 92. Every carry error was therefore read 8 to 19 ps early, and each lock point sat on the flat side of the curve, so the model's carry at ff looked about twice what the transistors showed when it was in fact too small. The carry run now takes the delay on its own two acquiring edges. The agree bench's transistor step run at ff then follows the model's carry. Predicted one compare at a time from the previous error and VCTRL, its compares miss by 0.18 ps rms with the new curve, 0.78 with the old one and 1.73 with no carry, and a least-squares fit to them gives a carry of 0.29. The model bench at ff now reads bandwidth_high 28.7 MHz, and the agree bench's step error at ff falls from 13.5 to 8.1% (model and agree benches at ff on the ffmodel branch). The transistor decays fitted as single exponentials (G 0.21 and 0.26) read low because the second pole bends them.
+
+**Tried and not kept for the carry.** Reading the error at each carry edge's own REFG edge made the model bench at ff stop on its step-response check at ratio 20 (22.38 against 26.52 MHz). The replica's delay grows by up to 1.8 ps on late edges two periods after a REF pulse, and that curve predicts the transistor compares only to 0.32 ps rms. Carry edges sixteen ring periods apart with REF at half duty (band 52, ff) gave slopes of 0.31, 0.27 and 0.16 against 0.28, 0.16 and 0.06 two periods apart, so the loop's spacing does not shrink the carry.
 
 **The model's ring levels are read before the ring settles.** Each level's period is taken about two periods after its VCTRL step, while the period settles over four to five, so a level's period depends on its length by up to 0.9% (band 13 at tt, 215.3 against 213.3 ps), and the first lock band at tt and ss is rerun twice (164 and 115 s of CPU). Longer levels would remove both, at the cost of a refit at every corner, and are not done yet.
 
