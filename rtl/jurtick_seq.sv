@@ -312,7 +312,7 @@ module jurtick_seq
             end_pull <= 1'b0;
             if (band_manual) begin
               state    <= ST_SETTLE;
-              pulling  <= 1'b0;
+              pulling  <= 1'b1;
               centring <= 1'b1;
             end else begin
               state      <= ST_SEARCH;
@@ -351,7 +351,7 @@ module jurtick_seq
                 relock   <= 1'b0;
                 win_run  <= '0;
                 end_pull <= search_end_pull;
-                pulling  <= search_end_pull;
+                pulling  <= 1'b1;
                 centring <= 1'b1;
               end else begin
                 sar_bit <= sar_bit - 3'd1;
@@ -364,11 +364,13 @@ module jurtick_seq
         end
 
         ST_SETTLE: begin
-          if (pulling && count[1:0] == 2'd3 && win_fall)
-            pulling <= 1'b0;
           if (count == 9'd1)
             centring <= 1'b0;
-          if (settled) begin
+          if (pulling && count[1:0] == 2'd3 && win_fall) begin
+            pulling <= 1'b0;
+            count   <= '0;
+            win_run <= '0;
+          end else if (settled) begin
             count   <= '0;
             win_run <= '0;
             if (relock || trim_manual) begin
@@ -446,7 +448,7 @@ module jurtick_seq
               state   <= ST_SETTLE;
               lost    <= 1'b1;
               relock  <= 1'b1;
-              pulling <= end_pull && !band_manual;
+              pulling <= 1'b1;
             end else begin
               state      <= ST_SEARCH;
               lost       <= 1'b0;
@@ -507,17 +509,22 @@ module jurtick_seq
       end
       // The ring restarts on a REF edge that has no ring edge to pair with,
       // so the PFD stays cleared through it, as in every search vote.
-      // After a search that ended on an end code pointing past it, the ring
-      // restarts every four cycles and the pump takes two compares between
-      // restarts, so it follows the frequency error and not the phase that
-      // piles up outside the injection range. That pull-in ends once the
-      // first compare after a restart is inside WIN.
+      // Every SETTLE begins with a pull-in: the ring restarts every four
+      // cycles and the pump takes two compares between restarts, so it
+      // follows the frequency error and not the phase that piles up outside
+      // the injection range. Once the first compare after a restart is
+      // inside WIN, the count starts again and the ring restarts once more
+      // with injection on.
+      // INJ stays low through the pull-in. A REF edge that comes before the
+      // window opens cuts the ring's previous edge short in the first stage,
+      // which then fights its own window tap, and the ring stands still until
+      // REF falls, half a reference period of phase.
       // Coming from VPRE, VCTRL is first moved to VCEN, about half a band step
       // slower, and let go as the pump takes its first compare. A relock,
       // a pull-in restart or a retry that keeps pumping starts from where
       // the pump left VCTRL.
       ST_SETTLE: begin
-        inj_d    = 1'b1;
+        inj_d    = !pulling;
         centre_d = centring && (count < 9'd2);
         if (pulling) begin
           start_d    = (count[1:0] == 2'd0);

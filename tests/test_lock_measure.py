@@ -11,11 +11,13 @@ PERIOD = 4e-9
 FIRST = 1e-9
 
 
-def deck(errors_ps, fbg=True, skip=1, fbg_edges=None, cut_ns=0, steps_mv=None):
+def deck(errors_ps, fbg=True, skip=1, fbg_edges=None, cut_ns=0, steps_mv=None, held=None):
     """Ten reference cycles. FBG follows REFG by errors_ps[k]; N4 rises on the reference edge.
     The first skip REFG edges come before t_first and are not compared. FBG stops after
     fbg_edges edges, and the transient stops cut_ns before the end that the measurement expects.
-    VCTRL moves by steps_mv[k] 0.3 ns after reference edge k."""
+    VCTRL moves by steps_mv[k] 0.3 ns after reference edge k. With held, a list of
+    reference edges, the deck sets compares_only and RSTB is low on those edges and high
+    on the others; None in errors_ps leaves that edge without FBG."""
     cycles = len(errors_ps)
     level, points = 0.3, ["0 0.3"]
     for k, step in enumerate(steps_mv or []):
@@ -25,10 +27,20 @@ def deck(errors_ps, fbg=True, skip=1, fbg_edges=None, cut_ns=0, steps_mv=None):
     vctrl_source = f"Vctrl VCTRL 0 pwl({' '.join(points)})"
     points = ["0 0"]
     for k, error in enumerate(errors_ps[:fbg_edges]):
+        if error is None:
+            continue
         edge = FIRST + k * PERIOD + error * 1e-12
         points += [f"{edge:.6e} 0", f"{edge + 5e-12:.6e} 0.7", f"{edge + 100e-12:.6e} 0.7", f"{edge + 105e-12:.6e} 0"]
     fbg_source = f"Vfg FBG 0 pwl({' '.join(points)})" if fbg else "Vfg FBG 0 0"
     end = FIRST + cycles * PERIOD - 1e-9
+    gate = ""
+    if held is not None:
+        points, last = ["0 0"], 0
+        for k in range(cycles):
+            level = 0 if k in held else 0.7
+            points += [f"{FIRST + k * PERIOD - 0.5e-9:.6e} {last}", f"{FIRST + k * PERIOD - 0.48e-9:.6e} {level}"]
+            last = level
+        gate = f"Vrstb RSTB 0 pwl({' '.join(points)})\nset compares_only"
     return f"""lock measurement case
 Vdd VDD 0 0.7
 Rload VDD 0 7k
@@ -49,6 +61,10 @@ let tref = 4n
 let t_end = {end:.6e}
 let ncycles = {cycles - skip}
 let t_first = {FIRST + (skip - 0.5) * PERIOD:.6e}
+.endc
+{gate.splitlines()[0] if gate else ""}
+.control
+{gate.splitlines()[1] if gate else ""}
 .endc
 .include "{MEASURE}"
 .end
@@ -157,3 +173,42 @@ def test_small_errors_not_judged(tmp_path):
     figures, _ = measure(tmp_path, deck(errors, steps_mv=following(errors, -0.1)))
     assert figures["sign_steps"] == 0
     assert figures["wrong_sign_steps"] == 0
+
+
+# compares only while RSTB is high, as in a pull-in with restarts
+
+def rows(tmp_path):
+    lines = (tmp_path / "cycles.txt").read_text().splitlines()
+    return [[float(field) for field in line.split()] for line in lines[1:]]
+
+
+def test_held_edges_left_out(tmp_path):
+    errors = [0, 40, 70, None, None, 20, 35, None, None, 9]
+    figures, log = measure(tmp_path, deck(errors, held=[3, 4, 7, 8]))
+    assert "failed" not in log
+    table = rows(tmp_path)
+    assert [row[0] for row in table] == [1, 2, 3, 4, 5]
+    assert [row[2] for row in table] == pytest.approx([40, 70, 20, 35, 9], abs=0.3)
+    assert table[2][1] == pytest.approx(FIRST + 5 * PERIOD, abs=0.2e-9)
+    assert figures["start_error_ps"] == pytest.approx(40, abs=0.3)
+
+
+def test_held_edges_in_the_other_order(tmp_path):
+    errors = [0, None, None, -30, 50, None, None, -8, 12, 3]
+    measure(tmp_path, deck(errors, held=[1, 2, 5, 6]))
+    assert [row[2] for row in rows(tmp_path)] == pytest.approx([-30, 50, -8, 12, 3], abs=0.3)
+
+
+def test_without_the_gate_every_edge_is_compared(tmp_path):
+    errors = [0, 40, 70, None, None, 20, 35, None, None, 9]
+    measure(tmp_path, deck(errors))
+    table = rows(tmp_path)
+    assert [row[0] for row in table] == [1, 2, 3, 4, 5, 6, 7, 8, 9]
+    assert table[2][2] > 1000
+
+
+def test_missing_rstb_fails(tmp_path):
+    text = deck(ERRORS, held=[]).replace("Vrstb RSTB", "Vrstb RSTBX")
+    figures, log = measure(tmp_path, text)
+    assert "failed" in log or "Error" in log
+    assert "lock_error_ps" not in figures

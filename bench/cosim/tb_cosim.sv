@@ -114,32 +114,38 @@ module tb_cosim;
       end
 
       // SETTLE and a steered search: SETTLE's first cycle on the first fall, the
-      // release a cycle later and the pump a cycle after that, then LOCK
+      // release a cycle later and the pump a cycle after that, all with injection
+      // off for the pull-in, then LOCK
       2'd1, 2'd3: begin
         wait_falls(1);
-        check(handed && centre && start && div_clr && inj && !preset && !pump_en, "handed over in SETTLE's first cycle");
+        check(handed && centre && start && div_clr && !inj && !preset && !pump_en, "handed over in SETTLE's first cycle");
         check(band == band_in && trim == trim_in && icp == jurtick_pkg::icp_for(band_in[5:3], ratio_in), "codes from the logic");
         check(dut.u_ctrl.u_seq.state == jurtick_pkg::ST_SETTLE && dut.u_ctrl.u_seq.count == 0, "sequencer at SETTLE's start");
         wait_falls(1);
-        check(!start && centre && !pump_en, "ring released after one cycle");
+        check(!start && centre && !pump_en && !inj, "ring released after one cycle");
         wait_falls(1);
+        check(dut.u_ctrl.u_seq.pulling, "pull-in acting");
+        check(!start && !centre && pump_en && pfd_rstb && !inj, "pump on a cycle before the first compare");
         if (mode == 2'd3 && (band_in == 6'd0 || band_in == 6'd63)) begin
           // WIN held low for three restarts, so the pull-in goes on
-          check(dut.u_ctrl.u_seq.pulling, "end-code pull-in acting");
-          check(!start && !centre && pump_en && pfd_rstb, "pump on for the pull-in's compares");
           win_in   = 1'b0;
           restarts = 0;
           for (int k = 0; k < 12; k++) begin
             wait_falls(1);
             restarts += int'(start);
             check(!(start && pump_en), "no pumping through a restart");
+            check(!inj, "injection off through the pull-in");
           end
           check(restarts == 3, "a restart every four cycles");
           win_in = 1'b1;
           reach(jurtick_pkg::ST_LOCK, 40, "LOCK after the pull-in");
         end else begin
-          check(!dut.u_ctrl.u_seq.pulling, "no pull-in inside the bands");
-          check(!start && !centre && pump_en && pfd_rstb, "pump on a cycle before the first compare");
+          // WIN at the first compare ends the pull-in after its second, and the
+          // ring restarts once more with injection on
+          wait_falls(1);
+          check(pump_en && !start && !inj, "second compare of the pull-in");
+          wait_falls(1);
+          check(!dut.u_ctrl.u_seq.pulling && start && div_clr && inj && !pump_en, "restart with injection on");
           reach(jurtick_pkg::ST_LOCK, 16, "LOCK once WIN holds");
         end
         reach(jurtick_pkg::ST_LOCKED, 72, "LOCKED");

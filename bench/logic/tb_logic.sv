@@ -584,6 +584,8 @@ module tb_logic;
     first_band = band;
     write_ok(2'd3, 16'h0002);
     mark();
+    // step on a REF edge, so the count of WIN lows doesn't hang on the earlier cases
+    @(posedge ref_clk);
     ring_scale = 1.05;
     centre_rises = 0;
     #(40.0*TREF);

@@ -8,8 +8,10 @@ Jurtick settling run at N = 16: behavioural delay line and divider fitted at the
 * (3.2 ns), with VCTRL held at VPRE until then. SETTLE moves VCTRL to VCEN, releases
 * the ring on the REF edge at 9.2 ns and turns the pump on a cycle before the first
 * compare at 13.2 ns. The start's phase error is then the band's own offset from
-* VCEN, as after a search. The run goes on until the loop has settled and the logic
-* has passed from SETTLE to LOCK.
+* VCEN, as after a search. SETTLE's pull-in restarts the ring with injection off
+* until the first compare after a restart is inside WIN, and once more with injection
+* on, so only the REF edges that the PFD sees are compared. The run goes on until the
+* loop has settled and the logic has passed from SETTLE to LOCK.
 .param tref=4n
 .param t_ramp=0.5n t_roll=0.55n roll_pulses=120 t_por=0.65n t_ref=1.2n t_pclk={t_ref + tref/8}
 .param start_mode=1 ratio_code=1 vctrl_ic={vctrl_lock}
@@ -33,9 +35,10 @@ Cload CKOUT 0 30f
 set num_threads=1
 * xtrtol keeps trtol at 7 with the XSPICE devices in the circuit
 set xtrtol=7
-save v(vdd) i(vdd) v(vctrl) v(xdut.refg) v(xdut.fbg) v(state2) v(state1) v(state0) v(locked) v(lol) v(lor) v(handed)
+save v(vdd) i(vdd) v(vctrl) v(xdut.refg) v(xdut.fbg) v(rstb) v(state2) v(state1) v(state0) v(locked) v(lol) v(lor) v(handed)
 
 * every compare from the first, and the last eight judged
+set compares_only
 let tref = 4n
 let t_first = 9.2n + tref/2
 let ncycles = 26

@@ -29,7 +29,7 @@ STEP_PS = 15.0            # REF phase step, inside the injection range of every 
 STEP_AT = 6               # compare whose REF edge comes late
 BACK_AT = 13              # compare whose REF edge is back on time
 COMPARES = 19             # compares of the step run
-PULL_COMPARES = 10        # compares of each pull-in run, about
+PULL_CYCLES = 15          # REF cycles of each pull-in run; SETTLE's restarts leave about half compared
 EDGE_PS = 20.0            # REF rise and fall time at the source
 T_REF_NS = 1.2            # first REF edge; the logic's pre-roll ends before it
 
@@ -138,7 +138,7 @@ def loop_deck(folder, name, mode, band, trim, vctrl, tref_ps, pulses, shifts, co
             "set num_threads=1",
             # with XSPICE devices ngspice lowers trtol to 1; the decks' step control is kept
             "set xtrtol=7",
-            "save v(vdd) i(vdd) v(vctrl) v(xdut.refg) v(xdut.fbg) v(pump_en) v(state2) v(state1) "
+            "save v(vdd) i(vdd) v(vctrl) v(xdut.refg) v(xdut.fbg) v(pump_en) v(rstb) v(state2) v(state1) "
             "v(state0) v(locked) v(lol) v(lor) v(handed)",
             f"let tref = {tref_ps * 1e-12:.6e}",
             *control,
@@ -164,8 +164,11 @@ def lock_control(compares):
 
 
 def settle_control(stop_ns):
-    """A SETTLE start: compared from the first REF edge a cycle after PUMP_EN rises."""
-    return [f"tran 3p {stop_ns:.3f}n 0 3p",
+    """A SETTLE start: compared from the first REF edge after PUMP_EN rises, as the model's
+    rows are, and only on the REF edges that the PFD sees, because SETTLE's pull-in
+    restarts the ring."""
+    return ["set compares_only",
+            f"tran 3p {stop_ns:.3f}n 0 3p",
             "let full = v(vdd)[length(v(vdd))-1]",
             "let half = full/2",
             "let t_pump = -1",
@@ -173,7 +176,7 @@ def settle_control(stop_ns):
             "if t_pump < 0",
             "  echo \"pull-in failed: PUMP_EN never rose\"",
             "end",
-            "let t_first = t_pump + tref",
+            "let t_first = t_pump",
             f"let ncycles = floor(({stop_ns:.3f}n - 0.6n - t_first)/tref + 0.5)",
             "let t_end = t_first + (ncycles - 0.5)*tref + 0.6n"]
 
@@ -434,11 +437,11 @@ def pull_run(params, folder, binary, log, band, trim, offset):
     counts = {}
     for name, _, _, residual in run.residual_cases(params, RATIO):
         tref_ps = round(RATIO * period_vcen * (1.0 + residual), 1)
-        stop_ns = T_REF_NS + (5 + PULL_COMPARES) * tref_ps * 1e-3 + 0.6
+        stop_ns = T_REF_NS + (5 + PULL_CYCLES) * tref_ps * 1e-3 + 0.6
         # a run that loses the ring's edge is a pull-in that failed, and the other start still runs
         try:
             rows, text, wall, cpu = loop_deck(folder, f"loop_pull_{name}", 1, band, trim, params["VPRE_V"],
-                                              tref_ps, PULL_COMPARES + 7, lambda k: 0.0,
+                                              tref_ps, PULL_CYCLES + 7, lambda k: 0.0,
                                               settle_control(stop_ns))
         except (AgreeError, blocks.BlockError) as error:
             partial = os.path.join(folder, f"loop_pull_{name}", "cycles.txt")
