@@ -37,7 +37,8 @@ while k <= ncycles
   if $?compares_only
     let rstb_at = -1
     meas tran rstb_at find v(rstb) at=$&t_rg
-    if rstb_at < 0
+    * A held RSTB can read a few nanovolts below zero, so only the preset is a miss.
+    if rstb_at < -0.5
       echo "lock measurement failed: no RSTB level at REFG edge $&k"
       let measured = 0
       break

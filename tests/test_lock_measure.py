@@ -37,7 +37,7 @@ def deck(errors_ps, fbg=True, skip=1, fbg_edges=None, cut_ns=0, steps_mv=None, h
     if held is not None:
         points, last = ["0 0"], 0
         for k in range(cycles):
-            level = 0 if k in held else 0.7
+            level = -5e-9 if k in held else 0.7   # a held RSTB a little below zero, as the loop deck reads it
             points += [f"{FIRST + k * PERIOD - 0.5e-9:.6e} {last}", f"{FIRST + k * PERIOD - 0.48e-9:.6e} {level}"]
             last = level
         gate = f"Vrstb RSTB 0 pwl({' '.join(points)})\nset compares_only"
