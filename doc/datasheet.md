@@ -68,7 +68,7 @@ The search keeps the slowest band that is still at or above the target with VCTR
 
 Each search vote also counts DIVCK falls from the REF edge before the ring's release to the compared REF edge. The PFD is let go half a cycle after the release, so on a ring about twice too fast it misses the first count's edge, and the second edge, delayed by the backup edge, can arrive just after the compared REF edge and read slow. Every divider count has exactly one fall, so two falls in that window mean a whole count ended before the compared edge, and the vote is taken as fast whatever LEAD says. The count crosses from DIVCK in Gray code through one stage on REF rising and one on REF falling.
 
-A search that ends on band 0 or 63 with its last vote still pointing past it leaves a frequency error far beyond the injection range. SETTLE then restarts the ring every four cycles until the first compare after a restart is inside WIN, so that pull-in follows the frequency error without ringing, and CAL_FAIL at an end code means that band failed with VCTRL at the end of its range. The DIVCK-clocked detector declares loss of reference when no REF rising edge comes in two DIVCK periods (eight while the pump is off, because search trials run DIVCK fast), and a pclk watchdog covers the search, when START holds the ring and DIVCK stops. Either forces PUMP_EN and INJ low and holds the sequencer in reset until REF has moved in 16 DIVCK periods.
+Every SETTLE begins with a pull-in with INJ low. The ring is restarted on a REF edge every four cycles, with two pumped compares between restarts, until the first compare after a restart is inside WIN, and then restarted once more with INJ high. The search leaves up to half a band step plus its decision error, more than the injection range at 4 and 5 GHz, and with injection on a REF edge that comes before the window opens cuts the ring's edge in stage 1 and stops the ring until REF falls. A search that ends on band 0 or 63 with its last vote still pointing past it keeps pulling in over its retries, and CAL_FAIL at an end code means that band failed with VCTRL at the end of its range. The DIVCK-clocked detector declares loss of reference when no REF rising edge comes in two DIVCK periods (eight while the pump is off, because search trials run DIVCK fast), and a pclk watchdog covers the search, when START holds the ring and DIVCK stops. Either forces PUMP_EN and INJ low and holds the sequencer in reset until REF has moved in 16 DIVCK periods.
 
 | Address | Register | Bits |
 |---|---|---|

@@ -194,7 +194,9 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **The model had no carry of partial injection.** The model bench's ring runs now measure where an injected edge lands against REF for errors of each sign in every lock band, and the model's mux injects at REF plus that offset. Near zero error the slope is small at tt, late edges are overcorrected at ss (c of -0.1 to -0.26), and at ff early edges are taken only in part (c of 0.23 to 0.34 at bands 47 and 63). A loop with such a carry has a second pole, and at ff it rings inside an envelope that shrinks by the square root of c a cycle whatever the ICP, so the model's bandwidth_high at ff reads 29.5 MHz with ICP 00 already in use. The agree bench's transistor run at ff reads 9.9 and 13.6 MHz from its two decays.
 
-**The slow pull-in start slipped half a period on transistors.** The ring starts about 0.2 ns after the REF edge that releases it. With the ring slow, the next REF edge came about 330 ps before the ring's 16th edge at ss, before the window opened, so injection missed it, the divider slipped about eight edges, and REF then sat half a period from FB while the PFD pumped VCTRL to 0.658 V. At tt the run stopped after three compares with VCTRL at 0.673 V. The fast start passes because the release delay partly cancels its error. The model lacks that release delay.
+**The slow pull-in start stopped the ring for half a reference period.** The count was right: TC and SEL came ahead of the ring's 16th edge as planned. The REF edge at the first compare came 152 ps ahead of the ring's edge at the first stage, 50 ps before the window opened. The window opened 14 ps after the ring's previous edge had passed stage 1, and with REF already high the reference leg pulled that output back, a 24 ps pulse that stage 2 never followed. Each later attempt of stage 1 to rise reopened its own window through the stage-1 tap, and the ring stood still for 1.93 ns until REF fell. FBG then came 2 ns after REFG, every later window sat on REF's falling edge, and VCTRL ran to the rail (copy of the agree bench's slow pull-in deck at tt, 4efe6cd). Every SETTLE now begins with the restart cadence with INJ low, and it restarts once more with INJ high after the first compare inside WIN. The slow start at tt then reads 98.1 ps first and reaches WIN at compare 5 (model 5), and the fast start at compare 7 (model 7), from the agree bench's pull-in runs at tt on the pullslip branch. At ss, from deck copies outside the bench, the slow start reaches WIN at compare 7 and the fast start at compare 5. The hazard itself stays in the mux (pending row mux_ref_before_window).
+
+**The 5% loss-of-lock step of the logic bench sat on the LOL threshold.** It gave 7 or 8 WIN lows in 16, depending on how long the earlier cases had run, so the step now lands on a REF edge.
 
 **The model bench's step-response check failed at ss after the PFD's window latch.** The late step of ratio 12 decayed across zero to a steady error of -0.8 ps, and past zero the pump and the carry take the early side's gain, so the fit over the whole decay read 8.45 MHz against 7.57 from the late side's slopes. The fit now ends where the error changes sign, and the model bench at ss gives lock_time 1.76 us and bandwidth 6.63 to 8.81 MHz (signoff sim on 9325d8d).
 
