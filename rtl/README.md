@@ -8,7 +8,7 @@ The control logic (module `jurtick_ctrl`) starts the MDLL by itself after reset,
 |---|---|---|
 | BIAS | Reference current and ring on, fastest band, pump off, VCTRL held at VPRE | DIVCK seen toggling; otherwise IREF_EN is turned off and on again, twice at most, then CAL_FAIL |
 | SEARCH | Band SAR over six bits with the pump off and VCTRL at VPRE, three votes a bit, each on a ring restarted on REF with the divider cleared, on LEAD unless DIVCK shows the ring fast | after bit 0 |
-| SETTLE | VCTRL moved from VPRE to VCEN for two cycles with the pump off, then the pump on with the ICP from the band and ratio table, until WIN has been high for 8 cycles | settled, or after 64 cycles a retry |
+| SETTLE | VCTRL moved from VPRE to VCEN for two cycles with the pump off, then the pump on with the ICP from the band and ratio table: first a pull-in with INJ low, then with INJ high until WIN has been high for 8 cycles | settled, or after 64 cycles a retry |
 | TRIM | Trim SAR on LEAD over six bits, larger TRIM giving more DN current | after bit 0 |
 | LOCK | 64 cycles in a row with WIN high | LOCKED, or after 256 cycles a retry |
 | LOCKED | WIN low in 8 of 16 cycles is a loss of lock: back to SETTLE on the same band, and to SEARCH on a second loss | |
@@ -18,7 +18,9 @@ Each search vote also checks the ring's frequency on DIVCK. The PFD is let go on
 
 The search runs with VCTRL at VPRE, so it keeps the slowest band that is still at or above the target there, and the ring is fast by anything from nothing to a whole band step. SETTLE therefore starts from VCEN, a tap 4k lower on iref's string (18 to 21 mV, or 1.1 to 2.0% of frequency), which at tt is half a band step slower than VPRE. The first compare at tt then sees at most about half a step of either sign. The band step varies more than the spacing, so at ss (steps of 3.5 to 6%) the start still leans fast and at ff (steps of about 1.4%) it leans slow (model bench block runs and dline bench at tt, ss and ff, run outside sign-off). CENTRE rises on the REF falling edge that starts SETTLE, together with START, and falls two cycles later as PUMP_EN rises, so the ring's first compared count already runs at VCEN. The lpf lands VCTRL on VCEN within a nanosecond by a kick capacitor, because the string's Thevenin resistance alone would take several reference cycles. Only a SETTLE that starts from VPRE (after the search, or after BIAS with a manual band) is centred. A relock from LOCKED, the pull-in's restarts and a retry that keeps pumping start from wherever the pump left VCTRL, which is a better estimate than the band's centre, and a retry that searches again passes through VPRE and is centred again. CENTRE is never high with PRESET or PUMP_EN, which the sequencer asserts.
 
-A search that ends on band 0 or 63 with its last vote still pointing past that band leaves a frequency error far beyond the injection range (up to 18% at ff for 3 GHz). Left to the pump, that pull-in rings, because the phase that piles up outside the injection range keeps pumping after the frequency has crossed. So SETTLE then restarts the ring every four cycles and lets the pump take two compares between restarts, until the first compare after a restart is inside WIN. The loop follows the frequency error in this phase and settles without overshoot. Its retries keep pumping rather than search again, so CAL_FAIL at an end code means the band failed with VCTRL at the end of its range.
+A search that ends on band 0 or 63 with its last vote still pointing past that band leaves a frequency error far beyond the injection range (up to 18% at ff for 3 GHz). Left to the pump, that pull-in rings, because the phase that piles up outside the injection range keeps pumping after the frequency has crossed. So SETTLE restarts the ring every four cycles and lets the pump take two compares between restarts, until the first compare after a restart is inside WIN. The loop follows the frequency error in this phase and settles without overshoot. Its retries keep pumping rather than search again, so CAL_FAIL at an end code means the band failed with VCTRL at the end of its range.
+
+Every SETTLE, not only one after an end code, begins with this pull-in, and with INJ low. Half a band step plus the search's decision error is already more than the injection range at 4 and 5 GHz, and on transistors a REF edge that came before the window opened cut the ring's edge in the first stage and stopped the ring until REF fell. Once the first compare after a restart is inside WIN, the count starts again and the ring is restarted once more with INJ high.
 
 ## Loss of reference
 
