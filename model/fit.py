@@ -257,12 +257,42 @@ def lead_misreads(levels):
                if row["error_ps"] != 0 and row["lead"] != (row["error_ps"] > 0))
 
 
-def overlap_width(levels):
-    """Both pump sides' pulse at zero error, the PFD's reset delay."""
-    widths = [row["dn_ps"] for level in levels for row in level["rows"] if row["error_ps"] == 0]
-    if not widths:
-        raise FitError("no zero-error pump run")
-    return float(np.mean(widths))
+def code_charges(code_levels, pump_vctrl, table, gains):
+    """Charge at zero error for each ICP code at TRIM 32, and each side's width at zero error.
+
+    code_levels: the zero-error compares at the other codes, one entry a
+    pump level; ICP 01 at TRIM 32 is the table's own zero. DN's width is what
+    the top trim code takes off the charge at zero error over the DN current
+    that it adds, so the trim moves the charge as the pulsed pump does, not
+    by the PFD's logic pulse. UP's width is then what gives the code-01
+    charge at zero error against that DN charge. gains: the DC gains and
+    currents carried to the pump levels. Returns the charges by code and
+    level, and the DN and UP widths by level.
+    """
+    if [level.get("vctrl_v") for level in code_levels] != pump_vctrl:
+        raise FitError("the pump's code runs are not at the pump levels")
+    zero = PUMP_ERRORS_PS.index(0)
+    charges, widths, up_widths = [[None] * len(pump_vctrl) for _ in range(4)], [], []
+    for k, level in enumerate(code_levels):
+        found = {}
+        for row in level["rows"]:
+            if row.get("error_ps") != 0 or not math.isfinite(row.get("charge_fc", math.nan)):
+                raise FitError(f"pump code run at {pump_vctrl[k]:.3f} V is not one zero-error compare")
+            found[(row.get("icp"), row.get("trim"))] = row["charge_fc"]
+        missing = [code for code in ((0, 32), (2, 32), (3, 32), (1, 63)) if code not in found]
+        if missing:
+            raise FitError(f"pump at {pump_vctrl[k]:.3f} V has no zero-error run at (ICP, TRIM) {missing}")
+        found[(1, 32)] = table[k][zero]
+        for icp in range(4):
+            charges[icp][k] = found[(icp, 32)]
+        added = (gains["trim_high"][k] - gains["trim_low"][k]) * 31.0 / 63.0 * gains["down_ua"][k]
+        width = (found[(1, 32)] - found[(1, 63)]) / added * 1e3
+        if not 0.0 < width < 1000.0:
+            raise FitError(f"pump at {pump_vctrl[k]:.3f} V: the top trim code moves the charge at zero "
+                           f"error by {found[(1, 63)] - found[(1, 32)]:+.3f} fC, a DN width of {width:.0f} ps")
+        widths.append(float(width))
+        up_widths.append(float((found[(1, 32)] * 1e3 + gains["down_ua"][k] * width) / gains["up_ua"][k]))
+    return charges, widths, up_widths
 
 
 def dc_gains(dc, vctrls_dc):
@@ -279,7 +309,7 @@ def dc_gains(dc, vctrls_dc):
 
 def fit(data):
     vdd, loads, ring_runs, levels_v = need(data, "vdd", "bank_loads_f", "ring", "ring_levels_v")
-    dc, pump_levels = need(data, "pump_dc", "pump")
+    dc, pump_levels, code_levels = need(data, "pump_dc", "pump", "pump_codes")
     vpre, vcen = need(dc, "vpre", "vcen")
     if not 0 < vcen < vpre < vdd:
         raise FitError(f"VCEN {vcen} V and VPRE {vpre} V are not in order below VDD")
@@ -299,6 +329,9 @@ def fit(data):
     gains = dc_gains(dc, [vlo, 0.5 * (vlo + vhi), vhi])
     # the DC currents are at 0.15 V, mid-range and VDD - 0.15 V; carry them to the pump levels
     to_levels = lambda values: list(np.interp(pump_vctrl, gains["vctrl"], values))
+    zero_charge, down_width, up_width = code_charges(
+        code_levels, pump_vctrl, charge,
+        {key: to_levels(gains[key]) for key in ("trim_low", "trim_high", "down_ua", "up_ua")})
     params = {
         "VDD_V": vdd, "VPRE_V": vpre, "VCEN_V": vcen, "CF_FF": cap_ff, "SUPPLY_SENS": SUPPLY_SENS,
         "RING_VMID": vmid, "RING_VSPAN": vspan, "RING_A": a, "RING_B": b,
@@ -315,7 +348,7 @@ def fit(data):
         "PUMP_UP_UA": to_levels(gains["up_ua"]), "PUMP_DOWN_UA": to_levels(gains["down_ua"]),
         "ICP_GAIN": [to_levels(row) for row in gains["icp_gain"]],
         "TRIM_LOW": to_levels(gains["trim_low"]), "TRIM_HIGH": to_levels(gains["trim_high"]),
-        "PUMP_OVERLAP_PS": overlap_width(pump_levels),
+        "PUMP_ZERO_FC": zero_charge, "PUMP_DOWN_WIDTH_PS": down_width, "PUMP_UP_WIDTH_PS": up_width,
     }
     report = {"ring_residual_pct": residual, "end_residual_pct": end_residual,
               "switch_load_ff": extra_ff, "lead_misreads": lead_misreads(pump_levels),

@@ -96,6 +96,23 @@ package mdll_pkg;
     return between_levels(vctrl, ICP_GAIN[icp][seg], ICP_GAIN[icp][seg + 1]);
   endfunction
 
+  // charge of one compare at zero error for each ICP code at TRIM 32, measured
+  function automatic real zero_charge_fc(input logic [1:0] icp, input real vctrl);
+    int seg = pump_segment(vctrl);
+    return between_levels(vctrl, PUMP_ZERO_FC[icp][seg], PUMP_ZERO_FC[icp][seg + 1]);
+  endfunction
+
+  // each side's width at zero error, from the trim's measured pull on that charge
+  function automatic real down_width_ps(input real vctrl);
+    int seg = pump_segment(vctrl);
+    return between_levels(vctrl, PUMP_DOWN_WIDTH_PS[seg], PUMP_DOWN_WIDTH_PS[seg + 1]);
+  endfunction
+
+  function automatic real up_width_ps(input real vctrl);
+    int seg = pump_segment(vctrl);
+    return between_levels(vctrl, PUMP_UP_WIDTH_PS[seg], PUMP_UP_WIDTH_PS[seg + 1]);
+  endfunction
+
   // TRIM scales the DN side, 1 at code 32 and linear in code with the slope
   // between its measured ends
   function automatic real trim_gain(input logic [5:0] trim, input real vctrl);
@@ -105,16 +122,21 @@ package mdll_pkg;
     return 1.0 + (high - low) * (real'(trim) - 32.0) / 63.0;
   endfunction
 
-  // charge of one compare: the measured curve, plus what a mismatched UP side
-  // and the trimmed DN side add over their pulse widths, all scaled by ICP
+  // Charge of one compare: the measured curve about zero error, plus what a
+  // mismatched UP side and the trimmed DN side add over their pulse widths,
+  // all scaled by ICP, on top of the code's own charge at zero error. The
+  // zero-error charge is taken per code because the switched sources' edges
+  // change with ICP, and each side pulses for its measured width at zero
+  // error, which is shorter than the PFD's reset pulse.
   function automatic real pump_charge_fc(input real error_ps, input real vctrl,
                                          input logic [1:0] icp, input logic [5:0] trim,
                                          input real pump_ratio);
-    real up_width = (error_ps > 0.0 ? error_ps : 0.0) + PUMP_OVERLAP_PS;
-    real down_width = (error_ps < 0.0 ? -error_ps : 0.0) + PUMP_OVERLAP_PS;
+    real up_width = (error_ps > 0.0 ? error_ps : 0.0) + up_width_ps(vctrl);
+    real down_width = (error_ps < 0.0 ? -error_ps : 0.0) + down_width_ps(vctrl);
     real extra_up = (pump_ratio - 1.0) * up_current_ua(vctrl) * up_width * 1e-3;
     real extra_down = (trim_gain(trim, vctrl) - 1.0) * down_current_ua(vctrl) * down_width * 1e-3;
-    return range_gain(icp, vctrl) * (measured_charge_fc(error_ps, vctrl) + extra_up - extra_down);
+    real about_zero = measured_charge_fc(error_ps, vctrl) - measured_charge_fc(0.0, vctrl);
+    return range_gain(icp, vctrl) * (about_zero + extra_up - extra_down) + zero_charge_fc(icp, vctrl);
   endfunction
 
 endpackage

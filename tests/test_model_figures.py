@@ -89,7 +89,8 @@ def linear_params(slope_fc_per_ps=0.04, period_slope=-50.0):
         "PUMP_VCTRL_V": [0.15, 0.35, 0.55], "PUMP_ERROR_PS": errors,
         "PUMP_CHARGE_FC": [[slope_fc_per_ps * e for e in errors]] * 3,
         "PUMP_DOWN_UA": [40.0] * 3, "PUMP_UP_UA": [40.0] * 3,
-        "TRIM_LOW": [0.7] * 3, "TRIM_HIGH": [1.3] * 3, "PUMP_OVERLAP_PS": 30.0,
+        "TRIM_LOW": [0.7] * 3, "TRIM_HIGH": [1.3] * 3,
+        "PUMP_ZERO_FC": [[0.0] * 3] * 4, "PUMP_DOWN_WIDTH_PS": [20.0] * 3, "PUMP_UP_WIDTH_PS": [20.0] * 3,
         "ICP_GAIN": [[0.7] * 3, [1.0] * 3, [1.4] * 3, [2.0] * 3],
         "CARRY_PERIOD_PS": [250.0], "CARRY_PS": [[0.0] * 7],
     }
@@ -112,10 +113,26 @@ def test_trim_moves_only_the_down_side():
     params = linear_params()
     at_32 = run.pump_charge(params, -50.0, 0.35, 1, 32)
     at_63 = run.pump_charge(params, -50.0, 0.35, 1, 63)
-    # DN gains 0.6 * 31/63 of 40 uA over 50 + 30 ps
-    assert at_63 - at_32 == pytest.approx(-0.6 * 31 / 63 * 40 * 80 * 1e-3, rel=1e-6)
+    # DN gains 0.6 * 31/63 of 40 uA over 50 ps and its 20 ps width at zero error
+    assert at_63 - at_32 == pytest.approx(-0.6 * 31 / 63 * 40 * 70 * 1e-3, rel=1e-6)
     assert run.pump_charge(params, 50.0, 0.35, 1, 63) - run.pump_charge(params, 50.0, 0.35, 1, 32) \
-        == pytest.approx(-0.6 * 31 / 63 * 40 * 30 * 1e-3, rel=1e-6)
+        == pytest.approx(-0.6 * 31 / 63 * 40 * 20 * 1e-3, rel=1e-6)
+
+
+def test_each_icp_code_carries_its_own_charge_at_zero_error():
+    params = linear_params()
+    # 0.04 fC/ps at ICP 01; codes 00 to 11 read -0.02, 0.06, 0.23 and 0.52 fC at zero error
+    params["PUMP_ZERO_FC"] = [[-0.02] * 3, [0.06] * 3, [0.23] * 3, [0.52] * 3]
+    for icp, (gain, zero) in enumerate(((0.7, -0.02), (1.0, 0.06), (1.4, 0.23), (2.0, 0.52))):
+        assert run.pump_charge(params, 0.0, 0.35, icp, 32) == pytest.approx(zero, abs=1e-12)
+        assert run.pump_charge(params, 10.0, 0.35, icp, 32) == pytest.approx(zero + gain * 0.4, rel=1e-9)
+        assert run.pump_charge(params, -10.0, 0.35, icp, 32) == pytest.approx(zero - gain * 0.4, rel=1e-9)
+    # the zero-error charge moves the lock point but not the slope
+    assert run.loop_gain(params, 0, 0.35, 2, 32) == pytest.approx(0.064 * 1.4, rel=1e-4)
+    # between the levels the charge at zero error is interpolated in VCTRL
+    params["PUMP_ZERO_FC"][2] = [0.1, 0.2, 0.4]
+    assert run.pump_charge(params, 0.0, 0.25, 2, 32) == pytest.approx(0.15, rel=1e-9)
+    assert run.pump_charge(params, 0.0, 0.45, 2, 32) == pytest.approx(0.3, rel=1e-9)
 
 
 def start_error(params, ratio, scale, shift):
@@ -709,3 +726,20 @@ def test_failed_block_runs_leave_nothing_to_read(tmp_path, monkeypatch):
         run.corner_blocks(str(tmp_path / "a"), lambda text: None)
     with pytest.raises(blocks.BlockError):
         run.corner_blocks(str(tmp_path / "b"), lambda text: None)
+
+
+# pump runs at other codes
+
+def test_code_pins_spell_each_code_msb_first():
+    assert blocks.code_pins(1, 32) == blocks.PUMP_PINS
+    assert blocks.code_pins(2, 32) == "VDD 0 0 0 0 0 VDD 0"
+    assert blocks.code_pins(1, 63) == "VDD VDD VDD VDD VDD VDD 0 VDD"
+    assert blocks.code_pins(0, 1) == "0 0 0 0 0 VDD 0 0"
+    with open(os.path.join(ROOT, "bench", "model", "pump.sp")) as handle:
+        assert handle.read().count(blocks.PUMP_LINE + "\n") == 1
+
+
+def test_run_deck_refuses_a_swap_whose_line_is_missing(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.run_deck(str(tmp_path), "swap", "pump.sp", {}, swaps=[("no such line", "X")])
+    assert not os.path.exists(tmp_path / "swap" / "deck.sp")

@@ -132,6 +132,62 @@ def test_pump_table_refuses_a_swapped_sign_and_a_missing_error():
         fit.pump_table(levels)
 
 
+def code_levels(zero=(-0.02, 0.23, 0.52), trim_top=-0.70):
+    levels = []
+    for vctrl in (0.15, 0.35, 0.55):
+        rows = [{"icp": icp, "trim": 32, "error_ps": 0, "charge_fc": charge}
+                for icp, charge in zip((0, 2, 3), zero)]
+        rows.append({"icp": 1, "trim": 63, "error_ps": 0, "charge_fc": trim_top})
+        levels.append({"vctrl_v": vctrl, "rows": rows})
+    return levels
+
+
+CODE_GAINS = {"trim_low": [0.7] * 3, "trim_high": [1.3] * 3, "down_ua": [35.0] * 3, "up_ua": [34.0] * 3}
+
+
+def test_code_charges_by_icp_and_the_down_width():
+    vctrls, table, _ = fit.pump_table(pump_levels())
+    charges, widths, up_widths = fit.code_charges(code_levels(), vctrls, table, CODE_GAINS)
+    # ICP 01 from the table's zero, the others as run
+    assert [row[1] for row in charges] == pytest.approx([-0.02, 0.05, 0.23, 0.52])
+    assert charges[1][0] == pytest.approx(0.7 * 0.05)
+    # trim 63 takes 0.75 fC off at zero error: 0.6 * 31/63 of 35 uA over 72.6 ps
+    assert widths == pytest.approx([(0.7 * 0.05 + 0.70) / (0.6 * 31 / 63 * 35) * 1e3,
+                                    (0.05 + 0.70) / (0.6 * 31 / 63 * 35) * 1e3,
+                                    (1.2 * 0.05 + 0.70) / (0.6 * 31 / 63 * 35) * 1e3])
+    assert 72.0 < widths[1] < 73.0
+    # UP's width gives the table's 0.05 fC at zero error against that DN charge
+    assert up_widths[1] == pytest.approx((0.05 * 1e3 + 35.0 * widths[1]) / 34.0)
+    assert up_widths[1] * 34.0 - widths[1] * 35.0 == pytest.approx(50.0)
+
+
+def test_code_charges_refuse_a_missing_misplaced_or_garbled_run():
+    vctrls, table, _ = fit.pump_table(pump_levels())
+    levels = code_levels()
+    levels[1]["rows"] = [row for row in levels[1]["rows"] if row["icp"] != 3]
+    with pytest.raises(fit.FitError):
+        fit.code_charges(levels, vctrls, table, CODE_GAINS)
+    levels = code_levels()
+    levels[2]["vctrl_v"] = 0.5
+    with pytest.raises(fit.FitError):
+        fit.code_charges(levels, vctrls, table, CODE_GAINS)
+    levels = code_levels()
+    levels[0]["rows"][1]["charge_fc"] = float("nan")
+    with pytest.raises(fit.FitError):
+        fit.code_charges(levels, vctrls, table, CODE_GAINS)
+    levels = code_levels()
+    levels[0]["rows"][1]["error_ps"] = 5
+    with pytest.raises(fit.FitError):
+        fit.code_charges(levels, vctrls, table, CODE_GAINS)
+
+
+def test_code_charges_refuse_a_trim_that_moves_the_wrong_way():
+    # the top trim code adds DN current, so it must lower the charge at zero error
+    vctrls, table, _ = fit.pump_table(pump_levels())
+    with pytest.raises(fit.FitError):
+        fit.code_charges(code_levels(trim_top=0.2), vctrls, table, CODE_GAINS)
+
+
 def test_window_thresholds_each_side():
     low, high = fit.window_thresholds(pump_levels())
     # inside up to 25 and out from 35 on the late side; inside to 10, out from 25 early
@@ -208,6 +264,27 @@ def test_fit_of_whole_block_runs_carries_each_lock_band():
     zero = fit.CARRY_ERRORS_PS.index(0)
     assert row[zero] == pytest.approx(-13.25, abs=0.1)
     assert (row[zero + 1] - row[zero]) / 8.0 == pytest.approx(-0.081, abs=0.01)
+
+
+def test_fit_of_whole_block_runs_carries_the_pump_by_code():
+    params, _ = fit.fit(whole_blocks())
+    # at tt and VDD/2 the compare at zero error reads -0.06, 0.01, 0.13 and 0.36 fC over
+    # ICP 00 to 11, not the code-01 charge scaled, and each side's width there is 48 ps
+    # of the 69 ps reset pulse that the pump runs read at zero error
+    mid = [row[1] for row in params["PUMP_ZERO_FC"]]
+    assert mid == pytest.approx([-0.058, 0.007, 0.130, 0.359], abs=0.002)
+    assert params["PUMP_ZERO_FC"][1] == pytest.approx(
+        [level[fit.PUMP_ERRORS_PS.index(0)] for level in params["PUMP_CHARGE_FC"]])
+    assert params["PUMP_DOWN_WIDTH_PS"][1] == pytest.approx(47.8, abs=0.1)
+    assert params["PUMP_UP_WIDTH_PS"][1] == pytest.approx(48.3, abs=0.1)
+    assert "PUMP_OVERLAP_PS" not in params
+
+
+def test_fit_refuses_block_runs_without_the_code_runs():
+    data = whole_blocks()
+    del data["pump_codes"]
+    with pytest.raises(fit.FitError):
+        fit.fit(data)
 
 
 def test_fit_refuses_a_missing_or_misplaced_centre_tap():

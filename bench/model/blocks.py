@@ -19,6 +19,9 @@ TREF_PS = 4000.0
 RATIOS = (12, 16, 20)
 RELEASE_PS = 400.0        # REF edge that releases the ring in the ring deck
 RAMP_PS = 200.0           # the ring deck's supply ramp, whose glitches no edge search may take
+PUMP_CODES = [(0, 32), (2, 32), (3, 32), (1, 63)]   # (ICP, TRIM) beside the table's 01 and 32
+PUMP_PINS = "VDD 0 0 0 0 0 0 VDD"                    # TRIM5 to TRIM0, ICP1, ICP0 of pump.sp
+PUMP_LINE = f"XP UP UPB DN DNB VP IREP IBN IBP {PUMP_PINS} VDD VDD 0 pump"
 FALL_PS = 250.0           # the pump run's clocks fall this long after the later edge
 LEG_PS = 500.0            # second REF edge after the release, once the release's pulse has left the REF leg
 # REF offsets of the carry run (ps, positive with REF early, so the ring is
@@ -43,8 +46,11 @@ class BlockError(Exception):
 
 # decks
 
-def run_deck(folder, name, body, params, tail=(), options=(), sources=()):
-    """Write and run one deck; return the run folder. Fails on any error line."""
+def run_deck(folder, name, body, params, tail=(), options=(), sources=(), swaps=()):
+    """Write and run one deck; return the run folder. Fails on any error line.
+
+    swaps: (line, replacement) pairs, each line found exactly once in the body.
+    """
     path = os.path.join(folder, name)
     os.makedirs(path, exist_ok=True)
     for stale in os.listdir(path):
@@ -52,6 +58,10 @@ def run_deck(folder, name, body, params, tail=(), options=(), sources=()):
             os.remove(os.path.join(path, stale))
     with open(os.path.join(HERE, body)) as handle:
         title, rest = handle.read().split("\n", 1)
+    for line, replacement in swaps:
+        if rest.count(line + "\n") != 1:
+            raise BlockError(f"{body}: line {line!r} not found once")
+        rest = rest.replace(line + "\n", replacement + "\n")
     lines = [f"{title} ({name})",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}"]
@@ -513,8 +523,14 @@ def slot_edges(errors, slot_ps, first_ps, gap_ps=500.0):
     return ref, ref[-1] + max(slot_ps, gap_ps + max(0.0, errors[-1]))
 
 
-def pump_run(folder, name, vstart, errors, vdd, slot_ps=900.0, first_ps=600.0):
-    """Charge into VCTRL, LEAD and WIN for each error, one slot each."""
+def code_pins(icp, trim):
+    """The pump's TRIM5 to TRIM0, ICP1 and ICP0 pins on the rails, as pump.sp names them."""
+    return " ".join("VDD" if code >> bit & 1 else "0"
+                    for code, bits in ((trim, range(5, -1, -1)), (icp, (1, 0))) for bit in bits)
+
+
+def pump_run(folder, name, vstart, errors, vdd, icp=1, trim=32, slot_ps=900.0, first_ps=600.0):
+    """Charge into VCTRL, LEAD and WIN for each error, one slot each, at ICP and TRIM codes."""
     ref, stop = slot_edges(errors, slot_ps, first_ps)
     ring = [edge + error for edge, error in zip(ref, errors)]
     # Both clocks fall together, well after the compare, so their falling
@@ -526,7 +542,22 @@ def pump_run(folder, name, vstart, errors, vdd, slot_ps=900.0, first_ps=600.0):
             ".control", "set num_threads=1", "run",
             "wrdata pump.txt v(vctrl) v(lead) v(win) i(vam) v(up) v(dn)",
             ".endc", ".end"]
-    path = run_deck(folder, name, "pump.sp", {"vstart": f"{vstart:.4f}"}, tail)
+    # Other codes tie the pins to other rails, so the deck and its operating
+    # point are otherwise those of the table's run. Code sources in their
+    # place stopped the operating point at ff.
+    pins = code_pins(icp, trim)
+    swaps = [] if pins == PUMP_PINS else [(PUMP_LINE, PUMP_LINE.replace(PUMP_PINS, pins))]
+    # At ff the operating point of ICP 00 at mid-range failed its first
+    # Newton pass and found its way with gmin stepping alone, the same point
+    # within 0.002 fC of charge at ICP 01, so a failed one is tried that way.
+    for options in ([], [".options noopiter"]):
+        try:
+            path = run_deck(folder, name, "pump.sp", {"vstart": f"{vstart:.4f}"}, tail, options,
+                            swaps=swaps)
+            break
+        except BlockError as error:
+            if "operating point" not in str(error) or options:
+                raise
     time, waves = read_columns(os.path.join(path, "pump.txt"),
                                ["vctrl", "lead", "win", "iam", "up", "dn"])
     time = time * 1e12
@@ -654,4 +685,18 @@ def measure_all(folder, log):
         result["pump"].append({"vctrl_v": level, "rows": rows})
         log(f"pump at {level:.3f} V: " + ", ".join(f"{row['error_ps']:+d}:{row['charge_fc']:.3f}"
                                                   for row in rows))
+
+    # The charge at zero error does not scale with ICP as the DC currents do
+    # (at ss it ran -0.02, 0.06, 0.23 and 0.52 fC over codes 00 to 11), and the
+    # trim moves it by less than the DN pulse's logic width says, so one
+    # compare at zero error is run at each other code, at each level.
+    result["pump_codes"] = []
+    for k, level in enumerate(pump_levels):
+        rows = []
+        for icp, trim in PUMP_CODES:
+            row = pump_run(folder, f"pump_{k}_icp{icp}_trim{trim}", level, [0], vdd, icp=icp, trim=trim)[0]
+            rows.append({"icp": icp, "trim": trim, **row})
+        result["pump_codes"].append({"vctrl_v": level, "rows": rows})
+        log(f"pump at {level:.3f} V and zero error by ICP and TRIM: "
+            + ", ".join(f"{row['icp']:02b}/{row['trim']}:{row['charge_fc']:.3f}" for row in rows))
     return result

@@ -5,7 +5,8 @@ Pump charge against PFD error, with iref and dbias driving the pump
 * supplies
 Vdd VDD 0 {vdd}
 
-* iref, dbias and pump as in the loop, ICP 01 and TRIM 32
+* iref, dbias and pump as in the loop, ICP 01 and TRIM 32 unless the script
+* ties the code pins to other rails
 XI VDD IBN IBP VPRE VCEN VDD 0 iref
 XB VCTRL VBN VBP IREP VDD 0 dbias
 XP UP UPB DN DNB VP IREP IBN IBP VDD 0 0 0 0 0 0 VDD VDD VDD 0 pump

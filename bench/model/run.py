@@ -50,21 +50,24 @@ def pump_charge(params, error, vctrl, icp, trim):
     def between(low, high):
         return low + (high - low) * (vctrl - levels[seg]) / (levels[seg + 1] - levels[seg])
 
-    def at_level(level):
+    def at_level(level, at):
         errors, charges = params["PUMP_ERROR_PS"], params["PUMP_CHARGE_FC"][level]
         k = 0
-        while k < len(errors) - 2 and error > errors[k + 1]:
+        while k < len(errors) - 2 and at > errors[k + 1]:
             k += 1
-        return charges[k] + (charges[k + 1] - charges[k]) * (error - errors[k]) / (errors[k + 1] - errors[k])
+        return charges[k] + (charges[k + 1] - charges[k]) * (at - errors[k]) / (errors[k + 1] - errors[k])
 
-    measured = between(at_level(seg), at_level(seg + 1))
+    about_zero = between(at_level(seg, error), at_level(seg + 1, error)) \
+        - between(at_level(seg, 0.0), at_level(seg + 1, 0.0))
     down = between(params["PUMP_DOWN_UA"][seg], params["PUMP_DOWN_UA"][seg + 1])
     low = between(params["TRIM_LOW"][seg], params["TRIM_LOW"][seg + 1])
     high = between(params["TRIM_HIGH"][seg], params["TRIM_HIGH"][seg + 1])
     trim_gain = 1.0 + (high - low) * (trim - 32.0) / 63.0
-    down_width = max(-error, 0.0) + params["PUMP_OVERLAP_PS"]
+    down_width = max(-error, 0.0) + between(params["PUMP_DOWN_WIDTH_PS"][seg],
+                                            params["PUMP_DOWN_WIDTH_PS"][seg + 1])
     gain = between(params["ICP_GAIN"][icp][seg], params["ICP_GAIN"][icp][seg + 1])
-    return gain * (measured - (trim_gain - 1.0) * down * down_width * 1e-3)
+    zero = between(params["PUMP_ZERO_FC"][icp][seg], params["PUMP_ZERO_FC"][icp][seg + 1])
+    return gain * (about_zero - (trim_gain - 1.0) * down * down_width * 1e-3) + zero
 
 
 def ring_of(params):

@@ -10,8 +10,10 @@ The model is the MDLL in SystemVerilog real numbers around the same control logi
 | mdll_divider | counts N ring periods of the period in force from each injected edge; DIVCK is high for the first N/2. While the ring is held the count stands still, and a release starts it from zero only if CLR came meanwhile | N from RATIO |
 | mdll_mux | the window (SEL in the model, SELI in the mux) opens a_e before the ring's due edge; the injected edge is REF plus the carry F(e, T) when REF rises inside the window, the window's opening when REF is already high, else the backup edge d_b after the due edge; START holds the ring, released on a REF rising edge, or once REF has had no edge for `HOLD_LIMIT_PS` even with START high; without the reference current the ring stops and starts again as soon as the current returns | a_e, d_b and the window's close after the due edge, each a + c T, from the ring runs with the retime flop's count held high and INJ high with REF low; the window's edges are carried back to the REF pin by the reference split's delay. F(e, T): the carry run that follows, straight lines in e between −24 and +24 ps for each measured band and in T between bands, flat beyond. `HOLD_LIMIT_PS`: 3 ns, inside the 2 to 4 ns of the transistor mux's self-timed release |
 | mdll_pfd | e = t_ring − t_REF (positive when the ring is late); LEAD = e > 0 and WIN = e inside the window, both 1 ns after the later edge; RSTB low clears it with LEAD high | WIN edges halfway between the largest error inside and the least outside, PFD and pump run |
-| mdll_pump | Q = g_ICP(V) [Q_m(e, V) + (r − 1) I_UP(V) w_UP − (g_TRIM − 1) I_DN(V) w_DN], w the pulse widths including the reset overlap; no charge without the reference current | Q_m: charge into VCTRL at ±5, ±10, ±50, ±200 and ±1000 ps and zero, at 0.15 V, VDD/2 and VDD − 0.15 V, with iref and dbias driving the pump. g_ICP, g_TRIM, I_UP, I_DN: DC currents of the same pump at the same voltages. r: `pump_ratio` |
+| mdll_pump | Q = g_ICP(V) [Q_m(e, V) − Q_m(0, V) + (r − 1) I_UP(V) w_UP − (g_TRIM − 1) I_DN(V) w_DN] + Q_0(ICP, V), w_UP and w_DN each side's width at zero error plus the error on its side; no charge without the reference current | Q_m: charge into VCTRL at ±5, ±10, ±50, ±200 and ±1000 ps and zero, at 0.15 V, VDD/2 and VDD − 0.15 V, with iref and dbias driving the pump, ICP 01 and TRIM 32. Q_0: one compare at zero error at each other ICP code, same levels. DN width at zero error: what TRIM 63 takes off that compare's charge at ICP 01, over the DN current it adds. UP width: what gives the code-01 charge at zero error against that DN charge. g_ICP, g_TRIM, I_UP, I_DN: DC currents of the same pump at the same voltages. r: `pump_ratio` |
 | mdll_lpf | V += Q/C_f; PRESET holds V at VPRE, and CENTRE sets V to VCEN as it rises and holds it there | C_f: charge against VCTRL's step in the pump run, checked against the cell's capacitor within 25%. VPRE and VCEN (`VPRE_V`, `VCEN_V`): operating point of iref |
+
+The charge at zero error does not follow the DC currents from code to code. The switched sources' edges change with ICP, so at ss the compare at zero error gave −0.02, 0.06, 0.23 and 0.52 fC over codes 00 to 11 at VDD/2, against 0.05 to 0.12 fC for the code-01 charge scaled by g_ICP. Each side also delivers its current for only part of its pulse at zero error, about 72 ps of 96 ps at ss and 48 ps of 69 ps at tt, so the trim moves the charge by that fraction of what the logic pulse would give. Both move the lock point by several ps, so both are measured.
 
 The pump's gain at a lock point is G_p = Tref K_rel (dQ/de)/C_f, with K_rel = −(dT/dV)/T from the ring fit and dQ/de the pump's slope at the ICP and TRIM in use. The pump's charge is not odd in the error, so the bench takes the slope over 5 ps on each side of the locked run's steady error, about the errors that the model's step response decays through.
 
