@@ -200,7 +200,9 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **The model bench's step-response check failed at ss after the PFD's window latch.** The late step of ratio 12 decayed across zero to a steady error of -0.8 ps, and past zero the pump and the carry take the early side's gain, so the fit over the whole decay read 8.45 MHz against 7.57 from the late side's slopes. The fit now ends where the error changes sign, and the model bench at ss gives lock_time 1.76 us and bandwidth 6.63 to 8.81 MHz (signoff sim on 9325d8d).
 
-**The agree bench stops at ss in the model's step run.** With the PFD fix the transistor decays at ss fit G 0.205 and 0.185 about a steady error of 0.17 ps, but the model settles at +5.1 ps and after the step back swings from -3.1 to +6.1 ps, past its late decay. Model trims 34 to 39 did not make it agree. Its carry and trim terms at ss are still to be found.
+**The model's lock point at ss sat 5 ps late.** The model scaled the whole ICP 01 pump table by each code's DC gain and moved it with the trim over the PFD's full reset pulse. Pump runs at the loop's codes showed that the charge of a compare at zero error changes with the code itself: -0.02, 0.06, 0.23 and 0.52 fC over ICP 00 to 11 at ss, against 0.05 to 0.12 fC scaled. At ICP 10 and TRIM 39 the pump nulls at about 0 ps, where the model said +5 ps. The trim also moves that charge over only part of the DN pulse, 72 of 96 ps at ss and 48 of 69 ps at tt. The model bench now measures a zero-error compare at each code and at TRIM 63, and the model takes both terms from it. Its steady error at ss fell from +5.1 to +0.3 ps against 0.17 ps on transistors (agree bench at ss on the ssmodel branch). Model trims 34 to 39 had not helped because the error was in the ICP term.
+
+**Window and carry runs below VPRE fixed the ss step run and broke ff.** With the steady error right but the carry still on the old REF leg delay, the model's error rang after the step back at ss. The carry was measured 60 mV above VPRE, about 80 mV over the loop's lock point, with a slope of -0.23 about zero error, against -0.10 at 60 mV below VPRE and -0.08 from the transistor step run. Spacing the carry edges eight ring periods apart in place of two left the slope as steep. With both runs below VPRE the agree bench at ss met its limits (7.1%, 8.14 and 9.13 MHz), but the model bench at ff then stopped on its step-response check at ratio 12, as band 63's carry grew to 0.42 early, and the logic bench's loss-of-lock case missed. The change was not kept (branch ssmodel-carry-level).
 
 **The carry's errors were read against the REF leg delay of another control voltage.** The model bench took REF to REFG on the ring deck's second REF edge, at 0.15 V. The REF leg replica is starved like the ring, so its delay follows VCTRL. At ff it is 56 ps there and 47 to 48 ps at the carry run's level, at tt 80 to 84 against 66, and at ss 108 to 111 against 92. Every carry error was therefore read 8 to 19 ps early, and each lock point sat on the flat side of the curve, so the model's carry at ff looked about twice what the transistors showed when it was in fact too small. The carry run now takes the delay on its own two acquiring edges. The agree bench's transistor step run at ff then follows the model's carry. Predicted one compare at a time from the previous error and VCTRL, its compares miss by 0.18 ps rms with the new curve, 0.78 with the old one and 1.73 with no carry, and a least-squares fit to them gives a carry of 0.29. The model bench at ff now reads bandwidth_high 28.7 MHz, and the agree bench's step error at ff falls from 13.5 to 8.1% (model and agree benches at ff on the ffmodel branch). The transistor decays fitted as single exponentials (G 0.21 and 0.26) read low because the second pole bends them.
 
