@@ -314,8 +314,8 @@ run that covers it.
        ss and ff, with the state printed beside lock_error_ps and power_mw.
        pfd bench: ``pfd_window_ring`` with an 80 ps FBG pulse at every
        corner. settle bench: ``settle_lock``, ``settle_logic_state`` and
-       ``settle_logic_lor``. ``lock_corners`` is missed at ff (5.04 ps) and
-       stands in signoff/pending.
+       ``settle_logic_lor``, met at every corner (2.2, 1.1 and 1.22 ps).
+       ``lock_corners`` 4.19, 2.54 and 4.93 ps at tt, ss and ff, met.
    * - R8
      - CI outgrows its time: loop, agree, refstop and startup at three
        corners came to about 430 CPU-minutes.
@@ -406,35 +406,45 @@ named in the README.
      - The agree bench runs the whole transistor loop with the logic in
        SETTLE from a start fast and a start slow by the largest band step,
        at ss in CI and at tt and ff through ``make pull-in``, and the model
-       from the same starts. No fix of the plan's order (a smaller ICP in
-       SETTLE, restarts until the error is inside the range) has been tried
-       yet.
-     - agree bench at ss: ``pull_in`` has no value, because the bench
-       stopped at ss before its pull-in runs (R13). ``make pull-in`` was not run
-       for this landing. The row stands in signoff/pending.
+       from the same starts. On transistors the slow start stopped the ring
+       for half a reference period: its first REF edge came 152 ps ahead of
+       the ring's edge, before the window opened, cut that edge in stage 1,
+       and the stage then fought its own window tap until REF fell. Every
+       SETTLE now begins with the restart cadence with INJ low, a REF-timed
+       restart every four cycles and two pumped compares between, and
+       restarts once more with INJ high after the first compare inside WIN.
+       The mux hazard itself stays open (``mux_ref_before_window``).
+     - agree bench at ss: ``pull_in`` 7 compares, WIN at compare 5 from the start 4.40% fast
+       and 7 from the start 4.40% slow, the model the same. Pull-in runs at tt on the
+       branch of the fix: WIN at compare 5 from the slow start (model 5)
+       and 7 from the fast (model 7).
+       ``make pull-in`` (README) at tt and ff.
    * - R13
      - The transistor loop's gain is not the model's, and depends on the
        error's sign.
      - major
      - The agree bench starts the transistor loop in lock with the logic,
        steps REF 15 ps late and back, runs the model from the same start,
-       and takes G of each sign from the two decays. The model now carries
-       the carry of partial injection, measured in the model bench's ring
-       runs of every lock band for errors of both signs, and G of each sign
-       comes from the pump's slope and the carry together, as a loop with a
-       second pole. The ICP table was refitted on it (ratio 12, group 3 to
-       00).
-     - agree bench: ``model_agreement`` 10.8% at tt and 13.5% at ff;
-       ``bandwidth_transistor_low`` and ``bandwidth_transistor_high`` 7.18
-       and 8.14 MHz at tt, 9.38 and 12.0 MHz at ff. At ss the bench stopped:
-       after the step back the error climbs from -1.4 to +1.4 ps while VCTRL
-       still falls, so the two decays do not meet at one steady error, and
-       the three rows stand in signoff/pending. Model bench: ``bandwidth_high``
-       at ff reads 29.5 MHz with the carry (early edges at ff are taken only
-       in part, c of 0.23 to 0.34), ICP 00 already in use, and stands in
-       signoff/pending. The one-cycle-late peak seen at tt under the later
-       measurement was not reproduced by the carry, and a lag in the bias
-       path was not measured.
+       and takes G of each sign from the two decays. The model carries the
+       carry of partial injection, measured in the model bench's ring runs
+       of every lock band for errors of both signs, as a loop with a second
+       pole. Two terms were wrong. The carry's errors were read against the
+       REF leg delay at 0.15 V, 8 to 19 ps off the delay at the carry run's
+       level, so every lock point sat on the flat side of the carry curve;
+       the carry run now takes the delay on its own acquiring edges. And the
+       pump's charge at zero error changes with the ICP code itself, which
+       the model had scaled from code 01, so at ss the model's loop settled
+       5 ps late; the model bench now measures it at each code and at TRIM
+       63.
+     - agree bench: ``model_agreement`` 4.3, 5.7 and 6.2% at tt, ss and ff;
+       ``bandwidth_transistor_low`` and ``bandwidth_transistor_high`` 6.00
+       and 9.89 MHz at tt, 8.14 and 9.13 MHz at ss, 10.66 and 13.63 MHz at
+       ff. At ss the model now settles at 0.27 ps against 0.17 ps on
+       transistors. At ff the transistor compares bear out a carry of about
+       0.29 (predicted from the previous error and VCTRL to 0.18 ps rms), so
+       with ICP 00 the loop there has a second pole and the model bench's
+       ``bandwidth_high`` reads 31.07 MHz, which stands in signoff/pending
+       with four recorded attempts.
    * - R14
      - The decks' own measurements have no tests, so a swapped edge or a
        factor of two would pass.

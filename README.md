@@ -24,33 +24,33 @@ The control logic (rtl/) starts the loop by itself: it searches the band with th
 
 ## Results
 
-Every figure below comes from the CI run of commit 4efe6cd: `.ci/run` in a fresh clone with an empty HOME and a copy of the shared folder beside it on 2026-12-23, which ran `make test` and `signoff run signoff/jurtick.toml` on the schematic (every block on transistors, no layout). It ended SIGNOFF FAIL, because the settle bench stopped at ss on its own check of the d_cosim bridge (an edge moved by 1.10 ps against its 1 ps limit) after the PFD fix of this landing changed the ss run, and the settle rows at ss were not in the pending list when the run began. They are listed now, and the landing is not green. The run names the bench and the corner.
+Every figure below comes from the CI run of commit 3d6a95c: `.ci/run` in a fresh clone with an empty HOME and a copy of the shared folder beside it on 2026-12-24, which ran `make test` and `signoff run signoff/jurtick.toml` on the schematic (every block on transistors, no layout). It ended SIGNOFF OPEN with exit 0: everything that failed is in signoff/pending, which CI prints. Only SIGNOFF PASS is signed off. The commits after 3d6a95c change only the README, the datasheet, the design review, the failure notes and the pending list. Each row names its bench and corner.
 
 The whole loop takes the specification's two-run form. The loop bench runs ten reference cycles of the whole MDLL on transistors from the lock point, with the logic through d_cosim, and the settle bench runs the settling from SETTLE's centred start on a behavioural delay line and divider fitted at the corner, with the PFD, pump, filter and logic as in the loop. Each row names its run.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | Lock on transistors, typical (`lock_typical`) | ≤ 5 ps | **4.19 ps** | | | loop |
-| Lock on transistors, every corner (`lock_corners`) | ≤ 5 ps | 4.19 ps | 2.54 ps | 4.99 ps | loop |
+| Lock on transistors, every corner (`lock_corners`) | ≤ 5 ps | 4.19 ps | 2.54 ps | 4.93 ps | loop |
 | LOCKED and LOR from STATUS at the end (`loop_logic_locked`, `loop_logic_lor`) | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | loop |
 | Ring edges a DIVCK period (`loop_count_low`, `loop_count_high`) | exactly 16 | 16 | 16 | 16 | loop |
 | VCTRL steps against their error's sign, of those judged (`loop_step_sign`) | 0 | 0 of 9 | 0 of 9 | 0 of 6 | loop |
 | Power at 4 GHz (`power`) | ≤ 6 mW (stretch 4 mW) | **0.352 mW** | | | loop |
-| Settling from SETTLE's start, last eight of 26 compares (`settle_lock`) | ≤ 5 ps | 2.29 ps | no value | 1.22 ps | settle |
-| State and LOR at the end of the settling run (`settle_logic_state`, `settle_logic_lor`) | LOCK or LOCKED, 0 | LOCK, 0 | no value | LOCK, 0 | settle |
-| Model against transistors, 15 ps REF step each way (`model_agreement`) | ≤ 20% | 10.6% | no value | 13.8% | agree |
-| Transistor loop bandwidth, smaller and larger G (`bandwidth_transistor_low`, `bandwidth_transistor_high`) | 4 to 16 MHz | 6.00 / 9.63 MHz | no value | 9.38 / 12.25 MHz | agree |
-| Pull-in from the largest band step of each sign (`pull_in`) | ≤ 54 compares | | no value | | agree |
+| Settling from SETTLE's start, last eight compares (`settle_lock`) | ≤ 5 ps | 2.2 ps | 1.1 ps | 1.22 ps | settle |
+| State and LOR at the end of the settling run (`settle_logic_state`, `settle_logic_lor`) | LOCK or LOCKED, 0 | LOCK, 0 | LOCK, 0 | LOCK, 0 | settle |
+| Model against transistors, 15 ps REF step each way (`model_agreement`) | ≤ 20% | 4.29% | 5.71% | 6.18% | agree |
+| Transistor loop bandwidth, smaller and larger G (`bandwidth_transistor_low`, `bandwidth_transistor_high`) | 4 to 16 MHz | 6.00 / 9.89 MHz | 8.14 / 9.13 MHz | 10.66 / 13.63 MHz | agree |
+| Pull-in from the largest band step of each sign (`pull_in`) | ≤ 54 compares | | 7 | | agree |
 | Lowest frequency (`range_low`) | ≤ 3.0 GHz | 1.59 GHz | 1.01 GHz | 2.65 GHz | dline |
-| Highest frequency (`range_high`) | ≥ 5.0 GHz | 9.02 GHz | 6.495 GHz | 12.29 GHz | dline |
-| Least band overlap (`band_overlap`) | ≥ 10% | 88.1% | 70% | 93.8% | dline |
-| Largest band step over the mean (`band_step`) | ≤ 1.5 | 1.33 | 1.34 | 1.44 | dline |
+| Highest frequency (`range_high`) | ≥ 5.0 GHz | 9.03 GHz | 6.513 GHz | 12.30 GHz | dline |
+| Least band overlap (`band_overlap`) | ≥ 10% | 88.1% | 71.5% | 93.9% | dline |
+| Largest band step over the mean (`band_step`) | ≤ 1.5 | 1.34 | 1.35 | 1.44 | dline |
 | Mux leg skew against replicas (`mux_skew`) | ±1.4 ps | 0.19 ps | 0.60 ps | 0.50 ps | muxskew |
 | Start from 0 V in common mode (`start_up`) | ≤ 32 ns | 10.4 ns | 9.92 ns | 10.6 ns | startup |
 | Ring with the reference stopped (`ref_stop_ring`) | ≥ 1 GHz | 3.2 GHz | 3.31 GHz | 3.12 GHz | startup |
 | REF lost inside a restart's hold, last REF edge to the ring's edge (`hold_release`) | ≤ 6 ns | 5.01 ns | 5.13 ns | 5.06 ns | startup |
 | WIN for a ±10 ps error with an 80 ps FBG pulse, of VDD (`pfd_window_ring`) | ≥ 0.9 | 1.000 | 1.000 | 1.000 | pfd |
-| First compare after 20 parked cycles, of a settled one (`pump_first_compare`) | 90 to 110% | 100.5% | 100.0% | 100.8% | pump_first |
+| First compare after 20 parked cycles, of a settled one (`pump_first_compare`) | 90 to 110% | 100.0% | 100.4% | 100.6% | pump_first |
 | Charge at the rails over mid-range, lesser of UP at 0.05 V and DN at VDD - 0.05 V (`pump_rails`) | ≥ 0.5 | 0.879 | 0.807 | 0.897 | pump_rails |
 | UP to DN mismatch, 0.15 V to VDD - 0.15 V (`pump_match`) | ≤ 5% | 1.32% | 1.95% | 1.96% | pump |
 | Injection range early / late at the band nearest 3 GHz (`inject_early_3g`, `inject_late_3g`) | ≥ 0.15 T each | 0.124 / 0.0653 | 0 / 0.121 | 0.148 / 0 | inject |
@@ -60,8 +60,8 @@ The whole loop takes the specification's two-run form. The loop bench runs ten r
 | Window closing margin at N = 12, 16, 20 (`sel_fall_margin_12/16/20`) | ≥ 10 ps | 48.4, 31.3, 20 ps | 41.4, 22.3, 11.1 ps | 47.2, 35.7, 25.6 ps | select |
 | Ring edges from a restart to the first window (`restart_count_12/16/20`) | exactly N | 12, 16, 20 | 12, 16, 20 | 12, 16, 20 | select |
 | Retime setup / hold margin (`retime_setup`, `retime_hold`) | ≥ 0 | 83.2 / 29.7 ps | 70.1 / 33.8 ps | 92 / 26.9 ps | retime |
-| Lock from reset (`lock_time`) | ≤ 2 us | 1.76 us | 1.82 us | 1.7 us | model |
-| Loop bandwidth from the model, smaller and larger G (`bandwidth_low`, `bandwidth_high`) | 4 to 16 MHz | 7.11 / 9.33 MHz | 6.76 / 8.83 MHz | 12.6 / 29.5 MHz (missed) | model |
+| Lock from reset (`lock_time`) | ≤ 2 us | 1.76 us | 1.76 us | 1.7 us | model |
+| Loop bandwidth from the model, smaller and larger G (`bandwidth_low`, `bandwidth_high`) | 4 to 16 MHz | 7.49 / 12.13 MHz | 7.28 / 10.51 MHz | 17.83 / 31.07 MHz (missed) | model |
 | Failed checks of the logic bench (`logic_bench`) | 0 | **0** | | | logic |
 | Unknown outputs after reset (`logic_reset`) | 0 | **0** | | | logic |
 
@@ -71,24 +71,28 @@ The logic is brought to LOCK by a short pre-roll on a fast clock with its output
 
 | Cycle | tt error (ps) | tt VCTRL (V) | ss error (ps) | ss VCTRL (V) | ff error (ps) | ff VCTRL (V) |
 |---|---|---|---|---|---|---|
-| 1 | -9.732 | 0.33687 | -8.119 | 0.27407 | -5.528 | 0.37899 |
-| 2 | 3.46 | 0.33615 | 3.89 | 0.27339 | 2.8 | 0.37841 |
-| 3 | 4.19 | 0.33624 | 2.54 | 0.27364 | 4.99 | 0.37853 |
-| 4 | 3.77 | 0.33636 | 2.15 | 0.27378 | 4.13 | 0.37890 |
-| 5 | 3.4 | 0.33647 | 1.78 | 0.27390 | 2.92 | 0.37920 |
-| 6 | 3.05 | 0.33657 | 1.5 | 0.27399 | 2.07 | 0.37938 |
-| 7 | 2.76 | 0.33664 | 1.31 | 0.27405 | 1.35 | 0.37949 |
-| 8 | 2.52 | 0.33670 | 1.15 | 0.27411 | 0.82 | 0.37954 |
-| 9 | 2.33 | 0.33675 | 1.01 | 0.27415 | 0.73 | 0.37959 |
-| 10 | 2.26 | 0.33677 | 0.91 | 0.27418 | 0.4 | 0.37960 |
+| 1 | -9.732 | 0.33687 | -8.119 | 0.27407 | -5.489 | 0.37899 |
+| 2 | 3.46 | 0.33615 | 3.89 | 0.27339 | 2.89 | 0.37838 |
+| 3 | 4.19 | 0.33624 | 2.54 | 0.27364 | 4.93 | 0.37857 |
+| 4 | 3.77 | 0.33636 | 2.15 | 0.27378 | 4.27 | 0.37886 |
+| 5 | 3.4 | 0.33647 | 1.78 | 0.27390 | 3.05 | 0.37918 |
+| 6 | 3.06 | 0.33657 | 1.5 | 0.27399 | 2.33 | 0.37936 |
+| 7 | 2.76 | 0.33664 | 1.31 | 0.27405 | 1.57 | 0.37945 |
+| 8 | 2.52 | 0.33670 | 1.15 | 0.27411 | 0.86 | 0.37949 |
+| 9 | 2.33 | 0.33675 | 1.01 | 0.27415 | 0.93 | 0.37950 |
+| 10 | 2.26 | 0.33677 | 0.91 | 0.27418 | 0.87 | 0.37954 |
 
-Read as a designer reads it, this is not yet a clean first-order decay. The first compare reads the ring early at every corner although it starts a little slow, because the mux releases the ring about 11 ps sooner after its REF edge than an injected edge passes (`start_release`), and that compare's step overshoots to the other side. From there the error falls by about 0.9 a cycle at tt, 0.87 at ss and 0.7 at ff, slower at tt and ss than the 0.8 or so that G gives. The logic's ICP table gives ICP 00 at tt and 10 at ss, where the preset runs of before used 01 and 11, and the trim was nulled at the preset's ICP. At ff the error grows from 2.8 to 4.99 ps after a step of the right sign, which meets lock_corners by only 0.01 ps. In the last landing the ss loop settled near 3 ps with VCTRL falling at small negative errors. The cause was in the PFD: FBG is one ring pulse wide, and its falling edge inside the reset recharged the DN flop's slave through its clock device and stretched DN by about 1.6 ps. The flop's own output now takes the supply end of that stack, and the ss run decays toward 0.9 ps. The 10 ps dead zone that the pfd bench had shown at ss was the filter's centring kick inside its reading window.
+Read as a designer reads it, this is not yet a clean first-order decay. The first compare reads the ring early at every corner although it starts a little slow, because the mux releases the ring about 11 ps sooner after its REF edge than an injected edge passes (`start_release`), and that compare's step overshoots to the other side. From there the error falls by about 0.9 a cycle at tt, 0.87 at ss and 0.7 at ff, slower at tt and ss than the 0.8 or so that G gives. The logic's ICP table gives ICP 00 at tt and 10 at ss, where the preset runs of before used 01 and 11, and the trim was nulled at the preset's ICP. At ff the error grows from 2.89 to 4.93 ps after a step of the right sign, which meets lock_corners by only 0.07 ps. In the last landing the ss loop settled near 3 ps with VCTRL falling at small negative errors. The cause was in the PFD: FBG is one ring pulse wide, and its falling edge inside the reset recharged the DN flop's slave through its clock device and stretched DN by about 1.6 ps. The flop's own output now takes the supply end of that stack, and the ss run decays toward 0.9 ps. The 10 ps dead zone that the pfd bench had shown at ss was the filter's centring kick inside its reading window.
 
 With the logic in the loop, WIN was found never to rise at ss: the PFD's window arbiters held their decision only while both clock copies were high, and the ring's FBG pulse, about 105 ps wide at ss, ended before the strobe closed. A window hold latch that closes when either clock falls now holds the decision, and the pfd bench checks it with an 80 ps FBG pulse at every corner.
 
 ### The model against the transistors
 
-The agree bench fits the model at the corner, runs the whole transistor loop from lock with the logic, steps REF 15 ps late and back, and runs the model from the same start. The model carries the carry of partial injection: the model bench's ring runs measure where an injected edge lands against REF for errors of each sign in every lock band, and G of each sign comes from the pump's slope and that carry together. At ff the model bench reads a carry of 0.23 to 0.34 at bands 47 and 63, so its loop rings inside an envelope that shrinks by the square root of the carry a cycle, and its bandwidth_high reads 29.5 MHz with ICP 00, the smallest code, in use. The transistors do not bear that out: at N = 16 on band 47 they read 9.38 and 12.25 MHz, and after the early step the error crosses zero once and decays without ringing. A pump ladder a step lower met the model's row but put the transistor loop at 3.3 MHz, and was not kept (doc/failures.md). The model's carry at ff is the next thing to find. At ss the agree bench stops in the model's step run: the transistor decays fit G 0.205 and 0.185 about a steady error of 0.17 ps, while the model settles at +5.1 ps and swings past its late decay after the step back. The pull-in runs at ss therefore have no value in this run.
+The agree bench fits the model at the corner, reading the block runs that the model bench made at the same corner, runs the whole transistor loop from lock with the logic, steps REF 15 ps late and back, and runs the model from the same start. The model carries the carry of partial injection, measured in the model bench's ring runs of every lock band for errors of both signs, and G of each sign comes from the pump's slope and that carry together, as a loop with a second pole. Two of its terms were wrong. The carry's errors were read against the REF leg delay at 0.15 V, 8 to 19 ps off the delay at the carry run's own level, so each lock point sat on the flat side of the carry curve. And the pump's charge at zero error changes with the ICP code itself, which the model had scaled from code 01, so at ss its loop settled 5 ps late. Both are now measured where the loop uses them, and the model follows the transistors at every corner: model_agreement reads 4.3, 5.7 and 6.2% at tt, ss and ff, and at ss the model settles at 0.27 ps against 0.17 ps on transistors (agree bench in this CI run).
+
+At ff the carry is real. Predicted one compare at a time from the previous error and VCTRL, the transistor step run's compares miss the model's carry curve by 0.18 ps rms, and a fit to them gives a carry of 0.29. With ICP 00, the smallest code, the loop at ff therefore has a second pole, and the model bench's bandwidth_high reads 31.07 MHz there. It stands in signoff/pending with four recorded attempts. Fitted as single exponentials the transistor decays read lower (10.66 and 13.63 MHz), because the second pole bends them.
+
+Pull-in from beyond the injection range now runs on transistors with the logic. The slow start had stopped the ring for half a reference period: its first REF edge came before the injection window opened, cut the ring's edge in the first stage, and the stage then fought its own window tap until REF fell. Every SETTLE now begins with the restart cadence with INJ low and restarts once more with INJ high after the first compare inside WIN. In this CI run the agree bench at ss reaches WIN at compare 5 from the start 4.40% fast and at compare 7 from the start 4.40% slow, on transistors and in the model alike, so `pull_in` reads 7 against 54. The mux's hazard with injection on stays open in signoff/pending (`mux_ref_before_window`).
 
 ![Lock transient at tt, loop bench in the CI run of cdcb1ef](doc/img/lock_tt.png)
 
@@ -96,9 +100,9 @@ The agree bench fits the model at the corner, runs the whole transistor loop fro
 
 ## CI time
 
-The CI run of 4efe6cd took 383 CPU-minutes (22985 s of user and system time of the whole of `.ci/run`, from `/usr/bin/time -v`) and 75.1 minutes on 8 cores, far over the 200 CPU-minutes aimed at, so `ci_time` stays in signoff/pending with the CPU of each bench. The spec check took 57 minutes of wall time and the faults 16. `make pull-in` ran beside it on the same machine for its whole length, two more simulations on eight cores, so both figures are inflated by that load; the CI run of cdcb1ef, alone on the machine, took 328 CPU-minutes and 55.7 minutes.
+The CI run of 3d6a95c took 290 CPU-minutes (17404 s of user and system time of the whole of `.ci/run`, from `/usr/bin/time -v`) and 69.6 minutes on 8 cores, with `make pull-in` running beside it for most of its length. The spec check took 50 minutes of wall time and the faults 18. That is less than the 383 CPU-minutes of the run of 4efe6cd, but still over the 200 aimed at, so `ci_time` stays in signoff/pending. The cuts of this landing: the agree bench reads the model bench's block runs of the same corner instead of running them again, the settling run's bench tick is gone (250 to 360 CPU-s a corner against about 630), the pump_first bench runs one error after the other on one pump (about half its CPU), the pump's rail run has a bench of its own, the dline bench stops each run once its period is read, and the model bench's first lock band starts at the length its reruns reached. The model bench gained twelve short pump runs a corner. The transistor loop runs (agree, startup, loop and settle) alone come to about 150 CPU-minutes over the three corners, so the rest needs a structural change.
 
-`make pull-in` on 4efe6cd (tt and ff, each from the largest band step of each sign, with the transistor loop and the model from the same start): at tt the fast start (+3.47%) reached WIN at compare 9 on transistors and not within 11 in the model, and the slow start (-3.47%) failed, as the divider slipped at the first compare (-1855 ps) and VCTRL ran to 0.67 V until a measure found no FBG edge; at ff the fast start (+1.47%) reached WIN at compare 4 (model 5) and the slow start (-1.83%) at compare 2 (model 2). Results are in build/pull-in/results.txt of that run.
+`make pull-in` on this tree, beside the CI run (tt and ff, from the largest band step of each sign, the transistor loop and the model from the same start): at tt the fast start (+3.47%) reaches WIN at compare 7 and the slow start (-3.47%) at compare 5, the model the same. At ff the slow start (-1.81%) reaches WIN at compare 3 (model 3), and the fast start (+1.48%) failed: ngspice stopped with "Timestep too small" at 9.41 ns, before its first compare, so the run has no figure. That failure stands in signoff/pending (`pull_in_ff_fast`). On 4efe6cd, before the pull-in with INJ low, the slow start at tt had stopped the ring at its first compare.
 
 ## Running it
 

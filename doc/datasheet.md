@@ -87,7 +87,7 @@ The model (model/, described in model/README.md) runs the logic above around one
 
 ## Block figures
 
-Every figure below comes from the CI run named in the README (`signoff run`, schematic, 2026-12-23), bench and corner as named, except VPRE and VCEN, which come from the model bench's block runs of the same tree outside CI. The outbuf bench has no row, so that run did not simulate it.
+Every figure below comes from the CI run named in the README (`signoff run`, schematic, 2026-12-24), bench and corner as named, except VPRE and VCEN, which come from the model bench's block runs of the same tree outside CI. The outbuf bench has no row, so that run did not simulate it.
 
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
@@ -112,27 +112,28 @@ Every figure below comes from the CI run named in the README (`signoff run`, sch
 | select | window closing margin at N = 12, 16, 20 | 48.4, 31.3, 20.0 ps | 41.4, 22.3, 11.1 ps | 47.2, 35.7, 25.6 ps |
 | select | ring edges from a restart to the first window | 12, 16, 20 | 12, 16, 20 | 12, 16, 20 |
 | mux | REF lost in a hold, last REF edge to the ring's edge (startup) | 5.01 ns | 5.13 ns | 5.06 ns |
-| model | lock from reset, worst case | 1.76 us | 1.82 us | 1.70 us |
-| model | loop bandwidth over N = 12, 16, 20, smaller and larger G of the two signs, with the carry of partial injection | 7.11 to 9.33 MHz | 6.76 to 8.83 MHz | 12.6 to 29.5 MHz |
+| model | lock from reset, worst case | 1.76 us | 1.76 us | 1.70 us |
+| model | loop bandwidth over N = 12, 16, 20, smaller and larger G of the two signs, with the carry of partial injection | 7.49 to 12.13 MHz | 7.28 to 10.51 MHz | 17.83 to 31.07 MHz |
 
 The bank's capacitors are 0.265, 0.468, 0.83, 1.49, 2.84 and 5.46 fF with switches of 1, 1, 2, 4, 8 and 16 fins, sized so the switched-in loads are binary. The retime bench clocks the flop on Q2N falling as the top cell does; its SEL is one ring period wide and is the window's enable, not the window.
 
 ## Closed loop
 
-The loop takes the specification's two-run form. The loop bench runs the whole MDLL at N = 16 on transistors for ten reference cycles from the lock point, with the logic through d_cosim in LOCK and band and trim written over its register port. The settle bench runs the settling from SETTLE's centred start for 26 compares on a behavioural delay line and divider fitted to their block runs at the corner, with the PFD, pump, filter and logic as in the loop. The startup bench ramps the supply from 0 V with the ring in common mode to the third DIVCK edge, then stops REF low and high from the lock point. Figures from the CI run named in the README.
+The loop takes the specification's two-run form. The loop bench runs the whole MDLL at N = 16 on transistors for ten reference cycles from the lock point, with the logic through d_cosim in LOCK and band and trim written over its register port. The settle bench runs the settling from SETTLE's centred start on a behavioural delay line and divider fitted to their block runs at the corner, with the PFD, pump, filter and logic as in the loop. The startup bench ramps the supply from 0 V with the ring in common mode to the third DIVCK edge, then stops REF low and high from the lock point. Figures from the CI run named in the README.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Largest error over the last eight cycles, transistor run from lock | 4.19 ps | 2.54 ps | 4.99 ps |
+| Largest error over the last eight cycles, transistor run from lock | 4.19 ps | 2.54 ps | 4.93 ps |
 | State at the end of the transistor run | LOCKED | LOCKED | LOCKED |
 | Supply power over the last eight cycles | 0.352 mW | 0.293 mW | 0.476 mW |
-| Start error and largest error over the last eight compares, settling run | 21.5 and 2.29 ps | no value (the run stopped on its bridge check) | 79.9 and 1.22 ps |
+| Start error and largest error over the last eight compares, settling run | 21.5 and 2.2 ps | -44.6 and 1.1 ps | 79.9 and 1.22 ps |
 | START falling to the third DIVCK edge | 10.4 ns | 9.9 ns | 10.6 ns |
 | Ring with REF stopped, lower of low and high | 3.20 GHz | 3.31 GHz | 3.12 GHz |
-| Model against transistors on a 15 ps REF step | 10.6% | no value | 13.8% |
-| Transistor loop bandwidth, smaller and larger G | 6.00 and 9.63 MHz | no value | 9.38 and 12.25 MHz |
+| Model against transistors on a 15 ps REF step | 4.3% | 5.7% | 6.2% |
+| Transistor loop bandwidth, smaller and larger G | 6.00 and 9.89 MHz | 8.14 and 9.13 MHz | 10.66 and 13.63 MHz |
+| Pull-in from the largest band step, worse sign, compares to WIN | | 7 | |
 
-Every VCTRL step of the judged compares has its error's sign, but the transistor runs from lock decay more slowly at tt and ss than their G gives, the model bench's bandwidth at ff rests on a carry that the transistor step does not show, and at ss the agree bench stops in the model's step run (README and signoff/pending).
+Every VCTRL step of the judged compares has its error's sign, but the transistor runs from lock decay more slowly at tt and ss than their G gives. At ff the mux takes early edges only in part (a carry of about 0.3, which the transistor step run bears out), so with the smallest ICP code the loop there has a second pole and the model's bandwidth_high is missed (README and signoff/pending).
 
 ## Not yet built
 
