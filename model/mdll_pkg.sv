@@ -80,45 +80,44 @@ package mdll_pkg;
     return between_levels(vctrl, charge_at_level(seg, error_ps), charge_at_level(seg + 1, error_ps));
   endfunction
 
-  function automatic real up_current_ua(input real vctrl);
+  // a figure measured at the three pump levels, at this VCTRL
+  function automatic real at_vctrl(input real levels [3], input real vctrl);
     int seg = pump_segment(vctrl);
-    return between_levels(vctrl, PUMP_UP_UA[seg], PUMP_UP_UA[seg + 1]);
+    return between_levels(vctrl, levels[seg], levels[seg + 1]);
+  endfunction
+
+  function automatic real up_current_ua(input real vctrl);
+    return at_vctrl(PUMP_UP_UA, vctrl);
   endfunction
 
   function automatic real down_current_ua(input real vctrl);
-    int seg = pump_segment(vctrl);
-    return between_levels(vctrl, PUMP_DOWN_UA[seg], PUMP_DOWN_UA[seg + 1]);
+    return at_vctrl(PUMP_DOWN_UA, vctrl);
   endfunction
 
   // ICP scales both sides; its gain is the measured current against code 01
   function automatic real range_gain(input logic [1:0] icp, input real vctrl);
-    int seg = pump_segment(vctrl);
-    return between_levels(vctrl, ICP_GAIN[icp][seg], ICP_GAIN[icp][seg + 1]);
+    return at_vctrl(ICP_GAIN[icp], vctrl);
   endfunction
 
   // charge of one compare at zero error for each ICP code at TRIM 32, measured
   function automatic real zero_charge_fc(input logic [1:0] icp, input real vctrl);
-    int seg = pump_segment(vctrl);
-    return between_levels(vctrl, PUMP_ZERO_FC[icp][seg], PUMP_ZERO_FC[icp][seg + 1]);
+    return at_vctrl(PUMP_ZERO_FC[icp], vctrl);
   endfunction
 
   // each side's width at zero error, from the trim's measured pull on that charge
   function automatic real down_width_ps(input real vctrl);
-    int seg = pump_segment(vctrl);
-    return between_levels(vctrl, PUMP_DOWN_WIDTH_PS[seg], PUMP_DOWN_WIDTH_PS[seg + 1]);
+    return at_vctrl(PUMP_DOWN_WIDTH_PS, vctrl);
   endfunction
 
   function automatic real up_width_ps(input real vctrl);
-    int seg = pump_segment(vctrl);
-    return between_levels(vctrl, PUMP_UP_WIDTH_PS[seg], PUMP_UP_WIDTH_PS[seg + 1]);
+    return at_vctrl(PUMP_UP_WIDTH_PS, vctrl);
   endfunction
 
   // TRIM scales the DN side, 1 at code 32 and linear in code with the slope
   // between its measured ends
   function automatic real trim_gain(input logic [5:0] trim, input real vctrl);
-    int seg = pump_segment(vctrl);
-    real low = between_levels(vctrl, TRIM_LOW[seg], TRIM_LOW[seg + 1]);
-    real high = between_levels(vctrl, TRIM_HIGH[seg], TRIM_HIGH[seg + 1]);
+    real low = at_vctrl(TRIM_LOW, vctrl);
+    real high = at_vctrl(TRIM_HIGH, vctrl);
     return 1.0 + (high - low) * (real'(trim) - 32.0) / 63.0;
   endfunction
 
