@@ -57,16 +57,18 @@ def pump_charge(params, error, vctrl, icp, trim):
             k += 1
         return charges[k] + (charges[k + 1] - charges[k]) * (at - errors[k]) / (errors[k + 1] - errors[k])
 
+    def at_vctrl(values):
+        return between(values[seg], values[seg + 1])
+
     about_zero = between(at_level(seg, error), at_level(seg + 1, error)) \
         - between(at_level(seg, 0.0), at_level(seg + 1, 0.0))
-    down = between(params["PUMP_DOWN_UA"][seg], params["PUMP_DOWN_UA"][seg + 1])
-    low = between(params["TRIM_LOW"][seg], params["TRIM_LOW"][seg + 1])
-    high = between(params["TRIM_HIGH"][seg], params["TRIM_HIGH"][seg + 1])
+    down = at_vctrl(params["PUMP_DOWN_UA"])
+    low = at_vctrl(params["TRIM_LOW"])
+    high = at_vctrl(params["TRIM_HIGH"])
     trim_gain = 1.0 + (high - low) * (trim - 32.0) / 63.0
-    down_width = max(-error, 0.0) + between(params["PUMP_DOWN_WIDTH_PS"][seg],
-                                            params["PUMP_DOWN_WIDTH_PS"][seg + 1])
-    gain = between(params["ICP_GAIN"][icp][seg], params["ICP_GAIN"][icp][seg + 1])
-    zero = between(params["PUMP_ZERO_FC"][icp][seg], params["PUMP_ZERO_FC"][icp][seg + 1])
+    down_width = max(-error, 0.0) + at_vctrl(params["PUMP_DOWN_WIDTH_PS"])
+    gain = at_vctrl(params["ICP_GAIN"][icp])
+    zero = at_vctrl(params["PUMP_ZERO_FC"][icp])
     return gain * (about_zero - (trim_gain - 1.0) * down * down_width * 1e-3) + zero
 
 
