@@ -21,7 +21,7 @@ test: $(PY) cosim
 # closed loop at one corner, with its lock transient plot
 loop: $(PY) cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PY) bench/plot_lock.py build/signoff/jurtick.sim.loop/spec/loop/$(CORNER) doc/img/lock_$(CORNER).png "loop bench, $(CORNER), schematic"
+	$(PY) bench/plot/plot_lock.py build/signoff/jurtick.sim.loop/spec/loop/$(CORNER) doc/img/lock_$(CORNER).png "loop bench, $(CORNER), schematic"
 
 # the settling run's command, run by signoff in the corner's folder
 settle-bench: $(PY) cosim
@@ -30,7 +30,7 @@ settle-bench: $(PY) cosim
 # tuning curves of every band
 dline: $(PY)
 	signoff sim $(CONFIG) dline --corner $(CORNER)
-	$(PY) bench/plot_bands.py build/signoff/jurtick.sim.dline/spec/dline/$(CORNER)/bands.txt "dline bench, $(CORNER), schematic" doc/img/tuning_$(CORNER).png
+	$(PY) bench/plot/plot_bands.py build/signoff/jurtick.sim.dline/spec/dline/$(CORNER)/bands.txt "dline bench, $(CORNER), schematic" doc/img/tuning_$(CORNER).png
 
 bench-%:
 	signoff sim $(CONFIG) $* --corner $(CORNER)

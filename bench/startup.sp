@@ -1,7 +1,7 @@
 Jurtick start from a 0 V supply ramp in common mode, then the reference stopped low and high at the lock point, in lock and inside a hold
 .include "../spice/mdll.sp"
 
-.include "preset.inc"
+.include "loop/preset.inc"
 
 * Start-up (lock_case 0): every node from 0 V over a 2 ns supply ramp, the BIAS state
 * (pump off, VCTRL held at VPRE, no injection), START released just before a REF edge.
@@ -25,7 +25,7 @@ Jurtick start from a 0 V supply ramp in common mode, then the reference stopped 
 .param ref_pulses={lock_case ? 1 : 1e6}
 .param preset_on={1 - lock_case} centre_on=0 pump_on={lock_case*(1 - hold_case)}
 .param vctrl_ic={lock_case ? vctrl_lock : 0}
-.include "loop_drive.inc"
+.include "loop/loop_drive.inc"
 
 * A save command in the control block is lost at every reset and delete all,
 * after which a run keeps every node of the loop, so the list is a card.

@@ -219,7 +219,7 @@ let t_first = 7.2n
 let ncycles = {ncycles}
 let t_end = t_first + (ncycles - 0.5)*tref + 0.6n
 .endc
-.include "{ROOT / "bench" / "lock_measure.inc"}"
+.include "{ROOT / "bench" / "loop" / "lock_measure.inc"}"
 .end
 """
 

@@ -6,7 +6,7 @@ import pytest
 from ngspice_case import run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
-MEASURE = ROOT / "bench" / "count_measure.inc"
+MEASURE = ROOT / "bench" / "loop" / "count_measure.inc"
 PERIOD = 4e-9
 FIRST = 1e-9
 

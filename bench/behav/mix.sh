@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
 # Closed loop at one corner (CORNER=tt, ss or ff) with the named blocks behavioural and every other block on transistors.
-# Usage: bench/behav/mix.sh [DECK] -- BLOCK...   (DECK defaults to bench/loop.sp; "all" swaps every block)
+# Usage: bench/behav/mix.sh [DECK] -- BLOCK...   (DECK defaults to bench/loop/loop.sp; "all" swaps every block)
 # Runs outside sign-off, in build/mix/<tag>, so a half-swapped loop never reaches a figure of record.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
-deck=$root/bench/loop.sp
+deck=$root/bench/loop/loop.sp
 if [ "${1:-}" != "--" ] && [ -n "${1:-}" ]; then deck=$root/$1; shift; fi
 [ "${1:-}" = "--" ] && shift
 blocks=" $* "
@@ -38,8 +38,8 @@ INIT
         fi
     done
     sed -n '/^\.subckt/,/^\.ends/p' "$root/spice/mdll.sp"
-    tail -n +2 "$deck" | grep -v '^\.include "\.\./spice/' | grep -vi '^\.end$' |
-        sed "s#^\.include \"\([a-z_]*\.inc\)\"#.include \"$root/bench/\1\"#"
+    tail -n +2 "$deck" | grep -v '^\.include "[./]*spice/' | grep -vi '^\.end$' |
+        sed "s#^\.include \"\([^/\"][^\"]*\)\"#.include \"$(dirname "$deck")/\1\"#"
     for setting in ${PARAMS:-}; do echo ".param $setting"; done
     echo ".end"
 } > "$out/run.sp"

@@ -129,7 +129,7 @@ def preset(folder):
         handle.write("\n".join([
             "preset values of the loop decks",
             f".include {os.environ['SIGNOFF_HEADER']}",
-            f".include {os.path.join(BENCH, 'preset.inc')}",
+            f".include {os.path.join(HERE, 'preset.inc')}",
             "V1 A 0 1", "R1 A 0 1k",
             ".meas tran band_code param='band'",
             ".meas tran vctrl_lock_v param='vctrl_lock'",

@@ -1,7 +1,7 @@
 Jurtick settling run at N = 16: behavioural delay line and divider fitted at the corner, logic through d_cosim from SETTLE's start
 .include "mdll_settle.sp"
 
-.include "../preset.inc"
+.include "preset.inc"
 
 * The logic's pre-roll runs BIAS with the band and trim written over its register
 * port, and it takes over in SETTLE's first cycle on the first REF falling edge
@@ -50,6 +50,6 @@ let full = v(vdd)[length(v(vdd))-1]
 let half = full/2
 .endc
 
-.include "../lock_measure.inc"
+.include "lock_measure.inc"
 .include "../cosim/state_measure.inc"
 .end

@@ -71,7 +71,7 @@ def lock_point(params, band, preset):
     mV (the loop decks' chgtol, the mux in lock), more than a cycle's worth
     of error, so the fit's lock voltage is moved by what it misses on the
     preset band, where the loop bench measured the lock voltage.
-    preset: (band, vctrl_lock) of bench/preset.inc at the corner.
+    preset: (band, vctrl_lock) of bench/loop/preset.inc at the corner.
     """
     ring, low, high = run.ring_of(params), 0.15, params["VDD_V"] - 0.15
     fitted = fit.lock_vctrl(band, RATIO, ring, low, high)
@@ -143,7 +143,7 @@ def loop_deck(folder, name, mode, band, trim, vctrl, tref_ps, pulses, shifts, co
             f"let tref = {tref_ps * 1e-12:.6e}",
             *control,
             ".endc",
-            f".include {os.path.join(ROOT, 'bench', 'lock_measure.inc')}",
+            f".include {os.path.join(ROOT, 'bench', 'loop', 'lock_measure.inc')}",
             f".include {os.path.join(ROOT, 'bench', 'cosim', 'state_measure.inc')}"]
     started, cpu = time.time(), child_cpu()
     path = blocks.run_deck(folder, name, "agree.sp", params, tail=tail, options=options)
@@ -498,7 +498,7 @@ def main(argv):
     started = time.time()
     try:
         params = run.fit_at_corner(folder, log)
-        with open(os.path.join(ROOT, "bench", "preset.inc")) as handle:
+        with open(os.path.join(ROOT, "bench", "loop", "preset.inc")) as handle:
             preset_text = handle.read()
         cap_scale = float(os.environ.get("SIGNOFF_CAP_SCALE", "nan"))
         preset = (int(preset_value(preset_text, "band", cap_scale)),

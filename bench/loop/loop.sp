@@ -1,5 +1,5 @@
 Jurtick closed loop at N = 16 with the control logic: ten cycles from the lock point, and power
-.include "../spice/mdll.sp"
+.include "../../spice/mdll.sp"
 
 .include "preset.inc"
 
@@ -20,8 +20,8 @@ Jurtick closed loop at N = 16 with the control logic: ten cycles from the lock p
 .param vctrl_start={vctrl_settled - 0.5e-3} t_hold=4.6n
 .param start_mode=2 ratio_code=1 vctrl_ic={vctrl_start}
 Vrefs REFS 0 pulse(0 {vdd} {t_ref} 20p 20p {tref/2-20p} {tref})
-.include "cosim/logic.inc"
-.include "cosim/drive.inc"
+.include "../cosim/logic.inc"
+.include "../cosim/drive.inc"
 
 * device under test and its loads
 Xdut REF RSTB PRESET CENTRE PUMP_EN IREF_EN INJ START CLR B5 B4 B3 B2 B1 B0
@@ -59,5 +59,5 @@ let half = full/2
 
 .include "lock_measure.inc"
 .include "count_measure.inc"
-.include "cosim/state_measure.inc"
+.include "../cosim/state_measure.inc"
 .end

@@ -154,7 +154,7 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **The loop bench's cost moved to its settling run.** The loop takes the specification's two-run form: ten transistor cycles from lock with the logic through d_cosim (7 to 10 CPU-minutes a corner), and a settling run on a behavioural delay line and divider fitted at the corner. The ss settling run lost FBG at compare 14 (3703 ps), where a REF edge just after the due edge was taken as already high when the window opened. A 20 ps bench tick hid it at about four times the CPU. The cause was d_cosim learning of the model's edges late (see the settling run's moved edges below). At chgtol 1e-16 the settling run stopped at ff with "Timestep too small", so it runs at 1e-17.
 
-**The logic's ICP table is not the preset's.** With band and trim written through the register block, the logic picks ICP 0 at tt and 2 at ss, where bench/preset.inc had 1 and 3, and the trim was nulled at the preset's ICP. So the transistor run at tt decays only about 0.9 a cycle and is still 2.1 ps off at compare 10, and the settling runs settle at +1.2 to +1.8 ps. At ff the first compare reads short (`start_release`), its step takes VCTRL 0.6 mV below the start, and the error peaks at 5.1 ps at compare 3 against the 5 ps of lock_corners.
+**The logic's ICP table is not the preset's.** With band and trim written through the register block, the logic picks ICP 0 at tt and 2 at ss, where the loop decks' presets had 1 and 3, and the trim was nulled at the preset's ICP. So the transistor run at tt decays only about 0.9 a cycle and is still 2.1 ps off at compare 10, and the settling runs settle at +1.2 to +1.8 ps. At ff the first compare reads short (`start_release`), its step takes VCTRL 0.6 mV below the start, and the error peaks at 5.1 ps at compare 3 against the 5 ps of lock_corners.
 
 ## Logic
 
