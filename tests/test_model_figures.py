@@ -697,67 +697,6 @@ def test_carry_edges_follow_the_targets():
     assert sum(1 for t in blocks.CARRY_TARGETS_PS if t > 0) == sum(1 for t in blocks.CARRY_TARGETS_PS if t < 0)
 
 
-# block runs shared between the model and agree benches
-
-def shared_corner(tmp_path, monkeypatch, cells):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.temp 25\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(cells)
-    monkeypatch.setattr(run, "ROOT", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
-    monkeypatch.setenv("SIGNOFF_CAP_SCALE", "1.0")
-
-
-def test_block_runs_run_once_for_the_same_inputs(tmp_path, monkeypatch):
-    calls = []
-
-    def measure(folder, log):
-        calls.append(folder)
-        log("band 0 114.3 ps")
-        return {"corner": "tt", "vdd": 0.7, "calls": len(calls)}
-
-    monkeypatch.setattr(blocks, "measure_all", measure)
-    shared_corner(tmp_path, monkeypatch, "* The cells of bench model\n.subckt pump a b\n.ends\n")
-    first_log, second_log = [], []
-    first = run.corner_blocks(str(tmp_path / "model"), first_log.append)
-    shared_corner(tmp_path, monkeypatch, "* The cells of bench agree\n.subckt pump a b\n.ends\n")
-    second = run.corner_blocks(str(tmp_path / "agree"), second_log.append)
-    assert first == ({"corner": "tt", "vdd": 0.7, "calls": 1}, "run")
-    assert second == (first[0], "read")
-    assert len(calls) == 1
-    assert first_log == ["band 0 114.3 ps"]
-    assert second_log[0] == "band 0 114.3 ps" and "read from" in second_log[1]
-
-
-def test_block_runs_run_again_for_other_cells_or_corner(tmp_path, monkeypatch):
-    calls = []
-    monkeypatch.setattr(blocks, "measure_all",
-                        lambda folder, log: calls.append(folder) or {"calls": len(calls)})
-    shared_corner(tmp_path, monkeypatch, ".subckt pump a b\nm1 a b\n.ends\n")
-    run.corner_blocks(str(tmp_path / "a"), lambda text: None)
-    shared_corner(tmp_path, monkeypatch, ".subckt pump a b\nm1 b a\n.ends\n")
-    run.corner_blocks(str(tmp_path / "b"), lambda text: None)
-    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
-    run.corner_blocks(str(tmp_path / "c"), lambda text: None)
-    assert len(calls) == 3
-
-
-def test_failed_block_runs_leave_nothing_to_read(tmp_path, monkeypatch):
-    def fail(folder, log):
-        raise blocks.BlockError("ring_b13: no edge")
-
-    monkeypatch.setattr(blocks, "measure_all", fail)
-    shared_corner(tmp_path, monkeypatch, ".subckt pump a b\n.ends\n")
-    with pytest.raises(blocks.BlockError):
-        run.corner_blocks(str(tmp_path / "a"), lambda text: None)
-    with pytest.raises(blocks.BlockError):
-        run.corner_blocks(str(tmp_path / "b"), lambda text: None)
-
-
 # pump runs at other codes
 
 def test_code_pins_spell_each_code_msb_first():

@@ -5,8 +5,6 @@ and cells ahead of it, in a folder of its own under the run folder. Each
 function returns what it measured or raises BlockError.
 """
 
-import glob
-import hashlib
 import os
 import re
 import subprocess
@@ -614,26 +612,6 @@ def ring_levels(vdd, vpre):
     """0.15 V, 60 mV either side of VPRE, and VDD - 0.15 V."""
     low = min(max(vpre - 0.06, 0.22), vdd - 0.34)
     return [0.15, low, low + 0.12, vdd - 0.15]
-
-
-def inputs_key():
-    """Hash of everything that the block runs read: decks, this script, the
-    corner's header, cells and supply. The cells' comment lines name the bench,
-    so they are left out."""
-    digest = hashlib.sha256()
-    files = sorted(glob.glob(os.path.join(HERE, "*.sp")) + glob.glob(os.path.join(HERE, "*.inc")))
-    files += [os.path.abspath(__file__), os.path.join(ROOT, "spice", "dline.sp"),
-              os.environ["SIGNOFF_HEADER"]]
-    for path in files:
-        with open(path, "rb") as handle:
-            digest.update(handle.read())
-    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
-        for line in handle:
-            if not line.startswith("*"):
-                digest.update(line.encode())
-    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_CAP_SCALE"):
-        digest.update(f"{name}={os.environ.get(name, '')}\n".encode())
-    return digest.hexdigest()[:16]
 
 
 def measure_all(folder, log):

@@ -5,7 +5,6 @@ Prints lock_time_us, bw_min_mhz and bw_max_mhz. Run from the project's root
 by signoff, with the corner's SIGNOFF_* variables set.
 """
 
-import fcntl
 import json
 import math
 import os
@@ -353,42 +352,14 @@ def brentq_or(function, low, high):
 
 
 def corner_blocks(folder, log):
-    """The corner's block runs. The model and agree benches need the same ones,
-    so the first to start runs them into build/blockruns under a hash of their
-    inputs, and the other waits on the lock and reads them with their log."""
-    shared = os.path.join(ROOT, "build", "blockruns", blocks.inputs_key())
-    os.makedirs(shared, exist_ok=True)
-    data_path = os.path.join(shared, "blocks.json")
-    log_path = os.path.join(shared, "log.txt")
-    with open(os.path.join(shared, "lock"), "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if os.path.exists(data_path):
-            with open(log_path) as handle:
-                for line in handle.read().splitlines():
-                    log(line)
-            log(f"block runs read from {os.path.relpath(shared, ROOT)}, where another bench "
-                f"ran them on the same decks, cells and corner")
-            with open(data_path) as handle:
-                return json.load(handle), "read"
-        lines = []
-
-        def keep(text):
-            lines.append(text)
-            log(text)
-
-        data = blocks.measure_all(os.path.join(folder, "blocks"), keep)
-        with open(log_path, "w") as handle:
-            handle.write("".join(line + "\n" for line in lines))
-        with open(data_path + ".new", "w") as handle:
-            json.dump(data, handle, indent=1)
-        os.replace(data_path + ".new", data_path)
-        return data, "run"
+    """The corner's block runs, run here in the bench's own folder."""
+    return blocks.measure_all(os.path.join(folder, "blocks"), log)
 
 
 def fit_at_corner(folder, log):
     """Block runs at the corner and their fit; writes blocks.json and mdll_params.svh."""
     started = time.time()
-    data, how = corner_blocks(folder, log)
+    data = corner_blocks(folder, log)
     with open(os.path.join(folder, "blocks.json"), "w") as handle:
         json.dump(data, handle, indent=1)
     params, report = fit.fit(data)
@@ -402,7 +373,7 @@ def fit_at_corner(folder, log):
         f"{report['end_residual_pct']:.2f} % at the end bands, VCTRL capacitance "
         f"{params['CF_FF']:.1f} fF (C_f {cf_netlist:.1f} fF), WIN {params['WIN_LOW_PS']:.1f} "
         f"to {params['WIN_HIGH_PS']:.1f} ps, LEAD misread at {report['lead_misreads']} errors, "
-        f"block runs {how} in {time.time() - started:.0f} s")
+        f"block runs in {time.time() - started:.0f} s")
     for band, note in report["carry_notes"]:
         log(f"band {band} carry: {note}")
     if not has_carry(params):
