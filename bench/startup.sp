@@ -38,6 +38,7 @@ set num_threads=1
 let check = 12n
 stop when time > $&check
 tran 3p 35.5n 0 3p
+let t_last = -1
 let full = v(vdd)[length(v(vdd))-1]
 let half = full/2
 let t_start = -1
@@ -58,12 +59,19 @@ while found = 0
       echo "start-up failed: no third DIVCK edge within 32 ns of START falling"
       let found = -1
     else
-      delete all
-      let check = check + 0.2n
-      if check < 35.5n
-        stop when time > $&check
+      * an aborted run stays where it stopped, whatever resume is asked
+      if t_now = t_last
+        echo "start-up failed: the run stopped at $&t_now"
+        let found = -1
+      else
+        let t_last = t_now
+        delete all
+        let check = check + 0.2n
+        if check < 35.5n
+          stop when time > $&check
+        end
+        resume
       end
-      resume
     end
   end
 end
@@ -106,6 +114,7 @@ foreach level 0 1
   * vectors made before the tran stay in the plot before it
   let t_hold_end = 10n - 2n*$level
   let check = 5n
+  let t_last = -1
   let waiting = 1
   while waiting = 1
     let hw_half = v(vdd)[length(v(vdd)) - 1]/2
@@ -121,13 +130,17 @@ foreach level 0 1
       meas tran t_div_fall when v(divck)=$&hw_half cross=2 td=$&t_first_ring
     end
     let waiting = 0
+    * an aborted run stays where it stopped, and its measurement then fails on the end time
     if t_div_fall < 0
       if t_now < t_hold_end - 1p
-        let waiting = 1
-        delete all
-        let check = check + 0.2n
-        stop when time > $&check
-        resume
+        if t_now > t_last
+          let t_last = t_now
+          let waiting = 1
+          delete all
+          let check = check + 0.2n
+          stop when time > $&check
+          resume
+        end
       end
     end
   end
