@@ -132,7 +132,7 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **Saved vectors were lost at the first reset.** ngspice drops a control block's `save` at `reset` and `delete all`, so the startup deck's reference-stop and hold runs kept every node of the loop (835 MB resident). The list is a `.save` card now, in the pfd deck too. A 5 ps cap on the reference-stop runs cut a third of their time at tt but stopped at ff at 1.57 ns with "Timestep too small" at refsr, so they stay at 2.5 ps.
 
-**The startup deck waited forever on a stopped run.** The start-up and hold runs pause every 0.2 ns and resume until DIVCK's edges have come, but a run that has stopped with "Timestep too small" stays at its last time point whatever resume is asked, so the deck never ended (the start-up run at ff on the loop without the PFD, stopped at 9.61 ns). Both loops now end once a resume brings no new time point, and the figure then fails.
+**The startup deck waited forever on a stopped run.** The start-up and hold runs pause every 0.2 ns and resume until DIVCK's edges have come, but a run that has stopped with "Timestep too small" stays at its last time point whatever resume is asked, so the deck never ended. It was seen on a trial start-up run at ff on the loop without its PFD, which stopped at 9.61 ns and was not kept. Both loops now end once a resume brings no new time point, and the figure then fails.
 
 ## Loop bench
 
