@@ -190,23 +190,86 @@ def carry_at(error, period, carry):
     return float(np.interp(period, periods, at_band))
 
 
-def dominant_gain(gain, carry):
-    """Loop gain of the slower root once injection carries part of the error.
+def loop_roots(gain, carry):
+    """The larger root's size of z^2 - (1 + c - G) z + c = 0, and whether the roots are complex.
 
     With e[k+1] = c e[k] + u[k+1] and u[k+1] = u[k] - G e[k], the error
-    follows z^2 - (1 + c - G) z + c = 0. Returns 1 - |z| of the larger root,
-    which is G itself when c = 0, and whether the roots are complex, in which
-    case the error rings inside an envelope that shrinks by sqrt(c) a cycle.
-    Returns None when the larger root is not inside the unit circle.
+    follows that polynomial. Complex roots share one size, sqrt(c), so the
+    loop then rings inside that envelope whatever G is.
     """
     total = 1.0 + carry - gain
     disc = total * total - 4.0 * carry
     if disc < 0:
-        return 1.0 - math.sqrt(carry), True
-    root = 0.5 * (abs(total) + math.sqrt(disc))
-    if total <= 0 or not 0.0 < root < 1.0:
-        return None
-    return 1.0 - root, False
+        return math.sqrt(carry), True
+    half = 0.5 * math.sqrt(disc)
+    return max(abs(0.5 * total + half), abs(0.5 * total - half)), False
+
+
+def loop_bandwidth_mhz(gain, carry, fref_mhz=1e6 / TREF_PS):
+    """Bandwidth fref ln(1/|z|)/2 pi of the larger root, and whether the roots are complex."""
+    size, ringing = loop_roots(gain, carry)
+    if not 0.0 < size < 1.0:
+        raise FitError(f"G {gain:.3f} with a carry of {carry:.3f} puts the larger root at "
+                       f"{size:.3f}, outside the unit circle or at zero")
+    return fref_mhz * math.log(1.0 / size) / (2.0 * math.pi), ringing
+
+
+def fit_compares(errors, steps, least=4):
+    """G and the carry c after each step, and one steady error, from a run's compares.
+
+    errors: the compares in order. steps: the index of each compare that a
+    step acts on, rising. Each decay runs from its step to the next step or
+    the end, and from the compare after the step on its deviations from the
+    steady error s obey d[k+1] = (1 + c - G) d[k] - c d[k-1]. The two
+    coefficients of each decay and s are fitted by least squares on those
+    one-compare predictions, s by a search since it enters every decay. A
+    decay with fewer than least predictions fails. Returns [(G, c)] in the
+    order of steps, s and the rms of the predictions' misses.
+    """
+    if not steps or list(steps) != sorted(set(steps)) or steps[0] < 0:
+        raise FitError(f"steps {steps} are not rising compare indices")
+    if any(not math.isfinite(error) for error in errors):
+        raise FitError("a compare is not a number")
+    ends = list(steps[1:]) + [len(errors)]
+    decays = []
+    for step, end in zip(steps, ends):
+        count = end - step - 2
+        if count < least:
+            raise FitError(f"the decay after compare {step} has {max(count, 0)} predictions, "
+                           f"{least} needed")
+        previous = np.array(errors[step:end - 2], dtype=float)
+        current = np.array(errors[step + 1:end - 1], dtype=float)
+        following = np.array(errors[step + 2:end], dtype=float)
+        decays.append((previous, current, following))
+
+    def solve(steady):
+        total, found = 0.0, []
+        for previous, current, following in decays:
+            matrix = np.column_stack([current - steady, previous - steady])
+            if np.linalg.matrix_rank(matrix) < 2:
+                return math.inf, None
+            coeffs, *_ = np.linalg.lstsq(matrix, following - steady, rcond=None)
+            total += float(np.sum((matrix @ coeffs - (following - steady)) ** 2))
+            found.append(coeffs)
+        return total, found
+
+    used = np.concatenate([np.concatenate(decay) for decay in decays])
+    low, high = float(np.min(used)), float(np.max(used))
+    span = max(high - low, 1e-3)
+    grid = np.linspace(low - span, high + span, 241)
+    misses = [solve(steady)[0] for steady in grid]
+    best = int(np.argmin(misses))
+    if not math.isfinite(misses[best]):
+        raise FitError("the compares after the steps do not fix a decay")
+    lower, upper = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+    steady = float(minimize_scalar(lambda value: solve(value)[0], bounds=(lower, upper),
+                                   method="bounded", options={"xatol": 1e-9 * span}).x)
+    total, found = solve(steady)
+    if found is None:
+        raise FitError("the compares after the steps do not fix a decay")
+    gains = [(float(1.0 - first - second), float(-second)) for first, second in found]
+    count = sum(len(decay[0]) for decay in decays)
+    return gains, steady, math.sqrt(total / count)
 
 
 # pump and PFD
@@ -225,9 +288,12 @@ def pump_table(levels):
         for row in level["rows"]:
             charges.append(row["charge_fc"])
             steps.append(row["dv_v"])
-        up = [rows[error]["charge_fc"] for error in PUMP_ERRORS_PS if error > 0]
-        down = [rows[error]["charge_fc"] for error in PUMP_ERRORS_PS if error < 0]
-        if not (all(value > 0 for value in up) and all(value < 0 for value in down)):
+        # The untrimmed charge at zero error can outweigh a few ps of error at the
+        # lowest code, so the sign is checked only on the larger errors.
+        charge = [rows[error]["charge_fc"] for error in PUMP_ERRORS_PS]
+        if any(later <= earlier for earlier, later in zip(charge, charge[1:])):
+            raise FitError(f"pump at {level['vctrl_v']:.3f} V: charge does not rise with the error")
+        if any(rows[error]["charge_fc"] * error <= 0 for error in PUMP_ERRORS_PS if abs(error) >= 50):
             raise FitError(f"pump at {level['vctrl_v']:.3f} V: charge does not follow the error's sign")
     if sorted(vctrls) != vctrls or len(vctrls) != 3:
         raise FitError("pump levels must be three rising control voltages")

@@ -34,8 +34,10 @@ def test_table_icp_picks_the_band_group():
 
 def test_table_icp_of_the_logic():
     package = os.path.join(ROOT, "rtl", "jurtick_pkg.sv")
+    # the bands of ss, tt and ff at N = 16
     assert agree.table_icp(8, 16, package) == 2
-    assert agree.table_icp(20, 16, package) == 0
+    assert agree.table_icp(20, 16, package) == 1
+    assert agree.table_icp(47, 16, package) == 0
 
 
 def test_table_icp_without_the_word_fails():
@@ -166,64 +168,60 @@ def test_step_error_pct_in_both_orders():
         agree.step_error_pct([], [], 15.0)
 
 
-def first_order(g_late, g_early, steady=-0.4, start=2.0, step=15.0, step_at=5, back_at=12, count=19):
-    """Compares of a first-order loop that settles from start (ps of frequency error) while REF
-    comes step late from step_at and back at back_at; returns the errors and the REF jumps."""
-    jumps = [step if k == step_at else (-step if k == back_at else 0.0) for k in range(count)]
-    errors, frequency = [], start
+def second_order(late, early, steady=-0.4, start=(0.0, 2.0), step=15.0, step_at=5, back_at=12, count=19):
+    """Compares of a loop with a carry: e[k] = r[k] + c e[k-1] + u[k] and u[k+1] = u[k] - G e[k],
+    REF coming step late from step_at and back at back_at, (G, c) of the late side from the
+    first step and of the early side from the second. start: the deviation and frequency
+    error before compare 0."""
+    errors, (previous, frequency) = [], start
+    gain, carry = late
     for k in range(count):
-        error = frequency + steady - jumps[k]
-        errors.append(error)
-        frequency -= (g_late if error > steady else g_early) * (error - steady)
-    return errors, jumps
+        jump = -step if k == step_at else (step if k == back_at else 0.0)
+        if k == back_at:
+            gain, carry = early
+        error = jump + carry * previous + frequency
+        errors.append(steady + error)
+        frequency -= gain * error
+        previous = error
+    return errors
 
 
-@pytest.mark.parametrize("g_late, g_early", [(0.3, 0.15), (0.15, 0.3), (0.2, 0.2)])
-@pytest.mark.parametrize("start", [0.0, 3.0])
-def test_decay_gains_recovers_each_sign(g_late, g_early, start):
-    errors, _ = first_order(g_late, g_early, start=start)
-    late, early, steady, rms = agree.decay_gains(errors, 5, 12)
-    assert late == pytest.approx(g_late, abs=0.01)
-    assert early == pytest.approx(g_early, abs=0.01)
-    assert steady == pytest.approx(-0.4, abs=0.05)
-    assert rms < 0.05
+@pytest.mark.parametrize("late, early", [((0.3, 0.28), (0.15, 0.0)), ((0.15, 0.0), (0.3, 0.28)),
+                                         ((0.12, 0.1), (0.12, 0.1))])
+def test_step_gains_recover_each_sign(late, early):
+    found_late, found_early, steady, rms = agree.step_gains(second_order(late, early), 5, 12)
+    for (gain, carry), found in ((late, found_late), (early, found_early)):
+        assert found[:2] == (pytest.approx(gain, abs=1e-6), pytest.approx(carry, abs=1e-6))
+        assert found[2:] == (pytest.approx(agree.fit.loop_bandwidth_mhz(gain, carry)[0], rel=1e-6),
+                             agree.fit.loop_roots(gain, carry)[1])
+    assert steady == pytest.approx(-0.4, abs=1e-6) and rms < 1e-6
 
 
-def test_decay_gains_picks_out_each_side_in_both_orders():
-    one, _ = first_order(0.3, 0.15)
-    other, _ = first_order(0.15, 0.3)
-    late_one, early_one, _, _ = agree.decay_gains(one, 5, 12)
-    late_other, early_other, _, _ = agree.decay_gains(other, 5, 12)
-    assert late_one > 1.8 * early_one
-    assert early_other > 1.8 * late_other
-
-
-def test_decay_gains_refuses_a_decay_on_the_wrong_side():
-    errors, _ = first_order(0.2, 0.2)
-    flipped = errors[:12] + [2 * errors[-1] - error for error in errors[12:]]
+def test_step_gains_refuse_a_flat_or_short_run():
     with pytest.raises(agree.AgreeError):
-        agree.decay_gains(flipped, 5, 12)
-
-
-def test_decay_gains_refuses_a_flat_or_short_run():
+        agree.step_gains([0.0] * 19, 5, 12)
     with pytest.raises(agree.AgreeError):
-        agree.decay_gains([0.0] * 19, 5, 12)
-    with pytest.raises(agree.AgreeError):
-        agree.decay_gains(first_order(0.2, 0.2, count=15)[0], 5, 12)
+        agree.step_gains(second_order((0.2, 0.1), (0.2, 0.1), count=15), 5, 12)
 
 
 def test_step_response_removes_the_settling():
-    settled, jumps = first_order(0.25, 0.15, start=0.0)
-    settling, _ = first_order(0.25, 0.15, start=4.0)
-    from_settled = agree.step_response(settled, jumps, 5, 0.25, 0.15, -0.4)
-    from_settling = agree.step_response(settling, jumps, 5, 0.25, 0.15, -0.4)
+    sides = ((0.25, 0.1), (0.15, 0.1))
+    settled = second_order(*sides, start=(0.0, 0.0))
+    settling = second_order(*sides, start=(3.0, 1.0))
+    from_settled = agree.step_response(settled, 5, *sides, -0.4)
+    from_settling = agree.step_response(settling, 5, *sides, -0.4)
     assert from_settled[0] == pytest.approx(-15.0)
-    # the kick of a compare on the early side takes the early G
-    assert from_settled[1] == pytest.approx(0.15 * 15.0)
-    # The sides' G differ, so the settling and the step don't add exactly: within 1% of the step.
-    # Left in, the settling would put 0.9 to 0.4 ps on these compares.
+    # the compare after a REF step holds c of it less the pump's kick, G of it
+    assert from_settled[1] == pytest.approx(-15.0 * (0.1 - 0.25))
+    # with one side's (G, c) throughout the settling comes off exactly
+    same = ((0.2, 0.1), (0.2, 0.1))
+    assert agree.step_response(second_order(*same, start=(3.0, 1.0)), 5, *same, -0.4) == pytest.approx(
+        agree.step_response(second_order(*same, start=(0.0, 0.0)), 5, *same, -0.4), abs=1e-9)
+    # the sides differ here, so the two don't add exactly: within 1% of the step
     assert from_settling == pytest.approx(from_settled, abs=0.15)
     assert len(from_settled) == 14
+    with pytest.raises(agree.AgreeError):
+        agree.step_response(settled, 0, *sides, -0.4)
 
 
 def test_pull_cycles_first_inside_win():
@@ -233,14 +231,12 @@ def test_pull_cycles_first_inside_win():
     assert agree.pull_cycles([], -30.0, 30.0) is None
 
 
-def test_bandwidth_rows_take_the_smaller_and_larger_g_in_both_orders():
-    # G of 0.0957 is 4 MHz at 250 MHz, 0.331 is 16 MHz
-    assert agree.bandwidth_rows(0.331, 0.0957) == pytest.approx((4.0, 16.0), abs=0.01)
-    assert agree.bandwidth_rows(0.0957, 0.331) == pytest.approx((4.0, 16.0), abs=0.01)
-    low, high = agree.bandwidth_rows(0.2, 0.2)
-    assert low == high == pytest.approx(8.88, abs=0.01)
-    with pytest.raises(Exception):
-        agree.bandwidth_rows(0.2, -0.1)
+def test_bandwidth_rows_take_the_smaller_and_larger_in_both_orders():
+    slow, fast = (0.0957, 0.0, 4.0, False), (0.29, 0.28, 25.3, True)
+    assert agree.bandwidth_rows(fast, slow) == (4.0, 25.3, 1)
+    assert agree.bandwidth_rows(slow, fast) == (4.0, 25.3, 1)
+    assert agree.bandwidth_rows(slow, slow) == (4.0, 4.0, 0)
+    assert agree.bandwidth_rows(fast, fast) == (25.3, 25.3, 2)
 
 
 def test_pull_in_figure_is_the_slower_start_in_both_orders():

@@ -19,52 +19,43 @@ CASES = os.path.join(ROOT, "tests", "cases")
 
 # loop figures
 
-def test_bandwidth_of_known_gains():
-    # fref ln(1/(1 - G)) / 2 pi at 250 MHz
-    assert run.bandwidth_mhz(0.18) == pytest.approx(7.8967, abs=1e-3)
-    assert run.bandwidth_mhz(0.36) == pytest.approx(17.758, abs=1e-3)
-    with pytest.raises(run.BenchError):
-        run.bandwidth_mhz(1.2)
-    with pytest.raises(run.BenchError):
-        run.bandwidth_mhz(-0.1)
-
-
-def decay(gain, first, steady=-0.4):
-    errors = [(k, steady) for k in range(-10, 0)]
-    errors += [(k, steady + first * (1 - gain) ** (k - 1)) for k in range(1, 40)]
+def speed_steps(late, early, steady=-0.4, shift_ps=8.0):
+    """The model run's compares, cycles -10 to 79: the ring sped up at cycle 0 and
+    back at 40, with (G, c) of the early side after the first and the late after
+    the second."""
+    errors, previous, frequency = [], 0.0, 0.0
+    gain, carry = early
+    for cycle in range(-10, 80):
+        error = carry * previous + frequency
+        errors.append((cycle, steady + error))
+        frequency -= gain * error
+        if cycle == 0:
+            frequency -= shift_ps
+        if cycle == 40:
+            frequency += shift_ps
+            gain, carry = late
+        previous = error
     return errors
 
 
-@pytest.mark.parametrize("gain", [0.12, 0.2, 0.31])
-@pytest.mark.parametrize("first", [-8.0, 9.0])
-def test_decay_gain_recovers_the_gain(gain, first):
-    assert run.decay_gain(decay(gain, first)) == pytest.approx(gain, rel=1e-3)
+@pytest.mark.parametrize("late, early", [((0.12, 0.0), (0.2, 0.1)), ((0.2, 0.1), (0.12, 0.0)),
+                                         ((0.3, 0.36), (0.15, 0.3))])
+def test_step_roots_recover_each_side(late, early):
+    found = run.step_roots(speed_steps(late, early), 0, 40)
+    for (gain, carry), (fitted_gain, fitted_carry, mhz, ringing) in zip((late, early), found):
+        assert (fitted_gain, fitted_carry) == (pytest.approx(gain, abs=1e-6), pytest.approx(carry, abs=1e-6))
+        assert (mhz, ringing) == (pytest.approx(run.fit.loop_bandwidth_mhz(gain, carry)[0], rel=1e-6),
+                                  run.fit.loop_roots(gain, carry)[1])
 
 
-def two_sided_decay(first, steady, gain_first, gain_other):
-    errors = [(k, steady) for k in range(-10, 0)]
-    offset = first
-    for k in range(1, 40):
-        errors.append((k, steady + offset))
-        crossed = (steady + offset) * first <= 0
-        offset *= 1 - (gain_other if crossed else gain_first)
-    return errors
-
-
-@pytest.mark.parametrize("first, steady", [(9.0, -0.8), (-9.0, 0.8)])
-def test_decay_gain_takes_the_side_of_the_step(first, steady):
-    # the step's own side decays at 0.17, past zero at 0.26
-    errors = two_sided_decay(first, steady, 0.17, 0.26)
-    assert run.decay_gain(errors) == pytest.approx(0.17, rel=1e-3)
-    swapped = two_sided_decay(first, steady, 0.26, 0.17)
-    assert run.decay_gain(swapped) == pytest.approx(0.26, rel=1e-3)
-
-
-def test_decay_gain_refuses_a_flat_or_short_response():
+def test_step_roots_refuse_a_short_or_unstepped_response():
+    errors = speed_steps((0.12, 0.0), (0.2, 0.1))
     with pytest.raises(run.BenchError):
-        run.decay_gain([(k, 0.0) for k in range(-10, 40)])
+        run.step_roots(errors[:53], 0, 40)
     with pytest.raises(run.BenchError):
-        run.decay_gain(decay(0.2, -8.0)[8:14])
+        run.step_roots(errors[20:], 0, 40)
+    with pytest.raises(run.BenchError):
+        run.step_roots([(cycle, 0.0) for cycle, _ in errors], 0, 40)
 
 
 def test_worst_in_both_orders_and_missing():
@@ -311,15 +302,17 @@ def test_residual_cases_at_the_slowest_band():
     assert cases[0][3] == pytest.approx(max(run.band_step(params, 61), run.band_step(params, 62)))
 
 
-def test_icp_table_picks_the_code_nearest_the_aim():
+def test_icp_table_centres_the_bandwidth_in_the_rows():
     params = linear_params()
-    # period (150 + 20 L)(1 - 0.04 x): K_rel near 0.2 per volt in every band,
-    # so G at ICP 01 is near 0.064 and ICP 11 is nearest 0.18
+    # period (150 + 20 L)(1 - 0.04 x): K_rel near 0.2 per volt in every band, so
+    # G by code is near 0.045, 0.064, 0.090 and 0.128 (1.8 to 5.4 MHz), and only
+    # ICP 11 is inside 4 to 16 MHz
     params["RING_A"] = [150.0, -6.0, 0.0, 0.0]
     params["RING_B"] = [20.0, -0.8, 0.0, 0.0]
     table = run.icp_table(params, 0.15, 0.55)
     used = [entry for row in table.values() for entry in row if entry]
     assert used and all(entry["icp"] == 3 for entry in used)
+    # three times the charge gives 5.7 to 19 MHz by code, and ICP 01 sits furthest inside
     params["PUMP_CHARGE_FC"] = [[3 * charge for charge in row] for row in params["PUMP_CHARGE_FC"]]
     table = run.icp_table(params, 0.15, 0.55)
     used = [entry for row in table.values() for entry in row if entry]
@@ -490,44 +483,45 @@ def test_carry_slopes_each_side_in_both_orders():
     assert (late, early) == (pytest.approx(0.2, rel=1e-6), pytest.approx(0.0, abs=1e-9))
 
 
-def test_effective_gains_take_each_side_of_pump_and_carry():
+def test_sign_roots_take_each_side_of_pump_and_carry():
     # pump G 0.08 late and 0.048 early; a carry of 0.2 on the early side only
     params = carried(uneven_pump(0.05, 0.03), 0.0, 0.2)
-    (late, early), pumps, carries, rings = run.effective_gains(params, 0, 0.35, 1, 32, 0.0, 250.0)
-    assert rings == (False, False)
-    assert pumps == (pytest.approx(0.08, rel=1e-6), pytest.approx(0.048, rel=1e-6))
-    assert late == pytest.approx(0.08, rel=1e-6)
-    # z^2 - (1 + 0.2 - 0.048) z + 0.2 = 0, larger root 0.9569
+    (pump_late, carry_late, late, ring_late), (pump_early, carry_early, early, ring_early) = \
+        run.sign_roots(params, 0, 0.35, 1, 32, 0.0, 250.0)
+    assert (ring_late, ring_early) == (False, False)
+    assert (pump_late, pump_early) == (pytest.approx(0.08, rel=1e-6), pytest.approx(0.048, rel=1e-6))
+    assert (carry_late, carry_early) == (pytest.approx(0.0, abs=1e-9), pytest.approx(0.2, rel=1e-6))
+    # fref ln(1/0.92)/2 pi, and z^2 - (1 + 0.2 - 0.048) z + 0.2 = 0 with larger root 0.9569
+    assert late == pytest.approx(250.0 * math.log(1 / 0.92) / (2 * math.pi), rel=1e-6)
     root = 0.5 * (1.152 + math.sqrt(1.152 ** 2 - 0.8))
-    assert early == pytest.approx(1 - root, rel=1e-6)
-    assert early > 0.048
-    # the carry on the other side moves the other gain
+    assert early == pytest.approx(250.0 * math.log(1 / root) / (2 * math.pi), rel=1e-6)
+    # the carry on the other side moves the other bandwidth
     params = carried(uneven_pump(0.05, 0.03), 0.2, 0.0)
-    (late, early), _, _, _ = run.effective_gains(params, 0, 0.35, 1, 32, 0.0, 250.0)
-    assert early == pytest.approx(0.048, rel=1e-6) and late > 0.08
+    (_, _, late_other, _), (_, _, early_other, _) = run.sign_roots(params, 0, 0.35, 1, 32, 0.0, 250.0)
+    assert early_other == pytest.approx(250.0 * math.log(1 / 0.952) / (2 * math.pi), rel=1e-6)
+    assert late_other > late
 
 
-def test_effective_gains_of_a_ringing_loop():
-    # pump G 0.64 with a carry of 0.36 on both sides: complex roots, envelope 0.6 a cycle
+def test_sign_roots_of_a_ringing_loop():
+    # pump G 0.64 with a carry of 0.36 on both sides: complex roots of size 0.6
     params = carried(linear_params(slope_fc_per_ps=0.4), 0.36, 0.36)
-    (late, early), pumps, _, rings = run.effective_gains(params, 0, 0.35, 1, 32, 0.0, 250.0)
-    assert pumps[0] == pytest.approx(0.64, rel=1e-6)
-    assert (late, early) == (pytest.approx(0.4, rel=1e-6), pytest.approx(0.4, rel=1e-6))
-    assert rings == (True, True)
+    cases = run.sign_roots(params, 0, 0.35, 1, 32, 0.0, 250.0)
+    for pump, carry, mhz, ringing in cases:
+        assert pump == pytest.approx(0.64, rel=1e-6) and ringing
+        assert mhz == pytest.approx(250.0 * math.log(1 / 0.6) / (2 * math.pi), rel=1e-6)
     # and the ICP table never picks a code that rings
     params["RING_A"] = [150.0, -6.0, 0.0, 0.0]
     params["RING_B"] = [20.0, -0.8, 0.0, 0.0]
     for row in run.icp_table(params, 0.15, 0.55).values():
         for entry in row:
-            if entry:
-                assert math.isfinite(entry["g"][entry["icp"]][1]) or all(
-                    not math.isfinite(entry["g"][icp][1]) for icp in range(4))
+            if entry and entry["icp"] is not None:
+                assert entry["spans"][entry["icp"]][2] == 0
 
 
-def test_effective_gains_refuse_an_unstable_loop():
+def test_sign_roots_refuse_an_unstable_loop():
     params = carried(linear_params(slope_fc_per_ps=1.6), 0.0, 0.0)
     with pytest.raises(run.BenchError):
-        run.effective_gains(params, 0, 0.35, 1, 32, 0.0, 250.0)
+        run.sign_roots(params, 0, 0.35, 1, 32, 0.0, 250.0)
 
 
 def test_icp_table_raises_its_code_less_with_a_carry():

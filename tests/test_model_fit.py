@@ -375,14 +375,99 @@ def test_carry_fit_refuses_garbled_samples():
         fit.fit_carry([run])
 
 
-def test_dominant_gain_known_roots():
-    assert fit.dominant_gain(0.2, 0.0) == (pytest.approx(0.2, rel=1e-9), False)
+def test_loop_roots_known_answers():
+    # c = 0: the root is 1 - G, and fref ln(1/0.82)/2 pi = 7.8967 MHz at 250 MHz
+    assert fit.loop_roots(0.18, 0.0) == (pytest.approx(0.82, rel=1e-12), False)
+    assert fit.loop_bandwidth_mhz(0.18, 0.0) == (pytest.approx(7.8967, abs=1e-3), False)
     # z^2 - 0.972 z + 0.2: roots 0.6762 and 0.2958
-    assert fit.dominant_gain(0.228, 0.2)[0] == pytest.approx(1 - 0.67624, abs=1e-4)
-    # twice the carry is told apart, and a carry of the other sign slows the loop
-    assert fit.dominant_gain(0.228, 0.1)[0] < fit.dominant_gain(0.228, 0.2)[0] - 0.04
-    assert fit.dominant_gain(0.228, -0.1)[0] < 0.228
-    # complex roots: the error rings inside an envelope of sqrt(c) a cycle
-    assert fit.dominant_gain(0.6, 0.36) == (pytest.approx(0.4, rel=1e-9), True)
-    # a root outside the unit circle gives none
-    assert fit.dominant_gain(2.5, 0.0) is None
+    assert fit.loop_roots(0.228, 0.2)[0] == pytest.approx(0.67624, abs=1e-4)
+    # complex roots share the size sqrt(c) whatever G is: 24 MHz at c = 0.3
+    for gain in (0.3, 0.5):
+        size, ringing = fit.loop_roots(gain, 0.3)
+        assert ringing and size == pytest.approx(math.sqrt(0.3), rel=1e-12)
+    assert fit.loop_bandwidth_mhz(0.29, 0.28)[0] == pytest.approx(25.32, abs=0.01)
+    # real roots need G below (1 - sqrt c)^2
+    assert not fit.loop_roots(0.98 * (1 - math.sqrt(0.3)) ** 2, 0.3)[1]
+    assert fit.loop_roots(1.02 * (1 - math.sqrt(0.3)) ** 2, 0.3)[1]
+    # a negative carry gives a root of the other sign, and the larger in size counts
+    assert fit.loop_roots(0.2, -0.5)[0] == pytest.approx(0.15 + math.sqrt(0.15 ** 2 + 0.5), rel=1e-9)
+
+
+def test_loop_bandwidth_refuses_a_root_outside_the_circle():
+    with pytest.raises(fit.FitError):
+        fit.loop_bandwidth_mhz(2.5, 0.0)
+    with pytest.raises(fit.FitError):
+        fit.loop_bandwidth_mhz(-0.05, 0.0)
+    with pytest.raises(fit.FitError):
+        fit.loop_bandwidth_mhz(0.3, 1.2)
+
+
+def compares(sides, steps, count, steady=-0.4, step_ps=15.0, start=(0.0, 0.0)):
+    """Compares of a loop with carry c and pump G, REF stepped late at steps[0]
+    and back at steps[1]: e[k] = r[k] + c e[k-1] + u[k], u[k+1] = u[k] - G e[k],
+    with (G, c) switched to sides[i] at steps[i]."""
+    errors, (previous, frequency) = [], start
+    gain, carry = sides[0]
+    for k in range(count):
+        jump = 0.0
+        for index, at in enumerate(steps):
+            if k == at:
+                jump = -step_ps if index % 2 == 0 else step_ps
+                gain, carry = sides[index]
+        error = jump + carry * previous + frequency
+        errors.append(steady + error)
+        frequency -= gain * error
+        previous = error
+    return errors
+
+
+@pytest.mark.parametrize("sides", [((0.29, 0.28), (0.32, 0.31)), ((0.12, 0.0), (0.2, 0.05)),
+                                   ((0.15, -0.1), (0.1, 0.25))])
+def test_fit_compares_recovers_known_gains_and_carries(sides):
+    errors = compares(sides, [5, 12], 19, start=(1.5, -0.4))
+    found, steady, rms = fit.fit_compares(errors, [5, 12])
+    for (gain, carry), (fitted_gain, fitted_carry) in zip(sides, found):
+        assert fitted_gain == pytest.approx(gain, abs=1e-6)
+        assert fitted_carry == pytest.approx(carry, abs=1e-6)
+    assert steady == pytest.approx(-0.4, abs=1e-6) and rms < 1e-6
+
+
+def test_fit_compares_keeps_each_side_in_both_orders():
+    one = fit.fit_compares(compares(((0.2, 0.1), (0.1, 0.3)), [5, 12], 19), [5, 12])[0]
+    other = fit.fit_compares(compares(((0.1, 0.3), (0.2, 0.1)), [5, 12], 19), [5, 12])[0]
+    assert one[0] == pytest.approx((0.2, 0.1), abs=1e-6) and one[1] == pytest.approx((0.1, 0.3), abs=1e-6)
+    assert other[0] == pytest.approx((0.1, 0.3), abs=1e-6) and other[1] == pytest.approx((0.2, 0.1), abs=1e-6)
+
+
+def test_fit_compares_tells_twice_the_gain_apart():
+    single = fit.fit_compares(compares(((0.12, 0.3), (0.12, 0.3)), [5, 12], 19), [5, 12])[0]
+    double = fit.fit_compares(compares(((0.24, 0.3), (0.24, 0.3)), [5, 12], 19), [5, 12])[0]
+    assert single[0][0] == pytest.approx(0.12, abs=1e-6) and double[0][0] == pytest.approx(0.24, abs=1e-6)
+    # and on the one definition, twice the gain puts these roots in the complex plane
+    assert not fit.loop_roots(*single[0])[1] and fit.loop_roots(*double[0])[1]
+
+
+def test_fit_compares_with_measurement_noise():
+    # 0.01 ps of noise on a fast-corner case moves the bandwidth by well under a MHz
+    noise = [0.01 * ((k * 7919) % 13 - 6) / 6 for k in range(19)]
+    errors = [error + extra for error, extra in zip(compares(((0.15, 0.3), (0.15, 0.3)), [5, 12], 19), noise)]
+    found, _, _ = fit.fit_compares(errors, [5, 12])
+    for gain, carry in found:
+        assert fit.loop_bandwidth_mhz(gain, carry)[0] == pytest.approx(
+            fit.loop_bandwidth_mhz(0.15, 0.3)[0], abs=1.0)
+
+
+def test_fit_compares_refuses_a_short_flat_or_garbled_run():
+    errors = compares(((0.2, 0.1), (0.1, 0.3)), [5, 12], 19)
+    with pytest.raises(fit.FitError):
+        fit.fit_compares(errors[:17], [5, 12])          # three predictions after the step back
+    with pytest.raises(fit.FitError):
+        fit.fit_compares(errors, [5, 9])                # two before it
+    with pytest.raises(fit.FitError):
+        fit.fit_compares(errors, [12, 5])               # steps out of order
+    with pytest.raises(fit.FitError):
+        fit.fit_compares([0.3] * 19, [5, 12])           # nothing decays
+    garbled = list(errors)
+    garbled[8] = float("nan")
+    with pytest.raises(fit.FitError):
+        fit.fit_compares(garbled, [5, 12])

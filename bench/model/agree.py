@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Agree bench: the model bench's fit, then the whole loop on transistors and the model from the same start.
 
-Prints step_error_pct, g_late, g_early, bw_transistor_low_mhz and
-bw_transistor_high_mhz, and at ss (or with AGREE_PULL_IN=1) pull_in_cycles.
+Prints step_error_pct, G and c of each sign, bw_transistor_low_mhz,
+bw_transistor_high_mhz and complex_roots, and at ss (or with AGREE_PULL_IN=1)
+pull_in_cycles.
 Run from the project's root by signoff, with the corner's SIGNOFF_* variables set.
 """
 
-import math
 import os
 import re
 import resource
@@ -260,70 +260,47 @@ def step_error_pct(transistor, model, step_ps):
     return max(abs(t - m) for t, m in zip(transistor, model)) / step_ps * 100.0
 
 
-def decay_gains(errors, step_index, back_index, settle_from=2, points=200, grid=0.005):
-    """G of each sign from the decays after the two REF steps: (ring late, ring early, steady, rms).
+def step_gains(errors, step_index, back_index):
+    """G, c, MHz and complex for each sign from the compares after the two REF steps.
 
     A REF edge late at step_index makes that compare read the ring early, and
-    the loop then decays from the late side; the step back at back_index
-    leaves it decaying from the early side. Each decay, from settle_from
-    compares after its step, is fitted as s + A (1 - G)^k with one steady
-    error s for both, which must lie between them. Fitting s as well keeps
-    a decay still under way before the first step out of it.
+    the loop then settles from the late side; the step back at back_index
+    leaves it settling from the early side. Returns (late, early, steady, rms),
+    late and early each (G, c, MHz, complex).
     """
-    late = errors[step_index + settle_from:back_index]
-    early = errors[back_index + settle_from:]
-    if len(late) < 3 or len(early) < 3:
-        raise AgreeError("fewer than three compares in a decay")
-    low, high = max(early), min(late)
-    if low >= high:
-        raise AgreeError("the decays after the two steps are not on either side of one steady error")
-
-    # The fit is made on the errors themselves, not their logs, because a log
-    # weights the compares nearest the steady error most and they are the noisiest.
-    gains = [grid * k for k in range(1, int(round(1 / grid)))]
-    best = None
-    for k in range(1, points):
-        steady = low + (high - low) * k / points
-        total, picked = 0.0, []
-        for tail, sign in ((late, 1.0), (early, -1.0)):
-            offsets = [error - steady for error in tail]
-            fits = []
-            for gain in gains:
-                shape = [(1.0 - gain) ** index for index in range(len(tail))]
-                size = sum(s * y for s, y in zip(shape, offsets)) / sum(s * s for s in shape)
-                if size * sign <= 0:
-                    continue
-                fits.append((sum((y - size * s) ** 2 for s, y in zip(shape, offsets)), gain))
-            if not fits:
-                break
-            residual, gain = min(fits)
-            total += residual
-            picked.append(gain)
-        if len(picked) < 2:
-            continue
-        if best is None or total < best[0]:
-            best = (total, picked[0], picked[1], steady)
-    if best is None:
-        raise AgreeError("no decay of either sign fits the compares after the steps")
-    total, g_late, g_early, steady = best
-    if min(g_late, g_early) <= gains[0] or max(g_late, g_early) >= gains[-1]:
-        raise AgreeError(f"G of {g_late:.3f} (late) and {g_early:.3f} (early) are at the edge of 0 to 1")
-    return g_late, g_early, steady, math.sqrt(total / (len(late) + len(early)))
+    try:
+        (late, early), steady, rms = fit.fit_compares(errors, [step_index, back_index])
+        sides = [(gain, carry) + fit.loop_bandwidth_mhz(gain, carry, run.FREF_MHZ)
+                 for gain, carry in (late, early)]
+    except fit.FitError as error:
+        raise AgreeError(f"the compares after the steps: {error}")
+    return sides[0], sides[1], steady, rms
 
 
-def step_response(errors, jumps, step_index, late, early, steady):
-    """Errors from step_index on, less the steady error and the decay that was under way before it."""
-    trend = errors[step_index - 1] + jumps[step_index - 1] - steady
+def step_response(errors, step_index, late, early, steady):
+    """Errors from step_index on, less the steady error and the settling under way before it.
+
+    The settling is carried on from the two compares before the step, a
+    compare at a time by the recursion of the side that it is on (late and
+    early: (G, c)). With one compare before the step it is taken as settled
+    before that.
+    """
+    if step_index < 1:
+        raise AgreeError("no compare before the step")
+    last = errors[step_index - 1] - steady
+    before = errors[step_index - 2] - steady if step_index >= 2 else last
     response = []
     for k in range(step_index, len(errors)):
-        trend *= 1.0 - (late if trend > 0 else early)
-        response.append(errors[k] - steady - trend)
+        gain, carry = late if last > 0 else early
+        before, last = last, (1.0 + carry - gain) * last - carry * before
+        response.append(errors[k] - steady - last)
     return response
 
 
-def bandwidth_rows(g_late, g_early):
-    """(low, high) bandwidth in MHz, the low row on the smaller G of the two signs."""
-    return run.bandwidth_mhz(min(g_late, g_early)), run.bandwidth_mhz(max(g_late, g_early))
+def bandwidth_rows(late, early):
+    """(low, high, complex): the bandwidth rows from each sign's (G, c, MHz, complex)."""
+    return (min(late[2], early[2]), max(late[2], early[2]),
+            sum(1 for side in (late, early) if side[3]))
 
 
 def pull_in_figure(counts):
@@ -360,7 +337,6 @@ def step_run(params, folder, binary, log, band, trim, icp, vctrl):
         raise AgreeError(f"the step run compared {len(rows)} edges, {COMPARES} expected")
     errors_t = [row[2] for row in rows]
     vctrl_t = [row[3] for row in rows]
-    jumps = [STEP_PS if k == STEP_AT else (-STEP_PS if k == BACK_AT else 0.0) for k in range(1, COMPARES + 1)]
 
     # the model from the same start: locked on the same band and trim at that VCTRL
     settle = 4
@@ -379,13 +355,12 @@ def step_run(params, folder, binary, log, band, trim, icp, vctrl):
     model_rows = parse_model(text, "cycle", count)
     errors_m = [row[1] for row in model_rows]
     vctrl_m = [row[2] for row in model_rows]
-    jumps_m = jumps[STEP_AT - 1 - settle:]
 
-    # G of each sign, and each side's response to the steps alone
-    g_late, g_early, steady_t, rms_t = decay_gains(errors_t, STEP_AT - 1, BACK_AT - 1)
-    gm_late, gm_early, steady_m, rms_m = decay_gains(errors_m, settle, settle + BACK_AT - STEP_AT)
-    response_t = step_response(errors_t, jumps, STEP_AT - 1, g_late, g_early, steady_t)
-    response_m = step_response(errors_m, jumps_m, settle, gm_late, gm_early, steady_m)
+    # G and c of each sign, and each side's response to the steps alone
+    late, early, steady_t, rms_t = step_gains(errors_t, STEP_AT - 1, BACK_AT - 1)
+    late_m, early_m, steady_m, rms_m = step_gains(errors_m, settle, settle + BACK_AT - STEP_AT)
+    response_t = step_response(errors_t, STEP_AT - 1, late[:2], early[:2], steady_t)
+    response_m = step_response(errors_m, settle, late_m[:2], early_m[:2], steady_m)
     pct = step_error_pct(response_t, response_m, STEP_PS)
     sign_late, sign_early = run.sign_gains(params, band, float(point.group(4)), icp, trim, steady_m)
 
@@ -411,16 +386,18 @@ def step_run(params, folder, binary, log, band, trim, icp, vctrl):
         + table(["compare", "transistors (ps)", "VCTRL step (mV)", "model (ps)", "VCTRL step (mV)",
                  "response, transistors (ps)", "response, model (ps)"], cells))
     log(f"steady error {steady_t:.2f} ps on transistors at VCTRL {locked_at:.4f} V, {steady_m:.2f} ps in "
-        f"the model at {float(point.group(4)):.4f} V; rms of the decays' fit {rms_t:.2f} ps on transistors, "
-        f"{rms_m:.2f} ps in the model")
+        f"the model at {float(point.group(4)):.4f} V; rms of the compares' fit {rms_t:.2f} ps on "
+        f"transistors, {rms_m:.2f} ps in the model")
     log(f"step_error_pct {pct:.1f} over compares {STEP_AT} to {COMPARES}")
-    log(f"G on transistors: ring late {g_late:.3f} ({run.bandwidth_mhz(g_late):.2f} MHz), ring early "
-        f"{g_early:.3f} ({run.bandwidth_mhz(g_early):.2f} MHz); model from its run late {gm_late:.3f}, "
-        f"early {gm_early:.3f}, from the pump's slope at its lock point late {sign_late:.3f}, "
-        f"early {sign_early:.3f}")
-    low, high = bandwidth_rows(g_late, g_early)
-    return {"step_error_pct": pct, "g_late": g_late, "g_early": g_early,
-            "bw_transistor_low_mhz": low, "bw_transistor_high_mhz": high}
+    describe = lambda side: (f"G {side[0]:.3f}, c {side[1]:.3f}, {side[2]:.2f} MHz"
+                             + (" (complex roots)" if side[3] else ""))
+    log(f"on transistors: ring late {describe(late)}; ring early {describe(early)}")
+    log(f"in the model from its run: ring late {describe(late_m)}; ring early {describe(early_m)}; "
+        f"pump G from its slope at the lock point late {sign_late:.3f}, early {sign_early:.3f}")
+    low, high, ringing = bandwidth_rows(late, early)
+    return {"step_error_pct": pct, "g_late": late[0], "g_early": early[0], "c_late": late[1],
+            "c_early": early[1], "bw_transistor_low_mhz": low, "bw_transistor_high_mhz": high,
+            "complex_roots": ringing}
 
 
 def pull_run(params, folder, binary, log, band, trim, offset):

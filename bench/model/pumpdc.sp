@@ -36,7 +36,10 @@ let vpre = v(vpre)
 let vcen = v(vcen)
 let vlo = 0.15
 let vhi = vd - 0.15
-let vst = (vhi - vlo)/2
+* Each sweep takes 20 steps and is read at its ends and middle, because at
+* ff a two-step sweep lost convergence at the top, where the pump's replica
+* reference switches over to VHI.
+let vst = (vhi - vlo)/20
 set vd_s = "$&vd"
 set vlo_s = "$&vlo"
 set vhi_s = "$&vhi"
@@ -69,9 +72,9 @@ foreach code 0 1 2 3
   alter Vdnb $vd_s
   dc Vc $vlo_s $vhi_s $vst_s
   let iu = i(vc)
-let iu0 = iu[0]
-let iu1 = iu[1]
-let iu2 = iu[2]
+  let iu0 = iu[0]
+  let iu1 = iu[10]
+  let iu2 = iu[20]
   echo "up $code $&iu0 $&iu1 $&iu2" >> pumpdc.txt
   alter Vup 0
   alter Vupb $vd_s
@@ -79,9 +82,9 @@ let iu2 = iu[2]
   alter Vdnb 0
   dc Vc $vlo_s $vhi_s $vst_s
   let id = -i(vc)
-let id0 = id[0]
-let id1 = id[1]
-let id2 = id[2]
+  let id0 = id[0]
+  let id1 = id[10]
+  let id2 = id[20]
   echo "dn $code $&id0 $&id1 $&id2" >> pumpdc.txt
 end
 
@@ -92,8 +95,8 @@ alter Vt5 0
 dc Vc $vlo_s $vhi_s $vst_s
 let id = -i(vc)
 let id0 = id[0]
-let id1 = id[1]
-let id2 = id[2]
+let id1 = id[10]
+let id2 = id[20]
 echo "trim0 1 $&id0 $&id1 $&id2" >> pumpdc.txt
 alter Vt5 $vd_s
 alter Vt4 $vd_s
@@ -104,8 +107,8 @@ alter Vt0 $vd_s
 dc Vc $vlo_s $vhi_s $vst_s
 let id = -i(vc)
 let id0 = id[0]
-let id1 = id[1]
-let id2 = id[2]
+let id1 = id[10]
+let id2 = id[20]
 echo "trim63 1 $&id0 $&id1 $&id2" >> pumpdc.txt
 echo "done" >> pumpdc.txt
 .endc

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block runs at the corner, fit, the real-number model in Verilator, loop figures.
 
-Prints lock_time_us, bw_min_mhz and bw_max_mhz. Run from the project's root
+Prints lock_time_us, bw_min_mhz, bw_max_mhz and complex_roots. Run from the project's root
 by signoff, with the corner's SIGNOFF_* variables set.
 """
 
@@ -26,10 +26,11 @@ TREF_PS = 4000.0
 FREF_MHZ = 250.0
 RATIOS = (12, 16, 20)
 STEP_REL = 0.002          # ring speed step once locked, about 8 ps of error
+STEP_BACK = 40            # cycle of the step back
 EDGE_MARGIN = 0.002       # how far inside a search decision the worst cases sit
 BW_TOLERANCE = 0.10       # step response against the small-signal figure
 SMALL_PS = 5.0            # error span of the small-signal slopes, as the step response decays through
-G_RANGE = (0.12, 0.26)
+BW_ROWS_MHZ = (4.0, 16.0)   # the bandwidth rows, which the ICP advice centres in
 RTL_FILES = ["jurtick_pkg.sv", "jurtick_sync.sv", "jurtick_reset_sync.sv", "jurtick_lor.sv",
              "jurtick_regs.sv", "jurtick_seq.sv", "jurtick_ctrl.sv"]
 MODEL_FILES = ["mdll_pkg.sv", "mdll_ring.sv", "mdll_divider.sv", "mdll_mux.sv", "mdll_pfd.sv",
@@ -110,65 +111,44 @@ def carry_slopes(params, period, steady_ps, step_ps=10.0):
             (at(steady_ps) - at(steady_ps - step_ps)) / step_ps)
 
 
-def effective_gains(params, band, vctrl, icp, trim, steady_ps, period):
-    """G of each sign with the carry of partial injection: (ring late, ring early).
+def sign_roots(params, band, vctrl, icp, trim, steady_ps, period):
+    """Each sign's loop about the steady error: [(pump G, carry, MHz, complex)] for (late, early).
 
     The pump's charge and the carry are both curved, so their slopes are
     taken over SMALL_PS each side of the steady error, the errors that the
-    model's 0.2% step response decays through. Each side's pump gain and
-    carry give the slower root of that side's second-order loop, and the
-    error decays at it while it keeps its sign. Where the roots are complex
-    the error rings, and G is taken from the envelope. Also returns the
-    pump's G, the carry and whether each side rings.
+    model's 0.2% step response decays through. Each side's G and c give the
+    roots of z^2 - (1 + c - G) z + c = 0, and its bandwidth is that of the
+    larger root.
     """
     pumps = sign_gains(params, band, vctrl, icp, trim, steady_ps, SMALL_PS)
     carries = carry_slopes(params, period, steady_ps, SMALL_PS)
-    gains, rings = [], []
+    cases = []
     for side, pump, carry in zip(("late", "early"), pumps, carries):
-        found = fit.dominant_gain(pump, carry)
-        if found is None:
-            raise BenchError(f"band {band}, ring {side}: pump G {pump:.3f} with carry {carry:.3f} "
-                             f"leaves a root outside the unit circle")
-        gains.append(found[0])
-        rings.append(found[1])
-    return tuple(gains), pumps, carries, tuple(rings)
+        try:
+            mhz, ringing = fit.loop_bandwidth_mhz(pump, carry, FREF_MHZ)
+        except fit.FitError as error:
+            raise BenchError(f"band {band}, ring {side}: {error}")
+        cases.append((pump, carry, mhz, ringing))
+    return cases
 
 
-def bandwidth_mhz(gain):
-    if not 0 < gain < 1:
-        raise BenchError(f"loop gain {gain:.3f} is outside 0 to 1, no first-order bandwidth")
-    return FREF_MHZ * math.log(1.0 / (1.0 - gain)) / (2 * math.pi)
+def step_roots(errors, up_at, back_at):
+    """G, c, MHz and complex of the model's own step response: (late, early).
 
-
-def decay_gain(errors, settle_from=2, floor_ps=0.2):
-    """G from the error's decay after a step: e[k] - e_ss = e0 (1 - G)^k.
-
-    errors: (cycle, error_ps) with cycles below 0 before the step. The
-    steady error is the mean before the step. The pump and the carry
-    take each sign of error at its own gain, so where the steady error
-    has the other sign the fit ends as the error crosses zero.
+    errors: (cycle, error_ps). The ring speeds up at cycle up_at, so the
+    error decays from the early side, and from the late side after the
+    step back at back_at.
     """
-    before = [error for cycle, error in errors if cycle < 0]
-    after = [(cycle, error) for cycle, error in errors if cycle >= settle_from]
-    if len(before) < 3 or len(after) < 3:
-        raise BenchError("step response has too few cycles")
-    steady = sum(before) / len(before)
-    first = after[0][1] - steady
-    side = math.copysign(1.0, after[0][1])
-    points = []
-    for cycle, error in after:
-        if error * side <= 0:
-            break
-        if abs(error - steady) > floor_ps and (error - steady) * first > 0:
-            points.append((cycle, math.log(abs(error - steady))))
-    if len(points) < 3:
-        raise BenchError("step response decays below the floor within three cycles")
-    count = len(points)
-    mean_k = sum(k for k, _ in points) / count
-    mean_y = sum(y for _, y in points) / count
-    slope = (sum((k - mean_k) * (y - mean_y) for k, y in points)
-             / sum((k - mean_k) ** 2 for k, _ in points))
-    return 1.0 - math.exp(slope)
+    cycles = [cycle for cycle, _ in errors]
+    if up_at not in cycles or back_at not in cycles:
+        raise BenchError("the step response lacks the compares of its steps")
+    try:
+        (early, late), _, _ = fit.fit_compares([error for _, error in errors],
+                                               [cycles.index(up_at), cycles.index(back_at)])
+        return tuple((gain, carry) + fit.loop_bandwidth_mhz(gain, carry, FREF_MHZ)
+                     for gain, carry in (late, early))
+    except fit.FitError as error:
+        raise BenchError(f"step response: {error}")
 
 
 def worst(values):
@@ -299,13 +279,15 @@ def parse_run(text, name):
 # ICP advice
 
 def icp_table(params, low, high, spread=0.07):
-    """For each ratio and band group (band[5:3]), the ICP code that holds G nearest 0.18.
+    """For each ratio and band group (band[5:3]), the ICP code that centres the bandwidth.
 
     The bands are those that the search ends on for ring speeds within
     spread of this corner's. Each locks between VPRE and the voltage at
-    which it runs as the next band does at VPRE, and G of both signs, with
-    the carry, is taken at both. The code whose smallest and largest G have
-    their geometric mean nearest 0.18 is chosen.
+    which it runs as the next band does at VPRE, and the bandwidth of both
+    signs, with the carry, is taken at both. Among the codes whose roots are
+    real in every case, the one whose least and greatest bandwidth sit
+    furthest inside BW_ROWS_MHZ, in ratio, is chosen; None where no code has
+    real roots throughout.
     """
     ring, vpre = ring_of(params), params["VPRE_V"]
     table = {}
@@ -320,27 +302,28 @@ def icp_table(params, low, high, spread=0.07):
             else:
                 lowest = low
             for vctrl in (lowest, vpre):
-                entry = row[band // 8] or {"bands": [], "g": {icp: [] for icp in range(4)}}
+                entry = row[band // 8] or {"bands": [], "cases": {icp: [] for icp in range(4)}}
                 entry["bands"].append(band)
                 period = fit.ring_period(vctrl, band, ring)
                 for icp in range(4):
-                    # a code under which the loop rings is never the one chosen
                     try:
-                        gains, _, _, rings = effective_gains(params, band, vctrl, icp, 32, 0.0,
-                                                             period)
-                        if any(rings):
-                            gains = (math.inf, math.inf)
+                        cases = sign_roots(params, band, vctrl, icp, 32, 0.0, period)
+                        entry["cases"][icp] += [(mhz, ringing) for _, _, mhz, ringing in cases]
                     except BenchError:
-                        gains = (math.inf, math.inf)
-                    entry["g"][icp] += list(gains)
+                        entry["cases"][icp].append((math.inf, True))
                 row[band // 8] = entry
         for entry in row:
             if entry is None:
                 continue
-            spans = {icp: (min(gains), max(gains)) for icp, gains in entry["g"].items()}
-            entry["g"] = spans
-            entry["icp"] = min(range(4), key=lambda icp: abs(math.log(
-                math.sqrt(spans[icp][0] * spans[icp][1]) / 0.18)))
+            spans = {}
+            for icp, cases in entry["cases"].items():
+                values = [mhz for mhz, _ in cases]
+                spans[icp] = (min(values), max(values), sum(1 for _, ringing in cases if ringing))
+            entry["spans"] = spans
+            real = [icp for icp in range(4) if spans[icp][2] == 0]
+            entry["icp"] = max(real, key=lambda icp: min(math.log(spans[icp][0] / BW_ROWS_MHZ[0]),
+                                                         math.log(BW_ROWS_MHZ[1] / spans[icp][1])),
+                               default=None)
         table[ratio] = row
     return table
 
@@ -442,29 +425,31 @@ def main(argv):
             cells = []
             for icp in range(4):
                 try:
-                    (late, early), _, _, rings = effective_gains(params, band, vctrl, icp, 32, 0.0,
-                                                                 TREF_PS / ratio)
-                    marks = ["r" if ring else "" for ring in rings]
-                    cells.append(f"{icp:02b}: {late:.3f}{marks[0]}/{early:.3f}{marks[1]}")
+                    cases = sign_roots(params, band, vctrl, icp, 32, 0.0, TREF_PS / ratio)
+                    cells.append(f"{icp:02b}: " + "/".join(
+                        f"{pump:.3f} ({mhz:.2f}{' complex' if ringing else ''})"
+                        for pump, _, mhz, ringing in cases))
                 except BenchError:
                     cells.append(f"{icp:02b}: unstable")
             carries = carry_slopes(params, TREF_PS / ratio, 0.0, SMALL_PS)
             log(f"ratio {ratio}: the search should end on band {band}, lock at {vctrl:.3f} V, "
-                f"carry late {carries[0]:.3f}, early {carries[1]:.3f}, G late/early by ICP "
+                f"carry late {carries[0]:.3f}, early {carries[1]:.3f}, pump G late/early (MHz) by ICP "
                 + ", ".join(cells))
         for ratio, row in icp_table(params, low, high).items():
             cells = []
             for group, entry in enumerate(row):
                 if entry is None:
                     cells.append(f"{group}:-")
-                else:
-                    g_low, g_high = entry["g"][entry["icp"]]
-                    cells.append(f"{group}:{entry['icp']:02b} (G {g_low:.3f} to {g_high:.3f}, "
-                                 f"bands {min(entry['bands'])} to {max(entry['bands'])})")
+                    continue
+                bands = f"bands {min(entry['bands'])} to {max(entry['bands'])}"
+                spans = "; ".join(f"{icp:02b} {lo:.1f} to {hi:.1f}" + (f" ({count} complex)" if count else "")
+                                  for icp, (lo, hi, count) in entry["spans"].items())
+                code = f"{entry['icp']:02b}" if entry["icp"] is not None else "none"
+                cells.append(f"{group}:{code} ({bands}; MHz by code {spans})")
             log(f"ICP for ratio {ratio} by band group: " + ", ".join(cells))
 
         binary = build_model(folder, rtl_dir, log)
-        locks, bandwidths, reaches = [], [], []
+        locks, bandwidths, reaches, complex_cases, misses = [], [], [], [], []
         for ratio in RATIOS:
             # the worst starts first, so their lock times are logged even if the
             # step response then stops at an assertion
@@ -483,43 +468,38 @@ def main(argv):
                                 [f"+ratio={ratio}", "+scale=1.0", f"+step={STEP_REL}"])
             gain = loop_gain(params, nominal["band"], nominal["vctrl"], nominal["icp"], nominal["trim"])
             steady = sum(error for cycle, error in nominal["errors"] if cycle < 0) / 10.0
-            (late, early), pumps, carries, rings = effective_gains(
-                params, nominal["band"], nominal["vctrl"], nominal["icp"], nominal["trim"], steady,
-                TREF_PS / ratio)
-            # the ring speeds up at the step, so the error is early, and late after the step back
-            back = [(cycle - 40, error) for cycle, error in nominal["errors"] if cycle >= 30]
-            step_early, step_late = decay_gain(nominal["errors"][:50]), decay_gain(back)
+            cases = sign_roots(params, nominal["band"], nominal["vctrl"], nominal["icp"], nominal["trim"],
+                               steady, TREF_PS / ratio)
+            # the ring speeds up at cycle 0, so the error is early, and late after the step back
+            stepped = step_roots(nominal["errors"], 0, STEP_BACK)
+            texts = []
+            for side, (pump, carry, mhz, ringing), (g_step, c_step, mhz_step, ringing_step) in zip(
+                    ("late", "early"), cases, stepped):
+                texts.append(f"{side} pump G {pump:.3f}, carry {carry:.3f}, {mhz:.2f} MHz"
+                             f"{' (complex roots)' if ringing else ''}, step response G {g_step:.3f}, "
+                             f"carry {c_step:.3f}, {mhz_step:.2f} MHz{' (complex roots)' if ringing_step else ''}")
+                if ringing or ringing_step:
+                    complex_cases.append(f"ratio {ratio} {side}")
+                if abs(mhz_step / mhz - 1) > BW_TOLERANCE:
+                    misses.append(f"ratio {ratio}: step response gives {mhz_step:.2f} MHz against "
+                                  f"{mhz:.2f} MHz with the ring {side}, more than "
+                                  f"{BW_TOLERANCE * 100:.0f}% apart")
+                bandwidths.append(mhz)
             log(f"ratio {ratio}: lock {nominal['lock_ps'] / 1e6:.3f} us at band {nominal['band']}, "
                 f"ICP {nominal['icp']}, TRIM {nominal['trim']}, VCTRL {nominal['vctrl']:.3f} V, "
-                f"G {gain:.3f}, pump G late {pumps[0]:.3f}, early {pumps[1]:.3f}, carry late "
-                f"{carries[0]:.3f}, early {carries[1]:.3f}, so G late {late:.3f} "
-                f"({bandwidth_mhz(late):.2f} MHz{', rings' if rings[0] else ''}), early {early:.3f} "
-                f"({bandwidth_mhz(early):.2f} MHz{', rings' if rings[1] else ''}); "
-                f"step response G late {step_late:.3f}, early {step_early:.3f}")
-            # A side that rings changes sign as it decays, so its step response
-            # fits no single decay; it is not compared, and the faster of the
-            # envelope and the step response counts.
-            sides = []
-            for side, fitted, stepped, ringing in (("late", late, step_late, rings[0]),
-                                                   ("early", early, step_early, rings[1])):
-                if ringing:
-                    sides.append(max(fitted, stepped))
-                    continue
-                if abs(bandwidth_mhz(stepped) / bandwidth_mhz(fitted) - 1) > BW_TOLERANCE:
-                    raise BenchError(f"ratio {ratio}: step response gives {bandwidth_mhz(stepped):.2f} MHz "
-                                     f"against {bandwidth_mhz(fitted):.2f} MHz with the ring {side}, "
-                                     f"more than {BW_TOLERANCE * 100:.0f}% apart")
-                sides.append(fitted)
+                f"G {gain:.3f}, steady error {steady:.2f} ps; " + "; ".join(texts))
             if nominal["lol"]:
                 log(f"ratio {ratio}: loss of lock flagged after the step")
             locks.append(nominal["lock_ps"])
-            bandwidths += [bandwidth_mhz(gain) for gain in sides]
             reaches.append(nominal["reach_ps"])
 
         log(f"largest pumped error {pump_reach(params, reaches):.0f} ps, fitted out to "
             f"{max(abs(error) for error in params['PUMP_ERROR_PS']):.0f} ps")
+        log("complex roots: " + (", ".join(complex_cases) if complex_cases else "none"))
+        if misses:
+            raise BenchError("; ".join(misses))
         figures = {"lock_time_us": worst(locks) / 1e6, "bw_min_mhz": -worst([-b for b in bandwidths]),
-                   "bw_max_mhz": worst(bandwidths)}
+                   "bw_max_mhz": worst(bandwidths), "complex_roots": len(complex_cases)}
     except (blocks.BlockError, fit.FitError, BenchError, OSError, KeyError, ValueError) as error:
         log(f"model bench failed: {error}")
         return 1
