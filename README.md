@@ -104,6 +104,10 @@ The CI run of 3d6a95c took 290 CPU-minutes (17404 s of user and system time of t
 
 `make pull-in` on this tree, beside the CI run (tt and ff, from the largest band step of each sign, the transistor loop and the model from the same start): at tt the fast start (+3.47%) reaches WIN at compare 7 and the slow start (-3.47%) at compare 5, the model the same. At ff the slow start (-1.81%) reaches WIN at compare 3 (model 3), and the fast start (+1.48%) failed: ngspice stopped with "Timestep too small" at 9.41 ns, before its first compare, so the run has no figure. That failure stands in signoff/pending (`pull_in_ff_fast`). On 4efe6cd, before the pull-in with INJ low, the slow start at tt had stopped the ring at its first compare.
 
+The same pull-in runs on commit ef5bf9a, which carries the pump's ICP ladder of 7, 10, 20 and 48 units, the refitted ICP table and the ff trim preset of 15 (the agree bench with AGREE_PULL_IN=1 under signoff sim, as `make pull-in` runs it, each corner on one core): at tt the fast start (+3.47%) reaches WIN at compare 7 and the slow start (−3.47%) at compare 5, the model the same. At ff the slow start (−1.81%) reaches WIN at compare 3 (model 3), and the fast start (+1.48%) stopped once more with "Timestep too small" at 9.41 ns, before its first compare. The agree bench at ss, which runs its pull-in in CI, reaches WIN at compare 5 from +4.40% and 7 from −4.40%, so `pull_in` reads 7. Signoff took no value from the ff run, because the pull-in's stop line counts as a failed command, although the bench went on and printed the step run's figures.
+
+The ff fast start stops where the mux's START latch releases the ring on the third REF edge, with the release nodes slewing at about 0.12 V/ps on 3 ps steps, a step of 3.75e-24 s and no node recorded. PCLK is not the cause. Its falling edges lie 25 fs from REF's there, which forced steps of 2 to 8 fs at 9.3844 ns, but with PCLK moved a sixteenth of a period off REF the run stopped at 9.40985 ns all the same. The unchanged deck, saving only from 8.8 ns and ending at 9.4098 ns, ran past the stop at 9.4095 ns, so the stop depends on the time grid. Whether a 2 ps cap for the pull-in runs carries the run to its end is recorded in signoff/pending (`pull_in_ff_fast`).
+
 ## Running it
 
 The project's tests, which CI runs:

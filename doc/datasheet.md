@@ -21,7 +21,7 @@ The first stage is also the injection gate, so injection adds no fixed delay to 
 
 The window is made from the ring's own taps, so it follows the ring at every band and corner: SELI = EN (Q1P + Q2N) opens when the stage-1 tap rises, three stage delays before the ring's due edge at the first stage's input, and closes when the stage-2 tap falls, two stage delays after it. The opening path (tap, OAI and driver) is unstarved logic of fixed delay against stage delays that shrink with the period, so every device that the opening edge passes is slvt, and the closing devices stay rvt. The stage-1 taps (cells tap_rise and tap_fall) carry a single fin on their other edge, so the ring node sees less gate charge than through the plain two-fin tap. EN = SEL INJ comes from the retime flop, which takes TC from the divider on Q2N falling, a cycle ahead of the window it enables. The divider counts ring cycles from the tap of stage 3 and marks the last cycle of each count with TC. The PFD compares REFG, every reference edge through a full copy of the first stage's reference leg, with FBG, the ring's own edge through a copy of its ring leg, passed inside a window of the same taps gated by SEL alone, so the band search gets FBG with INJ low. Both copies carry the first stage's load, and a 0.3 fF trim on the ring leg's copy brings the skew the loop can't see inside ±1 ps.
 
-Injection resets the phase every reference cycle, so the loop is first order: a phase error e moves VCTRL by Icp·e/C_f, and the next error is (1 − G)·e with G = Tref·K_rel·Icp/C_f. The bandwidth is fref·ln(1/(1 − G))/2π.
+Injection resets the phase every reference cycle. A phase error e moves VCTRL by Icp·e/C_f, which moves the next ring edge by G·e with G = Tref·K_rel·Icp/C_f. Near zero offset the first stage moves an injected edge only part of the way onto REF and carries a fraction c of the error into the next cycle, so the error follows z² − (1 + c − G)z + c = 0. The loop bandwidth is fref·ln(1/|z|)/2π of the larger root, which is fref·ln(1/(1 − G))/2π when c = 0. The roots stay real while G < (1 − √c)². Complex roots all have the size √c, so the loop then rings whatever G is. G and c are taken for each error sign, in the model from the pump's slope and the measured carry, and on transistors from a fit to the compares of the agree bench's step run. The jitter transfer to the cycle's last edge peaks at fref/2 by 20·log10((2 + G)/(2 − G)) dB, which is 1.3 dB at G = 0.15.
 
 ## Gate-switched charge pump
 
@@ -37,7 +37,7 @@ We park the pump differently too. EN low opens a transmission gate between each 
 
 At the top of VCTRL the P replica sources nothing with its drain at VCTRL, so the replica would turn DN off too, and a loop that reached the rail could never leave it. Above VDD - 0.15 V the amplifier's reference therefore switches from VCTRL to VHI = 0.8 VDD through a comparator with its own divider. At VCTRL = VDD - 0.05 V a DN pulse then carries 0.81 to 0.90 of its mid-range charge, and at 0.05 V an UP pulse 1.07 to 1.08 (pump_rails bench at tt, ss and ff).
 
-ICP scales both sides by switching units of the P diode (7, 10, 14 or 20 units against 20 in the sources), because the N side follows the P side through the replica. TRIM is a binary DAC in the P replica, so it scales only the N side, linearly, by -30% to +30% of the nominal current.
+ICP scales both sides by switching units of the P diode (7, 10, 20 or 48 units at codes 11 to 00, against 20 in the sources), because the N side follows the P side through the replica. TRIM is a binary DAC in the P replica, so it scales only the N side, linearly, by -30% to +30% of the nominal current.
 
 ## Control logic
 
@@ -134,6 +134,21 @@ The loop takes the specification's two-run form. The loop bench runs the whole M
 | Pull-in from the largest band step, worse sign, compares to WIN | | 7 | |
 
 Every VCTRL step of the judged compares has its error's sign, but the transistor runs from lock decay more slowly at tt and ss than their G gives. At ff the mux takes early edges only in part (a carry of about 0.3, which the transistor step run bears out), so with the smallest ICP code the loop there has a second pole and the model's bandwidth_high is missed (README and signoff/pending).
+
+### Loop gain on the ICP ladder of 7, 10, 20 and 48 units
+
+The table gives the fit of G and c to the transistor step run's compares (15 ps REF step late and back, N = 16) and the jitter peaking that the fitted G gives. The runs are the agree bench under signoff sim on commit ef5bf9a, which carries the ladder, the refitted ICP table and the ff trim preset of 15. They are not from the CI run above.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band, ICP and TRIM of the run | 20, 01, 30 | 8, 10, 39 | 47, 00, 15 |
+| G and c, ring late | 0.201 and 0.070 | 0.210 and −0.047 | 0.097 and 0.390 |
+| G and c, ring early | 0.070 and 0.005 | 0.252 and −0.069 | 1.135 and −0.097 |
+| Bandwidth, late and early | 9.94 and 2.91 MHz | 8.82 and 10.48 MHz | 8.16 and 31.98 MHz |
+| Jitter peaking at fref/2, late and early G | 1.75 and 0.61 dB | 1.83 and 2.20 dB | 0.84 and 11.2 dB |
+| Model against transistors on the step | 4.1% | 5.9% | 16.0% |
+
+Only ss meets both bandwidth rows. At tt the compares after the step back climb by about 0.14 ps a compare toward 1.2 ps, while the late side heads for about 1.9 ps, and one steady error for both decays reads the early side slow. At ff the compares after the step back hold between −0.8 and −1.9 ps with VCTRL steps of 0 to +0.01 mV, so the early fit describes no decay, and its G and peaking carry no meaning. At code 00 the pump gives only about 0.013 fC per ps of error at the ff lock point (a pump run outside the benches), so a disturbance of 0.01 fC a compare is worth about a picosecond. These rows stay open in signoff/pending.
 
 ## Not yet built
 

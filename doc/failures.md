@@ -96,6 +96,10 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **A lower pump current for ff's bands met the model and missed on transistors.** With the ICP ladder a step lower (code 00 at half the old lowest current) the model bench's bandwidth_high at ff read 11.43 MHz, but the agree bench's transistor loop at ff read 3.32 MHz for its smaller G, under the 4 MHz of bandwidth_transistor_low. At the small code the pump's fixed charge at zero error does not scale with ICP, and near lock the VCTRL steps shrank to 0.03 to 0.05 mV a compare and took the wrong sign for errors of +2.3 to +4 ps. Code 00 at 34 units with the trim renulled met both transistor rows (4.86 and 5.09 MHz) but stopped the model bench's step-response check at ratio 12. Neither was kept, because the transistors at the old code already read 9.38 and 11.98 MHz, and the model's carry at ff, which the transistor step does not show, is what reads high.
 
+**The ladder of 7, 10, 20 and 48 units met the model and left the ff loop without gain near lock.** With code 00 at 48 units and the ICP table refit, the model bench met both bandwidth rows with real roots at every corner. On transistors at ff (agree bench, band 47, ICP 00, TRIM 15) the compares after the step back held between −0.8 and −1.9 ps with VCTRL steps of 0 to +0.01 mV, so the fit read the early side as G 1.135 (31.98 MHz) and step_error_pct rose to 16.0. A pump run at that lock point gives only about 0.013 fC/ps at code 00, with about 0.007 fC of scatter between neighbouring errors, so a disturbance of 0.01 fC a compare is worth about a picosecond there. This is the symptom of the earlier half-current ladder again, now read on the two-root fit. The row stays open (signoff/pending, bandwidth_high attempt 5).
+
+**At tt the two error signs settle toward different errors.** With ICP 01 and TRIM 30 the late side of the agree bench's step run decays toward about 1.9 ps and the early side toward about 1.2 ps, and a fit that shares one steady error reads the early side at G 0.070 (2.91 MHz, under the 4 MHz row). The pump at that lock point is smooth through its zero at 1.7 ps, with long and with ring-width FBG pulses, so the offset between the signs comes from elsewhere in the loop. Not yet found (signoff/pending, bandwidth_transistor_low).
+
 ## Divider, retime and output buffer
 
 **Two TSPC flops stopped the operating point.** Their dynamic nodes have no path to a rail in one clock phase. The block benches start with `uic` and preset states, and the whole-loop decks start from a supply ramp.

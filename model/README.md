@@ -23,7 +23,9 @@ The first stage passes a REF edge inside the window only part of the way from th
 
 z² − (1 + c − G_p) z + c = 0,
 
-a second pole rather than a different gain. The slope c is taken over the same 5 ps as the pump's. The error decays at the larger root z₁ while it keeps its sign, and we take G = 1 − z₁ on each side, which is G_p itself when c = 0. Where the roots are complex the error rings inside an envelope that shrinks by √c a cycle, whatever G_p is, and G = 1 − √c. The bandwidth is fref ln(1/(1 − G))/2π. The smaller G of the two sides sets `bw_min_mhz`, the larger `bw_max_mhz`.
+a second pole rather than a different gain. The slope c is taken over the same 5 ps as the pump's. A side's bandwidth is fref ln(1/|z₁|)/2π of its larger root z₁, which is fref ln(1/(1 − G_p))/2π when c = 0. The roots stay real while G_p < (1 − √c)². Complex roots share the size √c, so such a side rings inside an envelope that shrinks by √c a cycle whatever G_p is, and it is counted in `complex_roots`. The smallest bandwidth over both sides and the three ratios sets `bw_min_mhz`, the largest `bw_max_mhz`.
+
+The agree bench reads the same bandwidth from the transistor loop. It fits G and c of each side, and one steady error, to the compares after each REF step by least squares on the one-compare predictions d[k+1] = (1 + c − G) d[k] − c d[k−1], and a decay with fewer than four predictions fails.
 
 The carry run measures F in each ring run of a band that a ratio needs. After the injection level, a short REF pulse restarts the mux's REF activity timer, START holds the ring again, and one REF edge releases it, so the ring's due edges are where the script expects them. REF then rises every other ring period, two edges to bring the ring onto REF and then twelve at planned offsets of both signs, and the retime flop's count is high for one period about each, so SEL opens one window for each REF edge and the ring runs a free cycle between, as in the loop. F = e' + (REF' − REF) − 2T, with T the free period at the same control voltage, and e = FBG − REF − the REF leg's delay. REF's own edge and the window run's leg delay stand in for REFG, because the REF leg replica missed edges at ss when REF came every ring period. The offsets grow through the run, and an edge beyond the window leaves the ring out of step with the count, so the samples end at the first REF edge that FBG does not follow. A constant part of F only moves the lock point, and its slope c is what the loop feels. A side of the error with fewer than two samples inside the window is held flat (no carry), and a band whose carry run fails is left out, both with a line in the bench's log.
 
@@ -43,4 +45,4 @@ The mux checks what its transistors are built for in lock. While the sequencer i
 
 `make model-bench` (signoff's `model` bench) runs the block decks of bench/model/ at the corner, fits, builds the model and runs it at N = 12, 16 and 20. Each ratio runs from reset at the corner's ring speed, with a step of 0.2% in ring speed and back once locked, and twice more from the worst search residual of each sign. For those two runs the ring's speed is set so that the search ends on the band it would pick at this corner, just inside one of its decisions, and then moved as SETTLE begins so that the first compare from VCEN sees the larger of the two band steps on either side of that band, once fast and once slow, or what the search alone leaves where that is more. The steps come from this corner's ring fit at VPRE. A centred start leaves at most half a step and the search's decision error, so a whole step covers a last vote that went the wrong way.
 
-The bench prints `lock_time_us` (the worst run), `bw_min_mhz` and `bw_max_mhz`. It stops with an error when the step response's bandwidth on either side differs from that side's small-signal one by more than 10%. A side that rings changes sign as it decays and fits no single decay, so it is not compared, and the faster of its envelope and its step response counts. The bench also stops when any run's pump took a larger error than the pump runs measured (1 ns) with VCTRL inside the control range. Beyond the range the ring's period is held at its end, so a loop on a rail only piles up error there. That largest error is logged, as is the ICP code that holds G nearest 0.18 for each ratio and band group.
+The bench prints `lock_time_us` (the worst run), `bw_min_mhz`, `bw_max_mhz` and `complex_roots`. Each ratio's own step response is fitted the same way as the agree bench's transistor run, and the bench stops with an error when a side's bandwidth from it differs from the small-signal one by more than 10%. A side counts in `complex_roots` when either its small-signal G and c or its step response's fit give complex roots. The bench also stops when any run's pump took a larger error than the pump runs measured (1 ns) with VCTRL inside the control range. Beyond the range the ring's period is held at its end, so a loop on a rail only piles up error there. That largest error is logged, as is the ICP code that each ratio and band group would take, the one whose roots stay real and whose bandwidth sits furthest inside 4 to 16 MHz.
