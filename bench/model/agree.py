@@ -167,8 +167,10 @@ def settle_control(stop_ns):
     """A SETTLE start: compared from the first REF edge after PUMP_EN rises, as the model's
     rows are, and only on the REF edges that the PFD sees, because SETTLE's pull-in
     restarts the ring."""
+    # The ring's release after each restart slews about 0.12 V/ps at ff, and on
+    # 3 ps steps the ff fast start stopped there on "Timestep too small".
     return ["set compares_only",
-            f"tran 3p {stop_ns:.3f}n 0 3p",
+            f"tran 2p {stop_ns:.3f}n 0 2p",
             "let full = v(vdd)[length(v(vdd))-1]",
             "let half = full/2",
             "let t_pump = -1",

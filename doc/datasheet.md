@@ -148,7 +148,9 @@ The table gives the fit of G and c to the transistor step run's compares (15 ps 
 | Jitter peaking at fref/2, late and early G | 1.75 and 0.61 dB | 1.83 and 2.20 dB | 0.84 and 11.2 dB |
 | Model against transistors on the step | 4.1% | 5.9% | 16.0% |
 
-Only ss meets both bandwidth rows. At tt the compares after the step back climb by about 0.14 ps a compare toward 1.2 ps, while the late side heads for about 1.9 ps, and one steady error for both decays reads the early side slow. At ff the compares after the step back hold between −0.8 and −1.9 ps with VCTRL steps of 0 to +0.01 mV, so the early fit describes no decay, and its G and peaking carry no meaning. At code 00 the pump gives only about 0.013 fC per ps of error at the ff lock point (a pump run outside the benches), so a disturbance of 0.01 fC a compare is worth about a picosecond. These rows stay open in signoff/pending.
+Only ss meets both bandwidth rows. At tt the fit's steady error is loose. Any value from 1.2 to 1.94 ps fits the compares within 0.01 ps rms, and across that span the early G runs from 0.131 to 0.070, while the VCTRL steps vanish near 1.2 to 1.6 ps. The table gives the fit's own choice of 1.94 ps. At ff the compares after the step back hold between −0.8 and −1.9 ps with VCTRL steps of 0 to +0.01 mV, so the early fit describes no decay, and its G and peaking carry no meaning. At code 00 the pump gives only about 0.013 fC per ps of error at the ff lock point (a pump run outside the benches), so a disturbance of 0.01 fC a compare is worth about a picosecond. These rows stay open in signoff/pending.
+
+The pump's block benches on the same commit, at ICP 01, which now switches 20 units in place of 14: UP and DN 29.5 and 29.8 uA at tt and 29.6 and 29.9 uA at ff, with a worst mismatch of 1.85% and 2.63% (pump), rail ratios of 0.898 and 0.907 (pump_rails), and a first compare after 20 parked cycles of 100.3% and 98.6% of a settled one (pump_first). The ss corner of these benches was not run on this commit. The loop bench at tt on the same commit locks to 4.27 ps over the last eight cycles (4.19 ps in the CI run), LOCKED with no step against its error's sign, at 0.352 mW, and the logic bench, with the typical fit regenerated from the tt block runs of the agree run, ends with 0 failures.
 
 ## Not yet built
 

@@ -98,7 +98,7 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **The ladder of 7, 10, 20 and 48 units met the model and left the ff loop without gain near lock.** With code 00 at 48 units and the ICP table refit, the model bench met both bandwidth rows with real roots at every corner. On transistors at ff (agree bench, band 47, ICP 00, TRIM 15) the compares after the step back held between −0.8 and −1.9 ps with VCTRL steps of 0 to +0.01 mV, so the fit read the early side as G 1.135 (31.98 MHz) and step_error_pct rose to 16.0. A pump run at that lock point gives only about 0.013 fC/ps at code 00, with about 0.007 fC of scatter between neighbouring errors, so a disturbance of 0.01 fC a compare is worth about a picosecond there. This is the symptom of the earlier half-current ladder again, now read on the two-root fit. The row stays open (signoff/pending, bandwidth_high attempt 5).
 
-**At tt the two error signs settle toward different errors.** With ICP 01 and TRIM 30 the late side of the agree bench's step run decays toward about 1.9 ps and the early side toward about 1.2 ps, and a fit that shares one steady error reads the early side at G 0.070 (2.91 MHz, under the 4 MHz row). The pump at that lock point is smooth through its zero at 1.7 ps, with long and with ring-width FBG pulses, so the offset between the signs comes from elsewhere in the loop. Not yet found (signoff/pending, bandwidth_transistor_low).
+**The two-root fit leaves the steady error loose on short decays.** At tt (ICP 01, TRIM 30) the agree bench's fit shares one steady error between the late and the early decay, five predictions each, and it chose 1.94 ps, which reads the early side at G 0.070 (2.91 MHz, under the 4 MHz row) and the late side at 0.201. Any steady error from 1.2 to 1.94 ps fits the compares within 0.01 ps rms, and across that span the early G runs from 0.131 to 0.070 and the late G from 0.151 to 0.202. The VCTRL steps, which must vanish at the steady error, cross zero at about 1.2 ps on one line through both sides (1.5 to 1.6 ps on each side alone, from steps rounded to 0.01 mV). The pump at that lock point is smooth through its zero at 1.7 ps with long and with ring-width FBG pulses. So the row at tt is decided by how the steady error is fixed, and the fit is to take it from the VCTRL steps or from longer decays (signoff/pending, bandwidth_transistor_low).
 
 ## Divider, retime and output buffer
 
