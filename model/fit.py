@@ -214,7 +214,7 @@ def loop_bandwidth_mhz(gain, carry, fref_mhz=1e6 / TREF_PS):
     return fref_mhz * math.log(1.0 / size) / (2.0 * math.pi), ringing
 
 
-def fit_compares(errors, steps, least=4):
+def fit_compares(errors, steps, least=4, settled_from=None, least_before=2):
     """G and the carry c after each step, and one steady error, from a run's compares.
 
     errors: the compares in order. steps: the index of each compare that a
@@ -225,11 +225,22 @@ def fit_compares(errors, steps, least=4):
     one-compare predictions, s by a search since it enters every decay. A
     decay with fewer than least predictions fails. Returns [(G, c)] in the
     order of steps, s and the rms of the predictions' misses.
+
+    settled_from: the first compare of the run's lock before the first step.
+    Those compares join the fit of the step whose decay lies on their side
+    of s. A lock that sits still fixes s there, and one still settling adds
+    a second decay of that side, so s no longer trades against a slow decay.
     """
     if not steps or list(steps) != sorted(set(steps)) or steps[0] < 0:
         raise FitError(f"steps {steps} are not rising compare indices")
     if any(not math.isfinite(error) for error in errors):
         raise FitError("a compare is not a number")
+
+    def rows(start, end):
+        return (np.array(errors[start:end - 2], dtype=float),
+                np.array(errors[start + 1:end - 1], dtype=float),
+                np.array(errors[start + 2:end], dtype=float))
+
     ends = list(steps[1:]) + [len(errors)]
     decays = []
     for step, end in zip(steps, ends):
@@ -237,14 +248,30 @@ def fit_compares(errors, steps, least=4):
         if count < least:
             raise FitError(f"the decay after compare {step} has {max(count, 0)} predictions, "
                            f"{least} needed")
-        previous = np.array(errors[step:end - 2], dtype=float)
-        current = np.array(errors[step + 1:end - 1], dtype=float)
-        following = np.array(errors[step + 2:end], dtype=float)
-        decays.append((previous, current, following))
+        decays.append(rows(step, end))
+    lock = None
+    if settled_from is not None:
+        count = steps[0] - settled_from - 2
+        if settled_from < 0 or count < least_before:
+            raise FitError(f"the lock before compare {steps[0]} from compare {settled_from} has "
+                           f"{max(count, 0)} predictions, {least_before} needed")
+        lock = rows(settled_from, steps[0])
+
+    def side_of_lock(steady):
+        # the decay whose deviations share the sign of the lock's
+        offset = float(np.mean(lock[1])) - steady
+        signs = [float(np.mean(decay[1])) - steady for decay in decays]
+        same = [index for index, sign in enumerate(signs) if sign * offset > 0]
+        return same[0] if same else int(np.argmin(np.abs(signs)))
 
     def solve(steady):
+        joined = [list(decay) for decay in decays]
+        if lock is not None:
+            side = joined[side_of_lock(steady)]
+            for part in range(3):
+                side[part] = np.concatenate([side[part], lock[part]])
         total, found = 0.0, []
-        for previous, current, following in decays:
+        for previous, current, following in joined:
             matrix = np.column_stack([current - steady, previous - steady])
             if np.linalg.matrix_rank(matrix) < 2:
                 return math.inf, None
@@ -253,7 +280,7 @@ def fit_compares(errors, steps, least=4):
             found.append(coeffs)
         return total, found
 
-    used = np.concatenate([np.concatenate(decay) for decay in decays])
+    used = np.concatenate([np.concatenate(part) for part in decays + ([lock] if lock is not None else [])])
     low, high = float(np.min(used)), float(np.max(used))
     span = max(high - low, 1e-3)
     grid = np.linspace(low - span, high + span, 241)
@@ -264,11 +291,13 @@ def fit_compares(errors, steps, least=4):
     lower, upper = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
     steady = float(minimize_scalar(lambda value: solve(value)[0], bounds=(lower, upper),
                                    method="bounded", options={"xatol": 1e-9 * span}).x)
+    if solve(steady)[0] > misses[best]:
+        steady = float(grid[best])
     total, found = solve(steady)
     if found is None:
         raise FitError("the compares after the steps do not fix a decay")
     gains = [(float(1.0 - first - second), float(-second)) for first, second in found]
-    count = sum(len(decay[0]) for decay in decays)
+    count = sum(len(decay[0]) for decay in decays) + (len(lock[0]) if lock is not None else 0)
     return gains, steady, math.sqrt(total / count)
 
 

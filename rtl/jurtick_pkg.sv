@@ -22,14 +22,13 @@ package jurtick_pkg;
   // Pump range code against band and ratio, one 2-bit entry for each group
   // of eight bands (band[5:3]), group 0 in the low bits. A ratio's band
   // tells the corner's ring speed over its capacitance, so the fast bands
-  // take the small currents. Chosen from the model bench's bandwidth of both
-  // error signs at tt, ss and ff, with the carry of partial injection, as
-  // the code that keeps the roots real and the bandwidth furthest inside 4 to
-  // 16 MHz. Groups between two corners' bands take the nearer corner's code.
+  // take the small currents. Chosen from the model bench's G of both error
+  // signs at tt, ss and ff, with the carry of partial injection, to hold G
+  // within 0.12 to 0.26 where the smallest code allows.
   //                                          group 7  6  5  4  3  2  1  0
-  localparam logic [15:0] ICP_RATIO_12 = 16'h056B;  // 00 00 01 01 01 10 10 11
-  localparam logic [15:0] ICP_RATIO_16 = 16'h005A;  // 00 00 00 00 01 01 10 10
-  localparam logic [15:0] ICP_RATIO_20 = 16'h0016;  // 00 00 00 00 00 01 01 10
+  localparam logic [15:0] ICP_RATIO_12 = 16'h002B;  // 00 00 00 00 00 10 10 11
+  localparam logic [15:0] ICP_RATIO_16 = 16'h000A;  // 00 00 00 00 00 00 10 10
+  localparam logic [15:0] ICP_RATIO_20 = 16'h0002;  // 00 00 00 00 00 00 00 10
 
   function automatic logic [1:0] icp_for(input logic [2:0] band_group, input logic [1:0] ratio);
     logic [15:0] row;

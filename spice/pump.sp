@@ -38,11 +38,8 @@ Nfl9   IREP  IBP   VSS   VSS nmos_rvt l=40n nfin=1
 Nfl10  IREP  IBP   VSS   VSS nmos_rvt l=40n nfin=1
 
 * P bias branch on the IREP pin, IREP plus both floors
-* Seven diode units always, plus groups of 3, 10 and 28 switched in by ICP, so
-* the branch holds 7, 10, 20 and 48 units at codes 11 to 00 and the output to
-* branch ratio steps 2.9, 2, 1 and 0.42. Code 00 sits well below 01 because
-* the fast corner's carry of partial injection leaves room only for a loop
-* gain of about 0.12 there.
+* Seven diode units always, plus groups of 3, 4 and 6 switched in by ICP,
+* so the output to branch ratio steps 2, 1.4, 1 and 0.7.
 Nd1    IREP  IREP  VDD   VDD pmos_rvt l=40n nfin=1 $ same unit as the sources
 Nd2    IREP  IREP  VDD   VDD pmos_rvt l=40n nfin=1
 Nd3    IREP  IREP  VDD   VDD pmos_rvt l=40n nfin=1
@@ -57,29 +54,15 @@ Ndb1   DB    IREP  VDD   VDD pmos_rvt l=40n nfin=1
 Ndb2   DB    IREP  VDD   VDD pmos_rvt l=40n nfin=1
 Ndb3   DB    IREP  VDD   VDD pmos_rvt l=40n nfin=1
 Ndb4   DB    IREP  VDD   VDD pmos_rvt l=40n nfin=1
-Ndb5   DB    IREP  VDD   VDD pmos_rvt l=40n nfin=1
-Ndb6   DB    IREP  VDD   VDD pmos_rvt l=40n nfin=1
-Ndb7   DB    IREP  VDD   VDD pmos_rvt l=40n nfin=1
-Ndb8   DB    IREP  VDD   VDD pmos_rvt l=40n nfin=1
-Ndb9   DB    IREP  VDD   VDD pmos_rvt l=40n nfin=1
-Ndb10  DB    IREP  VDD   VDD pmos_rvt l=40n nfin=1
-Ndc1   DC    IREP  VDD   VDD pmos_rvt l=40n nfin=2 $ two units each
-Ndc2   DC    IREP  VDD   VDD pmos_rvt l=40n nfin=2
-Ndc3   DC    IREP  VDD   VDD pmos_rvt l=40n nfin=2
-Ndc4   DC    IREP  VDD   VDD pmos_rvt l=40n nfin=2
-Ndc5   DC    IREP  VDD   VDD pmos_rvt l=40n nfin=2
-Ndc6   DC    IREP  VDD   VDD pmos_rvt l=40n nfin=2
-Ndc7   DC    IREP  VDD   VDD pmos_rvt l=40n nfin=2
-Ndc8   DC    IREP  VDD   VDD pmos_rvt l=40n nfin=2
-Ndc9   DC    IREP  VDD   VDD pmos_rvt l=40n nfin=2
-Ndc10  DC    IREP  VDD   VDD pmos_rvt l=40n nfin=2
-Ndc11  DC    IREP  VDD   VDD pmos_rvt l=40n nfin=2
-Ndc12  DC    IREP  VDD   VDD pmos_rvt l=40n nfin=2
-Ndc13  DC    IREP  VDD   VDD pmos_rvt l=40n nfin=2
-Ndc14  DC    IREP  VDD   VDD pmos_rvt l=40n nfin=2
+Ndc1   DC    IREP  VDD   VDD pmos_rvt l=40n nfin=1
+Ndc2   DC    IREP  VDD   VDD pmos_rvt l=40n nfin=1
+Ndc3   DC    IREP  VDD   VDD pmos_rvt l=40n nfin=1
+Ndc4   DC    IREP  VDD   VDD pmos_rvt l=40n nfin=1
+Ndc5   DC    IREP  VDD   VDD pmos_rvt l=40n nfin=1
+Ndc6   DC    IREP  VDD   VDD pmos_rvt l=40n nfin=1
 Nsa    DA    GA    IREP  VSS nmos_rvt l=20n nfin=4 $ drain-side switch: its drop only moves the units' DIBL
-Nsb    DB    GB    IREP  VSS nmos_rvt l=20n nfin=8 $ switches scaled with their groups' current
-Nsc    DC    GC    IREP  VSS nmos_rvt l=20n nfin=16
+Nsb    DB    GB    IREP  VSS nmos_rvt l=20n nfin=4
+Nsc    DC    GC    IREP  VSS nmos_rvt l=20n nfin=4
 Cbp    IREP  VDD  {200f*cap_scale}                  $ reservoir, over 100 times the switched gate
 
 * P sources, gate switched

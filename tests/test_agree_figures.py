@@ -36,7 +36,7 @@ def test_table_icp_of_the_logic():
     package = os.path.join(ROOT, "rtl", "jurtick_pkg.sv")
     # the bands of ss, tt and ff at N = 16
     assert agree.table_icp(8, 16, package) == 2
-    assert agree.table_icp(20, 16, package) == 1
+    assert agree.table_icp(20, 16, package) == 0
     assert agree.table_icp(47, 16, package) == 0
 
 
@@ -189,7 +189,7 @@ def second_order(late, early, steady=-0.4, start=(0.0, 2.0), step=15.0, step_at=
 @pytest.mark.parametrize("late, early", [((0.3, 0.28), (0.15, 0.0)), ((0.15, 0.0), (0.3, 0.28)),
                                          ((0.12, 0.1), (0.12, 0.1))])
 def test_step_gains_recover_each_sign(late, early):
-    found_late, found_early, steady, rms = agree.step_gains(second_order(late, early), 5, 12)
+    found_late, found_early, steady, rms = agree.step_gains(second_order(late, early), 5, 12, 1)
     for (gain, carry), found in ((late, found_late), (early, found_early)):
         assert found[:2] == (pytest.approx(gain, abs=1e-6), pytest.approx(carry, abs=1e-6))
         assert found[2:] == (pytest.approx(agree.fit.loop_bandwidth_mhz(gain, carry)[0], rel=1e-6),
@@ -199,9 +199,20 @@ def test_step_gains_recover_each_sign(late, early):
 
 def test_step_gains_refuse_a_flat_or_short_run():
     with pytest.raises(agree.AgreeError):
-        agree.step_gains([0.0] * 19, 5, 12)
+        agree.step_gains([0.0] * 19, 5, 12, 1)
     with pytest.raises(agree.AgreeError):
-        agree.step_gains(second_order((0.2, 0.1), (0.2, 0.1), count=15), 5, 12)
+        agree.step_gains(second_order((0.2, 0.1), (0.2, 0.1), count=15), 5, 12, 1)
+    with pytest.raises(agree.AgreeError):
+        agree.step_gains(second_order((0.2, 0.1), (0.2, 0.1)), 5, 12, 3)    # one compare of the lock
+
+
+@pytest.mark.parametrize("late, early", [((0.2, 0.05), (0.1, 0.0)), ((0.1, 0.0), (0.2, 0.05))])
+def test_step_gains_fix_the_steady_error_from_a_settling_lock(late, early):
+    # the lock before the step still settling from the late side, as at ss
+    errors = second_order(late, early, steady=1.2, start=(0.0, 2.0))
+    found_late, found_early, steady, _ = agree.step_gains(errors, 5, 12, 1)
+    assert steady == pytest.approx(1.2, abs=1e-6)
+    assert found_late[0] == pytest.approx(late[0], abs=1e-6) and found_early[0] == pytest.approx(early[0], abs=1e-6)
 
 
 def test_step_response_removes_the_settling():

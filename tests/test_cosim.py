@@ -96,7 +96,7 @@ def test_lock_start_through_the_bridges(tmp_path):
     assert figures["band_code"] == 20
     assert figures["trim_code"] == 30
     assert figures["ratio_code"] == 1
-    assert figures["icp_code"] == 1            # band group 2 at ratio 16 in the logic's table
+    assert figures["icp_code"] == 0            # band group 2 at ratio 16 in the logic's table
     assert figures["level_lpump_en"] == 1 and figures["level_lrstb"] == 1 and figures["level_linj"] == 1
     assert figures["level_lstart"] == 0 and figures["level_lclr"] == 0 and figures["level_lpreset"] == 0
     assert figures["logic_state"] == 6

@@ -471,3 +471,52 @@ def test_fit_compares_refuses_a_short_flat_or_garbled_run():
     garbled[8] = float("nan")
     with pytest.raises(fit.FitError):
         fit.fit_compares(garbled, [5, 12])
+
+
+def test_fit_compares_with_the_lock_recovers_known_gains_carries_and_steady_error():
+    # a lock that sits still before the step, and one still settling on the late side
+    for start in ((0.0, 0.0), (0.0, 1.0)):
+        errors = compares(((0.21, -0.05), (0.25, -0.07)), [5, 12], 19, steady=1.3, start=start)
+        found, steady, rms = fit.fit_compares(errors, [5, 12], settled_from=1)
+        assert found[0] == pytest.approx((0.21, -0.05), abs=1e-6)
+        assert found[1] == pytest.approx((0.25, -0.07), abs=1e-6)
+        assert steady == pytest.approx(1.3, abs=1e-6) and rms < 1e-6
+
+
+def test_fit_compares_with_the_lock_keeps_each_side_in_both_orders():
+    one = fit.fit_compares(compares(((0.2, 0.1), (0.1, 0.3)), [5, 12], 19), [5, 12], settled_from=1)[0]
+    other = fit.fit_compares(compares(((0.1, 0.3), (0.2, 0.1)), [5, 12], 19), [5, 12], settled_from=1)[0]
+    assert one[0] == pytest.approx((0.2, 0.1), abs=1e-6) and one[1] == pytest.approx((0.1, 0.3), abs=1e-6)
+    assert other[0] == pytest.approx((0.1, 0.3), abs=1e-6) and other[1] == pytest.approx((0.2, 0.1), abs=1e-6)
+
+
+def test_fit_compares_with_the_lock_tells_twice_the_gain_apart():
+    single = fit.fit_compares(compares(((0.1, 0.05), (0.1, 0.05)), [5, 12], 19), [5, 12], settled_from=1)
+    double = fit.fit_compares(compares(((0.2, 0.05), (0.2, 0.05)), [5, 12], 19), [5, 12], settled_from=1)
+    assert [gain for gain, _ in single[0]] == pytest.approx([0.1, 0.1], abs=1e-6)
+    assert [gain for gain, _ in double[0]] == pytest.approx([0.2, 0.2], abs=1e-6)
+
+
+def rounded(errors, places=2):
+    return [round(error, places) for error in errors]
+
+
+def test_the_lock_fixes_the_steady_error_on_rounded_compares():
+    # A slow early side on compares rounded to 0.01 ps, as the step run prints them.
+    # Without the lock the steady error can slide along that decay.
+    sides = ((0.2, 0.07), (0.09, 0.0))
+    errors = rounded(compares(sides, [5, 12], 19, steady=1.5))
+    found, steady, _ = fit.fit_compares(errors, [5, 12], settled_from=1)
+    assert steady == pytest.approx(1.5, abs=0.02)
+    assert found[1][0] == pytest.approx(0.09, abs=0.02)
+    assert fit.loop_bandwidth_mhz(*found[1])[0] == pytest.approx(fit.loop_bandwidth_mhz(*sides[1])[0], abs=0.6)
+
+
+def test_fit_compares_refuses_a_short_lock():
+    errors = compares(((0.2, 0.1), (0.1, 0.3)), [5, 12], 19)
+    with pytest.raises(fit.FitError):
+        fit.fit_compares(errors, [5, 12], settled_from=2)   # one prediction before the step
+    with pytest.raises(fit.FitError):
+        fit.fit_compares(errors, [5, 12], settled_from=-1)
+    with pytest.raises(fit.FitError):
+        fit.fit_compares(errors[:17], [5, 12], settled_from=1)

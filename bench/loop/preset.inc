@@ -15,7 +15,7 @@
 .param vctrl_slow = {cap_scale > 1.1 ? 0.0030 : (cap_scale < 0.9 ? 0.0025 : 0.0025)}
 .param vctrl0 = {vctrl_lock - vctrl_slow}
 .param icp = {cap_scale > 1.1 ? 3 : (cap_scale < 0.9 ? 0 : 1)}
-.param trim = {cap_scale > 1.1 ? 39 : (cap_scale < 0.9 ? 15 : 30)}
+.param trim = {cap_scale > 1.1 ? 39 : (cap_scale < 0.9 ? 27 : 30)}
 
 * code bits
 .param band5 = {floor(band/32)}

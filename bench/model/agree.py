@@ -163,14 +163,12 @@ def lock_control(compares):
             "let half = full/2"]
 
 
-def settle_control(stop_ns):
+def settle_control(stop_ns, step_ps):
     """A SETTLE start: compared from the first REF edge after PUMP_EN rises, as the model's
     rows are, and only on the REF edges that the PFD sees, because SETTLE's pull-in
     restarts the ring."""
-    # The ring's release after each restart slews about 0.12 V/ps at ff, and on
-    # 3 ps steps the ff fast start stopped there on "Timestep too small".
     return ["set compares_only",
-            f"tran 2p {stop_ns:.3f}n 0 2p",
+            f"tran {step_ps}p {stop_ns:.3f}n 0 {step_ps}p",
             "let full = v(vdd)[length(v(vdd))-1]",
             "let half = full/2",
             "let t_pump = -1",
@@ -262,16 +260,19 @@ def step_error_pct(transistor, model, step_ps):
     return max(abs(t - m) for t, m in zip(transistor, model)) / step_ps * 100.0
 
 
-def step_gains(errors, step_index, back_index):
+def step_gains(errors, step_index, back_index, settled_from):
     """G, c, MHz and complex for each sign from the compares after the two REF steps.
 
     A REF edge late at step_index makes that compare read the ring early, and
     the loop then settles from the late side; the step back at back_index
-    leaves it settling from the early side. Returns (late, early, steady, rms),
-    late and early each (G, c, MHz, complex).
+    leaves it settling from the early side. The compares of the lock from
+    settled_from to the first step join the fit, which fixes the steady
+    error. Returns (late, early, steady, rms), late and early each (G, c,
+    MHz, complex).
     """
     try:
-        (late, early), steady, rms = fit.fit_compares(errors, [step_index, back_index])
+        (late, early), steady, rms = fit.fit_compares(errors, [step_index, back_index],
+                                                      settled_from=settled_from)
         sides = [(gain, carry) + fit.loop_bandwidth_mhz(gain, carry, run.FREF_MHZ)
                  for gain, carry in (late, early)]
     except fit.FitError as error:
@@ -359,8 +360,9 @@ def step_run(params, folder, binary, log, band, trim, icp, vctrl):
     vctrl_m = [row[2] for row in model_rows]
 
     # G and c of each sign, and each side's response to the steps alone
-    late, early, steady_t, rms_t = step_gains(errors_t, STEP_AT - 1, BACK_AT - 1)
-    late_m, early_m, steady_m, rms_m = step_gains(errors_m, settle, settle + BACK_AT - STEP_AT)
+    # The first compare on transistors follows the ring's release, not the lock.
+    late, early, steady_t, rms_t = step_gains(errors_t, STEP_AT - 1, BACK_AT - 1, 1)
+    late_m, early_m, steady_m, rms_m = step_gains(errors_m, settle, settle + BACK_AT - STEP_AT, 0)
     response_t = step_response(errors_t, STEP_AT - 1, late[:2], early[:2], steady_t)
     response_m = step_response(errors_m, settle, late_m[:2], early_m[:2], steady_m)
     pct = step_error_pct(response_t, response_m, STEP_PS)
@@ -402,7 +404,7 @@ def step_run(params, folder, binary, log, band, trim, icp, vctrl):
             "complex_roots": ringing}
 
 
-def pull_run(params, folder, binary, log, band, trim, offset):
+def pull_run(params, folder, binary, log, band, trim, offset, step_ps):
     """Pull-in from the worst start of each sign, transistors against the model.
 
     The logic starts in SETTLE on the band, so VCTRL goes from VPRE to VCEN
@@ -421,7 +423,7 @@ def pull_run(params, folder, binary, log, band, trim, offset):
         try:
             rows, text, wall, cpu = loop_deck(folder, f"loop_pull_{name}", 1, band, trim, params["VPRE_V"],
                                               tref_ps, PULL_CYCLES + 7, lambda k: 0.0,
-                                              settle_control(stop_ns))
+                                              settle_control(stop_ns, step_ps))
         except (AgreeError, blocks.BlockError) as error:
             partial = os.path.join(folder, f"loop_pull_{name}", "cycles.txt")
             with open(partial) if os.path.exists(partial) else open(os.devnull) as handle:
@@ -492,7 +494,11 @@ def main(argv):
         binary = run.build_model(folder, os.path.join(ROOT, "rtl"), log)
         figures = step_run(params, folder, binary, log, band, trim, icp, vctrl)
         if pull:
-            counts = pull_run(params, folder, binary, log, band, trim, offset)
+            # The ring's release after each restart slews about 0.12 V/ps at ff, and
+            # on 3 ps steps the ff fast start stopped there on "Timestep too small".
+            # The other corners keep 3 ps, which CI's ss pull-in runs on.
+            step_ps = 2 if corner == "ff" else 3
+            counts = pull_run(params, folder, binary, log, band, trim, offset, step_ps)
             worst = pull_in_figure(counts)
             if worst is not None:
                 figures["pull_in_cycles"] = worst

@@ -28,13 +28,13 @@ The detector on DIVCK raises LOR when two DIVCK periods pass without a REF edge 
 
 ## Pump range table
 
-ICP follows the band and the ratio, one entry for each group of eight bands (band[5:3]). The band that a ratio needs tells the corner's ring speed over its capacitance, which is what the loop gain follows. Each entry is the code that the model bench advises at tt, ss or ff, the one whose roots stay real and whose bandwidth of both error signs, with the carry of partial injection, sits furthest inside 4 to 16 MHz. A group that no corner's bands reach takes the code of the nearer corner.
+ICP follows the band and the ratio, one entry for each group of eight bands (band[5:3]). The band that a ratio needs tells the corner's ring speed over its capacitance, which is what the loop gain follows. The entries come from the model bench's G of both error signs at tt, ss and ff, with the carry of partial injection, and hold it within 0.12 to 0.26 where the smallest code allows. At ff the carry rings the loop with ICP 00 already in use, so bandwidth_high is missed there (signoff/pending).
 
 | Ratio | Groups 0 to 7 | Word |
 |---|---|---|
-| 12 | 11 10 10 01 01 01 00 00 | 16'h056B |
-| 16 | 10 10 01 01 00 00 00 00 | 16'h005A |
-| 20 | 10 01 01 00 00 00 00 00 | 16'h0016 |
+| 12 | 11 10 10 00 00 00 00 00 | 16'h002B |
+| 16 | 10 10 00 00 00 00 00 00 | 16'h000A |
+| 20 | 10 00 00 00 00 00 00 00 | 16'h0002 |
 
 ## Registers
 
