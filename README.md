@@ -106,7 +106,7 @@ The CI run of 3d6a95c took 290 CPU-minutes (17404 s of user and system time of t
 
 The same pull-in runs on commit ef5bf9a, which carries the pump's ICP ladder of 7, 10, 20 and 48 units, the refitted ICP table and the ff trim preset of 15 (the agree bench with AGREE_PULL_IN=1 under signoff sim, as `make pull-in` runs it, each corner on one core): at tt the fast start (+3.47%) reaches WIN at compare 7 and the slow start (−3.47%) at compare 5, the model the same. At ff the slow start (−1.81%) reaches WIN at compare 3 (model 3), and the fast start (+1.48%) stopped once more with "Timestep too small" at 9.41 ns, before its first compare. The agree bench at ss, which runs its pull-in in CI, reaches WIN at compare 5 from +4.40% and 7 from −4.40%, so `pull_in` reads 7. Signoff took no value from the ff run, because the pull-in's stop line counts as a failed command, although the bench went on and printed the step run's figures.
 
-The ff fast start stops where the mux's START latch releases the ring on the third REF edge, with the release nodes slewing at about 0.12 V/ps on 3 ps steps, a step of 3.75e-24 s and no node recorded. PCLK is not the cause. Its falling edges lie 25 fs from REF's there, which forced steps of 2 to 8 fs at 9.3844 ns, but with PCLK moved a sixteenth of a period off REF the run stopped at 9.40985 ns all the same. The unchanged deck, saving only from 8.8 ns and ending at 9.4098 ns, ran past the stop at 9.4095 ns, so the stop depends on the time grid. With a 2 ps cap the same deck ran to its end (1525 s of CPU, run by hand outside signoff) and reached WIN at compare 7, each pumped compare of the right sign and smaller than the one of its kind before (−85, −151, −54.6, −93.3, −38.7, −62.5, −28.7 ps). The agree bench's pull-in runs now take 2 ps steps. The bench itself has not yet been run with them, so `pull_in_ff_fast` stays in signoff/pending until `make pull-in` has run on this tree.
+The ff fast start stops where the mux's START latch releases the ring on the third REF edge, with the release nodes slewing at about 0.12 V/ps on 3 ps steps, a step of 3.75e-24 s and no node recorded. PCLK is not the cause. Its falling edges lie 25 fs from REF's there, which forced steps of 2 to 8 fs at 9.3844 ns, but with PCLK moved a sixteenth of a period off REF the run stopped at 9.40985 ns all the same. The unchanged deck, saving only from 8.8 ns and ending at 9.4098 ns, ran past the stop at 9.4095 ns, so the stop depends on the time grid. With a 2 ps cap the same deck ran to its end (1525 s of CPU, run by hand outside signoff) and reached WIN at compare 7, each pumped compare of the right sign and smaller than the one of its kind before (−85, −151, −54.6, −93.3, −38.7, −62.5, −28.7 ps). The agree bench's pull-in runs now take 2 ps steps at ff, and CI's ss pull-in keeps its 3 ps. `make pull-in` has not run with them yet, so `pull_in_ff_fast` stays in signoff/pending. The ladder of 7, 10, 20 and 48 units was not kept (doc/failures.md).
 
 ## Running it
 

@@ -37,7 +37,7 @@ We park the pump differently too. EN low opens a transmission gate between each 
 
 At the top of VCTRL the P replica sources nothing with its drain at VCTRL, so the replica would turn DN off too, and a loop that reached the rail could never leave it. Above VDD - 0.15 V the amplifier's reference therefore switches from VCTRL to VHI = 0.8 VDD through a comparator with its own divider. At VCTRL = VDD - 0.05 V a DN pulse then carries 0.81 to 0.90 of its mid-range charge, and at 0.05 V an UP pulse 1.07 to 1.08 (pump_rails bench at tt, ss and ff).
 
-ICP scales both sides by switching units of the P diode (7, 10, 20 or 48 units at codes 11 to 00, against 20 in the sources), because the N side follows the P side through the replica. TRIM is a binary DAC in the P replica, so it scales only the N side, linearly, by -30% to +30% of the nominal current.
+ICP scales both sides by switching units of the P diode (7, 10, 14 or 20 units at codes 11 to 00, against 20 in the sources), because the N side follows the P side through the replica. TRIM is a binary DAC in the P replica, so it scales only the N side, linearly, by -30% to +30% of the nominal current.
 
 ## Control logic
 
@@ -134,23 +134,6 @@ The loop takes the specification's two-run form. The loop bench runs the whole M
 | Pull-in from the largest band step, worse sign, compares to WIN | | 7 | |
 
 Every VCTRL step of the judged compares has its error's sign, but the transistor runs from lock decay more slowly at tt and ss than their G gives. At ff the mux takes early edges only in part (a carry of about 0.3, which the transistor step run bears out), so with the smallest ICP code the loop there has a second pole and the model's bandwidth_high is missed (README and signoff/pending).
-
-### Loop gain on the ICP ladder of 7, 10, 20 and 48 units
-
-The table gives the fit of G and c to the transistor step run's compares (15 ps REF step late and back, N = 16) and the jitter peaking that the fitted G gives. The runs are the agree bench under signoff sim on commit ef5bf9a, which carries the ladder, the refitted ICP table and the ff trim preset of 15. They are not from the CI run above.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Band, ICP and TRIM of the run | 20, 01, 30 | 8, 10, 39 | 47, 00, 15 |
-| G and c, ring late | 0.201 and 0.070 | 0.210 and −0.047 | 0.097 and 0.390 |
-| G and c, ring early | 0.070 and 0.005 | 0.252 and −0.069 | 1.135 and −0.097 |
-| Bandwidth, late and early | 9.94 and 2.91 MHz | 8.82 and 10.48 MHz | 8.16 and 31.98 MHz |
-| Jitter peaking at fref/2, late and early G | 1.75 and 0.61 dB | 1.83 and 2.20 dB | 0.84 and 11.2 dB |
-| Model against transistors on the step | 4.1% | 5.9% | 16.0% |
-
-Only ss meets both bandwidth rows. At tt the fit's steady error is loose. Any value from 1.2 to 1.94 ps fits the compares within 0.01 ps rms, and across that span the early G runs from 0.131 to 0.070, while the VCTRL steps vanish near 1.2 to 1.6 ps. The table gives the fit's own choice of 1.94 ps. At ff the compares after the step back hold between −0.8 and −1.9 ps with VCTRL steps of 0 to +0.01 mV, so the early fit describes no decay, and its G and peaking carry no meaning. At code 00 the pump gives only about 0.013 fC per ps of error at the ff lock point (a pump run outside the benches), so a disturbance of 0.01 fC a compare is worth about a picosecond. These rows stay open in signoff/pending.
-
-The pump's block benches on the same commit, at ICP 01, which now switches 20 units in place of 14: UP and DN 29.5 and 29.8 uA at tt and 29.6 and 29.9 uA at ff, with a worst mismatch of 1.85% and 2.63% (pump), rail ratios of 0.898 and 0.907 (pump_rails), and a first compare after 20 parked cycles of 100.3% and 98.6% of a settled one (pump_first). The ss corner of these benches was not run on this commit. The loop bench at tt on the same commit locks to 4.27 ps over the last eight cycles (4.19 ps in the CI run), LOCKED with no step against its error's sign, at 0.352 mW, and the logic bench, with the typical fit regenerated from the tt block runs of the agree run, ends with 0 failures.
 
 ## Not yet built
 
