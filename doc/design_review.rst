@@ -488,3 +488,82 @@ named in the README.
        pull-in restart's hold, each ending with DIVCK running and LOR set.
        With CLR still held high the divider passes runts, which stands in
        signoff/pending as ``hold_clear``.
+
+Review of the acquisition landing
+---------------------------------
+
+The landing that put the logic on transistors was read through CI on a clean
+clone, the loop's cycle tables at every corner, the pending list and the mux,
+pump and logic netlists, with transistor step runs at ratios that the benches
+do not run. R17, R18 and R24 are answered in this landing, in part, and are
+listed here. R19 to R23, the mode changes, are for the next one. Runs are
+from the CI run named in the README unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - At ff the loop rings, and the two bandwidth rows use different
+       formulas. A pump G of 0.29 to 0.32 with a carry of partial injection
+       of 0.24 to 0.38 gives complex roots and about 25 MHz against the 16
+       MHz row, while the transistor rows' single exponential read 10.7 and
+       13.6 MHz.
+     - critical
+     - One definition for the model and the transistors. G and c of each
+       sign are fitted to the compares by least squares on the one-compare
+       prediction d[k+1] = (1 + c - G) d[k] - c d[k-1], the compares of the
+       lock before the step fix the steady error, and the bandwidth is
+       fref ln(1/|z|)/2 pi of the larger root. A pump ladder of 7, 10, 20
+       and 48 units with the ICP table refit met the model at ff (6.39 to
+       9.01 MHz) but left the ff pump at about 0.013 fC/ps near lock on
+       transistors, where the compares stopped decaying, so it was dropped.
+       The pump's gain at ff is still too high for the carry there.
+     - Model bench: ``bandwidth_low``, ``bandwidth_high`` and
+       ``model_complex_roots``. Agree bench: ``bandwidth_transistor_low``,
+       ``bandwidth_transistor_high`` and ``transistor_complex_roots``.
+       In the CI run of 928e12f the model reads 7.49 to 12.13,
+       7.28 to 10.51 and 16.72 to 28.18 MHz at tt, ss and ff with 0, 0 and
+       5 complex cases, and the transistors 2.47 and 11.89, 8.69 and 10.70,
+       and 17.55 and 21.01 MHz with 0, 0 and 1. At ff the carry still rings
+       the loop, and at tt the decay toward zero error is four times slower
+       than away from it (G 0.060 against 0.233), which no block bench
+       shows yet. Both stand in signoff/pending.
+       ``make test`` runs the fit on sequences of known G, c and steady
+       error, unequal signs in both orders, twice the gain and a sequence
+       too short to fit.
+   * - R18
+     - CI took 290 CPU-minutes, so a 2-core machine can't finish inside
+       CI's 120 minutes, and the model and agree benches shared their block
+       runs through a file cache.
+     - critical
+     - The cache is gone, and each of the two benches runs its own block
+       runs. The startup deck's start-up and hold runs now end when a
+       resume brings no new time point, so a stopped run fails its figure
+       instead of waiting without end. No cut large enough was found. The
+       loop's own runs are set by their rows (ten cycles, a 15 ps step each
+       way, REF stopped for 30 ns), and the cost per simulated nanosecond is
+       set by the number of time points an edge needs.
+     - The README's CPU table by bench and corner from the CI
+       run of 928e12f: 368 CPU-minutes in the spec check alone, so
+       ``ci_time`` stays in signoff/pending.
+   * - R24
+     - The mux released the held ring about 11 ps sooner after its REF edge
+       than an injected edge passes, so the first compare of every loop run
+       read 8 to 15 ps short of a whole cycle's error and the second was
+       larger than the first.
+     - major
+     - Built on a branch and not merged. There the held ring waits on stage
+       1's reference leg as inside a window: HOLD forces the window open,
+       PASS lets the reference split pass REF, and ARMED turns off the hold
+       pull-up and turns on the reference leg's foot before the REF edge.
+       The branch's own row ``release_skew`` read 1.08, 1.13 and 2.15 ps at
+       tt, ss and ff against ±2 ps (-9.47, -14.79 and -5.34 ps for the
+       merged mux). With it the model bench at ss stopped on CAL_FAIL, and
+       the logic bench with the typical fit taken from it failed 21 checks.
+     - ``start_release`` in signoff/pending, with the branch's runs.

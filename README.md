@@ -24,7 +24,7 @@ The control logic (rtl/) starts the loop by itself: it searches the band with th
 
 ## Results
 
-Every figure below comes from the CI run of commit 3d6a95c: `.ci/run` in a fresh clone with an empty HOME and a copy of the shared folder beside it on 2026-12-24, which ran `make test` and `signoff run signoff/jurtick.toml` on the schematic (every block on transistors, no layout). It ended SIGNOFF OPEN with exit 0: everything that failed is in signoff/pending, which CI prints. Only SIGNOFF PASS is signed off. The commits after 3d6a95c change only the README, the datasheet, the design review, the failure notes and the pending list. Each row names its bench and corner.
+Every figure below comes from the CI run of commit 928e12f: `.ci/run` in a fresh clone with an empty HOME and a copy of the shared folder beside it on 2026-12-24, which ran `make test` and `signoff run signoff/jurtick.toml` on the schematic (every block on transistors, no layout). The run ended SIGNOFF FAIL and `.ci/run` exited 2, so CI was not green: bandwidth_transistor_low, judged for the first time on the one bandwidth definition, missed at tt (2.47 MHz) and was not in signoff/pending. Every other failed item was listed. The row was added to signoff/pending after the run, and the corrected tree has not been run through CI since. Only SIGNOFF PASS is signed off. The commits after 928e12f change only the README, the datasheet, the design review, the failure notes and the pending list. Each row names its bench and corner.
 
 The whole loop takes the specification's two-run form. The loop bench runs ten reference cycles of the whole MDLL on transistors from the lock point, with the logic through d_cosim, and the settle bench runs the settling from SETTLE's centred start on a behavioural delay line and divider fitted at the corner, with the PFD, pump, filter and logic as in the loop. Each row names its run.
 
@@ -38,8 +38,9 @@ The whole loop takes the specification's two-run form. The loop bench runs ten r
 | Power at 4 GHz (`power`) | ≤ 6 mW (stretch 4 mW) | **0.352 mW** | | | loop |
 | Settling from SETTLE's start, last eight compares (`settle_lock`) | ≤ 5 ps | 2.2 ps | 1.1 ps | 1.22 ps | settle |
 | State and LOR at the end of the settling run (`settle_logic_state`, `settle_logic_lor`) | LOCK or LOCKED, 0 | LOCK, 0 | LOCK, 0 | LOCK, 0 | settle |
-| Model against transistors, 15 ps REF step each way (`model_agreement`) | ≤ 20% | 4.29% | 5.71% | 6.18% | agree |
-| Transistor loop bandwidth, smaller and larger G (`bandwidth_transistor_low`, `bandwidth_transistor_high`) | 4 to 16 MHz | 6.00 / 9.89 MHz | 8.14 / 9.13 MHz | 10.66 / 13.63 MHz | agree |
+| Model against transistors, 15 ps REF step each way (`model_agreement`) | ≤ 20% | 7.74% | 5.72% | 6.47% | agree |
+| Transistor loop bandwidth from the larger root, smaller and larger side (`bandwidth_transistor_low`, `bandwidth_transistor_high`) | 4 to 16 MHz | 2.47 (missed) / 11.89 MHz | 8.69 / 10.70 MHz | 17.55 / 21.01 MHz (missed) | agree |
+| Sides of the transistor step run with complex roots (`transistor_complex_roots`) | 0 | 0 | 0 | 1 (missed) | agree |
 | Pull-in from the largest band step of each sign (`pull_in`) | ≤ 54 compares | | 7 | | agree |
 | Lowest frequency (`range_low`) | ≤ 3.0 GHz | 1.59 GHz | 1.01 GHz | 2.65 GHz | dline |
 | Highest frequency (`range_high`) | ≥ 5.0 GHz | 9.03 GHz | 6.513 GHz | 12.30 GHz | dline |
@@ -61,7 +62,8 @@ The whole loop takes the specification's two-run form. The loop bench runs ten r
 | Ring edges from a restart to the first window (`restart_count_12/16/20`) | exactly N | 12, 16, 20 | 12, 16, 20 | 12, 16, 20 | select |
 | Retime setup / hold margin (`retime_setup`, `retime_hold`) | ≥ 0 | 83.2 / 29.7 ps | 70.1 / 33.8 ps | 92 / 26.9 ps | retime |
 | Lock from reset (`lock_time`) | ≤ 2 us | 1.76 us | 1.76 us | 1.7 us | model |
-| Loop bandwidth from the model, smaller and larger G (`bandwidth_low`, `bandwidth_high`) | 4 to 16 MHz | 7.49 / 12.13 MHz | 7.28 / 10.51 MHz | 17.83 / 31.07 MHz (missed) | model |
+| Loop bandwidth from the model, larger root, least and greatest over ratios and signs (`bandwidth_low`, `bandwidth_high`) | 4 to 16 MHz | 7.49 / 12.13 MHz | 7.28 / 10.51 MHz | 16.72 / 28.18 MHz (missed) | model |
+| Ratio and sign cases of the model with complex roots (`model_complex_roots`) | 0 | 0 | 0 | 5 (missed) | model |
 | Failed checks of the logic bench (`logic_bench`) | 0 | **0** | | | logic |
 | Unknown outputs after reset (`logic_reset`) | 0 | **0** | | | logic |
 
@@ -88,9 +90,9 @@ With the logic in the loop, WIN was found never to rise at ss: the PFD's window 
 
 ### The model against the transistors
 
-The agree bench fits the model at the corner, reading the block runs that the model bench made at the same corner, runs the whole transistor loop from lock with the logic, steps REF 15 ps late and back, and runs the model from the same start. The model carries the carry of partial injection, measured in the model bench's ring runs of every lock band for errors of both signs, and G of each sign comes from the pump's slope and that carry together, as a loop with a second pole. Two of its terms were wrong. The carry's errors were read against the REF leg delay at 0.15 V, 8 to 19 ps off the delay at the carry run's own level, so each lock point sat on the flat side of the carry curve. And the pump's charge at zero error changes with the ICP code itself, which the model had scaled from code 01, so at ss its loop settled 5 ps late. Both are now measured where the loop uses them, and the model follows the transistors at every corner: model_agreement reads 4.3, 5.7 and 6.2% at tt, ss and ff, and at ss the model settles at 0.27 ps against 0.17 ps on transistors (agree bench in this CI run).
+The agree bench runs the model bench's block runs at the corner in its own folder and fits the model from them, runs the whole transistor loop from lock with the logic, steps REF 15 ps late and back, and runs the model from the same start. The model carries the carry of partial injection, measured in the model bench's ring runs of every lock band for errors of both signs, and G of each sign comes from the pump's slope and that carry together, as a loop with a second pole. Two of its terms were wrong. The carry's errors were read against the REF leg delay at 0.15 V, 8 to 19 ps off the delay at the carry run's own level, so each lock point sat on the flat side of the carry curve. And the pump's charge at zero error changes with the ICP code itself, which the model had scaled from code 01, so at ss its loop settled 5 ps late. Both are now measured where the loop uses them, and the model follows the transistors at every corner: model_agreement reads 7.7, 5.7 and 6.5% at tt, ss and ff (agree bench in this CI run).
 
-At ff the carry is real. Predicted one compare at a time from the previous error and VCTRL, the transistor step run's compares miss the model's carry curve by 0.18 ps rms, and a fit to them gives a carry of 0.29. With ICP 00, the smallest code, the loop at ff therefore has a second pole, and the model bench's bandwidth_high reads 31.07 MHz there. It stands in signoff/pending with four recorded attempts. Fitted as single exponentials the transistor decays read lower (10.66 and 13.63 MHz), because the second pole bends them.
+The model and the transistor rows now share one definition of the loop's bandwidth. G and c of each sign are fitted to the compares after each 15 ps REF step by least squares on the one-compare prediction d[k+1] = (1 + c − G) d[k] − c d[k−1], the compares of the lock before the step fix the steady error, and the bandwidth is fref·ln(1/|z|)/2π of the larger root of z² − (1 + c − G)z + c = 0. Read this way the step runs of this CI run show two faults. At ff the carry of partial injection is real: the ring-late side fits to G 0.383 and c 0.348, complex roots, so the loop rings there at 21.01 MHz, and the model, with the pump's G of 0.29 to 0.32 at ICP 00 and the measured carry, reads 28.18 MHz with five complex cases. At tt the decay depends on the error's sign. The loop sits at a steady error of +2.21 ps, the deviation to larger errors decays by about 0.78 a compare (G 0.233, 11.89 MHz), and the deviation back toward zero error decays by about 0.93 (G 0.060, 2.47 MHz), so the pump's charge per ps in the loop is about four times smaller near zero error than at +3 to +5 ps, while the pump bench's slope there is even. The single-exponential rows of before read 6.00 and 9.89 MHz on the same kind of run. Both faults stand in signoff/pending (`bandwidth_transistor_low`, `bandwidth_transistor_high`, `transistor_complex_roots`, `model_complex_roots`, `bandwidth_high`). A pump ladder of 7, 10, 20 and 48 units that lowered G at ff met the model there but left the ff pump at about 0.013 fC per ps near lock on transistors, so it was dropped (doc/failures.md).
 
 Pull-in from beyond the injection range now runs on transistors with the logic. The slow start had stopped the ring for half a reference period: its first REF edge came before the injection window opened, cut the ring's edge in the first stage, and the stage then fought its own window tap until REF fell. Every SETTLE now begins with the restart cadence with INJ low and restarts once more with INJ high after the first compare inside WIN. In this CI run the agree bench at ss reaches WIN at compare 5 from the start 4.40% fast and at compare 7 from the start 4.40% slow, on transistors and in the model alike, so `pull_in` reads 7 against 54. The mux's hazard with injection on stays open in signoff/pending (`mux_ref_before_window`).
 
@@ -100,9 +102,30 @@ Pull-in from beyond the injection range now runs on transistors with the logic. 
 
 ## CI time
 
-The CI run of 3d6a95c took 290 CPU-minutes (17404 s of user and system time of the whole of `.ci/run`, from `/usr/bin/time -v`) and 69.6 minutes on 8 cores, with `make pull-in` running beside it for most of its length. The spec check took 50 minutes of wall time and the faults 18. That is less than the 383 CPU-minutes of the run of 4efe6cd, but still over the 200 aimed at, so `ci_time` stays in signoff/pending. The cuts of this landing: the agree bench reads the model bench's block runs of the same corner instead of running them again, the settling run's bench tick is gone (250 to 360 CPU-s a corner against about 630), the pump_first bench runs one error after the other on one pump (about half its CPU), the pump's rail run has a bench of its own, the dline bench stops each run once its period is read, and the model bench's first lock band starts at the length its reruns reached. The model bench gained twelve short pump runs a corner. The transistor loop runs (agree, startup, loop and settle) alone come to about 150 CPU-minutes over the three corners, so the rest needs a structural change.
+The CI run of 928e12f ran on 8 cores, with one other single-core simulation beside it for its first half hour. Its spec check took 3853 s of wall time (64 minutes), and its benches took 22086 CPU-seconds (368 CPU-minutes) by the table below, which was read from /proc every second by a script outside the project, summing the user and system time of every process that worked in a bench's run folder. The faults check followed, 617 s of wall time. The whole of `.ci/run` took 23550 s of user and system time (393 CPU-minutes, from `/usr/bin/time -v`) and 76.3 minutes, and it exited 2, since signoff ended SIGNOFF FAIL on the one unlisted row. That is over the 290 CPU-minutes of the run of 3d6a95c and far over the 150 that this landing aimed at, so `ci_time` stays in signoff/pending. Three things make it larger. The model and agree benches no longer share their block runs, so the agree bench runs them again at each corner (about 620 CPU-s a corner). Runs under a full load of eight seem to take more CPU time than alone, since the startup bench at tt took 1134 CPU-s here against 922 in a signoff sim of 668aa0a, but that was not measured side by side. And the agree bench's ss run includes the two pull-in runs (860 and 812 CPU-s). No cut that keeps every row, corner and figure was found in this landing (doc/failures.md, CPU cuts that failed).
 
-`make pull-in` on this tree, beside the CI run (tt and ff, from the largest band step of each sign, the transistor loop and the model from the same start): at tt the fast start (+3.47%) reaches WIN at compare 7 and the slow start (-3.47%) at compare 5, the model the same. At ff the slow start (-1.81%) reaches WIN at compare 3 (model 3), and the fast start (+1.48%) failed: ngspice stopped with "Timestep too small" at 9.41 ns, before its first compare, so the run has no figure. That failure stands in signoff/pending (`pull_in_ff_fast`). On 4efe6cd, before the pull-in with INJ low, the slow start at tt had stopped the ring at its first compare.
+CPU-seconds by bench and corner in the spec check of the CI run of 928e12f:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| agree | 1739 | 3116 | 2142 |
+| startup | 1134 | 1070 | 1229 |
+| model | 719 | 614 | 867 |
+| loop | 715 | 637 | 805 |
+| dline | 609 | 305 | 841 |
+| settle | 353 | 371 | 450 |
+| select | 307 | 243 | 394 |
+| pump_first | 321 | 281 | 327 |
+| inject | 273 | 214 | 340 |
+| pfd | 200 | 131 | 164 |
+| retime | 125 | 122 | 142 |
+| divider | 90 | 85 | 103 |
+| muxskew | 81 | 67 | 83 |
+| pump | 68 | 62 | 76 |
+| pump_rails | 12 | 12 | 13 |
+| logic | 35 |  |  |
+
+`make pull-in` was not run on 928e12f. On 3d6a95c, beside its CI run (tt and ff, from the largest band step of each sign, the transistor loop and the model from the same start): at tt the fast start (+3.47%) reaches WIN at compare 7 and the slow start (-3.47%) at compare 5, the model the same. At ff the slow start (-1.81%) reaches WIN at compare 3 (model 3), and the fast start (+1.48%) failed: ngspice stopped with "Timestep too small" at 9.41 ns, before its first compare, so the run has no figure. That failure stands in signoff/pending (`pull_in_ff_fast`). On 4efe6cd, before the pull-in with INJ low, the slow start at tt had stopped the ring at its first compare.
 
 The same pull-in runs on commit ef5bf9a, which carries the pump's ICP ladder of 7, 10, 20 and 48 units, the refitted ICP table and the ff trim preset of 15 (the agree bench with AGREE_PULL_IN=1 under signoff sim, as `make pull-in` runs it, each corner on one core): at tt the fast start (+3.47%) reaches WIN at compare 7 and the slow start (−3.47%) at compare 5, the model the same. At ff the slow start (−1.81%) reaches WIN at compare 3 (model 3), and the fast start (+1.48%) stopped once more with "Timestep too small" at 9.41 ns, before its first compare. The agree bench at ss, which runs its pull-in in CI, reaches WIN at compare 5 from +4.40% and 7 from −4.40%, so `pull_in` reads 7. Signoff took no value from the ff run, because the pull-in's stop line counts as a failed command, although the bench went on and printed the step run's figures.
 

@@ -113,7 +113,8 @@ Every figure below comes from the CI run named in the README (`signoff run`, sch
 | select | ring edges from a restart to the first window | 12, 16, 20 | 12, 16, 20 | 12, 16, 20 |
 | mux | REF lost in a hold, last REF edge to the ring's edge (startup) | 5.01 ns | 5.13 ns | 5.06 ns |
 | model | lock from reset, worst case | 1.76 us | 1.76 us | 1.70 us |
-| model | loop bandwidth over N = 12, 16, 20, smaller and larger G of the two signs, with the carry of partial injection | 7.49 to 12.13 MHz | 7.28 to 10.51 MHz | 17.83 to 31.07 MHz |
+| model | loop bandwidth over N = 12, 16, 20 and both signs, from the larger root with the carry of partial injection | 7.49 to 12.13 MHz | 7.28 to 10.51 MHz | 16.72 to 28.18 MHz |
+| model | ratio and sign cases with complex roots | 0 | 0 | 5 |
 
 The bank's capacitors are 0.265, 0.468, 0.83, 1.49, 2.84 and 5.46 fF with switches of 1, 1, 2, 4, 8 and 16 fins, sized so the switched-in loads are binary. The retime bench clocks the flop on Q2N falling as the top cell does; its SEL is one ring period wide and is the window's enable, not the window.
 
@@ -129,11 +130,15 @@ The loop takes the specification's two-run form. The loop bench runs the whole M
 | Start error and largest error over the last eight compares, settling run | 21.5 and 2.2 ps | -44.6 and 1.1 ps | 79.9 and 1.22 ps |
 | START falling to the third DIVCK edge | 10.4 ns | 9.9 ns | 10.6 ns |
 | Ring with REF stopped, lower of low and high | 3.20 GHz | 3.31 GHz | 3.12 GHz |
-| Model against transistors on a 15 ps REF step | 4.3% | 5.7% | 6.2% |
-| Transistor loop bandwidth, smaller and larger G | 6.00 and 9.89 MHz | 8.14 and 9.13 MHz | 10.66 and 13.63 MHz |
+| Model against transistors on a 15 ps REF step | 7.7% | 5.7% | 6.5% |
+| G and c, ring late | 0.233 and 0.072 | 0.208 and -0.048 | 0.383 and 0.348 |
+| G and c, ring early | 0.060 and 0.004 | 0.257 and -0.067 | 0.241 and 0.208 |
+| Transistor loop bandwidth, smaller and larger side, from the larger root | 2.47 and 11.89 MHz | 8.69 and 10.70 MHz | 17.55 and 21.01 MHz |
+| Sides with complex roots | 0 | 0 | 1 |
+| Jitter peaking at fref/2 from the fitted G, ring late and ring early | 2.03 and 0.52 dB | 1.81 and 2.24 dB | 3.37 and 2.10 dB |
 | Pull-in from the largest band step, worse sign, compares to WIN | | 7 | |
 
-Every VCTRL step of the judged compares has its error's sign, but the transistor runs from lock decay more slowly at tt and ss than their G gives. At ff the mux takes early edges only in part (a carry of about 0.3, which the transistor step run bears out), so with the smallest ICP code the loop there has a second pole and the model's bandwidth_high is missed (README and signoff/pending).
+The bandwidth rows of the model and of the transistor step run share one definition, the larger root of z² − (1 + c − G)z + c = 0 with G and c fitted for each sign. The jitter peaking is 20·log10((2 + G)/(2 − G)) with the fitted G, without the carry, and has no limit. At ff the mux takes early edges only in part (a carry of about 0.3), so with the smallest ICP code the loop there has complex roots and both bandwidth_high and bandwidth_transistor_high are missed. At tt the transistor decay depends on the error's sign: the deviation toward zero error decays four times more slowly than the one away from it, so bandwidth_transistor_low is missed there (README and signoff/pending).
 
 ## Not yet built
 

@@ -60,6 +60,8 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **A reference lost inside a restart's hold stopped the ring.** The start flop released the ring only on a REF rising edge, and the REF-clocked logic that would lower START had stopped too, so DIVCK and the loss-of-reference detector stopped with it. A REF activity timer in the mux now sets RUN once REF has held either level for about 3 ns, whatever START is. A first timer fired during the supply ramp, because the ramp coupled its count nodes half way up through the detector gates, so each leg is now armed by the first REF level that clears it. A later version loaded REF with four more fins and moved the select margins by up to 1 ps, so the timer takes REF from the start latch's clock inverter.
 
+**The mux release on the injected edge's path moved the model at ss.** Releasing the held ring through stage 1's reference leg, with the window forced open and the split passing REF, brought the release within 1.08 and 1.13 ps of an injected edge at tt and ss (2.15 ps at ff) on its branch. With it the model bench at ss stopped on CAL_FAIL at 1.66 us in ratio 20's slow start, and the typical fit regenerated from its tt block runs made the logic bench's beyond-fastest-band case at ratio 20 lock at 0.572 V (21 failed checks). Its ring, window and carry runs moved with the release. The branch is kept apart until the model's fit of the new release is mended.
+
 ## Pump, PFD and reference
 
 **The pump's replica amplifier lost the currents at the range ends.** Its output sat below the input common mode and both input pairs went into triode, so UP and DN parted by 6.5%. A folded complementary amplifier with low-threshold diode loads tracks VCTRL within 2 mV, and the mismatch is 1.3% at tt.
@@ -98,7 +100,9 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **The ladder of 7, 10, 20 and 48 units met the model and left the ff loop without gain near lock.** With code 00 at 48 units and the ICP table refit, the model bench met both bandwidth rows with real roots at every corner. On transistors at ff (agree bench, band 47, ICP 00, TRIM 15) the compares after the step back held between −0.8 and −1.9 ps with VCTRL steps of 0 to +0.01 mV, so the fit read the early side as G 1.135 (31.98 MHz) and step_error_pct rose to 16.0. A pump run at that lock point gives only about 0.013 fC/ps at code 00, with about 0.007 fC of scatter between neighbouring errors, so a disturbance of 0.01 fC a compare is worth about a picosecond there. This is the symptom of the earlier half-current ladder again, now read on the two-root fit. The row stays open (signoff/pending, bandwidth_high attempt 5).
 
-**The two-root fit leaves the steady error loose on short decays.** At tt (ICP 01, TRIM 30) the agree bench's fit shares one steady error between the late and the early decay, five predictions each, and it chose 1.94 ps, which reads the early side at G 0.070 (2.91 MHz, under the 4 MHz row) and the late side at 0.201. Any steady error from 1.2 to 1.94 ps fits the compares within 0.01 ps rms, and across that span the early G runs from 0.131 to 0.070 and the late G from 0.151 to 0.202. The VCTRL steps, which must vanish at the steady error, cross zero at about 1.2 ps on one line through both sides (1.5 to 1.6 ps on each side alone, from steps rounded to 0.01 mV). The pump at that lock point is smooth through its zero at 1.7 ps with long and with ring-width FBG pulses. So the row at tt is decided by how the steady error is fixed, and the fit is to take it from the VCTRL steps or from longer decays (signoff/pending, bandwidth_transistor_low).
+**The transistor loop at tt corrects toward zero error four times more slowly than away from it.** Read on the two-root fit with the steady error fixed by the lock before the step, the agree bench's step run at tt (CI run of 928e12f) sits at +2.21 ps, decays by about 0.78 a compare after REF steps 15 ps late (G 0.233) and by about 0.93 after the step back (G 0.060), where the raw error at the PFD is 0.06 to 0.56 ps and VCTRL moves by only 0.03 to 0.05 mV a compare. The pump bench's slope at 0.35 V is even with long pulses, so the likeliest cause is the PFD and pump's charge with a ring-width FBG pulse near zero error, which no block bench measures yet. Not mended in this landing (signoff/pending, bandwidth_transistor_low and pfd_ring_charge).
+
+**The two-root fit leaves the steady error loose on short decays.** At tt (ICP 01, TRIM 30) the agree bench's fit shares one steady error between the late and the early decay, five predictions each, and it chose 1.94 ps, which reads the early side at G 0.070 (2.91 MHz, under the 4 MHz row) and the late side at 0.201. Any steady error from 1.2 to 1.94 ps fits the compares within 0.01 ps rms, and across that span the early G runs from 0.131 to 0.070 and the late G from 0.151 to 0.202. The VCTRL steps, which must vanish at the steady error, cross zero at about 1.2 ps on one line through both sides (1.5 to 1.6 ps on each side alone, from steps rounded to 0.01 mV). The pump at that lock point is smooth through its zero at 1.7 ps with long and with ring-width FBG pulses. So the row at tt was decided by how the steady error was fixed. The fit now takes the compares of the lock before the first step into the side they lie on, so a still lock fixes the steady error and a settling one adds a decay of its own.
 
 ## Divider, retime and output buffer
 
@@ -216,7 +220,7 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **The model's ring levels are read before the ring settles.** Each level's period is taken about two periods after its VCTRL step, while the period settles over four to five, so a level's period depends on its length by up to 0.9% (band 13 at tt, 215.3 against 213.3 ps), and the first lock band at tt and ss is rerun twice (164 and 115 s of CPU). Longer levels would remove both, at the cost of a refit at every corner, and are not done yet.
 
-**CPU cuts that failed.** A 5 ps cap on the startup bench's runs from the lock point stopped the stop-low run at 24.72 ns with "Timestep too small" at tt, and one 16-period span of the stop-high run read 3807 ps (4.20 against 4.83 GHz); at a 2 ps cap that figure reads 4.787 GHz, so it carries about 1% of step noise. KLU ran a stop run 9% slower than the default solver. A 6 ps cap on the model's ring runs saved nothing, since their step is set by the truncation error (median 1.6 ps). A triangle bench tick in the settling run cost a quarter less CPU but failed the known-answer test at the settling run's steps (-52 ps against -0.54 ps), as did a digital oscillator tick. An agree step run of 17 compares moved G at ff by 0.10, because the step then lands on the start's own transient, and was not kept. The settle bench's ring fit now skips the carry run, which only the model's fit reads, and starts at the length it always repeated at, 519 to 574 CPU-s a corner against 683 to 753 with identical fit files.
+**CPU cuts that failed.** A 5 ps cap on the startup bench's runs from the lock point stopped the stop-low run at 24.72 ns with "Timestep too small" at tt, and one 16-period span of the stop-high run read 3807 ps (4.20 against 4.83 GHz); at a 2 ps cap that figure reads 4.787 GHz, so it carries about 1% of step noise. KLU ran a stop run 9% slower than the default solver. A 6 ps cap on the model's ring runs saved nothing, since their step is set by the truncation error (median 1.6 ps). A triangle bench tick in the settling run cost a quarter less CPU but failed the known-answer test at the settling run's steps (-52 ps against -0.54 ps), as did a digital oscillator tick. An agree step run of 17 compares moved G at ff by 0.10, because the step then lands on the start's own transient, and was not kept. The settle bench's ring fit now skips the carry run, which only the model's fit reads, and starts at the length it always repeated at, 519 to 574 CPU-s a corner against 683 to 753 with identical fit files. On the loop bench's tt deck cut to 8 ns (outside the benches), Gear integration took 23% more CPU than trapezoidal (1477 against 513 rejected time points), a 5 ps cap in place of 3 ps saved 4%, and xtrtol 10 in place of 7 saved 14%, with its figures not compared, so none was kept. The startup bench's start-up and hold runs without the PFD, whose pump is parked there, saved 3.6% at tt (1246 against 1292 CPU-s side by side), but they need a second top-level netlist that must follow every change of the first, so that was not kept either.
 
 **The settling run moved model edges at ss.** The settle bench stopped at ss in the CI run of 4efe6cd with an edge moved by 1.10 ps. d_cosim runs the Verilated delay line to the end of every accepted step, but after an input inside a step it leaves the model at that input until the next step. VCTRL's bits change inside steps while VCTRL moves after each compare, and at ss a bit changed 0.2 ps before FBG's falling edge. d_cosim learned of that edge only after SPICE had passed it, and with a 1 ps delay it put the edge 1 ps after the step's end, 2.1 ps late. The bench read the logged delay (-1.06 ps) as the move, which always understates it by 1 ps. The model's d_cosim delay is now twice the run's 10 ps step cap, so every edge lands at its own time plus 20 ps, REFG and FBG alike. A delay equal to the cap lost a REFG edge in a ring deck with a fast VCTRL ripple. The bench tick is gone, and the settling run now takes 250, 290 and 358 CPU-s at ss, tt and ff, against about 630 to 640 before, with lock_error 1.11, 2.29 and 1.22 ps (settle bench, signoff sim on the settless branch).
 
