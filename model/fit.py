@@ -291,9 +291,10 @@ def fit_compares(errors, steps, least=4, settled_from=None, least_before=2):
     lower, upper = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
     steady = float(minimize_scalar(lambda value: solve(value)[0], bounds=(lower, upper),
                                    method="bounded", options={"xatol": 1e-9 * span}).x)
-    if solve(steady)[0] > misses[best]:
-        steady = float(grid[best])
     total, found = solve(steady)
+    if total > misses[best]:
+        steady = float(grid[best])
+        total, found = solve(steady)
     if found is None:
         raise FitError("the compares after the steps do not fix a decay")
     gains = [(float(1.0 - first - second), float(-second)) for first, second in found]
