@@ -24,7 +24,7 @@ The control logic (rtl/) starts the loop by itself: it searches the band with th
 
 ## Results
 
-Every figure below comes from the CI run of commit 928e12f: `.ci/run` in a fresh clone with an empty HOME and a copy of the shared folder beside it on 2026-12-24, which ran `make test` and `signoff run signoff/jurtick.toml` on the schematic (every block on transistors, no layout). The run ended SIGNOFF FAIL and `.ci/run` exited 2, so CI was not green: bandwidth_transistor_low, judged for the first time on the one bandwidth definition, missed at tt (2.47 MHz) and was not in signoff/pending. Every other failed item was listed. The row was added to signoff/pending after the run, and the corrected tree has not been run through CI since. Only SIGNOFF PASS is signed off. The commits after 928e12f change only the README, the datasheet, the design review, the failure notes and the pending list. Each row names its bench and corner.
+Every figure below comes from the CI run of commit 928e12f: `.ci/run` in a fresh clone with an empty HOME and a copy of the shared folder beside it on 2026-12-24, which ran `make test` and `signoff run signoff/jurtick.toml` on the schematic (every block on transistors, no layout). The run ended SIGNOFF FAIL and `.ci/run` exited 2, so CI was not green: bandwidth_transistor_low, judged for the first time on the one bandwidth definition, missed at tt (2.47 MHz) and was not in signoff/pending. Every other failed item was listed. The row was added to signoff/pending after the run, and the corrected tree has not been run through CI since. Only SIGNOFF PASS is signed off. The commits after 928e12f change only the README, the datasheet, the design review, the failure notes and the pending list, except abee9a1, which stops model/fit.py from solving the same fit twice. `make test` passes on it, but it was not run through CI. Each row names its bench and corner.
 
 The whole loop takes the specification's two-run form. The loop bench runs ten reference cycles of the whole MDLL on transistors from the lock point, with the logic through d_cosim, and the settle bench runs the settling from SETTLE's centred start on a behavioural delay line and divider fitted at the corner, with the PFD, pump, filter and logic as in the loop. Each row names its run.
 
