@@ -60,7 +60,30 @@ module tb_logic;
     if (ref_run) ref_clk = !ref_clk;
   end
 
-  always #(PCLK_HALF) pclk = !pclk;
+  // register clock, whose rate and phase a case can set, and which can stop
+  real pclk_half  = PCLK_HALF;
+  bit  pclk_run   = 1'b1;
+  int  pclk_epoch = 0;
+
+  // Each call starts a new generator after first_ps and retires the one
+  // before, which ends at its next edge without toggling.
+  task automatic run_pclk(input real half, input real first_ps);
+    int epoch;
+    pclk_half = half;
+    pclk_epoch++;
+    epoch = pclk_epoch;
+    fork
+      begin
+        #(first_ps);
+        while (epoch == pclk_epoch) begin
+          if (pclk_run) pclk = !pclk;
+          #(half);
+        end
+      end
+    join_none
+  endtask
+
+  initial run_pclk(PCLK_HALF, PCLK_HALF);
 
   // state trace
   bit trace = 1'b0;
@@ -711,6 +734,95 @@ module tb_logic;
     end_case();
   endtask
 
+  // Register clock at another rate. The new clock rises first_ps after a REF
+  // rising edge, so 0 puts its rising edges on REF's where the ratio is whole.
+  task automatic set_pclk(input real half, input real first_ps);
+    if (pclk) @(negedge pclk);
+    @(posedge ref_clk);
+    run_pclk(half, first_ps);
+  endtask
+
+  // STATUS with REF stopped, read once the pclk watchdog's 32 periods and
+  // the DIVCK detector have both had ample time
+  task automatic check_ref_stopped();
+    logic [15:0] status;
+    ref_run = 1'b0;
+    #(100.0*TREF + 128.0*pclk_half);
+    check(!pump_en && !inj, "PUMP_EN or INJ high with REF stopped");
+    apb_read(2'd3, status);
+    check(status[S_LOR] && !status[S_REF_ACTIVE], $sformatf("STATUS %h with REF stopped", status));
+  endtask
+
+  task automatic check_ref_active(input string when);
+    logic [15:0] status;
+    apb_read(2'd3, status);
+    check(status[S_LOCKED] && status[S_REF_ACTIVE], $sformatf("STATUS %h %s", status, when));
+  endtask
+
+  // Lock from reset with pclk at another rate, REF_ACTIVE while REF runs,
+  // and loss of reference flagged once REF stops
+  task automatic case_pclk(input string name, input real half, input real first_ps);
+    int cycles;
+    bit locked;
+    begin_case(name);
+    set_pclk(half, first_ps);
+    start_and_lock(1.0, RATIO_16, cycles, locked);
+    check_ref_active("in lock");
+    check_ref_stopped();
+    relock_after_ref();
+    check_ref_active("after REF returned");
+    set_pclk(PCLK_HALF, 0.0);
+    end_case();
+  endtask
+
+  // pclk stopped low for 2 us in LOCKED: the loop stays locked, and the
+  // register block reads REF as active once pclk runs again
+  task automatic case_pclk_stopped_locked();
+    int cycles;
+    bit locked;
+    int dropped;
+    begin_case("pclk_stopped_2us_locked");
+    start_and_lock(1.0, RATIO_16, cycles, locked);
+    @(negedge pclk);
+    pclk_run = 1'b0;
+    dropped = 0;
+    for (int i = 0; i < 500; i++) begin
+      #(TREF);
+      if (seq_state != ST_LOCKED) dropped++;
+    end
+    pclk_run = 1'b1;
+    check(dropped == 0, $sformatf("%0d cycles out of LOCKED with pclk stopped", dropped));
+    #(20.0*TREF);
+    check_ref_active("after pclk ran again");
+    check_ref_stopped();
+    relock_after_ref();
+    check_ref_active("after REF returned");
+    end_case();
+  endtask
+
+  // pclk stops once the register block has flagged REF as lost, and REF
+  // comes back: the loop must lock again with pclk still stopped
+  task automatic case_pclk_stopped_ref_lost();
+    int cycles;
+    bit locked;
+    bit failed;
+    begin_case("pclk_stopped_while_ref_lost");
+    start_and_lock(1.0, RATIO_16, cycles, locked);
+    check_ref_stopped();
+    @(negedge pclk);
+    pclk_run = 1'b0;
+    ref_run = 1'b1;
+    mark();
+    wait_end(LOCK_LIMIT + 100, cycles, locked, failed);
+    check(locked, $sformatf("no lock within %0d cycles of REF's return with pclk stopped (state %0d)",
+                            LOCK_LIMIT + 100, seq_state));
+    check(visited[ST_BIAS], "restart did not run from BIAS");
+    pclk_run = 1'b1;
+    #(20.0*TREF);
+    check_ref_active("after pclk ran again");
+    end_case();
+  endtask
+
   initial begin
     if ($test$plusargs("verbose")) verbose = 1'b1;
     void'($value$plusargs("trace=%s", trace_case));
@@ -756,6 +868,12 @@ module tb_logic;
     case_band_override();
     case_trim_override();
     case_ripple();
+
+    case_pclk("pclk_32ns_in_phase_with_ref", 16000.0, 0.0);
+    case_pclk("pclk_32p05ns", 16025.0, 0.0);
+    case_pclk("pclk_64ns", 32000.0, 1000.0);
+    case_pclk_stopped_locked();
+    case_pclk_stopped_ref_lost();
 
     $display("failures = %0d", failures);
     $finish;
