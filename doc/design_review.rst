@@ -567,3 +567,9 @@ from the CI run named in the README unless another run is named.
        merged mux). With it the model bench at ss stopped on CAL_FAIL, and
        the logic bench with the typical fit taken from it failed 21 checks.
      - ``start_release`` in signoff/pending, with the branch's runs.
+   * - R25
+     - pclk at REF/8 or REF/16 aliased the sampled REF count, so the
+       register block held the sequencer in reset and nothing locked.
+     - critical
+     - A ping that only REF answers, and REF releases the reset.
+     - Logic bench, five pclk cases.

@@ -2,7 +2,8 @@
 // Jurtick control logic: sequencer on REF, loss-of-reference detector on
 // DIVCK and register block on pclk. Loss of reference, seen on DIVCK or on
 // pclk, turns the pump and injection off at once and holds the sequencer in
-// reset, and the start runs again from BIAS once REF is back.
+// reset, and the start runs again from BIAS once REF is back. Only DIVCK and
+// REF release that reset, so a slow or stopped pclk can't hold it.
 module jurtick_ctrl
   import jurtick_pkg::*;
 (
@@ -36,6 +37,12 @@ module jurtick_ctrl
 
   logic       lor;
   logic       ref_lost;
+  logic       ref_lost_prev;
+  logic       ref_ping;
+  logic       ref_echo;
+  logic       lost_toggle;
+  logic       lost_seen;
+  logic       lost_wait;
   logic       ref_por_n;
   logic       ref_run_n;
   logic [2:0] ref_count;
@@ -60,9 +67,31 @@ module jurtick_ctrl
 
   // REF domain resets
   jurtick_reset_sync u_ref_por (.clk(ref_clk), .arst_n(por_n), .rst_n(ref_por_n));
-  jurtick_reset_sync u_ref_run (.clk(ref_clk), .arst_n(por_n && !lor && !ref_lost), .rst_n(ref_run_n));
+  jurtick_reset_sync u_ref_run (.clk(ref_clk), .arst_n(por_n && !lor && !lost_wait), .rst_n(ref_run_n));
 
-  // REF edge count, in Gray code for the DIVCK and pclk domains
+  // loss of REF seen on pclk
+  // Each loss turns lost_toggle over, and the sequencer stays in reset until
+  // REF itself has taken the new value in, so REF's return releases it
+  // whether pclk runs or not. The toggle changes only while REF is silent and
+  // lost_seen only while REF runs, so the compare can't glitch.
+  always_ff @(posedge pclk or negedge por_n) begin
+    if (!por_n) begin
+      ref_lost_prev <= 1'b0;
+      lost_toggle   <= 1'b0;
+    end else begin
+      ref_lost_prev <= ref_lost;
+      if (ref_lost && !ref_lost_prev)
+        lost_toggle <= !lost_toggle;
+    end
+  end
+
+  jurtick_sync #(.WIDTH(1)) u_lost_sync (.clk(ref_clk), .rst_n(ref_por_n), .d(lost_toggle), .q(lost_seen));
+  assign lost_wait = (lost_toggle != lost_seen);
+
+  // REF's answer to the register block's ping
+  jurtick_sync #(.WIDTH(1)) u_ping_sync (.clk(ref_clk), .rst_n(ref_por_n), .d(ref_ping), .q(ref_echo));
+
+  // REF edge count, in Gray code for the DIVCK domain
   always_ff @(posedge ref_clk or negedge ref_por_n) begin
     if (!ref_por_n) begin
       ref_count <= '0;
@@ -117,10 +146,10 @@ module jurtick_ctrl
     .cfg_band(cfg_band), .cfg_trim_manual(cfg_trim_manual), .cfg_trim(cfg_trim),
     .cfg_restart(cfg_restart),
     .band_in_use(band), .trim_in_use(trim), .state_in(state), .lol_toggle(lol_toggle),
-    .lor(lor), .ref_gray(ref_gray), .ref_lost(ref_lost));
+    .lor(lor), .ref_ping(ref_ping), .ref_echo(ref_echo), .ref_lost(ref_lost));
 
-  // loss of reference overrides the sequencer
-  assign pump_en = seq_pump_en && !lor && !ref_lost;
-  assign inj     = seq_inj && !lor && !ref_lost;
+  // loss of reference on DIVCK overrides the sequencer
+  assign pump_en = seq_pump_en && !lor;
+  assign inj     = seq_inj && !lor;
 
 endmodule

@@ -5,11 +5,11 @@
 // taken once two samples agree. An access outside the four registers is
 // answered with PSLVERR and reads zero, and a write there, or of the
 // reserved ratio code, is refused with PSLVERR and sets ERR. REF activity is
-// watched on pclk from a Gray count of REF edges.
+// watched on pclk by a ping that only REF edges can send back.
 module jurtick_regs
   import jurtick_pkg::*;
 #(
-  parameter int REF_TIMEOUT = 16
+  parameter int REF_TIMEOUT = 32
 ) (
   input  logic        pclk,
   input  logic        presetn,
@@ -37,7 +37,8 @@ module jurtick_regs
   input  logic [2:0]  state_in,
   input  logic        lol_toggle,
   input  logic        lor,
-  input  logic [2:0]  ref_gray,
+  output logic        ref_ping,
+  input  logic        ref_echo,
   output logic        ref_lost
 );
 
@@ -63,36 +64,49 @@ module jurtick_regs
   logic        lol_s;
   logic        lol_prev;
   logic        lor_s;
-  logic [2:0]  ref_gray_s;
-  logic [2:0]  ref_gray_prev;
-  logic [4:0]  ref_idle;
-  logic [4:0]  ref_idle_next;
+  logic        echo_s;
+  logic        answered;
+  logic [5:0]  ref_idle;
+  logic [5:0]  ref_idle_next;
 
   jurtick_sync #(.WIDTH(15), .RESET_VALUE(15'd0)) u_status_sync (
     .clk(pclk), .rst_n(presetn), .d({band_in_use, trim_in_use, state_in}), .q(status_s));
   jurtick_sync #(.WIDTH(1)) u_lol_sync (.clk(pclk), .rst_n(presetn), .d(lol_toggle), .q(lol_s));
   jurtick_sync #(.WIDTH(1)) u_lor_sync (.clk(pclk), .rst_n(presetn), .d(lor), .q(lor_s));
-  jurtick_sync #(.WIDTH(3)) u_ref_sync (.clk(pclk), .rst_n(presetn), .d(ref_gray), .q(ref_gray_s));
-
-  assign ref_idle_next = (ref_gray_s != ref_gray_prev) ? 5'd0
-                       : (ref_idle == 5'd31 ? ref_idle : ref_idle + 5'd1);
+  jurtick_sync #(.WIDTH(1)) u_echo_sync (.clk(pclk), .rst_n(presetn), .d(ref_echo), .q(echo_s));
 
   always_ff @(posedge pclk or negedge presetn) begin
     if (!presetn) begin
-      status_prev   <= '0;
-      status        <= '0;
-      lol_prev      <= 1'b0;
-      ref_gray_prev <= '0;
-      ref_idle      <= '0;
-      ref_lost      <= 1'b0;
+      status_prev <= '0;
+      status      <= '0;
+      lol_prev    <= 1'b0;
     end else begin
-      status_prev   <= status_s;
+      status_prev <= status_s;
       if (status_s == status_prev)
         status <= status_s;
-      lol_prev      <= lol_s;
-      ref_gray_prev <= ref_gray_s;
-      ref_idle      <= ref_idle_next;
-      ref_lost      <= (ref_idle_next >= 5'(REF_TIMEOUT));
+      lol_prev    <= lol_s;
+    end
+  end
+
+  // REF activity
+  // The ping crosses to REF and back through two flops each way and is
+  // turned over once it is back, so only REF edges can answer it, whatever
+  // the ratio or phase of the two clocks. A round trip takes at most two
+  // REF and three pclk periods, so 32 pclk periods without an answer mean
+  // REF is lost for any pclk up to 3 GHz.
+  assign answered      = (echo_s == ref_ping);
+  assign ref_idle_next = answered ? '0 : (ref_idle == 6'(REF_TIMEOUT) ? ref_idle : ref_idle + 6'd1);
+
+  always_ff @(posedge pclk or negedge presetn) begin
+    if (!presetn) begin
+      ref_ping <= 1'b0;
+      ref_idle <= '0;
+      ref_lost <= 1'b0;
+    end else begin
+      if (answered)
+        ref_ping <= !ref_ping;
+      ref_idle <= ref_idle_next;
+      ref_lost <= (ref_idle_next == 6'(REF_TIMEOUT));
     end
   end
 

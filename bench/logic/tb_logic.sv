@@ -240,7 +240,9 @@ module tb_logic;
     check(locked, $sformatf("no lock within %0d reference cycles (state %0d)", limit, seq_state));
     if (!locked) return;
     check(cycles <= limit, $sformatf("lock took %0d cycles", cycles));
-    #(20.0*TREF);
+    // STATUS follows the sequencer within five pclk periods (a two-flop
+    // synchroniser and a second sample that must agree)
+    #(20.0*TREF > 12.0*pclk_half ? 20.0*TREF : 12.0*pclk_half);
     apb_read(2'd3, status);
     apb_read(2'd1, band_read);
     check(status[S_LOCKED] && !status[S_CAL_FAIL], $sformatf("STATUS %h after lock", status));

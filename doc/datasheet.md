@@ -49,7 +49,7 @@ The logic (rtl/, top module `jurtick_ctrl`) is clocked by REF, with a loss-of-re
 | ref_clk | in | REF, 250 MHz |
 | divck | in | DIVCK, for the loss-of-reference detector |
 | lead, win | in | the PFD's LEAD (REF came first) and WIN (edges within ±30 ps) |
-| pclk, presetn, psel, penable, pwrite, paddr[3:0], pwdata[15:0] | in | register port |
+| pclk, presetn, psel, penable, pwrite, paddr[3:0], pwdata[15:0] | in | register port, pclk at any rate up to 3 GHz and free to stop |
 | prdata[15:0], pslverr | out | register port |
 | preset, centre, pump_en, iref_en, inj, start, div_clr, pfd_rstb | out | to the mdll pins PRESET, CENTRE, PUMP_EN, IREF_EN, INJ, START, CLR and RSTB |
 | band[5:0], trim[5:0], icp[1:0], ratio[1:0] | out | to B5..B0, TRIM5..TRIM0, ICP1..ICP0 and RATIO1..RATIO0 |
@@ -68,7 +68,7 @@ The search keeps the slowest band that is still at or above the target with VCTR
 
 Each search vote also counts DIVCK falls from the REF edge before the ring's release to the compared REF edge. The PFD is let go half a cycle after the release, so on a ring about twice too fast it misses the first count's edge, and the second edge, delayed by the backup edge, can arrive just after the compared REF edge and read slow. Every divider count has exactly one fall, so two falls in that window mean a whole count ended before the compared edge, and the vote is taken as fast whatever LEAD says. The count crosses from DIVCK in Gray code through one stage on REF rising and one on REF falling.
 
-Every SETTLE begins with a pull-in with INJ low. The ring is restarted on a REF edge every four cycles, with two pumped compares between restarts, until the first compare after a restart is inside WIN, and then restarted once more with INJ high. The search leaves up to half a band step plus its decision error, more than the injection range at 4 and 5 GHz, and with injection on a REF edge that comes before the window opens cuts the ring's edge in stage 1 and stops the ring until REF falls. A search that ends on band 0 or 63 with its last vote still pointing past it keeps pulling in over its retries, and CAL_FAIL at an end code means that band failed with VCTRL at the end of its range. The DIVCK-clocked detector declares loss of reference when no REF rising edge comes in two DIVCK periods (eight while the pump is off, because search trials run DIVCK fast), and a pclk watchdog covers the search, when START holds the ring and DIVCK stops. Either forces PUMP_EN and INJ low and holds the sequencer in reset until REF has moved in 16 DIVCK periods.
+Every SETTLE begins with a pull-in with INJ low. The ring is restarted on a REF edge every four cycles, with two pumped compares between restarts, until the first compare after a restart is inside WIN, and then restarted once more with INJ high. The search leaves up to half a band step plus its decision error, more than the injection range at 4 and 5 GHz, and with injection on a REF edge that comes before the window opens cuts the ring's edge in stage 1 and stops the ring until REF falls. A search that ends on band 0 or 63 with its last vote still pointing past it keeps pulling in over its retries, and CAL_FAIL at an end code means that band failed with VCTRL at the end of its range. The DIVCK-clocked detector declares loss of reference when no REF rising edge comes in two DIVCK periods (eight while the pump is off, because search trials run DIVCK fast). It forces PUMP_EN and INJ low and holds the sequencer in reset until REF has moved in 16 DIVCK periods. A pclk watchdog covers the search, when START holds the ring and DIVCK stops. It sends a ping bit to REF through two flops and back through two more and turns it over each time it returns, so only REF edges can answer it, whatever the ratio or phase of pclk to REF. After 32 pclk periods without an answer it clears REF_ACTIVE, sets LOR and resets the sequencer, which forces PUMP_EN and INJ low and lets DIVCK run for the detector. A round trip takes at most two REF and three pclk periods, so this holds for any pclk up to 3 GHz. REF itself releases that reset within four of its edges once it returns, so a slow or stopped pclk can't hold the loop.
 
 | Address | Register | Bits |
 |---|---|---|

@@ -182,6 +182,8 @@ Each entry is a failure met while building Jurtick, with its cause and the fix.
 
 **The end-band case missed on the refitted typical parameters.** Band 0's fitted period flattens above 0.51 V (it changes 0.25% from 0.51 to 0.55 V), so the bench's eight halvings of the ring speed, each 0.47%, left the last lock 41 mV from the end of the range. The case now halves ten times. Band 0 is measured at one control level only, so its fit near the top is an extrapolation.
 
+**A register clock at eight or sixteen reference periods held the loop in reset.** The register block sampled a 3-bit Gray count of REF on pclk and read REF as lost after 16 samples without a change, and that flag held the sequencer in reset. With pclk at 32 ns in phase with REF, at 32.05 ns or at 64 ns, every sample (or nearly every one) saw the same count, so the loop never left state 0, and because only pclk could clear the flag, a pclk that stopped while REF was lost kept the sequencer in reset after REF came back. The logic bench had run pclk at 10.3 ns alone. With cases at those three rates and with pclk stopped while REF is lost, it failed 16 checks (logic bench on commit 0e0c950). REF activity now crosses as a ping that REF sends back, so no ratio can alias it, and REF itself releases the reset that a loss seen on pclk asserts. The logic bench then passed with 0 failures (logic bench in the CI run named in the README).
+
 ## Model
 
 **A ring fit linear in the bank's nominal capacitors left 2 to 3% error**, because the small bits act smaller than their capacitors. A fitted switch load per bit brings the lock bands within 0.12% at every corner.

@@ -24,7 +24,11 @@ Every SETTLE, not only one after an end code, begins with this pull-in, and with
 
 ## Loss of reference
 
-The detector on DIVCK raises LOR when two DIVCK periods pass without a REF edge (eight with the pump off, since a search may run the ring several times faster than REF). LOR forces PUMP_EN and INJ low at once and holds the sequencer in reset, so START, CENTRE and PRESET fall too, and the start runs again from BIAS once REF has moved in 16 DIVCK periods. The register block also flags a silent REF on pclk. The detector can only count while the ring runs. A reference that stops inside a restart's hold (a search vote, or every fourth cycle of the pull-in) would leave the ring held with START high, so the mux ends a hold by itself once REF has had no edge for 2 to 4 ns, even with START still high. The logic bench stops REF in both holds and checks that DIVCK runs on, that the detector flags the loss with PUMP_EN and INJ low, and that the loop locks again once REF is back.
+The detector on DIVCK raises LOR when two DIVCK periods pass without a REF edge (eight with the pump off, since a search may run the ring several times faster than REF). LOR forces PUMP_EN and INJ low at once and holds the sequencer in reset, so START, CENTRE and PRESET fall too, and the start runs again from BIAS once REF has moved in 16 DIVCK periods. The detector can only count while the ring runs.
+
+A reference that stops inside a restart's hold (a search vote, or every fourth cycle of the pull-in) would leave the ring held with START high, so the mux ends a hold by itself once REF has had no edge for 2 to 4 ns, even with START still high. The logic bench stops REF in both holds and checks that DIVCK runs on, that the detector flags the loss with PUMP_EN and INJ low, and that the loop locks again once REF is back.
+
+The register block watches REF on pclk as well, which covers a hold whose CLR keeps DIVCK from running. A ping bit crosses to REF through two flops and comes back through two more, and it is turned over each time it is back, so only REF edges can answer it, whatever the ratio or phase of the two clocks. A round trip takes at most two REF and three pclk periods, and 32 pclk periods without an answer clear REF_ACTIVE and set LOR in STATUS, which holds for any pclk up to 3 GHz. Such a loss also resets the sequencer, so START and CLR fall and DIVCK runs for the detector. The loss turns a toggle over, and the reset lasts until REF has taken the new value in, so REF releases it within four of its own edges once it returns, even with pclk slow or stopped. The logic bench locks with pclk at 32 ns in phase with REF, at 32.05 ns and at 64 ns, and with pclk stopped in LOCKED and while REF is lost.
 
 ## Pump range table
 
