@@ -53,7 +53,7 @@ The whole loop takes the specification's two-run form. The loop bench runs ten r
 | WIN for a ±10 ps error with an 80 ps FBG pulse, of VDD (`pfd_window_ring`) | ≥ 0.9 | 1.000 | 1.000 | 1.000 | pfd |
 | First compare after 20 parked cycles, of a settled one (`pump_first_compare`) | 90 to 110% | 100.0% | 100.4% | 100.6% | pump_first |
 | Charge at the rails over mid-range, lesser of UP at 0.05 V and DN at VDD - 0.05 V (`pump_rails`) | ≥ 0.5 | 0.879 | 0.807 | 0.897 | pump_rails |
-| UP to DN mismatch, 0.15 V to VDD - 0.15 V (`pump_match`) | ≤ 5% | 1.32% | 1.95% | 1.96% | pump |
+| UP to DN mismatch, 0.15 V to VDD - 0.15 V, IREP 20 uA (`pump_match`) | ≤ 5% | 1.32% | 1.95% | 1.96% | pump |
 | Injection range early / late at the band nearest 3 GHz (`inject_early_3g`, `inject_late_3g`) | ≥ 0.15 T each | 0.124 / 0.0653 | 0 / 0.121 | 0.148 / 0 | inject |
 | Injection range early / late nearest 4 GHz (`inject_early_4g`, `inject_late_4g`) | ≥ 0.15 T each | 0.0998 / 0.111 | 0 / 0.131 | 0.138 / 0 | inject |
 | Injection range early / late nearest 5 GHz (`inject_early_5g`, `inject_late_5g`) | ≥ 0.15 T each | 0 / 0.175 | 0 / 0 | 0.107 / 0.0754 | inject |

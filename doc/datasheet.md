@@ -29,7 +29,7 @@ The pump follows the gate-switched charge pump of "Circuit-Level Design of Charg
 
 The published pump ties each source gate straight to its diode and lets a rail switch pull it away, so every turn-on slews the whole gate capacitance on the bias current alone. We hold VBP and VBN on 200 fF reservoirs and reach the gates through transmission gates instead. A gate then settles by charge sharing in about 20 ps, and the reservoir moves by 3 to 6 mV a pulse, which its diode or amplifier restores within the reference cycle. The sources are small (20 fins a side), so the switched gate is about 1.5 fF and four-fin drivers in the PFD are enough, and the larger drivers that the lecture warns of are not needed.
 
-The published pump matches UP and DN at one control voltage only. On these FinFET models the drain voltage moves each source by about 13% over the control range, so the two currents would part by up to 26%. We set VBN with a replica: a P replica and an N replica meet at a node that a complementary-input amplifier holds at VCTRL, so the N side sinks what the P side sources wherever VCTRL sits. The worst UP to DN mismatch from 0.15 V to VDD - 0.15 V is then 1.3% at tt and under 2% at ss and ff (pump bench, schematic).
+The published pump matches UP and DN at one control voltage only. On these FinFET models the drain voltage moves each source by about 13% over the control range, so the two currents would part by up to 26%. We set VBN with a replica: a P replica and an N replica meet at a node that a complementary-input amplifier holds at VCTRL, so the N side sinks what the P side sources wherever VCTRL sits. The worst UP to DN mismatch from 0.15 V to VDD - 0.15 V is then 1.3% at tt and under 2% at ss and ff (pump bench, schematic, IREP held at 20 uA; with IREP from dbias, as in the MDLL, the mismatch is larger and the currents follow VCTRL).
 
 The switch complements matter as much as the currents. With UPB and DNB taken one gate later than UP and DN, the P side turned on late and off early against the N side, and a pulse pair at zero error left 0.5 fC on the capacitor, worth 12 ps of phase. The PFD now makes each complement through an always-on transmission gate in place of an inverter, so the pair crosses together, and the residue at zero error is under 0.1 fC at tt and 0.2 fC at ss (PFD bench, schematic). Charge sharing itself remains, and the trim absorbs what is left of it together with the source mismatch.
 
@@ -64,7 +64,7 @@ The logic (rtl/, top module `jurtick_ctrl`) is clocked by REF, with a loss-of-re
 | LOCKED | WIN low in 8 of 16 cycles is a loss of lock: back to SETTLE on the same band, and to SEARCH on a second loss | |
 | FAIL | CAL_FAIL, pump off, VCTRL at VPRE | restart, ratio change or override |
 
-The search keeps the slowest band that is still at or above the target with VCTRL at VPRE, so the ring would start SETTLE fast by anything up to a whole band step. SETTLE therefore starts from VCEN, a second iref tap 4 kOhm of the string below VPRE (18 to 21 mV), which at tt is half a band step slower. The lpf moves VCTRL there within a nanosecond through a 14 fF kick capacitor whose plate follows PRESET, and the CENTRE switch then holds it, because the string's Thevenin resistance would take several reference cycles alone. The band step varies more over the corners than the spacing, so at ss the start still leans fast and at ff it leans slow.
+The search keeps the slowest band that is still at or above the target with VCTRL at VPRE, so the ring would start SETTLE fast by anything up to a whole band step. SETTLE therefore starts from VCEN, a second iref tap 4 kOhm of the string below VPRE (18 to 21 mV), which at tt is half a band step slower. The lpf moves VCTRL there within a nanosecond through a 14 fF kick capacitor whose plate follows PRESET, and the CENTRE switch then holds it, because the string's Thevenin resistance would take several reference cycles alone. The band step varies more over the corners than the spacing, so at ss the start still leans fast and at ff it leans slow. A band kept from a search at -40 C falls short of 5 GHz at 125 C at tt and ff, and of 4 GHz at ff, even with VCTRL at the top of its range (failing, band_drift in signoff/pending).
 
 Each search vote also counts DIVCK falls from the REF edge before the ring's release to the compared REF edge. The PFD is let go half a cycle after the release, so on a ring about twice too fast it misses the first count's edge, and the second edge, delayed by the backup edge, can arrive just after the compared REF edge and read slow. Every divider count has exactly one fall, so two falls in that window mean a whole count ended before the compared edge, and the vote is taken as fast whatever LEAD says. The count crosses from DIVCK in Gray code through one stage on REF rising and one on REF falling.
 
@@ -97,8 +97,8 @@ Every figure below comes from the CI run named in the README (`signoff run`, sch
 | mux | ring leg to INP, reference leg to INP | 33.8 and 54.7 ps | 52.3 and 76.6 ps | 21.9 and 40.6 ps |
 | mux | skew the loop can't see | 0.19 ps | 0.60 ps | 0.50 ps |
 | stage | stage delay near 4 GHz (muxskew) | 29.7 ps | 46.0 ps | 18.8 ps |
-| pump | UP and DN current at VDD/2 (ICP 01, TRIM 32) | 41.7 and 41.9 uA | 42.7 and 42.9 uA | 41.9 and 42.2 uA |
-| pump | worst UP/DN mismatch, 0.15 V to VDD - 0.15 V | 1.32% | 1.95% | 1.96% |
+| pump | UP and DN current at VDD/2 (ICP 01, TRIM 32, IREP 20 uA) | 41.7 and 41.9 uA | 42.7 and 42.9 uA | 41.9 and 42.2 uA |
+| pump | worst UP/DN mismatch, 0.15 V to VDD - 0.15 V, IREP 20 uA | 1.32% | 1.95% | 1.96% |
 | pump | trim range of the N side | -30.3 to +29.7% | -30.4 to +29.8% | -30.4 to +29.8% |
 | pump | first compare after 20 parked cycles, of a settled one (pump_first) | 100.5% | 100.0% | 100.8% |
 | pump | charge at the rails over mid-range, the lesser side | 0.879 | 0.807 | 0.896 |
@@ -142,4 +142,4 @@ The bandwidth rows of the model and of the transistor step run share one definit
 
 ## Not yet built
 
-The pfdcp, spur and flow benches, the noise budget and the supply sensitivity, the doubled-wire-load study and the band-bit fault are not built yet. Every row that rests on them, and every row missed in the run above, stands in signoff/pending with its reason and best figure.
+The pfdcp, spur and flow benches, the noise budget and the supply sensitivity, the doubled-wire-load study and the band-bit fault are not built yet. Band drift (band_drift) fails on the built bands, as Control logic describes, and its row is not built yet. Every row that rests on them, and every row missed in the run above, stands in signoff/pending with its reason and best figure.
