@@ -24,7 +24,7 @@ The control logic (rtl/) starts the loop by itself: it searches the band with th
 
 ## Results
 
-Every figure below comes from the CI run of commit 928e12f: `.ci/run` in a fresh clone with an empty HOME and a copy of the shared folder beside it on 2026-12-24, which ran `make test` and `signoff run signoff/jurtick.toml` on the schematic (every block on transistors, no layout). The run ended SIGNOFF FAIL and `.ci/run` exited 2, so CI was not green: bandwidth_transistor_low, judged for the first time on the one bandwidth definition, missed at tt (2.47 MHz) and was not in signoff/pending. Every other failed item was listed. The row was added to signoff/pending after the run, and the corrected tree has not been run through CI since. Only SIGNOFF PASS is signed off. The commits after 928e12f change only the README, the datasheet, the design review, the failure notes and the pending list, except abee9a1, which stops model/fit.py from solving the same fit twice. `make test` passes on it, but it was not run through CI. Each row names its bench and corner.
+Every figure below comes from the CI run of commit bb6f7a7: `.ci/run` in a fresh clone with an empty HOME and a copy of the shared folder beside it on 2026-12-25, which ran `make test` (375 passed) and `signoff run signoff/jurtick.toml` on the schematic (every block on transistors, no layout). The run ended SIGNOFF OPEN and `.ci/run` exited 0, since every failed item is in signoff/pending. Only SIGNOFF PASS is signed off. The commits after bb6f7a7 change only the README, the datasheet, the failure notes and the pending list. Each row names its bench and corner.
 
 The whole loop takes the specification's two-run form. The loop bench runs ten reference cycles of the whole MDLL on transistors from the lock point, with the logic through d_cosim, and the settle bench runs the settling from SETTLE's centred start on a behavioural delay line and divider fitted at the corner, with the PFD, pump, filter and logic as in the loop. Each row names its run.
 
@@ -34,7 +34,7 @@ The whole loop takes the specification's two-run form. The loop bench runs ten r
 | Lock on transistors, every corner (`lock_corners`) | ≤ 5 ps | 4.19 ps | 2.54 ps | 4.93 ps | loop |
 | LOCKED and LOR from STATUS at the end (`loop_logic_locked`, `loop_logic_lor`) | 1 and 0 | 1, 0 | 1, 0 | 1, 0 | loop |
 | Ring edges a DIVCK period (`loop_count_low`, `loop_count_high`) | exactly 16 | 16 | 16 | 16 | loop |
-| VCTRL steps against their error's sign, of those judged (`loop_step_sign`) | 0 | 0 of 9 | 0 of 9 | 0 of 6 | loop |
+| VCTRL steps against their error's sign, of those judged (`loop_step_sign`) | 0 | 0 of 9 | 0 of 4 | 0 of 6 | loop |
 | Power at 4 GHz (`power`) | ≤ 6 mW (stretch 4 mW) | **0.352 mW** | | | loop |
 | Settling from SETTLE's start, last eight compares (`settle_lock`) | ≤ 5 ps | 2.2 ps | 1.1 ps | 1.22 ps | settle |
 | State and LOR at the end of the settling run (`settle_logic_state`, `settle_logic_lor`) | LOCK or LOCKED, 0 | LOCK, 0 | LOCK, 0 | LOCK, 0 | settle |
@@ -102,30 +102,30 @@ Pull-in from beyond the injection range now runs on transistors with the logic. 
 
 ## CI time
 
-The CI run of 928e12f ran on 8 cores, with one other single-core simulation beside it for its first half hour. Its spec check took 3853 s of wall time (64 minutes), and its benches took 22086 CPU-seconds (368 CPU-minutes) by the table below, which was read from /proc every second by a script outside the project, summing the user and system time of every process that worked in a bench's run folder. The faults check followed, 617 s of wall time. The whole of `.ci/run` took 23550 s of user and system time (393 CPU-minutes, from `/usr/bin/time -v`) and 76.3 minutes, and it exited 2, since signoff ended SIGNOFF FAIL on the one unlisted row. That is over the 290 CPU-minutes of the run of 3d6a95c and far over the 150 that this landing aimed at, so `ci_time` stays in signoff/pending. Three things make it larger. The model and agree benches no longer share their block runs, so the agree bench runs them again at each corner (about 620 CPU-s a corner). Runs under a full load of eight seem to take more CPU time than alone, since the startup bench at tt took 1134 CPU-s here against 922 in a signoff sim of 668aa0a, but that was not measured side by side. And the agree bench's ss run includes the two pull-in runs (860 and 812 CPU-s). No cut that keeps every row, corner and figure was found in this landing (doc/failures.md, CPU cuts that failed).
+The CI run of bb6f7a7 ran alone on 8 cores. The whole of `.ci/run` took 19644 s of user and system time (327 CPU-minutes, from `/usr/bin/time -v`) and 63.3 minutes, of which the spec check took 3152 s of wall time and the faults check 561 s. The table below was read from /proc every second by a script outside the project, summing the user and system time of every process that worked in a bench's run folder, 19463 CPU-seconds in all. It counts the faults check's runs with their bench, so the model and logic rows include the faulted copies. That is below the 393 CPU-minutes of the run of 928e12f, which shared the machine with another simulation, and over the 290 of the run of 3d6a95c, and it is far over the 150 that today's benches must stay under, so `ci_time` stays in signoff/pending. The largest parts are the transistor loop runs of the agree, startup, loop and settle benches, and the agree bench's ss run includes the two pull-in runs. No cut that keeps every row, corner and figure has been found (doc/failures.md, CPU cuts that failed).
 
-CPU-seconds by bench and corner in the spec check of the CI run of 928e12f:
+CPU-seconds by bench and corner in the CI run of bb6f7a7, the faults check included:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| agree | 1739 | 3116 | 2142 |
-| startup | 1134 | 1070 | 1229 |
-| model | 719 | 614 | 867 |
-| loop | 715 | 637 | 805 |
-| dline | 609 | 305 | 841 |
-| settle | 353 | 371 | 450 |
-| select | 307 | 243 | 394 |
-| pump_first | 321 | 281 | 327 |
-| inject | 273 | 214 | 340 |
-| pfd | 200 | 131 | 164 |
-| retime | 125 | 122 | 142 |
-| divider | 90 | 85 | 103 |
-| muxskew | 81 | 67 | 83 |
-| pump | 68 | 62 | 76 |
-| pump_rails | 12 | 12 | 13 |
-| logic | 35 |  |  |
+| agree | 1564 | 2746 | 1948 |
+| startup | 1058 | 944 | 1105 |
+| model | 1004 | 773 | 625 |
+| loop | 485 | 408 | 646 |
+| dline | 382 | 180 | 545 |
+| settle | 358 | 342 | 371 |
+| pump_first | 272 | 246 | 301 |
+| select | 267 | 188 | 352 |
+| inject | 227 | 184 | 305 |
+| pfd | 196 | 122 | 160 |
+| retime | 110 | 109 | 131 |
+| divider | 86 | 79 | 94 |
+| pump | 64 | 49 | 72 |
+| muxskew | 54 | 54 | 69 |
+| logic | 59 |  |  |
+| pump_rails | 12 | 12 | 11 |
 
-`make pull-in` was not run on 928e12f. On 3d6a95c, beside its CI run (tt and ff, from the largest band step of each sign, the transistor loop and the model from the same start): at tt the fast start (+3.47%) reaches WIN at compare 7 and the slow start (-3.47%) at compare 5, the model the same. At ff the slow start (-1.81%) reaches WIN at compare 3 (model 3), and the fast start (+1.48%) failed: ngspice stopped with "Timestep too small" at 9.41 ns, before its first compare, so the run has no figure. That failure stands in signoff/pending (`pull_in_ff_fast`). On 4efe6cd, before the pull-in with INJ low, the slow start at tt had stopped the ring at its first compare.
+`make pull-in` was not run on 928e12f or on bb6f7a7. On 3d6a95c, beside its CI run (tt and ff, from the largest band step of each sign, the transistor loop and the model from the same start): at tt the fast start (+3.47%) reaches WIN at compare 7 and the slow start (-3.47%) at compare 5, the model the same. At ff the slow start (-1.81%) reaches WIN at compare 3 (model 3), and the fast start (+1.48%) failed: ngspice stopped with "Timestep too small" at 9.41 ns, before its first compare, so the run has no figure. That failure stands in signoff/pending (`pull_in_ff_fast`). On 4efe6cd, before the pull-in with INJ low, the slow start at tt had stopped the ring at its first compare.
 
 The same pull-in runs on commit ef5bf9a, which carries the pump's ICP ladder of 7, 10, 20 and 48 units, the refitted ICP table and the ff trim preset of 15 (the agree bench with AGREE_PULL_IN=1 under signoff sim, as `make pull-in` runs it, each corner on one core): at tt the fast start (+3.47%) reaches WIN at compare 7 and the slow start (−3.47%) at compare 5, the model the same. At ff the slow start (−1.81%) reaches WIN at compare 3 (model 3), and the fast start (+1.48%) stopped once more with "Timestep too small" at 9.41 ns, before its first compare. The agree bench at ss, which runs its pull-in in CI, reaches WIN at compare 5 from +4.40% and 7 from −4.40%, so `pull_in` reads 7. Signoff took no value from the ff run, because the pull-in's stop line counts as a failed command, although the bench went on and printed the step run's figures.
 

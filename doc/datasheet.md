@@ -87,7 +87,7 @@ The model (model/, described in model/README.md) runs the logic above around one
 
 ## Block figures
 
-Every figure below comes from the CI run named in the README (`signoff run`, schematic, 2026-12-24), bench and corner as named, except VPRE and VCEN, which come from the model bench's block runs of the same tree outside CI. The outbuf bench has no row, so that run did not simulate it.
+Every figure below comes from the CI run named in the README (`signoff run`, schematic, 2026-12-25), bench and corner as named, except VPRE and VCEN, which come from the model bench's block runs outside CI on a tree with the same blocks. The outbuf bench has no row, so that run did not simulate it.
 
 | Block | Figure | tt | ss | ff |
 |---|---|---|---|---|
