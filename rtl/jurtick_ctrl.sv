@@ -73,7 +73,8 @@ module jurtick_ctrl
   // Each loss turns lost_toggle over, and the sequencer stays in reset until
   // REF itself has taken the new value in, so REF's return releases it
   // whether pclk runs or not. The toggle changes only while REF is silent and
-  // lost_seen only while REF runs, so the compare can't glitch.
+  // lost_seen only while REF runs, so the compare can't glitch. Both sides
+  // take POR, not presetn, so a register-block reset alone can't part them.
   always_ff @(posedge pclk or negedge por_n) begin
     if (!por_n) begin
       ref_lost_prev <= 1'b0;
